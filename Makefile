@@ -1,0 +1,47 @@
+# txclk
+
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+export MPLBACKEND := Agg
+
+.PHONY: test pytest signoff pending loop cycles bench corners-loop corners-cycles plots clean
+
+# Tests and signoff, as CI runs them
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Whole transistor loop at one corner, and its plot
+loop:
+	signoff sim signoff/txclk.toml loop --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py build/signoff/txclk doc/lock_$(CORNER).png "txclk lock at $(CORNER), whole transistor loop (schematic), loop bench"
+
+# Ten reference cycles on transistors at one corner
+cycles:
+	signoff sim signoff/txclk.toml cycles --corner $(CORNER)
+
+# Any declared bench at one corner: make bench BENCH=vco CORNER=ss_hot
+bench:
+	signoff sim signoff/txclk.toml $(BENCH) --corner $(CORNER)
+
+# Recorded long runs: the whole loop at every corner
+corners-loop:
+	@for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/txclk.toml loop --corner $$corner | tee runs/loop_$$corner.log; \
+	done
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,173 @@
+# Calibration codes at a corner
+
+import numpy as np
+
+from benches.sim import FREF, TARGET, VCO_STEP, Codes, SimulationError, simulate, supplies
+from measure.edges import differential, frequency
+
+RING_STEP = 1 / (TARGET / 3) / 50
+RING_TARGET = 8 * FREF
+
+# A band bit switches tank capacitance in, so the frequency falls as the band code rises
+BAND_RAISES = False
+TRIM_RAISES = True
+
+# Icp x Kvco is held near 200 uA x 350 MHz/V in every band
+ICP_KVCO = 200e-6 * 350e6
+
+BIAS_OUTPUTS = ("ib_vco", "ib_ilfd", "ib_div1", "ib_div2", "ib_div3", "ib_c2c", "ib_cp", "ib_vwin", "ib_buf", "ib_ldo")
+
+
+def bias(fine, used):
+    """The bias block, with the outputs that no block of the deck takes sunk in diodes as a block would."""
+    level = {0: "0", 1: "vdd"}
+    code = " ".join(level[(fine >> index) & 1] for index in range(5))
+    lines = [f"xbias vin vdd 0 {code} {' '.join(BIAS_OUTPUTS)} vref vmid vlo vhi vfine ready bias"]
+    lines += [f"xsink_{name} {name} {name} 0 0 sg13_lv_nmos w=1u l=0.5u" for name in BIAS_OUTPUTS if name not in used]
+    return lines
+
+
+def oscillator(codes, vco_en, vtune):
+    """VCO, coil and buffer with their loads, the ILFD and its first divider, on the real bias and regulator.
+
+    The node names are those of the top level, with the blocks instantiated one by one so that vctrl can be
+    set from the deck."""
+    level = {0: "0", 1: "vdd"}
+    band = " ".join(level[(codes.band >> index) & 1] for index in range(4))
+    coarse = " ".join(level[(codes.trim >> (5 + index)) & 1] for index in range(2))
+    used = ("ib_vco", "ib_ilfd", "ib_div1", "ib_buf", "ib_ldo")
+    return "\n".join([
+        supplies(),
+        *bias(codes.trim & 31, used),
+        "xldo vin vdd 0 ib_ldo vref vdd18 pgood ldo",
+        f"xvco vdd18 0 ib_vco {level[vco_en]} vtune {band} tank_p tank_n vco",
+        "xcoil tank_p tank_n vdd18 0 tankcoil",
+        "xbuf vdd18 0 ib_buf tank_p tank_n clk_p clk_n outbuf",
+        f"xilfd vdd18 vdd 0 ib_ilfd tank_p tank_n {coarse} vfine div3_p div3_n ilfd",
+        "xdiv1 vdd 0 ib_div1 div3_p div3_n div6_p div6_n div2",
+        "* wiring as at the top level, and the second divider's input",
+        "cw_tank_p tank_p 0 {15f*wire}",
+        "cw_tank_n tank_n 0 {15f*wire}",
+        "cw_div3_p div3_p 0 {5f*wire}",
+        "cw_div3_n div3_n 0 {5f*wire}",
+        "cw_div6_p div6_p 0 {25f*wire}",
+        "cw_div6_n div6_n 0 {25f*wire}",
+        "* vctrl preset to vmid, or set by the deck",
+        "rvtune vmid vtune 2k" if vtune is None else f"vvtune vtune 0 {vtune:.4f}",
+        "* start-up kicks, 100 ps current pulses into the tank and the ring",
+        "ikicktank tank_n tank_p pulse(0 1m 20p 20p 20p 100p 1)",
+        "ikickring xilfd.ring1_n xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)"])
+
+
+def ring_frequency(corner, trim):
+    """Free-running ring frequency with the VCO tail off, read at the ILFD output."""
+    body = oscillator(Codes(trim=trim), vco_en=0, vtune=None)
+    waves, _ = simulate(corner, f"trim_{trim}", body, ["v(div3_p)", "v(div3_n)"], 5e-9, RING_STEP, top_level=False)
+    ring = differential(waves["v(div3_p)"], waves["v(div3_n)"])
+    hertz = frequency(waves["time"], ring, 0.0, start=2.5e-9)
+    print(f"trim {trim:3d}: ring {hertz / 1e9:.4f} GHz", flush=True)
+    return hertz
+
+
+def vco_frequency(corner, band, trim, vtune=None):
+    """Tank frequency in a band, with vctrl preset to vmid or set to vtune."""
+    body = oscillator(Codes(band=band, trim=trim), vco_en=1, vtune=vtune)
+    label = "mid" if vtune is None else f"{vtune * 1e3:.0f}mv"
+    waves, _ = simulate(corner, f"band_{band}_{label}", body, ["v(tank_p)", "v(tank_n)"], 2.5e-9, VCO_STEP, top_level=False)
+    tank = differential(waves["v(tank_p)"], waves["v(tank_n)"])
+    hertz = frequency(waves["time"], tank, 0.0, start=1.0e-9)
+    print(f"band {band:2d}, vctrl {label}: VCO {hertz / 1e9:.4f} GHz", flush=True)
+    return hertz
+
+
+def successive_approximation(measure, width, target, rising):
+    """Set bits from the top down, keeping each that leaves the frequency on the target's near side.
+
+    rising says whether the frequency rises with the code. The search ends on the nearer of its last two codes."""
+    code, seen = 0, {}
+    for bit in reversed(range(width)):
+        trial = code | (1 << bit)
+        seen[trial] = measure(trial)
+        if (seen[trial] <= target) == rising:
+            code = trial
+    if code not in seen:
+        seen[code] = measure(code)
+    last = [trial for trial in seen if trial in (code, code + 1)]
+    if code + 1 < (1 << width) and code + 1 not in seen:
+        seen[code + 1] = measure(code + 1)
+        last.append(code + 1)
+    best = min(last, key=lambda trial: abs(seen[trial] - target))
+    return best, seen[best]
+
+
+def trim_code(corner):
+    """The ILFD trim search: the free-running ring aimed at eight times the reference."""
+    code, hertz = successive_approximation(lambda trim: ring_frequency(corner, trim), 7, RING_TARGET, TRIM_RAISES)
+    if code in (0, 127) and abs(hertz - RING_TARGET) > RING_TARGET / 200:
+        raise SimulationError(f"calibration failure: the trim ends at code {code} with the ring at {hertz / 1e9:.4f} GHz")
+    print(f"trim code {code}: ring {hertz / 1e9:.4f} GHz, {min(code, 127 - code)} codes from the end", flush=True)
+    return code
+
+
+def band_code(corner, trim):
+    """The band search with vctrl preset to vmid, from the most significant bit down."""
+    code, hertz = successive_approximation(lambda band: vco_frequency(corner, band, trim), 4, TARGET, BAND_RAISES)
+    print(f"band {code}: {hertz / 1e9:.4f} GHz at vmid", flush=True)
+    return code
+
+
+def control_voltage(corner, band, trim):
+    """The vctrl that gives N x fref in the band, by secant steps from vmid, and the VCO gain there."""
+    points = [(volts, vco_frequency(corner, band, trim, volts)) for volts in (0.575, 0.675)]
+    for _ in range(3):
+        (v_old, f_old), (v_new, f_new) = points[-2], points[-1]
+        slope = (f_new - f_old) / (v_new - v_old)
+        if not np.isfinite(slope) or slope <= 0:
+            raise SimulationError(f"band {band} does not tune between {v_old:.3f} and {v_new:.3f} V")
+        if abs(f_new - TARGET) < 5e6:
+            break
+        volts = float(np.clip(v_new + (TARGET - f_new) / slope, 0.25, 0.9))
+        points.append((volts, vco_frequency(corner, band, trim, volts)))
+    (v_old, f_old), (v_new, f_new) = sorted(points[-2:])
+    kvco = (f_new - f_old) / (v_new - v_old)
+    vtune = points[-1][0] + (TARGET - points[-1][1]) / kvco
+    print(f"band {band}: vctrl {vtune:.4f} V for {TARGET / 1e9:.3f} GHz, Kvco {kvco / 1e6:.0f} MHz/V there", flush=True)
+    return vtune, kvco
+
+
+def pump_code(kvco):
+    """The pump current code that holds Icp x Kvco near its nominal product."""
+    current = ICP_KVCO / kvco
+    return int(np.clip(round((current - 140e-6) / 20e-6), 0, 7))
+
+
+def pump_current(corner, icp, volts):
+    """Up and down currents of the pump into a forced output voltage, with the bias block feeding it."""
+    level = {0: "0", 1: "vdd"}
+    code = " ".join(level[(icp >> index) & 1] for index in range(3))
+    currents = {}
+    for name, switches in (("up", "vdd 0 0 vdd"), ("down", "0 vdd vdd 0")):
+        body = "\n".join([
+            supplies(),
+            *bias(0, ("ib_cp",)),
+            f"xpump vdd 0 ib_cp {switches} {code} 0 vmid out cpump",
+            f"vout out 0 {volts:.4f}"])
+        waves, _ = simulate(corner, f"pump_{name}_{icp}", body, ["i(vout)"], 2e-9, 20e-12, top_level=False)
+        currents[name] = abs(waves["i(vout)"][-1])
+    print(f"pump code {icp} at {volts:.3f} V: up {currents['up'] * 1e6:.1f} uA, "
+          f"down {currents['down'] * 1e6:.1f} uA", flush=True)
+    return currents["up"], currents["down"]
+
+
+def calibrate(corner):
+    trim = trim_code(corner)
+    band = band_code(corner, trim)
+    vtune, kvco = control_voltage(corner, band, trim)
+    for _ in range(2):
+        if 0.38 <= vtune <= 0.77:
+            break
+        step = 1 if (vtune > 0.77) == BAND_RAISES else -1
+        print(f"vctrl {vtune:.3f} V is outside 0.38 to 0.77 V: band {band} steps by {step}", flush=True)
+        band = int(np.clip(band + step, 0, 15))
+        vtune, kvco = control_voltage(corner, band, trim)
+    return Codes(band=band, trim=trim, icp=pump_code(kvco), vtune=vtune, kvco=kvco)

@@ -1,0 +1,309 @@
+* ILFD divide-by-3 trim and lock range
+.include ../blocks/ilfd.sp
+.include ../blocks/div2.sp
+
+.param vdd=1.2
+.param vin=2.5
+.param coil=1.0
+.param wire=1.0
+.param vamp=0.5
+.param rtank=150
+.param ftarget=4.0e9
+.param fullsweep=0
+.param locksteps=2
+
+* Track the corner supply with vdd18 (1.71, 1.80, 1.89 V)
+.param v18={1.5*vdd}
+.csparam v18c={v18}
+.csparam vampc={vamp}
+.csparam ftargetc={ftarget}
+.csparam fullsweepc={fullsweep}
+.csparam lockstepsc={locksteps}
+
+* Set the supplies
+vvdd18 vdd18 0 {v18}
+vvdd vdd 0 {vdd}
+
+* Make ib as VBG over rppd, so it follows the resistor corner
+vbg bg 0 1.2
+xrbg bg bgs 0 rppd w=0.5u l=115u
+vsense bgs 0 0
+fib 0 ib vsense 1
+fibd 0 ib_div vsense 1
+
+* Drive the tank nodes about vdd18 through the tank impedance
+vinjp tank_src_p 0 dc {v18} sin({v18} 0 12e9 0 0 0)
+vinjn tank_src_n 0 dc {v18} sin({v18} 0 12e9 0 0 180)
+rtp tank_src_p tank_p {rtank}
+rtn tank_src_n tank_n {rtank}
+
+* Set the trim, with the fine DAC's 100 kOhm and 2 pF output
+vc0 coarse0 0 0
+vc1 coarse1 0 0
+vdac dac 0 0.6
+rdac dac vfine 100k
+cdac vfine 0 2p
+
+* Load the divider with the first div2 and its wiring
+xdut vdd18 vdd 0 ib tank_p tank_n coarse0 coarse1 vfine out_p out_n ilfd
+xdiv vdd 0 ib_div out_p out_n div_p div_n div2
+cw_out_p out_p 0 {5f*wire}
+cw_out_n out_n 0 {5f*wire}
+cw_div_p div_p 0 {5f*wire}
+cw_div_n div_n 0 {5f*wire}
+
+* Kick the ring with 100 ps of differential current into the output pins
+ikick out_n out_p pulse(0 200u 50p 20p 20p 100p 1)
+
+.option method=trap
+
+.control
+set num_threads=1
+let v18 = v18c
+let vamp = vampc
+let ftarget = ftargetc
+let fcode = vector(128)*0
+let icode = vector(128)*0
+let swcode = vector(128)*0
+echo "ilfd: vdd18 = $&v18 V, calibration target $&ftarget Hz"
+
+* Hold the tank at vdd18 while the ring free-runs
+alter @vinjp[sin] = [ $&v18 0 12e9 0 0 0 ]
+alter @vinjn[sin] = [ $&v18 0 12e9 0 0 180 ]
+
+* Search the codes in the order the calibration uses
+let band = 0
+let fine = 0
+let weight = 16
+let step = 0
+let nstep = 10
+if fullsweepc gt 0
+  let nstep = 128
+end
+while step lt nstep
+  if fullsweepc gt 0
+    let code = step
+  else
+    if step eq 0
+      let code = 0
+    end
+    if step eq 1
+      let code = 127
+    end
+    if step eq 2
+      let code = 64
+    end
+    if step eq 3
+      if fcode[64] le ftarget
+        let band = 2
+      end
+      let code = 32*band + 32
+    end
+    if step ge 4
+      if step eq 4
+        if fcode[code] le ftarget
+          let band = band + 1
+        end
+      else
+        if step le 9
+          if fcode[code] le ftarget
+            let fine = fine + weight
+          end
+          let weight = floor(weight/2)
+        end
+      end
+      let code = 32*band + fine + weight
+      if step eq 9
+        let code = min(32*band + fine + 1, 32*band + 31)
+      end
+    end
+  end
+
+  * Run the code unless it is already known
+  if fcode[code] eq 0
+    let coarse = floor(code/32)
+    let b1 = floor(coarse/2)
+    let vc0v = 1.2*(coarse - 2*b1)
+    let vc1v = 1.2*b1
+    let vdacv = 0.2 + 0.025*(code - 32*coarse)
+    alter vc0 dc = $&vc0v
+    alter vc1 dc = $&vc1v
+    alter vdac dc = $&vdacv
+    tran 2.5p 7n 0 2.5p
+    let vdiff = v(out_p) - v(out_n)
+    meas tran ta when vdiff=0 rise=1 td=2.5n
+    meas tran tb when vdiff=0 rise=7 td=2.5n
+    meas tran i18 avg i(vvdd18) from=2.5n to=7n
+    meas tran swing pp vdiff from=2.5n to=7n
+    let fr = 6/(tb - ta)
+    set fs = "$&fr"
+    set is = "$&i18"
+    set ss = "$&swing"
+    set run = $curplot
+    setplot const
+    destroy $run
+    let fcode[code] = $fs
+    let icode[code] = -1000*$is
+    let swcode[code] = 1000*$ss
+    let fghz = fcode[code]/1e9
+    echo "ilfd: free run code $&code f = $&fghz GHz"
+  end
+  let step = step + 1
+end
+
+* Pick the calibrated code
+let code = 32*band + fine
+if fullsweepc gt 0
+  let code = 0
+  let i = 1
+  while i lt 128
+    if abs(fcode[i] - ftarget) lt abs(fcode[code] - ftarget)
+      let code = i
+    end
+    let i = i + 1
+  end
+  let band = floor(code/32)
+else
+  let other = min(code + 1, 32*band + 31)
+  if abs(fcode[other] - ftarget) lt abs(fcode[code] - ftarget)
+    let code = other
+  end
+end
+let lower = max(code - 1, 32*band)
+let upper = min(code + 1, 32*band + 31)
+let step_pct = 100*max(fcode[upper]/fcode[code] - 1, 1 - fcode[lower]/fcode[code])
+if fcode[lower] eq 0
+  let step_pct = 100*(fcode[upper]/fcode[code] - 1)
+end
+if fcode[upper] eq 0
+  let step_pct = 100*(1 - fcode[lower]/fcode[code])
+end
+let trim_low_ghz = fcode[0]/1e9
+let trim_high_ghz = fcode[127]/1e9
+let fcal = fcode[code]
+let fcal_ghz = fcal/1e9
+let from_top = 127 - code
+let ivdd18_ma = icode[code]
+let out_swing_mv = swcode[code]
+echo "trim_low_ghz = $&trim_low_ghz"
+echo "trim_high_ghz = $&trim_high_ghz"
+echo "code = $&code"
+echo "fcal_ghz = $&fcal_ghz"
+echo "code_from_0 = $&code"
+echo "code_from_127 = $&from_top"
+echo "step_pct = $&step_pct"
+echo "ivdd18_ma = $&ivdd18_ma"
+echo "out_swing_mv = $&out_swing_mv"
+
+* Set the calibrated code
+let b1 = floor(band/2)
+let vc0v = 1.2*(band - 2*b1)
+let vc1v = 1.2*b1
+let vdacv = 0.2 + 0.025*(code - 32*band)
+alter vc0 dc = $&vc0v
+alter vc1 dc = $&vc1v
+alter vdac dc = $&vdacv
+
+* Step out from three times the calibrated frequency, then bisect each edge
+let fc = 3*fcal
+let lock_low = fc
+let lock_high = fc
+let stress = 0
+let side = 1
+while side gt -2
+  let lastlock = fc
+  let unlocked = 0
+  let k = 0.5*(1 - side)
+  let nbisect = 0
+  let done = 0
+  while done lt 1
+    if unlocked eq 0
+      let ftest = fc*(1 + side*0.05*k)
+    else
+      let ftest = 0.5*(lastlock + unlocked)
+    end
+    let tstep = 1/(50*ftest)
+    let tstop = 5n + 54/ftest
+    alter @vinjp[sin] = [ $&v18 $&vamp $&ftest 0 0 0 ]
+    alter @vinjn[sin] = [ $&v18 $&vamp $&ftest 0 0 180 ]
+    tran $&tstep $&tstop 0 $&tstep
+
+    * Check that 16 ring cycles after 5 ns span 48 injection cycles
+    let vdiff = v(out_p) - v(out_n)
+    meas tran ta when vdiff=0 rise=1 td=5n
+    meas tran tm when vdiff=0 rise=9 td=5n
+    meas tran tb when vdiff=0 rise=17 td=5n
+    let err1 = abs((tm - ta)*ftest/24 - 1)
+    let err2 = abs((tb - tm)*ftest/24 - 1)
+    let locked = (err1 lt 1e-3) & (err2 lt 1e-3)
+
+    * Record the largest lv terminal difference after the 2 ns start of injection
+    let vgs = v(xdut.xs1.gate_p) - v(xdut.ring1_p)
+    let vgd = v(vdd18) - v(xdut.xs1.gate_p)
+    let vds = v(vdd18) - v(xdut.ring1_p)
+    let vvar = v(xdut.xs1.varactor4_p) - v(vfine)
+    let vgs3 = v(xdut.xs3.gate_n) - v(xdut.ring3_n)
+    let vsw = v(xdut.insert1) - v(xdut.xs1.switch1_p)
+    meas tran s1 max vgs from=2n
+    meas tran s2 max vgd from=2n
+    meas tran s3 max vds from=2n
+    meas tran s4 max vvar from=2n
+    meas tran s5 max vgs3 from=2n
+    meas tran s6 max vsw from=2n
+    meas tran s7 min vgd from=2n
+    let worst = max(max(max(s1, s2), max(s3, s4)), max(max(s5, s6), -s7))
+    set ws = "$&worst"
+    set ls = "$&locked"
+    set run = $curplot
+    setplot const
+    destroy $run
+    let stress = max(stress, $ws)
+    let fghz = ftest/1e9
+    echo "ilfd: injection $&fghz GHz locked $ls"
+
+    * Choose the next frequency
+    if $ls gt 0
+      let lastlock = ftest
+    else
+      let unlocked = ftest
+      if k eq 0
+        let done = 1
+        let side = -1
+        echo "ilfd: no lock at the centre"
+      end
+    end
+    if unlocked eq 0
+      let k = k + 1
+      if k gt lockstepsc
+        let done = 1
+      end
+    else
+      let nbisect = nbisect + 1
+      if nbisect gt 2
+        let done = 1
+      end
+    end
+  end
+  if side gt 0
+    let lock_high = lastlock
+  else
+    let lock_low = lastlock
+  end
+  let side = side - 2
+end
+
+* Report the lock range in VCO GHz
+let lock_low_ghz = lock_low/1e9
+let lock_high_ghz = lock_high/1e9
+let below_pct = 100*(1 - lock_low/fc)
+let above_pct = 100*(lock_high/fc - 1)
+let offset_pct = 100*(0.5*(lock_low + lock_high)/fc - 1)
+echo "lock_low_ghz = $&lock_low_ghz"
+echo "lock_high_ghz = $&lock_high_ghz"
+echo "lock_below_pct = $&below_pct"
+echo "lock_above_pct = $&above_pct"
+echo "centre_offset_pct = $&offset_pct"
+echo "lv_stress_v = $&stress"
+.endc
+
+.end

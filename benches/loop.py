@@ -1,0 +1,140 @@
+# txclk loop and ten-cycle benches
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches.calibrate import calibrate, pump_current
+from benches.sim import FREF, KICKS, N, VCO_STEP, Corner, SimulationError, quiet_reference, reference, simulate, supplies, top
+from measure import MeasureError
+from measure.edges import crossings, differential, peak_to_peak
+from measure.netlist import LV_DEVICES, flatten, lv_stress, read_netlist
+from measure.phase import correction_sign, count_error, cycle_counts, lock_error, pair_edges, trajectory_difference
+from model.loop import LoopParameters, phase_step_response
+from measure.power import supply_power
+
+PERIOD = 1 / FREF
+STEP_SIZE = 200e-12
+LOOP_STOP = 0.3e-6
+CYCLES = 10
+CYCLE_OFFSET = 50e-12
+
+
+def filter_preset(volts):
+    return f".ic v(xtop.vcp)={volts:.4f} v(xtop.vtune)={volts:.4f} v(xtop.xlpf.nz)={volts:.4f}"
+
+
+def feedback_grid(corner, codes):
+    """Feedback edges with vctrl held at its final value and no reference, fitted to a regular grid."""
+    body = "\n".join([supplies(), quiet_reference(), top(codes, vco_en=1, preset=1),
+                      f"vforce xtop.vtune 0 {codes.vtune:.4f}", KICKS])
+    waves, _ = simulate(corner, "feedback", body, ["v(fb)"], 12e-9, VCO_STEP)
+    edges = crossings(waves["time"], waves["v(fb)"], corner.vdd / 2, "rise")
+    if len(edges) < 4:
+        raise SimulationError(f"the feedback divider gave {len(edges)} rising edges in 12 ns")
+    period = np.mean(np.diff(edges[-3:]))
+    grid = edges[-1] + period * np.arange(-len(edges) - 1, 400)
+    grid = grid[grid > 0.15e-9]
+    worst = max(abs(edge - grid[np.argmin(abs(grid - edge))]) for edge in edges)
+    print(f"feedback: first edge {edges[0] * 1e9:.3f} ns, period {period * 1e12:.2f} ps, "
+          f"largest departure from the grid {worst * 1e12:.1f} ps", flush=True)
+    return grid, period
+
+
+def loop_run(corner, codes):
+    """The whole transistor loop from preset codes and vctrl, with a reference phase step at the start."""
+    grid, _ = feedback_grid(corner, codes)
+    edges = grid[:int(LOOP_STOP * FREF) + 2] + STEP_SIZE
+    body = "\n".join([supplies(), reference(edges, corner.vdd, LOOP_STOP), top(codes), KICKS, filter_preset(codes.vtune)])
+    saved = ["v(ref)", "v(fb)", "v(xtop.vtune)", "v(xtop.vcp)", "v(xtop.xlpf.nz)"]
+    waves, seconds = simulate(corner, "loop", body, saved, LOOP_STOP, VCO_STEP)
+    time = waves["time"]
+    ref = crossings(time, waves["v(ref)"], corner.vdd / 2, "rise")
+    fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
+    at, errors = pair_edges(ref, fb)
+    vtune = np.interp(at, time, waves["v(xtop.vtune)"])
+    table = corner.folder / "lock_cycles.csv"
+    rows = [f"{t:.6e},{e:.6e},{v:.6f}" for t, e, v in zip(at, errors, vtune)]
+    table.write_text("time_s,phase_error_s,vtune_v\n" + "\n".join(rows) + "\n")
+    print(f"phase error at the start {errors[0] * 1e12:.1f} ps, at the end {errors[-1] * 1e12:.1f} ps; "
+          f"{len(errors)} reference cycles written to {table.name}", flush=True)
+    print(f"lock_error_ps = {lock_error(ref, fb, last=50) * 1e12:.3f}")
+
+    # Compare with the model, its pump current and VCO gain measured at this corner
+    up, down = pump_current(corner, codes.icp, codes.vtune)
+    parameters = LoopParameters(icp=(up + down) / 2, kvco=codes.kvco)
+    _, model_errors, _ = phase_step_response(parameters, STEP_SIZE, len(errors), v0=codes.vtune,
+                                           offset0=errors[0] + STEP_SIZE)
+    with open(table, "w") as handle:
+        handle.write("time_s,phase_error_s,vtune_v,model_error_s\n")
+        handle.writelines(f"{t:.6e},{e:.6e},{v:.6f},{m:.6e}\n" for t, e, v, m in zip(at, errors, vtune, model_errors))
+    print(f"model: Icp {parameters.icp * 1e6:.1f} uA, Kvco {parameters.kvco / 1e6:.0f} MHz/V", flush=True)
+    print(f"model_error_pct = {trajectory_difference(at, errors, at, model_errors, STEP_SIZE):.2f}")
+    print(f"loop_cpu_s = {seconds:.0f}")
+    print(f"loop_points = {len(time)}")
+
+
+def cycles_run(corner, codes):
+    """Ten reference cycles started in lock, with the feedback 50 ps late."""
+    grid, _ = feedback_grid(corner, codes)
+    stop = grid[0] + (CYCLES + 1.5) * PERIOD
+    edges = grid[:CYCLES + 3] - CYCLE_OFFSET
+    netlist = "\n".join([read_netlist(str(corner.netlist)), read_netlist(str(ROOT / "blocks/txclk.sp")), top(codes)])
+    devices = [device for device in flatten(netlist, "xtop") if device[1].lower() in LV_DEVICES]
+    nodes = sorted({node for _, _, pins in devices for node in pins if node != "0"})
+    body = "\n".join([supplies(), reference(edges, corner.vdd, stop), top(codes), KICKS, filter_preset(codes.vtune)])
+    saved = ["v(ref)", "v(fb)", "v(clk_p)", "v(clk_n)", "v(xtop.tank_p)", "v(xtop.tank_n)", "i(vvin)", "i(vvdd)",
+             *(f"v({node})" for node in nodes)]
+    waves, seconds = simulate(corner, "cycles", body, saved, stop, VCO_STEP)
+    time = waves["time"]
+    print(f"step_cost_ms = {seconds / len(time) * 1e3:.3f}")
+
+    # Count VCO cycles between feedback edges
+    fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
+    tank = crossings(time, differential(waves["v(xtop.tank_p)"], waves["v(xtop.tank_n)"]), 0.0, "rise")
+    counts = cycle_counts(fb, tank)
+    print(f"VCO cycles a reference cycle: {' '.join(str(count) for count in counts)}", flush=True)
+    print(f"count_error = {count_error(counts, N)}")
+
+    # Judge the pump's correction by the charge on C1
+    ref = crossings(time, waves["v(ref)"], corner.vdd / 2, "rise")
+    _, errors = pair_edges(ref, fb)
+    start, end = ref[0], ref[min(len(ref), CYCLES + 1) - 1]
+    integral = waves["v(xtop.xlpf.nz)"]
+    change = np.interp(end, time, integral) - np.interp(start, time, integral)
+    print(f"phase error {np.mean(errors) * 1e12:.1f} ps, C1 moved {change * 1e6:.1f} uV over the run", flush=True)
+    print(f"correction_sign = {correction_sign(np.mean(errors), change, +1)}")
+
+    # Power of both inputs over whole reference cycles
+    vin_power = supply_power(time, corner.vin, waves["i(vvin)"], start, end)
+    vdd_power = supply_power(time, corner.vdd, waves["i(vvdd)"], start, end)
+    print(f"vin {vin_power * 1e3:.2f} mW, vdd {vdd_power * 1e3:.2f} mW", flush=True)
+    print(f"power_mw = {(vin_power + vdd_power) * 1e3:.3f}")
+
+    volts, device, pair = lv_stress(devices, waves)
+    print(f"largest lv stress {volts:.3f} V on {device} between {pair[0]} and {pair[1]}", flush=True)
+    print(f"lv_stress_v = {volts:.4f}")
+    swing = peak_to_peak(time, differential(waves["v(clk_p)"], waves["v(clk_n)"]), start, end)
+    print(f"out_swing_mv = {swing * 1e3:.1f}")
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "cycles"):
+        sys.exit("usage: loop.py loop|cycles")
+    try:
+        corner = Corner()
+        print(f"{sys.argv[1]} bench at {corner.name}: vdd {corner.vdd} V, vin {corner.vin} V", flush=True)
+        codes = calibrate(corner)
+        print(f"codes: band {codes.band}, trim {codes.trim}, icp {codes.icp}, vctrl {codes.vtune:.3f} V, "
+              f"Kvco {codes.kvco / 1e6:.0f} MHz/V", flush=True)
+        (loop_run if sys.argv[1] == "loop" else cycles_run)(corner, codes)
+    except (MeasureError, SimulationError) as error:
+        sys.exit(f"{sys.argv[1]} bench failed: {error}")
+
+
+if __name__ == "__main__":
+    main()

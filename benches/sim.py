@@ -1,0 +1,132 @@
+# txclk transistor runs
+
+import os
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.waves import read_raw
+
+FREF = 500e6
+N = 24
+TARGET = N * FREF
+VCO_STEP = 1 / TARGET / 50
+
+PORTS = ("vin vdd vss ref clk_p clk_n band0 band1 band2 band3 coarse0 coarse1 fine0 fine1 fine2 fine3 fine4 "
+         "icp0 icp1 icp2 vco_en preset fb lockwin vwin_low vwin_high pgood ready").split()
+
+
+KICKS = "\n".join([
+    "* start-up kicks, 100 ps current pulses into the tank and the ring",
+    "ikicktank xtop.tank_n xtop.tank_p pulse(0 1m 20p 20p 20p 100p 1)",
+    "ikickring xtop.xilfd.ring1_n xtop.xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)"])
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Codes:
+    band: int = 8
+    trim: int = 64
+    icp: int = 3
+    vtune: float = 0.575
+    kvco: float = 350e6
+
+
+class Corner:
+    """The corner that signoff runs the bench at, and the files it supplies."""
+
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.vin = float(os.environ["SIGNOFF_VIN"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"])
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+            self.folder = Path(os.environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SimulationError(f"{missing} is not set, so the bench must run through signoff") from None
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in range(width)]
+
+
+def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True):
+    """Run one deck at the corner in the run folder and return its saved vectors and CPU seconds."""
+    deck = corner.folder / f"{name}.sp"
+    raw = corner.folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    deck.write_text("\n".join([
+        f"* txclk {name} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        f".include {ROOT}/blocks/txclk.sp" if top_level else "* blocks one by one",
+        body,
+        ".save " + " ".join(saved),
+        ".option method=trap",
+        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        ".control",
+        "run",
+        f"write {raw.name}",
+        ".endc",
+        ".end", ""]))
+    print(f"{name}: simulating {stop * 1e9:.1f} ns", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(text)
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+           or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
+    if done.returncode or bad or not raw.exists():
+        raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
+    waves = read_raw(raw)
+    points = len(waves["time"])
+    print(f"{name}: {points} time points in {seconds:.1f} s of CPU, {seconds / points * 1e3:.2f} ms a point", flush=True)
+    return waves, seconds
+
+
+def top(codes, vco_en=1, preset=0):
+    """The top instance with its control pins tied to the rails."""
+    level = {0: "0", 1: "vdd"}
+    pins = {port: port for port in PORTS} | {"vss": "0", "vco_en": level[vco_en], "preset": level[preset]}
+    fields = (("band", codes.band, 4), ("coarse", codes.trim >> 5, 2), ("fine", codes.trim & 31, 5), ("icp", codes.icp, 3))
+    for prefix, value, width in fields:
+        for index, bit in enumerate(bits(value, width)):
+            pins[f"{prefix}{index}"] = level[bit]
+    return "xtop " + " ".join(pins[port] for port in PORTS) + " txclk"
+
+
+def supplies():
+    return "\n".join([
+        "vvin vin 0 {vin}",
+        "vvdd vdd 0 {vdd}",
+        "* serializer clock load",
+        "cload_p clk_p 0 100f",
+        "cload_n clk_n 0 100f"])
+
+
+def reference(edges, vdd, stop):
+    """A 500 MHz CMOS clock whose rising edges cross mid-rail at the given times, with 60 ps edges, through 50 ohm."""
+    rise = 60e-12
+    high = 1 / FREF / 2 - rise
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        start = edge - rise / 2
+        if start <= points[-1][0] or start + 2 * rise + high > stop:
+            continue
+        points += [(start, 0.0), (start + rise, vdd), (start + rise + high, vdd), (start + 2 * rise + high, 0.0)]
+    text = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)
+    return f"vrefsource refsource 0 pwl({text})\nrrefsource refsource ref 50"
+
+
+def quiet_reference():
+    return "vrefsource refsource 0 0\nrrefsource refsource ref 50"

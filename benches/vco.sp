@@ -1,0 +1,262 @@
+* VCO tuning range bench
+.include ../blocks/vco.sp
+.include ../blocks/coil.sp
+.include ../blocks/outbuf.sp
+.include ../blocks/ilfd.sp
+
+.param vdd=1.2
+.param vin=2.5
+.param coil=1.0
+.param wire=1.0
+.param vdd18=1.8
+.csparam vlogic={vdd}
+
+* Supplies
+* vdd18 follows the vdd corner by 5 %, so ff_cold runs at 1.89 V
+vsup supply vss {vdd18*vdd/1.2}
+rsup supply vdd18 0.5
+vvss vss 0 0
+vvin vin vss {vin}
+
+* Bias currents from the bias block
+iibv vin ib_vco 20u
+iibb vin ib_buf 20u
+
+* Controls from the logic and the loop filter
+ven en vss {vdd}
+vb0 band0 vss 0
+vb1 band1 vss 0
+vb2 band2 vss 0
+vb3 band3 vss 0
+vtun vtune_src vss 0.575
+rtun vtune_src vtune 2k
+ctun vtune vss 1p
+
+* Oscillator, coil and buffer
+vmvco vdd18 vdd18_vco 0
+xvco vdd18_vco vss ib_vco en vtune band0 band1 band2 band3 tank_p tank_n vco
+xcoil tank_p tank_n vdd18_vco vss coil
+vmbuf vdd18 vdd18_buf 0
+xbuf vdd18_buf vss ib_buf tank_p tank_n clk_p clk_n outbuf
+
+* Serializer clock input
+cl_p clk_p vss 100f
+cl_n clk_n vss 100f
+
+* Tank routing to the ILFD and the buffer
+cw_tank_p tank_p vss {15f*wire}
+cw_tank_n tank_n vss {15f*wire}
+
+* Divide-by-3 at mid trim, loaded as by the first divider
+vvdd vdd vss {vdd}
+iibi vin ib_ilfd 20u
+vcoarse1 coarse1 vss {vdd}
+vcoarse0 coarse0 vss 0
+vfine vfine_src vss 0.6
+rfine vfine_src vfine 10k
+xilfd vdd18 vdd vss ib_ilfd tank_p tank_n coarse0 coarse1 vfine div3_p div3_n ilfd
+cdiv_p div3_p vss 20f
+cdiv_n div3_n vss 20f
+
+* Start-up kick
+* A 60 ps differential current pulse upsets the balanced tank, which
+* would otherwise stay at its operating point.
+ikick tank_p tank_n pulse(0 2m 10p 20p 20p 20p)
+
+.option method=trap
+
+.control
+set num_threads=1
+
+* 50 steps a cycle at 14 GHz, above the ff_cold top band
+let tstep = 1/(14e9*50)
+let tstop = 1.65n
+let tmeas = 0.9n
+compose tunes values 0.30 0.575 0.85
+let nbands = 16
+let ntunes = 3
+let freq = 0*vector(nbands*ntunes)
+let stress = 0
+let swing = 0
+let outswing = 10
+let isupply = 0
+let ivcoband = 0
+let ibufband = 0
+let vcemax = 0
+let bufvcemax = 0
+let vbcmax = -1
+
+* Run every band at three tuning voltages
+let band = 0
+while band < nbands
+  let level0 = vlogic*(band - 2*floor(band/2))
+  let level1 = vlogic*(floor(band/2) - 2*floor(band/4))
+  let level2 = vlogic*(floor(band/4) - 2*floor(band/8))
+  let level3 = vlogic*floor(band/8)
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  alter vb3 dc = $&level3
+  let k = 0
+  while k < ntunes
+    let tune = tunes[k]
+    alter vtun dc = tune
+    tran $&tstep $&tstop 0 $&tstep
+
+    * Frequency over six cycles
+    let vd = v(tank_p) - v(tank_n)
+    meas tran tfirst when vd=0 rise=1 from=$&tmeas
+    meas tran tlast when vd=0 rise=7 from=$&tmeas
+    let fghz = 6/(tlast - tfirst)/1e9
+    let freq[band*ntunes + k] = fghz
+    echo "band $&band vtune $&tune f_ghz $&fghz"
+
+    * Swings and supply current at mid tune
+    if k eq 1
+      meas tran vdpk max vd from=$&tmeas
+      let vo = v(clk_p) - v(clk_n)
+      meas tran vohi max vo from=$&tmeas
+      meas tran volo min vo from=$&tmeas
+      meas tran iavg avg i(vsup) from=$&tmeas
+      meas tran ivco avg i(vmvco) from=$&tmeas
+      meas tran ibuf avg i(vmbuf) from=$&tmeas
+      if vdpk > swing
+        let swing = vdpk
+      end
+      if vohi - volo < outswing
+        let outswing = vohi - volo
+      end
+      if band eq 0
+        let isupply = -iavg
+        let ivcoband = ivco
+        let ibufband = ibuf
+      end
+    end
+
+    * Worst voltage across any lv device
+    let pairs = vector(12)
+    let pairs[0] = vecmax(abs(v(xvco.var_p) - v(vtune)))
+    let pairs[1] = vecmax(v(xvco.var_p))
+    let pairs[2] = vecmax(abs(v(xvco.sw3_p) - v(band3)))
+    let pairs[3] = vecmax(abs(v(xvco.sw0_p) - v(band0)))
+    let pairs[4] = vecmax(v(xvco.emit))
+    let pairs[5] = vecmax(abs(v(xvco.emit) - v(ib_vco)))
+    let pairs[6] = vecmax(abs(v(xvco.emit) - v(xvco.tail_src)))
+    let pairs[7] = vecmax(abs(v(xvco.tail_src) - v(en)))
+    let pairs[8] = vecmax(-v(xvco.sw3_p))
+    let pairs[9] = vecmax(-v(xvco.sw0_p))
+    let pairs[10] = vecmax(abs(v(xbuf.emit) - v(ib_buf)))
+    let pairs[11] = vecmax(abs(v(xvco.sw3_n) - v(band3)))
+    if vecmax(pairs) > stress
+      let stress = vecmax(pairs)
+    end
+
+    * Collector-emitter and base-collector peaks of the core and buffer
+    let vce = vecmax(v(tank_p) - v(xvco.emit))
+    let vbc = vecmax(v(xvco.base_p) - v(tank_p))
+    if vce > vcemax
+      let vcemax = vce
+    end
+    if vbc > vbcmax
+      let vbcmax = vbc
+    end
+    let bufvce = vecmax(v(clk_p) - v(xbuf.emit))
+    if bufvce > bufvcemax
+      let bufvcemax = bufvce
+    end
+
+    destroy all
+    let k = k + 1
+  end
+  let band = band + 1
+end
+
+* Band edges over the pump window
+let flo = vector(nbands)
+let fhi = vector(nbands)
+let band = 0
+while band < nbands
+  let fa = freq[band*ntunes]
+  let fb = freq[band*ntunes + ntunes - 1]
+  let flo[band] = fa
+  let fhi[band] = fb
+  if fa > fb
+    let flo[band] = fb
+    let fhi[band] = fa
+  end
+  let band = band + 1
+end
+let fmin = vecmin(flo)
+let fmax = vecmax(fhi)
+
+* Least overlap of adjacent codes
+let overlap = 1000
+let band = 0
+while band < nbands - 1
+  let top = fhi[band]
+  if fhi[band+1] < top
+    let top = fhi[band+1]
+  end
+  let bottom = flo[band]
+  if flo[band+1] > bottom
+    let bottom = flo[band+1]
+  end
+  let narrow = fhi[band] - flo[band]
+  if fhi[band+1] - flo[band+1] < narrow
+    let narrow = fhi[band+1] - flo[band+1]
+  end
+  let share = 100*(top - bottom)/narrow
+  if share < overlap
+    let overlap = share
+  end
+  let band = band + 1
+end
+
+* Gain of the band nearest 12 GHz at mid tune, and its spread
+let dvt = tunes[ntunes-1] - tunes[0]
+let gain = 1000*(fhi - flo)/dvt
+let midband = 0
+let distance = 100
+let band = 0
+while band < nbands
+  let fmid = freq[band*ntunes + 1]
+  if abs(fmid - 12) < distance
+    let distance = abs(fmid - 12)
+    let midband = band
+  end
+  let band = band + 1
+end
+let kvco = gain[midband]
+let kvco_low = vecmin(gain)
+let kvco_high = vecmax(gain)
+
+* A point without a frequency fails every range figure
+if vecmin(freq) <= 0
+  echo "missing frequency at one or more points"
+  let fmin = 99
+  let fmax = 0
+  let overlap = -100
+end
+
+echo "fmin_ghz = $&fmin"
+echo "fmax_ghz = $&fmax"
+echo "band_overlap_pct = $&overlap"
+echo "kvco = $&kvco"
+echo "kvco_band = $&midband"
+echo "kvco_min = $&kvco_low"
+echo "kvco_max = $&kvco_high"
+echo "tank_swing_vpk = $&swing"
+echo "out_swing_vpp = $&outswing"
+let supply_ma = 1000*isupply
+let vco_ma = 1000*ivcoband
+let outbuf_ma = 1000*ibufband
+echo "supply_ma = $&supply_ma"
+echo "vco_ma = $&vco_ma"
+echo "outbuf_ma = $&outbuf_ma"
+echo "lv_stress_v = $&stress"
+echo "npn_vce_max_v = $&vcemax"
+echo "npn_vbc_max_v = $&vbcmax"
+echo "outbuf_vce_max_v = $&bufvcemax"
+.endc
+
+.end

@@ -1,0 +1,116 @@
+* Bandgap bias, references and fine trim DAC
+
+.subckt bias vin vdd vss fine0 fine1 fine2 fine3 fine4 ib_vco ib_ilfd ib_div1 ib_div2 ib_div3 ib_c2c ib_cp ib_vwin ib_buf ib_ldo vref vmid vlo vhi vfine ready
+
+* Bandgap core
+* Q1 at the 3.3 uA PTAT share, Q2 at eight times its area for 55 mV of delta VBE
+xq1 core_a core_a vss vss npn13G2 Nx=1
+xq2 q2_top q2_top vss vss npn13G2 Nx=8
+* R2/R1 = 6.3 from the VBE slope of -1.23 mV/K, R2 sets 10 uA = VBG/R2
+xr1 core_b q2_top vss rppd w=1u l=64u
+xr2a core_a vss vss rppd w=1u l=404u
+xr2b core_b vss vss rppd w=1u l=404u
+* unit mirror 10 uA at gm/ID 8.5, vdsat 0.23 V so outputs hold up to vin - 0.35 V
+xma core_a mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
+xmb core_b mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
+
+* Core amplifier
+* tail 5 uA
+xmt amp_tail mirror_gate vin vin sg13_hv_pmos w=20u l=2u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u
+* pair at gm/ID 6, so the slew rate is three times that of a weak-inversion pair
+xpa amp_load core_a amp_tail amp_tail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpb amp_out core_b amp_tail amp_tail sg13_hv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* loads 2.5 uA, long for low offset
+xna amp_load amp_load vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnb amp_out amp_load vss vss sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* second stage at 10 uA, four loads wide for zero systematic offset
+xn2 mirror_gate amp_out vss vss sg13_hv_nmos w=16u l=2u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
+xmd mirror_gate mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
+* 2.2 pF dominant pole, crossover near 0.5 MHz below the 1 MHz pole of the mirror gate line
+xcc amp_out vss cap_cmim w=38u l=38u
+* Hold the mirror gate to vin above the loop bandwidth, so the outputs carry no input ripple.
+xcg mirror_gate vin cap_cmim w=58u l=58u
+
+* Start-up
+* 5 uA copy into 200k, 1.0 V when the core runs
+xmk sense mirror_gate vin vin sg13_hv_pmos w=20u l=2u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u
+xrk sense vss vss rppd w=0.5u l=385u
+* weak pull-up, about 1 uA
+xms kick vss vin vin sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xns kick sense vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Kick with about one unit. A weaker kick leaves both core nodes nearly equal, and the amplifier then takes 25 us to start.
+xnk mirror_gate kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Ready flag
+* hv pull-down trips at about 65% of the core current
+xnr ready_n sense vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* weak pull-up, about 2 uA
+xpr ready_n vss vdd vdd sg13_lv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xir ready ready_n vdd vss sg13g2_inv_1
+
+* Reference ladder
+* 10 uA into 90k gives 0.9 V, taps scale as VBG times an rppd ratio
+xml vref mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
+xrl1 vref vhi vss rppd w=1u l=49.8u
+xrl2 vhi vmid_tap vss rppd w=1u l=75.2u
+xrl3 vmid_tap vlo vss rppd w=1u l=75.2u
+xrl4 vlo vss vss rppd w=1u l=147.4u
+
+* vmid buffer
+* tail 10 uA
+xbt buf_tail mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
+* pair at gm/ID 18
+xb1 buf_load vmid buf_tail buf_tail sg13_hv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u
+xb2 buf_x vmid_tap buf_tail buf_tail sg13_hv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u
+xbn1 buf_load buf_load vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbn2 buf_x buf_load vss vss sg13_hv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* output sink, above 0.5 mA at full drive
+xbo vmid buf_x vss vss sg13_hv_nmos w=80u l=1u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+* output source of 100 uA, the current that R1 draws from an empty filter
+xbs vmid mirror_gate vin vin sg13_hv_pmos w=400u l=2u ng=40 as=69.7p ad=69.7p ps=423.9u pd=423.9u
+* Miller compensation, GBW about 15 MHz
+xbc buf_zero buf_x cap_cmim w=26u l=26u
+xbr vmid buf_zero vss rppd w=1u l=4u
+
+* Fine trim DAC
+* top current 10 uA into 97.5k gives 0.975 V at code 31
+xmf vfine mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
+xrf vfine vss vss rppd w=1u l=377.7u
+* 2 pF filters ripple and still settles a code step in 0.2 us
+xcf vfine vss cap_cmim w=36.5u l=36.5u
+* Sink reference of 38 units. One fewer than the 39 that the ratio needs makes up the 3% a sink loses at 0.2 V drain voltage.
+xmfd dac_gate mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
+xnfd dac_gate dac_gate dac_src vss sg13_hv_nmos w=38u l=8u ng=38 as=6.63p ad=6.63p ps=52.26u pd=52.26u
+xsfd dac_src vdd vss vss sg13_lv_nmos w=76u l=0.13u ng=38 as=13.26p ad=13.26p ps=91.26u pd=91.26u
+* a bit at 1 turns its sink off, so vfine rises 25 mV a code
+xif0 fine0_n fine0 vdd vss sg13g2_inv_1
+xif1 fine1_n fine1 vdd vss sg13g2_inv_1
+xif2 fine2_n fine2 vdd vss sg13g2_inv_1
+xif3 fine3_n fine3 vdd vss sg13g2_inv_1
+xif4 fine4_n fine4 vdd vss sg13g2_inv_1
+* binary sinks of 0.26 uA units, 8 um long, switches scaled with weight for equal drop
+xnf0 vfine dac_gate dac_s0 vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsf0 dac_s0 fine0_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnf1 vfine dac_gate dac_s1 vss sg13_hv_nmos w=2u l=8u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
+xsf1 dac_s1 fine1_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
+xnf2 vfine dac_gate dac_s2 vss sg13_hv_nmos w=4u l=8u ng=4 as=0.85p ad=0.85p ps=6.7u pd=6.7u
+xsf2 dac_s2 fine2_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xnf3 vfine dac_gate dac_s3 vss sg13_hv_nmos w=8u l=8u ng=8 as=1.53p ad=1.53p ps=12.06u pd=12.06u
+xsf3 dac_s3 fine3_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+xnf4 vfine dac_gate dac_s4 vss sg13_hv_nmos w=16u l=8u ng=16 as=2.89p ad=2.89p ps=22.78u pd=22.78u
+xsf4 dac_s4 fine4_n vss vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.78p ad=5.78p ps=39.78u pd=39.78u
+
+* Bias outputs
+* two units each, 20 uA
+xo0 ib_vco mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xo1 ib_ilfd mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xo2 ib_div1 mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xo3 ib_div2 mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xo4 ib_div3 mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xo5 ib_c2c mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xo6 ib_cp mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xo7 ib_vwin mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xo8 ib_buf mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xo9 ib_ldo mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+
+.ends bias

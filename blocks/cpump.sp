@@ -1,0 +1,101 @@
+* Charge pump with replica matching
+.subckt cpump_ota vdd vss nb pb inp inn out
+
+* NMOS pair for the upper half of the input range
+* 5 uA a side at L=0.5u sits near gm/ID 17 for a low offset
+xn1 dn1 inp tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xn2 out inn tn vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Tail of 10 uA, half the 20 uA bias diode
+xn3 tn nb vss vss sg13_lv_nmos w=1.65u l=1u as=0.56p ad=0.56p ps=3.98u pd=3.98u
+* Mirror load, L=1u for gain
+xp1 dn1 dn1 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xp2 out dn1 vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PMOS pair for the lower half of the input range
+xp3 dp1 inp tp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xp4 out inn tp vdd sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* Tail of 10 uA from the PMOS bias line
+xp5 tp pb vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Mirror load
+xn4 dp1 dp1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn5 out dp1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends cpump_ota
+
+.subckt cpump vdd vss ib up upb dn dnb icp0 icp1 icp2 preset vmid out
+
+* Bias diode for the 20 uA reference, two 10 uA fingers
+* gm/ID 9 at L=1u (Vgs near 0.45 V) leaves 0.25 V for the down sources at out = 0.30 V
+xbd ib ib sb vss sg13_lv_nmos w=3.3u l=1u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* Series switch matching the bank's own source switches
+xbs sb vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u
+
+* Down current bank, 10 uA a finger
+* Every bank finger is 1.65u wide so that the replica scales by finger count alone
+* 14 fixed fingers give 140 uA
+xd0 sn ib sd0 vss sg13_lv_nmos w=23.1u l=1u ng=14 as=4.2p ad=4.2p ps=30u pd=30u
+xs0 sd0 vdd vss vss sg13_lv_nmos w=28u l=0.13u ng=14 as=5p ad=5p ps=36u pd=36u
+* Code bits add 20, 40 and 80 uA
+xd1 sn ib sd1 vss sg13_lv_nmos w=3.3u l=1u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xs1 sd1 icp0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u
+xd2 sn ib sd2 vss sg13_lv_nmos w=6.6u l=1u ng=4 as=1.2p ad=1.2p ps=9u pd=9u
+xs2 sd2 icp1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.4p ad=1.4p ps=10u pd=10u
+xd3 sn ib sd3 vss sg13_lv_nmos w=13.2u l=1u ng=8 as=2.4p ad=2.4p ps=18u pd=18u
+xs3 sd3 icp2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.8p ad=2.8p ps=21u pd=21u
+
+* Replica down bank at half the main bank
+xr0 rn ib rd0 vss sg13_lv_nmos w=11.55u l=1u ng=7 as=2.2p ad=2.2p ps=16u pd=16u
+xq0 rd0 vdd vss vss sg13_lv_nmos w=14u l=0.13u ng=7 as=2.6p ad=2.6p ps=19u pd=19u
+xr1 rn ib rd1 vss sg13_lv_nmos w=1.65u l=1u as=0.56p ad=0.56p ps=3.98u pd=3.98u
+xq1 rd1 icp0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xr2 rn ib rd2 vss sg13_lv_nmos w=3.3u l=1u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xq2 rd2 icp1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u
+xr3 rn ib rd3 vss sg13_lv_nmos w=6.6u l=1u ng=4 as=1.2p ad=1.2p ps=9u pd=9u
+xq3 rd3 icp2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.4p ad=1.4p ps=10u pd=10u
+
+* Up source, gate set by the matching loop
+* 88u at L=0.5u carries 280 uA at |Vgs| 0.55 V and stays saturated with 0.15 V across it
+xup sp vbp vdd vdd sg13_lv_pmos w=88u l=0.5u ng=8 as=15p ad=15p ps=110u pd=110u
+* Replica up source at half, same finger width
+xur rp vbp vdd vdd sg13_lv_pmos w=44u l=0.5u ng=4 as=7.5p ad=7.5p ps=55u pd=55u
+
+* Up steering
+* 16u keeps the drop near 60 mV at 280 uA, the headroom left at out = 0.85 V and vdd = 1.14 V
+xsu1 out upb sp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.1p ad=3.1p ps=21u pd=21u
+xsu2 dump up sp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.1p ad=3.1p ps=21u pd=21u
+
+* Down steering
+* 6u gives the same drop as the up side with twice the mobility
+xsd1 out dn sn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=8u pd=8u
+xsd2 dump dnb sn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=8u pd=8u
+
+* Replica switches, always on, half the steering switches
+xrsu rep vss rp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.6p ad=1.6p ps=10u pd=10u
+xrsd rep vdd rn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
+* Amplifier bias, 20 uA into a PMOS diode
+xpbn pb ib sbp vss sg13_lv_nmos w=3.3u l=1u as=1.12p ad=1.12p ps=7.28u pd=7.28u
+xpbs sbp vdd vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpbd pb pb vdd vdd sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Match the up source to the down source at the output voltage
+xmatch vdd vss ib pb rep out vbp cpump_ota
+* The up source gate area and 2 pF to vdd set the dominant pole of the matching loop
+xcbp vdd vbp cap_cmim w=36.5u l=36.5u
+
+* Hold the dump node at the output voltage
+xbuf vdd vss ib pb out dump dump cpump_ota
+* 2 pF on the dump node absorbs one cycle of unsteered current with under 20 mV of step
+xcdump dump vss cap_cmim w=36.5u l=36.5u
+
+* Preset switch to vmid
+* 10u and 20u give about 40 ohm, a few mV at full pump current
+xpre presetb preset vdd vss sg13g2_inv_1
+xtn out preset vmid vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2p ad=2p ps=14u pd=14u
+xtp out presetb vmid vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4p ad=4p ps=26u pd=26u
+
+* Wire
+cw_out out vss {20f*wire}
+cw_dump dump vss {10f*wire}
+cw_vbp vbp vss {10f*wire}
+
+.ends cpump

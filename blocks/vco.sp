@@ -1,0 +1,110 @@
+* 12 GHz LC VCO
+
+.subckt vco vdd18 vss ib en vtune band0 band1 band2 band3 tank_p tank_n
+
+* Bias ladder
+* 60 uA, sized with 257 ohm/sq, 70 ohm of heads and 6.4 uA of base
+* current drawn at vbase
+xrl1 vdd18 vbase vss rppd w=1u l=21.7u
+xrl2 vbase vrep vss rppd w=1u l=14.6u
+xrl3 vrep vvar vss rppd w=1u l=10.1u
+xrl4 vvar vsw vss rppd w=1u l=47.8u
+xrl5 vsw vss vss rppd w=1u l=19.2u
+
+* Tap decoupling
+* 0.6 pF each puts the tap corners near 25 MHz
+xcd1 vbase vss cap_cmim w=20u l=20u
+xcd2 vrep vss cap_cmim w=20u l=20u
+xcd3 vvar vss cap_cmim w=20u l=20u
+xcd4 vsw vss cap_cmim w=20u l=20u
+
+* Reference diode
+* 20 uA at 20 uA/um, Vgs near 0.5 V and gm/ID 7.6 at l=0.5u
+xmref ib ib ref_src vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Replica of the enable switch at 1/200, gate on the 1.2 V tap
+xmrep ref_src vrep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Tail gate filter
+* The tail's gate-drain capacitance pumps the diode node at twice the
+* tank frequency and raises the mean tail current, so the tail gate is
+* fed through 20 kOhm and held by 1 pF (20 ns).
+xrtf ib tail_gate vss rppd w=0.5u l=38u
+xctf tail_gate vss cap_cmim w=25.7u l=25.7u
+
+* Tail source
+* 200 x the diode for 4 mA, Vdsat near 0.15 V
+xmtail emit tail_gate tail_src vss sg13_lv_nmos w=200u l=0.5u ng=200 as=38.3p ad=38p ps=279u pd=276u
+* Enable switch, 6 ohm at Vgs 1.2 V drops 24 mV
+xmen tail_src en vss vss sg13_lv_nmos w=100u l=0.13u ng=50 as=19.6p ad=19p ps=124u pd=119u
+
+* Cross-coupled pair
+* Nx=2 runs the 4 mA peak near peak fT (300 GHz at 2 mA a device)
+xqp tank_p base_p emit vss npn13G2 Nx=2
+xqn tank_n base_n emit vss npn13G2 Nx=2
+
+* Base coupling
+* 200 fF passes 0.8 of the tank swing into about 50 fF of base
+xccp tank_n base_p cap_cmim w=11.5u l=11.5u
+xccn tank_p base_n cap_cmim w=11.5u l=11.5u
+* Bases sit near 1.40 V, which holds the off device below 1.5 V of Vce
+xrbp vbase base_p vss rppd w=0.5u l=19u
+xrbn vbase base_n vss rppd w=0.5u l=19u
+
+* Varactors
+* The gate is AC-coupled and biased at 1.04 V, so every terminal stays
+* within 1.5 V while vtune spans 0.30 to 0.85 V on the channel.
+* 240 fF in series sets the varactor step to 34 fF a side
+xcvp tank_p var_p cap_cmim w=12.63u l=12.63u
+xcvn tank_n var_n cap_cmim w=12.63u l=12.63u
+xrvp vvar var_p vss rppd w=0.5u l=38u
+xrvn vvar var_n vss rppd w=0.5u l=38u
+* l=0.2u gives 2.2:1 with Q above 8 at 12 GHz
+xmvp vtune var_p vtune vss sg13_lv_nmos w=48u l=0.2u ng=24 rfmode=1 as=9.72p ad=9.12p ps=61.7u pd=57.1u
+xmvn vtune var_n vtune vss sg13_lv_nmos w=48u l=0.2u ng=24 rfmode=1 as=9.72p ad=9.12p ps=61.7u pd=57.1u
+
+* Fixed tank capacitance
+* 250 fF across the tank sets the top of the range with the 0.4 nH coil
+xcfix tank_p tank_n cap_cmim w=12.82u l=12.82u
+
+* Band bit 0
+* Switch nodes rest at 0.3 V, which gives 0.9 V of drive when on and
+* keeps the off nodes clear of forward bias and of the 1.5 V limit.
+* Bit 0 is drawn 5 % above half of bit 1 because its switch
+* parasitics weigh more, which evens the 16 steps.
+xcb0p tank_p sw0_p cap_cmim w=4.25u l=4.25u
+xcb0n tank_n sw0_n cap_cmim w=4.25u l=4.25u
+xrb0p vsw sw0_p vss rppd w=0.5u l=76u
+xrb0n vsw sw0_n vss rppd w=0.5u l=76u
+* Ron near 62 ohm at 0.9 V drive, Q near 15 with 27 fF
+xmb0 sw0_p band0 sw0_n vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u
+
+* Band bit 1
+xcb1p tank_p sw1_p cap_cmim w=5.86u l=5.86u
+xcb1n tank_n sw1_n cap_cmim w=5.86u l=5.86u
+xrb1p vsw sw1_p vss rppd w=0.5u l=76u
+xrb1n vsw sw1_n vss rppd w=0.5u l=76u
+* Twice bit 0, 19 fF a side per step at 12 GHz
+xmb1 sw1_p band1 sw1_n vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.6u pd=35u
+
+* Band bit 2
+xcb2p tank_p sw2_p cap_cmim w=8.21u l=8.21u
+xcb2n tank_n sw2_n cap_cmim w=8.21u l=8.21u
+xrb2p vsw sw2_p vss rppd w=0.5u l=76u
+xrb2n vsw sw2_n vss rppd w=0.5u l=76u
+* Four times bit 0
+xmb2 sw2_p band2 sw2_n vss sg13_lv_nmos w=64u l=0.13u ng=16 as=13.4p ad=12.2p ps=78.7u pd=70.1u
+
+* Band bit 3
+xcb3p tank_p sw3_p cap_cmim w=11.53u l=11.53u
+xcb3n tank_n sw3_n cap_cmim w=11.53u l=11.53u
+xrb3p vsw sw3_p vss rppd w=0.5u l=76u
+xrb3n vsw sw3_n vss rppd w=0.5u l=76u
+* Eight times bit 0
+xmb3 sw3_p band3 sw3_n vss sg13_lv_nmos w=128u l=0.13u ng=32 as=25.5p ad=24.3p ps=149u pd=140u
+
+* Wiring
+cw_tank_p tank_p vss {10f*wire}
+cw_tank_n tank_n vss {10f*wire}
+cw_emit emit vss {5f*wire}
+
+.ends vco

@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan of txclk was reviewed before design work by reviewers who had no part in it and who worked from the
+specification and the plan alone. They worked concrete cases by hand, and every finding below was accepted and fixed in
+the plan. A second reading of the plan and specification found five more cases (S1 to S5). The table gives each failing
+case, its severity, the fix, and the test or run that covers it. A case whose test or run does not exist yet is listed
+in ``signoff/pending`` under the key named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - O1
+     - A ring with NMOS source-follower loads runs at 2.6 to 3.1 GHz at ss_hot and 4.9 to 5.8 GHz at ff_cold, so a
+       trim of 12% either way cannot reach 4.0 GHz.
+     - blocks the loop
+     - 7-bit trim (two switched-MIM coarse bits, five varactor fine bits) from 0.65 to 1.5 times the typical
+       frequency, in steps of 1% or less.
+     - ilfd bench at every corner prints the calibrated code and its distance from codes 0 and 127. The loop and
+       cycles benches calibrate the trim at their corner.
+   * - O2
+     - The VCO range measured unloaded passes, while the buffer input, the injection network and wiring pull the
+       loaded range down to 11.5 to 12.1 GHz at ss_hot.
+     - misses range_high
+     - The vco bench loads the tank with the outbuf, the ilfd and the top-level wire loads.
+     - vco bench deck (benches/vco.sp), range_low and range_high rows.
+   * - O3
+     - At ss_hot the injection depth falls and the lock range shrinks to 2.7 to 2.9% each way, under the 3.08% that
+       calibration needs. The VCO-off trim also misses the injected lock centre by a few percent.
+     - misses the ilfd rows
+     - Lock range of 4.5% each way at ss_hot with the VCO's own swing. The ilfd bench drives the ring from a source
+       fitted to the tank at each corner.
+     - ilfd bench, which prints the offset between the free-running frequency and the injected lock centre.
+   * - O4
+     - At vin = 2.375 V the ripple trough leaves 0.525 V across a pass device sized for 0.45 V of dropout. It enters
+       triode and the PSRR at 10 MHz falls to about 18 dB, giving 1.5 ps of supply-induced jitter.
+     - misses supply_jitter
+     - Pass device saturated with 0.1 V to spare at the trough (about 0.2 V dropout at 20 mA). PSRR is measured at
+       the ss_hot trough.
+     - ldo bench (psrr_10mhz_db at ss_hot). model.sij_ps is pending until the model bench exists.
+   * - O5
+     - A lowered local rail for the ILFD loads still leaves a load gate 1.58 V or more above a grounded bulk at
+       ff_cold.
+     - misses lv_rating
+     - Each load sits in an isolated p-well tied to its source. The lowered rail is dropped.
+     - cycles.lv_stress_v at every corner, over every sg13_lv device of the transistor netlist. The layout's LVS is
+       pending until the ILFD is drawn.
+   * - M1
+     - vin rises 100 us after reset. A fixed wait ends with no fb, every trim window counts 0, the trim ends at code
+       31, and the loop never locks until the next reset.
+     - blocks the loop
+     - Start on pgood. A window under half its target means no fb. A restart begins at the trim search, with a retry
+       limit and a failure flag.
+     - cocotb cases with vin late and with fb absent (pending: logic).
+   * - M2
+     - A count is 0.5% (60 MHz at the VCO), so a loop slipping cycles 50 MHz off target never differs by two counts
+       and is declared locked.
+     - blocks the loop
+     - Lock on phase (the PFD lock window quiet for 256 reference cycles). The vwin comparators flag loss of lock and
+       end-band failure after the preset is released.
+     - cocotb cases with the target out of reach and with the loop slipping just off target (pending: logic).
+   * - M3
+     - Sixteen 800 ns windows for lock detection take 12.8 us, and the total reaches about 26 us against 20 us.
+     - misses lock_time
+     - Phase-based lock detection in 0.5 us. Counts serve only loss of lock.
+     - model.lock_time_us at every corner (pending: model bench and logic).
+   * - M4
+     - At ss_hot with a 510.4 MHz reference the trim lands on a high code, and the second count at code + 3 wraps to
+       code 0, so every probe reads unlocked.
+     - blocks at ss_hot
+     - The second count moves toward the middle of the code range. An end code still off target is a failure.
+     - cocotb case with the trim at each end (pending: logic).
+   * - M5
+     - Counts carry one count of quantisation, so exact equality fails half the time for a locked probe. In lock the
+       fb and ref edges coincide and the synchroniser can sample the counter mid-step.
+     - blocks the loop
+     - Every comparison tolerates one count. The fb-domain divider runs on the falling edge of fb.
+     - cocotb case with fb in phase with ref and with a fractional count (pending: logic).
+   * - B1
+     - A band step of 120 MHz plus one count can leave the target 180 MHz from the chosen band's centre, beyond the
+       96 MHz that the pump window pulls, so lock fails between bands.
+     - blocks the loop
+     - After the count search the loop is closed and the band is stepped by the vwin flags, at most twice.
+     - cocotb case with the target midway between bands (pending: logic). The settle run is pending.
+   * - B2
+     - The whole transistor loop is at least 480,000 steps at 3 to 6 ms each, 24 to 48 minutes, past signoff's
+       default limit of 30 minutes.
+     - blocks sign-off
+     - A 0.6 us run at the typical corner with its minutes set. The settling and ten-cycle runs stand in at the other
+       corners, and the ten-cycle run measures the cost of a step first.
+     - loop bench at tt prints its CPU time, and the cycles bench prints the cost of a step at every corner.
+   * - B3
+     - Lock time recomputed with the first plan's windows is 27.1 us.
+     - misses lock_time
+     - Phase lock detection, 400 ns band windows and the vwin band step, for a total of 15.9 us.
+     - model.lock_time_us (pending: model bench and logic).
+   * - B4
+     - With 16 bands over 11.0 to 13.1 GHz the band overlap falls from 34% at typical to 27.5% at ss_hot, and to 19%
+       with a 10% smaller varactor swing.
+     - margin on band_overlap
+     - Typical loaded range narrowed to 11.2 to 12.9 GHz, with overlap near 40% at typical.
+     - vco bench at every corner (band_overlap row).
+   * - B5
+     - The ILFD needs 2.08% (output range), 1.0% (a trim step) and 0.5% (a count), 3.58% of a 4% lock range, and bias
+       currents fall 10.9% at ss_hot.
+     - margin on the ilfd rows
+     - Lock range 4.5% each way at ss_hot. The trim search ends on the nearer of its last two codes.
+     - ilfd bench and its mismatch rows.
+   * - S1
+     - The band_overlap row passes at 25% over the 0.30 to 0.85 V window, which puts adjacent bands 0.41 V apart in
+       vctrl. The inner window (0.38 to 0.77 V) is only 0.39 V wide, so a target needing 0.78 V in one band and
+       0.37 V in the next raises a vwin flag in both and restarts three times. A lock accepted at 0.76 V restarts
+       after 10 mV of drift.
+     - blocks the loop
+     - The inner window chooses a band only. Loss of lock and end-band failure are judged against outer thresholds
+       near 0.30 and 0.85 V, and the band is kept when neither neighbour is inside.
+     - cocotb cases with a target needing 0.78 V and with vctrl drifting past 0.77 V in lock (pending: logic and
+       the outer vwin thresholds).
+   * - S2
+     - The trim search visits codes that run the ring near 6.2 GHz at a fast corner, while div2 is held only to
+       4.3 GHz and cml2cmos to 500 MHz, so an overdriven divider can drop cycles and steer the search to code 127.
+     - blocks calibration at a fast corner
+     - The divider chain must count correctly up to the highest ring frequency that the search visits at each corner.
+     - div2 bench sweeps the input frequency and prints the highest that divides by 8 correctly at each corner.
+   * - S3
+     - At ss_hot with a 510.4 MHz reference the first band probe can sit 5.6% below target, outside the lock range.
+       The logic learns that the count is invalid but not which way to go, and the plan defines no next step.
+     - blocks calibration at ss_hot
+     - After an unlocked probe, the probe is repeated with the trim moved about 5% down and then up. The side that
+       locks gives the VCO's direction, and the trim is restored. The extra windows are budgeted within 20 us.
+     - cocotb case with the first probe outside the lock range (pending: logic).
+   * - S4
+     - Codes calibrated at -40 C are not shown to hold lock at 125 C. The ring's drift over 165 C can exceed the 4.5%
+       lock range, and the restart interrupts the transmit clock for over 10 us.
+     - loses lock in service
+     - A bench calibrates the trim at each temperature end and holds the code at the other. Compensation of the
+       ring's bias or trim tracking in lock follows from its result.
+     - ilfd temperature-hold run (pending, see signoff/pending).
+   * - S5
+     - A 400 ns window holds 100 counts of fb/2 (1% a count). Three trim codes move a free-running ring by about
+       2%, so true counts of 100.5 and 102.4 read as 101 and 102 and a free-running ring passes as locked.
+     - wrong band at calibration
+     - The second trim code is chosen so that a free-running ring moves by at least three counts in the window at
+       every corner, with more codes or a longer window within the 20 us budget.
+     - cocotb case with an unlocked ring (pending: logic). The ilfd bench prints the trim step at each corner.

@@ -1,0 +1,9 @@
+# Test cases
+
+The decks here are the inputs of the measurement tests. The test session copies them to a scratch folder and runs
+ngspice on them, so every waveform that the tests read is written fresh by the simulator and none is kept here.
+
+| Deck | Written from it | Known answer |
+|---|---|---|
+| rc_step.sp | rc_step.raw (binary), rc_step_ascii.raw, and rc_step.txt by its `wrdata` line | v(out) follows 1 - exp(-t / 1 ns), v(xf.half) settles at 0.5 V |
+| lv_chain.sp | lv_chain.raw, run with the kit's typical MOS models | the second inverter, on the 1.4 V rail, holds the largest terminal voltage |
