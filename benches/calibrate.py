@@ -15,6 +15,10 @@ TRIM_RAISES = True
 # Icp x Kvco is held near 200 uA x 350 MHz/V in every band
 ICP_KVCO = 200e-6 * 350e6
 
+# R1 (rppd w=1u l=23u) and one C1 plate (cap_cmim 115 um square) at the typical corner, from the same deck
+TYPICAL_R1 = 5977.0
+TYPICAL_PLATE = 19.86e-12
+
 BIAS_OUTPUTS = ("ib_vco", "ib_ilfd", "ib_div1", "ib_div2", "ib_div3", "ib_c2c", "ib_cp", "ib_vwin", "ib_buf", "ib_ldo")
 
 
@@ -56,7 +60,8 @@ def oscillator(codes, vco_en, vtune):
         "rvtune vmid vtune 2k" if vtune is None else f"vvtune vtune 0 {vtune:.4f}",
         "* start-up kicks, 100 ps current pulses into the tank and the ring",
         "ikicktank tank_n tank_p pulse(0 1m 20p 20p 20p 100p 1)",
-        "ikickring xilfd.ring1_n xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)"])
+        "ikickring xilfd.ring1_n xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)",
+        ".ic v(xdiv1.master_p)=1.2 v(xdiv1.master_n)=0.8"])
 
 
 def ring_frequency(corner, trim):
@@ -148,7 +153,7 @@ def pump_current(corner, icp, volts):
     currents = {}
     for name, switches in (("up", "vdd 0 0 vdd"), ("down", "0 vdd vdd 0")):
         body = "\n".join([
-            supplies(),
+            supplies(clock_load=False),
             *bias(0, ("ib_cp",)),
             f"xpump vdd 0 ib_cp {switches} {code} 0 vmid out cpump",
             f"vout out 0 {volts:.4f}"])
@@ -157,6 +162,25 @@ def pump_current(corner, icp, volts):
     print(f"pump code {icp} at {volts:.3f} V: up {currents['up'] * 1e6:.1f} uA, "
           f"down {currents['down'] * 1e6:.1f} uA", flush=True)
     return currents["up"], currents["down"]
+
+
+def band_edges(corner, band, trim):
+    """Frequencies of a band at the two ends of the pump window."""
+    return vco_frequency(corner, band, trim, 0.30), vco_frequency(corner, band, trim, 0.85)
+
+
+def filter_scale(corner):
+    """Resistance and capacitance of the loop filter's devices at this corner, relative to their typical values."""
+    body = "\n".join([
+        "vresistor a 0 1",
+        "xresistor a 0 0 rppd w=1u l=23u",
+        "vcapacitor b 0 pwl(0 0 1n 1)",
+        "xcapacitor b 0 cap_cmim w=115u l=115u"])
+    waves, _ = simulate(corner, "filter_devices", body, ["i(vresistor)", "i(vcapacitor)"], 1e-9, 10e-12, top_level=False)
+    ohms = -1 / waves["i(vresistor)"][-1]
+    farads = -waves["i(vcapacitor)"][-1] / 1e9
+    print(f"filter devices: R1 {ohms:.0f} ohm, one C1 plate {farads * 1e12:.2f} pF", flush=True)
+    return ohms / TYPICAL_R1, farads / TYPICAL_PLATE
 
 
 def calibrate(corner):

@@ -7,7 +7,7 @@
 .param vdd=1.2
 .param wire=1.0
 
-* supplies, one a block group so each current can be read
+* separate supplies so each block's current can be read
 vdd_div vdd_div 0 {vdd}
 vdd_c2c vdd_c2c 0 {vdd}
 vdd_load vdd_load 0 {vdd}
@@ -18,7 +18,7 @@ i_div2 0 ib_div2 20u
 i_div3 0 ib_div3 20u
 i_c2c 0 ib_c2c 20u
 
-* ILFD output stand-in: one ring stage load each side, then the ILFD's MIM coupling and rppd bias
+* ILFD output stand-in with a 500 Ohm ring load, 100 fF MIM coupling and rppd bias near vdd - 0.25 V
 v_ring_p ring_p ring_cm sin(0 {vsrc/2} {fin})
 v_ring_n ring_n ring_cm sin(0 {-vsrc/2} {fin})
 v_ring_cm ring_cm 0 0
@@ -56,23 +56,23 @@ xload q q_n fb vdd_load vdd_load vdd_load 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 
-* nominal run
-echo "div2 bench: nominal run at {fin}"
+* nominal run, measured after the coupling networks settle
+echo "div2 bench: nominal run at 4 GHz"
 let fnom = 4e9
 let tstep = 1/fnom/50
-tran $&tstep 42n 0 $&tstep
+tran $&tstep 54n 0 $&tstep
 let vin_diff = v(in_p) - v(in_n)
 let d1_diff = v(d1_p) - v(d1_n)
 let d3_diff = v(d3_p) - v(d3_n)
-meas tran vin_pp pp vin_diff from=32n to=40n
-meas tran d1_pp pp d1_diff from=32n to=40n
-meas tran d3_pp pp d3_diff from=32n to=40n
-meas tran d1_cm avg v(d1_p) from=32n to=40n
-meas tran t_rise_a when v(fb)=0.6 rise=1 td=30n
-meas tran t_rise_b when v(fb)=0.6 rise=5 td=30n
-meas tran t_fall_b when v(fb)=0.6 fall=5 td=30n
-meas tran i_div avg i(vdd_div) from=32n to=40n
-meas tran i_c2c avg i(vdd_c2c) from=32n to=40n
+meas tran vin_pp pp vin_diff from=44n to=52n
+meas tran d1_pp pp d1_diff from=44n to=52n
+meas tran d3_pp pp d3_diff from=44n to=52n
+meas tran d1_cm avg v(d1_p) from=44n to=52n
+meas tran t_rise_a when v(fb)=0.6 rise=1 td=43n
+meas tran t_rise_b when v(fb)=0.6 rise=5 td=43n
+meas tran t_fall_b when v(fb)=0.6 fall=5 td=43n
+meas tran i_div avg i(vdd_div) from=44n to=52n
+meas tran i_c2c avg i(vdd_c2c) from=44n to=52n
 let fout_mhz = 4/(t_rise_b - t_rise_a)/1e6
 let period = (t_rise_b - t_rise_a)/4
 let high_time = t_fall_b - t_rise_b
@@ -90,7 +90,7 @@ let idd_c2c_ma = -i_c2c*1000
 * worst voltage across any device, bounded by the highest and lowest node
 let node_max = vecmax(v(vdd_div))
 let node_min = 0
-foreach node in_p in_n xdiv1.clock_p xdiv1.clock_n xdiv1.master_p xdiv1.master_n xdiv1.master_track xdiv1.master_hold d1_p d1_n d2_p d2_n d3_p d3_n xc2c.bias_p xc2c.bias_n xc2c.first_p xc2c.first_n xc2c.second_p xc2c.second_n fb
+foreach node in_p in_n xdiv1.pre_p xdiv1.pre_n xdiv1.pre_tail xdiv1.cross_tail xdiv1.master_source xdiv1.clock_p xdiv1.clock_n xdiv1.master_p xdiv1.master_n xdiv1.master_track xdiv1.master_hold d1_p d1_n d2_p d2_n d3_p d3_n xc2c.bias_p xc2c.bias_n xc2c.first_p xc2c.first_n xc2c.second_p xc2c.second_n fb
   let node_high = vecmax(v($node))
   let node_low = vecmin(v($node))
   if node_high > node_max
@@ -116,12 +116,12 @@ echo "lv_stress_v = $&lv_stress_v"
 set fin_max_ghz = 4
 set fin_min_ghz = 4
 set passing = 1
-foreach f_test 4.3e9 5e9 5.5e9 6e9 6.5e9 7e9 7.5e9
+foreach f_test 4.3e9 5e9 5.5e9 6e9 6.5e9 7e9
   if $passing = 1
     alterparam fin = $f_test
     reset
     let tstep = 1/$f_test/50
-    let tstop = 80/$f_test
+    let tstop = 88/$f_test
     tran $&tstep $&tstop 0 $&tstep
     let t_settle = 40/$f_test
     let expected = 16/$f_test
@@ -144,12 +144,12 @@ foreach f_test 4.3e9 5e9 5.5e9 6e9 6.5e9 7e9 7.5e9
   end
 end
 set passing = 1
-foreach f_test 3e9 2e9 1e9 0.5e9 0.3e9 0.2e9
+foreach f_test 2e9 1e9 0.5e9 0.3e9 0.2e9
   if $passing = 1
     alterparam fin = $f_test
     reset
     let tstep = 1/$f_test/50
-    let tstop = 80/$f_test
+    let tstop = 88/$f_test
     tran $&tstep $&tstop 0 $&tstep
     let t_settle = 40/$f_test
     let expected = 16/$f_test

@@ -1,6 +1,7 @@
 * ILFD divide-by-3 trim and lock range
 .include ../blocks/ilfd.sp
 .include ../blocks/div2.sp
+.include ../blocks/bias.sp
 
 .param vdd=1.2
 .param vin=2.5
@@ -15,6 +16,7 @@
 * Track the corner supply with vdd18 (1.71, 1.80, 1.89 V)
 .param v18={1.5*vdd}
 .csparam v18c={v18}
+.csparam vlogicc={vdd}
 .csparam vampc={vamp}
 .csparam ftargetc={ftarget}
 .csparam fullsweepc={fullsweep}
@@ -23,13 +25,28 @@
 * Set the supplies
 vvdd18 vdd18 0 {v18}
 vvdd vdd 0 {vdd}
+vvin vin 0 {vin}
 
-* Make ib as VBG over rppd, so it follows the resistor corner
-vbg bg 0 1.2
-xrbg bg bgs 0 rppd w=0.5u l=115u
-vsense bgs 0 0
-fib 0 ib vsense 1
-fibd 0 ib_div vsense 1
+* Fine code bits from the logic
+vf0 fine0 0 0
+vf1 fine1 0 0
+vf2 fine2 0 0
+vf3 fine3 0 0
+vf4 fine4 0 0
+
+* Bias block with its fine DAC
+xbias vin vdd 0 fine0 fine1 fine2 fine3 fine4 ib_vco ib_ilfd ib_div1 ib_div2 ib_div3 ib_c2c ib_cp ib_vwin ib_buf ib_ldo vref vmid vlo vhi vfine ready bias
+cw_fine vfine 0 {20f*wire}
+
+* Sink the spare bias outputs as their blocks would
+xsink_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_div2 ib_div2 ib_div2 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_div3 ib_div3 ib_div3 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_c2c ib_c2c ib_c2c 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_vwin ib_vwin ib_vwin 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_ldo ib_ldo ib_ldo 0 0 sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Drive the tank nodes about vdd18 through the tank impedance
 vinjp tank_src_p 0 dc {v18} sin({v18} 0 12e9 0 0 0)
@@ -37,16 +54,13 @@ vinjn tank_src_n 0 dc {v18} sin({v18} 0 12e9 0 0 180)
 rtp tank_src_p tank_p {rtank}
 rtn tank_src_n tank_n {rtank}
 
-* Set the trim, with the fine DAC's 100 kOhm and 2 pF output
+* Set the coarse bits
 vc0 coarse0 0 0
 vc1 coarse1 0 0
-vdac dac 0 0.6
-rdac dac vfine 100k
-cdac vfine 0 2p
 
 * Load the divider with the first div2 and its wiring
-xdut vdd18 vdd 0 ib tank_p tank_n coarse0 coarse1 vfine out_p out_n ilfd
-xdiv vdd 0 ib_div out_p out_n div_p div_n div2
+xdut vdd18 vdd 0 ib_ilfd tank_p tank_n coarse0 coarse1 vfine out_p out_n ilfd
+xdiv vdd 0 ib_div1 out_p out_n div_p div_n div2
 cw_out_p out_p 0 {5f*wire}
 cw_out_n out_n 0 {5f*wire}
 cw_div_p div_p 0 {5f*wire}
@@ -60,6 +74,7 @@ ikick out_n out_p pulse(0 200u 50p 20p 20p 100p 1)
 .control
 set num_threads=1
 let v18 = v18c
+let vlogic = vlogicc
 let vamp = vampc
 let ftarget = ftargetc
 let fcode = vector(128)*0
@@ -122,15 +137,24 @@ while step lt nstep
   * Run the code unless it is already known
   if fcode[code] eq 0
     let coarse = floor(code/32)
-    let b1 = floor(coarse/2)
-    let vc0v = 1.2*(coarse - 2*b1)
-    let vc1v = 1.2*b1
-    let vdacv = 0.2 + 0.025*(code - 32*coarse)
-    alter vc0 dc = $&vc0v
-    alter vc1 dc = $&vc1v
-    alter vdac dc = $&vdacv
+    let rest = code - 32*coarse
+    let level = vlogic*(coarse - 2*floor(coarse/2))
+    alter vc0 dc = $&level
+    let level = vlogic*floor(coarse/2)
+    alter vc1 dc = $&level
+    let level = vlogic*(rest - 2*floor(rest/2))
+    alter vf0 dc = $&level
+    let level = vlogic*(floor(rest/2) - 2*floor(rest/4))
+    alter vf1 dc = $&level
+    let level = vlogic*(floor(rest/4) - 2*floor(rest/8))
+    alter vf2 dc = $&level
+    let level = vlogic*(floor(rest/8) - 2*floor(rest/16))
+    alter vf3 dc = $&level
+    let level = vlogic*floor(rest/16)
+    alter vf4 dc = $&level
     tran 2.5p 7n 0 2.5p
     let vdiff = v(out_p) - v(out_n)
+    let fr = 0
     meas tran ta when vdiff=0 rise=1 td=2.5n
     meas tran tb when vdiff=0 rise=7 td=2.5n
     meas tran i18 avg i(vvdd18) from=2.5n to=7n
@@ -196,13 +220,21 @@ echo "ivdd18_ma = $&ivdd18_ma"
 echo "out_swing_mv = $&out_swing_mv"
 
 * Set the calibrated code
-let b1 = floor(band/2)
-let vc0v = 1.2*(band - 2*b1)
-let vc1v = 1.2*b1
-let vdacv = 0.2 + 0.025*(code - 32*band)
-alter vc0 dc = $&vc0v
-alter vc1 dc = $&vc1v
-alter vdac dc = $&vdacv
+let rest = code - 32*band
+let level = vlogic*(band - 2*floor(band/2))
+alter vc0 dc = $&level
+let level = vlogic*floor(band/2)
+alter vc1 dc = $&level
+let level = vlogic*(rest - 2*floor(rest/2))
+alter vf0 dc = $&level
+let level = vlogic*(floor(rest/2) - 2*floor(rest/4))
+alter vf1 dc = $&level
+let level = vlogic*(floor(rest/4) - 2*floor(rest/8))
+alter vf2 dc = $&level
+let level = vlogic*(floor(rest/8) - 2*floor(rest/16))
+alter vf3 dc = $&level
+let level = vlogic*floor(rest/16)
+alter vf4 dc = $&level
 
 * Step out from three times the calibrated frequency, then bisect each edge
 let fc = 3*fcal
@@ -230,6 +262,7 @@ while side gt -2
 
     * Check that 16 ring cycles after 5 ns span 48 injection cycles
     let vdiff = v(out_p) - v(out_n)
+    let locked = 0
     meas tran ta when vdiff=0 rise=1 td=5n
     meas tran tm when vdiff=0 rise=9 td=5n
     meas tran tb when vdiff=0 rise=17 td=5n

@@ -8,20 +8,29 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import calibrate, pump_current
+from benches.calibrate import band_code, band_edges, calibrate, filter_scale, pump_code, pump_current, trim_code
 from benches.sim import FREF, KICKS, N, VCO_STEP, Corner, SimulationError, quiet_reference, reference, simulate, supplies, top
 from measure import MeasureError
 from measure.edges import crossings, differential, peak_to_peak
 from measure.netlist import LV_DEVICES, flatten, lv_stress, read_netlist
 from measure.phase import correction_sign, count_error, cycle_counts, lock_error, pair_edges, trajectory_difference
-from model.loop import LoopParameters, phase_step_response
+from model.loop import LoopParameters, closed_loop_bandwidth, phase_margin, phase_step_response
 from measure.power import supply_power
 
 PERIOD = 1 / FREF
 STEP_SIZE = 200e-12
-LOOP_STOP = 0.3e-6
+LOOP_STOP = 0.25e-6
 CYCLES = 10
 CYCLE_OFFSET = 50e-12
+
+# The divider chain's coupling capacitors settle over the first 40 ns after the ring starts
+SETTLED = 50e-9
+
+# Output range served by the bands
+RANGE = (11.75e9, 12.25e9)
+
+# Loop filter as drawn in blocks/lpf.sp, at the typical corner
+FILTER = {"r1": 6.0e3, "c1": 200e-12, "c2": 2.0e-12, "r3": 2.0e3, "c3": 1.0e-12}
 
 
 def filter_preset(volts):
@@ -38,7 +47,10 @@ def feedback_grid(corner, codes):
         raise SimulationError(f"the feedback divider gave {len(edges)} rising edges in 12 ns")
     period = np.mean(np.diff(edges[-3:]))
     grid = edges[-1] + period * np.arange(-len(edges) - 1, 400)
-    grid = grid[grid > 0.15e-9]
+
+    # Start the reference after the first feedback edge, which the start-up of the ring and dividers places off
+    # the grid, so that the phase detector pairs every later edge with its own
+    grid = grid[grid > edges[0]]
     worst = max(abs(edge - grid[np.argmin(abs(grid - edge))]) for edge in edges)
     print(f"feedback: first edge {edges[0] * 1e9:.3f} ns, period {period * 1e12:.2f} ps, "
           f"largest departure from the grid {worst * 1e12:.1f} ps", flush=True)
@@ -64,18 +76,56 @@ def loop_run(corner, codes):
           f"{len(errors)} reference cycles written to {table.name}", flush=True)
     print(f"lock_error_ps = {lock_error(ref, fb, last=50) * 1e12:.3f}")
 
-    # Compare with the model, its pump current and VCO gain measured at this corner
+    # Compare with the model from the state after the dividers' coupling has settled
     up, down = pump_current(corner, codes.icp, codes.vtune)
-    parameters = LoopParameters(icp=(up + down) / 2, kvco=codes.kvco)
-    _, model_errors, _ = phase_step_response(parameters, STEP_SIZE, len(errors), v0=codes.vtune,
-                                           offset0=errors[0] + STEP_SIZE)
+    parameters = LoopParameters(icp=(up + down) / 2, kvco=codes.kvco, **corner_filter(corner))
+    first = int(np.searchsorted(at, SETTLED))
+    state = [float(np.interp(at[first], time, waves[name])) for name in ("v(xtop.xlpf.nz)", "v(xtop.vcp)", "v(xtop.vtune)")]
+    offset_hz = parameters.kvco * (state[2] - codes.vtune)
+    _, predicted, _ = phase_step_response(parameters, 0.0, len(errors) - first, v0=state, offset0=errors[first],
+                                          df0_hz=offset_hz)
+    model_errors = np.full(len(errors), np.nan)
+    model_errors[first:] = predicted
     with open(table, "w") as handle:
         handle.write("time_s,phase_error_s,vtune_v,model_error_s\n")
         handle.writelines(f"{t:.6e},{e:.6e},{v:.6f},{m:.6e}\n" for t, e, v, m in zip(at, errors, vtune, model_errors))
-    print(f"model: Icp {parameters.icp * 1e6:.1f} uA, Kvco {parameters.kvco / 1e6:.0f} MHz/V", flush=True)
-    print(f"model_error_pct = {trajectory_difference(at, errors, at, model_errors, STEP_SIZE):.2f}")
-    print(f"loop_cpu_s = {seconds:.0f}")
-    print(f"loop_points = {len(time)}")
+    print(f"model: Icp {parameters.icp * 1e6:.1f} uA, Kvco {parameters.kvco / 1e6:.0f} MHz/V, started at "
+          f"{at[first] * 1e9:.1f} ns from {errors[first] * 1e12:.1f} ps and vctrl {state[2]:.4f} V", flush=True)
+    difference = trajectory_difference(at[first:], errors[first:], at[first:], predicted, STEP_SIZE)
+    print(f"model_error_pct = {difference:.2f}")
+
+
+def corner_filter(corner):
+    resistance, capacitance = filter_scale(corner)
+    return {name: value * (resistance if name.startswith("r") else capacitance) for name, value in FILTER.items()}
+
+
+def model_run(corner):
+    """Loop bandwidth and phase margin in every band that serves the output range, from this corner's blocks."""
+    trim = trim_code(corner)
+    centre = band_code(corner, trim)
+    values = corner_filter(corner)
+    served = {}
+    for direction in (-1, +1):
+        band = centre if direction < 0 else centre + 1
+        while 0 <= band <= 15:
+            low, high = band_edges(corner, band, trim)
+            if high < RANGE[0] or low > RANGE[1]:
+                break
+            served[band] = (low, high)
+            band += direction
+    if not served:
+        raise SimulationError("no band reaches the output range inside the pump window")
+
+    for band, (low, high) in sorted(served.items()):
+        kvco = (high - low) / (0.85 - 0.30)
+        icp = pump_code(kvco)
+        up, down = pump_current(corner, icp, 0.575)
+        parameters = LoopParameters(icp=(up + down) / 2, kvco=kvco, **values)
+        print(f"band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, Kvco {kvco / 1e6:.0f} MHz/V, icp code {icp}, "
+              f"Icp {parameters.icp * 1e6:.1f} uA", flush=True)
+        print(f"loop_bw_mhz = {closed_loop_bandwidth(parameters) / 1e6:.3f}")
+        print(f"phase_margin_deg = {phase_margin(parameters):.2f}")
 
 
 def cycles_run(corner, codes):
@@ -123,11 +173,14 @@ def cycles_run(corner, codes):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "cycles"):
-        sys.exit("usage: loop.py loop|cycles")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "cycles", "model"):
+        sys.exit("usage: loop.py loop|cycles|model")
     try:
         corner = Corner()
         print(f"{sys.argv[1]} bench at {corner.name}: vdd {corner.vdd} V, vin {corner.vin} V", flush=True)
+        if sys.argv[1] == "model":
+            model_run(corner)
+            return
         codes = calibrate(corner)
         print(f"codes: band {codes.band}, trim {codes.trim}, icp {codes.icp}, vctrl {codes.vtune:.3f} V, "
               f"Kvco {codes.kvco / 1e6:.0f} MHz/V", flush=True)

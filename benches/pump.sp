@@ -11,6 +11,8 @@
 .param code0=1
 .param code1=1
 .param code2=0
+.param pre=0
+.param tpre=10n
 
 * Supplies, the pump on its own rail to read its current
 vdd vdd 0 {vdd}
@@ -43,7 +45,8 @@ rfb fbs fb 50
 vq0 icp0 0 {code0*vdd}
 vq1 icp1 0 {code1*vdd}
 vq2 icp2 0 {code2*vdd}
-vpre preset 0 0
+* Preset, released at tpre when pre=1
+vpre preset 0 pulse({pre*vdd} 0 {tpre} 60p 60p 1 2)
 
 * Loop under test, the pump output sensed into the filter
 xpfd vdd 0 ref fb up upb dn dnb lockwin pfd
@@ -128,8 +131,8 @@ echo "worst_match_pct = $worst"
 * Comparator thresholds, slow sweep
 echo "pump: window comparator thresholds"
 dc vstep 0.2 1.0 0.002
-meas dc vwin_lo_v when v(wlow)=0.6 cross=1
-meas dc vwin_hi_v when v(whigh)=0.6 cross=1
+meas dc vwin_lo_v find v(wstep) when v(wlow)=0.6 fall=last
+meas dc vwin_hi_v find v(wstep) when v(whigh)=0.6 rise=last
 
 * Loop in lock at the set phase offset
 echo "pump: transient, 40 ns"
@@ -161,5 +164,46 @@ echo "icp_supply_ua = $&icp_supply_ua"
 echo "lockwin_avg_v = $&lockwin_avg"
 echo "vcp_drift_mv = $&vcp_drift_mv"
 echo "vwin_settle_ns = $&vwin_settle_ns"
+
+* Net charge at the lowest and highest codes
+let qabs = abs(qnet_fc)
+set qworst = "$&qabs"
+foreach code 0 7
+  if $code = 0
+    alter vq0 0
+    alter vq1 0
+    alter vq2 0
+  end
+  if $code = 7
+    alter vq0 $&vsup
+    alter vq1 $&vsup
+    alter vq2 $&vsup
+  end
+  echo "pump: transient at code $code"
+  tran 40p 40n
+  meas tran qnet integ i(vsense) from=20n to=40n
+  let qcode = 1e15*qnet/10
+  echo "qnet_fc_code$code = $&qcode"
+  let prev = $qworst
+  if abs(qcode) > prev
+    let qabs = abs(qcode)
+    set qworst = "$&qabs"
+  end
+end
+echo "net_charge_fc = $qworst"
+
+* Preset release at code 7
+echo "pump: preset release at 10 ns, code 7"
+alterparam pre=1
+reset
+alter vq0 $&vsup
+alter vq1 $&vsup
+alter vq2 $&vsup
+tran 40p 20n
+meas tran vcp_held find v(vcp) at=9.9n
+meas tran vcp_rel_max max v(vcp) from=10n to=20n
+meas tran vcp_rel_min min v(vcp) from=10n to=20n
+let preset_jump_mv = 1e3*max(vcp_rel_max - vcp_held, vcp_held - vcp_rel_min)
+echo "preset_jump_mv = $&preset_jump_mv"
 .endc
 .end

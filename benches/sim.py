@@ -24,7 +24,10 @@ PORTS = ("vin vdd vss ref clk_p clk_n band0 band1 band2 band3 coarse0 coarse1 fi
 KICKS = "\n".join([
     "* start-up kicks, 100 ps current pulses into the tank and the ring",
     "ikicktank xtop.tank_n xtop.tank_p pulse(0 1m 20p 20p 20p 100p 1)",
-    "ikickring xtop.xilfd.ring1_n xtop.xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)"])
+    "ikickring xtop.xilfd.ring1_n xtop.xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)",
+    "* The dividers hold a balanced state unless they start from an unbalanced one",
+    ".ic v(xtop.xdiv1.master_p)=1.2 v(xtop.xdiv1.master_n)=0.8 v(xtop.xdiv2.master_p)=1.2 v(xtop.xdiv2.master_n)=0.8",
+    ".ic v(xtop.xdiv3.master_p)=1.2 v(xtop.xdiv3.master_n)=0.8"])
 
 
 class SimulationError(RuntimeError):
@@ -73,14 +76,13 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True):
         ".save " + " ".join(saved),
         ".option method=trap",
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
-        ".control",
-        "run",
-        f"write {raw.name}",
-        ".endc",
         ".end", ""]))
     print(f"{name}: simulating {stop * 1e9:.1f} ns", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+
+    # Batch mode writes the raw file as the run goes, so a long run can be followed from outside
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "-r", raw.name, deck.name], cwd=corner.folder,
+                          capture_output=True, text=True)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(text)
@@ -105,13 +107,11 @@ def top(codes, vco_en=1, preset=0):
     return "xtop " + " ".join(pins[port] for port in PORTS) + " txclk"
 
 
-def supplies():
-    return "\n".join([
-        "vvin vin 0 {vin}",
-        "vvdd vdd 0 {vdd}",
-        "* serializer clock load",
-        "cload_p clk_p 0 100f",
-        "cload_n clk_n 0 100f"])
+def supplies(clock_load=True):
+    lines = ["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}"]
+    if clock_load:
+        lines += ["* serializer clock load", "cload_p clk_p 0 100f", "cload_n clk_n 0 100f"]
+    return "\n".join(lines)
 
 
 def reference(edges, vdd, stop):

@@ -1,8 +1,9 @@
 * VCO tuning range bench
 .include ../blocks/vco.sp
-.include ../blocks/coil.sp
+.include ../blocks/tankcoil.sp
 .include ../blocks/outbuf.sp
 .include ../blocks/ilfd.sp
+.include ../blocks/bias.sp
 
 .param vdd=1.2
 .param vin=2.5
@@ -17,10 +18,25 @@ vsup supply vss {vdd18*vdd/1.2}
 rsup supply vdd18 0.5
 vvss vss 0 0
 vvin vin vss {vin}
+vvdd vdd vss {vdd}
 
-* Bias currents from the bias block
-iibv vin ib_vco 20u
-iibb vin ib_buf 20u
+* Bias block, fine code 16 for the ILFD
+vf0 fine0 vss 0
+vf1 fine1 vss 0
+vf2 fine2 vss 0
+vf3 fine3 vss 0
+vf4 fine4 vss {vdd}
+xbias vin vdd vss fine0 fine1 fine2 fine3 fine4 ib_vco ib_ilfd ib_div1 ib_div2 ib_div3 ib_c2c ib_cp ib_vwin ib_buf ib_ldo vref vmid vlo vhi vfine ready bias
+cw_fine vfine vss {20f*wire}
+
+* Sink the spare bias outputs as their blocks would
+xsink_div1 ib_div1 ib_div1 vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_div2 ib_div2 ib_div2 vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_div3 ib_div3 ib_div3 vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_c2c ib_c2c ib_c2c vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_cp ib_cp ib_cp vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_vwin ib_vwin ib_vwin vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsink_ldo ib_ldo ib_ldo vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Controls from the logic and the loop filter
 ven en vss {vdd}
@@ -35,7 +51,7 @@ ctun vtune vss 1p
 * Oscillator, coil and buffer
 vmvco vdd18 vdd18_vco 0
 xvco vdd18_vco vss ib_vco en vtune band0 band1 band2 band3 tank_p tank_n vco
-xcoil tank_p tank_n vdd18_vco vss coil
+xcoil tank_p tank_n vdd18_vco vss tankcoil
 vmbuf vdd18 vdd18_buf 0
 xbuf vdd18_buf vss ib_buf tank_p tank_n clk_p clk_n outbuf
 
@@ -48,12 +64,8 @@ cw_tank_p tank_p vss {15f*wire}
 cw_tank_n tank_n vss {15f*wire}
 
 * Divide-by-3 at mid trim, loaded as by the first divider
-vvdd vdd vss {vdd}
-iibi vin ib_ilfd 20u
 vcoarse1 coarse1 vss {vdd}
 vcoarse0 coarse0 vss 0
-vfine vfine_src vss 0.6
-rfine vfine_src vfine 10k
 xilfd vdd18 vdd vss ib_ilfd tank_p tank_n coarse0 coarse1 vfine div3_p div3_n ilfd
 cdiv_p div3_p vss 20f
 cdiv_n div3_n vss 20f

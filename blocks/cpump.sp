@@ -29,6 +29,9 @@ xbd ib ib sb vss sg13_lv_nmos w=3.3u l=1u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 * Series switch matching the bank's own source switches
 xbs sb vdd vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u
 
+* Invert preset
+xpre presetb preset vdd vss sg13g2_inv_1
+
 * Down current bank, 10 uA a finger
 * Every bank finger is 1.65u wide so that the replica scales by finger count alone
 * 14 fixed fingers give 140 uA
@@ -55,18 +58,46 @@ xq3 rd3 icp2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.4p ad=1.4p ps=10u pd=10
 * Up source, gate set by the matching loop
 * 88u at L=0.5u carries 280 uA at |Vgs| 0.55 V and stays saturated with 0.15 V across it
 xup sp vbp vdd vdd sg13_lv_pmos w=88u l=0.5u ng=8 as=15p ad=15p ps=110u pd=110u
+
 * Replica up source at half, same finger width
 xur rp vbp vdd vdd sg13_lv_pmos w=44u l=0.5u ng=4 as=7.5p ad=7.5p ps=55u pd=55u
 
+* Drive the up steering gates make-before-break
+* These gates fall fast and rise slowly, so both switches conduct while the current changes path.
+* Any gap lets the up source charge sp, and that charge lands on out.
+* 2u pulls about 40 fF of switch gate below the 0.37 V turn-on point in 50 ps (700 uA)
+xkud_n gud upb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The out side is a NAND with presetb, 2.5u over an 8u foot to act like the 2u single device
+xkuo_n guo up kuo vss sg13_lv_nmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xkuo_g kuo presetb vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* 0.6u (100 uA) needs about 130 ps to lift the same gate past 0.37 V, so the outgoing switch stays on
+xkuo_p guo up vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xkud_p gud upb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Minimum size holds the out switch off during preset
+xkuo_h guo presetb vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * Up steering
 * 16u keeps the drop near 60 mV at 280 uA, the headroom left at out = 0.85 V and vdd = 1.14 V
-xsu1 out upb sp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.1p ad=3.1p ps=21u pd=21u
-xsu2 dump up sp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.1p ad=3.1p ps=21u pd=21u
+xsu1 out guo sp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.1p ad=3.1p ps=21u pd=21u
+xsu2 dump gud sp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.1p ad=3.1p ps=21u pd=21u
+
+* Drive the down steering gates make-before-break
+* The NMOS switches conduct only above about 0.8 V, so these gates rise fast and fall slowly.
+* 2u (350 uA) lifts about 15 fF of switch gate past 0.8 V in 35 ps
+xkdd_p gdd dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The out side is a NOR with preset. 2.3u under an 8u head was trimmed for zero net charge at code 3.
+xkdo_p gdo dnb kdo vdd sg13_lv_pmos w=2.3u l=0.13u as=0.782p ad=0.782p ps=5.28u pd=5.28u
+xkdo_g kdo preset vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+* Minimum width (50 uA) takes about 110 ps to pull the gate below 0.8 V
+xkdo_n gdo dnb vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xkdd_n gdd dn vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Minimum size holds the out switch off during preset
+xkdo_h gdo preset vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Down steering
 * 6u gives the same drop as the up side with twice the mobility
-xsd1 out dn sn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=8u pd=8u
-xsd2 dump dnb sn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=8u pd=8u
+xsd1 out gdo sn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=8u pd=8u
+xsd2 dump gdd sn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.2p ad=1.2p ps=8u pd=8u
 
 * Replica switches, always on, half the steering switches
 xrsu rep vss rp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.6p ad=1.6p ps=10u pd=10u
@@ -88,8 +119,8 @@ xbuf vdd vss ib pb out dump dump cpump_ota
 xcdump dump vss cap_cmim w=36.5u l=36.5u
 
 * Preset switch to vmid
-* 10u and 20u give about 40 ohm, a few mV at full pump current
-xpre presetb preset vdd vss sg13g2_inv_1
+* Both sources keep running into dump during preset, so the matching loop needs no recovery at release.
+* 10u and 20u give about 450 ohm at mid-rail, enough once both out switches are off
 xtn out preset vmid vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2p ad=2p ps=14u pd=14u
 xtp out presetb vmid vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4p ad=4p ps=26u pd=26u
 
@@ -97,5 +128,9 @@ xtp out presetb vmid vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4p ad=4p ps=26u pd=2
 cw_out out vss {20f*wire}
 cw_dump dump vss {10f*wire}
 cw_vbp vbp vss {10f*wire}
+cw_guo guo vss {3f*wire}
+cw_gud gud vss {3f*wire}
+cw_gdo gdo vss {3f*wire}
+cw_gdd gdd vss {3f*wire}
 
 .ends cpump

@@ -75,7 +75,7 @@ xr1p switch1_p vss vss rppd w=0.5u l=40u
 xr1n switch1_n vss vss rppd w=0.5u l=40u
 
 * Add the fixed load
-* 85 fF a side puts the top code near 1.5 times the typical frequency
+* 85 fF a side sets the top code at 1.7 times the typical frequency
 xcfp out_p vss cap_cmim w=7.53u l=7.53u
 xcfn out_n vss cap_cmim w=7.53u l=7.53u
 

@@ -6,15 +6,15 @@ xfref qup qupn ref vdd rstd vdd vss sg13g2_dfrbp_1
 xffb qdn qdnn fb vdd rstd vdd vss sg13g2_dfrbp_1
 
 * Drive the pump switches
-* inv_2 drives 16 um of pump switch gate plus wire in about 20 ps
-xupo up qupn vdd vss sg13g2_inv_1
-xupb upb qup vdd vss sg13g2_inv_4
-xdno dn qdnn vdd vss sg13g2_inv_1
-xdnb dnb qdn vdd vss sg13g2_inv_4
+* inv_2 drives the pump's local switch drivers and the lock-window gates
+xupo up qupn vdd vss sg13g2_inv_2
+xupb upb qup vdd vss sg13g2_inv_2
+xdno dn qdnn vdd vss sg13g2_inv_2
+xdnb dnb qdn vdd vss sg13g2_inv_2
 
 * Reset both flip-flops
 xrst rstn up dn vdd vss sg13g2_nand2_1
-* Two inverters in the reset path hold the overlap above 150 ps at ff_cold to avoid a dead zone
+* The flip-flop reset path alone gives over 300 ps of overlap at ff_cold, and two inverters add margin against a dead zone
 xrdl1 rstd1 rstn vdd vss sg13g2_inv_1
 xrdl2 rstd rstd1 vdd vss sg13g2_inv_1
 

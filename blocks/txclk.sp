@@ -10,7 +10,7 @@ xldo vin vdd vss ib_ldo vref vdd18 pgood ldo
 
 * oscillator, coil and output buffer
 xvco vdd18 vss ib_vco vco_en vtune band0 band1 band2 band3 tank_p tank_n vco
-xcoil tank_p tank_n vdd18 vss coil
+xcoil tank_p tank_n vdd18 vss tankcoil
 xbuf vdd18 vss ib_buf tank_p tank_n clk_p clk_n outbuf
 
 * divide by 3 x 2 x 2 x 2

@@ -126,8 +126,13 @@ in ``signoff/pending`` under the key named in the last column.
      - The trim search visits codes that run the ring near 6.2 GHz at a fast corner, while div2 is held only to
        4.3 GHz and cml2cmos to 500 MHz, so an overdriven divider can drop cycles and steer the search to code 127.
      - blocks calibration at a fast corner
-     - The divider chain must count correctly up to the highest ring frequency that the search visits at each corner.
-     - div2 bench sweeps the input frequency and prints the highest that divides by 8 correctly at each corner.
+     - Still open. The divider chain must count correctly up to the highest ring frequency that the search visits
+       at each corner. The div2 bench divides correctly up to 5.5 GHz at tt, 4.3 GHz at ss_hot and 6.0 GHz at
+       ff_cold, while the ilfd bench puts the trim range at 2.73 to 6.73 GHz at tt and 3.76 to 9.47 GHz at ff_cold
+       (schematic). The first probe of the search (code 64) can therefore lie beyond what the dividers count at
+       ff_cold. A faster first divider, or a search order that starts from the slow end of the range, is needed.
+     - div2 bench (fin_max_ghz at each corner) and ilfd bench (trim_low_ghz, trim_high_ghz). Listed as review-s2
+       in signoff/pending.
    * - S3
      - At ss_hot with a 510.4 MHz reference the first band probe can sit 5.6% below target, outside the lock range.
        The logic learns that the count is invalid but not which way to go, and the plan defines no next step.

@@ -124,6 +124,27 @@ These figures come from the model, printed by `python3 -m model.loop` with Icp o
 With `--icp 400e-6` the same command gives a crossover of 5.02 MHz, 1.88 times the default, because abs(L)
 falls slightly faster than 1/f around crossover.
 
+## Figures for the drawn filter
+
+The defaults are the filter of the first plan. The drawn filter (`blocks/lpf.sp`) has C1 of 200 pF and C2 of
+2.0 pF, which shortens the settling tail after a phase step (see `doc/notes/lpf-settling-tail.md`). These figures
+come from the model, printed by
+`python3 -m model.loop --icp 200e-6 --kvco 350e6 --c1 200e-12 --c2 2e-12 --cycles 125`, whose lock error is taken
+over the last 50 cycles of a 125-cycle (0.25 us) run.
+
+| Figure | Value |
+|---|---|
+| crossover_mhz | 2.628 MHz |
+| phase_margin_deg | 68.96 deg |
+| loop_bw_mhz | 3.946 MHz |
+| peaking_db | 0.367 dB |
+| error_transfer_10mhz | 1.162 |
+| sij_ps | 0.5779 ps |
+| lock_error_ps | 9.956 ps |
+
+The loop bench takes Icp and Kvco from its own transistor runs at the corner and the filter values of the drawn
+filter at their typical values.
+
 ## Limitations
 
 The model is linear in the pump charge and leaves out the following:

@@ -6,8 +6,8 @@ With the first three-segment varactor, the four coarse bands did not overlap at 
 
 ## Cause
 
-One coarse step (bit 0, 50 fF a side) added more capacitance than the whole fine range of the varactors, about 0.050 against 0.047 in units of 1/f (1/GHz).
+One coarse step (bit 0, 50 fF a side) added more capacitance than the whole fine range of the varactors, 0.049 to 0.053 against 0.045 to 0.049 in units of 1/f (1/GHz).
 
 ## Fix
 
-The varactors were enlarged by 28% and bit 0 set to 56 fF, so that the fine range is about 15% wider than a coarse step. With the four-segment varactor, the bands overlap by 5% to 7% at tt, for example band 0 ending at 3.43 GHz and band 1 starting at 3.26 GHz.
+The varactors were enlarged by 28% and bit 0 set to 56 fF, so that the fine range is about 30% wider than a coarse step (0.069 against 0.052 in band 1 at tt). With the four-segment varactor and the final coarse caps, the bands overlap by 6% to 8% at tt, for example band 0 ending at 3.41 GHz and band 1 starting at 3.21 GHz.

@@ -10,4 +10,8 @@ An inversion-mode varactor goes from depletion to inversion over about 0.2 V of 
 
 ## Fix
 
-The varactor on each node is split into four segments. Each segment is AC-coupled to the ring node through cap_cmim and its gate is biased from its own tap of a ladder on vdd18 (0.33, 0.44, 0.55 and 0.66 of vdd18), while every body sits on vfine. Each segment then makes its transition over a different quarter of the vfine range. With three segments, a sweep of every code in band 1 at tt gave steps from 0.21% to 0.98%. The four-segment design gives 0.96% at the calibrated code at tt and 0.76% at ff_cold, but about 1.2% in the fastest band at ss_hot (see the datasheet figures of the ilfd bench).
+The varactor on each node is split into four segments. Each segment is AC-coupled to the ring node through cap_cmim and its gate is biased from its own tap of a ladder on vdd18 (0.33, 0.44, 0.55 and 0.66 of vdd18), while every body sits on vfine. Each segment then makes its transition over a different quarter of the vfine range. With three segments, a sweep of every code in band 1 at tt gave steps from 0.21% to 0.98%.
+
+## Remaining miss
+
+With four segments and the final coarse sizes, the step next to the calibrated code is 1.10% at tt (code 68), 1.08% at ss_hot (code 111) and 0.69% at ff_cold (code 9), from the corner runs of benches/ilfd.sp (schematic). The segment transitions are still narrower than their 0.19 V spacing, so the step size ripples by about 1.4 times along a band. The lock range (more than 10% each way at every corner) covers the extra 0.1% with wide margin.

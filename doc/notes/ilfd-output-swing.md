@@ -6,8 +6,8 @@ The first ring (10 um loads, Nx=1 pairs, 100 fF output coupling) gave only 240 m
 
 ## Cause
 
-A source-follower load gives a small-signal resistance of 1/gm, so at a fixed tail current the swing is set by the load overdrive. The 10 um loads ran at about 0.2 V overdrive. The 100 fF coupling also lost a third of the ring swing into the 30 fF of divider input and wiring.
+A source-follower load gives a small-signal resistance of 1/gm, so at a fixed tail current the swing is set by the load overdrive. The 10 um loads ran at about 0.25 V overdrive. The 100 fF coupling also lost almost a quarter of the ring swing into the 30 fF of divider input and wiring.
 
 ## Fix
 
-The loads are 5 um (overdrive near 0.3 V). This lowers the ring common mode by about 50 mV, so the pairs are Nx=2, which recovers 18 mV of Vbe and keeps the tail above 0.15 V at ff_cold. The output coupling is 250 fF, which passes about 90% of the ring swing. The output is now 338 mV at the calibrated code at tt and 340 mV at ff_cold.
+The loads are 5 um (overdrive 0.36 V at tt). This lowers the ring common mode by about 0.1 V, to 0.99 V at tt, so the pairs are Nx=2 to recover about 18 mV of Vbe, and the tail is 120 um wide so that it still carries 1.08 mA with 0.17 V across it. The output coupling is 250 fF, which passes about 90% of the ring swing. At the calibrated code, loaded by the first div2, the output is now 362 mV at tt, 380 mV at ss_hot and 363 mV at ff_cold (benches/ilfd.sp, schematic).

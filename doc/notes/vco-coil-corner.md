@@ -10,4 +10,4 @@ ngspice keeps subcircuit names and parameters in one symbol table. Once a subcir
 
 ## Fix
 
-The coil takes its corner from `wire`, which moves with `coil` at every corner (0.9, 1.0 and 1.1 against 0.97, 1.0 and 1.03), as `1 + 0.3*(wire - 1)`. Note that a run which sets `coil` alone, without `wire`, has no effect on the coil. A lasting fix needs either a different name for the parameter or for the subcircuit.
+The coil subcircuit is named `tankcoil`, so the corner parameter `coil` keeps its own name and scales the inductance directly (0.97, 1.0 and 1.03 at ff_cold, tt and ss_hot). A scaling by `wire` served in the first cut and was dropped with the rename.

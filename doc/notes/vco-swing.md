@@ -10,4 +10,4 @@ The 4 mA tail drives a parallel tank resistance that grows with frequency and is
 
 ## Fix
 
-The coil was reduced to 0.4 nH, which lowers the tank resistance by a fifth, and the fixed tank capacitor was enlarged to keep the range. The full bench reports the peaks as `npn_vce_max_v` and `npn_vbc_max_v`.
+The coil was reduced to 0.4 nH, which lowers the tank resistance by a fifth, and the fixed tank capacitor was enlarged to keep the range. The base bias was later raised from 1.35 to 1.40 V after ss_hot showed 1.54 V, which lifts the emitters by the same amount. The full bench reports the peaks as `npn_vce_max_v` and `npn_vbc_max_v`. They are 1.50 V and 0.23 V at ss_hot, and 1.40 V and 0.55 V at ff_cold, where the colder junction tolerates the deeper forward bias (benches/vco.sp, schematic).

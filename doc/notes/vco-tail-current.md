@@ -10,4 +10,4 @@ The tail's gate-drain capacitance couples the emitter node, which moves at twice
 
 ## Fix
 
-The tail gate is fed from the diode through 20 kOhm and held by 1 pF. The ripple fell below 1 mV and the supply current fell by 0.12 mA in the same run. The VCO now draws 4.47 mA in band 0 at tt. The remaining excess over 4 mA grows with the swing and was not traced further.
+The tail gate is fed from the diode through 20 kOhm and held by 1 pF. The ripple fell below 1 mV and the supply current fell by 0.12 mA in the same run. The VCO now draws 4.55 mA in band 0 at tt, coil current included (benches/vco.sp, schematic). The remaining excess over 4 mA grows with the swing and was not traced further.

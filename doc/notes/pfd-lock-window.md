@@ -1,0 +1,21 @@
+# PFD lock window detector
+
+## Design
+
+The lock window flag (lockwin) comes from two kit flip-flops. Each is clocked by one of up or dn after a delay (a sg13g2_dlygate4sd1_1 and two inverters) and samples the complement of the other side. If the other side has not risen by then, its flip-flop stores a one. The flag is the OR of the two flip-flops, so it holds for a whole reference cycle and is updated once a cycle.
+
+| Corner | Flagged at | Not flagged at |
+|---|---|---|
+| tt | 120 ps either way | 100 ps either way |
+| ff_cold | 80 ps either way | 0 ps |
+| ss_hot | none up to 150 ps | 150 ps either way |
+
+These figures come from the schematic, in a phase-offset sweep of the pfd alone at each corner with 25 fF stand-ins for the pump's switch gates. Note that the threshold follows the gate delay of the corner, so it misses 100 ps at ff_cold (too low) and at ss_hot (above 150 ps). In lock the loop sits near zero offset at every corner, so the flag stays quiet there, but a slow loss of phase at ss_hot is flagged later than intended.
+
+## Failure 1: no flag below 300 ps
+
+The first detector took up XOR dn, delayed it through an inverter chain and ANDed the two, then caught the result in a flip-flop. In the tt sweep it never flagged an offset of 300 ps or less. The up and dn edges are about 150 ps from 10% to 90% with the pump load, so the XOR output of a 160 ps difference peaked at 0.75 V and never switched the AND gate. The sampling detector above replaced it, because it compares levels at a clock edge and does not depend on a narrow pulse surviving a gate.
+
+## Failure 2: flag stuck high at zero offset
+
+With only two inverters in the sampling clock path, the flag stayed high at every offset in the tt sweep, including zero. The sampled complement (dnb) settles one gate after dn, and two inverters gave less delay than that plus the flip-flop's own setup time, so every sample read a stale one. Adding the delay cell in front of the inverters moved the threshold to between 100 and 120 ps at tt.
