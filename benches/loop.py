@@ -21,6 +21,10 @@ PERIOD = 1 / FREF
 STEP_SIZE = 200e-12
 LOOP_STOP = 0.25e-6
 CYCLES = 10
+
+# The pump's matching loop and the dividers' coupling capacitors settle from the operating point over the first
+# reference cycles, which would otherwise show as a correction that no phase error asked for
+SETTLING_CYCLES = 10
 CYCLE_OFFSET = 50e-12
 
 # The divider chain's coupling capacitors settle over the first 40 ns after the ring starts
@@ -38,28 +42,30 @@ def filter_preset(volts):
 
 
 def feedback_grid(corner, codes):
-    """Feedback edges with vctrl held at its final value and no reference, fitted to a regular grid."""
+    """Reference-period grid on the feedback edges of a run with vctrl held at its final value and no reference."""
     body = "\n".join([supplies(), quiet_reference(), top(codes, vco_en=1, preset=1),
                       f"vforce xtop.vtune 0 {codes.vtune:.4f}", KICKS])
     waves, _ = simulate(corner, "feedback", body, ["v(fb)"], 12e-9, VCO_STEP)
     edges = crossings(waves["time"], waves["v(fb)"], corner.vdd / 2, "rise")
     if len(edges) < 4:
         raise SimulationError(f"the feedback divider gave {len(edges)} rising edges in 12 ns")
-    period = np.mean(np.diff(edges[-3:]))
-    grid = edges[-1] + period * np.arange(-len(edges) - 1, 400)
+
+    # Anchor a 500 MHz grid on the last edge. The divider delay still drifts while its coupling capacitors
+    # settle, so the edges themselves are not periodic yet and their spacing must not set the reference.
+    grid = edges[-1] + PERIOD * np.arange(-len(edges) - 1, 400)
 
     # Start the reference after the first feedback edge, which the start-up of the ring and dividers places off
     # the grid, so that the phase detector pairs every later edge with its own
     grid = grid[grid > edges[0]]
-    worst = max(abs(edge - grid[np.argmin(abs(grid - edge))]) for edge in edges)
-    print(f"feedback: first edge {edges[0] * 1e9:.3f} ns, period {period * 1e12:.2f} ps, "
-          f"largest departure from the grid {worst * 1e12:.1f} ps", flush=True)
-    return grid, period
+    worst = max(abs(edge - grid[np.argmin(abs(grid - edge))]) for edge in edges[1:])
+    print(f"feedback: first edge {edges[0] * 1e9:.3f} ns, mean period {np.mean(np.diff(edges[1:])) * 1e12:.2f} ps, "
+          f"largest departure from the 500 MHz grid {worst * 1e12:.1f} ps", flush=True)
+    return grid
 
 
 def loop_run(corner, codes):
     """The whole transistor loop from preset codes and vctrl, with a reference phase step at the start."""
-    grid, _ = feedback_grid(corner, codes)
+    grid = feedback_grid(corner, codes)
     edges = grid[:int(LOOP_STOP * FREF) + 2] + STEP_SIZE
     body = "\n".join([supplies(), reference(edges, corner.vdd, LOOP_STOP), top(codes), KICKS, filter_preset(codes.vtune)])
     saved = ["v(ref)", "v(fb)", "v(xtop.vtune)", "v(xtop.vcp)", "v(xtop.xlpf.nz)"]
@@ -129,35 +135,43 @@ def model_run(corner):
 
 
 def cycles_run(corner, codes):
-    """Ten reference cycles started in lock, with the feedback 50 ps late."""
-    grid, _ = feedback_grid(corner, codes)
-    stop = grid[0] + (CYCLES + 1.5) * PERIOD
-    edges = grid[:CYCLES + 3] - CYCLE_OFFSET
+    """Ten reference cycles in lock on transistors, after ten that let the operating point settle."""
+    grid = feedback_grid(corner, codes)
+    total = SETTLING_CYCLES + CYCLES
+    stop = grid[0] + (total + 1.5) * PERIOD
+    edges = grid[:total + 3] - CYCLE_OFFSET
     netlist = "\n".join([read_netlist(str(corner.netlist)), read_netlist(str(ROOT / "blocks/txclk.sp")), top(codes)])
     devices = [device for device in flatten(netlist, "xtop") if device[1].lower() in LV_DEVICES]
     nodes = sorted({node for _, _, pins in devices for node in pins if node != "0"})
     body = "\n".join([supplies(), reference(edges, corner.vdd, stop), top(codes), KICKS, filter_preset(codes.vtune)])
-    saved = ["v(ref)", "v(fb)", "v(clk_p)", "v(clk_n)", "v(xtop.tank_p)", "v(xtop.tank_n)", "i(vvin)", "i(vvdd)",
-             *(f"v({node})" for node in nodes)]
+    saved = ["v(ref)", "v(fb)", "v(clk_p)", "v(clk_n)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.xlpf.nz)", "i(vvin)",
+             "i(vvdd)", *(f"v({node})" for node in nodes)]
     waves, seconds = simulate(corner, "cycles", body, saved, stop, VCO_STEP)
     time = waves["time"]
     print(f"step_cost_ms = {seconds / len(time) * 1e3:.3f}")
 
-    # Count VCO cycles between feedback edges
-    fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
+    # Judge the last ten reference cycles
+    ref = crossings(time, waves["v(ref)"], corner.vdd / 2, "rise")
+    if len(ref) < total + 1:
+        raise SimulationError(f"the run holds {len(ref)} reference edges, fewer than {total + 1}")
+    judged = ref[SETTLING_CYCLES:total + 1]
+    start, end = judged[0], judged[-1]
+
+    # Count VCO cycles in each reference cycle
     tank = crossings(time, differential(waves["v(xtop.tank_p)"], waves["v(xtop.tank_n)"]), 0.0, "rise")
-    counts = cycle_counts(fb, tank)
+    counts = cycle_counts(judged, tank)
     print(f"VCO cycles a reference cycle: {' '.join(str(count) for count in counts)}", flush=True)
     print(f"count_error = {count_error(counts, N)}")
 
     # Judge the pump's correction by the charge on C1
-    ref = crossings(time, waves["v(ref)"], corner.vdd / 2, "rise")
-    _, errors = pair_edges(ref, fb)
-    start, end = ref[0], ref[min(len(ref), CYCLES + 1) - 1]
+    fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
+    at, errors = pair_edges(ref, fb)
+    inside = (at >= start) & (at < end)
     integral = waves["v(xtop.xlpf.nz)"]
     change = np.interp(end, time, integral) - np.interp(start, time, integral)
-    print(f"phase error {np.mean(errors) * 1e12:.1f} ps, C1 moved {change * 1e6:.1f} uV over the run", flush=True)
-    print(f"correction_sign = {correction_sign(np.mean(errors), change, +1)}")
+    print(f"phase error {np.mean(errors[inside]) * 1e12:.1f} ps, C1 moved {change * 1e6:.1f} uV over the ten cycles",
+          flush=True)
+    print(f"correction_sign = {correction_sign(np.mean(errors[inside]), change, +1)}")
 
     # Power of both inputs over whole reference cycles
     vin_power = supply_power(time, corner.vin, waves["i(vvin)"], start, end)
@@ -165,6 +179,7 @@ def cycles_run(corner, codes):
     print(f"vin {vin_power * 1e3:.2f} mW, vdd {vdd_power * 1e3:.2f} mW", flush=True)
     print(f"power_mw = {(vin_power + vdd_power) * 1e3:.3f}")
 
+    # Stress over the whole run, start-up included
     volts, device, pair = lv_stress(devices, waves)
     print(f"largest lv stress {volts:.3f} V on {device} between {pair[0]} and {pair[1]}", flush=True)
     print(f"lv_stress_v = {volts:.4f}")

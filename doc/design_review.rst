@@ -141,12 +141,15 @@ in ``signoff/pending`` under the key named in the last column.
        locks gives the VCO's direction, and the trim is restored. The extra windows are budgeted within 20 us.
      - cocotb case with the first probe outside the lock range (pending: logic).
    * - S4
-     - Codes calibrated at -40 C are not shown to hold lock at 125 C. The ring's drift over 165 C can exceed the 4.5%
+     - Codes calibrated at -40 C are not shown to hold lock at 125 C. The ring's drift over 165 C can exceed the
        lock range, and the restart interrupts the transmit clock for over 10 us.
      - loses lock in service
-     - A bench calibrates the trim at each temperature end and holds the code at the other. Compensation of the
-       ring's bias or trim tracking in lock follows from its result.
-     - ilfd temperature-hold run (pending, see signoff/pending).
+     - Still open. The case holds: trimmed at -40 C and held at 125 C, the ring slows by 16.3% and no longer locks to
+       a 12.25 GHz VCO, while it still locks at 11.75 and 12.0 GHz. Trimmed hot and held cold, it locks at every
+       point (tt run of benches/ilfd_hold.sp, schematic). Temperature compensation of the ILFD bias or trim tracking
+       in lock is needed.
+     - benches/ilfd_hold.sp, described in doc/notes/ilfd-temperature-hold.md. Listed as review-s4 in
+       signoff/pending.
    * - S5
      - A 400 ns window holds 100 counts of fb/2 (1% a count). Three trim codes move a free-running ring by about
        2%, so true counts of 100.5 and 102.4 read as 101 and 102 and a free-running ring passes as locked.

@@ -23,11 +23,32 @@ them with every other open item.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written netlists with estimated wire loads) or from the model
+with parameters taken from transistor runs at the same corner. No block is drawn yet, so no figure comes from an
+extracted layout. The runs are the `signoff run` of `signoff/txclk.toml`, bench by bench, at the corners tt,
+ss_hot (slow, 125 C, low supplies) and ff_cold (fast, -40 C, high supplies).
 
-Figures come from the runs named in the table. "Schematic" means the hand-written netlists with estimated wire
-loads; no block is drawn yet, so no figure comes from an extracted layout. The loop's own model is in `model/` and
-is described in `doc/model.md`.
+| Row (specification limit) | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|
+| Output range, every corner covers 11.75 to 12.25 GHz | 10.93 to 13.08 GHz | 10.28 to 12.34 GHz | 11.68 to 13.83 GHz | vco bench, schematic |
+| Band overlap, at least 25% | 43.2% | 34.1% | 40.8% | vco bench, schematic |
+| ILFD lock at its calibrated code covers 11.75 to 12.25 GHz | 10.83 to 13.24 GHz (code 69) | 10.78 to 13.18 GHz (code 111) | 10.79 to 13.18 GHz (code 10) | ilfd bench, schematic; the search stops at 10% either way |
+| ILFD lock, 4 mismatch samples | 3 samples pass, 1 aborted | | | ilfd bench, schematic |
+| Loop bandwidth, 2.8 to 5.2 MHz in every band that serves the range | 3.88 to 4.24 MHz | 3.95 to 4.28 MHz | 3.71 to 4.12 MHz | model bench: model with Icp, Kvco and filter from transistor runs |
+| Phase margin, at least 55 deg | 68.1 to 69.2 deg | 65.1 to 66.3 deg | 70.8 to 71.8 deg | model bench, as above |
+| Regulator output, 1.71 to 1.89 V at 0 and 20 mA | 1.797 to 1.804 V | 1.799 to 1.818 V | 1.792 to 1.797 V | ldo bench, schematic |
+| Regulator phase margin, at least 45 deg | 60.4 deg | 57.9 deg | 62.1 deg | ldo bench, schematic |
+| lv device stress while vin ramps, at most 1.5 V | 1.20 V | 1.14 V | 1.26 V | ldo bench, schematic |
+LOOP_ROWS
+| Random jitter, supply-induced jitter, lock time, reference spur | not measured yet | | | listed in signoff/pending |
+
+The pump bench (schematic) gives a net charge of 0.45, 0.40 and 0.91 fC per reference cycle at zero phase offset and
+an up/down match within 0.43, 2.8 and 1.7% over 0.30 to 0.85 V at tt, ss_hot and ff_cold. The ILFD stays locked when
+it is trimmed at 125 C and held at -40 C, but not when it is trimmed at -40 C and held at 125 C with the VCO at
+12.25 GHz (tt run of `benches/ilfd_hold.sp`, schematic, see `doc/notes/ilfd-temperature-hold.md`).
+
+The loop's own model is in `model/` and is described in `doc/model.md`. The calibration rules are in
+`doc/calibration.md`, and the design review with its cases in `doc/design_review.rst`.
 
 ## Setting up
 

@@ -48,6 +48,16 @@ times before a failure flag stays set.
 
 ## Codes picked on transistors
 
-| Corner | Trim | Band | icp | vctrl (V) | Kvco (MHz/V) | Run |
+These codes were picked by `benches/calibrate.py` in the cycles and loop benches at each corner (schematic). Kvco is
+the local slope at the locking vctrl, where the varactor is steepest, so the pump-current rule reaches its lowest code
+at every corner.
+
+| Corner | Trim | Ring at trim (GHz) | Band | vctrl (V) | Kvco (MHz/V) | icp |
 |---|---|---|---|---|---|---|
-CODES_TABLE
+| tt | 69 | 4.012 | 6 | 0.497 | 601 | 0 |
+| ss_hot | 108 | 4.003 | 1 | 0.479 | 615 | 0 |
+| ff_cold | 17 | 4.010 | 13 | 0.615 | 563 | 0 |
+
+With icp at code 0 (140 uA), Icp x Kvco is about 20% above its nominal product near the locking point, and the loop
+bandwidth rises accordingly. Averaged over the pump window, Kvco is 370 to 470 MHz/V and the model bench picks codes 1
+and 2 (see the README).
