@@ -81,6 +81,7 @@ def loop_run(corner, codes):
     print(f"phase error at the start {errors[0] * 1e12:.1f} ps, at the end {errors[-1] * 1e12:.1f} ps; "
           f"{len(errors)} reference cycles written to {table.name}", flush=True)
     print(f"lock_error_ps = {lock_error(ref, fb, last=50) * 1e12:.3f}")
+    print(f"loop_cpu_s = {seconds:.0f}")
 
     # Compare with the model from the state after the dividers' coupling has settled
     up, down = pump_current(corner, codes.icp, codes.vtune)

@@ -39,7 +39,13 @@ ss_hot (slow, 125 C, low supplies) and ff_cold (fast, -40 C, high supplies).
 | Regulator output, 1.71 to 1.89 V at 0 and 20 mA | 1.797 to 1.804 V | 1.799 to 1.818 V | 1.792 to 1.797 V | ldo bench, schematic |
 | Regulator phase margin, at least 45 deg | 60.4 deg | 57.9 deg | 62.1 deg | ldo bench, schematic |
 | lv device stress while vin ramps, at most 1.5 V | 1.20 V | 1.14 V | 1.26 V | ldo bench, schematic |
-LOOP_ROWS
+| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 30.8 ps (not met) | | | loop bench at tt, whole transistor loop, schematic, 0.25 us |
+| Model against the transistor loop, at most 20% | 18.0% | | | loop bench at tt, model from 50 ns on |
+| VCO cycles a reference cycle, exactly 24 | 24 in nine cycles, 25 in one (not met) | 24 | 24 | cycles bench, ten cycles after ten of settling, schematic |
+| Pump correction of the right sign | right | right | right | cycles bench, schematic |
+| Power at typical, at most 60 mW | 44.3 mW | 36.6 mW | 52.8 mW | cycles bench (vin 39.7 mW, vdd 4.6 mW at tt), schematic |
+| lv device stress in lock, at most 1.5 V | 1.498 V | 1.404 V | 1.564 V (not met) | cycles bench, every sg13_lv device of the top level, schematic |
+| Clock swing into 100 fF a side, at least 500 mV | 1102 mV | 955 mV | 1200 mV | cycles bench, schematic |
 | Random jitter, supply-induced jitter, lock time, reference spur | not measured yet | | | listed in signoff/pending |
 
 The pump bench (schematic) gives a net charge of 0.45, 0.40 and 0.91 fC per reference cycle at zero phase offset and
