@@ -43,7 +43,7 @@ in ``signoff/pending`` under the key named in the last column.
      - misses supply_jitter
      - Pass device saturated with 0.1 V to spare at the trough (about 0.2 V dropout at 20 mA). PSRR is measured at
        the ss_hot trough.
-     - ldo bench (psrr_10mhz_db at ss_hot). model.sij_ps is pending until the model bench exists.
+     - ldo bench (psrr_10mhz_db at ss_hot). model.sij_ps is pending: the model bench does not print it yet.
    * - O5
      - A lowered local rail for the ILFD loads still leaves a load gate 1.58 V or more above a grounded bulk at
        ff_cold.
@@ -69,7 +69,7 @@ in ``signoff/pending`` under the key named in the last column.
      - Sixteen 800 ns windows for lock detection take 12.8 us, and the total reaches about 26 us against 20 us.
      - misses lock_time
      - Phase-based lock detection in 0.5 us. Counts serve only loss of lock.
-     - model.lock_time_us at every corner (pending: model bench and logic).
+     - model.lock_time_us at every corner (pending: the model bench prints it once the logic exists).
    * - M4
      - At ss_hot with a 510.4 MHz reference the trim lands on a high code, and the second count at code + 3 wraps to
        code 0, so every probe reads unlocked.
@@ -101,7 +101,7 @@ in ``signoff/pending`` under the key named in the last column.
      - Lock time recomputed with the first plan's windows is 27.1 us.
      - misses lock_time
      - Phase lock detection, 400 ns band windows and the vwin band step, for a total of 15.9 us.
-     - model.lock_time_us (pending: model bench and logic).
+     - model.lock_time_us (pending: the model bench prints it once the logic exists).
    * - B4
      - With 16 bands over 11.0 to 13.1 GHz the band overlap falls from 34% at typical to 27.5% at ss_hot, and to 19%
        with a 10% smaller varactor swing.

@@ -142,8 +142,8 @@ over the last 50 cycles of a 125-cycle (0.25 us) run.
 | sij_ps | 0.5779 ps |
 | lock_error_ps | 9.956 ps |
 
-The loop bench takes Icp and Kvco from its own transistor runs at the corner and the filter values of the drawn
-filter at their typical values.
+The loop and model benches take Icp and Kvco from their own transistor runs at the corner, and scale the drawn
+filter's values to the corner by a simulation of one R1 resistor and one C1 plate.
 
 ## Limitations
 
