@@ -152,7 +152,12 @@ while step lt nstep
     alter vf3 dc = $&level
     let level = vlogic*floor(rest/16)
     alter vf4 dc = $&level
-    tran 2.5p 7n 0 2.5p
+
+    * Run from a 1 fs first step, a hundredth of the print step
+    * The first step resets the induced gate noise branch of the rfmode varactors from its
+    * operating point value, which jolts their gates and the ring within a picosecond. Take
+    * that jolt in small steps, because a 25 fs first step stalled mismatch sample 3 at code 66.
+    tran 0.1p 7n 0 2.5p
     let vdiff = v(out_p) - v(out_n)
     let fr = 0
     meas tran ta when vdiff=0 rise=1 td=2.5n
@@ -240,6 +245,10 @@ alter vf4 dc = $&level
 let fc = 3*fcal
 let lock_low = fc
 let lock_high = fc
+let edge_low = 0
+let edge_high = 0
+let centre = 1
+let limit_pct = 5*lockstepsc
 let stress = 0
 let side = 1
 while side gt -2
@@ -258,7 +267,9 @@ while side gt -2
     let tstop = 5n + 54/ftest
     alter @vinjp[sin] = [ $&v18 $&vamp $&ftest 0 0 0 ]
     alter @vinjn[sin] = [ $&v18 $&vamp $&ftest 0 0 180 ]
-    tran $&tstep $&tstop 0 $&tstep
+
+    * Run from a 1 fs first step as in the free run
+    tran 0.1p $&tstop 0 $&tstep
 
     * Check that 16 ring cycles after 5 ns span 48 injection cycles
     let vdiff = v(out_p) - v(out_n)
@@ -302,6 +313,7 @@ while side gt -2
       if k eq 0
         let done = 1
         let side = -1
+        let centre = 0
         echo "ilfd: no lock at the centre"
       end
     end
@@ -319,8 +331,10 @@ while side gt -2
   end
   if side gt 0
     let lock_high = lastlock
+    let edge_high = unlocked gt 0
   else
     let lock_low = lastlock
+    let edge_low = unlocked gt 0
   end
   let side = side - 2
 end
@@ -335,7 +349,19 @@ echo "lock_low_ghz = $&lock_low_ghz"
 echo "lock_high_ghz = $&lock_high_ghz"
 echo "lock_below_pct = $&below_pct"
 echo "lock_above_pct = $&above_pct"
-echo "centre_offset_pct = $&offset_pct"
+
+* Print the centre only when both edges were found
+if centre gt 0
+  if edge_low + edge_high gt 1
+    echo "centre_offset_pct = $&offset_pct"
+  end
+  if edge_low eq 0
+    echo "ilfd: no lower lock edge, the search stopped at its -$&limit_pct% limit"
+  end
+  if edge_high eq 0
+    echo "ilfd: no upper lock edge, the search stopped at its +$&limit_pct% limit"
+  end
+end
 echo "lv_stress_v = $&stress"
 .endc
 
