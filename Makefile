@@ -3,18 +3,28 @@
 CORNER ?= tt
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-PYTHON ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python3
 export MPLBACKEND := Agg
 
+# Put the project's environment first, so that signoff's benches run its python3 too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: test pytest signoff pending loop cycles bench corners-loop corners-cycles plots clean
+
+# Build the Python environment from requirements.txt
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Tests and signoff, as CI runs them
 test: pytest signoff pending
 
-pytest:
+pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: $(VENV)/.installed
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -25,23 +35,23 @@ pending:
 	@cat signoff/pending
 
 # Whole transistor loop at one corner, and its plot
-loop:
+loop: $(VENV)/.installed
 	signoff sim signoff/txclk.toml loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py build/signoff/txclk doc/lock_$(CORNER).png "txclk lock at $(CORNER), whole transistor loop (schematic), loop bench"
+	$(PYTHON) benches/plot_lock.py build/signoff/txclk.sim.loop doc/lock_$(CORNER).png "txclk lock at $(CORNER), whole transistor loop (schematic), loop bench"
 
 # Ten reference cycles on transistors at one corner
-cycles:
+cycles: $(VENV)/.installed
 	signoff sim signoff/txclk.toml cycles --corner $(CORNER)
 
 # Any declared bench at one corner: make bench BENCH=vco CORNER=ss_hot
-bench:
+bench: $(VENV)/.installed
 	signoff sim signoff/txclk.toml $(BENCH) --corner $(CORNER)
 
 # Recorded long runs: the whole loop at every corner
-corners-loop:
+corners-loop: $(VENV)/.installed
 	@for corner in tt ss_hot ff_cold; do \
 	  signoff sim signoff/txclk.toml loop --corner $$corner | tee runs/loop_$$corner.log; \
 	done
 
 clean:
-	rm -rf build .pytest_cache
+	rm -rf build .pytest_cache $(VENV)
