@@ -53,6 +53,26 @@ def cycle_counts(ref_edges, osc_edges):
     return counts[complete]
 
 
+def cycle_advance(ref_edges, osc_edges):
+    """Oscillator cycles elapsed over each reference interval that the oscillator edges span.
+
+    The oscillator's phase at a reference edge is interpolated between its own edges, so an edge that crosses
+    a reference edge while the loop moves its phase by a few picoseconds does not count as a whole cycle."""
+    ref = increasing(ref_edges, "ref_edges", 2)
+    osc = increasing(osc_edges, "osc_edges", 2)
+
+    inside = (ref >= osc[0]) & (ref < osc[-1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two reference edges lie inside the oscillator edges")
+    times = ref[inside]
+    index = np.searchsorted(osc, times, side="right") - 1
+    phase = index + (times - osc[index]) / (osc[index + 1] - osc[index])
+    whole = np.diff(np.flatnonzero(inside)) == 1
+    if not np.all(whole):
+        raise MeasureError("the reference edges inside the oscillator edges are not consecutive")
+    return np.diff(phase)
+
+
 def count_error(counts, n=24):
     """Largest |count - n| in cycles."""
     values = finite_array(counts, "counts")

@@ -7,6 +7,7 @@ from measure import MeasureError
 from measure.phase import (
     correction_sign,
     count_error,
+    cycle_advance,
     cycle_counts,
     edge_errors,
     lock_error,
@@ -207,3 +208,39 @@ def test_trajectory_difference_on_every_other_cycle():
 def test_trajectory_difference_bad_input(t_b, e_b, step):
     with pytest.raises(MeasureError):
         trajectory_difference(INSTANTS, RESPONSE, t_b, e_b, step)
+
+
+def test_cycle_advance_in_lock_and_off_ratio():
+    print("24, 23 and 25 oscillator cycles a reference cycle")
+    assert cycle_advance(REF, oscillator(T_VCO)) == pytest.approx(np.full(99, 24.0), abs=1e-9)
+    assert cycle_advance(REF, oscillator(T_REF / 23)) == pytest.approx(np.full(99, 23.0), abs=1e-9)
+    assert cycle_advance(REF, oscillator(T_REF / 25)) == pytest.approx(np.full(99, 25.0), abs=1e-9)
+
+
+def test_cycle_advance_follows_a_slow_phase_slide():
+    print("the oscillator gains 4 ps a reference cycle while an edge crosses a reference edge")
+    slide = 4e-12
+    period = T_VCO * (1 - slide / T_REF)
+    osc = np.arange(REF[0] - 10e-12, REF[-1] + T_REF, period)
+    counts = cycle_counts(REF, osc)
+    assert count_error(counts) == 1
+    advance = cycle_advance(REF, osc)
+    assert advance == pytest.approx(np.full(99, 24 * T_VCO / period), rel=1e-9)
+    assert count_error(np.round(advance)) == 0
+
+
+def test_cycle_advance_sees_a_slipped_cycle():
+    print("one reference interval with a whole extra cycle")
+    offset = 0.3e-12
+    osc = np.concatenate([np.arange(offset, REF[40], T_VCO), np.arange(REF[40] + offset, REF[41], T_REF / 25),
+                          np.arange(REF[41] + offset, REF[-1] + T_REF, T_VCO)])
+    advance = cycle_advance(REF, osc)
+    assert round(advance[40]) == 25
+    assert round(advance[39]) == 24 and round(advance[41]) == 24
+    assert count_error(np.round(advance)) == 1
+
+
+@pytest.mark.parametrize("osc", [oscillator(T_VCO, start=REF[50] + 0.1e-9, stop=REF[51]), np.array([1e-9, 0.5e-9])])
+def test_cycle_advance_without_a_whole_interval(osc):
+    with pytest.raises(MeasureError):
+        cycle_advance(REF, osc)
