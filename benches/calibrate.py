@@ -1,9 +1,12 @@
 # Calibration codes at a corner
 
+from dataclasses import dataclass
+
 import numpy as np
 
 from benches.sim import FREF, TARGET, VCO_STEP, Codes, SimulationError, simulate, supplies
-from measure.edges import differential, frequency
+from measure.edges import crossings, differential, frequency
+from measure.netlist import flatten, read_netlist
 
 RING_STEP = 1 / (TARGET / 3) / 50
 RING_TARGET = 8 * FREF
@@ -19,6 +22,19 @@ ICP_KVCO = 200e-6 * 350e6
 TYPICAL_R1 = 5977.0
 TYPICAL_PLATE = 19.86e-12
 
+# The oscillators' bias networks settle over about 100 ns. Three windows of a 60 ns run give their end values.
+RAIL_STOP = 60e-9
+# The tank and the coil are left free: the coil ties them to the rail, and any preset across it would drive a
+# large current through it once the operating point is released
+RUNNING_BLOCKS = ("xbias", "xvco", "xbuf", "xilfd")
+RUNNING_NETS = ("div3_p", "div3_n")
+
+# The bias lines into the oscillators are diode nodes, but they carry only 20 uA, so a preset draws little. The
+# tail drains couple into them and move them by up to 6 mV once the oscillators run, which moves their currents.
+BIAS_LINES = ("ib_vco", "ib_ilfd", "ib_buf", "vfine")
+PASSIVE_MODELS = ("rppd", "cap_cmim", "r", "c")
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
 BIAS_OUTPUTS = ("ib_vco", "ib_ilfd", "ib_div1", "ib_div2", "ib_div3", "ib_c2c", "ib_cp", "ib_vwin", "ib_buf", "ib_ldo")
 
 
@@ -31,7 +47,7 @@ def bias(fine, used):
     return lines
 
 
-def oscillator(codes, vco_en, vtune):
+def oscillator(codes, vco_en, vtune, sense=False):
     """VCO, coil and buffer with their loads, the ILFD and its first divider, on the real bias and regulator.
 
     The node names are those of the top level, with the blocks instantiated one by one so that vctrl can be
@@ -43,7 +59,8 @@ def oscillator(codes, vco_en, vtune):
     return "\n".join([
         supplies(),
         *bias(codes.trim & 31, used),
-        "xldo vin vdd 0 ib_ldo vref vdd18 pgood ldo",
+        f"xldo vin vdd 0 ib_ldo vref {'vdd18_out' if sense else 'vdd18'} pgood ldo",
+        *(["* the rail's load current, read through a 0 V source", "vsense vdd18_out vdd18 0"] if sense else []),
         f"xvco vdd18 0 ib_vco {level[vco_en]} vtune {band} tank_p tank_n vco",
         "xcoil tank_p tank_n vdd18 0 tankcoil",
         "xbuf vdd18 0 ib_buf tank_p tank_n clk_p clk_n outbuf",
@@ -56,8 +73,8 @@ def oscillator(codes, vco_en, vtune):
         "cw_div3_n div3_n 0 {5f*wire}",
         "cw_div6_p div6_p 0 {25f*wire}",
         "cw_div6_n div6_n 0 {25f*wire}",
-        "* vctrl preset to vmid, or set by the deck",
-        "rvtune vmid vtune 2k" if vtune is None else f"vvtune vtune 0 {vtune:.4f}",
+        "* vctrl preset to vmid through the loop filter, or set by the deck",
+        *(["rpreset vmid vcp 2k", "xlpf vcp vtune 0 lpf"] if vtune is None else [f"vvtune vtune 0 {vtune:.4f}"]),
         "* start-up kicks, 100 ps current pulses into the tank and the ring",
         "ikicktank tank_n tank_p pulse(0 1m 20p 20p 20p 100p 1)",
         "ikickring xilfd.ring1_n xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)",
@@ -83,6 +100,92 @@ def vco_frequency(corner, band, trim, vtune=None):
     hertz = frequency(waves["time"], tank, 0.0, start=1.0e-9)
     print(f"band {band:2d}, vctrl {label}: VCO {hertz / 1e9:.4f} GHz", flush=True)
     return hertz
+
+
+@dataclass
+class RunningState:
+    """Node voltages of the running oscillators, averaged over whole VCO cycles, and the extra rail load."""
+    voltages: dict
+    load: float
+
+
+def settled(windows):
+    """The end value of a quantity that settles exponentially, from its averages over three equal windows."""
+    first, second, third = windows
+    change, last = second - first, third - second
+    if change == 0 or last / change <= 0 or last / change >= 0.9:
+        return third
+    return third + last * (last / change) / (1 - last / change)
+
+
+def held_nodes(devices):
+    """Nodes of the running blocks that only resistors, capacitors and MOS gates touch.
+
+    These hold their running charge on capacitors and draw little current when preset, so presetting them
+    leaves the operating point's supply current close to that of the free circuit."""
+    touched = {}
+    for _, model, pins in devices:
+        for index, node in enumerate(pins):
+            if model in PASSIVE_MODELS or (model in MOS_MODELS and index == 1):
+                touched.setdefault(node, True)
+            else:
+                touched[node] = False
+    # Add the thermal node of every bipolar, whose self-heating falls by up to 10 K once a pair switches
+    thermal = {f"{path}.t" for path, model, _ in devices if model == "npn13g2" and path.split(".")[0] in RUNNING_BLOCKS}
+    # Take every node of the bias block, whose filtered mirror lines follow the oscillators' coupling slowly
+    bias = {node for node in touched if node.startswith("xbias.")}
+    return sorted({node for node, quiet in touched.items()
+                   if (quiet and (node.split(".")[0] in RUNNING_BLOCKS or node in RUNNING_NETS)) or node in BIAS_LINES}
+                  | thermal | bias)
+
+
+def running_state(corner, codes):
+    """The state of the VCO, coil, buffer and ring once their bias networks have taken up their running charge.
+
+    The loads run from a source at the regulator's own output voltage for RAIL_STOP, so that only they move, and
+    each node's average is carried to its end value from three windows. The rail's extra load is that end
+    current less the current that the loads draw in an operating point with those nodes preset."""
+    body = oscillator(codes, vco_en=1, vtune=codes.vtune, sense=True)
+    waves, _ = simulate(corner, "rail_rest", body, ["i(vsense)", "v(vdd18)"], 10e-12, 1e-12, top_level=False)
+    volts = float(waves["v(vdd18)"][0])
+
+    # Run the loads from a source at that voltage
+    held = body.replace("vsense vdd18_out vdd18 0", f"vsense held vdd18 0\nvheld held 0 {volts:.5f}")
+    devices = flatten("\n".join([read_netlist(str(corner.netlist)), held]), "")
+    nodes = held_nodes(devices)
+    saved = ["i(vsense)", "v(tank_p)", "v(tank_n)", *(f"v({node})" for node in nodes)]
+    waves, _ = simulate(corner, "rail_running", held, saved, RAIL_STOP, 2 * VCO_STEP, top_level=False)
+    time = waves["time"]
+    tank = crossings(time, differential(waves["v(tank_p)"], waves["v(tank_n)"]), 0.0, "rise")
+
+    # Average over whole VCO cycles in three windows
+    bounds = []
+    for index in range(3):
+        inside = tank[(tank >= RAIL_STOP * (index + 1) / 4) & (tank <= RAIL_STOP * (index + 2) / 4)]
+        if len(inside) < 20:
+            raise SimulationError(f"the tank gave {len(inside)} rising crossings in window {index + 1} of the rail run")
+        bounds.append((inside[0], inside[-1]))
+
+    def average(name):
+        values = []
+        for low, high in bounds:
+            window = (time >= low) & (time <= high)
+            values.append(float(np.trapezoid(waves[name][window], time[window]) / (high - low)))
+        return settled(values)
+
+    voltages = {node: average(f"v({node})") for node in nodes}
+    running = average("i(vsense)")
+
+    # Draw the operating point with those nodes preset
+    preset = "\n".join([body, *(f".ic v({node})={value:.5f}" for node, value in voltages.items())])
+    waves, _ = simulate(corner, "rail_preset", preset, ["i(vsense)", "v(vdd18)"], 10e-12, 1e-12, top_level=False)
+    rest = float(waves["i(vsense)"][0])
+    load = running - rest
+    if not -2e-3 <= load <= 5e-3:
+        raise SimulationError(f"the rail's extra running load comes out at {load * 1e3:.3f} mA, outside -2 to 5 mA")
+    print(f"vdd18 at {volts:.4f} V: {len(nodes)} oscillator nodes preset, load {rest * 1e3:.3f} mA in the operating "
+          f"point, {running * 1e3:.3f} mA running, {load * 1e3:.3f} mA more", flush=True)
+    return RunningState(voltages=voltages, load=load)
 
 
 def successive_approximation(measure, width, target, rising):

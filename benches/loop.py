@@ -1,6 +1,9 @@
 # txclk loop and ten-cycle benches
 
+import functools
+import resource
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -8,27 +11,34 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import band_code, band_edges, calibrate, filter_scale, pump_code, pump_current, trim_code
-from benches.sim import FREF, KICKS, N, VCO_STEP, Corner, SimulationError, quiet_reference, reference, simulate, supplies, top
+from benches.calibrate import (calibrate, filter_scale, pump_code, pump_current, running_state, trim_code,
+                               vco_frequency)
+from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Corner, SimulationError, quiet_reference, reference, running_load,
+                         simulate, supplies, top)
 from measure import MeasureError
-from measure.edges import crossings, differential, peak_to_peak
+from measure.edges import crossings, differential, frequency, peak_to_peak
 from measure.netlist import LV_DEVICES, flatten, lv_stress, read_netlist
-from measure.phase import correction_sign, count_error, cycle_counts, lock_error, pair_edges, trajectory_difference
+from measure.phase import (correction_sign, count_error, cycle_advance, cycle_counts, lock_error, pair_edges,
+                           trajectory_difference)
 from model.loop import LoopParameters, closed_loop_bandwidth, phase_margin, phase_step_response
 from measure.power import supply_power
+from benches.tuning import PUMP_WINDOW, calibrated_lock, local_gain
 
 PERIOD = 1 / FREF
 STEP_SIZE = 200e-12
-LOOP_STOP = 0.25e-6
 CYCLES = 10
 
-# The pump's matching loop and the dividers' coupling capacitors settle from the operating point over the first
-# reference cycles, which would otherwise show as a correction that no phase error asked for
+# The step settles to a tail under 15 ps within 70 reference cycles in the model, and the last 50 are judged
+LOOP_STOP = 0.245e-6
+
+# The ten judged cycles start after ten in lock, and the reference leads by 50 ps so that the pump must act
 SETTLING_CYCLES = 10
 CYCLE_OFFSET = 50e-12
 
-# The divider chain's coupling capacitors settle over the first 40 ns after the ring starts
-SETTLED = 50e-9
+# Lock-point run: vctrl forced at two values, each held long enough for the ILFD to pull in
+FIRST_HOLD = 12e-9
+SECOND_HOLD = 6e-9
+LOCK_PROBE = 0.02
 
 # Output range served by the bands
 RANGE = (11.75e9, 12.25e9)
@@ -37,68 +47,119 @@ RANGE = (11.75e9, 12.25e9)
 FILTER = {"r1": 6.0e3, "c1": 200e-12, "c2": 2.0e-12, "r3": 2.0e3, "c3": 1.0e-12}
 
 
+@dataclass
+class LockPoint:
+    vtune: float
+    kvco: float
+    state: object
+    grid: np.ndarray
+
+
 def filter_preset(volts):
-    return f".ic v(xtop.vcp)={volts:.4f} v(xtop.vtune)={volts:.4f} v(xtop.xlpf.nz)={volts:.4f}"
+    return f".ic v(xtop.vcp)={volts:.5f} v(xtop.vtune)={volts:.5f} v(xtop.xlpf.nz)={volts:.5f}"
 
 
-def feedback_grid(corner, codes):
-    """Reference-period grid on the feedback edges of a run with vctrl held at its final value and no reference."""
-    body = "\n".join([supplies(), quiet_reference(), top(codes, vco_en=1, preset=1),
-                      f"vforce xtop.vtune 0 {codes.vtune:.4f}", KICKS])
-    waves, _ = simulate(corner, "feedback", body, ["v(fb)"], 12e-9, VCO_STEP)
-    edges = crossings(waves["time"], waves["v(fb)"], corner.vdd / 2, "rise")
+def running_preset(state):
+    """The oscillators' running state and the rail's extra load, for the operating point of a top-level deck.
+
+    KLU refuses a preset on a node that only compact-model resistors and capacitors reach, because it finds no
+    matrix element there, so each preset node also gets a 1 aF capacitor to ground."""
+    lines = ["* oscillator nodes at their running averages"]
+    for index, (node, volts) in enumerate(state.voltages.items()):
+        lines += [f".ic v(xtop.{node})={volts:.5f}", f"cpreset{index} xtop.{node} 0 1a"]
+    return "\n".join([*lines, running_load("xtop.vdd18", state.load)])
+
+
+def lock_point(corner, codes, klu=False):
+    """The vctrl that holds the VCO at N fref in the loop's own deck, its local gain, and a reference grid.
+
+    vctrl is forced at the calibrated value and then 20 mV away, with the oscillators and the rail preset to
+    their running state. The grid is anchored on the feedback edges of the first hold."""
+    state = running_state(corner, codes)
+    first = codes.vtune
+    second = first + (LOCK_PROBE if first < 0.7 else -LOCK_PROBE)
+    stop = FIRST_HOLD + SECOND_HOLD
+    force = f"vforce xtop.vtune 0 pwl(0 {first:.5f} {FIRST_HOLD - 0.1e-9:.4e} {first:.5f} {FIRST_HOLD:.4e} {second:.5f})"
+    body = "\n".join([supplies(), quiet_reference(), top(codes, vco_en=1, preset=1), force, KICKS,
+                      running_preset(state)])
+    waves, _ = simulate(corner, "lock_point", body, ["v(fb)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.vdd18)"],
+                        stop, VCO_STEP, klu=klu)
+    time = waves["time"]
+    tank = differential(waves["v(xtop.tank_p)"], waves["v(xtop.tank_n)"])
+    low = frequency(time, tank, 0.0, start=FIRST_HOLD - 8e-9, stop=FIRST_HOLD - 0.2e-9)
+    high = frequency(time, tank, 0.0, start=FIRST_HOLD + 2e-9, stop=stop)
+    kvco = (high - low) / (second - first)
+    if not np.isfinite(kvco) or kvco <= 0:
+        raise SimulationError(f"the VCO does not tune between {first:.4f} and {second:.4f} V in the loop's deck")
+    vtune = first + (TARGET - low) / kvco
+    rail = waves["v(xtop.vdd18)"]
+    drift = np.interp(FIRST_HOLD, time, rail) - np.interp(2e-9, time, rail)
+    print(f"lock point: {low / 1e9:.5f} GHz at {first:.4f} V, {high / 1e9:.5f} GHz at {second:.4f} V, "
+          f"{TARGET / 1e9:.3f} GHz at {vtune:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V there; "
+          f"vdd18 moved {drift * 1e3:+.2f} mV from 2 ns to {FIRST_HOLD * 1e9:.0f} ns", flush=True)
+
+    # Anchor a 500 MHz grid on the last feedback edge of the first hold
+    fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
+    edges = fb[fb < FIRST_HOLD]
     if len(edges) < 4:
-        raise SimulationError(f"the feedback divider gave {len(edges)} rising edges in 12 ns")
-
-    # Anchor a 500 MHz grid on the last edge. The divider delay still drifts while its coupling capacitors
-    # settle, so the edges themselves are not periodic yet and their spacing must not set the reference.
+        raise SimulationError(f"the feedback divider gave {len(edges)} rising edges in {FIRST_HOLD * 1e9:.0f} ns")
     grid = edges[-1] + PERIOD * np.arange(-len(edges) - 1, 400)
+    departures = [edge - grid[np.argmin(abs(grid - edge))] for edge in edges]
+    print(f"feedback: first edge {edges[0] * 1e9:.3f} ns, departures from the 500 MHz grid "
+          f"{' '.join(f'{value * 1e12:.1f}' for value in departures)} ps", flush=True)
 
-    # Start the reference after the first feedback edge, which the start-up of the ring and dividers places off
-    # the grid, so that the phase detector pairs every later edge with its own
-    grid = grid[grid > edges[0]]
-    worst = max(abs(edge - grid[np.argmin(abs(grid - edge))]) for edge in edges[1:])
-    print(f"feedback: first edge {edges[0] * 1e9:.3f} ns, mean period {np.mean(np.diff(edges[1:])) * 1e12:.2f} ps, "
-          f"largest departure from the 500 MHz grid {worst * 1e12:.1f} ps", flush=True)
-    return grid
+    # Pair the dividers' first edge too, where it falls off the grid at start-up, so that the phase detector never
+    # sees a feedback edge alone and holds the pump on for most of a cycle
+    grid = grid[grid > edges[0] - PERIOD / 2]
+    if abs(departures[0]) > PERIOD / 4:
+        grid = np.concatenate([[edges[0]], grid[grid > edges[0] + PERIOD / 2]])
+    return LockPoint(vtune=vtune, kvco=kvco, state=state, grid=grid)
+
+
+def loop_deck(corner, codes, point, edges, stop):
+    return "\n".join([supplies(), reference(edges, corner.vdd, stop), top(codes), KICKS, filter_preset(point.vtune),
+                      running_preset(point.state)])
 
 
 def loop_run(corner, codes):
     """The whole transistor loop from preset codes and vctrl, with a reference phase step at the start."""
-    grid = feedback_grid(corner, codes)
-    edges = grid[:int(LOOP_STOP * FREF) + 2] + STEP_SIZE
-    body = "\n".join([supplies(), reference(edges, corner.vdd, LOOP_STOP), top(codes), KICKS, filter_preset(codes.vtune)])
-    saved = ["v(ref)", "v(fb)", "v(xtop.vtune)", "v(xtop.vcp)", "v(xtop.xlpf.nz)"]
-    waves, seconds = simulate(corner, "loop", body, saved, LOOP_STOP, VCO_STEP)
+    point = lock_point(corner, codes, klu=True)
+    edges = point.grid[:int(LOOP_STOP * FREF) + 2] + STEP_SIZE
+    saved = ["v(ref)", "v(fb)", "v(xtop.vtune)", "v(xtop.vcp)", "v(xtop.xlpf.nz)", "v(xtop.vdd18)"]
+    waves, seconds = simulate(corner, "loop", loop_deck(corner, codes, point, edges, LOOP_STOP), saved, LOOP_STOP,
+                              VCO_STEP, klu=True)
     time = waves["time"]
     ref = crossings(time, waves["v(ref)"], corner.vdd / 2, "rise")
     fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
     at, errors = pair_edges(ref, fb)
     vtune = np.interp(at, time, waves["v(xtop.vtune)"])
-    table = corner.folder / "lock_cycles.csv"
-    rows = [f"{t:.6e},{e:.6e},{v:.6f}" for t, e, v in zip(at, errors, vtune)]
-    table.write_text("time_s,phase_error_s,vtune_v\n" + "\n".join(rows) + "\n")
-    print(f"phase error at the start {errors[0] * 1e12:.1f} ps, at the end {errors[-1] * 1e12:.1f} ps; "
-          f"{len(errors)} reference cycles written to {table.name}", flush=True)
+    rail = np.interp(at, time, waves["v(xtop.vdd18)"])
+    print(f"phase error at the first edge {errors[0] * 1e12:.1f} ps, at the end {errors[-1] * 1e12:.1f} ps; "
+          f"vdd18 from {rail[0]:.4f} to {rail[-1]:.4f} V", flush=True)
     print(f"lock_error_ps = {lock_error(ref, fb, last=50) * 1e12:.3f}")
     print(f"loop_cpu_s = {seconds:.0f}")
+    print(f"loop_points = {len(time)}")
 
-    # Compare with the model from the state after the dividers' coupling has settled
-    up, down = pump_current(corner, codes.icp, codes.vtune)
-    parameters = LoopParameters(icp=(up + down) / 2, kvco=codes.kvco, **corner_filter(corner))
-    first = int(np.searchsorted(at, SETTLED))
-    state = [float(np.interp(at[first], time, waves[name])) for name in ("v(xtop.xlpf.nz)", "v(xtop.vcp)", "v(xtop.vtune)")]
-    offset_hz = parameters.kvco * (state[2] - codes.vtune)
-    _, predicted, _ = phase_step_response(parameters, 0.0, len(errors) - first, v0=state, offset0=errors[first],
-                                          df0_hz=offset_hz)
-    model_errors = np.full(len(errors), np.nan)
-    model_errors[first:] = predicted
+    # Start the model at the first reference edge on the grid, from the state there, with the VCO's offset
+    regular = np.abs(np.diff(at) - PERIOD) < PERIOD / 4
+    first = int(np.argmax(regular)) if not regular.all() else 0
+    if not regular[first:].all():
+        raise SimulationError("the paired reference cycles are not consecutive, so the model can't follow them")
+    at, errors, vtune = at[first:], errors[first:], vtune[first:]
+    up, down = pump_current(corner, codes.icp, point.vtune)
+    parameters = LoopParameters(icp=(up + down) / 2, kvco=point.kvco, **corner_filter(corner))
+    state = [float(np.interp(at[0], time, waves[name])) for name in ("v(xtop.xlpf.nz)", "v(xtop.vcp)", "v(xtop.vtune)")]
+    applied = -errors[0]
+    _, predicted, _ = phase_step_response(parameters, applied, len(errors), v0=state,
+                                          df0_hz=point.kvco * (state[2] - point.vtune))
+    table = corner.folder / "lock_cycles.csv"
     with open(table, "w") as handle:
         handle.write("time_s,phase_error_s,vtune_v,model_error_s\n")
-        handle.writelines(f"{t:.6e},{e:.6e},{v:.6f},{m:.6e}\n" for t, e, v, m in zip(at, errors, vtune, model_errors))
-    print(f"model: Icp {parameters.icp * 1e6:.1f} uA, Kvco {parameters.kvco / 1e6:.0f} MHz/V, started at "
-          f"{at[first] * 1e9:.1f} ns from {errors[first] * 1e12:.1f} ps and vctrl {state[2]:.4f} V", flush=True)
-    difference = trajectory_difference(at[first:], errors[first:], at[first:], predicted, STEP_SIZE)
+        handle.writelines(f"{t:.6e},{e:.6e},{v:.6f},{m:.6e}\n" for t, e, v, m in zip(at, errors, vtune, predicted))
+    print(f"model: Icp {parameters.icp * 1e6:.1f} uA, Kvco {parameters.kvco / 1e6:.0f} MHz/V, step applied "
+          f"{applied * 1e12:.1f} ps at {at[0] * 1e9:.2f} ns from vctrl {state[2]:.4f} V; "
+          f"{len(errors)} reference cycles written to {table.name}", flush=True)
+    difference = trajectory_difference(at, errors, at, predicted, applied)
     print(f"model_error_pct = {difference:.2f}")
 
 
@@ -108,46 +169,58 @@ def corner_filter(corner):
 
 
 def model_run(corner):
-    """Loop bandwidth and phase margin in every band that serves the output range, from this corner's blocks."""
-    trim = trim_code(corner)
-    centre = band_code(corner, trim)
-    values = corner_filter(corner)
-    served = {}
-    for direction in (-1, +1):
-        band = centre if direction < 0 else centre + 1
-        while 0 <= band <= 15:
-            low, high = band_edges(corner, band, trim)
-            if high < RANGE[0] or low > RANGE[1]:
-                break
-            served[band] = (low, high)
-            band += direction
-    if not served:
-        raise SimulationError("no band reaches the output range inside the pump window")
+    """Loop bandwidth and phase margin at each lock point that calibration can pick across the output range.
 
-    for band, (low, high) in sorted(served.items()):
-        kvco = (high - low) / (0.85 - 0.30)
+    The pump code and Icp are taken at each lock vctrl from the VCO's local gain there, because the varactor's
+    gain at the lock point differs from its mean over the pump window by up to two to one."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    trim = trim_code(corner)
+    values = corner_filter(corner)
+
+    # Run each band and vctrl once, whichever target asks for it
+    measure = functools.cache(lambda band, volts: vco_frequency(corner, band, trim, volts))
+
+    # Calibrate to each target, then take the gain and pump at its lock point
+    points = []
+    for target in (RANGE[0], TARGET, RANGE[1]):
+        band, vtune = calibrated_lock(measure, target)
+        if not PUMP_WINDOW[0] <= vtune <= PUMP_WINDOW[1]:
+            raise SimulationError(f"calibration for {target / 1e9:.3f} GHz ends in band {band} with vctrl "
+                                  f"{vtune:.3f} V, outside the pump window")
+        kvco = local_gain(lambda volts: measure(band, volts), vtune)
         icp = pump_code(kvco)
-        up, down = pump_current(corner, icp, 0.575)
+        up, down = pump_current(corner, icp, vtune)
         parameters = LoopParameters(icp=(up + down) / 2, kvco=kvco, **values)
-        print(f"band {band}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz, Kvco {kvco / 1e6:.0f} MHz/V, icp code {icp}, "
-              f"Icp {parameters.icp * 1e6:.1f} uA", flush=True)
-        print(f"loop_bw_mhz = {closed_loop_bandwidth(parameters) / 1e6:.3f}")
-        print(f"phase_margin_deg = {phase_margin(parameters):.2f}")
+        try:
+            bandwidth, margin = closed_loop_bandwidth(parameters) / 1e6, phase_margin(parameters)
+        except ValueError as error:
+            raise SimulationError(f"the loop model fails at {target / 1e9:.3f} GHz: {error}") from None
+        print(f"lock point {target / 1e9:.3f} GHz: band {band}, vctrl {vtune:.3f} V, "
+              f"local Kvco {kvco / 1e6:.0f} MHz/V, icp code {icp}, Icp {parameters.icp * 1e6:.1f} uA", flush=True)
+        print(f"loop_bw_mhz = {bandwidth:.3f}")
+        print(f"phase_margin_deg = {margin:.2f}")
+        points.append((bandwidth, margin))
+
+    # Report the spread
+    bandwidths, margins = [point[0] for point in points], [point[1] for point in points]
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    print(f"bandwidth {min(bandwidths):.3f} to {max(bandwidths):.3f} MHz, phase margin {min(margins):.2f} to "
+          f"{max(margins):.2f} deg over the three lock points; {measure.cache_info().misses} VCO runs, "
+          f"{seconds:.0f} s of simulator CPU", flush=True)
 
 
 def cycles_run(corner, codes):
     """Ten reference cycles in lock on transistors, after ten that let the operating point settle."""
-    grid = feedback_grid(corner, codes)
+    point = lock_point(corner, codes)
     total = SETTLING_CYCLES + CYCLES
-    stop = grid[0] + (total + 1.5) * PERIOD
-    edges = grid[:total + 3] - CYCLE_OFFSET
+    stop = point.grid[0] + (total + 1.5) * PERIOD
+    edges = point.grid[:total + 3] - CYCLE_OFFSET
     netlist = "\n".join([read_netlist(str(corner.netlist)), read_netlist(str(ROOT / "blocks/txclk.sp")), top(codes)])
     devices = [device for device in flatten(netlist, "xtop") if device[1].lower() in LV_DEVICES]
     nodes = sorted({node for _, _, pins in devices for node in pins if node != "0"})
-    body = "\n".join([supplies(), reference(edges, corner.vdd, stop), top(codes), KICKS, filter_preset(codes.vtune)])
     saved = ["v(ref)", "v(fb)", "v(clk_p)", "v(clk_n)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.xlpf.nz)", "i(vvin)",
              "i(vvdd)", *(f"v({node})" for node in nodes)]
-    waves, seconds = simulate(corner, "cycles", body, saved, stop, VCO_STEP)
+    waves, seconds = simulate(corner, "cycles", loop_deck(corner, codes, point, edges, stop), saved, stop, VCO_STEP)
     time = waves["time"]
     print(f"step_cost_ms = {seconds / len(time) * 1e3:.3f}")
 
@@ -158,11 +231,13 @@ def cycles_run(corner, codes):
     judged = ref[SETTLING_CYCLES:total + 1]
     start, end = judged[0], judged[-1]
 
-    # Count VCO cycles in each reference cycle
+    # Count VCO cycles in each reference cycle by the VCO's phase advance. Edges counted in a fixed window
+    # flip by one wherever a VCO edge crosses a reference edge while the loop takes out its starting offset.
     tank = crossings(time, differential(waves["v(xtop.tank_p)"], waves["v(xtop.tank_n)"]), 0.0, "rise")
-    counts = cycle_counts(judged, tank)
-    print(f"VCO cycles a reference cycle: {' '.join(str(count) for count in counts)}", flush=True)
-    print(f"count_error = {count_error(counts, N)}")
+    advance = cycle_advance(judged, tank)
+    print(f"VCO cycles a reference cycle: {' '.join(f'{cycles:.3f}' for cycles in advance)}; VCO edges in each: "
+          f"{' '.join(str(count) for count in cycle_counts(judged, tank))}", flush=True)
+    print(f"count_error = {count_error(np.round(advance), N)}")
 
     # Judge the pump's correction by the charge on C1
     fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")

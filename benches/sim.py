@@ -27,7 +27,12 @@ KICKS = "\n".join([
     "ikickring xtop.xilfd.ring1_n xtop.xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)",
     "* The dividers hold a balanced state unless they start from an unbalanced one",
     ".ic v(xtop.xdiv1.master_p)=1.2 v(xtop.xdiv1.master_n)=0.8 v(xtop.xdiv2.master_p)=1.2 v(xtop.xdiv2.master_n)=0.8",
-    ".ic v(xtop.xdiv3.master_p)=1.2 v(xtop.xdiv3.master_n)=0.8"])
+    ".ic v(xtop.xdiv3.master_p)=1.2 v(xtop.xdiv3.master_n)=0.8",
+    "* A preamplifier at rest latches to one side, and its clock coupling would then take 40 ns to lose",
+    "* that charge once it switches. Hold the preamplifiers and the converter's input balanced at their",
+    "* running levels instead, so that the feedback edges are periodic from the first.",
+    *(f".ic v(xtop.xdiv{stage}.pre_p)={{vdd-0.29}} v(xtop.xdiv{stage}.pre_n)={{vdd-0.29}}" for stage in (1, 2, 3)),
+    ".ic v(xtop.div24_p)={vdd-0.2} v(xtop.div24_n)={vdd-0.2}"])
 
 
 class SimulationError(RuntimeError):
@@ -62,7 +67,7 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True):
+def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu=False):
     """Run one deck at the corner in the run folder and return its saved vectors and CPU seconds."""
     deck = corner.folder / f"{name}.sp"
     raw = corner.folder / f"{name}.raw"
@@ -75,6 +80,7 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True):
         body,
         ".save " + " ".join(saved),
         ".option method=trap",
+        *(["* KLU gives the same transient and a faster step on the typical loop", ".option klu"] if klu else []),
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".end", ""]))
     print(f"{name}: simulating {stop * 1e9:.1f} ns", flush=True)
@@ -107,6 +113,15 @@ def top(codes, vco_en=1, preset=0):
     return "xtop " + " ".join(pins[port] for port in PORTS) + " txclk"
 
 
+def running_load(node, amps):
+    """A load that the operating point sees in place of the oscillators' running current, gone by 1.5 ns.
+
+    The regulator's loop crosses over near 0.2 MHz, so without it the rail would sag for microseconds after
+    the oscillators start, and the VCO would drift with it."""
+    return "\n".join(["* operating-point stand-in for the oscillators' running current",
+                      f"iopload {node} 0 pwl(0 {amps:.4e} 0.5n {amps:.4e} 1.5n 0)"])
+
+
 def supplies(clock_load=True):
     lines = ["vvin vin 0 {vin}", "vvdd vdd 0 {vdd}"]
     if clock_load:
@@ -115,13 +130,18 @@ def supplies(clock_load=True):
 
 
 def reference(edges, vdd, stop):
-    """A 500 MHz CMOS clock whose rising edges cross mid-rail at the given times, with 60 ps edges, through 50 ohm."""
+    """A 500 MHz CMOS clock whose rising edges cross mid-rail at the given times, with 60 ps edges, through 50 ohm.
+
+    A pulse is high for half a period, or for half the time to the next edge where that is shorter, so that an
+    extra edge at the start (paired with the dividers' first, off-grid edge) still leaves every later edge."""
     rise = 60e-12
-    high = 1 / FREF / 2 - rise
     points = [(0.0, 0.0)]
-    for edge in edges:
+    edges = list(edges)
+    for index, edge in enumerate(edges):
         start = edge - rise / 2
-        if start <= points[-1][0] or start + 2 * rise + high > stop:
+        following = min([later for later in edges[index + 1:] if later > edge] + [edge + 1 / FREF])
+        high = min(1 / FREF / 2, (following - edge) / 2) - rise
+        if start <= points[-1][0] or high < rise or start + 2 * rise + high > stop:
             continue
         points += [(start, 0.0), (start + rise, vdd), (start + rise + high, vdd), (start + 2 * rise + high, 0.0)]
     text = " ".join(f"{time:.6e} {volts:g}" for time, volts in points)

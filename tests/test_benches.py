@@ -5,7 +5,7 @@ import math
 import pytest
 
 from benches.calibrate import pump_code, successive_approximation
-from benches.sim import Codes, reference, top
+from benches.sim import Codes, reference, running_load, top
 
 
 def linear(slope, offset):
@@ -86,3 +86,27 @@ def test_reference_drops_edges_out_of_order_or_past_the_end():
     text = reference([3e-9, 1e-9, 7.9e-9], 1.2, 8e-9)
     numbers = text.split("\n")[0]
     assert numbers.count(" 1.2") == 2
+
+
+def test_running_load_is_gone_after_the_start():
+    print("operating-point load of 0.65 mA, released between 0.5 and 1.5 ns")
+    line = running_load("xtop.vdd18", 0.65e-3).split("\n")[-1]
+    words = line.split()
+    assert words[:3] == ["iopload", "xtop.vdd18", "0"]
+    numbers = [float(word) for word in line[line.index("(") + 1:line.index(")")].replace("n", "e-9").split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    assert points[0] == (0.0, pytest.approx(0.65e-3))
+    assert points[-1] == (pytest.approx(1.5e-9), 0.0)
+
+
+def test_reference_keeps_an_early_extra_edge_and_every_later_one():
+    print("an extra edge 1.2 ns before the grid shortens its own pulse and drops nothing")
+    edges = [0.3e-9, 1.5e-9, 3.5e-9, 5.5e-9]
+    text = reference(edges, 1.2, 8e-9).split("\n")[0]
+    numbers = [float(word) for word in text[text.index("(") + 1:text.index(")")].split()]
+    points = list(zip(numbers[::2], numbers[1::2]))
+    rises = [(t0 + t1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 0 and v1 == 1.2]
+    falls = [(t0 + t1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 == 1.2 and v1 == 0]
+    assert rises == pytest.approx(edges, abs=1e-15)
+    assert falls[0] - rises[0] == pytest.approx(0.6e-9, abs=1e-15)
+    assert falls[1] - rises[1] == pytest.approx(1.0e-9, abs=1e-15)
