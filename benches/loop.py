@@ -73,13 +73,15 @@ def running_preset(state):
 def lock_point(corner, codes, klu=False):
     """The vctrl that holds the VCO at N fref in the loop's own deck, its local gain, and a reference grid.
 
-    vctrl is forced at the calibrated value and then 20 mV away, with the oscillators and the rail preset to
+    The filter is held at the calibrated vctrl and then 20 mV away, with the oscillators and the rail preset to
     their running state. The grid is anchored on the feedback edges of the first hold."""
     state = running_state(corner, codes)
     first = codes.vtune
     second = first + (LOCK_PROBE if first < 0.7 else -LOCK_PROBE)
     stop = FIRST_HOLD + SECOND_HOLD
-    force = f"vforce xtop.vtune 0 pwl(0 {first:.5f} {FIRST_HOLD - 0.1e-9:.4e} {first:.5f} {FIRST_HOLD:.4e} {second:.5f})"
+    # Force the pump's output, not vctrl itself, so that the varactor sees the loop filter at the tank frequency as
+    # it does in the loop. An ideal source on vctrl reads the VCO 7 MHz fast at tt.
+    force = f"vforce xtop.vcp 0 pwl(0 {first:.5f} {FIRST_HOLD - 0.1e-9:.4e} {first:.5f} {FIRST_HOLD:.4e} {second:.5f})"
     body = "\n".join([supplies(), quiet_reference(), top(codes, vco_en=1, preset=1), force, KICKS,
                       running_preset(state)])
     waves, _ = simulate(corner, "lock_point", body, ["v(fb)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.vdd18)"],

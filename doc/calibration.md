@@ -48,16 +48,18 @@ times before a failure flag stays set.
 
 ## Codes picked on transistors
 
-These codes were picked by `benches/calibrate.py` in the cycles and loop benches at each corner (schematic). Kvco is
-the local slope at the locking vctrl, where the varactor is steepest, so the pump-current rule reaches its lowest code
-at every corner.
+These codes were picked by `benches/calibrate.py` in the cycles and loop benches at each corner (schematic). The
+calibrated vctrl and Kvco come from short runs of the oscillator deck with vctrl held by an ideal source. The lock
+point is then found in the whole deck with the filter held, after the oscillators are preset to their running state,
+and the filter is preset to it.
 
-| Corner | Trim | Ring at trim (GHz) | Band | vctrl (V) | Kvco (MHz/V) | icp |
-|---|---|---|---|---|---|---|
-| tt | 69 | 4.012 | 6 | 0.497 | 601 | 0 |
-| ss_hot | 108 | 4.003 | 1 | 0.479 | 615 | 0 |
-| ff_cold | 17 | 4.010 | 13 | 0.615 | 563 | 0 |
+| Corner | Trim | Ring at trim (GHz) | Band | Calibrated vctrl (V) | Kvco there (MHz/V) | icp | Lock point (V) | Kvco at the lock point (MHz/V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 69 | 4.012 | 6 | 0.497 | 601 | 0 | 0.5047 | 336 |
+| ss_hot | 108 | 4.003 | 1 | 0.479 | 615 | 0 | 0.4620 | 337 |
+| ff_cold | 17 | 4.010 | 13 | 0.615 | 563 | 0 | 0.6284 | 392 |
 
-With icp at code 0 (140 uA), Icp x Kvco is about 20% above its nominal product near the locking point, and the loop
-bandwidth rises accordingly. Averaged over the pump window, Kvco is 370 to 470 MHz/V and the model bench picks codes 1
-and 2 (see the README).
+The two Kvco columns differ because an ideal source on vctrl also shorts the varactor's RF current, while in the
+loop that current flows through C3 and R3. The pump-current rule takes the first, so it picks code 0 (140 uA at tt) at
+every corner. The model bench takes the local gain at each lock point from runs with vctrl held, as the pump rule
+does (doc/notes/model-lock-point-gain.md).
