@@ -13,29 +13,29 @@ sys.path.insert(0, str(ROOT))
 
 from benches.calibrate import (calibrate, filter_scale, pump_code, pump_current, running_state, trim_code,
                                vco_frequency)
-from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Corner, SimulationError, quiet_reference, reference, running_load,
-                         simulate, supplies, top)
+from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Corner, SimulationError, quiet_reference, reference,
+                         running_load, simulate, supplies, top)
+from benches.tuning import PUMP_WINDOW, calibrated_lock, local_gain
 from measure import MeasureError
 from measure.edges import crossings, differential, frequency, peak_to_peak
 from measure.netlist import LV_DEVICES, flatten, lv_stress, read_netlist
 from measure.phase import (correction_sign, count_error, cycle_advance, cycle_counts, lock_error, pair_edges,
                            trajectory_difference)
-from model.loop import LoopParameters, closed_loop_bandwidth, phase_margin, phase_step_response
 from measure.power import supply_power
-from benches.tuning import PUMP_WINDOW, calibrated_lock, local_gain
+from model.loop import LoopParameters, closed_loop_bandwidth, phase_margin, phase_step_response
 
 PERIOD = 1 / FREF
 STEP_SIZE = 200e-12
 CYCLES = 10
 
-# The step settles to a tail under 15 ps within 70 reference cycles in the model, and the last 50 are judged
+# The model settles a 200 ps step to a tail under 15 ps within 70 reference cycles, and the last 50 are judged
 LOOP_STOP = 0.245e-6
 
 # The ten judged cycles start after ten in lock, and the reference leads by 50 ps so that the pump must act
 SETTLING_CYCLES = 10
 CYCLE_OFFSET = 50e-12
 
-# Lock-point run: vctrl forced at two values, each held long enough for the ILFD to pull in
+# Lock-point run: the filter held at two values, each long enough for the ILFD to pull in
 FIRST_HOLD = 12e-9
 SECOND_HOLD = 6e-9
 LOCK_PROBE = 0.02

@@ -3,7 +3,8 @@ Design review
 
 The plan of txclk was reviewed before design work by reviewers who had no part in it and who worked from the
 specification and the plan alone. They worked concrete cases by hand, and every finding below was accepted and fixed in
-the plan. A second reading of the plan and specification found five more cases (S1 to S5). The table gives each failing
+the plan. A second reading of the plan and specification found five more cases (S1 to S5), and a review of the first closed
+loop found ten more (L1 to L10). The table gives each failing
 case, its severity, the fix, and the test or run that covers it. A case whose test or run does not exist yet is listed
 in ``signoff/pending`` under the key named in the last column.
 
@@ -159,3 +160,74 @@ in ``signoff/pending`` under the key named in the last column.
      - The second trim code is chosen so that a free-running ring moves by at least three counts in the window at
        every corner, with more codes or a longer window within the 20 us budget.
      - cocotb case with an unlocked ring (pending: logic). The ilfd bench prints the trim step at each corner.
+   * - L1
+     - The loop bench preset the filter to 0.497 V from 2.5 ns open-loop runs, while the loop locks near 0.485 V.
+       With R1 C1 = 1.2 us a preset error holds the phase near dV T / (R1 Icp), about 24 ps for 10 mV.
+     - misses lock_tt
+     - The lock point is found in the loop's own deck, with the filter held at the calibrated vctrl and 20 mV above
+       once the ILFD has locked, and every filter node is preset to it. Holding vctrl itself with an ideal source
+       read the VCO 7 MHz fast, because the varactor's RF current then bypasses C3. The oscillators, the bias
+       block, the bipolars' thermal nodes, the dividers and the rail are preset to their running state. The pump's
+       replica loop still starts from its operating point (doc/notes/loop-static-offset.md), and the PFD and pump's
+       own offset with real edges and bias is not recorded yet.
+     - loop bench at tt, which prints the lock point. lock_tt is met in the fourth recorded attempt with 0.09 ps to
+       spare. pump-start and pfd-pump-offset are listed.
+   * - L2
+     - model_error_pct restarted the model at 50 ns from the transistors' state and divided by 200 ps where a larger
+       step was applied.
+     - hides a model error
+     - The model starts at the first reference edge on the grid from the transistors' filter state and the VCO's
+       offset there, and the largest difference is divided by the step that was applied.
+     - loop bench at tt (model_error_pct). The settling run is not built yet.
+   * - L3
+     - The cycles bench anchored its grid on a 12 ns run and settled ten cycles while the dividers' couplings take
+       40 to 60 ns, so at tt one judged cycle held 25 VCO cycles.
+     - misses lock_corners_count
+     - The divider preamplifiers and the converter's input are held balanced in the operating point, so the
+       feedback edges sit on the grid from the second edge, and the oscillators start in their running state. The
+       count is the VCO's phase advance over each reference cycle, interpolated between its edges and rounded, so
+       that an edge crossing a reference edge while the loop takes out its 50 ps offset does not count twice.
+     - cycles bench at every corner: count_error 0 and correction_sign 1 at tt, ss_hot and ff_cold (schematic).
+   * - L4
+     - The model bench used each band's mean gain over 0.30 to 0.85 V, while the local gain at the lock point differs
+       by up to two to one.
+     - misses loop_bandwidth
+     - The bench applies the calibration's rules for 11.75, 12.0 and 12.25 GHz, takes the local gain at each lock
+       vctrl, picks the pump code from it and prints both figures at each lock point
+       (doc/notes/model-lock-point-gain.md). The band-search probe now presets vctrl through the loop filter.
+     - model bench at every corner.
+   * - L5
+     - The ILFD trimmed at -40 C and held at 125 C loses lock at 12.25 GHz.
+     - loses lock in service
+     - Not fixed yet.
+     - benches/ilfd_hold.sp. Listed as review-s4.
+   * - L6
+     - The trim search can probe ring frequencies beyond what the dividers count at ff_cold.
+     - blocks calibration at a fast corner
+     - Not fixed yet.
+     - div2 and ilfd benches, and a cocotb case once the logic exists. Listed as review-s2.
+   * - L7
+     - The fine trim DAC's filter (97.5 kOhm and 2 pF, 195 ns) leaves a third of a large step when a count window
+       opens.
+     - wrong trim code
+     - Not fixed yet. The filter or a wait in the logic must bring the DAC within a quarter step before each window.
+     - Listed as trim-dac-settling.
+   * - L8
+     - The kit NAND that resets the PFD puts 1.564 V across its upper NMOS at ff_cold.
+     - misses lv_rating
+     - Not fixed yet. A sg13g2_nand2b_1 behind an inverter brings the reset gate to 1.45 V at ff_cold on a PFD and
+       pump bench, but the kit flip-flops reach 1.50 V in lock and 1.65 V at 800 ps offsets there, so the PFD needs
+       flip-flops of its own devices (doc/notes/pfd-reset-stress.md).
+     - cycles bench at every corner (lv_stress_v).
+   * - L9
+     - The whole loop costs 20 to 38 ms a time point, and CI ran past an hour.
+     - blocks sign-off
+     - The loop bench runs its lock point and its transient with the KLU solver (16 to 17 ms a point at tt), runs
+       0.245 us, and every bench's minutes are half as much again as its measured time.
+     - The README records the loop's CPU time and the time of the whole CI run.
+   * - L10
+     - make loop stopped on a new machine because only .ci/run installed the Python packages.
+     - blocks a new user
+     - make builds a virtual environment in .venv from requirements.txt before any target that runs Python, and
+       puts it first on the path of signoff's benches. .ci/run calls make test as it stands.
+     - .ci/run on a clean clone.
