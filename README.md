@@ -50,7 +50,7 @@ supplies) and ff_cold (fast, -40 C, high supplies), as `make test` runs them.
 
 The loop bench at tt takes about 51 minutes: the calibration, a 60 ns run of the oscillators with their
 rail held that gives their running state, an 18 ns lock-point run of the whole deck, and the 0.245 us loop transient
-of 148,504 time points in 2322 s of CPU (16 ms a point with the KLU solver). Its lock transient is
+of 148,504 time points in 2215 s of CPU in the last CI run (15 ms a point with the KLU solver). Its lock transient is
 `doc/lock_tt.png`. Why the loop misses its row, and what was fixed on the way, is in
 `doc/notes/loop-static-offset.md`.
 
@@ -83,7 +83,7 @@ make test
 ```
 
 `make test` runs pytest on the measurement code and the model, then `signoff run` on every configuration in
-`signoff/`, then prints `signoff/pending`. The whole run took about 55 minutes on 8 cores before this version was committed (estimate from its longest bench, the loop at tt, 51 minutes on its own); `.ci/run` prints the time of each run. `make bench BENCH=vco CORNER=ss_hot` runs one bench
+`signoff/`, then prints `signoff/pending`. The last whole run of `.ci/run` on a clean clone took 2782 s (46 minutes) on 8 cores, the loop bench at tt being the longest. `make bench BENCH=vco CORNER=ss_hot` runs one bench
 at one corner.
 
 All of the Python packages that the project imports are served by the registry, so none was replaced.
