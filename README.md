@@ -51,7 +51,7 @@ supplies) and ff_cold (fast, -40 C, high supplies), as `make test` runs them.
 The loop bench at tt takes about 51 minutes: the calibration, a 60 ns run of the oscillators with their
 rail held that gives their running state, an 18 ns lock-point run of the whole deck, and the 0.245 us loop transient
 of 148,504 time points in 2215 s of CPU in the last CI run (15 ms a point with the KLU solver). Its lock transient is
-`doc/lock_tt.png`. Why the loop misses its row, and what was fixed on the way, is in
+`doc/lock_tt.png`. How the row was met after four attempts, why the model agreement is not, and what remains is in
 `doc/notes/loop-static-offset.md`.
 
 The pump bench (schematic) gives a net charge of 0.45, 0.40 and 0.91 fC per reference cycle at zero phase offset and
