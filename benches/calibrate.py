@@ -130,7 +130,7 @@ def held_nodes(devices):
                 touched.setdefault(node, True)
             else:
                 touched[node] = False
-    # Add the thermal node of every bipolar, whose self-heating falls by up to 10 K once a pair switches
+    # Add the thermal node of every bipolar, whose self-heating falls by about 3 K once a pair switches
     thermal = {f"{path}.t" for path, model, _ in devices if model == "npn13g2" and path.split(".")[0] in RUNNING_BLOCKS}
     # Take every node of the bias block, whose filtered mirror lines follow the oscillators' coupling slowly
     bias = {node for node in touched if node.startswith("xbias.")}
@@ -140,7 +140,7 @@ def held_nodes(devices):
 
 
 def running_state(corner, codes):
-    """The state of the VCO, coil, buffer and ring once their bias networks have taken up their running charge.
+    """The state of the bias block, VCO, buffer and ring once their bias networks have taken up their running charge.
 
     The loads run from a source at the regulator's own output voltage for RAIL_STOP, so that only they move, and
     each node's average is carried to its end value from three windows. The rail's extra load is that end

@@ -80,7 +80,7 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu
         body,
         ".save " + " ".join(saved),
         ".option method=trap",
-        *(["* KLU gives the same transient and a faster step on the typical loop", ".option klu"] if klu else []),
+        *(["* KLU for speed on the typical loop; it failed an operating point at ss_hot", ".option klu"] if klu else []),
         f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
         ".end", ""]))
     print(f"{name}: simulating {stop * 1e9:.1f} ns", flush=True)

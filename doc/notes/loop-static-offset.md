@@ -50,6 +50,14 @@ through its slow integral path. With R1 C1 = 1.2 us, a preset error dV holds the
 - The model starts at the first reference edge on the grid, from the transistors' state there, and the error is
   divided by the step that was applied.
 
+## Bench stimuli
+
+The loop and ten-cycle decks use ideal sources only outside the blocks, and only to set the start. A current source
+from vdd18 to ground carries the oscillators' extra running load in the operating point and is gone by 1.5 ns. Each
+preset node carries a 1 aF capacitor so that KLU accepts its preset. The runs that find the start use ideal sources
+as measurement fixtures: the 60 ns state run feeds the oscillators from a source at the regulator's output voltage
+and reads their current through a 0 V source, and the lock-point run holds the pump's output with a source.
+
 ## What remains
 
 Attempt 4 starts at the right lock point, but the pump's start holds the error near -200 ps for the first 40 ns, so
