@@ -18,10 +18,6 @@ TRIM_RAISES = True
 # Icp x Kvco is held near 200 uA x 350 MHz/V in every band
 ICP_KVCO = 200e-6 * 350e6
 
-# R1 (rppd w=1u l=23u) and one C1 plate (cap_cmim 115 um square) at the typical corner, from the same deck
-TYPICAL_R1 = 5977.0
-TYPICAL_PLATE = 19.86e-12
-
 # The oscillators' bias networks settle over about 100 ns. Three windows of a 60 ns run give their end values.
 RAIL_STOP = 60e-9
 # The tank and the coil are left free: the coil ties them to the rail, and any preset across it would drive a
@@ -34,6 +30,9 @@ RUNNING_NETS = ("div3_p", "div3_n")
 BIAS_LINES = ("ib_vco", "ib_ilfd", "ib_buf", "vfine")
 PASSIVE_MODELS = ("rppd", "cap_cmim", "r", "c")
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+# The oscillators, ILFD and buffer draw about 13.6 mA from vdd18 when running at tt
+RUNNING_RAIL_LOAD = 13.6e-3
 
 BIAS_OUTPUTS = ("ib_vco", "ib_ilfd", "ib_div1", "ib_div2", "ib_div3", "ib_c2c", "ib_cp", "ib_vwin", "ib_buf", "ib_ldo")
 
@@ -73,8 +72,10 @@ def oscillator(codes, vco_en, vtune, sense=False):
         "cw_div3_n div3_n 0 {5f*wire}",
         "cw_div6_p div6_p 0 {25f*wire}",
         "cw_div6_n div6_n 0 {25f*wire}",
-        "* vctrl preset to vmid through the loop filter, or set by the deck",
-        *(["rpreset vmid vcp 2k", "xlpf vcp vtune 0 lpf"] if vtune is None else [f"vvtune vtune 0 {vtune:.4f}"]),
+        "* vctrl preset to vmid through the loop filter, or held at the pump's side of the filter as the pump holds",
+        "* it in lock. An ideal source on vctrl itself would short the varactor's RF current past C3 and R3.",
+        *(["rpreset vmid vcp 2k", "xlpf vcp vtune 0 lpf"] if vtune is None else
+          [f"vvtune vcp 0 {vtune:.4f}", "xlpf vcp vtune 0 lpf", f".ic v(vtune)={vtune:.4f} v(xlpf.nz)={vtune:.4f}"]),
         "* start-up kicks, 100 ps current pulses into the tank and the ring",
         "ikicktank tank_n tank_p pulse(0 1m 20p 20p 20p 100p 1)",
         "ikickring xilfd.ring1_n xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)",
@@ -272,18 +273,65 @@ def band_edges(corner, band, trim):
     return vco_frequency(corner, band, trim, 0.30), vco_frequency(corner, band, trim, 0.85)
 
 
-def filter_scale(corner):
-    """Resistance and capacitance of the loop filter's devices at this corner, relative to their typical values."""
+def filter_values(corner):
+    """R1, C1, C2, R3 and C3 of the loop filter as drawn in the corner's netlist, from one transient of four copies.
+
+    Two copies hold DC across one resistor each. The other three ramp one node at 1 V/ns with the rest grounded,
+    and the resistive current that the ramp also drives is taken off."""
+    ramp = "pwl(0 0 1n 1)"
     body = "\n".join([
-        "vresistor a 0 1",
-        "xresistor a 0 0 rppd w=1u l=23u",
-        "vcapacitor b 0 pwl(0 0 1n 1)",
-        "xcapacitor b 0 cap_cmim w=115u l=115u"])
-    waves, _ = simulate(corner, "filter_devices", body, ["i(vresistor)", "i(vcapacitor)"], 1e-9, 10e-12, top_level=False)
-    ohms = -1 / waves["i(vresistor)"][-1]
-    farads = -waves["i(vcapacitor)"][-1] / 1e9
-    print(f"filter devices: R1 {ohms:.0f} ohm, one C1 plate {farads * 1e12:.2f} pF", flush=True)
-    return ohms / TYPICAL_R1, farads / TYPICAL_PLATE
+        "* R1 alone carries current: vcp and vtune at 1 V, nz at 0",
+        "xr1 ra ra 0 lpf", "vr1 ra 0 1", "vr1nz xr1.nz 0 0",
+        "* R3 alone: vcp and nz at 1 V, vtune at 0",
+        "xr3 rb rbt 0 lpf", "vr3 rb 0 1", "vr3nz xr3.nz 0 1", "vr3t rbt 0 0",
+        "* C1: nz ramps, vcp and vtune grounded",
+        "xc1 0 0 0 lpf", "vc1 xc1.nz 0 " + ramp,
+        "* C2: vcp ramps, nz and vtune grounded",
+        "xc2 cb 0 0 lpf", "vc2 cb 0 " + ramp, "vc2nz xc2.nz 0 0",
+        "* C3: vtune ramps, vcp grounded",
+        "xc3 0 cc 0 lpf", "vc3 cc 0 " + ramp])
+    saved = ["i(vr1nz)", "i(vr3t)", "i(vc1)", "i(vc2)", "i(vc3)"]
+    waves, _ = simulate(corner, "filter_devices", body, saved, 1e-9, 10e-12, top_level=False)
+    current = {name: abs(float(waves[f"i({name})"][-1])) for name in ("vr1nz", "vr3t", "vc1", "vc2", "vc3")}
+    r1, r3 = 1 / current["vr1nz"], 1 / current["vr3t"]
+    values = {"r1": r1, "r3": r3,
+              "c1": (current["vc1"] - 1 / r1) / 1e9,
+              "c2": (current["vc2"] - 1 / r1 - 1 / r3) / 1e9,
+              "c3": (current["vc3"] - 1 / r3) / 1e9}
+    if not all(np.isfinite(value) and value > 0 for value in values.values()):
+        raise SimulationError(f"the loop filter measures {values}, not a filter")
+    print(f"loop filter: R1 {r1:.0f} ohm, C1 {values['c1'] * 1e12:.1f} pF, C2 {values['c2'] * 1e12:.3f} pF, "
+          f"R3 {r3:.0f} ohm, C3 {values['c3'] * 1e12:.3f} pF", flush=True)
+    return values
+
+
+def rail_start(corner):
+    """Time from a cold start to pgood and the bias block's ready: vin rising from 0 in 100 ns with vdd present.
+
+    The oscillators and buffer draw their running current from vdd18 through a current mirror, since CML tails
+    are current sinks."""
+    body = "\n".join([
+        "vvin vin 0 pwl(0 0 100n {vin})", "vvdd vdd 0 {vdd}",
+        *bias(0, ("ib_ldo",)),
+        "xldo vin vdd 0 ib_ldo vref vdd18 pgood ldo",
+        f"iload 0 load_gate {RUNNING_RAIL_LOAD / 100:.4e}",
+        "xdl load_gate load_gate 0 0 sg13_hv_nmos w=10u l=0.5u",
+        "xml vdd18 load_gate 0 0 sg13_hv_nmos w=1000u l=0.5u ng=50"])
+    stop = 15e-6
+    waves, _ = simulate(corner, "rail_start", body, ["v(pgood)", "v(ready)", "v(vdd18)"], stop, 5e-9, top_level=False)
+    time = waves["time"]
+
+    # Take the last rise of each flag, since ready can drop again while vin and the rail come up
+    moments = []
+    for name in ("pgood", "ready"):
+        rises = crossings(time, waves[f"v({name})"], corner.vdd / 2, "rise")
+        if not len(rises) or waves[f"v({name})"][-1] < corner.vdd / 2:
+            raise SimulationError(f"{name} is not high {stop * 1e6:.0f} us after a cold start")
+        moments.append(rises[-1])
+    rail = float(np.interp(max(moments), time, waves["v(vdd18)"]))
+    print(f"cold start: pgood at {moments[0] * 1e6:.3f} us, ready at {moments[1] * 1e6:.3f} us, vdd18 {rail:.3f} V "
+          f"then", flush=True)
+    return max(moments)
 
 
 def calibrate(corner):

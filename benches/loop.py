@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import (calibrate, filter_scale, pump_code, pump_current, running_state, trim_code,
+from benches.calibrate import (calibrate, filter_values, pump_code, pump_current, running_state, trim_code,
                                vco_frequency)
 from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Corner, SimulationError, quiet_reference, reference,
                          running_load, simulate, supplies, top)
@@ -35,16 +35,15 @@ LOOP_STOP = 0.245e-6
 SETTLING_CYCLES = 10
 CYCLE_OFFSET = 50e-12
 
-# Lock-point run: the filter held at two values, each long enough for the ILFD to pull in
+# Lock-point run: the filter held at two values, each long enough for the ILFD to pull in. vctrl follows the
+# second value through R3 and C3 with its varactor load, about 3 ns, so the second frequency is read from 9 ns on.
 FIRST_HOLD = 12e-9
-SECOND_HOLD = 6e-9
+SECOND_HOLD = 14e-9
+SECOND_SETTLE = 9e-9
 LOCK_PROBE = 0.02
 
 # Output range served by the bands
 RANGE = (11.75e9, 12.25e9)
-
-# Loop filter as drawn in blocks/lpf.sp, at the typical corner
-FILTER = {"r1": 6.0e3, "c1": 200e-12, "c2": 2.0e-12, "r3": 2.0e3, "c3": 1.0e-12}
 
 
 @dataclass
@@ -89,7 +88,7 @@ def lock_point(corner, codes, klu=False):
     time = waves["time"]
     tank = differential(waves["v(xtop.tank_p)"], waves["v(xtop.tank_n)"])
     low = frequency(time, tank, 0.0, start=FIRST_HOLD - 8e-9, stop=FIRST_HOLD - 0.2e-9)
-    high = frequency(time, tank, 0.0, start=FIRST_HOLD + 2e-9, stop=stop)
+    high = frequency(time, tank, 0.0, start=FIRST_HOLD + SECOND_SETTLE, stop=stop)
     kvco = (high - low) / (second - first)
     if not np.isfinite(kvco) or kvco <= 0:
         raise SimulationError(f"the VCO does not tune between {first:.4f} and {second:.4f} V in the loop's deck")
@@ -110,11 +109,10 @@ def lock_point(corner, codes, klu=False):
     print(f"feedback: first edge {edges[0] * 1e9:.3f} ns, departures from the 500 MHz grid "
           f"{' '.join(f'{value * 1e12:.1f}' for value in departures)} ps", flush=True)
 
-    # Pair the dividers' first edge too, where it falls off the grid at start-up, so that the phase detector never
-    # sees a feedback edge alone and holds the pump on for most of a cycle
-    grid = grid[grid > edges[0] - PERIOD / 2]
-    if abs(departures[0]) > PERIOD / 4:
-        grid = np.concatenate([[edges[0]], grid[grid > edges[0] + PERIOD / 2]])
+    # Pair the dividers' first edge with a reference edge of its own, since it comes from the converter's start-up
+    # and falls off the grid. Its grid partner can lie before the run starts, and the phase detector would then
+    # see that feedback edge alone and hold the pump on until the next reference edge.
+    grid = np.concatenate([[edges[0]], grid[grid > edges[0] + PERIOD / 2]])
     return LockPoint(vtune=vtune, kvco=kvco, state=state, grid=grid)
 
 
@@ -166,8 +164,7 @@ def loop_run(corner, codes):
 
 
 def corner_filter(corner):
-    resistance, capacitance = filter_scale(corner)
-    return {name: value * (resistance if name.startswith("r") else capacitance) for name, value in FILTER.items()}
+    return filter_values(corner)
 
 
 def model_run(corner):

@@ -141,6 +141,8 @@ def reference(edges, vdd, stop):
         start = edge - rise / 2
         following = min([later for later in edges[index + 1:] if later > edge] + [edge + 1 / FREF])
         high = min(1 / FREF / 2, (following - edge) / 2) - rise
+        if index == 0 and start <= 0:
+            raise SimulationError(f"the first reference edge at {edge * 1e12:.0f} ps can't be drawn after the start")
         if start <= points[-1][0] or high < rise or start + 2 * rise + high > stop:
             continue
         points += [(start, 0.0), (start + rise, vdd), (start + rise + high, vdd), (start + 2 * rise + high, 0.0)]

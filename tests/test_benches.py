@@ -5,7 +5,7 @@ import math
 import pytest
 
 from benches.calibrate import pump_code, successive_approximation
-from benches.sim import Codes, reference, running_load, top
+from benches.sim import Codes, SimulationError, reference, running_load, top
 
 
 def linear(slope, offset):
@@ -110,3 +110,9 @@ def test_reference_keeps_an_early_extra_edge_and_every_later_one():
     assert rises == pytest.approx(edges, abs=1e-15)
     assert falls[0] - rises[0] == pytest.approx(0.6e-9, abs=1e-15)
     assert falls[1] - rises[1] == pytest.approx(1.0e-9, abs=1e-15)
+
+
+def test_reference_refuses_a_first_edge_before_the_start():
+    print("a first edge 20 ps after the start can't be drawn with a 60 ps rise, so the bench stops")
+    with pytest.raises(SimulationError):
+        reference([20e-12, 2e-9], 1.2, 8e-9)
