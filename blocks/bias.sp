@@ -100,10 +100,19 @@ xsf3 dac_s3 fine3_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps
 xnf4 vfine dac_gate dac_s4 vss sg13_hv_nmos w=16u l=8u ng=16 as=2.89p ad=2.89p ps=22.78u pd=22.78u
 xsf4 dac_s4 fine4_n vss vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.78p ad=5.78p ps=39.78u pd=39.78u
 
+* PTAT copy for the ILFD
+* Q3 shares Q1's base and emitter, so it carries Q1's PTAT current of 3.3 uA at 27 C
+xq3 ptat_c core_a vss vss npn13G2 Nx=1
+* diode at the unit mirror's current density
+xmpd ptat_gate ptat_gate vin vin sg13_hv_pmos w=13u l=2u as=4.4p ad=4.4p ps=26.7u pd=26.7u
+* second diode in its own well keeps Q3 near 0.8 V of VCE, well under BVceo
+xmpc ptat_c ptat_c ptat_gate ptat_gate sg13_hv_pmos w=13u l=2u as=4.4p ad=4.4p ps=26.7u pd=26.7u
+* 1 pF to vin holds the gate's ripple below a few MHz
+xcp ptat_gate vin cap_cmim w=26u l=26u
+
 * Bias outputs
 * two units each, 20 uA
 xo0 ib_vco mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
-xo1 ib_ilfd mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo2 ib_div1 mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo3 ib_div2 mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo4 ib_div3 mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
@@ -112,5 +121,12 @@ xo6 ib_cp mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=
 xo7 ib_vwin mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo8 ib_buf mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo9 ib_ldo mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+
+* ILFD bias, a third from the core and two thirds PTAT, 20 uA at 27 C
+* The PTAT share speeds the ring as it warms and cancels most of its slowing at a held trim code.
+* 0.68 of a unit from the core, 6.8 uA
+xo1 ib_ilfd mirror_gate vin vin sg13_hv_pmos w=27u l=2u ng=3 as=6.12p ad=6.12p ps=37.4u pd=37.4u
+* four PTAT diodes, 13.3 uA
+xo1p ib_ilfd ptat_gate vin vin sg13_hv_pmos w=52u l=2u ng=4 as=11.1p ad=11.1p ps=66.7u pd=66.7u
 
 .ends bias
