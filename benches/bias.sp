@@ -55,17 +55,27 @@ set num_threads=1
 * Outputs at 0.5 V, code 0
 echo "bias: operating point, outputs at 0.5 V, code 0"
 op
-let ilow = vector(10)
+* Keep the outputs apart, the ILFD's has a PTAT share
+let ilow = vector(9)
 let ilow[0] = i(vm0)
-let ilow[1] = i(vm1)
-let ilow[2] = i(vm2)
-let ilow[3] = i(vm3)
-let ilow[4] = i(vm4)
-let ilow[5] = i(vm5)
-let ilow[6] = i(vm6)
-let ilow[7] = i(vm7)
-let ilow[8] = i(vm8)
-let ilow[9] = i(vm9)
+let ilow[1] = i(vm2)
+let ilow[2] = i(vm3)
+let ilow[3] = i(vm4)
+let ilow[4] = i(vm5)
+let ilow[5] = i(vm6)
+let ilow[6] = i(vm7)
+let ilow[7] = i(vm8)
+let ilow[8] = i(vm9)
+let ilfd_low = i(vm1)*1e6
+let ib_vco_low = i(vm0)*1e6
+let ib_div1_low = i(vm2)*1e6
+let ib_div2_low = i(vm3)*1e6
+let ib_div3_low = i(vm4)*1e6
+let ib_c2c_low = i(vm5)*1e6
+let ib_cp_low = i(vm6)*1e6
+let ib_vwin_low = i(vm7)*1e6
+let ib_buf_low = i(vm8)*1e6
+let ib_ldo_low = i(vm9)*1e6
 let tmp = mean(ilow)*1e6
 set ib_low = "$&tmp"
 let tmp = vecmin(ilow)*1e6
@@ -93,17 +103,17 @@ set ready0 = "$&tmp"
 echo "bias: outputs at 1.5 V"
 alter vload dc=1.5
 op
-let ihigh = vector(10)
+let ihigh = vector(9)
 let ihigh[0] = i(vm0)
-let ihigh[1] = i(vm1)
-let ihigh[2] = i(vm2)
-let ihigh[3] = i(vm3)
-let ihigh[4] = i(vm4)
-let ihigh[5] = i(vm5)
-let ihigh[6] = i(vm6)
-let ihigh[7] = i(vm7)
-let ihigh[8] = i(vm8)
-let ihigh[9] = i(vm9)
+let ihigh[1] = i(vm2)
+let ihigh[2] = i(vm3)
+let ihigh[3] = i(vm4)
+let ihigh[4] = i(vm5)
+let ihigh[5] = i(vm6)
+let ihigh[6] = i(vm7)
+let ihigh[7] = i(vm8)
+let ihigh[8] = i(vm9)
+let ilfd_high = i(vm1)*1e6
 let tmp = mean(ihigh)*1e6
 set ib_high = "$&tmp"
 let tmp = vecmin(ihigh)*1e6
@@ -161,6 +171,17 @@ let err16 = ($vfine16 - ($vfine0 + 16 * ($vfine31 - $vfine0) / 31)) * 1000
 echo "ib_at_0v5_ua = $ib_low"
 echo "ib_at_1v5_ua = $ib_high"
 echo "ib_spread_pct = $&spread"
+echo "ib_vco_ua = $&ib_vco_low"
+echo "ib_div1_ua = $&ib_div1_low"
+echo "ib_div2_ua = $&ib_div2_low"
+echo "ib_div3_ua = $&ib_div3_low"
+echo "ib_c2c_ua = $&ib_c2c_low"
+echo "ib_cp_ua = $&ib_cp_low"
+echo "ib_vwin_ua = $&ib_vwin_low"
+echo "ib_buf_ua = $&ib_buf_low"
+echo "ib_ldo_ua = $&ib_ldo_low"
+echo "ib_ilfd_at_0v5_ua = $&ilfd_low"
+echo "ib_ilfd_at_1v5_ua = $&ilfd_high"
 echo "vref_v = $vref0"
 echo "vmid_v = $vmid0"
 echo "vlo_v = $vlo0"
