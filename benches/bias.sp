@@ -66,16 +66,26 @@ let ilow[5] = i(vm6)
 let ilow[6] = i(vm7)
 let ilow[7] = i(vm8)
 let ilow[8] = i(vm9)
-let ilfd_low = i(vm1)*1e6
-let ib_vco_low = i(vm0)*1e6
-let ib_div1_low = i(vm2)*1e6
-let ib_div2_low = i(vm3)*1e6
-let ib_div3_low = i(vm4)*1e6
-let ib_c2c_low = i(vm5)*1e6
-let ib_cp_low = i(vm6)*1e6
-let ib_vwin_low = i(vm7)*1e6
-let ib_buf_low = i(vm8)*1e6
-let ib_ldo_low = i(vm9)*1e6
+let tmp = i(vm1)*1e6
+set ib_ilfd_low = "$&tmp"
+let tmp = i(vm0)*1e6
+set ib_vco = "$&tmp"
+let tmp = i(vm2)*1e6
+set ib_div1 = "$&tmp"
+let tmp = i(vm3)*1e6
+set ib_div2 = "$&tmp"
+let tmp = i(vm4)*1e6
+set ib_div3 = "$&tmp"
+let tmp = i(vm5)*1e6
+set ib_c2c = "$&tmp"
+let tmp = i(vm6)*1e6
+set ib_cp = "$&tmp"
+let tmp = i(vm7)*1e6
+set ib_vwin = "$&tmp"
+let tmp = i(vm8)*1e6
+set ib_buf = "$&tmp"
+let tmp = i(vm9)*1e6
+set ib_ldo = "$&tmp"
 let tmp = mean(ilow)*1e6
 set ib_low = "$&tmp"
 let tmp = vecmin(ilow)*1e6
@@ -113,7 +123,8 @@ let ihigh[5] = i(vm6)
 let ihigh[6] = i(vm7)
 let ihigh[7] = i(vm8)
 let ihigh[8] = i(vm9)
-let ilfd_high = i(vm1)*1e6
+let tmp = i(vm1)*1e6
+set ib_ilfd_high = "$&tmp"
 let tmp = mean(ihigh)*1e6
 set ib_high = "$&tmp"
 let tmp = vecmin(ihigh)*1e6
@@ -171,17 +182,17 @@ let err16 = ($vfine16 - ($vfine0 + 16 * ($vfine31 - $vfine0) / 31)) * 1000
 echo "ib_at_0v5_ua = $ib_low"
 echo "ib_at_1v5_ua = $ib_high"
 echo "ib_spread_pct = $&spread"
-echo "ib_vco_ua = $&ib_vco_low"
-echo "ib_div1_ua = $&ib_div1_low"
-echo "ib_div2_ua = $&ib_div2_low"
-echo "ib_div3_ua = $&ib_div3_low"
-echo "ib_c2c_ua = $&ib_c2c_low"
-echo "ib_cp_ua = $&ib_cp_low"
-echo "ib_vwin_ua = $&ib_vwin_low"
-echo "ib_buf_ua = $&ib_buf_low"
-echo "ib_ldo_ua = $&ib_ldo_low"
-echo "ib_ilfd_at_0v5_ua = $&ilfd_low"
-echo "ib_ilfd_at_1v5_ua = $&ilfd_high"
+echo "ib_vco_ua = $ib_vco"
+echo "ib_div1_ua = $ib_div1"
+echo "ib_div2_ua = $ib_div2"
+echo "ib_div3_ua = $ib_div3"
+echo "ib_c2c_ua = $ib_c2c"
+echo "ib_cp_ua = $ib_cp"
+echo "ib_vwin_ua = $ib_vwin"
+echo "ib_buf_ua = $ib_buf"
+echo "ib_ldo_ua = $ib_ldo"
+echo "ib_ilfd_at_0v5_ua = $ib_ilfd_low"
+echo "ib_ilfd_at_1v5_ua = $ib_ilfd_high"
 echo "vref_v = $vref0"
 echo "vmid_v = $vmid0"
 echo "vlo_v = $vlo0"
@@ -219,5 +230,19 @@ echo "vcp_settle_ns = $&vcp_settle_ns"
 echo "c1_error_after_1us_pct = $&c1_error_pct"
 echo "vref_peak_v = $&vref_peak"
 echo "vfine_peak_v = $&vfine_peak"
+* ILFD output and the core's at both ends of the temperature range, last because it leaves temp changed
+echo "bias: outputs at 0.5 V, -40 C and 125 C"
+set temp = -40
+op
+let tmp = i(vm1)*1e6
+echo "ib_ilfd_m40c_ua = $&tmp"
+let tmp = i(vm0)*1e6
+echo "ib_vco_m40c_ua = $&tmp"
+set temp = 125
+op
+let tmp = i(vm1)*1e6
+echo "ib_ilfd_125c_ua = $&tmp"
+let tmp = i(vm0)*1e6
+echo "ib_vco_125c_ua = $&tmp"
 .endc
 .end
