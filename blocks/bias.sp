@@ -105,7 +105,7 @@ xsf4 dac_s4 fine4_n vss vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.78p ad=5.78p p
 xq3 ptat_c core_a vss vss npn13G2 Nx=1
 * diode at the unit mirror's current density
 xmpd ptat_gate ptat_gate vin vin sg13_hv_pmos w=13u l=2u as=4.4p ad=4.4p ps=26.7u pd=26.7u
-* second diode in its own well keeps Q3 near 0.8 V of VCE, well under BVceo
+* second diode in its own well holds Q3 at 0.8 to 1 V of VCE, well under BVceo
 xmpc ptat_c ptat_c ptat_gate ptat_gate sg13_hv_pmos w=13u l=2u as=4.4p ad=4.4p ps=26.7u pd=26.7u
 * 1 pF to vin holds the gate's ripple below a few MHz
 xcp ptat_gate vin cap_cmim w=26u l=26u
