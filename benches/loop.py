@@ -58,6 +58,19 @@ def filter_preset(volts):
     return f".ic v(xtop.vcp)={volts:.5f} v(xtop.vtune)={volts:.5f} v(xtop.xlpf.nz)={volts:.5f}"
 
 
+def pump_preset(volts):
+    """The phase detector reset and the pump's dump node at the pump's output, as between two reference edges.
+
+    The operating point can leave a flip-flop of the phase detector set. The pump then steers its up source into
+    the dump node in the operating point and charges it to about 1.18 V, and the dump buffer's 10 uA takes over
+    100 ns to bring it back, while every switching of the up current onto the output shares that charge."""
+    nodes = {"up": 0.0, "dn": 0.0, "upb": "{vdd}", "dnb": "{vdd}", "xcp.dump": f"{volts:.5f}"}
+    lines = ["* phase detector reset and pump dump node"]
+    for index, (node, value) in enumerate(nodes.items()):
+        lines += [f".ic v(xtop.{node})={value}", f"cpump{index} xtop.{node} 0 1a"]
+    return "\n".join(lines)
+
+
 def running_preset(state):
     """The oscillators' running state and the rail's extra load, for the operating point of a top-level deck.
 
@@ -118,7 +131,7 @@ def lock_point(corner, codes, klu=False):
 
 def loop_deck(corner, codes, point, edges, stop):
     return "\n".join([supplies(), reference(edges, corner.vdd, stop), top(codes), KICKS, filter_preset(point.vtune),
-                      running_preset(point.state)])
+                      pump_preset(point.vtune), running_preset(point.state)])
 
 
 def loop_run(corner, codes):
