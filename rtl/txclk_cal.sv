@@ -1,0 +1,701 @@
+// Calibration sequencer and registers
+
+module txclk_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       pgood,
+    input  logic       vwin_low,
+    input  logic       vwin_high,
+    input  logic       vwin_outer_low,
+    input  logic       vwin_outer_high,
+    input  logic [2:0] lockwin_group,
+    input  logic [9:0] fb_gray,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    output logic       lock,
+    output logic [3:0] band,
+    output logic [6:0] trim,
+    output logic [2:0] icp,
+    output logic       vco_en,
+    output logic       preset
+);
+
+    // Windows in logic cycles; a window counts two fb/2 cycles a logic cycle when fb equals ref
+    localparam logic [6:0] WINDOW_COARSE = 7'd25;
+    localparam logic [6:0] WINDOW_FINE = 7'd100;
+    localparam logic [6:0] WINDOW_BAND = 7'd50;
+    localparam logic [9:0] TARGET_COARSE = 10'd50;
+    localparam logic [9:0] TARGET_FINE = 10'd200;
+    localparam logic [9:0] TARGET_BAND = 10'd100;
+
+    // Waits in logic cycles
+    localparam logic [7:0] SETTLE_SWITCH = 8'd8;
+    localparam logic [7:0] SETTLE_VCO = 8'd16;
+    localparam logic [7:0] RELEASE_WAIT = 8'd150;
+    localparam logic [6:0] LOCK_QUIET = 7'd64;
+    localparam logic [8:0] LOCK_TIMEOUT = 9'd500;
+    localparam logic [5:0] OUTER_HOLD = 6'd50;
+    localparam logic [1:0] RETRIES = 2'd3;
+
+    // Defaults of the lock-test and side-probe trim steps
+    localparam logic [6:0] LOCK_STEP = 7'd6;
+    localparam logic [6:0] SIDE_STEP = 7'd5;
+
+    // Register addresses
+    localparam logic [3:0] ADDR_STATE = 4'd0;
+    localparam logic [3:0] ADDR_FLAGS = 4'd1;
+    localparam logic [3:0] ADDR_BAND = 4'd2;
+    localparam logic [3:0] ADDR_TRIM = 4'd3;
+    localparam logic [3:0] ADDR_ICP = 4'd4;
+    localparam logic [3:0] ADDR_CONTROL = 4'd5;
+    localparam logic [3:0] ADDR_COUNT_LOW = 4'd6;
+    localparam logic [3:0] ADDR_COUNT_HIGH = 4'd7;
+    localparam logic [3:0] ADDR_RETRIES = 4'd8;
+    localparam logic [3:0] ADDR_LOCK_STEP = 4'd9;
+    localparam logic [3:0] ADDR_SIDE_STEP = 4'd10;
+
+    typedef enum logic [4:0] {
+        S_WAIT_PGOOD,
+        S_SETTLE,
+        S_WINDOW,
+        S_COARSE,
+        S_FINE,
+        S_FINE_EVAL,
+        S_CLOSE,
+        S_CLOSE_EVAL,
+        S_BAND,
+        S_BAND_FIRST,
+        S_BAND_SECOND,
+        S_SIDE_FIRST,
+        S_SIDE_SECOND,
+        S_RELEASE,
+        S_VWIN,
+        S_KEEP,
+        S_LOCK_WAIT,
+        S_LOCKED,
+        S_STOP
+    } state_t;
+
+    state_t state;
+    state_t resume;
+
+    // Applied codes
+    logic [6:0] trim_code;
+    logic [3:0] band_code;
+    logic [2:0] icp_code;
+    logic       locked;
+
+    // Count windows
+    logic [9:0] fb_count;
+    logic [9:0] window_start;
+    logic [9:0] window_count;
+    logic [9:0] count;
+    logic [9:0] last_count;
+    logic [7:0] wait_time;
+    logic [6:0] window_length;
+    logic [6:0] window_left;
+
+    // Trim search
+    logic [1:0] coarse;
+    logic [6:0] low;
+    logic [9:0] low_count;
+    logic       low_known;
+    logic       low_exact;
+    logic [9:0] up_count;
+    logic       up_exact;
+    logic [2:0] bit_index;
+    logic [6:0] trial;
+    logic       closing_up;
+    logic [6:0] trim_found;
+
+    // Band search
+    logic [3:0] band_found;
+    logic [3:0] band_trial;
+    logic [1:0] band_index;
+    logic       at_second;
+    logic       side_up;
+    logic [6:0] side_code;
+    logic [9:0] first_count;
+
+    // Release, band step and lock
+    logic [7:0] timer;
+    logic [1:0] steps;
+    logic       moved;
+    logic       last_up;
+    logic [6:0] quiet;
+    logic [8:0] lock_timer;
+    logic [5:0] outer_time;
+    logic [8:0] lockwin_history;
+    logic [6:0] monitor_left;
+    logic [9:0] monitor_start;
+
+    // Status and registers
+    logic [1:0] retries;
+    logic       flag_no_fb;
+    logic       flag_trim_end;
+    logic       flag_band;
+    logic       flag_end_band;
+    logic       flag_lost;
+    logic       flag_fail;
+    logic [3:0] band_override;
+    logic [6:0] trim_override;
+    logic [2:0] icp_override;
+    logic [2:0] override_enable;
+    logic [6:0] lock_step;
+    logic [6:0] side_step;
+    logic       restart_request;
+
+    // Pump current for each band, so that Icp x Kvco stays near 200 uA x 350 MHz/V
+    function automatic logic [2:0] icp_for_band(input logic [3:0] code);
+        case (code)
+            4'd0, 4'd1, 4'd2, 4'd3: icp_for_band = 3'd0;
+            4'd4, 4'd5, 4'd6, 4'd7: icp_for_band = 3'd1;
+            4'd8, 4'd9, 4'd10: icp_for_band = 3'd2;
+            4'd11, 4'd12, 4'd13, 4'd14: icp_for_band = 3'd3;
+            default: icp_for_band = 3'd4;
+        endcase
+    endfunction
+
+    // Wait for the fine trim DAC (195 ns) to come within a quarter step, t = 195 ns x ln(4 x step)
+    function automatic logic [7:0] settle_time(input logic [6:0] from, input logic [6:0] to);
+        logic [4:0] step;
+        if (to[4:0] > from[4:0]) step = to[4:0] - from[4:0];
+        else step = from[4:0] - to[4:0];
+        if (step == 5'd0) settle_time = SETTLE_SWITCH;
+        else if (step == 5'd1) settle_time = 8'd34;
+        else if (step < 5'd4) settle_time = 8'd61;
+        else if (step < 5'd8) settle_time = 8'd82;
+        else if (step < 5'd16) settle_time = 8'd100;
+        else settle_time = 8'd118;
+    endfunction
+
+    // Second code of a lock test, toward the middle of the range
+    function automatic logic [6:0] toward_middle(input logic [6:0] code, input logic [6:0] step);
+        logic [7:0] sum;
+        sum = {1'b0, code} + {1'b0, step};
+        if (code[6]) toward_middle = (code > step) ? code - step : 7'd0;
+        else toward_middle = sum[7] ? 7'd127 : sum[6:0];
+    endfunction
+
+    function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
+        for (int index = 9; index >= 0; index--) begin
+            if (index == 9) gray_to_binary[index] = gray[index];
+            else gray_to_binary[index] = gray_to_binary[index + 1] ^ gray[index];
+        end
+    endfunction
+
+    function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
+        distance = (a > b) ? a - b : b - a;
+    endfunction
+
+    assign fb_count = gray_to_binary(fb_gray);
+    assign window_count = fb_count - window_start;
+
+    // Outputs, with the register overrides
+    assign lock = locked;
+    assign band = override_enable[0] ? band_override : band_code;
+    assign trim = override_enable[1] ? trim_override : trim_code;
+    assign icp = override_enable[2] ? icp_override : icp_code;
+
+    // Sequencer
+    always_ff @(posedge clk or negedge rst_n) begin : sequencer
+        logic [9:0] deficit;
+        logic [6:0] weight;
+        logic [9:0] lockwin_sum;
+        logic       fail;
+
+        deficit = '0;
+        weight = '0;
+        lockwin_sum = '0;
+        fail = 1'b0;
+
+        if (!rst_n) begin
+            state <= S_WAIT_PGOOD;
+            resume <= S_WAIT_PGOOD;
+            trim_code <= '0;
+            band_code <= 4'd8;
+            icp_code <= '0;
+            vco_en <= 1'b0;
+            preset <= 1'b1;
+            locked <= 1'b0;
+            window_start <= '0;
+            count <= '0;
+            last_count <= '0;
+            wait_time <= '0;
+            window_length <= '0;
+            window_left <= '0;
+            coarse <= '0;
+            low <= '0;
+            low_count <= '0;
+            low_known <= 1'b0;
+            low_exact <= 1'b0;
+            up_count <= '0;
+            up_exact <= 1'b0;
+            bit_index <= '0;
+            trial <= '0;
+            closing_up <= 1'b0;
+            trim_found <= '0;
+            band_found <= '0;
+            band_trial <= '0;
+            band_index <= '0;
+            at_second <= 1'b0;
+            side_up <= 1'b0;
+            side_code <= '0;
+            first_count <= '0;
+            timer <= '0;
+            steps <= '0;
+            moved <= 1'b0;
+            last_up <= 1'b0;
+            quiet <= '0;
+            lock_timer <= '0;
+            outer_time <= '0;
+            lockwin_history <= '0;
+            monitor_left <= '0;
+            monitor_start <= '0;
+            retries <= '0;
+            flag_no_fb <= 1'b0;
+            flag_trim_end <= 1'b0;
+            flag_band <= 1'b0;
+            flag_end_band <= 1'b0;
+            flag_lost <= 1'b0;
+            flag_fail <= 1'b0;
+        end else begin
+            case (state)
+                S_WAIT_PGOOD: begin
+                    if (pgood) begin
+                        coarse <= 2'd1;
+                        low <= '0;
+                        low_known <= 1'b0;
+                        low_exact <= 1'b0;
+                        up_exact <= 1'b0;
+                        wait_time <= settle_time(trim_code, 7'd32);
+                        trim_code <= 7'd32;
+                        window_length <= WINDOW_COARSE;
+                        resume <= S_COARSE;
+                        state <= S_SETTLE;
+                    end
+                end
+
+                // Count one window once the codes have settled
+                S_SETTLE: begin
+                    if (wait_time == 8'd0) begin
+                        window_start <= fb_count;
+                        window_left <= window_length;
+                        state <= S_WINDOW;
+                    end else begin
+                        wait_time <= wait_time - 8'd1;
+                    end
+                end
+
+                S_WINDOW: begin
+                    if (window_left == 7'd1) begin
+                        count <= window_count;
+                        last_count <= window_count;
+                        // Under half the target means no fb
+                        if (window_count < {3'b0, window_length}) begin
+                            flag_no_fb <= 1'b1;
+                            vco_en <= 1'b0;
+                            state <= S_STOP;
+                        end else begin
+                            state <= resume;
+                        end
+                    end else begin
+                        window_left <= window_left - 7'd1;
+                    end
+                end
+
+                // Coarse bits from the slow end, fine code 0
+                S_COARSE: begin
+                    if (count > TARGET_COARSE + 10'd1) begin
+                        bit_index <= 3'd4;
+                        state <= S_FINE;
+                    end else begin
+                        low <= {coarse, 5'd0};
+                        low_count <= {count[7:0], 2'b00};
+                        low_known <= 1'b1;
+                        if (coarse == 2'd3) begin
+                            bit_index <= 3'd4;
+                            state <= S_FINE;
+                        end else begin
+                            coarse <= coarse + 2'd1;
+                            wait_time <= settle_time(trim_code, {coarse + 2'd1, 5'd0});
+                            trim_code <= {coarse + 2'd1, 5'd0};
+                            window_length <= WINDOW_COARSE;
+                            resume <= S_COARSE;
+                            state <= S_SETTLE;
+                        end
+                    end
+                end
+
+                // Fine bits by successive approximation
+                // A trial further above the last code below target than its count deficit allows is cleared
+                // without a window, so that the ring never runs far past its target where the dividers can drop
+                // cycles. This assumes a fine step of at least one count (0.5%), and allows four counts more
+                // while the last code below target is known only from a coarse window.
+                S_FINE: begin
+                    weight = 7'd1 << bit_index;
+                    deficit = (low_count < TARGET_FINE) ? TARGET_FINE - low_count : 10'd0;
+                    if (low_known && {3'b0, weight} > deficit + (low_exact ? 10'd1 : 10'd5)) begin
+                        if (bit_index == 3'd0) state <= S_CLOSE;
+                        else bit_index <= bit_index - 3'd1;
+                    end else begin
+                        trial <= low | weight;
+                        wait_time <= settle_time(trim_code, low | weight);
+                        trim_code <= low | weight;
+                        window_length <= WINDOW_FINE;
+                        resume <= S_FINE_EVAL;
+                        state <= S_SETTLE;
+                    end
+                end
+
+                S_FINE_EVAL: begin
+                    if (count <= TARGET_FINE + 10'd1) begin
+                        low <= trial;
+                        low_count <= count;
+                        low_known <= 1'b1;
+                        low_exact <= 1'b1;
+                        up_exact <= 1'b0;
+                    end else if (bit_index == 3'd0) begin
+                        up_count <= count;
+                        up_exact <= 1'b1;
+                    end
+                    if (bit_index == 3'd0) state <= S_CLOSE;
+                    else begin
+                        bit_index <= bit_index - 3'd1;
+                        state <= S_FINE;
+                    end
+                end
+
+                // End on the nearer of the last two codes
+                S_CLOSE: begin
+                    if (!low_exact) begin
+                        closing_up <= 1'b0;
+                        wait_time <= settle_time(trim_code, low);
+                        trim_code <= low;
+                        window_length <= WINDOW_FINE;
+                        resume <= S_CLOSE_EVAL;
+                        state <= S_SETTLE;
+                    end else if (!up_exact && low != 7'd127) begin
+                        closing_up <= 1'b1;
+                        wait_time <= settle_time(trim_code, low + 7'd1);
+                        trim_code <= low + 7'd1;
+                        window_length <= WINDOW_FINE;
+                        resume <= S_CLOSE_EVAL;
+                        state <= S_SETTLE;
+                    end else begin
+                        if (up_exact && distance(up_count, TARGET_FINE) < distance(low_count, TARGET_FINE)) begin
+                            trim_found <= low + 7'd1;
+                            if (low + 7'd1 == 7'd127 && distance(up_count, TARGET_FINE) > 10'd1) fail = 1'b1;
+                        end else begin
+                            trim_found <= low;
+                            if ((low == 7'd0 || low == 7'd127) && distance(low_count, TARGET_FINE) > 10'd1) fail = 1'b1;
+                        end
+                        if (fail) begin
+                            flag_trim_end <= 1'b1;
+                        end else begin
+                            // Band search from the most significant bit, VCO on, vctrl preset
+                            vco_en <= 1'b1;
+                            preset <= 1'b1;
+                            band_found <= '0;
+                            band_index <= 2'd3;
+                            at_second <= 1'b0;
+                            state <= S_BAND;
+                        end
+                    end
+                end
+
+                S_CLOSE_EVAL: begin
+                    if (closing_up) begin
+                        up_count <= count;
+                        up_exact <= 1'b1;
+                    end else begin
+                        low_count <= count;
+                        low_exact <= 1'b1;
+                    end
+                    state <= S_CLOSE;
+                end
+
+                // Band probe, counted at the calibrated trim and at the second code in either order
+                S_BAND: begin
+                    band_trial <= band_found | (4'd1 << band_index);
+                    band_code <= band_found | (4'd1 << band_index);
+                    if (at_second) begin
+                        wait_time <= settle_time(trim_code, toward_middle(trim_found, lock_step));
+                        trim_code <= toward_middle(trim_found, lock_step);
+                    end else begin
+                        if (band_index == 2'd3 && settle_time(trim_code, trim_found) < SETTLE_VCO) wait_time <= SETTLE_VCO;
+                        else wait_time <= settle_time(trim_code, trim_found);
+                        trim_code <= trim_found;
+                    end
+                    window_length <= WINDOW_BAND;
+                    resume <= S_BAND_FIRST;
+                    state <= S_SETTLE;
+                end
+
+                S_BAND_FIRST: begin
+                    first_count <= count;
+                    at_second <= !at_second;
+                    if (at_second) begin
+                        wait_time <= settle_time(trim_code, trim_found);
+                        trim_code <= trim_found;
+                    end else begin
+                        wait_time <= settle_time(trim_code, toward_middle(trim_found, lock_step));
+                        trim_code <= toward_middle(trim_found, lock_step);
+                    end
+                    window_length <= WINDOW_BAND;
+                    resume <= S_BAND_SECOND;
+                    state <= S_SETTLE;
+                end
+
+                // Counts within one of each other mean the ILFD is locked
+                S_BAND_SECOND: begin
+                    if (distance(count, first_count) <= 10'd1) begin
+                        if (count > TARGET_BAND) band_found <= band_trial;
+                        if (band_index == 2'd0) state <= S_RELEASE;
+                        else begin
+                            band_index <= band_index - 2'd1;
+                            state <= S_BAND;
+                        end
+                    end else begin
+                        // Unlocked: try the trim about 5% down, then up
+                        side_up <= 1'b0;
+                        side_code <= (trim_found > side_step) ? trim_found - side_step : 7'd0;
+                        wait_time <= settle_time(trim_code, (trim_found > side_step) ? trim_found - side_step : 7'd0);
+                        trim_code <= (trim_found > side_step) ? trim_found - side_step : 7'd0;
+                        window_length <= WINDOW_BAND;
+                        resume <= S_SIDE_FIRST;
+                        state <= S_SETTLE;
+                    end
+                end
+
+                S_SIDE_FIRST: begin
+                    first_count <= count;
+                    wait_time <= settle_time(trim_code, toward_middle(side_code, lock_step));
+                    trim_code <= toward_middle(side_code, lock_step);
+                    window_length <= WINDOW_BAND;
+                    resume <= S_SIDE_SECOND;
+                    state <= S_SETTLE;
+                end
+
+                // The side that locks counts the VCO itself and so gives its direction
+                S_SIDE_SECOND: begin
+                    if (distance(count, first_count) <= 10'd1) begin
+                        if (count > TARGET_BAND) band_found <= band_trial;
+                        at_second <= 1'b0;
+                        if (band_index == 2'd0) state <= S_RELEASE;
+                        else begin
+                            band_index <= band_index - 2'd1;
+                            state <= S_BAND;
+                        end
+                    end else if (!side_up) begin
+                        side_up <= 1'b1;
+                        side_code <= ({1'b0, trim_found} + {1'b0, side_step} > 8'd127) ? 7'd127 : trim_found + side_step;
+                        wait_time <= settle_time(trim_code,
+                            ({1'b0, trim_found} + {1'b0, side_step} > 8'd127) ? 7'd127 : trim_found + side_step);
+                        trim_code <= ({1'b0, trim_found} + {1'b0, side_step} > 8'd127) ? 7'd127 : trim_found + side_step;
+                        window_length <= WINDOW_BAND;
+                        resume <= S_SIDE_FIRST;
+                        state <= S_SETTLE;
+                    end else begin
+                        flag_band <= 1'b1;
+                        fail = 1'b1;
+                    end
+                end
+
+                // Release the preset and wait for the loop to pull in
+                S_RELEASE: begin
+                    if (preset) begin
+                        band_code <= band_found;
+                        icp_code <= icp_for_band(band_found);
+                        trim_code <= trim_found;
+                        preset <= 1'b0;
+                        timer <= RELEASE_WAIT;
+                        steps <= '0;
+                        moved <= 1'b0;
+                    end else if (timer == 8'd0) begin
+                        state <= S_VWIN;
+                    end else begin
+                        timer <= timer - 8'd1;
+                    end
+                end
+
+                // Step the band toward the inner window, at most twice
+                // A band code one higher runs slower, so vctrl above the window steps the band down.
+                S_VWIN: begin
+                    if (!vwin_low && !vwin_high) begin
+                        quiet <= '0;
+                        lock_timer <= LOCK_TIMEOUT;
+                        state <= S_LOCK_WAIT;
+                    end else if (moved && vwin_low != last_up) begin
+                        // The neighbour lies outside on the other side, so the band before it is kept
+                        if (last_up) band_code <= band_code - 4'd1;
+                        else band_code <= band_code + 4'd1;
+                        if (last_up) icp_code <= icp_for_band(band_code - 4'd1);
+                        else icp_code <= icp_for_band(band_code + 4'd1);
+                        timer <= RELEASE_WAIT;
+                        state <= S_KEEP;
+                    end else if (steps != 2'd2 && !(vwin_low && band_code == 4'd15) && !(!vwin_low && band_code == 4'd0)) begin
+                        if (vwin_low) band_code <= band_code + 4'd1;
+                        else band_code <= band_code - 4'd1;
+                        if (vwin_low) icp_code <= icp_for_band(band_code + 4'd1);
+                        else icp_code <= icp_for_band(band_code - 4'd1);
+                        steps <= steps + 2'd1;
+                        moved <= 1'b1;
+                        last_up <= vwin_low;
+                        timer <= RELEASE_WAIT;
+                        state <= S_RELEASE;
+                    end else begin
+                        timer <= 8'd0;
+                        state <= S_KEEP;
+                    end
+                end
+
+                // Keep the band while vctrl stays within the outer thresholds
+                S_KEEP: begin
+                    if (timer != 8'd0) begin
+                        timer <= timer - 8'd1;
+                    end else if (!vwin_outer_low && !vwin_outer_high) begin
+                        quiet <= '0;
+                        lock_timer <= LOCK_TIMEOUT;
+                        state <= S_LOCK_WAIT;
+                    end else begin
+                        flag_end_band <= 1'b1;
+                        fail = 1'b1;
+                    end
+                end
+
+                // Lock once the lock window stays quiet for 256 reference cycles
+                S_LOCK_WAIT: begin
+                    if (lockwin_group == 3'd0) begin
+                        if (quiet == LOCK_QUIET - 7'd1) begin
+                            locked <= 1'b1;
+                            outer_time <= '0;
+                            lockwin_history <= '0;
+                            monitor_left <= WINDOW_BAND;
+                            monitor_start <= fb_count;
+                            state <= S_LOCKED;
+                        end else begin
+                            quiet <= quiet + 7'd1;
+                        end
+                    end else begin
+                        quiet <= '0;
+                    end
+                    if (lock_timer == 9'd0) fail = 1'b1;
+                    else lock_timer <= lock_timer - 9'd1;
+                end
+
+                // Loss of lock: an outer flag held for a window, the lock window set in most of 16 reference
+                // cycles, or a count more than one off
+                S_LOCKED: begin
+                    lockwin_sum = {7'b0, lockwin_group} + {7'b0, lockwin_history[2:0]}
+                        + {7'b0, lockwin_history[5:3]} + {7'b0, lockwin_history[8:6]};
+                    lockwin_history <= {lockwin_history[5:0], lockwin_group};
+
+                    if (vwin_outer_low || vwin_outer_high) outer_time <= outer_time + 6'd1;
+                    else outer_time <= '0;
+
+                    if (monitor_left == 7'd1) begin
+                        monitor_left <= WINDOW_BAND;
+                        monitor_start <= fb_count;
+                        last_count <= fb_count - monitor_start;
+                    end else begin
+                        monitor_left <= monitor_left - 7'd1;
+                    end
+
+                    if (outer_time == OUTER_HOLD - 6'd1 || lockwin_sum > 10'd8
+                            || (monitor_left == 7'd1 && distance(fb_count - monitor_start, TARGET_BAND) > 10'd1)) begin
+                        locked <= 1'b0;
+                        flag_lost <= 1'b1;
+                        fail = 1'b1;
+                    end
+                end
+
+                S_STOP: begin
+                    locked <= 1'b0;
+                end
+
+                default: state <= S_STOP;
+            endcase
+
+            // Restart from the trim search, at most three times
+            if (fail) begin
+                locked <= 1'b0;
+                vco_en <= 1'b0;
+                preset <= 1'b1;
+                if (retries == RETRIES) begin
+                    flag_fail <= 1'b1;
+                    state <= S_STOP;
+                end else begin
+                    retries <= retries + 2'd1;
+                    state <= S_WAIT_PGOOD;
+                end
+            end
+
+            // Start again when the supply drops or on request
+            if (!pgood || restart_request) begin
+                locked <= 1'b0;
+                vco_en <= 1'b0;
+                preset <= 1'b1;
+                state <= S_WAIT_PGOOD;
+            end
+            if (restart_request) begin
+                retries <= '0;
+                flag_no_fb <= 1'b0;
+                flag_trim_end <= 1'b0;
+                flag_band <= 1'b0;
+                flag_end_band <= 1'b0;
+                flag_lost <= 1'b0;
+                flag_fail <= 1'b0;
+            end
+        end
+    end
+
+    // Register block
+    assign restart_request = reg_we && reg_addr == ADDR_CONTROL && reg_wdata[7];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            band_override <= '0;
+            trim_override <= '0;
+            icp_override <= '0;
+            override_enable <= '0;
+            lock_step <= LOCK_STEP;
+            side_step <= SIDE_STEP;
+        end else if (reg_we) begin
+            case (reg_addr)
+                ADDR_BAND: band_override <= reg_wdata[3:0];
+                ADDR_TRIM: trim_override <= reg_wdata[6:0];
+                ADDR_ICP: icp_override <= reg_wdata[2:0];
+                ADDR_CONTROL: override_enable <= reg_wdata[2:0];
+                ADDR_LOCK_STEP: lock_step <= reg_wdata[6:0];
+                ADDR_SIDE_STEP: side_step <= reg_wdata[6:0];
+                default: ;
+            endcase
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reg_rdata <= '0;
+        end else begin
+            case (reg_addr)
+                ADDR_STATE: reg_rdata <= {3'b0, state};
+                ADDR_FLAGS: reg_rdata <= {1'b0, flag_fail, flag_lost, flag_end_band, flag_band, flag_trim_end,
+                                          flag_no_fb, locked};
+                ADDR_BAND: reg_rdata <= {4'b0, band};
+                ADDR_TRIM: reg_rdata <= {1'b0, trim};
+                ADDR_ICP: reg_rdata <= {5'b0, icp};
+                ADDR_CONTROL: reg_rdata <= {5'b0, override_enable};
+                ADDR_COUNT_LOW: reg_rdata <= last_count[7:0];
+                ADDR_COUNT_HIGH: reg_rdata <= {6'b0, last_count[9:8]};
+                ADDR_RETRIES: reg_rdata <= {6'b0, retries};
+                ADDR_LOCK_STEP: reg_rdata <= {1'b0, lock_step};
+                ADDR_SIDE_STEP: reg_rdata <= {1'b0, side_step};
+                default: reg_rdata <= '0;
+            endcase
+        end
+    end
+
+endmodule
