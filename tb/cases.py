@@ -1,0 +1,67 @@
+"""Cases of the logic bench"""
+
+from dataclasses import dataclass, field
+
+from tb.analog import Analog, Options, Tables
+
+# Divider limits from the div2 bench (schematic)
+DIVIDER_LIMIT = {"tt": 5.5e9, "ss_hot": 4.3e9, "ff_cold": 6.0e9}
+
+
+@dataclass
+class Case:
+    name: str
+    corner: str
+    options: Options
+    expect: str = "lock"
+    hold: float = 2e-6
+    limit: float = 60e-6
+    about: str = ""
+    checks: list = field(default_factory=list)
+
+
+def fref_for(corner, band, vctrl, spread=1.0):
+    """Reference that puts the target at a band and vctrl of a corner's tables."""
+    analog = Analog(Tables.read(corner), Options(band_spread=spread))
+    return analog.vco(band, vctrl) / 24
+
+
+def ring_scale_for(corner, code, counts=200.0, fref=500e6):
+    """Ring scale that gives a code a count of counts in an 800 ns window."""
+    return 8 * fref * counts / 200.0 / Tables.read(corner).ring[code]
+
+
+def cases():
+    tables = {corner: Tables.read(corner) for corner in ("tt", "ss_hot", "ff_cold")}
+    between = (Analog(tables["tt"], Options()).vco(6, 0.575) + Analog(tables["tt"], Options()).vco(7, 0.575)) / 48
+    return [
+        Case("normal_tt", "tt", Options(), about="normal calibration at tt"),
+        Case("normal_ss_hot", "ss_hot", Options(), about="normal calibration at ss_hot"),
+        Case("normal_ff_cold", "ff_cold", Options(), about="normal calibration at ff_cold"),
+        Case("vin_late", "tt", Options(pgood_delay=100e-6), limit=140e-6,
+             about="pgood 100 us after reset (M1)"),
+        Case("fb_absent", "tt", Options(fb_absent=True), expect="no_fb", about="no fb at all (M1)"),
+        Case("trim_top", "tt", Options(ring_scale=ring_scale_for("tt", 127, 199.6)), checks=["trim_top"],
+             about="target at code 127 (M4)"),
+        Case("trim_bottom", "tt", Options(ring_scale=ring_scale_for("tt", 0, 200.4)), checks=["trim_bottom"],
+             about="target at code 0 (M4)"),
+        Case("trim_beyond_top", "tt", Options(ring_scale=ring_scale_for("tt", 127, 194.0)), expect="fail",
+             limit=120e-6, checks=["trim_end"], about="code 127 still 3% slow, a calibration failure (M4)"),
+        Case("in_phase", "tt", Options(ring_scale=ring_scale_for("tt", 69, 200.5), pin_phase=True), hold=6e-6,
+             about="half-count trim and fb edges on ref edges in lock (M5)"),
+        Case("between_bands", "tt", Options(fref=between), about="target midway between bands 6 and 7 (B1)"),
+        Case("target_078", "tt", Options(band_spread=1.35, fref=fref_for("tt", 6, 0.78, 1.35)),
+             checks=["no_retry"], about="target at 0.78 V in one band and below 0.38 V in the next (S1)"),
+        Case("drift_in_lock", "tt", Options(drift_start=14e-6, drift_stop=18e-6, drift_rate=35e12), hold=8e-6,
+             checks=["drift"], about="vctrl drifts past 0.77 V in lock (S1)"),
+        Case("first_probe_unlocked", "ss_hot", Options(fref=510.4e6, lock_range=0.045),
+             about="first band probe outside a 4.5% lock range at ss_hot, 510.4 MHz (S3)"),
+        Case("dividers_ff_cold", "ff_cold", Options(divider_limit=DIVIDER_LIMIT["ff_cold"]), checks=["divider"],
+             about="dividers drop cycles above 6.0 GHz at ff_cold (L6)"),
+        Case("dividers_ss_hot", "ss_hot", Options(fref=510.4e6, divider_limit=DIVIDER_LIMIT["ss_hot"]),
+             checks=["divider"], about="dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6)"),
+        Case("slipping", "tt", Options(vco_ceiling=12.0e9 - 50e6), expect="fail", limit=120e-6,
+             about="VCO stops 50 MHz short of target, the loop slips (M2)"),
+        Case("out_of_reach", "ss_hot", Options(fref=530e6), expect="fail", limit=120e-6,
+             about="12.72 GHz above every band at ss_hot (M2)"),
+    ]
