@@ -40,7 +40,7 @@ module txclk_cal (
     localparam logic [1:0] RETRIES = 2'd3;
 
     // Defaults of the lock-test and side-probe trim steps
-    localparam logic [6:0] LOCK_STEP = 7'd6;
+    localparam logic [6:0] LOCK_STEP = 7'd8;
     localparam logic [6:0] SIDE_STEP = 7'd5;
 
     // Register addresses
@@ -103,6 +103,7 @@ module txclk_cal (
     logic [9:0] low_count;
     logic       low_known;
     logic       low_exact;
+    logic [6:0] up_code;
     logic [9:0] up_count;
     logic       up_exact;
     logic [2:0] bit_index;
@@ -171,12 +172,30 @@ module txclk_cal (
         else settle_time = 8'd118;
     endfunction
 
-    // Second code of a lock test, toward the middle of the range
+    // Second code of a lock test, toward the middle of the fine range, so that it never wraps and never crosses
+    // a coarse boundary, where the fine range overlaps the next coarse step
     function automatic logic [6:0] toward_middle(input logic [6:0] code, input logic [6:0] step);
-        logic [7:0] sum;
-        sum = {1'b0, code} + {1'b0, step};
-        if (code[6]) toward_middle = (code > step) ? code - step : 7'd0;
-        else toward_middle = sum[7] ? 7'd127 : sum[6:0];
+        logic [5:0] sum;
+        sum = {1'b0, code[4:0]} + step[5:0];
+        if (code[4]) toward_middle = {code[6:5], (code[4:0] > step[4:0]) ? code[4:0] - step[4:0] : 5'd0};
+        else toward_middle = {code[6:5], sum[5] ? 5'd31 : sum[4:0]};
+    endfunction
+
+    // Side codes about 5% down and up, within the coarse step
+    function automatic logic [6:0] side_of(input logic [6:0] code, input logic [6:0] step, input logic up);
+        logic [5:0] sum;
+        sum = {1'b0, code[4:0]} + step[5:0];
+        if (up) side_of = {code[6:5], sum[5] ? 5'd31 : sum[4:0]};
+        else side_of = {code[6:5], (code[4:0] > step[4:0]) ? code[4:0] - step[4:0] : 5'd0};
+    endfunction
+
+    // Second code of a side probe, further out unless that leaves the fine range
+    function automatic logic [6:0] away(input logic [6:0] code, input logic [6:0] step, input logic up);
+        logic [5:0] sum;
+        sum = {1'b0, code[4:0]} + step[5:0];
+        if (up && !sum[5]) away = {code[6:5], sum[4:0]};
+        else if (!up && code[4:0] >= step[4:0]) away = {code[6:5], code[4:0] - step[4:0]};
+        else away = toward_middle(code, step);
     endfunction
 
     function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
@@ -231,6 +250,7 @@ module txclk_cal (
             low_count <= '0;
             low_known <= 1'b0;
             low_exact <= 1'b0;
+            up_code <= '0;
             up_count <= '0;
             up_exact <= 1'b0;
             bit_index <= '0;
@@ -293,8 +313,9 @@ module txclk_cal (
                     if (window_left == 7'd1) begin
                         count <= window_count;
                         last_count <= window_count;
-                        // Under half the target means no fb
-                        if (window_count < {3'b0, window_length}) begin
+                        // Under half the target means no fb. The slower coarse codes can legitimately count
+                        // near half at ss_hot, so a coarse window is judged only at the fastest coarse code.
+                        if (window_count < {3'b0, window_length} && !(resume == S_COARSE && coarse != 2'd3)) begin
                             flag_no_fb <= 1'b1;
                             vco_en <= 1'b0;
                             state <= S_STOP;
@@ -332,8 +353,8 @@ module txclk_cal (
                 // Fine bits by successive approximation
                 // A trial further above the last code below target than its count deficit allows is cleared
                 // without a window, so that the ring never runs far past its target where the dividers can drop
-                // cycles. This assumes a fine step of at least one count (0.5%), and allows four counts more
-                // while the last code below target is known only from a coarse window.
+                // cycles. This assumes a fine step of at least one count (0.5%), and allows four counts more while
+                // the last code below target is known only from a coarse window.
                 S_FINE: begin
                     weight = 7'd1 << bit_index;
                     deficit = (low_count < TARGET_FINE) ? TARGET_FINE - low_count : 10'd0;
@@ -350,14 +371,17 @@ module txclk_cal (
                     end
                 end
 
+                // A higher code that counts less than the last code below target has overrun the dividers, which
+                // then drop cycles, so it is taken as above target
                 S_FINE_EVAL: begin
-                    if (count <= TARGET_FINE + 10'd1) begin
+                    if (count <= TARGET_FINE + 10'd1 && count + (low_exact ? 10'd1 : 10'd4) >= low_count) begin
                         low <= trial;
                         low_count <= count;
                         low_known <= 1'b1;
                         low_exact <= 1'b1;
-                        up_exact <= 1'b0;
-                    end else if (bit_index == 3'd0) begin
+                        up_exact <= up_exact && up_code == trial + 7'd1;
+                    end else begin
+                        up_code <= trial;
                         up_count <= count;
                         up_exact <= 1'b1;
                     end
@@ -377,7 +401,7 @@ module txclk_cal (
                         window_length <= WINDOW_FINE;
                         resume <= S_CLOSE_EVAL;
                         state <= S_SETTLE;
-                    end else if (!up_exact && low != 7'd127) begin
+                    end else if (!(up_exact && up_code == low + 7'd1) && low != 7'd127) begin
                         closing_up <= 1'b1;
                         wait_time <= settle_time(trim_code, low + 7'd1);
                         trim_code <= low + 7'd1;
@@ -385,7 +409,8 @@ module txclk_cal (
                         resume <= S_CLOSE_EVAL;
                         state <= S_SETTLE;
                     end else begin
-                        if (up_exact && distance(up_count, TARGET_FINE) < distance(low_count, TARGET_FINE)) begin
+                        if (up_exact && up_code == low + 7'd1
+                                && distance(up_count, TARGET_FINE) < distance(low_count, TARGET_FINE)) begin
                             trim_found <= low + 7'd1;
                             if (low + 7'd1 == 7'd127 && distance(up_count, TARGET_FINE) > 10'd1) fail = 1'b1;
                         end else begin
@@ -408,6 +433,7 @@ module txclk_cal (
 
                 S_CLOSE_EVAL: begin
                     if (closing_up) begin
+                        up_code <= low + 7'd1;
                         up_count <= count;
                         up_exact <= 1'b1;
                     end else begin
@@ -450,9 +476,10 @@ module txclk_cal (
                 end
 
                 // Counts within one of each other mean the ILFD is locked
+                // Both counts of a locked probe count the VCO, so their sum halves the quantisation
                 S_BAND_SECOND: begin
                     if (distance(count, first_count) <= 10'd1) begin
-                        if (count > TARGET_BAND) band_found <= band_trial;
+                        if (count + first_count > {TARGET_BAND[8:0], 1'b0}) band_found <= band_trial;
                         if (band_index == 2'd0) state <= S_RELEASE;
                         else begin
                             band_index <= band_index - 2'd1;
@@ -461,19 +488,20 @@ module txclk_cal (
                     end else begin
                         // Unlocked: try the trim about 5% down, then up
                         side_up <= 1'b0;
-                        side_code <= (trim_found > side_step) ? trim_found - side_step : 7'd0;
-                        wait_time <= settle_time(trim_code, (trim_found > side_step) ? trim_found - side_step : 7'd0);
-                        trim_code <= (trim_found > side_step) ? trim_found - side_step : 7'd0;
+                        side_code <= side_of(trim_found, side_step, 1'b0);
+                        wait_time <= settle_time(trim_code, side_of(trim_found, side_step, 1'b0));
+                        trim_code <= side_of(trim_found, side_step, 1'b0);
                         window_length <= WINDOW_BAND;
                         resume <= S_SIDE_FIRST;
                         state <= S_SETTLE;
                     end
                 end
 
+                // The side probe's second code moves further out on its own side, toward the VCO it looks for
                 S_SIDE_FIRST: begin
                     first_count <= count;
-                    wait_time <= settle_time(trim_code, toward_middle(side_code, lock_step));
-                    trim_code <= toward_middle(side_code, lock_step);
+                    wait_time <= settle_time(trim_code, away(side_code, lock_step, side_up));
+                    trim_code <= away(side_code, lock_step, side_up);
                     window_length <= WINDOW_BAND;
                     resume <= S_SIDE_SECOND;
                     state <= S_SETTLE;
@@ -482,7 +510,7 @@ module txclk_cal (
                 // The side that locks counts the VCO itself and so gives its direction
                 S_SIDE_SECOND: begin
                     if (distance(count, first_count) <= 10'd1) begin
-                        if (count > TARGET_BAND) band_found <= band_trial;
+                        if (count + first_count > {TARGET_BAND[8:0], 1'b0}) band_found <= band_trial;
                         at_second <= 1'b0;
                         if (band_index == 2'd0) state <= S_RELEASE;
                         else begin
@@ -491,10 +519,9 @@ module txclk_cal (
                         end
                     end else if (!side_up) begin
                         side_up <= 1'b1;
-                        side_code <= ({1'b0, trim_found} + {1'b0, side_step} > 8'd127) ? 7'd127 : trim_found + side_step;
-                        wait_time <= settle_time(trim_code,
-                            ({1'b0, trim_found} + {1'b0, side_step} > 8'd127) ? 7'd127 : trim_found + side_step);
-                        trim_code <= ({1'b0, trim_found} + {1'b0, side_step} > 8'd127) ? 7'd127 : trim_found + side_step;
+                        side_code <= side_of(trim_found, side_step, 1'b1);
+                        wait_time <= settle_time(trim_code, side_of(trim_found, side_step, 1'b1));
+                        trim_code <= side_of(trim_found, side_step, 1'b1);
                         window_length <= WINDOW_BAND;
                         resume <= S_SIDE_FIRST;
                         state <= S_SETTLE;

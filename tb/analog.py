@@ -204,6 +204,11 @@ class Analog:
                 self.was_preset = False
                 offset = (self.ref_phase - self.fb_phase) % 1.0
                 self.fb_phase = self.ref_phase - (offset - 1.0 if offset >= 0.5 else offset)
+            # The PFD slips a cycle rather than hold more than a period of error, and keeps its sign
+            while self.ref_phase - self.fb_phase > 1.0:
+                self.fb_phase += 1.0
+            while self.ref_phase - self.fb_phase < -1.0:
+                self.fb_phase -= 1.0
             error = (self.ref_phase - self.fb_phase) / self.fref
             self.error = error
             self.lockwin = abs(error) > LOCKWIN_THRESHOLD

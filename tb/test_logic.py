@@ -69,8 +69,9 @@ async def drive_fb(ports, analog, start, frequency, period):
 
 async def run_case(dut, case):
     options = case.options
+    period = 2 * round(0.5e15 / options.fref)
+    options.fref = 1e15 / period
     analog = Analog(Tables.read(case.corner), options)
-    period = round(1e15 / options.fref)
     ports = Ports(dut)
     clock = Clock(dut.refclk, period, unit="step")
     clock.start()
@@ -124,7 +125,7 @@ async def run_case(dut, case):
                           f"band {codes['band']}, icp {codes['icp']}, vctrl {analog.vctrl:.3f} V")
             if "drift" in case.checks:
                 analog.options.drift_start = analog.time + 0.5e-6
-                analog.options.drift_stop = analog.time + 4.5e-6
+                analog.options.drift_stop = analog.time + 12.5e-6
             end_time = min(end_time, lock_at + round(case.hold * 1e15))
         if lock_at is not None:
             highest_vctrl = max(highest_vctrl, analog.vctrl)
