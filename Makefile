@@ -10,7 +10,7 @@ export MPLBACKEND := Agg
 # Put the project's environment first, so that signoff's benches run its python3 too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending loop cycles bench corners-loop corners-cycles plots clean
+.PHONY: test pytest signoff pending loop cycles bench logic corners-loop corners-cycles plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -42,6 +42,10 @@ loop: $(VENV)/.installed
 # Ten reference cycles on transistors at one corner
 cycles: $(VENV)/.installed
 	signoff sim signoff/txclk.toml cycles --corner $(CORNER)
+
+# Calibration logic: cocotb cases around the analog model, and the reset test
+logic: $(VENV)/.installed
+	signoff sim signoff/txclk.toml logic
 
 # Any declared bench at one corner: make bench BENCH=vco CORNER=ss_hot
 bench: $(VENV)/.installed

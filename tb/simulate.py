@@ -35,6 +35,9 @@ def build(folder):
 
 def run(module, folder, environment):
     """Run one cocotb module on the compiled logic; return its results file's contents."""
+    # The runner hands its own module path to the simulator
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     runner = build(folder)
     results = Path(folder) / f"{module.split('.')[-1]}.json"
     results.unlink(missing_ok=True)
@@ -45,8 +48,7 @@ def run(module, folder, environment):
     equations = Path(folder) / "filter.json"
     a, b = filter_equations()
     equations.write_text(json.dumps({"a": a, "b": b}))
-    extra = {"PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")]),
-             "LOGIC_RESULTS": str(results), "LOGIC_FILTER": str(equations),
+    extra = {"LOGIC_RESULTS": str(results), "LOGIC_FILTER": str(equations),
              "COCOTB_LOG_LEVEL": os.environ.get("COCOTB_LOG_LEVEL", "INFO"), **environment}
     xml = Path(folder) / f"{module.split('.')[-1]}.xml"
     try:
