@@ -328,8 +328,10 @@ module txclk_cal (
                 end
 
                 // Coarse bits from the slow end, fine code 0
+                // A coarse code that may lie above target is not taken. The fine range of the code below overlaps
+                // it by about 2%, one count of this window, so the target stays within reach.
                 S_COARSE: begin
-                    if (count > TARGET_COARSE + 10'd1) begin
+                    if (count >= TARGET_COARSE) begin
                         bit_index <= 3'd4;
                         state <= S_FINE;
                     end else begin
@@ -374,7 +376,7 @@ module txclk_cal (
                 // A higher code that counts less than the last code below target has overrun the dividers, which
                 // then drop cycles, so it is taken as above target
                 S_FINE_EVAL: begin
-                    if (count <= TARGET_FINE + 10'd1 && count + (low_exact ? 10'd1 : 10'd4) >= low_count) begin
+                    if (count <= TARGET_FINE && count + (low_exact ? 10'd1 : 10'd4) >= low_count) begin
                         low <= trial;
                         low_count <= count;
                         low_known <= 1'b1;
