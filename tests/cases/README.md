@@ -7,3 +7,4 @@ ngspice on them, so every waveform that the tests read is written fresh by the s
 |---|---|---|
 | rc_step.sp | rc_step.raw (binary), rc_step_ascii.raw, and rc_step.txt by its `wrdata` line | v(out) follows 1 - exp(-t / 1 ns), v(xf.half) settles at 0.5 V |
 | lv_chain.sp | lv_chain.raw, run with the kit's typical MOS models | the second inverter, on the 1.4 V rail, holds the largest terminal voltage |
+| logic_run/ | vco/tt/run.log and ilfd/tt/run.log, short made-up logs in the format of the vco and ilfd benches | 48 VCO points, nine ring codes from a known period model that the generator's fit recovers |
