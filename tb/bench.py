@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """Logic bench: the cocotb cases around the analog model and the reset test"""
 
+import resource
 import shutil
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,7 +25,6 @@ def listed_misses():
 
 
 def main():
-    start = time.process_time()
     folder = scratch()
     try:
         names = [case.name for case in cases()]
@@ -67,7 +66,8 @@ def main():
 
     print(f"failed_tests = {failed}", flush=True)
     print(f"unknown_outputs = {reset['unknown_outputs']}", flush=True)
-    print(f"logic bench: {time.process_time() - start:.1f} s of CPU in this process", flush=True)
+    used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"logic bench: {used:.1f} s of CPU", flush=True)
 
 
 if __name__ == "__main__":

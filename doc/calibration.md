@@ -1,50 +1,195 @@
 # Calibration and lock
 
-The calibration logic runs on the reference divided by four and sets the ILFD trim, the VCO band and the pump current
-before it releases the loop. This page gives the rules that the logic must follow. The logic itself is not built
-yet, so these rules are listed in `signoff/pending` with the cases that test them. The loop and ten-cycle benches
-already apply the trim, band and pump-current rules on transistors at their corner (`benches/calibrate.py`), with the
+The calibration logic (rtl/) runs on the reference divided by four and sets the ILFD trim, the VCO band and the pump
+current before it releases the loop, then declares lock and watches for its loss. The loop and ten-cycle benches
+apply the same trim, band and pump-current rules on transistors at their corner (`benches/calibrate.py`), with the
 frequencies read from short simulations instead of counts.
+
+## Logic
+
+The top level is `txclk_logic` (rtl/txclk_logic.sv). It makes clk_ctrl from ref with a two-bit divider, so every
+register and the sequencer (rtl/txclk_cal.sv) run at about 125 MHz. rst_n is asserted at once and released on the
+clock. pgood and the four vwin flags pass through two flip-flops on clk_ctrl, and the PFD's lock-window flag through
+two flip-flops on ref, where its set cycles are added up in groups of four reference cycles.
+
+fb is halved on its own falling edge and counted in a 10-bit Gray counter in the fb domain (rtl/txclk_fb_count.sv).
+The count reaches clk_ctrl through two flip-flops and is turned back into binary there. A window is a whole number of
+clk_ctrl cycles, and with fb at ref it counts two a cycle, so its target is twice its length.
+
+| Port | Direction | Description |
+|---|---|---|
+| refclk | input | ref, the 500 MHz reference (`ref` is a SystemVerilog keyword) |
+| rst_n | input | asynchronous active-low reset |
+| pgood | input | regulator in range and bias ready |
+| fb | input | feedback from cml2cmos |
+| lockwin | input | PFD lock-window flag |
+| vwin_low, vwin_high | input | vctrl below 0.38 V, above 0.77 V |
+| vwin_outer_low, vwin_outer_high | input | vctrl below 0.30 V, above 0.85 V (comparators not built in vwin yet) |
+| reg_addr[3:0], reg_wdata[7:0], reg_we | input | register access on clk_ctrl |
+| reg_rdata[7:0] | output | register read data, one clk_ctrl cycle after the address |
+| clk_ctrl | output | ref / 4 |
+| lock | output | lock indicator |
+| band[3:0], trim[6:0], icp[2:0], vco_en, preset | output | control nets to the analog blocks (trim[6:5] are the coarse bits) |
 
 ## Sequence
 
-| Step | What happens | Budget |
+| Step | What happens | Windows and waits |
 |---|---|---|
-| Wait for pgood | The regulator in range and the bias ready. A late vin only delays the sequence. | 2.0 us |
-| Trim search | VCO tail off (vco_en low), so the ring free-runs. fb is counted against the reference, which puts the ring at eight times the reference. Two coarse bits with 200 ns windows, then five fine bits with 800 ns windows. The search ends on the nearer of its last two codes. | 5.6 us |
-| Band search | vco_en high, pump off, vctrl preset to vmid. A successive approximation over the four band bits with 400 ns windows, each probe checked for ILFD lock. | 3.6 us |
-| Pump current | icp follows the band, so that Icp x Kvco stays within 10% of 200 uA x 350 MHz/V. | none |
-| Release and band step | The preset is released. After 1.2 us vwin is read, and the band is stepped toward the centre at most twice. | 3.0 us |
-| Lock | The PFD lock window stays quiet for 256 reference cycles. | 1.7 us |
+| Wait for pgood | Nothing runs until the synchronised pgood is high, so a late vin only delays the sequence. | none |
+| Coarse trim | vco_en low, so the ring free-runs. Codes 32, 64 and 96 (fine code 0) are counted from the slow end, and the search stops at the first one that counts at or above target. | 200 ns each, target 50 |
+| Fine trim | Successive approximation over the five fine bits. A trial is kept only when it counts at or below target. | 800 ns each, target 200 |
+| Closing comparison | The nearer of the last code and the next one up, counting each once only. | 800 ns if not counted yet |
+| Band search | vco_en high, vctrl preset. Successive approximation over the four band bits, each probe counted at the calibrated trim and at the second code. | 400 ns each, target 100 |
+| Pump current | icp from the band by a fixed table. | none |
+| Release and band step | The preset is released. After 1.2 us vwin is read, and the band is stepped toward the inner window at most twice. | 1.2 us after each change |
+| Lock | lock is set once the lock-window flag has stayed quiet for 256 reference cycles. | 0.5 us or more |
 
-## Rules
+A band code one higher runs slower, so a probe that counts above target keeps its bit, and vctrl above 0.77 V steps
+the band down.
 
-Counts carry one count of quantisation, so every comparison of counts tolerates one count. The fb-domain divider runs
-on the falling edge of fb, and its Gray count reaches the logic through two flip-flops. A window that reads under half
-its target means that fb is absent, which stops the sequence and sets a flag.
+### Trim search
 
-A search that ends on code 0 or 127 while still more than one count from its target is a calibration failure. So is
-an end band with vctrl against the edge of the pump window after the release.
+The coarse bits are searched from the slow end, so the ring never runs past the first coarse code above target, and
+within a coarse step the fine range overlaps the next coarse code by about 2%, one count of the coarse window. A coarse
+code that counts at target or one above is therefore not taken, and its target stays in reach from the code below.
 
-An ILFD probe is valid only if the ring is locked to the VCO. Each probe is counted at the calibrated trim and again
-at a second trim code toward the middle of the code range. Counts within one of each other mean lock. The second code
-must move a free-running ring by at least three counts in the window at every corner, so that a free-running ring
-never passes the test. With 400 ns windows (100 counts of fb/2, 1% a count) that is a move of at least 3% in ring
-frequency. The ilfd bench prints the trim step at each corner, from which the number of codes follows.
+A fine trial that lies further above the last code below target than its count deficit allows is cleared without a
+window. The rule assumes a fine step of at least one count (0.5%), and allows four counts more while that code is known
+only from a coarse window. This keeps the ring close to its target, where the dividers count correctly at every
+corner. A trial that counts less than the code below it has overrun the dividers, which then drop cycles, so it is
+taken as above target.
 
-When a probe finds the ILFD unlocked, the band search has no direction from the count alone. The probe is then
-repeated with the trim moved about 5% down and then about 5% up. The side on which the ring locks tells whether the
-VCO is high or low, the trim is restored, and the search goes on in that direction. The extra windows must fit within
-the 20 us lock-time budget.
+The fine trim DAC settles with 195 ns (97.5 kOhm and 2 pF). Before every window the logic waits until the DAC is within
+a quarter step of its new code, t = 195 ns x ln(4 x step), rounded up by class of step.
 
-The inner vwin window (0.38 to 0.77 V) only chooses a band after the release. Loss of lock and end-band failure are
-judged against outer thresholds near 0.30 and 0.85 V. When neither neighbouring band would bring vctrl inside the
-inner window, the current band is kept as long as vctrl is inside the outer thresholds. The vwin block has the inner
-thresholds only, so the outer pair is still to be added.
+| Fine step (codes) | 0 (coarse or band change) | 1 | 2 to 3 | 4 to 7 | 8 to 15 | 16 to 31 |
+|---|---|---|---|---|---|---|
+| Wait (clk_ctrl cycles) | 8 | 34 | 61 | 82 | 100 | 118 |
 
-Loss of lock is a vwin flag against the outer thresholds held for a window, a lock-window flag in most of 16
-reference cycles, or a count more than one off. It restarts the whole sequence from the trim search, at most three
-times before a failure flag stays set.
+A search that ends on code 0 or 127 more than one count from target is a calibration failure (flag trim_end).
+
+### Band search and lock test
+
+Each probe counts the VCO through the ILFD at the calibrated trim and at a second code eight fine codes toward the
+middle of the fine range. The second code never crosses a coarse boundary, where the fine range overlaps the next
+coarse step. Eight codes move a free-running ring by 3.2% or more at every corner (ring tables below), so a
+free-running ring differs by at least three counts and never passes. Counts within one of each other mean lock, and
+the decision uses their sum, which halves the quantisation. The probes count the two codes in alternate order, so that
+only one trim change, and one DAC wait, falls in each probe.
+
+When a probe reads unlocked, it is repeated at five fine codes down, and then up, each with its second code a further
+eight codes out on its own side. The side that locks counts the VCO itself, which gives the direction. If neither side
+locks, the band search fails (flag band). The steps are registers.
+
+### Pump current
+
+| Band | 0 to 3 | 4 to 7 | 8 to 10 | 11 to 14 | 15 |
+|---|---|---|---|---|---|
+| icp | 0 (140 uA) | 1 (160 uA) | 2 (180 uA) | 3 (200 uA) | 4 (220 uA) |
+
+The table takes each band's mean gain over 0.30 to 0.85 V from the vco bench at tt (517 MHz/V in band 0 to
+328 MHz/V in band 15). Across the sixteen bands it holds Icp x Kvco within 5.5% of its mean at tt, 6.3% at ss_hot and
+10.2% at ff_cold, whose gain varies less from band to band (vco bench of the signoff run of commit ac96064, schematic;
+doc/notes/logic-pump-table.md). It can be overridden through the icp register.
+
+### Band step after release
+
+The inner window (0.38 to 0.77 V) only chooses a band. After the release and after each step the logic waits 1.2 us
+and reads vwin again. If a step sends vctrl out of the inner window on the other side, neither neighbour is inside,
+and the band before the step is kept. After two steps, at an end band or when a band is kept, the band stands if
+vctrl lies inside the outer thresholds (0.30 and 0.85 V); otherwise it is an end-band failure (flag end_band).
+
+### Lock and loss of lock
+
+Lock needs 64 clk_ctrl cycles in a row whose four reference cycles carry no lock-window flag. If it does not come
+within 4 us the attempt fails. In lock any of these is a loss of lock (flag lost):
+
+- an outer vwin flag held for 50 clk_ctrl cycles (400 ns),
+- the lock-window flag set in more than 8 of the last 16 reference cycles,
+- a 400 ns count more than one from 100.
+
+Every failure except a missing fb restarts the sequence from the trim search. After three restarts the next failure
+sets the fail flag, which stays set until reset or a restart through the control register. A window that counts
+under half its target means no fb: the sequence stops with vco_en low and sets no_fb. The slower coarse codes can count
+near half their target at ss_hot, so a coarse window is judged only at the fastest coarse code.
+
+## Registers
+
+| Address | Name | Access | Bits |
+|---|---|---|---|
+| 0 | state | read | [4:0] sequencer state (table below) |
+| 1 | flags | read | [0] lock, [1] no_fb, [2] trim_end, [3] band, [4] end_band, [5] lost, [6] fail |
+| 2 | band | read, write | read: band applied; write: override value |
+| 3 | trim | read, write | read: trim applied; write: override value |
+| 4 | icp | read, write | read: icp applied; write: override value |
+| 5 | control | read, write | [0] band override, [1] trim override, [2] icp override; writing [7] restarts the sequence and clears the flags and restarts |
+| 6 | count_low | read | last count [7:0] (last window, or the last 400 ns lock-monitor count) |
+| 7 | count_high | read | last count [9:8] |
+| 8 | restarts | read | [1:0] restarts so far |
+| 9 | lock_step | read, write | [6:0] fine codes to the lock test's second code, 8 after reset |
+| 10 | side_step | read, write | [6:0] fine codes to the side probes, 5 after reset |
+
+| State | 0 | 1 | 2 | 3 | 4, 5 | 6, 7 | 8 to 10 | 11, 12 | 13 | 14 | 15 | 16 | 17 | 18 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Meaning | wait for pgood | settle | window | coarse | fine | closing | band probe | side probe | release | vwin | keep band | lock wait | locked | stopped |
+
+## Verification
+
+The logic bench (`make logic`, or the bench logic in signoff/txclk.toml) runs the cocotb cases in tb/ on Icarus
+around a model of the analog part, then the reset test. The model takes the ring's free-running frequency at every
+trim code, each band's frequency at 0.30, 0.575 and 0.85 V and the ILFD's lock range from tables in tb/tables/, which
+tb/tables.py writes from the vco and ilfd benches of the signoff run of commit ac96064 (schematic, all three corners).
+The ilfd bench gives the ring at nine codes a corner, so the tables take every code from a five-term fit of the ring's
+period to those codes (fit within 0.7% at tt and ss_hot and 1.1% at ff_cold). The ILFD is locked when the VCO lies
+within the lock range of three times the ring (at least 10% each way, where the ilfd bench's search stops). The DAC
+settles with 195 ns. The loop runs a reference cycle at a time on the filter's equations from the loop model
+(model/loop.py), with the pump current from icp and a PFD that slips a cycle rather than hold more than a period of
+error.
+
+The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL as committed with this
+page (model around the logic, tables from the schematic runs):
+
+| Case | Tables | What it sets | Result | Lock time (us) |
+|---|---|---|---|---|
+| normal_tt | tt | normal calibration at tt | pass | 15.152 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 21.648 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 16.655 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 15.152 |
+| fb_absent | tt | no fb at all (M1) | pass | none |
+| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 16.421 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 19.587 |
+| trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 15.151 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 15.556 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 22.894 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 15.152 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 17.637 |
+| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss | none |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 16.655 |
+| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 14.838 |
+| slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
+| out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
+
+Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more.
+A failing case must set the fail flag (or no_fb) without ever asserting lock. The highest ring frequency that the
+trim search visits is 4.361 GHz at ff_cold (divider limit 6.0 GHz) and 4.178 GHz at ss_hot with a 510.4 MHz
+reference (limit 4.3 GHz, 2.8% below it). first_probe_narrow is a listed miss (tb/misses.txt), which the bench prints
+and does not count.
+
+| Corner | lock_time_us, worst of 11.75, 12.0 and 12.25 GHz |
+|---|---|
+| tt | 20.551 |
+| ss_hot | 21.793 |
+| ff_cold | 18.623 |
+
+These are over the 20 us limit before the regulator's start-up is added (doc/notes/logic-lock-time.md).
+
+The reset test drives every input with X, and then with values from a fixed seed, during and after reset, and counts
+the outputs that hold an X or a Z (unknown_outputs = 0). It first checks that it sees the unknown outputs before any
+reset.
+
+`tb/locktime.py` gives `lock_time_us(corner)`, the worst time from pgood to lock over 11.75, 12.0 and 12.25 GHz at a
+corner's tables. The model bench adds the regulator's start-up to it.
 
 ## Codes picked on transistors
 
