@@ -60,11 +60,11 @@ corner. A trial that counts less than the code below it has overrun the dividers
 taken as above target.
 
 The fine trim DAC settles with 195 ns (97.5 kOhm and 2 pF). Before every window the logic waits until the DAC is within
-a quarter step of its new code, t = 195 ns x ln(4 x step), rounded up by class of step.
+a quarter step of its new code, t = 195 ns x ln(4 x step), rounded up to whole clk_ctrl cycles for each step.
 
-| Fine step (codes) | 0 (coarse or band change) | 1 | 2 to 3 | 4 to 7 | 8 to 15 | 16 to 31 |
-|---|---|---|---|---|---|---|
-| Wait (clk_ctrl cycles) | 8 | 34 | 61 | 82 | 100 | 118 |
+| Fine step (codes) | 0 (coarse or band change) | 1 | 2 | 4 | 5 | 8 | 16 | 31 |
+|---|---|---|---|---|---|---|---|---|
+| Wait (clk_ctrl cycles) | 8 | 34 | 51 | 68 | 74 | 85 | 102 | 118 |
 
 A search that ends on code 0 or 127 more than one count from target is a calibration failure (flag trim_end).
 
@@ -151,22 +151,22 @@ page (model around the logic, tables from the schematic runs):
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
-| normal_tt | tt | normal calibration at tt | pass | 15.152 |
-| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 21.648 |
-| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 16.655 |
-| vin_late | tt | pgood 100 us after reset (M1) | pass | 15.152 |
+| normal_tt | tt | normal calibration at tt | pass | 15.711 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 21.303 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 15.855 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 15.711 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
-| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 16.421 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 19.587 |
+| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 15.521 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 18.639 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
-| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 15.151 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 15.556 |
-| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 22.894 |
-| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 15.152 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 17.637 |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 14.360 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 13.473 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 19.027 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 15.711 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 16.712 |
 | first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss | none |
-| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 16.655 |
-| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 14.838 |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 15.855 |
+| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 14.055 |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
 
@@ -178,11 +178,11 @@ and does not count.
 
 | Corner | lock_time_us, worst of 11.75, 12.0 and 12.25 GHz |
 |---|---|
-| tt | 20.551 |
-| ss_hot | 21.793 |
-| ff_cold | 18.623 |
+| tt | 19.752 |
+| ss_hot | 21.303 |
+| ff_cold | 19.048 |
 
-These are over the 20 us limit before the regulator's start-up is added (doc/notes/logic-lock-time.md).
+With the regulator's start-up added they are over the 20 us limit (doc/notes/logic-lock-time.md).
 
 The reset test drives every input with X, and then with values from a fixed seed, during and after reset, and counts
 the outputs that hold an X or a Z (unknown_outputs = 0). It first checks that it sees the unknown outputs before any
