@@ -9,7 +9,7 @@ the logic). With the regulator's start-up in front, that is over the 20 us limit
 ## Cause
 
 The plan's 15.9 us budget holds no wait for the fine trim DAC, which settles with 195 ns. Waiting until it is within a
-quarter step before each window costs 0.27 to 0.94 us a window, about 2.9 us in the trim search and 0.7 us in each of
+quarter step before each window costs 0.27 to 0.94 us a window, about 3 us in the trim search and 0.7 us in each of
 the four band probes, whose second code is eight fine codes away. At ss_hot the first band probe often reads
 unlocked as well (logic-lock-test-step.md), and the side probes add about 2.4 us.
 
