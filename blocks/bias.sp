@@ -79,8 +79,9 @@ xbr vmid buf_zero vss rppd w=1u l=4u
 * top current 10 uA into 97.5k gives 0.975 V at code 31
 xmf vfine mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
 xrf vfine vss vss rppd w=1u l=377.7u
-* 2 pF filters ripple and still settles a code step in 0.2 us
-xcf vfine vss cap_cmim w=36.5u l=36.5u
+* 0.25 pF beside the ILFD's 0.8 pF of fine varactors keeps the DAC's time constant near 100 ns (113 ns at
+* ss_hot), so that a trim step settles within the logic's wait
+xcf vfine vss cap_cmim w=12.9u l=12.9u
 * Sink reference of 38 units. One fewer than the 39 that the ratio needs makes up the 3% a sink loses at 0.2 V drain voltage.
 xmfd dac_gate mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
 xnfd dac_gate dac_gate dac_src vss sg13_hv_nmos w=38u l=8u ng=38 as=6.63p ad=6.63p ps=52.26u pd=52.26u

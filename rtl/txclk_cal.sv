@@ -159,44 +159,44 @@ module txclk_cal (
         endcase
     endfunction
 
-    // Wait for the fine trim DAC (195 ns) to come within a quarter step, t = 195 ns x ln(4 x step)
+    // Wait for the fine trim DAC (at most 113 ns) to come within a quarter step, t = 120 ns x ln(4 x step)
     function automatic logic [7:0] settle_time(input logic [6:0] from, input logic [6:0] to);
         logic [4:0] step;
         if (to[4:0] > from[4:0]) step = to[4:0] - from[4:0];
         else step = from[4:0] - to[4:0];
         case (step)
             5'd0: settle_time = SETTLE_SWITCH;
-            5'd1: settle_time = 8'd34;
-            5'd2: settle_time = 8'd51;
-            5'd3: settle_time = 8'd61;
-            5'd4: settle_time = 8'd68;
-            5'd5: settle_time = 8'd74;
-            5'd6: settle_time = 8'd78;
-            5'd7: settle_time = 8'd82;
-            5'd8: settle_time = 8'd85;
-            5'd9: settle_time = 8'd88;
-            5'd10: settle_time = 8'd90;
-            5'd11: settle_time = 8'd93;
-            5'd12: settle_time = 8'd95;
-            5'd13: settle_time = 8'd97;
-            5'd14: settle_time = 8'd99;
-            5'd15: settle_time = 8'd100;
-            5'd16: settle_time = 8'd102;
-            5'd17: settle_time = 8'd103;
-            5'd18: settle_time = 8'd105;
-            5'd19: settle_time = 8'd106;
-            5'd20: settle_time = 8'd107;
-            5'd21: settle_time = 8'd109;
-            5'd22: settle_time = 8'd110;
-            5'd23: settle_time = 8'd111;
-            5'd24: settle_time = 8'd112;
-            5'd25: settle_time = 8'd113;
-            5'd26: settle_time = 8'd114;
-            5'd27: settle_time = 8'd115;
-            5'd28: settle_time = 8'd116;
-            5'd29: settle_time = 8'd116;
-            5'd30: settle_time = 8'd117;
-            5'd31: settle_time = 8'd118;
+            5'd1: settle_time = 8'd21;
+            5'd2: settle_time = 8'd32;
+            5'd3: settle_time = 8'd38;
+            5'd4: settle_time = 8'd42;
+            5'd5: settle_time = 8'd45;
+            5'd6: settle_time = 8'd48;
+            5'd7: settle_time = 8'd50;
+            5'd8: settle_time = 8'd52;
+            5'd9: settle_time = 8'd54;
+            5'd10: settle_time = 8'd56;
+            5'd11: settle_time = 8'd57;
+            5'd12: settle_time = 8'd59;
+            5'd13: settle_time = 8'd60;
+            5'd14: settle_time = 8'd61;
+            5'd15: settle_time = 8'd62;
+            5'd16: settle_time = 8'd63;
+            5'd17: settle_time = 8'd64;
+            5'd18: settle_time = 8'd65;
+            5'd19: settle_time = 8'd65;
+            5'd20: settle_time = 8'd66;
+            5'd21: settle_time = 8'd67;
+            5'd22: settle_time = 8'd68;
+            5'd23: settle_time = 8'd68;
+            5'd24: settle_time = 8'd69;
+            5'd25: settle_time = 8'd70;
+            5'd26: settle_time = 8'd70;
+            5'd27: settle_time = 8'd71;
+            5'd28: settle_time = 8'd71;
+            5'd29: settle_time = 8'd72;
+            5'd30: settle_time = 8'd72;
+            5'd31: settle_time = 8'd73;
         endcase
     endfunction
 

@@ -12,7 +12,8 @@ import numpy as np
 TABLES = Path(__file__).resolve().parent / "tables"
 
 VMID = 0.575
-DAC_TAU = 195e-9
+# Fine trim DAC with the ILFD's varactors on it, worst over codes and corners (small-signal impedance of vfine)
+DAC_TAU = 113e-9
 LOCKWIN_THRESHOLD = 100e-12
 RESET_DELAY = 150e-12
 # The loop filter as built (blocks/lpf.sp)

@@ -59,12 +59,14 @@ only from a coarse window. This keeps the ring close to its target, where the di
 corner. A trial that counts less than the code below it has overrun the dividers, which then drop cycles, so it is
 taken as above target.
 
-The fine trim DAC settles with 195 ns (97.5 kOhm and 2 pF). Before every window the logic waits until the DAC is within
-a quarter step of its new code, t = 195 ns x ln(4 x step), rounded up to whole clk_ctrl cycles for each step.
+The fine trim DAC settles with 78 to 100 ns at tt and at most 113 ns at ss_hot, with the ILFD's fine varactors on
+vfine (small-signal impedance of vfine in an operating point of the bias block, regulator and ILFD, schematic).
+Before every window the logic waits until the DAC is within a quarter step of its new code, t = 120 ns x
+ln(4 x step), rounded up to whole clk_ctrl cycles for each step.
 
 | Fine step (codes) | 0 (coarse or band change) | 1 | 2 | 4 | 5 | 8 | 16 | 31 |
 |---|---|---|---|---|---|---|---|---|
-| Wait (clk_ctrl cycles) | 8 | 34 | 51 | 68 | 74 | 85 | 102 | 118 |
+| Wait (clk_ctrl cycles) | 8 | 21 | 32 | 42 | 45 | 52 | 63 | 73 |
 
 A search that ends on code 0 or 127 more than one count from target is a calibration failure (flag trim_end).
 
@@ -142,7 +144,7 @@ tb/tables.py writes from the vco and ilfd benches of the signoff run of commit a
 The ilfd bench gives the ring at nine codes a corner, so the tables take every code from a five-term fit of the ring's
 period to those codes (fit within 0.7% at tt and ss_hot and 1.1% at ff_cold). The ILFD is locked when the VCO lies
 within the lock range of three times the ring (at least 10% each way, where the ilfd bench's search stops). The DAC
-settles with 195 ns. The loop runs a reference cycle at a time on the filter's equations from the loop model
+settles with 113 ns, its worst measured time constant. The loop runs a reference cycle at a time on the filter's equations from the loop model
 (model/loop.py), with the pump current from icp and a PFD that slips a cycle rather than hold more than a period of
 error.
 

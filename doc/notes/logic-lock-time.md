@@ -15,5 +15,11 @@ unlocked as well (logic-lock-test-step.md), and the side probes add about 2.4 us
 
 ## Fix
 
-Not fixed. A DAC filter of about 50 ns would bring the waits to about a quarter, some 5 us less by hand calculation
-(not run), which is an analog change in the bias block. The logic's wait table then follows from t = tau x ln(4 x step).
+The DAC's filter capacitor is 0.25 pF instead of 2 pF. The ILFD's fine varactors add about 0.8 pF on vfine, which the
+195 ns figure had left out, so the old time constant was about 260 ns at tt and the old waits left more than a quarter
+step. The new time constant is 78 to 100 ns at tt, 88 to 113 ns at ss_hot and 72 to 91 ns at ff_cold over the fine
+codes (small-signal impedance of vfine with the bias block, regulator and ILFD in their operating point, schematic).
+The logic now waits t = 120 ns x ln(4 x step), and the bench's DAC model settles with 113 ns.
+
+The time from pgood to lock is then 15.9, 17.4 and 15.5 us at tt, ss_hot and ff_cold (lock_time_us, same tables,
+model around the logic). The regulator's start-up comes in front of this.
