@@ -11,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import (calibrate, filter_values, pump_code, pump_current, running_state, trim_code,
-                               vco_frequency)
+from benches.calibrate import (calibrate, filter_values, pump_code, pump_current, rail_start, running_state,
+                               trim_code, vco_frequency)
 from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Corner, SimulationError, quiet_reference, reference,
                          running_load, simulate, supplies, top)
 from benches.tuning import PUMP_WINDOW, calibrated_lock, local_gain
@@ -23,6 +23,8 @@ from measure.phase import (correction_sign, count_error, cycle_advance, cycle_co
                            trajectory_difference)
 from measure.power import supply_power
 from model.loop import LoopParameters, closed_loop_bandwidth, phase_margin, phase_step_response
+from tb.locktime import lock_time_us
+from tb.simulate import SimulationError as LogicError
 
 PERIOD = 1 / FREF
 STEP_SIZE = 200e-12
@@ -220,6 +222,14 @@ def model_run(corner):
           f"{max(margins):.2f} deg over the three lock points; {measure.cache_info().misses} VCO runs, "
           f"{seconds:.0f} s of simulator CPU", flush=True)
 
+    # Add the regulator's cold start on transistors to the logic's calibration and lock around the model. The logic
+    # runs on the ring and band tables in tb/tables, which come from a recorded signoff run, not from this one.
+    start = rail_start(corner)
+    calibration = lock_time_us(corner.name)
+    print(f"cold start {start * 1e6:.3f} us to pgood, then {calibration:.3f} us of calibration and lock in the logic",
+          flush=True)
+    print(f"lock_time_us = {start * 1e6 + calibration:.3f}")
+
 
 def cycles_run(corner, codes):
     """Ten reference cycles in lock on transistors, after ten that let the operating point settle."""
@@ -288,7 +298,7 @@ def main():
         print(f"codes: band {codes.band}, trim {codes.trim}, icp {codes.icp}, vctrl {codes.vtune:.3f} V, "
               f"Kvco {codes.kvco / 1e6:.0f} MHz/V", flush=True)
         (loop_run if sys.argv[1] == "loop" else cycles_run)(corner, codes)
-    except (MeasureError, SimulationError) as error:
+    except (MeasureError, SimulationError, LogicError) as error:
         sys.exit(f"{sys.argv[1]} bench failed: {error}")
 
 
