@@ -24,8 +24,11 @@ vmid vmid 0 0.575
 xcp vdd 0 ib up upb dn dnb vdd vdd 0 0 vmid vmid cpump
 xlw lwbuf lockwin vdd 0 sg13g2_inv_1
 
+* Start with both flip-flops clear, so that the first edge of either clock counts
+* The operating point otherwise leaves the reset loop at mid-rail, and the first edge
+* sets both flip-flops at once.
 .nodeset v(xcp.vbp)=0.7 v(xcp.rep)=0.575 v(xcp.dump)=0.575
-.ic v(xcp.dump)=0.575
+.ic v(xcp.dump)=0.575 v(xpfd.qup)=0 v(xpfd.qdn)=0
 
 .option method=trap
 .control

@@ -1,9 +1,9 @@
 * Phase-frequency detector
-* Every stacked NMOS pair has a PMOS that holds its middle node at vdd while the
-* ground-side input is low. A stack node that floats while both devices turn off is
-* pumped below ground by their gate charge, and the device above it then sees vdd plus
-* that undershoot.
 
+* NAND with its stack node held
+* A stack node left floating when both NMOS turn off is pumped below ground by their gate
+* charge, and the upper device then sees vdd plus that undershoot. A PMOS holds the node
+* at vdd while b is low, so it is driven in both states.
 .subckt pfd_nand2 y a b vdd vss
 * Output-side NMOS, input a
 * 0.84u in a stack of two pulls down like a single 0.42u device
