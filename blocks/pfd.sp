@@ -31,7 +31,7 @@ xp y a vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.426p ad=0.762p ps=3u pd=5.
 .ends pfd_drv
 
 .subckt pfd_clkin y a vdd vss
-* The kit flip-flop's clock inverter, 0.74u and 1.12u
+* The kit flip-flop's clock and output inverter, 0.74u and 1.12u
 xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
 xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
 .ends pfd_clkin
@@ -88,14 +88,16 @@ xfref refb rstb qup qupb vdd vss pfd_ff
 xffb fbb rstb qdn qdnb vdd vss pfd_ff
 
 * Drive the pump switches
-* up and dn lead upb and dnb by one gate, as the kit flip-flop's two outputs did
-xupi upi qup vdd vss pfd_inv
+* upb and dnb follow up and dn by one gate at both edges, as with the kit flip-flop's two
+* outputs, because the pump's make-before-break drivers were trimmed to that order
+* The first inverters are the kit flip-flop's output size, so the skew between the two matches it
+xupi upi qup vdd vss pfd_clkin
 xupo up upi vdd vss pfd_drv
-xupbi upbi qupb vdd vss pfd_inv
+xupbi upbi upi vdd vss pfd_clkin
 xupb upb upbi vdd vss pfd_drv
-xdni dni qdn vdd vss pfd_inv
+xdni dni qdn vdd vss pfd_clkin
 xdno dn dni vdd vss pfd_drv
-xdnbi dnbi qdnb vdd vss pfd_inv
+xdnbi dnbi dni vdd vss pfd_clkin
 xdnb dnb dnbi vdd vss pfd_drv
 
 * Reset both flip-flops
@@ -107,7 +109,7 @@ xrst rstb up dn vdd vss pfd_nand2
 xudl1 updl1 up vdd vss sg13g2_dlygate4sd1_1
 xudl2 updl2 updl1 vdd vss sg13g2_inv_1
 xudl3 updl3 updl2 vdd vss sg13g2_inv_1
-* Two more inverters make up for the shorter setup time of pfd_dff
+* Two more inverters than with the kit flip-flops keep the threshold above 100 ps at ff_cold
 xudl4 updl4 updl3 vdd vss pfd_inv
 xudl5 updl updl4 vdd vss pfd_inv
 xddl1 dndl1 dn vdd vss sg13g2_dlygate4sd1_1

@@ -2,15 +2,17 @@
 
 ## Design
 
-The lock window flag (lockwin) comes from two kit flip-flops. Each is clocked by one of up or dn after a delay (a sg13g2_dlygate4sd1_1 and two inverters) and samples the complement of the other side. If the other side has not risen by then, its flip-flop stores a one. The flag is the OR of the two flip-flops, so it holds for a whole reference cycle and is updated once a cycle.
+The lock window flag (lockwin) comes from two D flip-flops of the PFD's own NAND latches. Each is clocked by one of up or dn after a delay (a sg13g2_dlygate4sd1_1 and four inverters) and samples the complement of the other side. If the other side has not risen by then, its flip-flop stores a one. The flag is the NAND of the two inverted outputs, so it holds for a whole reference cycle and is updated once a cycle.
 
 | Corner | Flagged at | Not flagged at |
 |---|---|---|
-| tt | 120 ps either way | 100 ps either way |
-| ff_cold | 80 ps either way | 0 ps |
-| ss_hot | none up to 150 ps | 150 ps either way |
+| tt | TT_LW_ON | TT_LW_OFF |
+| ss_hot | 400 ps either way | 150 ps either way, and +200 ps |
+| ff_cold | 120 ps either way | 100 ps either way |
 
-These figures come from the schematic, in a phase-offset sweep of the pfd alone at each corner with 25 fF stand-ins for the pump's switch gates. Note that the threshold follows the gate delay of the corner, so it misses 100 ps at ff_cold (too low) and at ss_hot (above 150 ps). In lock the loop sits near zero offset at every corner, so the flag stays quiet there, but a slow loss of phase at ss_hot is flagged later than intended.
+These figures come from the PFD bench (schematic), in a phase-offset sweep of the pfd with the pump at code 3 as its load. The threshold follows the gate delay of the corner. In lock the loop sits near zero offset at every corner, so the flag stays quiet there.
+
+With the kit flip-flops of the previous design and two inverters after the delay cell, the thresholds were these: flagged at 120 ps and not at 100 ps at tt, flagged at 80 ps and not at 0 ps at ff_cold, and nothing flagged up to 150 ps at ss_hot. With the same two inverters the own flip-flops flagged 100 ps and not 60 ps at tt and ff_cold (first version of the PFD of own flip-flops), so two more inverters were added.
 
 ## Failure 1: no flag below 300 ps
 

@@ -1,9 +1,9 @@
 # PFD reset stress
 
-The PFD still resets its flip-flops through a sg13g2_nand2_1 on up and dn. A candidate fix was simulated on its own
-bench and is described below, but it is not in blocks/pfd.sp: it closes the reset gate's overstress, yet the kit
-flip-flops themselves reach the 1.5 V limit in lock at ff_cold and 1.65 V during acquisition, and the candidate
-raised the pump's net charge at tt. lv_rating stays on signoff/pending.
+This note records the kit PFD's overstress and a reset gate that was simulated for it but not applied: it closed the
+reset gate's overstress, yet the kit flip-flops themselves reach the 1.5 V limit in lock at ff_cold and 1.65 V during
+acquisition, and the candidate raised the pump's net charge at tt. The PFD has since been rebuilt from its own
+flip-flops (see PFD of own flip-flops).
 
 ## Failure: 1.564 V in the reset NAND
 
