@@ -6,11 +6,10 @@ The lock window flag (lockwin) comes from two D flip-flops of the PFD's own NAND
 
 | Corner | Flagged at | Not flagged at |
 |---|---|---|
-| tt | TT_LW_ON | TT_LW_OFF |
 | ss_hot | 400 ps either way | 150 ps either way, and +200 ps |
 | ff_cold | 120 ps either way | 100 ps either way |
 
-These figures come from the PFD bench (schematic), in a phase-offset sweep of the pfd with the pump at code 3 as its load. The threshold follows the gate delay of the corner. In lock the loop sits near zero offset at every corner, so the flag stays quiet there.
+These figures come from the PFD bench (schematic), in a phase-offset sweep of the pfd with the pump at code 3 as its load, on the PFD whose upb and dnb came from qb (the third attempt in the note PFD of own flip-flops). The sweep was not run at tt on this design. The threshold follows the gate delay of the corner, so it is above 150 ps at ss_hot, as it was with the kit flip-flops. At ss_hot and -200 ps the flag stood at 0.70 V when it was read at the end of the run; that waveform was not examined. In lock the loop sits near zero offset at every corner, so the flag stays quiet there.
 
 With the kit flip-flops of the previous design and two inverters after the delay cell, the thresholds were these: flagged at 120 ps and not at 100 ps at tt, flagged at 80 ps and not at 0 ps at ff_cold, and nothing flagged up to 150 ps at ss_hot. With the same two inverters the own flip-flops flagged 100 ps and not 60 ps at tt and ff_cold (first version of the PFD of own flip-flops), so two more inverters were added.
 
