@@ -24,6 +24,10 @@ The lock window flags these offsets (either sign):
 | ss_hot | 400 ps either way | 150 ps either way, and +200 ps |
 | ff_cold | 120 ps | 100 ps |
 
+## Final design at ff_cold
+
+The PFD bench on the final design at ff_cold gives 1.4095 V over the 17 offsets, at -800 ps on the stack node of the feedback flip-flop's q NAND (xffb.xq, 0.15 V above vdd), and 1.387 V at every offset from -600 to +600 ps. The reset is 284 ps, up and dn are 327 and 324 ps wide at zero offset, ref to up is 190 ps, and the lock window flags 120 ps and not 100 ps either way. The cycles bench was not rerun on the final design.
+
 ## Attempt 1: output latch with its feedback on the ground side of q only
 
 The first version had the same latches, with qb on the ground-side input of the q NAND and q on the output-side input of the qb NAND, two inverters between the reset NAND and the flip-flops, and ref and fb straight into the flip-flops. It gave 1.381 V at tt over all 17 offsets and 1.441 V at ff_cold over the 11 offsets from -800 to +100 ps that were run. The worst node was q itself, lifted to 1.38 V (tt) when the reset came while the clock was low (offsets of 600 ps and more). The qb NAND's upper NMOS had q on its gate while its drain (qb) and its stack node both rose, so the channel charge lifted q. At zero offset at ff_cold the reset NAND's own output rose to 1.42 V when up and dn rose together. The edge-to-up delay was 193 ps at tt and 142 ps at ff_cold, 31 and 22 ps faster than the kit PFD, and the up widths 489 and 358 ps, 72 and 54 ps longer.
