@@ -63,10 +63,11 @@ def filter_preset(volts):
 def pump_preset(volts):
     """The phase detector reset and the pump's dump node at the pump's output, as between two reference edges.
 
-    The operating point can leave a flip-flop of the phase detector set. The pump then steers its up source into
+    The operating point can leave a flip-flop of the phase detector set, or its reset loop at mid-rail. The pump then steers its up source into
     the dump node in the operating point and charges it to about 1.18 V, and the dump buffer's 10 uA takes over
     100 ns to bring it back, while every switching of the up current onto the output shares that charge."""
-    nodes = {"up": 0.0, "dn": 0.0, "upb": "{vdd}", "dnb": "{vdd}", "xcp.dump": f"{volts:.5f}"}
+    nodes = {"xpfd.qup": 0.0, "xpfd.qdn": 0.0, "xpfd.qupb": "{vdd}", "xpfd.qdnb": "{vdd}", "xpfd.rstb": "{vdd}",
+             "up": 0.0, "dn": 0.0, "upb": "{vdd}", "dnb": "{vdd}", "xcp.dump": f"{volts:.5f}"}
     lines = ["* phase detector reset and pump dump node"]
     for index, (node, value) in enumerate(nodes.items()):
         lines += [f".ic v(xtop.{node})={value}", f"cpump{index} xtop.{node} 0 1a"]
