@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT))
 
 from benches.calibrate import (calibrate, filter_scale, pump_code, pump_current, running_state, trim_code,
                                vco_frequency)
-from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Corner, SimulationError, quiet_reference, reference,
-                         running_load, simulate, supplies, top)
+from benches.noise import estimate
+from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Codes, Corner, SimulationError, quiet_reference,
+                         reference, running_load, simulate, supplies, top)
 from benches.tuning import PUMP_WINDOW, calibrated_lock, local_gain
 from measure import MeasureError
 from measure.edges import crossings, differential, frequency, peak_to_peak
@@ -202,6 +203,13 @@ def model_run(corner):
         print(f"loop_bw_mhz = {bandwidth:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
         points.append((bandwidth, margin))
+        if target == TARGET:
+            lock = (Codes(band=band, trim=trim, icp=icp, vtune=vtune, kvco=kvco), parameters)
+
+    # Jitter at the 12 GHz lock point
+    rj, sij = estimate(corner, *lock)
+    print(f"rj_ps = {rj:.4f}")
+    print(f"sij_ps = {sij:.4f}")
 
     # Report the spread
     bandwidths, margins = [point[0] for point in points], [point[1] for point in points]

@@ -1,0 +1,593 @@
+# txclk random and supply-induced jitter
+
+import csv
+import math
+import resource
+import subprocess
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches.calibrate import bias, oscillator
+from benches.sim import FREF, ROOT, TARGET, VCO_STEP, Codes, SimulationError, simulate
+from measure.edges import crossings, differential, frequency
+from model.loop import closed_loop, error_transfer, jitter_rms, supply_jitter_peak
+
+BOLTZMANN = 1.380649e-23
+
+# Charge kicks for the impulse sensitivity, 10 fC in a 2 ps triangle, about 1.5% of the tank's charge swing
+KICK_CHARGE = 10e-15
+KICK_WIDTH = 2e-12
+KICK_START = 1.5e-9
+KICK_SPACING = 5
+TANK_KICKS = 24
+EMIT_KICKS = 12
+HARMONICS = 6
+
+# Bias points a cycle for the devices' noise
+PHASES = 12
+
+# Noise analyses, 10 points a decade from 1 kHz to 100 GHz
+NOISE_SWEEP = "dec 10 1k 100g"
+
+# Integration band and plotted offsets
+BAND = (10e3, 100e6)
+OFFSETS = np.geomspace(BAND[0], BAND[1], 161)
+
+# Supply ripple on vin
+RIPPLE_VOLTS = 0.05
+RIPPLE_HZ = 10e6
+
+# Rail steps either side for the pushing runs
+RAIL_PROBE = 0.01
+PUSH_STOP = 2.5e-9
+PUSH_FROM = 1.0e-9
+
+# The reference input is not part of the macro and is taken as noiseless
+REFERENCE_NOISE = 0.0
+
+# ILFD, dividers, converter and PFD: an allowance of white timing noise on every feedback edge.
+# Their latches have no stable balanced point, so .noise can't bias them at their crossing.
+FEEDBACK_EDGE_JITTER = 0.3e-12
+
+TANK_NODES = ("tank_p", "tank_n", "xvco.emit", "xvco.base_p", "xvco.base_n", "xvco.var_p", "xvco.var_n",
+              "xvco.tail_gate", "xvco.tail_src", "xvco.vbase", "xvco.vrep", "xvco.vvar", "xvco.vsw", "vdd18")
+
+
+@dataclass
+class Sensitivity:
+    """Impulse sensitivities (rad/C) of tank_p and the tail node, as Fourier coefficients over a cycle's fraction."""
+    tank: np.ndarray
+    emit: np.ndarray
+    period: float
+    bias: dict
+    rail: float
+    load: float
+    clk_slope: float
+
+
+# Pure helpers
+
+def triangle_pwl(times, charge, width):
+    """A PWL current of one triangle of the given charge at each time."""
+    peak = 2 * charge / width
+    points = [(0.0, 0.0)]
+    for time in sorted(times):
+        points += [(time - width / 2, 0.0), (time, peak), (time + width / 2, 0.0)]
+    return "pwl(" + " ".join(f"{time:.6e} {amps:.6g}" for time, amps in points) + ")"
+
+
+def kick_times(start, period, count, spacing):
+    """One kick every `spacing` cycles, each 1/count of a cycle later in the cycle than the one before."""
+    index = np.arange(count)
+    return start + period * (spacing * index + index / count)
+
+
+def phase_steps(edges, kicks, period, settle=1.5):
+    """Phase (rad) that each kick adds and where in the cycle it lands (fraction after a rising edge).
+
+    The edges on each side of a kick are fitted with one shared period and a step at the kick. Edges within
+    `settle` cycles after a kick are left out while its amplitude disturbance dies away."""
+    edges, kicks = np.asarray(edges, dtype=float), np.asarray(kicks, dtype=float)
+    steps, positions = [], []
+    for index, kick in enumerate(kicks):
+        previous = kicks[index - 1] if index else kick - 4 * period
+        following = kicks[index + 1] if index + 1 < len(kicks) else kick + 4 * period
+        before = edges[(edges > previous + settle * period) & (edges < kick)]
+        after = edges[(edges > kick + settle * period) & (edges < following)]
+        if len(before) < 2 or len(after) < 2:
+            raise ValueError(f"kick {index} at {kick * 1e9:.3f} ns has {len(before)} edges before and "
+                             f"{len(after)} after it")
+        times = np.concatenate([before, after])
+        count = np.round((times - before[0]) / period)
+        design = np.column_stack([np.ones_like(times), count, np.r_[np.zeros(len(before)), np.ones(len(after))]])
+        (_, fitted, shift), *_ = np.linalg.lstsq(design, times, rcond=None)
+        steps.append(-2 * np.pi * shift / fitted)
+        positions.append(((kick - before[-1]) / fitted) % 1.0)
+    return np.array(steps), np.array(positions)
+
+
+def fourier_fit(positions, values, harmonics):
+    """Coefficients (a0, a1, b1, a2, b2, ...) of the Fourier series through values at cycle fractions."""
+    positions = np.asarray(positions, dtype=float)
+    if len(positions) < 2 * harmonics + 1:
+        raise ValueError(f"{len(positions)} samples can't fix {harmonics} harmonics")
+    return np.linalg.lstsq(_fourier_columns(positions, harmonics), np.asarray(values, dtype=float), rcond=None)[0]
+
+
+def fourier_values(coefficients, positions):
+    harmonics = (len(coefficients) - 1) // 2
+    return _fourier_columns(np.asarray(positions, dtype=float), harmonics) @ coefficients
+
+
+def _fourier_columns(positions, harmonics):
+    columns = [np.ones_like(positions)]
+    for order in range(1, harmonics + 1):
+        columns += [np.cos(2 * np.pi * order * positions), np.sin(2 * np.pi * order * positions)]
+    return np.column_stack(columns)
+
+
+def cyclostationary_phase_noise(sensitivity, low, carrier, offsets):
+    """One-sided phase noise (rad^2/Hz) of the free-running oscillator from one noise current.
+
+    sensitivity holds the ISF (rad/C) at equally spaced points of the cycle; low[k] holds the current's density
+    (A^2/Hz) at each offset for point k and carrier[k] its white density near the carrier. Slow noise reaches the
+    phase through the ISF's mean weighted by the noise's own cycle; white noise through every harmonic."""
+    sensitivity = np.asarray(sensitivity, dtype=float)
+    low = np.asarray(low, dtype=float).reshape(len(sensitivity), -1)
+    carrier = np.asarray(carrier, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    slow = np.mean(sensitivity[:, None] * np.sqrt(low), axis=0) ** 2
+    white = np.mean(sensitivity ** 2 * carrier) - np.mean(sensitivity * np.sqrt(carrier)) ** 2
+    return (slow + white) / (2 * np.pi * offsets) ** 2
+
+
+def fm_phase_noise(gain, density, offsets):
+    """One-sided phase noise (rad^2/Hz) from a voltage density (V^2/Hz) that moves the frequency by gain (Hz/V)."""
+    return gain ** 2 * np.asarray(density, dtype=float) / np.asarray(offsets, dtype=float) ** 2
+
+
+def edge_noise_density(sigma, rate):
+    """One-sided phase density (rad^2/Hz at the edge rate) of white timing noise of sigma (s rms) an edge."""
+    return (2 * np.pi * rate) ** 2 * 2 * sigma ** 2 / rate
+
+
+def edge_timing_density(frequencies, density, slope, rate, offsets):
+    """One-sided timing density (s^2/Hz) at the offsets of an edge stream at rate, from a voltage density (V^2/Hz)
+    at a crossing slope (V/s).
+
+    Noise below half the rate moves the edges at its own frequency. Noise above it aliases, and is taken as
+    white over the half rate."""
+    frequencies, density = np.asarray(frequencies, dtype=float), np.asarray(density, dtype=float)
+    nyquist = rate / 2
+    above = frequencies >= nyquist
+    folded = np.trapezoid(density[above], frequencies[above]) / nyquist if above.sum() > 1 else 0.0
+    return (interpolate_density(frequencies, density, offsets) + folded) / slope ** 2
+
+
+def interpolate_density(frequencies, density, at):
+    """Log-log interpolation of a noise density."""
+    return np.exp(np.interp(np.log(at), np.log(frequencies), np.log(np.maximum(density, 1e-300))))
+
+
+# Netlist helpers
+
+def device_line(block, name, nodes, rename):
+    """A device line of a block file with new nodes, its sizes kept."""
+    for line in (ROOT / "blocks" / f"{block}.sp").read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == name:
+            parameters = [token for token in tokens[1:] if "=" in token]
+            model = [token for token in tokens[1:] if "=" not in token][len(nodes)]
+            return " ".join([rename, *nodes, model, *parameters])
+    raise SimulationError(f"{name} is not in blocks/{block}.sp")
+
+
+def held(label, node, volts, sensed=True):
+    """A node held at a voltage, with the current into the device read through an H source."""
+    lines = [f"vh_{label} {label}_hold 0 {volts:.5f}"]
+    if sensed:
+        lines += [f"vs_{label} {label}_hold {node} 0", f"hs_{label} out_{label} 0 vs_{label} 1"]
+    else:
+        lines[0] = f"vh_{label} {node} 0 {volts:.5f}"
+    return lines
+
+
+def run_control(corner, name, body, commands):
+    """Run a deck with a control block in the run folder; fail on any error line."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* txclk {name} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        body,
+        ".control",
+        "set num_threads=1",
+        *commands,
+        ".endc",
+        ".end", ""]))
+    print(f"{name}: running", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(text)
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+           or "singular matrix" in line.lower() or "no convergence" in line.lower()]
+    if done.returncode or bad:
+        raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
+    print(f"{name}: {seconds:.1f} s of CPU", flush=True)
+    return seconds
+
+
+def noise_commands(outputs, prefix):
+    """Noise runs for each output, each written to PREFIX_OUTPUT.txt; plots come in pairs."""
+    commands = []
+    for index, output in enumerate(outputs):
+        commands += [f"noise v({output}) vnin {NOISE_SWEEP}",
+                     f"wrdata {prefix}_{output}.txt noise{2 * index + 1}.onoise_spectrum"]
+    return commands
+
+
+def read_density(corner, prefix, output):
+    path = corner.folder / f"{prefix}_{output}.txt"
+    if not path.exists():
+        raise SimulationError(f"{path.name} was not written")
+    table = np.loadtxt(path)
+    if table.ndim != 2 or table.shape[1] < 2 or not np.all(np.isfinite(table[:, 1])):
+        raise SimulationError(f"{path.name} does not hold a noise spectrum")
+    return table[:, 0], table[:, 1] ** 2
+
+
+# Transistor runs
+
+def sensitivity_run(corner, codes):
+    """One transient with charge kicks into tank_p and into the tail node, at the lock point's band and vctrl."""
+    period = 1 / TARGET
+    tank = kick_times(KICK_START, period, TANK_KICKS, KICK_SPACING)
+    emit = kick_times(tank[-1] + KICK_SPACING * period, period, EMIT_KICKS, KICK_SPACING)
+    stop = emit[-1] + (KICK_SPACING + 1) * period
+    body = "\n".join([
+        oscillator(codes, vco_en=1, vtune=codes.vtune, sense=True),
+        "* charge kicks",
+        f"ikick_tank 0 tank_p {triangle_pwl(tank, KICK_CHARGE, KICK_WIDTH)}",
+        f"ikick_emit 0 xvco.emit {triangle_pwl(emit, KICK_CHARGE, KICK_WIDTH)}"])
+    saved = [f"v({node})" for node in TANK_NODES] + ["v(clk_p)", "v(clk_n)", "i(vsense)"]
+    waves, _ = simulate(corner, "isf", body, saved, stop, VCO_STEP, top_level=False)
+    time = waves["time"]
+    edges = crossings(time, differential(waves["v(tank_p)"], waves["v(tank_n)"]), 0.0, "rise")
+    period = float(np.median(np.diff(edges[edges > KICK_START - 6 * period])))
+
+    # Sensitivity of each node in rad/C
+    coefficients = {}
+    for name, kicks in (("tank", tank), ("emit", emit)):
+        steps, positions = phase_steps(edges, kicks, period)
+        values = steps / KICK_CHARGE
+        order = HARMONICS if name == "tank" else min(HARMONICS, (len(kicks) - 1) // 2)
+        coefficients[name] = fourier_fit(positions, values, order)
+        spread = np.max(np.abs(values))
+        print(f"sensitivity of {name}: largest {spread * KICK_CHARGE * 1e3:.2f} mrad for {KICK_CHARGE * 1e15:.0f} fC, "
+              f"mean {coefficients[name][0] * KICK_CHARGE * 1e3:+.3f} mrad", flush=True)
+
+    # Node voltages at each phase point, averaged over the three cycles before the first kick
+    starts = edges[edges < KICK_START - period][-3:]
+    if len(starts) < 3:
+        raise SimulationError("the tank gave too few rising edges before the kicks")
+    points = np.arange(PHASES) / PHASES
+    bias_points = {}
+    for node in TANK_NODES:
+        values = waves[f"v({node})"]
+        samples = [np.interp(start + points * period, time, values) for start in starts]
+        bias_points[node] = np.mean(samples, axis=0)
+    window = (time > starts[0]) & (time < starts[-1] + period)
+    load = float(np.mean(waves["i(vsense)"][window]))
+
+    # Output slope at the buffer's crossing
+    clk = differential(waves["v(clk_p)"], waves["v(clk_n)"])
+    rising = np.flatnonzero((clk[:-1] < 0) & (clk[1:] >= 0) & window[:-1])
+    slope = float(np.median((clk[rising + 1] - clk[rising]) / (time[rising + 1] - time[rising])))
+    print(f"tank at {1 / period / 1e9:.4f} GHz, rail {np.mean(bias_points['vdd18']):.4f} V at {load * 1e3:.2f} mA, "
+          f"clock slope {slope / 1e9:.1f} mV/ps", flush=True)
+    return Sensitivity(tank=coefficients["tank"], emit=coefficients["emit"], period=period, bias=bias_points,
+                       rail=float(np.mean(bias_points["vdd18"])), load=load, clk_slope=slope)
+
+
+def tank_deck(corner, codes, isf):
+    """Devices of the VCO held at the cycle's bias points, the coil and switches at the mean, and the varactor bias."""
+    points = isf.bias
+    mean = {node: float(np.mean(values)) for node, values in points.items()}
+    level = {0: 0.0, 1: corner.vdd}
+    lines = ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    outputs = {"pair": [], "varactor": []}
+
+    # Pair and varactors at each point of the cycle
+    for index in range(PHASES):
+        for side in ("p", "n"):
+            label = f"q{side}{index}"
+            lines += held(label, f"{label}_c", points[f"tank_{side}"][index])
+            lines += held(f"{label}b", f"{label}_b", points[f"xvco.base_{side}"][index], sensed=False)
+            lines += held(f"{label}e", f"{label}_e", points["xvco.emit"][index], sensed=False)
+            lines.append(device_line("vco", f"xq{side}", [f"{label}_c", f"{label}_b", f"{label}_e", "0"], f"x{label}"))
+            outputs["pair"].append(f"out_{label}")
+            label = f"v{side}{index}"
+            lines += held(label, f"{label}_g", points[f"xvco.var_{side}"][index])
+            lines += held(f"{label}t", f"{label}_t", codes.vtune, sensed=False)
+            lines.append(device_line("vco", f"xmv{side}", [f"{label}_t", f"{label}_g", f"{label}_t", "0"], f"x{label}"))
+            outputs["varactor"].append(f"out_{label}")
+
+    # Coil halves against a held tank
+    lines += held("coilp", "coil_p", mean["tank_p"]) + held("coiln", "coil_n", mean["tank_n"])
+    lines += held("coilct", "coil_ct", mean["vdd18"], sensed=False)
+    lines.append("xcoil coil_p coil_n coil_ct 0 tankcoil")
+
+    # Band switches with their capacitors and bias resistors against a held tank
+    lines += held("band", "sw_tank_p", mean["tank_p"]) + held("bandn", "sw_tank_n", mean["tank_n"], sensed=False)
+    lines += held("bandsw", "sw_vsw", mean["xvco.vsw"], sensed=False)
+    for bit in range(4):
+        lines += held(f"gate{bit}", f"sw_gate{bit}", level[(codes.band >> bit) & 1], sensed=False)
+        for side in ("p", "n"):
+            lines.append(device_line("vco", f"xcb{bit}{side}", [f"sw_tank_{side}", f"sw{bit}_{side}"],
+                                     f"xcb{bit}{side}"))
+            lines.append(device_line("vco", f"xrb{bit}{side}", ["sw_vsw", f"sw{bit}_{side}", "0"], f"xrb{bit}{side}"))
+        lines.append(device_line("vco", f"xmb{bit}", [f"sw{bit}_p", f"sw_gate{bit}", f"sw{bit}_n", "0"], f"xmb{bit}"))
+
+    # Varactor bias: the ladder, its taps and the varactor gates' resistors, with the tank held at the rail
+    lines += held("fmrail", "fm_rail", mean["vdd18"], sensed=False)
+    lines += held("fmtune", "fm_tune", codes.vtune, sensed=False)
+    for side in ("p", "n"):
+        lines += held(f"fmbase{side}", f"fm_base_{side}", mean[f"xvco.base_{side}"], sensed=False)
+    ladder = ["fm_rail", "fm_vbase", "fm_vrep", "fm_vvar", "fm_vsw", "0"]
+    for step in range(5):
+        lines.append(device_line("vco", f"xrl{step + 1}", [ladder[step], ladder[step + 1], "0"], f"xrl{step + 1}"))
+    for step, node in enumerate(ladder[1:5]):
+        lines.append(device_line("vco", f"xcd{step + 1}", [node, "0"], f"xcd{step + 1}"))
+    for side in ("p", "n"):
+        lines.append(device_line("vco", f"xrb{side}", ["fm_vbase", f"fm_base_{side}", "0"], f"xfmrb{side}"))
+        lines.append(device_line("vco", f"xcv{side}", ["fm_rail", f"fm_var_{side}"], f"xfmcv{side}"))
+        lines.append(device_line("vco", f"xrv{side}", ["fm_vvar", f"fm_var_{side}", "0"], f"xfmrv{side}"))
+        lines.append(device_line("vco", f"xmv{side}", ["fm_tune", f"fm_var_{side}", "fm_tune", "0"], f"xfmmv{side}"))
+    lines.append("bfm out_fm 0 v=(v(fm_var_p)+v(fm_var_n))/2")
+    names = [name[4:] for name in outputs["pair"] + outputs["varactor"]] + ["coilp", "coiln", "band", "fm"]
+    run_control(corner, "noise_tank", "\n".join(lines), noise_commands([f"out_{name}" for name in names], "tank"))
+    return {name: read_density(corner, "tank", f"out_{name}") for name in names}
+
+
+def supply_deck(corner, codes, isf, pump_code):
+    """Regulator, bias, the VCO's tail line, the pump, the filter and the buffer; noise and the rejection."""
+    mean = {node: float(np.mean(values)) for node, values in isf.bias.items()}
+    level = {0: "0", 1: "vdd"}
+    code = " ".join(level[(pump_code >> index) & 1] for index in range(3))
+    lines = [
+        "vvin vin 0 dc {vin} ac 1", "vvdd vdd 0 {vdd}", "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k",
+        *bias(codes.trim & 31, ("ib_vco", "ib_cp", "ib_ldo", "ib_buf")),
+        "* regulator at the oscillators' running current",
+        "xldo vin vdd 0 ib_ldo vref vdd18 pgood ldo",
+        f"iload vdd18 0 dc {isf.load:.5e}",
+        "* the VCO's tail line from the bias block, the tail drain held at its mean",
+        device_line("vco", "xmref", ["ib_vco", "ib_vco", "tl_ref", "0"], "xtlref"),
+        *held("tlrep", "tl_rep", mean["xvco.vrep"], sensed=False),
+        device_line("vco", "xmrep", ["tl_ref", "tl_rep", "0", "0"], "xtlrep"),
+        device_line("vco", "xrtf", ["ib_vco", "tl_gate", "0"], "xtlrtf"),
+        device_line("vco", "xctf", ["tl_gate", "0"], "xtlctf"),
+        *held("tail", "tl_drain", mean["xvco.emit"]),
+        device_line("vco", "xmtail", ["tl_drain", "tl_gate", "tl_src", "0"], "xtltail"),
+        device_line("vco", "xmen", ["tl_src", "vdd", "0", "0"], "xtlen"),
+        "* pump at the lock point, its steering gates driven from sources",
+        "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0",
+        f"xpump vdd 0 ib_cp up upb dn dnb {code} 0 vmid pump_out cpump",
+        *held("pump", "pump_out", codes.vtune),
+        "* loop filter, vcp held by a noiseless conductance",
+        f"vfbias f_bias 0 {codes.vtune:.5f}",
+        "gfbias f_cp f_bias f_cp f_bias 1n",
+        "xlpf f_cp f_tune 0 lpf",
+        "bfilter out_filter 0 v=v(f_tune)",
+        "* buffer with its inputs balanced, on a quiet rail",
+        f"vbrail b_rail 0 {isf.rail:.5f}",
+        f"vbin b_in 0 {mean['tank_p']:.5f}",
+        "xbuf b_rail 0 ib_buf b_in b_in b_out_p b_out_n outbuf",
+        "cb_p b_out_p 0 100f", "cb_n b_out_n 0 100f",
+        "bbuffer out_buffer 0 v=v(b_out_p)-v(b_out_n)",
+        "brail out_rail 0 v=v(vdd18)"]
+    trough = corner.vin - RIPPLE_VOLTS
+
+    def state(up, down):
+        on = {True: ("vdd", "0"), False: ("0", "vdd")}
+        values = {"vup": on[up][0], "vupb": on[up][1], "vdn": on[down][0], "vdnb": on[down][1]}
+        return [f"alter {source} dc = {corner.vdd if value == 'vdd' else 0}" for source, value in values.items()]
+
+    commands = ["op", f"print v(vdd18) i(vs_tail) i(vs_pump)"]
+    commands += noise_commands(["out_rail", "out_tail", "out_filter", "out_buffer"], "supply")
+    for name, plot, steering in (("on", 9, True), ("off", 11, False)):
+        commands += state(steering, steering) + [f"noise v(out_pump) vnin {NOISE_SWEEP}",
+                                                 f"wrdata supply_pump_{name}.txt noise{plot}.onoise_spectrum"]
+    commands += [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}", "wrdata supply_rejection.txt vm(vdd18)",
+                 f"alter vvin dc = {trough:.4f}", f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
+                 "wrdata supply_rejection_trough.txt vm(vdd18)"]
+    run_control(corner, "noise_supply", "\n".join(lines), commands)
+    densities = {name: read_density(corner, "supply", f"out_{name}") for name in ("rail", "tail", "filter", "buffer")}
+    densities["pump_on"] = read_density(corner, "supply", "pump_on")
+    densities["pump_off"] = read_density(corner, "supply", "pump_off")
+    rejection = {}
+    for name, volts in (("nominal", corner.vin), ("trough", trough)):
+        table = np.loadtxt(corner.folder / f"supply_rejection{'' if name == 'nominal' else '_trough'}.txt")
+        rejection[name] = (volts, float(np.atleast_2d(table)[0, 1]))
+    return densities, rejection
+
+
+def pushing_runs(corner, codes, isf):
+    """VCO frequency and the buffer's and ILFD's delays at the rail plus and minus a step, from an ideal rail."""
+    results = {}
+    for sign in (-1, 1):
+        volts = isf.rail + sign * RAIL_PROBE
+        lines = [line for line in oscillator(codes, vco_en=1, vtune=codes.vtune, sense=True).splitlines()
+                 if not line.startswith(("xldo ", "vsense "))]
+        body = "\n".join([*lines, f"vrail vdd18 0 {volts:.5f}",
+                          "xsink_ib_ldo ib_ldo ib_ldo 0 0 sg13_lv_nmos w=1u l=0.5u"])
+        label = "plus" if sign > 0 else "minus"
+        saved = ["v(tank_p)", "v(tank_n)", "v(div3_p)", "v(div3_n)", "v(clk_p)", "v(clk_n)"]
+        waves, _ = simulate(corner, f"push_{label}", body, saved, PUSH_STOP, VCO_STEP, top_level=False)
+        time = waves["time"]
+        tank = differential(waves["v(tank_p)"], waves["v(tank_n)"])
+        hertz = frequency(time, tank, 0.0, start=PUSH_FROM)
+        tank_edges = crossings(time, tank, 0.0, "rise")
+        tank_edges = tank_edges[tank_edges > PUSH_FROM]
+        delays = {}
+        for name, (p, n) in (("buffer", ("v(clk_p)", "v(clk_n)")), ("ilfd", ("v(div3_p)", "v(div3_n)"))):
+            edges = crossings(time, differential(waves[p], waves[n]), 0.0, "rise")
+            edges = edges[(edges > tank_edges[0]) & (edges < tank_edges[-1])]
+            if len(edges) < 3:
+                raise SimulationError(f"push_{label}: {len(edges)} {name} edges after {PUSH_FROM * 1e9:.1f} ns")
+            before = tank_edges[np.searchsorted(tank_edges, edges) - 1]
+            delays[name] = float(np.mean(edges - before))
+        results[sign] = (volts, hertz, delays)
+        print(f"rail {volts:.4f} V: VCO {hertz / 1e9:.5f} GHz, buffer delay {delays['buffer'] * 1e12:.3f} ps, "
+              f"ILFD delay {delays['ilfd'] * 1e12:.3f} ps", flush=True)
+    span = results[1][0] - results[-1][0]
+    pushing = (results[1][1] - results[-1][1]) / span
+    delay_pushing = {name: (results[1][2][name] - results[-1][2][name]) / span for name in ("buffer", "ilfd")}
+    return pushing, delay_pushing
+
+
+# Estimates
+
+def vco_sources(isf, tank, offsets, kvco):
+    """Free-running VCO phase noise (rad^2/Hz) at the offsets from each group of its devices."""
+    points = np.arange(PHASES) / PHASES
+    tank_p = fourier_values(isf.tank, points)
+    tank_n = fourier_values(isf.tank, (points + 0.5) % 1.0)
+    emit = fourier_values(isf.emit, points)
+    sensitivity = {"p": tank_p, "n": tank_n}
+
+    def at(name, where):
+        frequencies, density = tank[name]
+        return interpolate_density(frequencies, density, where)
+
+    def cyclic(prefix, weights):
+        result = 0.0
+        for side in ("p", "n"):
+            names = [f"{prefix}{side}{index}" for index in range(PHASES)]
+            low = np.array([at(name, offsets) for name in names])
+            carrier = np.array([float(at(name, TARGET)) for name in names])
+            result = result + cyclostationary_phase_noise(weights[side], low, carrier, offsets)
+        return result
+
+    sources = {}
+    sources["VCO pair"] = cyclic("q", {"p": tank_p - emit, "n": tank_n - emit})
+    sources["VCO varactors"] = cyclic("v", sensitivity) + fm_phase_noise(kvco, at("fm", offsets), offsets)
+    def stationary(name, weight):
+        low = np.tile(at(name, offsets), (PHASES, 1))
+        return cyclostationary_phase_noise(weight, low, np.full(PHASES, float(at(name, TARGET))), offsets)
+
+    sources["VCO band switches"] = stationary("band", tank_p - tank_n)
+    sources["VCO coil loss"] = stationary("coilp", tank_p) + stationary("coiln", tank_n)
+    return sources, emit
+
+
+def estimate(corner, codes, parameters):
+    """Random and supply-induced jitter (ps) at a lock point, printing the pieces."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    isf = sensitivity_run(corner, codes)
+    tank = tank_deck(corner, codes, isf)
+    supply, rejection = supply_deck(corner, codes, isf, codes.icp)
+    pushing, delay_pushing = pushing_runs(corner, codes, isf)
+    rj = random_jitter(corner, parameters, isf, tank, supply, pushing)
+    sij = supply_jitter(corner, parameters, rejection, pushing, delay_pushing)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    print(f"jitter estimate: {seconds:.0f} s of simulator CPU", flush=True)
+    return rj, sij
+
+
+def random_jitter(corner, parameters, isf, tank, supply, pushing):
+    """Random jitter (ps rms) from 10 kHz to 100 MHz, by source; writes phase_noise.csv."""
+    kvco = parameters.kvco
+    grid = np.geomspace(1e3, 1e9, 2401)
+
+    def at(table, where):
+        return interpolate_density(*table, where)
+
+    # Free-running VCO, by device group
+    vco, emit = vco_sources(isf, tank, grid, kvco)
+    tail = cyclostationary_phase_noise(emit, np.tile(at(supply["tail"], grid), (PHASES, 1)),
+                                       np.full(PHASES, float(at(supply["tail"], TARGET))), grid)
+    vco["VCO tail and bias line"] = tail
+
+    # Sources outside the VCO, each as the density that its shaping takes
+    duty = parameters.reset_delay * FREF
+    pump = duty * at(supply["pump_on"], grid) + (1 - duty) * at(supply["pump_off"], grid)
+    def source(values, shaping):
+        values = np.broadcast_to(values, grid.shape).copy()
+        return (lambda f: np.interp(f, grid, values)), shaping
+
+    loop_sources = {name: source(values, "vco") for name, values in vco.items()}
+    loop_sources["pump"] = source(pump, "pump")
+    loop_sources["filter resistors"] = source(fm_phase_noise(kvco, at(supply["filter"], grid), grid), "vco")
+    loop_sources["regulator"] = source(fm_phase_noise(pushing, at(supply["rail"], grid), grid), "vco")
+    loop_sources["ILFD, dividers and PFD"] = source(edge_noise_density(FEEDBACK_EDGE_JITTER, FREF), "ref")
+    if REFERENCE_NOISE:
+        loop_sources["reference"] = source(REFERENCE_NOISE, "ref")
+    total, parts = jitter_rms(parameters, loop_sources, *BAND)
+
+    # Buffer: the edges move with its output noise over the crossing slope, after the loop
+    buffer_phase = (2 * np.pi * TARGET) ** 2 * edge_timing_density(*supply["buffer"], isf.clk_slope, TARGET, grid)
+    band = np.geomspace(*BAND, 4001)
+    parts["output buffer"] = math.sqrt(np.trapezoid(np.interp(band, grid, buffer_phase), band)) / (2 * np.pi * TARGET)
+    total = math.sqrt(total ** 2 + parts["output buffer"] ** 2)
+
+    # Report
+    print("random jitter: an estimate from impulse sensitivities and the .noise of each device at its bias points; "
+          "ngspice's devices are silent in a transient")
+    print("reference input: taken as noiseless (the reference source is not part of the macro)")
+    print(f"ILFD, dividers, converter and PFD: an allowance of {FEEDBACK_EDGE_JITTER * 1e12:.2f} ps rms of white "
+          f"timing noise on each feedback edge, not simulated")
+    print(f"output buffer: its differential output noise over the {isf.clk_slope / 1e9:.1f} mV/ps crossing slope")
+    print(f"VCO pushing from vdd18 {pushing / 1e6:.1f} MHz/V; pump noise weighted by a {duty * 100:.1f}% duty")
+    free = sum(vco.values())
+    for offset in (100e3, 1e6, 10e6):
+        value = float(np.interp(offset, grid, free))
+        print(f"free-running VCO at {offset / 1e6:g} MHz: {10 * math.log10(value / 2):.1f} dBc/Hz")
+    for name, value in sorted(parts.items(), key=lambda item: -item[1]):
+        print(f"  {name:<26} {value * 1e12:7.4f} ps rms, {100 * value ** 2 / total ** 2:5.1f}% of the variance")
+    print(f"random jitter {total * 1e12:.4f} ps rms", flush=True)
+
+    # Phase noise at the output by source, for the plot
+    table = {"frequency_hz": OFFSETS}
+    for name, (density, shaping) in loop_sources.items():
+        values = density(OFFSETS)
+        if shaping == "vco":
+            values = values * error_transfer(parameters, OFFSETS) ** 2
+        elif shaping == "ref":
+            values = values * np.abs(closed_loop(parameters, OFFSETS)) ** 2
+        else:
+            values = values * (2 * np.pi / parameters.icp) ** 2 * np.abs(closed_loop(parameters, OFFSETS)) ** 2
+        table[name] = values
+    table["output buffer"] = np.interp(OFFSETS, grid, buffer_phase)
+    table["free-running VCO"] = np.interp(OFFSETS, grid, free)
+    with open(corner.folder / "phase_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(list(table))
+        writer.writerows([f"{value:.6e}" for value in row] for row in zip(*table.values()))
+    print("phase noise by source (rad^2/Hz, one-sided) written to phase_noise.csv")
+
+    return total * 1e12
+
+
+def supply_jitter(corner, parameters, rejection, pushing, delay_pushing):
+    """Peak jitter (ps) from the ripple on vin, through the regulator, the VCO's pushing and the loop."""
+    gains = {name: gain for name, (_, gain) in rejection.items()}
+    for name, (volts, gain) in rejection.items():
+        print(f"regulator at vin {volts:.3f} V: vdd18/vin {gain:.4f} at {RIPPLE_HZ / 1e6:g} MHz, "
+              f"rejection {-20 * math.log10(gain):.1f} dB")
+    worst = max(gains.values()) if corner.name == "ss_hot" else gains["nominal"]
+    ripple = RIPPLE_VOLTS * worst
+    deviation = abs(pushing) * ripple
+    vco_part = supply_jitter_peak(parameters, RIPPLE_HZ, deviation)
+    buffer_part = abs(delay_pushing["buffer"]) * ripple
+    ilfd_part = abs(delay_pushing["ilfd"]) * ripple * abs(closed_loop(parameters, RIPPLE_HZ)) / parameters.n
+    print(f"ripple on vdd18 {ripple * 1e3:.3f} mV peak; VCO deviation {deviation / 1e3:.1f} kHz; error transfer "
+          f"{float(error_transfer(parameters, RIPPLE_HZ)):.3f} at {RIPPLE_HZ / 1e6:g} MHz")
+    print(f"supply jitter: VCO {vco_part * 1e12:.4f} ps; buffer delay {delay_pushing['buffer'] * 1e9:+.4f} ps/mV, "
+          f"{buffer_part * 1e12:.4f} ps; ILFD delay {delay_pushing['ilfd'] * 1e9:+.4f} ps/mV through the closed loop, "
+          f"{ilfd_part * 1e12:.4f} ps")
+    sij = vco_part + buffer_part + ilfd_part
+    print(f"supply-induced jitter {sij * 1e12:.4f} ps peak", flush=True)
+    return sij * 1e12
