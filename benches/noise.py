@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 import resource
 import subprocess
 from dataclasses import dataclass
@@ -292,7 +293,7 @@ def sensitivity_run(corner, codes):
                        rail=float(np.mean(bias_points["vdd18"])), load=load, clk_slope=slope)
 
 
-def tank_deck(corner, codes, isf):
+def tank_deck(corner, codes, isf, tail_current):
     """Devices of the VCO held at the cycle's bias points, the coil and switches at the mean, and the varactor bias."""
     points = isf.bias
     mean = {node: float(np.mean(values)) for node, values in points.items()}
@@ -300,14 +301,17 @@ def tank_deck(corner, codes, isf):
     lines = ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
     outputs = {"pair": [], "varactor": []}
 
-    # Pair and varactors at each point of the cycle
+    # Pair and varactors at each point of the cycle. The pair shares the tail current at its bases' voltages,
+    # and a large capacitor grounds the emitters for noise. Held at the run's emitter voltage instead, the
+    # bipolars see the drop across their emitter and base resistances as Vbe and run away at ss_hot.
     for index in range(PHASES):
+        emitter = f"q{index}_e"
+        lines += [f"itail{index} {emitter} 0 dc {tail_current:.5e}", f"ctail{index} {emitter} 0 1"]
         for side in ("p", "n"):
             label = f"q{side}{index}"
             lines += held(label, f"{label}_c", points[f"tank_{side}"][index])
             lines += held(f"{label}b", f"{label}_b", points[f"xvco.base_{side}"][index], sensed=False)
-            lines += held(f"{label}e", f"{label}_e", points["xvco.emit"][index], sensed=False)
-            lines.append(device_line("vco", f"xq{side}", [f"{label}_c", f"{label}_b", f"{label}_e", "0"], f"x{label}"))
+            lines.append(device_line("vco", f"xq{side}", [f"{label}_c", f"{label}_b", emitter, "0"], f"x{label}"))
             outputs["pair"].append(f"out_{label}")
             label = f"v{side}{index}"
             lines += held(label, f"{label}_g", points[f"xvco.var_{side}"][index])
@@ -395,7 +399,8 @@ def supply_deck(corner, codes, isf, pump_code):
         values = {"vup": on[up][0], "vupb": on[up][1], "vdn": on[down][0], "vdnb": on[down][1]}
         return [f"alter {source} dc = {corner.vdd if value == 'vdd' else 0}" for source, value in values.items()]
 
-    commands = ["op", f"print v(vdd18) i(vs_tail) i(vs_pump)"]
+    commands = ["op", "print v(vdd18) i(vs_tail) i(vs_pump)", "let tail = i(vs_tail)",
+                "echo \"tail current $&tail\""]
     commands += noise_commands(["out_rail", "out_tail", "out_filter", "out_buffer"], "supply")
     for name, plot, steering in (("on", 9, True), ("off", 11, False)):
         commands += state(steering, steering) + [f"noise v(out_pump) vnin {NOISE_SWEEP}",
@@ -411,7 +416,11 @@ def supply_deck(corner, codes, isf, pump_code):
     for name, volts in (("nominal", corner.vin), ("trough", trough)):
         table = np.loadtxt(corner.folder / f"supply_rejection{'' if name == 'nominal' else '_trough'}.txt")
         rejection[name] = (volts, float(np.atleast_2d(table)[0, 1]))
-    return densities, rejection
+    found = re.search(r"^tail current (\S+)", (corner.folder / "noise_supply.log").read_text(), re.MULTILINE)
+    tail = float(found.group(1)) if found else math.nan
+    if not 1e-3 < tail < 10e-3:
+        raise SimulationError(f"the VCO's tail current reads {tail} A in noise_supply.log")
+    return densities, rejection, tail
 
 
 def pushing_runs(corner, codes, isf):
@@ -487,8 +496,8 @@ def estimate(corner, codes, parameters):
     """Random and supply-induced jitter (ps) at a lock point, printing the pieces."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     isf = sensitivity_run(corner, codes)
-    tank = tank_deck(corner, codes, isf)
-    supply, rejection = supply_deck(corner, codes, isf, codes.icp)
+    supply, rejection, tail_current = supply_deck(corner, codes, isf, codes.icp)
+    tank = tank_deck(corner, codes, isf, tail_current)
     pushing, delay_pushing = pushing_runs(corner, codes, isf)
     rj = random_jitter(corner, parameters, isf, tank, supply, pushing)
     sij = supply_jitter(corner, parameters, rejection, pushing, delay_pushing)
@@ -521,7 +530,7 @@ def random_jitter(corner, parameters, isf, tank, supply, pushing):
     loop_sources = {name: source(values, "vco") for name, values in vco.items()}
     loop_sources["pump"] = source(pump, "pump")
     loop_sources["filter resistors"] = source(fm_phase_noise(kvco, at(supply["filter"], grid), grid), "vco")
-    loop_sources["regulator"] = source(fm_phase_noise(pushing, at(supply["rail"], grid), grid), "vco")
+    loop_sources["regulator and bias reference"] = source(fm_phase_noise(pushing, at(supply["rail"], grid), grid), "vco")
     loop_sources["ILFD, dividers and PFD"] = source(edge_noise_density(FEEDBACK_EDGE_JITTER, FREF), "ref")
     if REFERENCE_NOISE:
         loop_sources["reference"] = source(REFERENCE_NOISE, "ref")
