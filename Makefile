@@ -10,7 +10,7 @@ export MPLBACKEND := Agg
 # Put the project's environment first, so that signoff's benches run its python3 too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending loop cycles bench corners-loop corners-cycles plots clean
+.PHONY: test pytest signoff pending loop cycles noise bench corners-loop corners-cycles plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -42,6 +42,11 @@ loop: $(VENV)/.installed
 # Ten reference cycles on transistors at one corner
 cycles: $(VENV)/.installed
 	signoff sim signoff/txclk.toml cycles --corner $(CORNER)
+
+# Model bench at one corner, and its phase noise by source
+noise: $(VENV)/.installed
+	signoff sim signoff/txclk.toml model --corner $(CORNER)
+	$(PYTHON) benches/plot_noise.py build/signoff/txclk.sim.model doc/phase_noise_$(CORNER).png "txclk phase noise by source at $(CORNER), model bench (schematic)"
 
 # Any declared bench at one corner: make bench BENCH=vco CORNER=ss_hot
 bench: $(VENV)/.installed

@@ -213,8 +213,11 @@ def run_control(corner, name, body, commands):
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     text = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(text)
+    # A singular matrix on the way to an operating point is a warning once gmin stepping completes, as it
+    # does for a pair device held hard off at ss_hot. Each output is checked for a finite spectrum instead.
+    failed = ("no convergence", "gmin stepping failed", "source stepping failed", "iteration limit", "aborted")
     bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-           or "singular matrix" in line.lower() or "no convergence" in line.lower()]
+           or any(phrase in line.lower() for phrase in failed)]
     if done.returncode or bad:
         raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
     print(f"{name}: {seconds:.1f} s of CPU", flush=True)
@@ -262,10 +265,13 @@ def sensitivity_run(corner, codes):
     # Sensitivity of each node in rad/C
     coefficients = {}
     for name, kicks in (("tank", tank), ("emit", emit)):
-        steps, positions = phase_steps(edges, kicks, period)
-        values = steps / KICK_CHARGE
         order = HARMONICS if name == "tank" else min(HARMONICS, (len(kicks) - 1) // 2)
-        coefficients[name] = fourier_fit(positions, values, order)
+        try:
+            steps, positions = phase_steps(edges, kicks, period)
+            values = steps / KICK_CHARGE
+            coefficients[name] = fourier_fit(positions, values, order)
+        except ValueError as error:
+            raise SimulationError(f"the {name} kicks can't be read: {error}") from None
         spread = np.max(np.abs(values))
         print(f"sensitivity of {name}: largest {spread * KICK_CHARGE * 1e3:.2f} mrad for {KICK_CHARGE * 1e15:.0f} fC, "
               f"mean {coefficients[name][0] * KICK_CHARGE * 1e3:+.3f} mrad", flush=True)
