@@ -31,7 +31,7 @@ def main():
 
     # Draw each source as L(f) at the output, then their sum
     frequency = table["frequency_hz"]
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
     total = np.zeros_like(frequency)
     for name in names:
         values = table[name]
@@ -52,7 +52,7 @@ def main():
     axes.set_title(sys.argv[3] if len(sys.argv) > 3 else "txclk phase noise by source, model bench, schematic",
                    fontsize=9)
     figure.tight_layout()
-    figure.savefig(sys.argv[2])
+    figure.savefig(sys.argv[2], metadata={"Software": "benches/plot_noise.py", "Source": str(found[0])})
     print(f"wrote {sys.argv[2]}")
 
 

@@ -145,6 +145,131 @@ over the last 50 cycles of a 125-cycle (0.25 us) run.
 The loop and model benches take Icp and Kvco from their own transistor runs at the corner, and scale the drawn
 filter's values to the corner by a simulation of one R1 resistor and one C1 plate.
 
+## Jitter estimate of the model bench
+
+The model bench estimates random jitter (`rj_ps`) and supply-induced jitter (`sij_ps`) at the 12 GHz lock point
+of each corner, with the band, trim, vctrl, Kvco and Icp that calibration gives there (`benches/noise.py`). ngspice
+has no periodic noise analysis and its devices are silent in a transient, so `rj_ps` is an estimate from simulated
+impulse sensitivities and device noise. It is not a noise simulation.
+
+### VCO phase noise
+
+The impulse sensitivity function (ISF) comes from one transient of the oscillator deck at the lock point. It puts
+24 charge kicks of 10 fC into tank_p, one every five cycles and each 1/24 of a cycle later in the cycle than the one
+before, and then 12 into the tail node. The tank edges on each side of a kick are fitted with one shared period and
+a step, and the step is the phase that the kick added. A Fourier series through the steps (six harmonics for the
+tank, five for the tail node) gives the ISF in rad/C. The ISF of tank_n is that of tank_p half a cycle later.
+
+The same run gives the node voltages at 12 points of the cycle before the first kick. A `.noise` deck, run with the
+default matrix solver because KLU breaks `.noise`, holds each device at each point and reads its short-circuit
+noise current through a 0 V source.
+
+| Source | Bias in the noise deck | Injected at |
+|---|---|---|
+| pair | both npn13G2 share the tail current, with collectors and bases at the run's voltages and the emitters grounded for noise | tank node and tail node |
+| varactors | gate at the run's voltage, channel at vctrl | tank node |
+| varactor bias | bias ladder, its decoupling, the gate resistors and the varactors, with the tank and vctrl held | vctrl, through Kvco |
+| band switches | switches with their capacitors and bias resistors against a held tank | across the tank |
+| coil loss | each half of the pi model against a held tank | its tank node |
+| tail and bias line | bias block, reference diode, gate filter and tail, drain at the mean tail node voltage | tail node |
+
+For a noise current with density S(x, f) at the cycle fraction x, injected where the ISF is h(x), the free-running
+phase noise (one-sided, rad^2/Hz) is
+
+    S_phi(f) = [ mean(h sqrt(S(x, f)))^2 + mean(h^2 S(x, f0)) - mean(h sqrt(S(x, f0)))^2 ] / (2 pi f)^2
+
+The first term carries slow noise, flicker included, through the mean of the ISF weighted by the noise's own cycle.
+The other two carry the white noise near f0 through every harmonic of the ISF. The varactor bias is a voltage on the
+varactor gates, so its density times Kvco^2 / f^2 is used instead.
+
+### Sources outside the VCO
+
+| Source | Taken from | Shaping |
+|---|---|---|
+| pump | `.noise` of the pump with the bias block at the lock vctrl, steered to the output (both sources on) for the 150 ps reset of each reference cycle and to the dump node for the rest | pump |
+| filter resistors | `.noise` of vctrl with the pump's output open | vco, through Kvco |
+| regulator and bias reference | `.noise` of vdd18 from the regulator and bias block at the oscillators' running current | vco, through the VCO's pushing |
+| ILFD, dividers, converter and PFD | an allowance of 0.3 ps rms of white timing noise on every feedback edge, not simulated | ref |
+| output buffer | `.noise` of its differential output with balanced inputs, over the crossing slope of the kicked run | none, it follows the loop |
+| reference input | none, because the reference source is not part of the macro | ref |
+
+Each density is referred to the VCO phase by its shaping in `jitter_rms` and integrated from 10 kHz to 100 MHz.
+The bench prints each source's rms jitter and share of the variance, the free-running VCO at 0.1, 1 and 10 MHz,
+and `rj_ps`. It writes the output phase noise by source to phase_noise.csv in its run folder, which
+`benches/plot_noise.py` draws (`make noise CORNER=tt`).
+
+### Supply-induced jitter
+
+The ripple is 50 mV at 10 MHz on vin. The bench takes the pieces below and prints each.
+
+- The regulator's vdd18/vin at 10 MHz, from an AC analysis of the regulator with the bias block and the
+  oscillators' running current as its load, at the corner's vin and at vin less 50 mV. At ss_hot the larger of the
+  two is used, which is the ripple trough.
+- The VCO's pushing, from two 2.5 ns runs of the oscillator deck with vdd18 from an ideal source 10 mV above and
+  below the regulator's output.
+- The buffer's delay and the ILFD's output delay against the tank edges, from the same two runs. The buffer's change
+  reaches the output directly, and the ILFD's through N L/(1+L) divided by N, as a feedback edge would.
+
+The VCO's share is abs(1/(1+L)) at 10 MHz times the deviation over 2 pi 10 MHz 12 GHz, as in `supply_jitter_peak`,
+and `sij_ps` adds the three shares as peaks.
+
+### Figures
+
+These figures come from the model bench (`signoff sim signoff/txclk.toml model --corner CORNER`) on the schematic,
+one run at each corner, at the 12 GHz lock point. The CPU time is that of the jitter estimate alone, on a shared
+host. The whole bench took 523, 520 and 595 s of simulator CPU at tt, ss_hot and ff_cold.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, vctrl, local Kvco | 6, 0.497 V, 550 MHz/V | 1, 0.479 V, 597 MHz/V | 13, 0.615 V, 569 MHz/V |
+| free-running VCO at 1 MHz | -88.6 dBc/Hz | -90.5 dBc/Hz | -88.9 dBc/Hz |
+| regulator and bias reference | 0.843 ps | 0.919 ps | 0.746 ps |
+| VCO tail and bias line | 0.278 ps | 0.317 ps | 0.255 ps |
+| pump | 0.170 ps | 0.187 ps | 0.157 ps |
+| VCO varactors | 0.094 ps | 0.122 ps | 0.077 ps |
+| VCO pair | 0.086 ps | 0.095 ps | 0.061 ps |
+| filter resistors | 0.062 ps | 0.080 ps | 0.051 ps |
+| ILFD, dividers and PFD (allowance) | 0.043 ps | 0.045 ps | 0.045 ps |
+| VCO coil loss | 0.041 ps | 0.050 ps | 0.032 ps |
+| VCO band switches | 0.015 ps | 0.012 ps | 0.012 ps |
+| output buffer | 0.009 ps | 0.009 ps | 0.008 ps |
+| rj_ps | 0.917 ps rms | 1.008 ps rms | 0.814 ps rms |
+| vdd18/vin at 10 MHz (corner vin, less 50 mV) | -28.9, -28.8 dB | -29.8, -29.4 dB | -27.5, -27.5 dB |
+| VCO pushing from vdd18 | -296 MHz/V | -306 MHz/V | -316 MHz/V |
+| VCO deviation, error transfer at 10 MHz | 532 kHz, 1.181 | 518 kHz, 1.187 | 663 kHz, 1.191 |
+| VCO, buffer and ILFD shares | 0.833, 0.001, 0.005 ps | 0.815, 0.001, 0.003 ps | 1.047, 0.000, 0.005 ps |
+| sij_ps | 0.838 ps peak | 0.819 ps peak | 1.053 ps peak |
+| CPU of the jitter estimate | 129 s | 144 s | 143 s |
+
+`rj_ps` meets its limit of 1.5 ps at every corner and its stretch target of 1.0 ps at tt and ff_cold. At ss_hot it
+is 0.8% over the stretch target. `sij_ps` meets its limit of 1.0 ps at tt and ss_hot and misses it at ff_cold, and
+misses the stretch target of 0.5 ps at every corner. The VCO's pushing from vdd18 sets both (see
+doc/notes/vco-pushing-jitter.md). In `rj_ps` the regulator's output noise carries about 84% of the variance. At
+100 kHz and tt, 88% of that noise comes from the core amplifier of the bandgap in the bias block, through the
+regulator's reference.
+
+![Phase noise by source at tt](phase_noise_tt.png)
+
+The plot shows L(f) at the output by source at tt, drawn by `benches/plot_noise.py` from the run above. The dashed
+curve is the free-running VCO from its own devices. Below about 15 kHz the pump leads, from there to 4 MHz the
+regulator, near 10 MHz the pump, the VCO's pair and its varactors are level, and beyond 20 MHz the pair leads.
+
+### Limits of the estimate
+
+- The ILFD, dividers, converter and PFD carry an allowance, because their latches have no stable balanced point at
+  which `.noise` could bias them.
+- Sources are taken as uncorrelated. The bias block feeds both the regulator's reference and the VCO's tail line.
+- The pushing is static. The decoupling of the varactor tap (corner near 25 MHz) passes about 0.93 of it at
+  10 MHz, so the VCO's share of `sij_ps` reads slightly high.
+- Kvco is the model bench's, read with vctrl held by an ideal source (doc/notes/model-lock-point-gain.md), so the
+  varactor bias and filter terms read high too.
+- The ISF holds the amplitude-to-phase conversion that settles within about four cycles of a kick. Slower
+  conversion through the bias networks is left out.
+- The mean of the tail node's ISF, which carries the tail line's slow noise, is poorly resolved. The kicked run at
+  tt repeated by hand with 5 fC kicks gave a mean of 1.42e11 rad/C against 0.94e11 rad/C with 10 fC, while the rms
+  of both ISFs agreed within 1.3%. With the larger mean the tail line would give 0.42 ps instead of 0.28 ps at tt,
+  and `rj_ps` would be 0.97 ps instead of 0.92 ps.
+
 ## Limitations
 
 The model is linear in the pump charge and leaves out the following:
