@@ -25,6 +25,9 @@ TANK_KICKS = 24
 EMIT_KICKS = 12
 HARMONICS = 6
 
+# Steady current into the tail node either side, 5% of the tail, for the mean of its ISF
+TAIL_STEP = 200e-6
+
 # Bias points a cycle for the devices' noise
 PHASES = 12
 
@@ -429,15 +432,34 @@ def supply_deck(corner, codes, isf, pump_code):
     return densities, rejection, tail
 
 
+def ideal_rail(codes, volts, extra=()):
+    """The oscillator deck at the lock point with vdd18 from an ideal source."""
+    lines = [line for line in oscillator(codes, vco_en=1, vtune=codes.vtune, sense=True).splitlines()
+             if not line.startswith(("xldo ", "vsense "))]
+    return "\n".join([*lines, f"vrail vdd18 0 {volts:.5f}", "xsink_ib_ldo ib_ldo ib_ldo 0 0 sg13_lv_nmos w=1u l=0.5u",
+                      *extra])
+
+
+def tail_sensitivity(corner, codes, isf):
+    """The mean ISF of the tail node (rad/C), from the frequency with a steady current added and taken there."""
+    hertz = {}
+    for sign in (-1, 1):
+        label = "plus" if sign > 0 else "minus"
+        body = ideal_rail(codes, isf.rail, [f"itailstep 0 xvco.emit dc {sign * TAIL_STEP:.4e}"])
+        waves, _ = simulate(corner, f"tail_{label}", body, ["v(tank_p)", "v(tank_n)"], PUSH_STOP, VCO_STEP,
+                            top_level=False)
+        tank = differential(waves["v(tank_p)"], waves["v(tank_n)"])
+        hertz[sign] = frequency(waves["time"], tank, 0.0, start=PUSH_FROM)
+        print(f"{sign * TAIL_STEP * 1e6:+.0f} uA into the tail node: VCO {hertz[sign] / 1e9:.5f} GHz", flush=True)
+    return 2 * np.pi * (hertz[1] - hertz[-1]) / (2 * TAIL_STEP)
+
+
 def pushing_runs(corner, codes, isf):
     """VCO frequency and the buffer's and ILFD's delays at the rail plus and minus a step, from an ideal rail."""
     results = {}
     for sign in (-1, 1):
         volts = isf.rail + sign * RAIL_PROBE
-        lines = [line for line in oscillator(codes, vco_en=1, vtune=codes.vtune, sense=True).splitlines()
-                 if not line.startswith(("xldo ", "vsense "))]
-        body = "\n".join([*lines, f"vrail vdd18 0 {volts:.5f}",
-                          "xsink_ib_ldo ib_ldo ib_ldo 0 0 sg13_lv_nmos w=1u l=0.5u"])
+        body = ideal_rail(codes, volts)
         label = "plus" if sign > 0 else "minus"
         saved = ["v(tank_p)", "v(tank_n)", "v(div3_p)", "v(div3_n)", "v(clk_p)", "v(clk_n)"]
         waves, _ = simulate(corner, f"push_{label}", body, saved, PUSH_STOP, VCO_STEP, top_level=False)
@@ -502,6 +524,12 @@ def estimate(corner, codes, parameters):
     """Random and supply-induced jitter (ps) at a lock point, printing the pieces."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     isf = sensitivity_run(corner, codes)
+    # Slow noise on the tail node reaches the phase through its mean ISF, which includes amplitude effects that
+    # outlast the kicks' fit windows, so take it from a steady current instead
+    steady = tail_sensitivity(corner, codes, isf)
+    print(f"tail node ISF mean: {isf.emit[0]:.3e} rad/C from the kicks, {steady:.3e} rad/C from the steady current; "
+          f"the steady value is used", flush=True)
+    isf.emit[0] = steady
     supply, rejection, tail_current = supply_deck(corner, codes, isf, codes.icp)
     tank = tank_deck(corner, codes, isf, tail_current)
     pushing, delay_pushing = pushing_runs(corner, codes, isf)
@@ -536,7 +564,8 @@ def random_jitter(corner, parameters, isf, tank, supply, pushing):
     loop_sources = {name: source(values, "vco") for name, values in vco.items()}
     loop_sources["pump"] = source(pump, "pump")
     loop_sources["filter resistors"] = source(fm_phase_noise(kvco, at(supply["filter"], grid), grid), "vco")
-    loop_sources["regulator and bias reference"] = source(fm_phase_noise(pushing, at(supply["rail"], grid), grid), "vco")
+    rail = fm_phase_noise(pushing, at(supply["rail"], grid), grid)
+    loop_sources["regulator and bias reference"] = source(rail, "vco")
     loop_sources["ILFD, dividers and PFD"] = source(edge_noise_density(FEEDBACK_EDGE_JITTER, FREF), "ref")
     if REFERENCE_NOISE:
         loop_sources["reference"] = source(REFERENCE_NOISE, "ref")
