@@ -160,6 +160,11 @@ before, and then 12 into the tail node. The tank edges on each side of a kick ar
 a step, and the step is the phase that the kick added. A Fourier series through the steps (six harmonics for the
 tank, five for the tail node) gives the ISF in rad/C. The ISF of tank_n is that of tank_p half a cycle later.
 
+The mean of the tail node's ISF carries the slow noise of the tail line, and it includes amplitude effects that
+last longer than the few cycles that the fit leaves after a kick. It is therefore taken from two further 2.5 ns runs
+with a steady 200 uA added to the tail node and taken from it, as 2 pi times the change of frequency over the change
+of current. At every corner the two differ in sign (see the figures below), so the slower effects dominate.
+
 The same run gives the node voltages at 12 points of the cycle before the first kick. A `.noise` deck, run with the
 default matrix solver because KLU breaks `.noise`, holds each device at each point and reads its short-circuit
 noise current through a 0 V source.
@@ -217,42 +222,44 @@ and `sij_ps` adds the three shares as peaks.
 
 These figures come from the model bench (`signoff sim signoff/txclk.toml model --corner CORNER`) on the schematic,
 one run at each corner, at the 12 GHz lock point. The CPU time is that of the jitter estimate alone, on a shared
-host. The whole bench took 523, 520 and 595 s of simulator CPU at tt, ss_hot and ff_cold.
+host. The whole bench took 492, 469 and 527 s of simulator CPU at tt, ss_hot and ff_cold.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | band, vctrl, local Kvco | 6, 0.497 V, 550 MHz/V | 1, 0.479 V, 597 MHz/V | 13, 0.615 V, 569 MHz/V |
-| free-running VCO at 1 MHz | -88.6 dBc/Hz | -90.5 dBc/Hz | -88.9 dBc/Hz |
+| mean ISF of the tail node, kicks and steady current | +0.94e11, -1.48e11 rad/C | +1.29e11, -2.33e11 rad/C | +0.85e11, -0.52e11 rad/C |
+| free-running VCO at 1 MHz | -84.8 dBc/Hz | -85.8 dBc/Hz | -92.9 dBc/Hz |
 | regulator and bias reference | 0.843 ps | 0.919 ps | 0.746 ps |
-| VCO tail and bias line | 0.278 ps | 0.317 ps | 0.255 ps |
+| VCO tail and bias line | 0.438 ps | 0.572 ps | 0.156 ps |
 | pump | 0.170 ps | 0.187 ps | 0.157 ps |
 | VCO varactors | 0.094 ps | 0.122 ps | 0.077 ps |
-| VCO pair | 0.086 ps | 0.095 ps | 0.061 ps |
+| VCO pair | 0.086 ps | 0.096 ps | 0.059 ps |
 | filter resistors | 0.062 ps | 0.080 ps | 0.051 ps |
 | ILFD, dividers and PFD (allowance) | 0.043 ps | 0.045 ps | 0.045 ps |
 | VCO coil loss | 0.041 ps | 0.050 ps | 0.032 ps |
 | VCO band switches | 0.015 ps | 0.012 ps | 0.012 ps |
 | output buffer | 0.009 ps | 0.009 ps | 0.008 ps |
-| rj_ps | 0.917 ps rms | 1.008 ps rms | 0.814 ps rms |
-| vdd18/vin at 10 MHz (corner vin, less 50 mV) | -28.9, -28.8 dB | -29.8, -29.4 dB | -27.5, -27.5 dB |
+| rj_ps | 0.977 ps rms | 1.115 ps rms | 0.788 ps rms |
+| vdd18/vin at 10 MHz, at vin and 50 mV below | -28.9, -28.8 dB | -29.8, -29.4 dB | -27.5, -27.5 dB |
 | VCO pushing from vdd18 | -296 MHz/V | -306 MHz/V | -316 MHz/V |
 | VCO deviation, error transfer at 10 MHz | 532 kHz, 1.181 | 518 kHz, 1.187 | 663 kHz, 1.191 |
 | VCO, buffer and ILFD shares | 0.833, 0.001, 0.005 ps | 0.815, 0.001, 0.003 ps | 1.047, 0.000, 0.005 ps |
 | sij_ps | 0.838 ps peak | 0.819 ps peak | 1.053 ps peak |
-| CPU of the jitter estimate | 129 s | 144 s | 143 s |
+| CPU of the jitter estimate | 148 s | 146 s | 119 s |
 
 `rj_ps` meets its limit of 1.5 ps at every corner and its stretch target of 1.0 ps at tt and ff_cold. At ss_hot it
-is 0.8% over the stretch target. `sij_ps` meets its limit of 1.0 ps at tt and ss_hot and misses it at ff_cold, and
+is 1.115 ps, over the stretch target. `sij_ps` meets its limit of 1.0 ps at tt and ss_hot, misses it at ff_cold, and
 misses the stretch target of 0.5 ps at every corner. The VCO's pushing from vdd18 sets both (see
-doc/notes/vco-pushing-jitter.md). In `rj_ps` the regulator's output noise carries about 84% of the variance. At
+doc/notes/vco-pushing-jitter.md). In `rj_ps` the regulator's output noise carries 68 to 90% of the variance. At
 100 kHz and tt, 88% of that noise comes from the core amplifier of the bandgap in the bias block, through the
-regulator's reference.
+regulator's reference. The VCO's tail line comes next, because the tail mirrors its 20 uA reference 200 times.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
 
 The plot shows L(f) at the output by source at tt, drawn by `benches/plot_noise.py` from the run above. The dashed
-curve is the free-running VCO from its own devices. Below about 15 kHz the pump leads, from there to 4 MHz the
-regulator, near 10 MHz the pump, the VCO's pair and its varactors are level, and beyond 20 MHz the pair leads.
+curve is the free-running VCO from its own devices. Below about 15 kHz the pump leads. The regulator and the VCO's
+tail line lead from there to 4 MHz, the pump, the VCO's pair and its varactors are level near 10 MHz, and beyond
+20 MHz the pair leads.
 
 ### Limits of the estimate
 
@@ -265,10 +272,9 @@ regulator, near 10 MHz the pump, the VCO's pair and its varactors are level, and
   varactor bias and filter terms read high too.
 - The ISF holds the amplitude-to-phase conversion that settles within about four cycles of a kick. Slower
   conversion through the bias networks is left out.
-- The mean of the tail node's ISF, which carries the tail line's slow noise, is poorly resolved. The kicked run at
-  tt repeated by hand with 5 fC kicks gave a mean of 1.42e11 rad/C against 0.94e11 rad/C with 10 fC, while the rms
-  of both ISFs agreed within 1.3%. With the larger mean the tail line would give 0.42 ps instead of 0.28 ps at tt,
-  and `rj_ps` would be 0.97 ps instead of 0.92 ps.
+- The kicks are small enough to be linear. The kicked run at tt repeated by hand with 5 fC kicks gave an rms ISF
+  within 0.2% (tank) and 1.3% (tail node) of the 10 fC run. Their means are not resolved (for the tail node 1.42e11
+  against 0.94e11 rad/C), which is why the tail node's mean comes from the steady current.
 
 ## Limitations
 
