@@ -10,11 +10,9 @@ from dataclasses import dataclass
 import numpy as np
 
 from benches.calibrate import bias, oscillator
-from benches.sim import FREF, ROOT, TARGET, VCO_STEP, Codes, SimulationError, simulate
+from benches.sim import FREF, ROOT, TARGET, VCO_STEP, SimulationError, simulate
 from measure.edges import crossings, differential, frequency
 from model.loop import closed_loop, error_transfer, jitter_rms, supply_jitter_peak
-
-BOLTZMANN = 1.380649e-23
 
 # Charge kicks for the impulse sensitivity, 10 fC in a 2 ps triangle, about 1.5% of the tank's charge swing
 KICK_CHARGE = 10e-15

@@ -165,7 +165,7 @@ last longer than the few cycles that the fit leaves after a kick. It is therefor
 with a steady 200 uA added to the tail node and taken from it, as 2 pi times the change of frequency over the change
 of current. At every corner the two differ in sign (see the figures below), so the slower effects dominate.
 
-The same run gives the node voltages at 12 points of the cycle before the first kick. A `.noise` deck, run with the
+The kicked run also gives the node voltages at 12 points of the cycle before the first kick. A `.noise` deck, run with the
 default matrix solver because KLU breaks `.noise`, holds each device at each point and reads its short-circuit
 noise current through a 0 V source.
 
@@ -268,8 +268,8 @@ tail line lead from there to 4 MHz, the pump, the VCO's pair and its varactors a
 - Sources are taken as uncorrelated. The bias block feeds both the regulator's reference and the VCO's tail line.
 - The pushing is static. The decoupling of the varactor tap (corner near 25 MHz) passes about 0.93 of it at
   10 MHz, so the VCO's share of `sij_ps` reads slightly high.
-- Kvco is the model bench's, read with vctrl held by an ideal source (doc/notes/model-lock-point-gain.md), so the
-  varactor bias and filter terms read high too.
+- Kvco is the model bench's, read with vctrl held by an ideal source. The loop's own deck reads it 1.4 to 1.6 times
+  lower through the filter, so the varactor bias and filter terms read high too.
 - The ISF holds the amplitude-to-phase conversion that settles within about four cycles of a kick. Slower
   conversion through the bias networks is left out.
 - The kicks are small enough to be linear. The kicked run at tt repeated by hand with 5 fC kicks gave an rms ISF
