@@ -10,7 +10,7 @@ export MPLBACKEND := Agg
 # Put the project's environment first, so that signoff's benches run its python3 too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending loop cycles bench logic corners-loop corners-cycles plots clean
+.PHONY: test pytest signoff pending loop cycles noise bench logic corners-loop corners-cycles plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -46,6 +46,11 @@ cycles: $(VENV)/.installed
 # Calibration logic: cocotb cases around the analog model, and the reset test
 logic: $(VENV)/.installed
 	signoff sim signoff/txclk.toml logic
+
+# Model bench at one corner, and its phase noise by source
+noise: $(VENV)/.installed
+	signoff sim signoff/txclk.toml model --corner $(CORNER)
+	$(PYTHON) benches/plot_noise.py build/signoff/txclk.sim.model doc/phase_noise_$(CORNER).png "txclk phase noise by source at $(CORNER), model bench (schematic)"
 
 # Any declared bench at one corner: make bench BENCH=vco CORNER=ss_hot
 bench: $(VENV)/.installed
