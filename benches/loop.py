@@ -266,8 +266,8 @@ def cycles_run(corner, codes):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "cycles", "model"):
-        sys.exit("usage: loop.py loop|cycles|model")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "cycles", "model", "settle"):
+        sys.exit("usage: loop.py loop|cycles|model|settle")
     try:
         corner = Corner()
         print(f"{sys.argv[1]} bench at {corner.name}: vdd {corner.vdd} V, vin {corner.vin} V", flush=True)
@@ -277,6 +277,10 @@ def main():
         codes = calibrate(corner)
         print(f"codes: band {codes.band}, trim {codes.trim}, icp {codes.icp}, vctrl {codes.vtune:.3f} V, "
               f"Kvco {codes.kvco / 1e6:.0f} MHz/V", flush=True)
+        if sys.argv[1] == "settle":
+            from benches.settle import settle_run
+            settle_run(corner, codes)
+            return
         (loop_run if sys.argv[1] == "loop" else cycles_run)(corner, codes)
     except (MeasureError, SimulationError) as error:
         sys.exit(f"{sys.argv[1]} bench failed: {error}")
