@@ -52,7 +52,8 @@ SETTLED_TAIL = 15e-12
 JUDGED = 50
 MODEL_CYCLES = 400
 
-# Largest step: the pump's charge a cycle and the feedback ramp both need it
+# Largest step: the pump's charge a cycle and the feedback ramp both need it. The default solver fails the
+# settling deck's operating point at ss_hot (the bias block's bipolars), and KLU finds it.
 SETTLE_STEP = 5e-12
 
 # Edge timing check of the behavioural feedback against its own phase
@@ -284,7 +285,7 @@ def settle_lock_voltage(corner, codes, model, guess):
              f"{LOCK_HOLD:.4e} {second:.5f})")
     body = "\n".join([control_path(codes, preset=1), quiet_reference(), model(FIRST_EDGE), force])
     stop = 2 * LOCK_HOLD
-    waves, _ = simulate(corner, "settle_lock", body, ["v(fb)", "v(vtune)"], stop, 20e-12, top_level=False)
+    waves, _ = simulate(corner, "settle_lock", body, ["v(fb)", "v(vtune)"], stop, 20e-12, top_level=False, klu=True)
     fb = crossings(waves["time"], waves["v(fb)"], corner.vdd / 2, "rise")
     holds = []
     for volts, end in ((guess, LOCK_HOLD), (second, stop)):
@@ -323,7 +324,7 @@ def pump_state(corner, codes, model, lock, kvco):
     body = "\n".join([control_path(codes, preset=0), reference(edges, corner.vdd, stop), model(FIRST_EDGE),
                       f"vforce vcp 0 {lock:.5f}"])
     saved = ["v(ref)", "v(fb)", *(f"v({node})" for node in nodes)]
-    waves, _ = simulate(corner, "settle_state", body, saved, stop, SETTLE_STEP, top_level=False)
+    waves, _ = simulate(corner, "settle_state", body, saved, stop, SETTLE_STEP, top_level=False, klu=True)
     time = waves["time"]
     ref = crossings(time, waves["v(ref)"], corner.vdd / 2, "rise")
     fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
@@ -382,7 +383,7 @@ def settle_run(corner, codes):
     body = "\n".join([control_path(codes, preset=0), reference(edges, corner.vdd, stop), model(FIRST_EDGE),
                       f".ic v(vcp)={lock:.5f} v(xlpf.nz)={lock:.5f} v(vtune)={lock:.5f}", state_preset(voltages)])
     saved = ["v(ref)", "v(fb)", "v(tau)", "v(vtune)", "v(vcp)", "v(xlpf.nz)"]
-    waves, seconds = simulate(corner, "settle", body, saved, stop, SETTLE_STEP, top_level=False)
+    waves, seconds = simulate(corner, "settle", body, saved, stop, SETTLE_STEP, top_level=False, klu=True)
     time = waves["time"]
     print(f"settle_points = {len(time)}")
 
@@ -427,4 +428,5 @@ def settle_run(corner, codes):
     print(f"model_error_pct = {trajectory_difference(at, errors, at, predicted, applied):.2f}")
 
     total = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
-    print(f"settle run: {seconds:.0f} s of CPU; fits and runs after calibration {total - start:.0f} s", flush=True)
+    print(f"settle run {seconds:.0f} s of CPU, fits and runs after calibration {total - start:.0f} s, "
+          f"whole bench {total:.0f} s", flush=True)
