@@ -44,16 +44,19 @@ STATE_CYCLES = 24
 STATE_SAMPLES = (8, 16, 24)
 QUIET_BEFORE_EDGE = 0.3e-9
 
-# Settling run: a few reference edges in phase, then the step. The first edge comes while fb is low at the
-# operating point, half a period after the falling edge that the grid puts at 0.75 ns before it.
+# Settling run: a few reference edges in phase, then the step. The first edge comes 0.75 ns in, so that fb is
+# low at the operating point (its last falling edge lies at -0.25 ns). At 1 ns fb sat at mid-rail there, and
+# the PFD started with dn high.
 FIRST_EDGE = 0.75e-9
 STEADY_EDGES = 3
 SETTLED_TAIL = 15e-12
 JUDGED = 50
 MODEL_CYCLES = 400
 
-# Largest step: the pump's charge a cycle and the feedback ramp both need it. The default solver fails the
-# settling deck's operating point at ss_hot (the bias block's bipolars), and KLU finds it.
+# Largest step. The pump's charge a cycle moves by under 0.02 fC from 5 ps to 2 ps. fb is a straight 60 ps
+# ramp of the phase, so with steps under 30 ps two time points on the ramp straddle each mid-rail crossing
+# and place it exactly. The default solver fails the settling deck's operating point at ss_hot (the bias
+# block's bipolars), and KLU finds it.
 SETTLE_STEP = 5e-12
 
 # Edge timing check of the behavioural feedback against its own phase
