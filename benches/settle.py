@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.calibrate import bias, pump_current, settled, vco_frequency
-from benches.loop import PERIOD, STEP_SIZE, corner_filter
+from benches.loop import LOOP_STOP, PERIOD, STEP_SIZE, corner_filter
 from benches.sim import (KICKS, N, TARGET, VCO_STEP, SimulationError, bits, quiet_reference, reference,
                          simulate, supplies, top)
 from measure import MeasureError
@@ -373,15 +373,18 @@ def settle_run(corner, codes):
     up, down = pump_current(corner, codes.icp, lock)
     parameters = LoopParameters(icp=(up + down) / 2, kvco=kvco, **corner_filter(corner))
 
-    # Run until the model's step has settled and fifty cycles more
+    # Run until the model's step has settled, and at least as long as the whole loop's bench that this run stands in
+    # for, then fifty cycles more. The pump delivers less charge than the model after a large step
+    # (doc/notes/settle-dump-amplifier.md), so the transistors settle later than the model does.
     _, predicted, _ = phase_step_response(parameters, STEP_SIZE, MODEL_CYCLES)
-    settle = settling_cycles(predicted, SETTLED_TAIL)
+    settle = max(settling_cycles(predicted, SETTLED_TAIL), round(LOOP_STOP / PERIOD) - JUDGED)
     cycles = STEADY_EDGES + settle + JUDGED
     edges = FIRST_EDGE + PERIOD * np.arange(cycles + 1)
     edges[STEADY_EDGES:] += STEP_SIZE
     stop = edges[-1] + 0.6 * PERIOD
     print(f"model: Icp {parameters.icp * 1e6:.1f} uA, Kvco {kvco / 1e6:.1f} MHz/V, a {STEP_SIZE * 1e12:.0f} ps step "
-          f"settles under {SETTLED_TAIL * 1e12:.0f} ps in {settle} cycles; running {cycles} reference cycles, "
+          f"settles under {SETTLED_TAIL * 1e12:.0f} ps in {settling_cycles(predicted, SETTLED_TAIL)} cycles; running "
+          f"{cycles} reference cycles, "
           f"{stop * 1e9:.1f} ns", flush=True)
     body = "\n".join([control_path(codes, preset=0), reference(edges, corner.vdd, stop), model(FIRST_EDGE),
                       f".ic v(vcp)={lock:.5f} v(xlpf.nz)={lock:.5f} v(vtune)={lock:.5f}", state_preset(voltages)])
