@@ -53,42 +53,46 @@ in ``signoff/pending`` under the key named in the last column.
      - cycles.lv_stress_v at every corner, over every sg13_lv device of the transistor netlist. The layout's LVS is
        pending until the ILFD is drawn.
    * - M1
-     - vin rises 100 us after reset. A fixed wait ends with no fb, every trim window counts 0, the trim ends at code
-       31, and the loop never locks until the next reset.
+     - vin rises 100 us after reset. A fixed wait ends with no fb, every trim window counts 0, the trim ends at code 31,
+       and the loop never locks until the next reset.
      - blocks the loop
      - Start on pgood. A window under half its target means no fb. A restart begins at the trim search, with a retry
        limit and a failure flag.
-     - cocotb cases with vin late and with fb absent (pending: logic).
+     - Logic bench (cocotb on Icarus around the loop model): case vin_late, pgood 100 us after reset, locks in the same
+       time from pgood as the normal case, and case fb_absent stops with the no_fb flag set.
    * - M2
-     - A count is 0.5% (60 MHz at the VCO), so a loop slipping cycles 50 MHz off target never differs by two counts
-       and is declared locked.
+     - A count is 0.5% (60 MHz at the VCO), so a loop slipping cycles 50 MHz off target never differs by two counts and
+       is declared locked.
      - blocks the loop
      - Lock on phase (the PFD lock window quiet for 256 reference cycles). The vwin comparators flag loss of lock and
        end-band failure after the preset is released.
-     - cocotb cases with the target out of reach and with the loop slipping just off target (pending: logic).
+     - Logic bench: cases slipping (the loop just off target) and out_of_reach never assert lock and end with the fail
+       flag set.
    * - M3
      - Sixteen 800 ns windows for lock detection take 12.8 us, and the total reaches about 26 us against 20 us.
      - misses lock_time
      - Phase-based lock detection in 0.5 us. Counts serve only loss of lock.
-     - model.lock_time_us at every corner (pending: the model bench prints it once the logic exists).
+     - Logic bench prints each case's lock time, and model.lock_time_us at every corner adds the regulator's cold start
+       on transistors to the logic's calibration around the model.
    * - M4
      - At ss_hot with a 510.4 MHz reference the trim lands on a high code, and the second count at code + 3 wraps to
        code 0, so every probe reads unlocked.
      - blocks at ss_hot
      - The second count moves toward the middle of the code range. An end code still off target is a failure.
-     - cocotb case with the trim at each end (pending: logic).
+     - Logic bench: cases trim_top and trim_bottom lock, and trim_beyond_top ends with the fail flag set.
    * - M5
-     - Counts carry one count of quantisation, so exact equality fails half the time for a locked probe. In lock the
-       fb and ref edges coincide and the synchroniser can sample the counter mid-step.
+     - Counts carry one count of quantisation, so exact equality fails half the time for a locked probe. In lock the fb
+       and ref edges coincide and the synchroniser can sample the counter mid-step.
      - blocks the loop
      - Every comparison tolerates one count. The fb-domain divider runs on the falling edge of fb.
-     - cocotb case with fb in phase with ref and with a fractional count (pending: logic).
+     - Logic bench: case in_phase, with a trim that leaves half a count and fb edges on the reference edges, locks and
+       holds lock for 6 us.
    * - B1
-     - A band step of 120 MHz plus one count can leave the target 180 MHz from the chosen band's centre, beyond the
-       96 MHz that the pump window pulls, so lock fails between bands.
+     - A band step of 120 MHz plus one count can leave the target 180 MHz from the chosen band's centre, beyond the 96
+       MHz that the pump window pulls, so lock fails between bands.
      - blocks the loop
      - After the count search the loop is closed and the band is stepped by the vwin flags, at most twice.
-     - cocotb case with the target midway between bands (pending: logic). The settle run is pending.
+     - Logic bench: case between_bands. The settle bench runs at every corner.
    * - B2
      - The whole transistor loop is at least 480,000 steps at 3 to 6 ms each, 24 to 48 minutes, past signoff's
        default limit of 30 minutes.
@@ -102,7 +106,7 @@ in ``signoff/pending`` under the key named in the last column.
      - Lock time recomputed with the first plan's windows is 27.1 us.
      - misses lock_time
      - Phase lock detection, 400 ns band windows and the vwin band step, for a total of 15.9 us.
-     - model.lock_time_us (pending: the model bench prints it once the logic exists).
+     - model.lock_time_us at every corner (model bench).
    * - B4
      - With 16 bands over 11.0 to 13.1 GHz the band overlap falls from 34% at typical to 27.5% at ss_hot, and to 19%
        with a 10% smaller varactor swing.
@@ -117,49 +121,48 @@ in ``signoff/pending`` under the key named in the last column.
      - ilfd bench and its mismatch rows.
    * - S1
      - The band_overlap row passes at 25% over the 0.30 to 0.85 V window, which puts adjacent bands 0.41 V apart in
-       vctrl. The inner window (0.38 to 0.77 V) is only 0.39 V wide, so a target needing 0.78 V in one band and
-       0.37 V in the next raises a vwin flag in both and restarts three times. A lock accepted at 0.76 V restarts
-       after 10 mV of drift.
+       vctrl. The inner window (0.38 to 0.77 V) is only 0.39 V wide, so a target needing 0.78 V in one band and 0.37 V
+       in the next raises a vwin flag in both and restarts three times. A lock accepted at 0.76 V restarts after 10 mV
+       of drift.
      - blocks the loop
-     - The inner window chooses a band only. Loss of lock and end-band failure are judged against outer thresholds
-       near 0.30 and 0.85 V, and the band is kept when neither neighbour is inside.
-     - cocotb cases with a target needing 0.78 V and with vctrl drifting past 0.77 V in lock (pending: logic and
-       the outer vwin thresholds).
+     - The inner window chooses a band only. The logic judges loss of lock and end-band failure against outer flags
+       (vwin_outer_low, vwin_outer_high) and keeps the band when neither neighbour is inside. The outer comparators near
+       0.30 and 0.85 V are not built in vwin yet.
+     - Logic bench: cases target_078 and drift_in_lock (vctrl reaches 0.784 V in lock). The outer comparators are listed
+       as review-s1 in signoff/pending.
    * - S2
-     - The trim search visits codes that run the ring near 6.2 GHz at a fast corner, while div2 is held only to
-       4.3 GHz and cml2cmos to 500 MHz, so an overdriven divider can drop cycles and steer the search to code 127.
+     - The trim search visits codes that run the ring near 6.2 GHz at a fast corner, while div2 is held only to 4.3 GHz
+       and cml2cmos to 500 MHz, so an overdriven divider can drop cycles and steer the search to code 127.
      - blocks calibration at a fast corner
-     - Still open. The divider chain must count correctly up to the highest ring frequency that the search visits
-       at each corner. The div2 bench divides correctly up to 5.5 GHz at tt, 4.3 GHz at ss_hot and 6.0 GHz at
-       ff_cold, while the ilfd bench puts the trim range at 2.73 to 6.73 GHz at tt and 3.76 to 9.47 GHz at ff_cold
-       (schematic). The first probe of the search (code 64) can therefore lie beyond what the dividers count at
-       ff_cold. A faster first divider, or a search order that starts from the slow end of the range, is needed.
-     - div2 bench (fin_max_ghz at each corner) and ilfd bench (trim_low_ghz, trim_high_ghz). Listed as review-s2
-       in signoff/pending.
+     - The trim search counts the coarse codes from the slow end and skips a fine trial that lies further above target
+       than the count deficit allows, so the ring stays near its target. A trial that counts less than the code below it
+       has overrun the dividers and is taken as above target. No faster divider is built.
+     - Logic bench: cases dividers_ff_cold (highest ring visited 4.361 GHz against the dividers' 6.0 GHz) and
+       dividers_ss_hot with a 510.4 MHz reference (4.178 GHz against 4.3 GHz, 2.8% margin). Listed as review-s2 for the
+       margin at ss_hot.
    * - S3
-     - At ss_hot with a 510.4 MHz reference the first band probe can sit 5.6% below target, outside the lock range.
-       The logic learns that the count is invalid but not which way to go, and the plan defines no next step.
+     - At ss_hot with a 510.4 MHz reference the first band probe can sit 5.6% below target, outside the lock range. The
+       logic learns that the count is invalid but not which way to go, and the plan defines no next step.
      - blocks calibration at ss_hot
-     - After an unlocked probe, the probe is repeated with the trim moved about 5% down and then up. The side that
-       locks gives the VCO's direction, and the trim is restored. The extra windows are budgeted within 20 us.
-     - cocotb case with the first probe outside the lock range (pending: logic).
+     - After an unlocked probe the logic repeats it five fine codes down and then up, each side with its own second code
+       eight codes further out, and the side that locks gives the direction.
+     - Logic bench: case first_probe_unlocked. With the plan's 4.5% lock range no probe reads locked (case
+       first_probe_narrow, a listed miss), while the ilfd bench measures at least 10% each way. Listed as review-s3.
    * - S4
-     - Codes calibrated at -40 C are not shown to hold lock at 125 C. The ring's drift over 165 C can exceed the
-       lock range, and the restart interrupts the transmit clock for over 10 us.
+     - Codes calibrated at -40 C are not shown to hold lock at 125 C. The ring's drift over 165 C can exceed the lock
+       range, and the restart interrupts the transmit clock for over 10 us.
      - loses lock in service
-     - Still open. The case holds: trimmed at -40 C and held at 125 C, the ring slows by 16.3% and no longer locks to
-       a 12.25 GHz VCO, while it still locks at 11.75 and 12.0 GHz. Trimmed hot and held cold, it locks at every
-       point (tt run of benches/ilfd_hold.sp, schematic). Temperature compensation of the ILFD bias or trim tracking
-       in lock is needed.
-     - benches/ilfd_hold.sp, described in doc/notes/ilfd-temperature-hold.md. Listed as review-s4 in
-       signoff/pending.
+     - ib_ilfd takes two thirds of its 20 uA (at 27 C) from a copy of the bandgap core's PTAT branch. Trimmed at -40 C
+       and held at 125 C the ring drifts -5.4% at tt (-16.3% before), and every point from 11.16 to 12.86 GHz locks both
+       ways with tt, ss and ff models (doc/notes/ilfd-temperature-hold.md).
+     - benches/ilfd_hold.sp (bench ilfd_hold, no row) with tt, ss and ff models, schematic.
    * - S5
-     - A 400 ns window holds 100 counts of fb/2 (1% a count). Three trim codes move a free-running ring by about
-       2%, so true counts of 100.5 and 102.4 read as 101 and 102 and a free-running ring passes as locked.
+     - A 400 ns window holds 100 counts of fb/2 (1% a count). Three trim codes move a free-running ring by about 2%, so
+       true counts of 100.5 and 102.4 read as 101 and 102 and a free-running ring passes as locked.
      - wrong band at calibration
-     - The second trim code is chosen so that a free-running ring moves by at least three counts in the window at
-       every corner, with more codes or a longer window within the 20 us budget.
-     - cocotb case with an unlocked ring (pending: logic). The ilfd bench prints the trim step at each corner.
+     - The lock test's second code lies eight fine codes toward the middle of the fine range and never crosses a coarse
+       boundary, which moves a free-running ring by 3.2% or more at every corner on the fitted ring tables.
+     - Logic bench, whose cases count a free-running ring at both codes.
    * - L1
      - The loop bench preset the filter to 0.497 V from 2.5 ns open-loop runs, while the loop locks near 0.485 V.
        With R1 C1 = 1.2 us a preset error holds the phase near dV T / (R1 Icp), about 24 ps for 10 mV.
@@ -199,19 +202,21 @@ in ``signoff/pending`` under the key named in the last column.
    * - L5
      - The ILFD trimmed at -40 C and held at 125 C loses lock at 12.25 GHz.
      - loses lock in service
-     - Not fixed yet.
-     - benches/ilfd_hold.sp. Listed as review-s4.
+     - Fixed by a PTAT share in ib_ilfd (see S4).
+     - benches/ilfd_hold.sp at tt, ss and ff models.
    * - L6
      - The trim search can probe ring frequencies beyond what the dividers count at ff_cold.
      - blocks calibration at a fast corner
-     - Not fixed yet.
-     - div2 and ilfd benches, and a cocotb case once the logic exists. Listed as review-s2.
+     - The trim search keeps the ring near its target (see S2).
+     - Logic bench: cases dividers_ff_cold and dividers_ss_hot, with the dividers dropping cycles above a set frequency.
    * - L7
-     - The fine trim DAC's filter (97.5 kOhm and 2 pF, 195 ns) leaves a third of a large step when a count window
-       opens.
+     - The fine trim DAC's filter (97.5 kOhm and 2 pF, 195 ns) leaves a third of a large step when a count window opens.
      - wrong trim code
-     - Not fixed yet. The filter or a wait in the logic must bring the DAC within a quarter step before each window.
-     - Listed as trim-dac-settling.
+     - The DAC's filter capacitor is 0.25 pF instead of 2 pF. With the ILFD's 0.8 pF of fine varactors on vfine its time
+       constant is at most 100 ns at tt and 113 ns at ss_hot (the old one was about 260 ns). The logic waits 120 ns x
+       ln(4 x step) before each window, so the DAC is within a quarter step.
+     - Small-signal impedance of vfine with the bias block, regulator and ILFD at tt, ss_hot and ff_cold (schematic),
+       and the logic bench, whose DAC model settles with 113 ns (doc/notes/logic-lock-time.md).
    * - L8
      - The kit NAND that resets the PFD puts 1.564 V across its upper NMOS at ff_cold.
      - misses lv_rating
