@@ -10,8 +10,9 @@
 .csparam ripple={ripple}
 .csparam vin_nominal={vin}
 
-* Supplies, vin ramps over 10 us in the transient
-vsup vin 0 dc {vin} ac 0 pwl(0 0 10u {vin})
+* Supplies, vin ramps over 10 us in the transient. The ramp starts from 1 mV, because at ff_cold the
+* operating point with vin at exactly 0 V does not converge in the bias block's start-up kick.
+vsup vin 0 dc {vin} ac 0 pwl(0 1m 10u {vin})
 vcore vdd 0 dc {vdd}
 
 * Bias block at fine code 0, the other current outputs into diode loads
