@@ -24,8 +24,8 @@ pgood rose once in each of these runs. They were copies of the rail_start deck o
 
 ## Cause
 
-Not found. The failure follows the degeneration switch: with that switch removed the operating point converged, and with the switch's source moved to the other side of the resistor it converged in a bare operating-point deck but still failed in benches/ldo.sp. Tying the switch's well to its source and a ratioed enable in place of the level shifter did not help either.
+Not found, and it follows no single device. In benches/ldo.sp at tt the first operating point failed with the whole mode, with the degeneration switch's gate tied to vin, with the degeneration switch and its resistor removed, and with the enable logic alone (level shifter and tail switches, no tails and no resistor switches). With the extra tails removed and everything else kept, the operating points converged but the dropout sweep no longer found its 1% point. A bare deck of the bias block and regulator at full vin converged only with the degeneration switch's source moved next to amp_s2. The level shifter is bistable, and a ratioed enable from pref and good_n in its place failed in the same way.
 
 ## Fix
 
-None yet, so the mode is not in blocks/ldo.sp. The next step is to find the switch state that the solver cannot settle, for example by sweeping vin in a DC run with the mode forced on and off. A nodeset in each deck would hide the problem from the loop decks and is not used.
+None yet, so the mode is not in blocks/ldo.sp. The next step is to find the state that the solver cannot settle, for example by sweeping vin in a DC run with the mode forced on and off, and to try an enable without a bistable stage. A nodeset in each deck would hide the problem from the loop decks and is not used.

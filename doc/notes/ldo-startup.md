@@ -25,7 +25,7 @@ With vin stepped from 0 in 100 ns, vdd present and the oscillators' 13.6 mA on t
 | undervoltage comparator asserted | 6.59 | 8.92 | 4.98 |
 | pgood | 7.21 | 9.59 | 5.55 |
 
-At tt the amplifier output takes until 1.7 us to cross the driver's dead zone to 0.65 V. The rail then rises only as fast as the zero capacitor charges toward its 13.6 mA level of 1.18 V, at 20 uS times the error at the feedback node, and the last 5% follows the zero's 0.66 us time constant. The deglitch adds 0.62 us. Note that pgood can never rise before vref has settled within 2.5%, so with the present bias block no change to the regulator brings pgood below about 3 us at tt and 3.8 us at ss_hot.
+At tt the amplifier output takes until 1.7 us to cross the driver's dead zone to 0.65 V. The rail then rises only as fast as the zero capacitor charges toward its 13.6 mA level of 1.18 V, at 20 uS times the error at the feedback node, and the last 5% settles with a time constant near 0.8 us, close to the 0.66 us of the zero. The deglitch adds 0.62 us. Note that pgood can never rise before vref has settled within 2.5%, so with the present bias block no change to the regulator brings pgood below about 3 us at tt and 3.8 us at ss_hot.
 
 The faster vref also brought back an overshoot at no load. In the 10 us vin ramp of benches/ldo.sp the rail now peaks at 1.857 V at tt, 1.907 V at ss_hot and 1.797 V at ff_cold, and in a cold start at no load at 1.859 V, 1.900 V and 1.831 V. At ss_hot both are above 1.89 V.
 
