@@ -24,7 +24,7 @@ pgood rose once in each of these runs. They were copies of the rail_start deck o
 
 ## Cause
 
-Not found, and it follows no single device. In benches/ldo.sp at tt the first operating point failed with the whole mode, with the degeneration switch's gate tied to vin, with the degeneration switch and its resistor removed, and with the enable logic alone (level shifter and tail switches, no tails and no resistor switches). With the extra tails removed and everything else kept, the operating points converged but the dropout sweep no longer found its 1% point. A bare deck of the bias block and regulator at full vin converged only with the degeneration switch's source moved next to amp_s2. The level shifter is bistable, and a ratioed enable from pref and good_n in its place failed in the same way.
+Not found, and it follows no single device. In benches/ldo.sp at tt the first operating point failed with the whole mode, with the degeneration switch's gate tied to vin, with the degeneration switch and its resistor removed, and with the enable logic alone (level shifter and tail switches, no tails and no resistor switches). With the extra tails removed and everything else kept, the operating points converged but the dropout sweep no longer found its 1% point. In a bare deck of the bias block and regulator at full vin the whole mode failed, and it converged once the degeneration switch was removed, its well tied to its source or its source moved next to amp_s2. The level shifter is bistable, and a ratioed enable from pref and good_n in its place failed in the same way.
 
 ## Fix
 
