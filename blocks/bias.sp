@@ -40,9 +40,6 @@ xms kick vss vin vin sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.6
 xns kick sense vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Kick with about one unit. A weaker kick leaves both core nodes nearly equal, and the amplifier then takes 25 us to start.
 xnk mirror_gate kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Lift the core amplifier's output while the kick runs. The amplifier alone slews its 2.2 pF with the
-* 0.3 uA that the barely unbalanced core gives it, which delayed vref by about 4 us after a fast vin step.
-xnka vdd kick amp_out vss sg13_hv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Ready flag
 * hv pull-down trips at about 65% of the core current

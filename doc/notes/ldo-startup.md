@@ -12,9 +12,19 @@ The amplifier could charge its 106 pF zero capacitor with only 10 uA, 0.1 V/us, 
 
 The amplifier has split 40 uA tails with 40 kOhm between the sources, so the slew current rises fourfold while Gm stays at 20 uS. The amplifier takes vref through 100 kOhm and 5 pF. The rail now peaks at 1.809 V at tt, 1.835 V at ss_hot and 1.798 V at ff_cold, at most 17 mV above its settled value (benches/ldo.sp, schematic).
 
-## Cold start after the bandgap start-up aid
+## Cold start
 
-With vin stepped from 0 in 100 ns, vdd present and the oscillators' 13.6 mA on the rail, pgood rises 7.21 us after the step at tt. The start-up has not been changed since the fix above, because every faster start tried so far failed (ldo-boost-zero.md, ldo-boost-output.md, ldo-boost-pair.md, ldo-boost-latch.md, ldo-soft-start-short.md, ldo-startup-mode-op.md).
+With vin stepped from 0 in 100 ns, vdd present and the oscillators' 13.6 mA on the rail, pgood rises 9.2 us after
+the step at tt (rail_start in benches/calibrate.py, schematic). The bandgap core takes about 5 us to leave its kick,
+because its amplifier slews 2.2 pF with the 0.3 uA that the barely unbalanced core gives it, and the rail then follows
+vref through the soft start and the amplifier's slew. The model bench prints the time at each corner.
+
+A start-up aid in the bias block, a follower from vdd that lifted the core amplifier's output while the kick ran,
+brought ready to 1.09 us and pgood to 7.21, 9.59 and 5.55 us at tt, ss_hot and ff_cold. It was removed again, because
+it spiked vref to 2.24 V at 0.25 us at tt, raised the rail's start-up peak to 1.907 V at ss_hot in the 10 us ramp of
+benches/ldo.sp (1.900 V in a cold start at no load), and kept the operating point of that bench from converging at
+ff_cold with vin at exactly 0 V. The ldo bench's vin ramp now starts from 1 mV, with which its operating point
+converged at ff_cold with the aid in place. With the aid, the times split as follows.
 
 | Event after the step (us) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -25,8 +35,12 @@ With vin stepped from 0 in 100 ns, vdd present and the oscillators' 13.6 mA on t
 | undervoltage comparator asserted | 6.59 | 8.92 | 4.98 |
 | pgood | 7.21 | 9.59 | 5.55 |
 
-At tt the amplifier output takes until 1.7 us to cross the driver's dead zone to 0.65 V. The rail then rises only as fast as the zero capacitor charges toward its 13.6 mA level of 1.18 V, at 20 uS times the error at the feedback node, and the last 5% settles with a time constant near 0.8 us, close to the 0.66 us of the zero. The deglitch adds 0.62 us. Note that pgood can never rise before vref has settled within 2.5%, so with the present bias block no change to the regulator brings pgood below about 3 us at tt and 3.8 us at ss_hot.
+At tt the amplifier output takes until 1.7 us to cross the driver's dead zone to 0.65 V. The rail then rises only as
+fast as the zero capacitor charges toward its 13.6 mA level of 1.18 V, at 20 uS times the error at the feedback node,
+and the last 5% settles with a time constant near 0.8 us, close to the 0.66 us of the zero. The deglitch adds 0.62 us.
+pgood can never rise before vref has settled within 2.5%, so no change to the regulator alone brings pgood below about
+3 us at tt and 3.8 us at ss_hot. Every faster regulator start tried so far failed (ldo-boost-zero.md,
+ldo-boost-output.md, ldo-boost-pair.md, ldo-boost-latch.md, ldo-soft-start-short.md, ldo-startup-mode-op.md).
 
-The faster vref also brought back an overshoot at no load. In the 10 us vin ramp of benches/ldo.sp the rail now peaks at 1.857 V at tt, 1.907 V at ss_hot and 1.797 V at ff_cold, and in a cold start at no load at 1.859 V, 1.900 V and 1.831 V. At ss_hot both are above 1.89 V.
-
-The pgood times come from rail_start in benches/calibrate.py, and the events and the cold start at no load from a copy of its deck with the inner nodes saved, all through signoff sim on the schematic. The ramp peaks come from benches/ldo.sp on the schematic. Its vin ramp starts from 1 mV, because at ff_cold the operating point with vin at exactly 0 V does not converge in the bias block's start-up kick.
+These figures come from rail_start and from a copy of its deck with the inner nodes saved, through signoff sim on the
+schematic, and the ramp peaks from benches/ldo.sp on the schematic.
