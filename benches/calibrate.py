@@ -47,11 +47,12 @@ def bias(fine, used):
     return lines
 
 
-def oscillator(codes, vco_en, vtune, sense=False):
+def oscillator(codes, vco_en, vtune, sense=False, held=None):
     """VCO, coil and buffer with their loads, the ILFD and its first divider, on the real bias and regulator.
 
     The node names are those of the top level, with the blocks instantiated one by one so that vctrl can be
-    set from the deck."""
+    set from the deck. With held, the pump's output is held there and vctrl follows through the loop filter,
+    every filter node starting at that voltage."""
     level = {0: "0", 1: "vdd"}
     band = " ".join(level[(codes.band >> index) & 1] for index in range(4))
     coarse = " ".join(level[(codes.trim >> (5 + index)) & 1] for index in range(2))
@@ -73,8 +74,11 @@ def oscillator(codes, vco_en, vtune, sense=False):
         "cw_div3_n div3_n 0 {5f*wire}",
         "cw_div6_p div6_p 0 {25f*wire}",
         "cw_div6_n div6_n 0 {25f*wire}",
-        "* vctrl preset to vmid through the loop filter, or set by the deck",
-        *(["rpreset vmid vcp 2k", "xlpf vcp vtune 0 lpf"] if vtune is None else [f"vvtune vtune 0 {vtune:.4f}"]),
+        "* vctrl preset to vmid through the loop filter, held through it, or set by the deck",
+        *(["rpreset vmid vcp 2k", "xlpf vcp vtune 0 lpf"] if vtune is None and held is None else []),
+        *([f"vhold vcp 0 {held:.5f}", "xlpf vcp vtune 0 lpf",
+           f".ic v(vcp)={held:.5f} v(vtune)={held:.5f} v(xlpf.nz)={held:.5f}"] if held is not None else []),
+        *([f"vvtune vtune 0 {vtune:.4f}"] if vtune is not None else []),
         "* start-up kicks, 100 ps current pulses into the tank and the ring",
         "ikicktank tank_n tank_p pulse(0 1m 20p 20p 20p 100p 1)",
         "ikickring xilfd.ring1_n xilfd.ring1_p pulse(0 200u 20p 20p 20p 100p 1)",
