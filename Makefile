@@ -10,7 +10,7 @@ export MPLBACKEND := Agg
 # Put the project's environment first, so that signoff's benches run its python3 too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending loop cycles bench corners-loop corners-cycles plots clean
+.PHONY: test pytest signoff pending loop cycles bench corners-loop corners-cycles plots clean pump-offset
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -52,6 +52,10 @@ corners-loop: $(VENV)/.installed
 	@for corner in tt ss_hot ff_cold; do \
 	  signoff sim signoff/txclk.toml loop --corner $$corner | tee runs/loop_$$corner.log; \
 	done
+
+# Recorded pump sweep at one corner: the feedback delay of zero net charge
+pump-offset: $(VENV)/.installed
+	PUMP_OFFSETS_PS="-10 10" signoff sim signoff/txclk.toml pump --corner $(CORNER)
 
 clean:
 	rm -rf build .pytest_cache $(VENV)
