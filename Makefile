@@ -55,7 +55,7 @@ corners-loop: $(VENV)/.installed
 
 # Recorded pump sweep at one corner: the feedback delay of zero net charge
 pump-offset: $(VENV)/.installed
-	PUMP_OFFSETS_PS="-10 10" signoff sim signoff/txclk.toml pump --corner $(CORNER)
+	PUMP_OFFSETS_PS="-10 10" signoff sim signoff/txclk.toml pump --corner $(CORNER) --samples 0
 
 clean:
 	rm -rf build .pytest_cache $(VENV)

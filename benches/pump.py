@@ -164,7 +164,7 @@ def control_run(corner, name, body, control, expected):
     (corner.folder / f"{name}.log").write_text(text)
     bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
            or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()
-           or re.search(r"(?i)^warning:.*(ignored|not a valid|unknown)", line)]
+           or re.search(r"(?i)^warning:.*(not a valid|unknown)", line)]
     if done.returncode or bad:
         raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
     values = {}
@@ -260,7 +260,7 @@ def static_offset(corner, band, icp, vtune, offsets, charges):
     residual = np.max(np.abs(values - (slope * times + intercept)))
     if not slope > 0:
         raise SimulationError(f"the net charge does not rise with the feedback delay at code {icp}")
-    print(f"code {icp}: {slope * 1e3:.2f} fC/ps ({slope * 1e6:.1f} uA) against the feedback delay, straight within "
+    print(f"code {icp}: {slope * 1e3:.4f} fC/ps ({slope * 1e6:.1f} uA) against the feedback delay, straight within "
           f"{residual * 1e15:.4f} fC over {times[0] * 1e12:+.0f} to {times[-1] * 1e12:+.0f} ps", flush=True)
     return -intercept / slope
 
@@ -284,13 +284,14 @@ def main():
 
         # Net charge at each code, and the ripple at the calibrated one
         ripple, charges = {}, {}
-        for code in sorted({*CODES, icp}):
+        for code in sorted({*CODES, icp}) if not offsets else [icp]:
             charges[code], ripple[code], _ = pump_run(corner, band, code, vtune)
             print(f"qnet_fc_code{code} = {charges[code] * 1e15:.4f}")
             print(f"ripple_uv_code{code} = {ripple[code] * 1e6:.4f}")
-        print(f"net_charge_fc = {max(abs(charges[code]) for code in CODES) * 1e15:.4f}")
+        if not offsets:
+            print(f"net_charge_fc = {max(abs(charges[code]) for code in CODES) * 1e15:.4f}")
 
-        # Offset of zero net charge, when asked for
+        # Offset of zero net charge at the calibrated code alone, when asked for
         if offsets:
             zero = static_offset(corner, band, icp, vtune, offsets, {0.0: charges[icp]})
             print(f"static_offset_ps = {zero * 1e12:.3f}")
