@@ -1,0 +1,91 @@
+# Reference spur
+
+The reference spur comes from the ripple that the PFD and pump leave on vctrl at 500 MHz in lock. The pump bench
+(benches/pump.py) measures that ripple on transistors and converts it with the VCO's own gain, measured in the same
+run, into a sideband by narrowband FM:
+
+    ref_spur_dbc = 20 log10(Kvco A / (2 fref))
+
+A is the peak amplitude of the 500 MHz component of vctrl and Kvco the VCO's local gain at the lock point.
+
+## Lock point and gain
+
+The bench locks 12.000 GHz, the output for the 500 MHz reference, at each corner. It applies the calibration's rules
+with that target: the band search with vctrl preset to vmid through the loop filter, the secant search for the lock
+vctrl, and the vwin step toward the centre when the lock vctrl falls outside 0.38 to 0.77 V. Each mismatch sample
+runs its own search. The VCO, coil, buffer with its 100 fF loads, ILFD and first divider run on the bias block and
+the regulator, as in the calibration's oscillator deck.
+
+The gain is the difference of two runs 20 mV apart about the lock vctrl. In each run the pump's output is held by a
+source and vctrl follows through the loop filter, with every filter node preset, so that the varactor sees C3 as
+in the loop. The ILFD loads the tank at trim code 64. Its trim moves the gain by under 0.5% (579.7, 577.4 and 578 MHz/V
+at codes 0, 64 and 69 at tt, held at 0.495 and 0.515 V).
+
+The pump code is then taken from that gain by the calibration's Icp x Kvco rule. At the three corners the gain lies
+above 500 MHz/V, so the code is 0 (125 to 163 uA).
+
+## Ripple
+
+The pump transient contains the bias block, PFD, pump, loop filter and window comparators. The VCO, with its tail
+off, and the regulator are included so that the varactors load vctrl. Reference and feedback come from identical
+500 MHz sources through 50 ohm with 60 ps edges, in phase, and every filter node starts at the lock vctrl. The run
+lasts 20 reference cycles at a 10 ps largest step (doc/notes/pump-bench-step.md). The first 10 cycles are left to
+settle. A is the fundamental of vctrl over the last 10, by a Fourier sum over whole cycles after the straight-line
+drift between the first and last of them is taken out. The two halves of 5 cycles must agree within 2%, or the
+bench fails. In the runs below they agree within 0.2%. A 60-cycle run at tt (5 ps step) gave A within 0.2% of its
+final value over any 5 cycles from the second on.
+
+## Results
+
+Pump bench, schematic, one run at each corner. CPU is the simulator's time for the whole bench.
+
+| Corner | Band | Lock vctrl | Kvco | icp | A at code 0 | ref_spur_dbc | net_charge_fc | worst_match_pct | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 0.5082 V | 583.7 MHz/V | 0 | 118.1 uV | -83.23 | 0.607 | 0.43 | 229 s |
+| ss_hot | 1 | 0.4913 V | 626.7 MHz/V | 0 | 79.6 uV | -86.04 | 0.553 | 1.67 | 225 s |
+| ff_cold | 13 | 0.6236 V | 578.8 MHz/V | 0 | 159.7 uV | -80.68 | 1.156 | 1.39 | 224 s |
+
+The ripple at codes 3 and 7 is 101 and 83 uV at tt, 58 and 36 uV at ss_hot, and 154 and 147 uV at ff_cold.
+
+The spur is set by the pump's switching, not by its static mismatch. Over one cycle at tt (code 0, 5 ps step) the
+output current is about -80 uA for the first 60 ps of the reset pulse, as the down current reaches the output
+first, and the output takes -5.3 fC. About +10 to +15 uA during the rest of the 400 ps overlap, a spike of +59 uA
+as the pulse ends, and a tail of up to 15 uA that dies away over 0.5 ns after it return the charge. The net charge
+is only 0.6 fC, but the charge swings by 5 to 6 fC within the cycle. The R3 C3 pole (80 MHz) takes
+about 16 dB off 500 MHz. A static mismatch of 0.4% alone would give about 0.2 fC.
+
+## Mismatch
+
+Pump bench at tt with 8 mismatch samples (schematic, `signoff sim signoff/txclk.toml pump --corner tt --samples 8`).
+Each sample runs its own band search, lock point and pump code. Note that each deck of a sample draws its mismatch
+from the sample's seed in its own device order, so the pump transient, the static deck and the VCO runs of one sample
+are not one draw of the bias block that they share.
+
+| Sample | Band | Lock vctrl | Kvco (MHz/V) | icp | A (uV) | ref_spur_dbc | net_charge_fc | worst_match_pct |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 6 | 0.5149 V | 534.9 | 0 | 101.6 | -85.30 | 6.26 | 1.20 |
+| 2 | 6 | 0.5379 V | 577.5 | 0 | 125.1 | -82.83 | 5.83 | 1.20 |
+| 3 | 6 | 0.5125 V | 571.7 | 0 | 124.0 | -82.99 | 2.00 | 0.90 |
+| 4 | 7 | 0.5887 V | 497.8 | 0 | 152.1 | -82.42 | 0.89 | 1.07 |
+| 5 | 6 | 0.5706 V | 627.6 | 0 | 140.2 | -81.11 | 0.82 | 1.45 |
+| 6 | 6 | 0.5197 V | 601.3 | 0 | 116.6 | -83.08 | 2.87 | 2.03 |
+| 7 | 6 | 0.6156 V | 577.0 | 0 | 137.5 | -82.01 | 4.45 | 0.92 |
+| 8 | 7 | 0.6403 V | 464.2 | 1 | 157.4 | -82.73 | 0.19 | 0.53 |
+
+The worst sample gives -81.11 dBc. The ripple spreads by about 25% either way, while the net charge moves by several
+fC. Note that a net charge of 6.3 fC a cycle, with the
+slope of about 125 uA at tt (doc/notes/pfd-pump-offset.md), puts the feedback edge about 50 ps from the reference
+in lock.
+
+## Run time
+
+A run takes 9 VCO runs of 2.5 ns (four for the band search, five held) and three pump transients of 42 ns, about 225
+to 295 s of simulator CPU and 4 to 5 minutes on a loaded machine. Sample 8 needs a fourth pump transient, because its
+gain asks for code 1, and took 327 s of CPU, over the 5 minutes aimed at.
+
+## Other lock points
+
+Across the output range the local gain lies between about 500 and 640 MHz/V (doc/notes/model-lock-point-gain.md),
+so a lock point other than 12.000 GHz moves the spur by under 1 dB. In lock the loop sits at the delay of zero net
+charge rather than in phase, where the ripple is up to about 7% higher (doc/notes/pfd-pump-offset.md), which adds
+up to about 0.6 dB. Both are small against the 39 dB of margin at the worst corner.
