@@ -100,6 +100,13 @@ def lock_point(corner, codes, klu=False):
     force = f"vforce xtop.vcp 0 pwl(0 {first:.5f} {FIRST_HOLD - 0.1e-9:.4e} {first:.5f} {FIRST_HOLD:.4e} {second:.5f})"
     body = "\n".join([supplies(), quiet_reference(), top(codes, vco_en=1, preset=1), force, KICKS,
                       running_preset(state)])
+
+    # Hold vdd18 at the regulator's operating-point voltage, where the loop's rail returns to after the start. On its
+    # own the rail sags by about 5 mV in the first 20 ns and takes some 200 ns to come back (regulator crossover
+    # near 0.2 MHz), and the VCO pushes by about -0.3 MHz/mV, so a lock point read on the sagging rail lies low.
+    rest, _ = simulate(corner, "lock_point_rest", body, ["v(xtop.vdd18)"], 10e-12, 1e-12, klu=klu)
+    rail = float(rest["v(xtop.vdd18)"][0])
+    body += f"\n* rail held at its operating point\nvrailhold xtop.vdd18 0 {rail:.5f}"
     waves, _ = simulate(corner, "lock_point", body, ["v(fb)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.vdd18)"],
                         stop, VCO_STEP, klu=klu)
     time = waves["time"]
@@ -110,11 +117,9 @@ def lock_point(corner, codes, klu=False):
     if not np.isfinite(kvco) or kvco <= 0:
         raise SimulationError(f"the VCO does not tune between {first:.4f} and {second:.4f} V in the loop's deck")
     vtune = first + (TARGET - low) / kvco
-    rail = waves["v(xtop.vdd18)"]
-    drift = np.interp(FIRST_HOLD, time, rail) - np.interp(2e-9, time, rail)
     print(f"lock point: {low / 1e9:.5f} GHz at {first:.4f} V, {high / 1e9:.5f} GHz at {second:.4f} V, "
-          f"{TARGET / 1e9:.3f} GHz at {vtune:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V there; "
-          f"vdd18 moved {drift * 1e3:+.2f} mV from 2 ns to {FIRST_HOLD * 1e9:.0f} ns", flush=True)
+          f"{TARGET / 1e9:.3f} GHz at {vtune:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V there; vdd18 held at {rail:.4f} V",
+          flush=True)
 
     # Anchor a 500 MHz grid on the last feedback edge of the first hold
     fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
