@@ -81,7 +81,10 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu
         ".save " + " ".join(saved),
         ".option method=trap",
         *(["* KLU for speed on the typical loop; it failed an operating point at ss_hot", ".option klu"] if klu else []),
-        f".tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+        "* Start from a 1 fs step, a hundredth of the print step. The first step resets the induced gate noise",
+        "* branch of the rfmode varactors from its operating-point value, and a larger one can stall the run",
+        "* (doc/notes/ilfd-mismatch-start.md).",
+        f".tran 0.1p {stop:.6g} 0 {step:.4g}",
         ".end", ""]))
     print(f"{name}: simulating {stop * 1e9:.1f} ns", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
