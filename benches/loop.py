@@ -251,6 +251,8 @@ def cycles_run(corner, codes):
     total = SETTLING_CYCLES + CYCLES
     stop = point.grid[0] + (total + 1.5) * PERIOD
     edges = point.grid[:total + 3] - CYCLE_OFFSET
+    # Pair the dividers' start-up edge without the offset, which could put its reference edge before the run starts
+    edges[0] = point.grid[0]
     netlist = "\n".join([read_netlist(str(corner.netlist)), read_netlist(str(ROOT / "blocks/txclk.sp")), top(codes)])
     devices = [device for device in flatten(netlist, "xtop") if device[1].lower() in LV_DEVICES]
     nodes = sorted({node for _, _, pins in devices for node in pins if node != "0"})
