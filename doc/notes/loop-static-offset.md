@@ -3,8 +3,8 @@
 ## Failure
 
 The whole transistor loop at tt (loop bench, schematic) starts from the calibrated codes (band 6, trim 69, icp 0),
-vctrl preset near its lock point and the reference 200 ps late. lock_tt asks for at most 25 ps over the last 50
-reference cycles. Attempt 4 meets it, with 24.912 ps, but only 0.09 ps inside the limit.
+vctrl preset to its lock point and the reference 200 ps late. lock_tt asks for at most 25 ps over the last 50
+reference cycles of the 0.245 us run, and model_agreement for at most 20% of the step.
 
 | Attempt | Start of the run | Lock error (ps) | Model error (%) |
 |---|---|---|---|
@@ -12,41 +12,53 @@ reference cycles. Attempt 4 meets it, with 24.912 ps, but only 0.09 ps inside th
 | 2 | filter preset to a lock point found in the loop's own deck with vctrl forced by an ideal source (0.4942 V), dividers preset, rail preset to 0.80 mA of running load, 0.245 us | 75.4 | 40.4 |
 | 3 | as 2, with the oscillators, the bias block and every bipolar's thermal node preset to their running averages (lock point 0.4872 V) | 66.7 | 36.0 |
 | 4 | as 3, with the lock point found through the loop filter (0.5047 V) | 24.912 | 37.67 |
+| 5 | as 4, with the dividers' first edge always paired, and the second lock-point frequency read 9 ns after its step | stopped at 190 ns, when the pump's start was found | |
+| 6 | as 5, with the phase detector reset and the pump's dump node preset (lock point 0.5002 V, 483 MHz/V) | 34.152 | 12.08 |
+| 7 | as 6, with the PFD of own flip-flops, the ILFD's PTAT bias share, the 0.25 pF trim DAC filter and a bandgap start-up aid that was later removed (lock point 0.5003 V) | 35.557 | 12.83 |
+| 8 | as 7, with vdd18 held at its operating point in the lock-point run (lock point 0.5029 V, 450 MHz/V) | 29.363 | 9.63 |
 
-Attempts 2 to 4 are runs of `benches/loop.py loop` at tt made outside CI with the decks of this version, attempt 4
-with exactly the decks that CI runs.
+Attempts 2 to 6 are runs of `benches/loop.py loop` at tt made outside CI, attempts 7 and 8 runs of `signoff sim
+signoff/txclk.toml loop --corner tt`, each with the decks of its version. Attempt 4 met the row with two faults in its start,
+found afterwards: the unpaired first feedback edge and the phase detector left set in the operating point (below).
+With them removed, and the lock-point gain read once vctrl has settled, the loop gives 34.2 ps (attempt 6).
 
 ## Cause
 
 The loop settles onto whatever lock point the bench presets it to, and then carries the difference to the true one
 through its slow integral path. With R1 C1 = 1.2 us, a preset error dV holds the phase near dV T / (R1 Icp), about
-2.4 ps for each millivolt at tt, for microseconds.
+2.4 ps for each millivolt at tt, for microseconds. These errors were found in turn.
 
 - Attempt 1 preset the filter from open-loop runs of 2.5 ns, before the ILFD had pulled the VCO in.
 - Attempts 2 and 3 forced vctrl with an ideal source to find the lock point. That source shorts the varactor's RF
-  current to ground, while in the loop it flows through C3 and R3. The VCO then reads 7.2 MHz fast at 0.4872 V
-  (11.9966 against 11.9893 GHz, oscillator deck at tt, schematic), so the preset sat about 17 mV low. The bench
-  now holds the pump's output instead and lets vctrl follow through the filter.
-- The regulator and the oscillators are not in their running state at the start. The load on vdd18 rises by about
-  1.3 mA when the oscillators start and falls back over some 40 ns, because their bipolars cool by up to 3 K as the
-  pairs switch and the ILFD takes about 8 ns to lock. The regulator crosses over near 0.2 MHz, so vdd18 sags by
-  about 6 mV and then recovers. The oscillators, the bias block, the bipolars' thermal nodes and the rail's load are
-  now preset to their running state from a 60 ns run with the rail held, which leaves a sag of about 4 mV.
-- The pump's replica matching loop also starts from its operating point. In attempt 3 the pump delivers net up
-  charge for the first 15 ns although the feedback is 200 ps early, so vcp sits 17 mV above C1 at 8 to 16 ns and
-  the error hardly moves in the first 30 ns. The model has no such start and leads the transistors there, which is
-  most of the model error.
+  current to ground, while in the loop it flows through C3 and R3, and the VCO read 7.2 MHz fast (11.9966 against
+  11.9893 GHz at 0.4872 V, oscillator deck at tt, schematic). The bench holds the pump's output instead.
+- The oscillators, the bias block and the bipolars' thermal nodes start in their operating point, and the ILFD takes
+  about 8 ns to lock. They are preset to their running state from a 60 ns run with the rail held.
+- The dividers' first feedback edge comes from the converter's start-up, 0.37 ns after its grid point. Attempt 4
+  paired it with a reference edge of its own only when it lay more than a quarter period off the grid, so there its
+  grid partner fell before the start of the run, and the phase detector held the pump down for 1.8 ns, taking vcp
+  100 mV low.
+- The operating point left the phase detector's down flip-flop set. The pump then steered its up source into the
+  dump node in the operating point and charged it to 1.18 V, and the dump buffer's 10 uA took over 100 ns to bring it
+  back, while every switching of the up current onto the output shared that charge. After the reference step the
+  pump delivered net up charge for about 40 ns although the feedback was 200 ps early. This was the model error of
+  attempts 2 to 4.
+- The lock-point run read its second frequency 2 to 6 ns after a 20 mV step of the pump's output, while vctrl was
+  still following through R3 and C3 with the varactor's load (about 2.4 ns), so the gain read 336 instead of about
+  480 MHz/V and the model of attempt 4 ran too slow.
+- The rail sags by 4 to 5 mV in the first 20 ns of the lock-point run and by up to 7.7 mV in the loop, and comes back
+  over some 200 ns (regulator crossover near 0.2 MHz). The VCO pushes by about -0.3 MHz/mV, so the lock point read on
+  the sagging rail lay about 2.6 mV low, and the loop's own sag moves C1 down by about 3 mV while it lasts.
 
 ## Fixes made
 
-- The lock point is found in the loop's own deck, with the filter held at the calibrated vctrl and then 20 mV above,
-  and the tank frequency read after the ILFD has locked.
-- The divider preamplifiers latch at rest, and their 6 ns clock couplings then took 40 ns to lose that charge. They
-  and the converter's input are now held balanced in the operating point, so the feedback edges lie within 8 ps of
-  the 500 MHz grid from the second edge on.
-- The dividers' first edge comes from the converter's start-up and lies off the grid. It is now paired with a
-  reference edge of its own, so the phase detector no longer holds the pump on for 1.8 ns before the first real
-  reference edge.
+- The lock point is found in the loop's own deck, with the pump's output held at the calibrated vctrl and then 20 mV
+  above, vdd18 held at the regulator's operating-point voltage, and each frequency read once the ILFD has locked and
+  vctrl has followed.
+- The divider preamplifiers and the converter's input are held balanced in the operating point, so the feedback edges
+  lie within 3 ps of the 500 MHz grid from the second edge on, and the first edge always gets a reference edge of
+  its own.
+- The phase detector's flip-flops are preset clear and the pump's dump node to the preset vctrl.
 - The model starts at the first reference edge on the grid, from the transistors' state there, and the error is
   divided by the step that was applied.
 
@@ -56,17 +68,19 @@ The loop and ten-cycle decks use ideal sources only outside the blocks, and only
 from vdd18 to ground carries the oscillators' extra running load in the operating point and is gone by 1.5 ns. Each
 preset node carries a 1 aF capacitor so that KLU accepts its preset. The runs that find the start use ideal sources
 as measurement fixtures: the 60 ns state run feeds the oscillators from a source at the regulator's output voltage
-and reads their current through a 0 V source, and the lock-point run holds the pump's output with a source.
+and reads their current through a 0 V source, and the lock-point run holds the pump's output and vdd18 with sources.
 
 ## What remains
 
-Attempt 4 starts at the right lock point, but the pump's start holds the error near -200 ps for the first 40 ns, so
-the step is still settling when the 50 judged cycles begin. The error crosses zero at 162 ns and rises to 24.9 ps at
-the end of the run, while C1 sits 3.5 mV under the lock point and vdd18 recovers by 2 mV. The row is met without
-margin, and the model agreement is not met. The next steps are these.
+Attempt 8 follows the model through the step, within 9.6% of it, but ends on a static error near +20 ps on top of
+the model's own 10 ps tail. C1 ends some 9 mV under the loop's own lock voltage, and the integral path carries that
+for about a microsecond. Two sources remain, both in the start rather than in the blocks.
 
-- Preset the pump's nodes to their running state, from a short run of the PFD and pump with the reference and the
-  feedback in phase, as the oscillators are preset now.
-- Bias the VCO varactor gates from a bandgap-referenced level of the bias block instead of a tap of vdd18. That
-  removes most of the VCO's pushing (about 250 MHz/V now, estimated from the rail's slope and the offset of attempt
-  2), so the rail's remaining sag of about 4 mV no longer moves the VCO, and it lowers the supply-induced jitter.
+- The oscillators draw up to 1.1 mA more than their preset load in the first 10 ns (0.24 mA at 11 ns, read from the
+  source that holds vdd18 in the lock-point run), so the loop's own rail sags by up to 7.7 mV and comes back over
+  some 200 ns. While it is low the VCO runs fast, and the loop takes C1 down by about 3 mV.
+- The lock point is read in the first 12 ns of its run, while the same start transient is still decaying.
+
+The next steps are a running-state preset that also covers the oscillators' first 20 ns of load (or a longer state
+run, whose cost the loop bench's time allows only in part), and a bandgap-referenced bias for the VCO's varactor
+gates, which removes most of the pushing (about -300 MHz/V) through which the rail moves the VCO.
