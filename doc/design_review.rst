@@ -42,9 +42,11 @@ in ``signoff/pending`` under the key named in the last column.
      - At vin = 2.375 V the ripple trough leaves 0.525 V across a pass device sized for 0.45 V of dropout. It enters
        triode and the PSRR at 10 MHz falls to about 18 dB, giving 1.5 ps of supply-induced jitter.
      - misses supply_jitter
-     - Pass device saturated with 0.1 V to spare at the trough (about 0.2 V dropout at 20 mA). PSRR is measured at
-       the ss_hot trough.
-     - ldo bench (psrr_10mhz_db at ss_hot). model.sij_ps is pending: the model bench does not print it yet.
+     - Pass device saturated with 0.1 V to spare at the trough (about 0.2 V dropout at 20 mA). PSRR is measured at the
+       ss_hot trough.
+     - ldo bench (psrr_10mhz_db at ss_hot) and model.sij_ps at every corner, with the regulator's rejection at the 2.325
+       V trough at ss_hot. sij_ps misses 1.0 ps at ff_cold, because the VCO pushes by about -300 MHz/V (listed under
+       txclk:spec:supply_jitter and vco-pushing).
    * - O5
      - A lowered local rail for the ILFD loads still leaves a load gate 1.58 V or more above a grounded bulk at
        ff_cold.
@@ -164,40 +166,44 @@ in ``signoff/pending`` under the key named in the last column.
        boundary, which moves a free-running ring by 3.2% or more at every corner on the fitted ring tables.
      - Logic bench, whose cases count a free-running ring at both codes.
    * - L1
-     - The loop bench preset the filter to 0.497 V from 2.5 ns open-loop runs, while the loop locks near 0.485 V.
-       With R1 C1 = 1.2 us a preset error holds the phase near dV T / (R1 Icp), about 24 ps for 10 mV.
+     - The loop bench preset the filter to 0.497 V from 2.5 ns open-loop runs, while the loop locks near 0.485 V. With
+       R1 C1 = 1.2 us a preset error holds the phase near dV T / (R1 Icp), about 24 ps for 10 mV.
      - misses lock_tt
-     - The lock point is found in the loop's own deck, with the filter held at the calibrated vctrl and 20 mV above
-       once the ILFD has locked, and every filter node is preset to it. Holding vctrl itself with an ideal source
-       read the VCO 7 MHz fast, because the varactor's RF current then bypasses C3. The oscillators, the bias
-       block, the bipolars' thermal nodes, the dividers and the rail are preset to their running state. The pump's
-       replica loop still starts from its operating point (doc/notes/loop-static-offset.md), and the PFD and pump's
-       own offset with real edges and bias is not recorded yet.
-     - loop bench at tt, which prints the lock point. lock_tt is met in the fourth recorded attempt with 0.09 ps to
-       spare. pump-start and pfd-pump-offset are listed.
+     - The lock point is found in the loop's own deck, with the pump's output held at the calibrated vctrl and 20 mV
+       above, vdd18 held at the regulator's operating-point voltage, and each frequency read once the ILFD has locked
+       and vctrl has followed through R3 and C3. The oscillators, bias block, bipolars' thermal nodes, dividers and rail
+       load are preset to their running state, the phase detector is preset clear and the pump's dump node to vctrl, and
+       the dividers' first edge always gets a reference edge of its own. The PFD and pump's own offset with real edges
+       and the bias block puts the feedback edge 4.87, 0.64 and 7.87 ps ahead of the reference at tt, ss_hot and ff_cold
+       (pump bench, make pump-offset, doc/notes/pfd-pump-offset.md). The settle bench finds its lock point in its own
+       deck and presets the PFD, pump and bias from an in-phase run.
+     - loop bench at tt, which prints the lock point. lock_tt is not met: 29.4 ps in the eighth recorded attempt, from
+       the oscillators' start transient on the rail (doc/notes/loop-static-offset.md, listed under txclk:spec:lock_tt).
    * - L2
      - model_error_pct restarted the model at 50 ns from the transistors' state and divided by 200 ps where a larger
        step was applied.
      - hides a model error
-     - The model starts at the first reference edge on the grid from the transistors' filter state and the VCO's
-       offset there, and the largest difference is divided by the step that was applied.
-     - loop bench at tt (model_error_pct). The settling run is not built yet.
+     - The model starts at the first reference edge on the grid from the transistors' filter state and the VCO's offset
+       there, and the largest difference is divided by the step that was applied.
+     - loop bench at tt (model_error_pct, met with 9.6% in the eighth attempt), and the settle bench at every corner,
+       compared from the first stepped edge with the run's filter state and VCO offset and divided by the applied step.
    * - L3
-     - The cycles bench anchored its grid on a 12 ns run and settled ten cycles while the dividers' couplings take
-       40 to 60 ns, so at tt one judged cycle held 25 VCO cycles.
+     - The cycles bench anchored its grid on a 12 ns run and settled ten cycles while the dividers' couplings take 40 to
+       60 ns, so at tt one judged cycle held 25 VCO cycles.
      - misses lock_corners_count
-     - The divider preamplifiers and the converter's input are held balanced in the operating point, so the
-       feedback edges sit on the grid from the second edge, and the oscillators start in their running state. The
-       count is the VCO's phase advance over each reference cycle, interpolated between its edges and rounded, so
-       that an edge crossing a reference edge while the loop takes out its 50 ps offset does not count twice.
+     - The divider preamplifiers and the converter's input are held balanced in the operating point, and the oscillators
+       and phase detector start in their running state. The dividers' start-up edge gets its own reference edge without
+       the 50 ps offset. The count is the VCO's phase advance over each reference cycle, interpolated between its edges
+       and rounded.
      - cycles bench at every corner: count_error 0 and correction_sign 1 at tt, ss_hot and ff_cold (schematic).
    * - L4
-     - The model bench used each band's mean gain over 0.30 to 0.85 V, while the local gain at the lock point differs
-       by up to two to one.
+     - The model bench used each band's mean gain over 0.30 to 0.85 V, while the local gain at the lock point differs by
+       up to two to one.
      - misses loop_bandwidth
-     - The bench applies the calibration's rules for 11.75, 12.0 and 12.25 GHz, takes the local gain at each lock
-       vctrl, picks the pump code from it and prints both figures at each lock point
-       (doc/notes/model-lock-point-gain.md). The band-search probe now presets vctrl through the loop filter.
+     - The bench applies the calibration's rules for 11.75, 12.0 and 12.25 GHz, takes the local gain at each lock vctrl
+       with vctrl held through the loop filter, picks the pump code from it and prints both figures at each lock point.
+       The filter's values come from the corner's own lpf netlist. The whole deck's running-state gain is about 0.77 of
+       the 2.5 ns runs' gain at tt, listed as model-bench-kvco.
      - model bench at every corner.
    * - L5
      - The ILFD trimmed at -40 C and held at 125 C loses lock at 12.25 GHz.
@@ -220,10 +226,11 @@ in ``signoff/pending`` under the key named in the last column.
    * - L8
      - The kit NAND that resets the PFD puts 1.564 V across its upper NMOS at ff_cold.
      - misses lv_rating
-     - Not fixed yet. A sg13g2_nand2b_1 behind an inverter brings the reset gate to 1.45 V at ff_cold on a PFD and
-       pump bench, but the kit flip-flops reach 1.50 V in lock and 1.65 V at 800 ps offsets there, so the PFD needs
-       flip-flops of its own devices (doc/notes/pfd-reset-stress.md).
-     - cycles bench at every corner (lv_stress_v).
+     - The PFD is built from its own NAND latches, every stack node driven in both states, with the kit's delay cells
+       kept in the lock window (doc/notes/pfd-own-flip-flops.md). The PFD bench gives 1.41 V at ff_cold over offsets
+       from -800 to +800 ps, where the kit flip-flops reached 1.66 V.
+     - cycles bench at every corner (lv_stress_v): 1.327, 1.258 and 1.388 V at tt, ss_hot and ff_cold (schematic), and
+       the PFD bench (benches/pfd.sp, no row).
    * - L9
      - The whole loop costs 20 to 38 ms a time point, and CI ran past an hour.
      - blocks sign-off
