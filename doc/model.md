@@ -142,8 +142,8 @@ over the last 50 cycles of a 125-cycle (0.25 us) run.
 | sij_ps | 0.5779 ps |
 | lock_error_ps | 9.956 ps |
 
-The loop and model benches take Icp and Kvco from their own transistor runs at the corner, and scale the drawn
-filter's values to the corner by a simulation of one R1 resistor and one C1 plate.
+The loop and model benches take Icp and Kvco from their own transistor runs at the corner, and R1, C1, C2, R3 and C3
+from one transient of the corner's own lpf netlist, four copies of it each driven to show one element.
 
 ## Jitter estimate of the model bench
 
@@ -268,8 +268,9 @@ tail line lead from there to 4 MHz, the pump, the VCO's pair and its varactors a
 - Sources are taken as uncorrelated. The bias block feeds both the regulator's reference and the VCO's tail line.
 - The pushing is static. The decoupling of the varactor tap (corner near 25 MHz) passes about 0.93 of it at
   10 MHz, so the VCO's share of `sij_ps` reads slightly high.
-- Kvco is the model bench's, read with vctrl held by an ideal source. The loop's own deck reads it 1.4 to 1.6 times
-  lower through the filter, so the varactor bias and filter terms read high too.
+- Kvco is the model bench's, read from 2.5 ns oscillator runs with vctrl held through the filter. The whole deck's
+  lock-point run, with the oscillators in their running state, reads about 0.77 of it at tt (450 against
+  584 MHz/V), so the varactor bias and filter terms may read high.
 - The ISF holds the amplitude-to-phase conversion that settles within about four cycles of a kick. Slower
   conversion through the bias networks is left out.
 - The kicks are small enough to be linear. The kicked run at tt repeated by hand with 5 fC kicks gave an rms ISF
