@@ -43,6 +43,8 @@ def bias(fine, used):
     code = " ".join(level[(fine >> index) & 1] for index in range(5))
     lines = [f"xbias vin vdd 0 {code} {' '.join(BIAS_OUTPUTS)} vref vmid vlo vhi vfine ready bias"]
     lines += [f"xsink_{name} {name} {name} 0 0 sg13_lv_nmos w=1u l=0.5u" for name in BIAS_OUTPUTS if name not in used]
+    # Start the operating point from the bandgap core's running levels, without which it failed in a mismatch sample
+    lines += [".nodeset v(xbias.core_a)=0.8 v(xbias.core_b)=0.8 v(xbias.amp_out)=0.74 v(xbias.kick)=0"]
     return lines
 
 

@@ -38,6 +38,8 @@ SETTLE_CYCLES = 10
 JUDGED_CYCLES = 10
 MAX_STEP = 10e-12
 PERIODIC = 0.02
+# A difference under 1 uV (a spur near -125 dBc) counts as periodic, since the ripple at a code can be that small
+RIPPLE_FLOOR = 1e-6
 
 # Edges of the reference and the feedback, both through 50 ohm
 EDGE = 60e-12
@@ -122,8 +124,8 @@ def pump_run(corner, band, icp, vtune, offset=0.0, step=MAX_STEP):
     if step != MAX_STEP:
         name += f"_step_{step * 1e12:g}ps"
     saved = ["v(vtune)", "i(vsense)", "i(vvddcp)", "v(up)", "v(dn)"]
-    waves, _ = simulate(corner, name, pump_deck(band, icp, vtune, offset), saved, stop, step,
-                        top_level=False, klu=True)
+    # The default solver: KLU failed the operating point of a mismatch sample's bias block at tt
+    waves, _ = simulate(corner, name, pump_deck(band, icp, vtune, offset), saved, stop, step, top_level=False)
     time = waves["time"]
 
     # Judge whole cycles that start half a period before a reference edge
@@ -139,7 +141,7 @@ def pump_run(corner, band, icp, vtune, offset=0.0, step=MAX_STEP):
     print(f"code {icp}, offset {offset * 1e12:+.1f} ps: {charge * 1e15:+.4f} fC a cycle, ripple {first * 1e6:.3f} and "
           f"{second * 1e6:.3f} uV over cycles {SETTLE_CYCLES} to {SETTLE_CYCLES + half} and on, vctrl drifts "
           f"{drift * 1e6:+.3f} uV a cycle, pump supply {supply * 1e6:.1f} uA", flush=True)
-    if abs(second - first) > PERIODIC * max(first, second):
+    if abs(second - first) > max(PERIODIC * max(first, second), RIPPLE_FLOOR):
         raise SimulationError(f"the ripple at code {icp} is not periodic yet: {first * 1e6:.3f} uV and then "
                               f"{second * 1e6:.3f} uV over {half} cycles each")
     return charge, second, supply
