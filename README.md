@@ -18,50 +18,66 @@ N = 3 x 2 x 2 x 2.
 ```
 
 Every block is a hand-written SPICE subcircuit in `blocks/`, and `blocks/txclk.sp` connects them. The calibration
-logic in SystemVerilog, the layout of the ILFD and the stock digital flow are not built yet; `signoff/pending` lists
-them with every other open item.
+logic is synthesisable SystemVerilog in `rtl/`, with a cocotb bench in `tb/` that closes it around the loop model.
+The layout of the ILFD and the stock digital flow are not built yet; `signoff/pending` lists them with every other
+open item.
 
 ## Results
 
 Every figure below comes from the schematic (hand-written netlists with estimated wire loads) or from the model
 with parameters taken from transistor runs at the same corner. No block is drawn yet, so no figure comes from an
 extracted layout. The runs are the benches of `signoff/txclk.toml` at the corners tt, ss_hot (slow, 125 C, low
-supplies) and ff_cold (fast, -40 C, high supplies), as `make test` runs them.
+supplies) and ff_cold (fast, -40 C, high supplies), as `make test` runs them, in the CI run of commit eba3b26 on a
+clean clone unless the row says otherwise.
 
 | Row (specification limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Output range, every corner covers 11.75 to 12.25 GHz | 10.93 to 13.08 GHz | 10.28 to 12.34 GHz | 11.68 to 13.83 GHz | vco bench, schematic |
-| Band overlap, at least 25% | 43.2% | 34.1% | 40.8% | vco bench, schematic |
-| ILFD lock at its calibrated code covers 11.75 to 12.25 GHz | 10.83 to 13.24 GHz (code 69) | 10.78 to 13.18 GHz (code 111) | 10.79 to 13.18 GHz (code 10) | ilfd bench, schematic; the search stops at 10% either way |
-| ILFD lock, 4 mismatch samples | 10.75 to 10.84 GHz low edge, 13.14 to 13.25 GHz high edge, every sample | | | ilfd bench at tt, schematic |
-| Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 3.96 to 4.42 MHz | 4.82 to 5.17 MHz | 4.07 to 4.74 MHz | model bench: model with Icp, local Kvco and filter from transistor runs |
-| Phase margin, at least 55 deg | 67.6 to 68.9 deg | 61.8 to 63.1 deg | 69.4 to 70.9 deg | model bench, as above |
-| Regulator output, 1.71 to 1.89 V at 0 and 20 mA | 1.797 to 1.804 V | 1.799 to 1.818 V | 1.792 to 1.797 V | ldo bench, schematic |
+| Output range, every corner covers 11.75 to 12.25 GHz | 10.93 to 13.08 GHz | 10.28 to 12.34 GHz | VCOFF | vco bench, schematic |
+| Band overlap, at least 25% | 43.2% | 34.2% | OVFF | vco bench, schematic |
+| ILFD lock at its calibrated code covers 11.75 to 12.25 GHz | 10.83 to 13.23 GHz (code 69) | 10.79 to 13.18 GHz (code 107) | 10.78 to 13.18 GHz (code 18) | ilfd bench, schematic; the search stops at 10% either way |
+| ILFD lock, 4 mismatch samples | 10.77 to 10.81 GHz low edge, 13.16 to 13.21 GHz high edge, every sample | | | ilfd bench at tt, schematic |
+| Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 4.34 to 4.71 MHz | 4.86 to 5.20 MHz | 4.36 to 4.71 MHz | model bench: model with Icp, local Kvco and the corner's filter from transistor runs |
+| Phase margin, at least 55 deg | 66.7 to 67.8 deg | 61.7 to 63.0 deg | 69.4 to 70.2 deg | model bench, as above |
+| Random jitter, 10 kHz to 100 MHz, at most 1.5 ps rms (stretch 1.0) | 0.958 ps | 1.100 ps (stretch missed) | 0.787 ps | model bench: estimate from impulse sensitivities and .noise of each device, reference taken as noiseless |
+| Supply-induced jitter, 50 mV at 10 MHz on vin, at most 1.0 ps peak (stretch 0.5) | 0.895 ps | 0.881 ps | 1.063 ps (not met) | model bench: regulator rejection, VCO pushing runs, model error transfer |
+| Lock time from cold start, at most 20 us | 25.1 us (not met) | 29.7 us (not met) | 23.1 us (not met) | model bench: regulator cold start on transistors, then the logic around the model on recorded tables |
+| Reference spur, at most -42 dBc | -83.75 dBc | -87.12 dBc | -80.29 dBc | pump bench: ripple on vctrl from the PFD, pump, filter, vwin and bias with real edges in phase, Kvco from VCO runs in the same bench |
+| Reference spur, 8 mismatch samples | SPURMM | | | pump bench at tt, schematic |
+| Regulator output, 1.71 to 1.89 V at 0 and 20 mA | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
 | Regulator phase margin, at least 45 deg | 60.4 deg | 57.9 deg | 62.1 deg | ldo bench, schematic |
 | lv device stress while vin ramps, at most 1.5 V | 1.20 V | 1.14 V | 1.26 V | ldo bench, schematic |
-| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 24.912 ps (0.09 ps to spare) | | | loop bench at tt, whole transistor loop, schematic, 0.245 us |
-| Model against the transistor loop, at most 20% | 37.67% (not met) | | | loop bench at tt, model from the first reference edge |
+| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 28.941 ps (not met) | | | loop bench at tt, whole transistor loop, schematic, 0.245 us |
+| Model against the transistor loop, at most 20% | 9.42% | | | loop bench at tt, model from the first reference edge |
+| Settling run, lock error over the last 50 cycles, at most 25 ps | 8.78 ps | 20.83 ps | 5.83 ps | settle bench: behavioural VCO and dividers fitted at the corner, bias, PFD, pump, filter and vwin as transistors |
+| Model against the settling run, at most 20% | 16.51% | 14.40% | 14.49% | settle bench |
 | VCO cycles a reference cycle, exactly 24 | 24 | 24 | 24 | cycles bench, the VCO's phase advance over each of ten reference cycles after ten in lock, schematic |
 | Pump correction of the right sign | right | right | right | cycles bench, schematic |
-| Power at typical, at most 60 mW | 45.7 mW | 37.5 mW | 54.9 mW | cycles bench (vin 41.1 mW, vdd 4.5 mW at tt), schematic |
-| lv device stress in lock, at most 1.5 V | 1.499 V | 1.404 V | 1.564 V (not met) | cycles bench, every sg13_lv device of the top level, schematic |
-| Clock swing into 100 fF a side, at least 500 mV | 1113 mV | 962 mV | 1213 mV | cycles bench, schematic |
-| Random jitter, supply-induced jitter, lock time, reference spur | not measured yet | | | listed in signoff/pending |
+| Power at typical, at most 60 mW | 45.8 mW | | | cycles bench (vin 41.1 mW, vdd 4.7 mW), schematic |
+| lv device stress in lock, at most 1.5 V | 1.335 V | 1.258 V | 1.388 V | cycles bench, every sg13_lv device of the top level, schematic |
+| Clock swing into 100 fF a side, at least 500 mV | 1113 mV | 964 mV | 1215 mV | cycles bench, schematic |
+| Logic bench, no failed case | 0 failed | | | logic bench: cocotb on Icarus around the loop model (no corner) |
+| Reset test, no unknown output | 0 unknown | | | logic bench: Icarus reset test (no corner) |
 
-The loop bench at tt takes about 51 minutes: the calibration, a 60 ns run of the oscillators with their
-rail held that gives their running state, an 18 ns lock-point run of the whole deck, and the 0.245 us loop transient
-of 148,504 time points in 2215 s of CPU in the last CI run (15 ms a point with the KLU solver). Its lock transient is
-`doc/lock_tt.png`. How the row was met after four attempts, why the model agreement is not, and what remains is in
+The loop bench at tt runs the calibration, a 60 ns run of the oscillators with their rail held that gives their
+running state, a 26 ns lock-point run of the whole deck with the rail held, and the 0.245 us loop transient of 148,519
+time points in 2109 s of CPU (14 ms a point with the KLU solver). Its lock transient is `doc/lock_tt.png`. The loop now
+follows the model through the step, but it ends on a static error from its integral path, because the oscillators'
+start transient sags the rail and leaves C1 under the loop's own lock voltage. The attempts and what remains are in
 `doc/notes/loop-static-offset.md`.
 
-The pump bench (schematic) gives a net charge of 0.45, 0.40 and 0.91 fC per reference cycle at zero phase offset and
-an up/down match within 0.43, 2.8 and 1.7% over 0.30 to 0.85 V at tt, ss_hot and ff_cold. Its 40 ps step moves the net
-charge by up to 0.8 fC, so these figures are rough. The ILFD stays locked when it is trimmed at 125 C and held at
--40 C, but not when it is trimmed at -40 C and held at 125 C with the VCO at 12.25 GHz (tt run of
-`benches/ilfd_hold.sp`, schematic, see `doc/notes/ilfd-temperature-hold.md`).
+The pump bench gives a net charge of 0.61, 0.55 and 1.16 fC per reference cycle with the edges in phase at the lock
+point, and the PFD and pump's own offset puts the feedback edge 4.87, 0.64 and 7.87 ps ahead at tt, ss_hot and ff_cold
+(`make pump-offset`, schematic, before the PFD of own flip-flops; doc/notes/pfd-pump-offset.md). Trimmed at -40 C and
+held at 125 C, and the reverse, the ILFD now stays locked from 11.16 to 12.86 GHz with tt, ss and ff models, because
+a PTAT share of its bias makes up most of the ring's drift (`benches/ilfd_hold.sp`, doc/notes/ilfd-temperature-hold.md).
 
-The loop's own model is in `model/` and is described in `doc/model.md`. The calibration rules are in
-`doc/calibration.md`, and the design review with its cases in `doc/design_review.rst`.
+Three faults are planted by signoff in copies of the project: the loop filter's R1 drawn at a quarter of its length
+(caught by phase_margin), the VCO's largest band capacitor drawn at the size of the next (band_overlap), and the
+logic's trim comparison reversed (logic_bench). The patches are in `tests/faults/`.
+
+The loop's own model is in `model/` and is described in `doc/model.md`, with the jitter estimate. The calibration
+logic, its registers and its bench are in `doc/calibration.md`, and the design review with its cases in
+`doc/design_review.rst`.
 
 ## Setting up
 
@@ -82,9 +98,10 @@ Run the tests, as CI does (`.ci/run` installs the system packages and calls this
 make test
 ```
 
-`make test` runs pytest on the measurement code and the model, then `signoff run` on every configuration in
-`signoff/`, then prints `signoff/pending`. The last whole run of `.ci/run` on a clean clone took 2782 s (46 minutes) on 8 cores, the loop bench at tt being the longest. `make bench BENCH=vco CORNER=ss_hot` runs one bench
-at one corner.
+`make test` runs pytest on the measurement code, the model and the logic's table generator, then `signoff run` on
+every configuration in `signoff/`, then prints `signoff/pending`. CITIME `make bench BENCH=vco CORNER=ss_hot` runs one
+bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the model bench with its phase-noise plot, and
+`make pump-offset CORNER=tt` the PFD and pump's offset sweep.
 
 All of the Python packages that the project imports are served by the registry, so none was replaced.
 
@@ -93,9 +110,11 @@ All of the Python packages that the project imports are served by the registry, 
 | Folder | Contents |
 |---|---|
 | blocks/ | one subcircuit a block, and txclk.sp, the top level |
-| benches/ | ngspice benches of the blocks, and the scripts of the model, loop and ten-cycle runs |
+| benches/ | ngspice benches of the blocks, and the scripts of the model, loop, settle, ten-cycle and pump runs |
+| rtl/ | the calibration logic in SystemVerilog |
+| tb/ | the logic's cocotb bench, reset test and the tables of its analog model |
 | measure/ | measurement code that the benches use |
 | model/ | the sampled z-domain loop model |
 | signoff/ | txclk.toml, the locked limits and the list of open items |
-| tests/ | pytest cases, with their inputs in tests/cases |
+| tests/ | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | design review, design notes, model guide and plots |
