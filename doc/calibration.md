@@ -195,18 +195,18 @@ corner's tables. The model bench adds the regulator's start-up to it.
 
 ## Codes picked on transistors
 
-These codes were picked by `benches/calibrate.py` in the cycles and loop benches at each corner (schematic). The
-calibrated vctrl and Kvco come from short runs of the oscillator deck with vctrl held by an ideal source. The lock
-point is then found in the whole deck with the filter held, after the oscillators are preset to their running state,
-and the filter is preset to it.
+These codes were picked by `benches/calibrate.py` in the cycles bench at each corner (CI run of commit eba3b26,
+schematic). The calibrated vctrl and Kvco come from 2.5 ns runs of the oscillator deck with the pump's side of the
+filter held. The lock point is then found in the whole deck with the oscillators preset to their running state, the
+pump's output and vdd18 held, each frequency read once the ILFD has locked, and the filter is preset to it.
 
 | Corner | Trim | Ring at trim (GHz) | Band | Calibrated vctrl (V) | Kvco there (MHz/V) | icp | Lock point (V) | Kvco at the lock point (MHz/V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 69 | 4.012 | 6 | 0.497 | 601 | 0 | 0.5047 | 336 |
-| ss_hot | 108 | 4.003 | 1 | 0.479 | 615 | 0 | 0.4620 | 337 |
-| ff_cold | 17 | 4.010 | 13 | 0.615 | 563 | 0 | 0.6284 | 392 |
+| tt | 69 | 4.008 | 6 | 0.508 | 610 | 0 | 0.5031 | 446 |
+| ss_hot | 102 | 3.979 | 1 | 0.487 | 620 | 0 | 0.4674 | 483 |
+| ff_cold | 36 | 3.989 | 13 | 0.624 | 565 | 0 | 0.6286 | 470 |
 
-The two Kvco columns differ because an ideal source on vctrl also shorts the varactor's RF current, while in the
-loop that current flows through C3 and R3. The pump-current rule takes the first, so it picks code 0 (140 uA at tt) at
-every corner. The model bench takes the local gain at each lock point from runs with vctrl held, as the pump rule
-does (doc/notes/model-lock-point-gain.md).
+The two Kvco columns differ by about a quarter. The short runs start from the operating point and read the gain
+while the oscillator's amplitude and bias still settle, and the lock-point run reads it in the running state. The
+pump-current rule takes the first, so it picks code 0 (140 uA at tt) at every corner, and the model bench's loop
+bandwidth leans high by the same ratio (listed as model-bench-kvco).
