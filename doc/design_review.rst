@@ -96,13 +96,13 @@ in ``signoff/pending`` under the key named in the last column.
      - After the count search the loop is closed and the band is stepped by the vwin flags, at most twice.
      - Logic bench: case between_bands. The settle bench runs at every corner.
    * - B2
-     - The whole transistor loop is at least 480,000 steps at 3 to 6 ms each, 24 to 48 minutes, past signoff's
-       default limit of 30 minutes.
+     - The whole transistor loop is at least 480,000 steps at 3 to 6 ms each, 24 to 48 minutes, past signoff's default
+       limit of 30 minutes.
      - blocks sign-off
-     - The cost was measured at 29 to 34 ms a time point for about 500 MOS devices (cycles bench, step_cost_ms at
-       each corner), five times the estimate. The loop filter's C1 was raised to 200 pF so that a 0.25 us run
-       (150,000 points, about 75 minutes) settles in the model, and the loop bench's minutes are set to 110. The
-       settling and ten-cycle runs stand in at the other corners.
+     - The cost was measured at 29 to 34 ms a time point for about 500 MOS devices (cycles bench, step_cost_ms at each
+       corner), five times the estimate. The loop filter's C1 was raised to 200 pF so that a 0.245 us run settles in the
+       model, the loop runs on the KLU solver at about 14 ms a point, and the loop bench's minutes are 80. The settling
+       and ten-cycle runs stand in at the other corners.
      - loop bench at tt, which prints its CPU time, and the cycles bench at every corner.
    * - B3
      - Lock time recomputed with the first plan's windows is 27.1 us.
