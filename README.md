@@ -65,9 +65,10 @@ follows the model through the step, but it ends on a static error from its integ
 start transient sags the rail and leaves C1 under the loop's own lock voltage. The attempts and what remains are in
 `doc/notes/loop-static-offset.md`.
 
-The pump bench gives a net charge of 0.61, 0.55 and 1.16 fC per reference cycle with the edges in phase at the lock
-point, and the PFD and pump's own offset puts the feedback edge 4.87, 0.64 and 7.87 ps ahead at tt, ss_hot and ff_cold
-(`make pump-offset`, schematic, before the PFD of own flip-flops; doc/notes/pfd-pump-offset.md). Trimmed at -40 C and
+The pump bench gives a net charge of 1.48, 2.20 and 1.80 fC per reference cycle with the edges in phase at the lock
+point at tt, ss_hot and ff_cold, with the PFD of own flip-flops (0.61, 0.55 and 1.16 fC with the kit flip-flops it
+replaced). With the kit flip-flops the PFD and pump's own offset put the feedback edge 4.87, 0.64 and 7.87 ps ahead
+(`make pump-offset`, schematic, doc/notes/pfd-pump-offset.md); that sweep has not been rerun with the new PFD. Trimmed at -40 C and
 held at 125 C, and the reverse, the ILFD now stays locked from 11.16 to 12.86 GHz with tt, ss and ff models, because
 a PTAT share of its bias makes up most of the ring's drift (`benches/ilfd_hold.sp`, doc/notes/ilfd-temperature-hold.md).
 
