@@ -32,8 +32,8 @@ clean clone unless the row says otherwise.
 
 | Row (specification limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Output range, every corner covers 11.75 to 12.25 GHz | 10.93 to 13.08 GHz | 10.28 to 12.34 GHz | VCOFF | vco bench, schematic |
-| Band overlap, at least 25% | 43.2% | 34.2% | OVFF | vco bench, schematic |
+| Output range, every corner covers 11.75 to 12.25 GHz | 10.93 to 13.08 GHz | 10.28 to 12.34 GHz | 11.68 to 13.84 GHz | vco bench, schematic; ff_cold from the CI run of 096a99b |
+| Band overlap, at least 25% | 43.2% | 34.2% | 40.8% | vco bench, schematic; ff_cold from the CI run of 096a99b |
 | ILFD lock at its calibrated code covers 11.75 to 12.25 GHz | 10.83 to 13.23 GHz (code 69) | 10.79 to 13.18 GHz (code 107) | 10.78 to 13.18 GHz (code 18) | ilfd bench, schematic; the search stops at 10% either way |
 | ILFD lock, 4 mismatch samples | 10.77 to 10.81 GHz low edge, 13.16 to 13.21 GHz high edge, every sample | | | ilfd bench at tt, schematic |
 | Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 4.34 to 4.71 MHz | 4.86 to 5.20 MHz | 4.36 to 4.71 MHz | model bench: model with Icp, local Kvco and the corner's filter from transistor runs |
