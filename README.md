@@ -42,7 +42,7 @@ clean clone unless the row says otherwise.
 | Supply-induced jitter, 50 mV at 10 MHz on vin, at most 1.0 ps peak (stretch 0.5) | 0.895 ps | 0.881 ps | 1.063 ps (not met) | model bench: regulator rejection, VCO pushing runs, model error transfer |
 | Lock time from cold start, at most 20 us | 25.1 us (not met) | 29.7 us (not met) | 23.1 us (not met) | model bench: regulator cold start on transistors, then the logic around the model on recorded tables |
 | Reference spur, at most -42 dBc | -83.75 dBc | -87.12 dBc | -80.29 dBc | pump bench: ripple on vctrl from the PFD, pump, filter, vwin and bias with real edges in phase, Kvco from VCO runs in the same bench |
-| Reference spur, 8 mismatch samples | -84.56 to -81.82 dBc over samples 1, 2, 3, 5, 7 and 8 | | | pump bench at tt, schematic; samples 4 and 6 did not run in that CI run (a periodicity check on a 2.5 uV ripple and an operating point under KLU), which commit 096a99b fixes |
+| Reference spur, 8 mismatch samples | -85.42 to -81.82 dBc, every sample | | | pump bench at tt, schematic, CI run of 096a99b (samples 4 and 6 did not run in that of eba3b26) |
 | Regulator output, 1.71 to 1.89 V at 0 and 20 mA | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
 | Regulator phase margin, at least 45 deg | 60.4 deg | 57.9 deg | 62.1 deg | ldo bench, schematic |
 | lv device stress while vin ramps, at most 1.5 V | 1.20 V | 1.14 V | 1.26 V | ldo bench, schematic |
