@@ -46,8 +46,8 @@ clean clone unless the row says otherwise.
 | Regulator output, 1.71 to 1.89 V at 0 and 20 mA | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
 | Regulator phase margin, at least 45 deg | 60.4 deg | 57.9 deg | 62.1 deg | ldo bench, schematic |
 | lv device stress while vin ramps, at most 1.5 V | 1.20 V | 1.14 V | 1.26 V | ldo bench, schematic |
-| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 28.941 ps (not met) | | | loop bench at tt, whole transistor loop, schematic, 0.245 us |
-| Model against the transistor loop, at most 20% | 9.42% | | | loop bench at tt, model from the first reference edge |
+| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 29.08 ps (not met) | | | loop bench at tt, whole transistor loop, schematic, 0.245 us, CI run of 096a99b (28.94 ps in that of eba3b26) |
+| Model against the transistor loop, at most 20% | 9.49% | | | loop bench at tt, model from the first reference edge, CI run of 096a99b |
 | Settling run, lock error over the last 50 cycles, at most 25 ps | 8.78 ps | 20.83 ps | 5.83 ps | settle bench: behavioural VCO and dividers fitted at the corner, bias, PFD, pump, filter and vwin as transistors |
 | Model against the settling run, at most 20% | 16.51% | 14.40% | 14.49% | settle bench |
 | VCO cycles a reference cycle, exactly 24 | 24 | 24 | 24 | cycles bench, the VCO's phase advance over each of ten reference cycles after ten in lock, schematic |
