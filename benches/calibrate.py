@@ -1,5 +1,7 @@
 # Calibration codes at a corner
 
+import functools
+import math
 from dataclasses import dataclass
 
 import numpy as np
@@ -9,6 +11,12 @@ from measure.edges import crossings, differential, frequency
 from measure.netlist import flatten, read_netlist
 
 RING_STEP = 1 / (TARGET / 3) / 50
+
+# Lock-voltage search: from vmid, with a second probe from a gain near the middle of the bands' spread
+VMID = 0.575
+NOMINAL_GAIN = 450e6
+SEARCH_RANGE = (0.25, 0.9)
+PROBE_STEP = 0.02
 RING_TARGET = 8 * FREF
 
 # A band bit switches tank capacitance in, so the frequency falls as the band code rises
@@ -94,6 +102,7 @@ def ring_frequency(corner, trim):
     return hertz
 
 
+@functools.cache
 def vco_frequency(corner, band, trim, vtune=None):
     """Tank frequency in a band, with vctrl preset to vmid or set to vtune."""
     body = oscillator(Codes(band=band, trim=trim), vco_en=1, vtune=vtune)
@@ -227,21 +236,46 @@ def band_code(corner, trim):
     return code
 
 
-def control_voltage(corner, band, trim):
-    """The vctrl that gives N x fref in the band, by secant steps from vmid, and the VCO gain there."""
-    points = [(volts, vco_frequency(corner, band, trim, volts)) for volts in (0.575, 0.675)]
-    for _ in range(3):
+def at_vmid(volts):
+    """vctrl for a run: None, the preset to vmid, where the search probes vmid, so that the band search's run serves."""
+    return None if volts == VMID else volts
+
+
+def secant_lock(measure, target, start=VMID, steps=3, tolerance=5e6):
+    """The vctrl at which measure(vctrl) meets the target, and the slope of the last two probes (Hz/V).
+
+    The search starts at vmid and takes its second probe from the nominal gain, then closes by secant steps.
+    Each probe is rounded to 1 mV, so that a repeated voltage reuses its run."""
+    points = [(start, measure(start))]
+    volts = round(float(np.clip(start + (target - points[0][1]) / NOMINAL_GAIN, *SEARCH_RANGE)), 3)
+    if volts == start:
+        volts = round(start + (PROBE_STEP if target > points[0][1] else -PROBE_STEP), 3)
+    points.append((volts, measure(volts)))
+    for _ in range(steps):
         (v_old, f_old), (v_new, f_new) = points[-2], points[-1]
-        slope = (f_new - f_old) / (v_new - v_old)
+        slope = (f_new - f_old) / (v_new - v_old) if v_new != v_old else math.nan
         if not np.isfinite(slope) or slope <= 0:
-            raise SimulationError(f"band {band} does not tune between {v_old:.3f} and {v_new:.3f} V")
-        if abs(f_new - TARGET) < 5e6:
+            raise SimulationError(f"the band does not tune between {v_old:.3f} and {v_new:.3f} V")
+        if abs(f_new - target) < tolerance:
             break
-        volts = float(np.clip(v_new + (TARGET - f_new) / slope, 0.25, 0.9))
-        points.append((volts, vco_frequency(corner, band, trim, volts)))
+        volts = round(float(np.clip(v_new + (target - f_new) / slope, *SEARCH_RANGE)), 3)
+
+        # Stop against the end of the search range and extrapolate from there, so that the vwin rule can step
+        if volts == v_new:
+            break
+        points.append((volts, measure(volts)))
+
+    # Close on the last two probes
     (v_old, f_old), (v_new, f_new) = sorted(points[-2:])
-    kvco = (f_new - f_old) / (v_new - v_old)
-    vtune = points[-1][0] + (TARGET - points[-1][1]) / kvco
+    slope = (f_new - f_old) / (v_new - v_old) if v_new != v_old else math.nan
+    if not np.isfinite(slope) or slope <= 0:
+        raise SimulationError(f"the band does not tune between {v_old:.3f} and {v_new:.3f} V")
+    return points[-1][0] + (target - points[-1][1]) / slope, slope
+
+
+def control_voltage(corner, band, trim):
+    """The vctrl that gives N x fref in the band, and the VCO gain there."""
+    vtune, kvco = secant_lock(lambda volts: vco_frequency(corner, band, trim, at_vmid(volts)), TARGET)
     print(f"band {band}: vctrl {vtune:.4f} V for {TARGET / 1e9:.3f} GHz, Kvco {kvco / 1e6:.0f} MHz/V there", flush=True)
     return vtune, kvco
 

@@ -31,8 +31,8 @@ PERIOD = 1 / FREF
 STEP_SIZE = 200e-12
 CYCLES = 10
 
-# The model settles a 200 ps step to a tail under 15 ps within 70 reference cycles, and the last 50 are judged
-LOOP_STOP = 0.245e-6
+# The model settles a 200 ps step to a tail under 15 ps within 60 reference cycles at tt, and the last 50 are judged
+LOOP_STOP = 0.225e-6
 
 # The ten judged cycles start after ten in lock, and the reference leads by 50 ps so that the pump must act
 SETTLING_CYCLES = 10

@@ -4,13 +4,12 @@ import csv
 import math
 import re
 import resource
-import subprocess
 from dataclasses import dataclass
 
 import numpy as np
 
 from benches.calibrate import bias, oscillator
-from benches.sim import FREF, ROOT, TARGET, VCO_STEP, SimulationError, simulate
+from benches.sim import FREF, ROOT, TARGET, VCO_STEP, SimulationError, run_control, simulate
 from measure.edges import crossings, differential, frequency
 from model.loop import closed_loop, error_transfer, jitter_rms, supply_jitter_peak
 
@@ -193,36 +192,6 @@ def held(label, node, volts, sensed=True):
     else:
         lines[0] = f"vh_{label} {node} 0 {volts:.5f}"
     return lines
-
-
-def run_control(corner, name, body, commands):
-    """Run a deck with a control block in the run folder; fail on any error line."""
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"* txclk {name} at {corner.name}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        body,
-        ".control",
-        "set num_threads=1",
-        *commands,
-        ".endc",
-        ".end", ""]))
-    print(f"{name}: running", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(text)
-    # A singular matrix on the way to an operating point is a warning once gmin stepping completes, as it
-    # does for a pair device held hard off at ss_hot. Each output is checked for a finite spectrum instead.
-    failed = ("no convergence", "gmin stepping failed", "source stepping failed", "iteration limit", "aborted")
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-           or any(phrase in line.lower() for phrase in failed)]
-    if done.returncode or bad:
-        raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
-    print(f"{name}: {seconds:.1f} s of CPU", flush=True)
-    return seconds
 
 
 def noise_commands(outputs, prefix):

@@ -4,7 +4,6 @@ import functools
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.calibrate import bias, oscillator, pump_code, vco_frequency
-from benches.sim import FREF, TARGET, VCO_STEP, Codes, Corner, SimulationError, bits, simulate
+from benches.sim import FREF, TARGET, VCO_STEP, Codes, Corner, SimulationError, bits, run_control, simulate
 from benches.tuning import calibrated_lock, local_gain
 from measure import MeasureError
 from measure.edges import differential, frequency
@@ -149,28 +148,9 @@ def pump_run(corner, band, icp, vtune, offset=0.0, step=MAX_STEP):
 
 def control_run(corner, name, body, control, expected):
     """Run a deck with a control block and return what it printed as name = number."""
-    deck = corner.folder / f"{name}.sp"
-    deck.write_text("\n".join([
-        f"* txclk {name} at {corner.name}",
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        body,
-        ".option method=trap",
-        ".control",
-        control,
-        ".endc",
-        ".end", ""]))
-    print(f"{name}: running", flush=True)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(text)
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-           or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()
-           or re.search(r"(?i)^warning:.*(not a valid|unknown)", line)]
-    if done.returncode or bad:
-        raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
+    printed = run_control(corner, name, body, control.splitlines(), options=[".option method=trap"])
     values = {}
-    for key, number in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout):
+    for key, number in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", printed):
         try:
             values[key] = float(number)
         except ValueError:
@@ -284,13 +264,15 @@ def main():
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
         print(f"icp_code = {icp}")
 
-        # Net charge at each code, and the ripple at the calibrated one
+        # Net charge at each code, and the ripple at the calibrated one. A mismatch sample runs the calibrated
+        # code alone, since only its spur is judged there.
+        every_code = not offsets and not os.environ.get("SIGNOFF_SEED")
         ripple, charges = {}, {}
-        for code in sorted({*CODES, icp}) if not offsets else [icp]:
+        for code in sorted({*CODES, icp}) if every_code else [icp]:
             charges[code], ripple[code], _ = pump_run(corner, band, code, vtune)
             print(f"qnet_fc_code{code} = {charges[code] * 1e15:.4f}")
             print(f"ripple_uv_code{code} = {ripple[code] * 1e6:.4f}")
-        if not offsets:
+        if every_code:
             print(f"net_charge_fc = {max(abs(charges[code]) for code in CODES) * 1e15:.4f}")
 
         # Offset of zero net charge at the calibrated code alone, when asked for

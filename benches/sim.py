@@ -1,6 +1,7 @@
 # txclk transistor runs
 
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -103,6 +104,40 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu
     points = len(waves["time"])
     print(f"{name}: {points} time points in {seconds:.1f} s of CPU, {seconds / points * 1e3:.2f} ms a point", flush=True)
     return waves, seconds
+
+
+def run_control(corner, name, body, commands, options=()):
+    """Run a deck with a control block in the run folder, fail on any error line, and return what it printed."""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text("\n".join([
+        f"* txclk {name} at {corner.name}",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        body,
+        *options,
+        ".control",
+        "set num_threads=1",
+        *commands,
+        ".endc",
+        ".end", ""]))
+    print(f"{name}: running", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(text)
+
+    # A singular matrix on the way to an operating point is only a warning once gmin stepping completes, as it
+    # does for a pair device held hard off at ss_hot, so the callers check their outputs as well
+    failed = ("no convergence", "gmin stepping failed", "source stepping failed", "iteration limit", "aborted",
+              "timestep too small")
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+           or any(phrase in line.lower() for phrase in failed)
+           or re.search(r"(?i)^warning:.*(not a valid|unknown)", line)]
+    if done.returncode or bad:
+        raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
+    print(f"{name}: {seconds:.1f} s of CPU", flush=True)
+    return done.stdout
 
 
 def top(codes, vco_en=1, preset=0):

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from benches.calibrate import BAND_RAISES, successive_approximation
+from benches.calibrate import BAND_RAISES, at_vmid, secant_lock, successive_approximation
 from benches.sim import SimulationError
 
 # Inner vwin window, which picks the band after the release
@@ -17,31 +17,9 @@ PUMP_WINDOW = (0.30, 0.85)
 PROBE = 0.02
 
 
-def lock_voltage(measure, target, start=(0.575, 0.675), steps=3, tolerance=5e6):
-    """The vctrl at which measure(vctrl) meets the target, by the calibration's secant steps from vmid.
-
-    Each probe is rounded to 1 mV, so that a repeated voltage reuses its run."""
-    points = [(volts, measure(volts)) for volts in start]
-    for _ in range(steps):
-        (v_old, f_old), (v_new, f_new) = points[-2], points[-1]
-        slope = (f_new - f_old) / (v_new - v_old) if v_new != v_old else math.nan
-        if not np.isfinite(slope) or slope <= 0:
-            raise SimulationError(f"the band does not tune between {v_old:.3f} and {v_new:.3f} V")
-        if abs(f_new - target) < tolerance:
-            break
-        volts = round(float(np.clip(v_new + (target - f_new) / slope, 0.25, 0.9)), 3)
-
-        # Stop against the end of the search range and extrapolate from there, so that the vwin rule can step
-        if volts == v_new:
-            break
-        points.append((volts, measure(volts)))
-
-    # Close on the last two probes
-    (v_old, f_old), (v_new, f_new) = sorted(points[-2:])
-    slope = (f_new - f_old) / (v_new - v_old) if v_new != v_old else math.nan
-    if not np.isfinite(slope) or slope <= 0:
-        raise SimulationError(f"the band does not tune between {v_old:.3f} and {v_new:.3f} V")
-    return points[-1][0] + (target - points[-1][1]) / slope
+def lock_voltage(measure, target):
+    """The vctrl at which measure(vctrl) meets the target, by the calibration's search from vmid."""
+    return secant_lock(measure, target)[0]
 
 
 def band_step(vtune):
@@ -61,7 +39,7 @@ def calibrated_lock(measure, target):
     and the vwin rule are those of the calibration, aimed at the target."""
     band, hertz = successive_approximation(lambda code: measure(code, None), 4, target, BAND_RAISES)
     print(f"{target / 1e9:.3f} GHz: band search ends in band {band}, {hertz / 1e9:.4f} GHz at vmid", flush=True)
-    vtune = lock_voltage(lambda volts: measure(band, volts), target)
+    vtune = lock_voltage(lambda volts: measure(band, at_vmid(volts)), target)
 
     # Step toward the centre at most twice
     for _ in range(2):
@@ -71,7 +49,7 @@ def calibrated_lock(measure, target):
         print(f"{target / 1e9:.3f} GHz: vctrl {vtune:.3f} V is outside {VWIN[0]} to {VWIN[1]} V, "
               f"band {band} steps by {step}", flush=True)
         band = int(np.clip(band + step, 0, 15))
-        vtune = lock_voltage(lambda volts: measure(band, volts), target)
+        vtune = lock_voltage(lambda volts: measure(band, at_vmid(volts)), target)
     return band, vtune
 
 

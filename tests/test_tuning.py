@@ -4,6 +4,7 @@ import math
 
 import pytest
 
+from benches.calibrate import secant_lock
 from benches.sim import SimulationError
 from benches.tuning import band_step, calibrated_lock, local_gain, lock_voltage
 
@@ -37,6 +38,30 @@ def test_lock_voltage_refuses_a_falling_curve():
     print("a band whose frequency falls with vctrl")
     with pytest.raises(SimulationError):
         lock_voltage(lambda volts: 12.0e9 - 450e6 * volts, 12.0e9)
+
+
+def test_secant_lock_probes_vmid_then_the_nominal_gain():
+    print("two probes on a 450 MHz/V line, more on a steeper one, each a run")
+    for gain, probes in ((450e6, 2), (700e6, 3)):
+        asked = []
+
+        def line(volts):
+            asked.append(volts)
+            return 12.0e9 + gain * (volts - VMID)
+
+        vtune, slope = secant_lock(line, 12.06e9)
+        assert asked[0] == VMID
+        assert len(asked) == probes
+        assert vtune == pytest.approx(VMID + 60e6 / gain, abs=1e-4)
+        assert slope == pytest.approx(gain, rel=1e-6)
+
+
+def test_secant_lock_steps_off_vmid_when_the_target_is_there():
+    print("target at vmid: the second probe still moves, so that a slope exists")
+    line = lambda volts: 12.0e9 + 450e6 * (volts - VMID)
+    vtune, slope = secant_lock(line, 12.0e9 + 1e3)
+    assert vtune == pytest.approx(VMID, abs=1e-4)
+    assert slope == pytest.approx(450e6, rel=1e-6)
 
 
 def test_band_step_follows_vwin():
