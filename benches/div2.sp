@@ -1,10 +1,12 @@
 * div2 chain and cml2cmos bench
 .include ../blocks/div2.sp
 .include ../blocks/cml2cmos.sp
+.include ../blocks/bias.sp
 
 .param fin=4g
 .param vsrc=0.21
 .param vdd=1.2
+.param vin=2.5
 .param wire=1.0
 
 * separate supplies so each block's current can be read
@@ -12,11 +14,18 @@ vdd_div vdd_div 0 {vdd}
 vdd_c2c vdd_c2c 0 {vdd}
 vdd_load vdd_load 0 {vdd}
 
-* bias currents, as sourced by the bias block
-i_div1 0 ib_div1 20u
-i_div2 0 ib_div2 20u
-i_div3 0 ib_div3 20u
-i_c2c 0 ib_c2c 20u
+* bias block, with the outputs that no block here takes sunk in diodes as a block would
+vvin vin 0 {vin}
+vdd_bias vdd_bias 0 {vdd}
+xbias vin vdd_bias 0 0 0 0 0 0 ib_vco ib_ilfd ib_div1 ib_div2 ib_div3 ib_c2c ib_cp ib_vwin ib_buf ib_ldo vref vmid vlo vhi vfine ready bias
+xsink_ib_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=1u l=0.5u
+xsink_ib_ilfd ib_ilfd ib_ilfd 0 0 sg13_lv_nmos w=1u l=0.5u
+xsink_ib_cp ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=0.5u
+xsink_ib_vwin ib_vwin ib_vwin 0 0 sg13_lv_nmos w=1u l=0.5u
+xsink_ib_buf ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=0.5u
+xsink_ib_ldo ib_ldo ib_ldo 0 0 sg13_lv_nmos w=1u l=0.5u
+* Start the operating point from the bandgap core's running levels
+.nodeset v(xbias.core_a)=0.8 v(xbias.core_b)=0.8 v(xbias.amp_out)=0.74 v(xbias.kick)=0
 
 * ILFD output stand-in with a 500 Ohm ring load, 100 fF MIM coupling and rppd bias near vdd - 0.25 V
 v_ring_p ring_p ring_cm sin(0 {vsrc/2} {fin})
