@@ -10,7 +10,10 @@ export MPLBACKEND := Agg
 # Put the project's environment first, so that signoff's benches run its python3 too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending loop cycles noise bench logic pump-offset corners-loop corners-cycles plots clean
+# The kit's PCells need KLayout's own Python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+.PHONY: test pytest signoff pending layout loop cycles noise bench logic pump-offset corners-loop corners-cycles plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -24,11 +27,22 @@ test: pytest signoff pending
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -v tests
 
-signoff: $(VENV)/.installed
+signoff: $(VENV)/.installed layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# Drawn ILFD, its device cells and its LVS netlist
+layout: build/layout/ilfd.gds
+
+build/layout/devices.gds: layout/devices.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "layout: set PYTHON_EXE or KLAYOUT_PYTHON to a Python with the klayout module"; exit 1; }
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/devices.py $@
+
+build/layout/ilfd.gds: layout/ilfd.py build/layout/devices.gds blocks/ilfd.sp $(VENV)/.installed
+	$(PYTHON) layout/ilfd.py build/layout
 
 pending:
 	@echo "Open items (signoff/pending):"

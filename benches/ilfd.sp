@@ -350,6 +350,10 @@ echo "lock_high_ghz = $&lock_high_ghz"
 echo "lock_below_pct = $&below_pct"
 echo "lock_above_pct = $&above_pct"
 
+* Reach beyond the output range, the lesser side as a share of 12 GHz
+let margin_pct = 100*min(11.75e9 - lock_low, lock_high - 12.25e9)/12e9
+echo "lock_margin_pct = $&margin_pct"
+
 * Print the centre only when both edges were found
 if centre gt 0
   if edge_low + edge_high gt 1
