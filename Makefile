@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # The kit's PCells need KLayout's own Python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: test pytest signoff pending layout loop cycles noise bench logic pump-offset corners-loop corners-cycles plots clean
+.PHONY: test pytest signoff pending layout extraction layout-plot loop cycles noise bench logic pump-offset corners-loop corners-cycles plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -27,7 +27,7 @@ test: pytest signoff pending
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -v tests
 
-signoff: $(VENV)/.installed layout
+signoff: $(VENV)/.installed layout extraction
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -43,6 +43,18 @@ build/layout/devices.gds: layout/devices.py
 
 build/layout/ilfd.gds: layout/ilfd.py build/layout/devices.gds blocks/ilfd.sp $(VENV)/.installed
 	$(PYTHON) layout/ilfd.py build/layout
+
+# Magic's extraction of the drawn ILFD with each MOS's fingers merged, which the ilfd bench simulates
+extraction: build/layout/ilfd_extracted.spice
+
+build/layout/ilfd_extracted.spice: build/layout/ilfd.gds layout/merge.py signoff/ilfd.toml
+	signoff extract signoff/ilfd.toml ilfd -D extraction=
+	$(PYTHON) layout/merge.py build/extracted/ilfd.spice $@
+
+# Plot of the drawn ILFD, named by the script's commit
+layout-plot: layout
+	$(PYTHON) layout/plot.py build/layout/ilfd.gds doc/ilfd_layout.png \
+	  "ILFD as drawn by layout/ilfd.py at commit $$(git log -1 --format=%h -- layout/ilfd.py) (drawn layout, not extracted)"
 
 pending:
 	@echo "Open items (signoff/pending):"

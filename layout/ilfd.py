@@ -625,9 +625,15 @@ def main(folder):
         insert0_y, insert1_y = draw_stage(d, index, tracks[(index + 2) % 3 + 1], tracks[index + 1])
     draw_extras(d, insert0_y, insert1_y)
 
-    # Ring tracks, all six of one length
-    for track in range(6):
-        d.hline(M4, STAGE_WIDTH / 2 - U_OUT - 0.3, OUTPUT_CAP_X["n"] + 6.45, TRACK_Y + TRACK_PITCH * track)
+    # Ring tracks, each only from its driving stage to the next and, for ring 3, on to the output caps
+    for ring, pair in tracks.items():
+        driver, receiver = ring - 1, ring % 3
+        for suffix, sign in (("p", -1), ("n", 1)):
+            ends = [driver * STAGE_WIDTH + STAGE_WIDTH / 2 + sign * U_OUT,
+                    receiver * STAGE_WIDTH + STAGE_WIDTH / 2 + sign * U_IN]
+            if ring == 3:
+                ends.append(OUTPUT_CAP_X[suffix] + 6.45)
+            d.hline(M4, min(ends), max(ends), TRACK_Y + TRACK_PITCH * pair[suffix])
 
     # Buses across the stages
     for name, y in (("ib", IB_Y), ("vfine", VFINE_Y)):
