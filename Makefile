@@ -44,12 +44,13 @@ build/layout/devices.gds: layout/devices.py
 build/layout/ilfd.gds: layout/ilfd.py build/layout/devices.gds blocks/ilfd.sp $(VENV)/.installed
 	$(PYTHON) layout/ilfd.py build/layout
 
-# Magic's extraction of the drawn ILFD with each MOS's fingers merged, which the ilfd bench simulates
+# Magic's extraction of the drawn ILFD with each MOS's fingers merged and the isolated wells' junctions added,
+# which the ilfd bench simulates
 extraction: build/layout/ilfd_extracted.spice
 
 build/layout/ilfd_extracted.spice: build/layout/ilfd.gds layout/merge.py signoff/ilfd.toml
 	signoff extract signoff/ilfd.toml ilfd -D extraction=
-	$(PYTHON) layout/merge.py build/extracted/ilfd.spice $@
+	$(PYTHON) layout/merge.py build/extracted/ilfd.spice $@ build/layout/ilfd_wells.csv
 
 # Plot of the drawn ILFD, named by the script's commit
 layout-plot: layout

@@ -75,9 +75,10 @@ xr1p switch1_p vss vss rppd w=0.5u l=40u
 xr1n switch1_n vss vss rppd w=0.5u l=40u
 
 * Add the fixed load
-* 85 fF a side sets the top code at 1.7 times the typical frequency
-xcfp out_p vss cap_cmim w=7.53u l=7.53u
-xcfn out_n vss cap_cmim w=7.53u l=7.53u
+* 60 fF a side: the drawn block adds about 22 fF of wiring and 20 fF of isolated-well junction to each
+* ring node, and with 85 fF its top code ran 6% under 4 GHz at ss_hot on the extraction
+xcfp out_p vss cap_cmim w=6.32u l=6.32u
+xcfn out_n vss cap_cmim w=6.32u l=6.32u
 
 .ends ilfd_stage
 

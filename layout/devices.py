@@ -25,7 +25,7 @@ DEVICES = {
     "cmim_6p53": ("cmim", {"w": "6.53u", "l": "6.53u"}),
     "cmim_6p11": ("cmim", {"w": "6.11u", "l": "6.11u"}),
     "cmim_8p64": ("cmim", {"w": "8.64u", "l": "8.64u"}),
-    "cmim_7p53": ("cmim", {"w": "7.53u", "l": "7.53u"}),
+    "cmim_6p32": ("cmim", {"w": "6.32u", "l": "6.32u"}),
     "cmim_12p9": ("cmim", {"w": "12.9u", "l": "12.9u"}),
     "via_m1_m2": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2"}),
     "via_m2_m3": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3"}),

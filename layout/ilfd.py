@@ -24,7 +24,7 @@ TANK_P_Y, TANK_N_Y = 32.0, 36.0
 CIN_Y = 39.0
 
 # Cap column above the injection cap: (cell, size, bottom plate net), bottom to top
-COLUMN = [("cmim_7p53", 7.53, "vss"), ("cmim_8p64", 8.64, "switch1"), ("cmim_6p11", 6.11, "switch0"),
+COLUMN = [("cmim_6p32", 6.32, "vss"), ("cmim_8p64", 8.64, "switch1"), ("cmim_6p11", 6.11, "switch0"),
           ("cmim_6p53", 6.53, "varactor1"), ("cmim_6p53", 6.53, "varactor2"),
           ("cmim_6p53", 6.53, "varactor3"), ("cmim_6p53", 6.53, "varactor4")]
 COLUMN_Y = CIN_Y + 6.0 + 4.5
@@ -69,6 +69,7 @@ class Drawing:
     def __init__(self, devices):
         self.devices = devices
         self.cell = gdstk.Cell("ilfd")
+        self.wells = []
 
     def rect(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
@@ -192,9 +193,9 @@ def strip_x(x0, index, pitch):
     return x0 + 0.15 + index * pitch
 
 
-def iso_well(d, x0, y0, x1, y1, tie_side):
+def iso_well(d, x0, y0, x1, y1, tie_side, net):
     """Isolated p-well around the Activ box (x0, y0, x1, y1): nBuLay, an NWell ring and its tie on one side.
-    Returns the ring tie's centre."""
+    Records the well's junction sizes and returns the ring tie's centre."""
     d.rect(NBULAY, x0 - 1.24, y0 - 1.24, x1 + 1.24, y1 + 1.24)
     hole = (x0 - 0.39, y0 - 0.39, x1 + 0.39, y1 + 0.39)
     ring = 1.6
@@ -203,6 +204,7 @@ def iso_well(d, x0, y0, x1, y1, tie_side):
     d.rect(NWELL, hole[2], outer[1], outer[2], outer[3])
     d.rect(NWELL, hole[0], outer[1], hole[2], hole[1])
     d.rect(NWELL, hole[0], hole[3], hole[2], outer[3])
+    d.wells.append((net, hole[2] - hole[0], hole[3] - hole[1], outer[2] - outer[0], outer[3] - outer[1]))
     if tie_side < 0:
         tie = (outer[0] + 0.24, hole[1], hole[0] - 0.24, hole[3])
     else:
@@ -279,7 +281,7 @@ def draw_npn_pair(side):
     side.via(U_OUT, NPN_Y + 1.13, M2, M3)
 
 
-def draw_load(side, gate_y):
+def draw_load(side, gate_y, net):
     """Load in its own p-well beside the injection cap, gate on the cap's bottom plate."""
     d = side.d
     width = 1.32
@@ -307,7 +309,7 @@ def draw_load(side, gate_y):
 
     # Isolated well, its tie on the inner side
     ax0, ax1 = sorted((side.x(u(-1.0)), side.x(u(1.32))))
-    tie_x, tie_y = iso_well(d, ax0, y0 - 0.62, ax1, y0 + 3.1, -side.sign)
+    tie_x, tie_y = iso_well(d, ax0, y0 - 0.62, ax1, y0 + 3.1, -side.sign, net)
 
     # Drain to the ring tie and on to the vdd18 line
     side.via(u(0.66), y0 + 1.25, M1, M2)
@@ -367,7 +369,7 @@ def draw_varactors(side, rows):
 
     # Isolated well, its tie on the inner side under the vdd18 line
     ax0, ax1 = sorted((side.x(4.0), side.x(u0 + width)))
-    tie_x, tie_y = iso_well(d, ax0, low, ax1, high, -side.sign)
+    tie_x, tie_y = iso_well(d, ax0, low, ax1, high, -side.sign, "vfine")
     for y in (low + 1.0, (low + high) / 2, high - 1.0):
         d.via(side.x(U_VDD18), y, M1, M3)
 
@@ -456,7 +458,7 @@ def draw_stage(d, index, ring_in, ring_out):
         side.via(U_OUT, track_out, M3, M4)
 
         gate_y = draw_caps(side, rows)
-        draw_load(side, gate_y)
+        draw_load(side, gate_y, f"ring{index + 1}_{suffix}")
         draw_varactors(side, rows)
         draw_resistors(side, rows, gate_y)
 
@@ -656,7 +658,13 @@ def main(folder):
     library.add(d.cell)
     library.write_gds(os.path.join(folder, "ilfd.gds"))
     lvs_schematic(os.path.join(os.path.dirname(__file__), "..", "blocks", "ilfd.sp"), os.path.join(folder, "ilfd.sp"))
-    print(f"ilfd: wrote {folder}/ilfd.gds and {folder}/ilfd.sp")
+
+    # Isolated wells for the extraction, which Magic does not give
+    with open(os.path.join(folder, "ilfd_wells.csv"), "w") as handle:
+        handle.write("net,width_um,height_um,outer_width_um,outer_height_um\n")
+        for net, width, height, outer_width, outer_height in d.wells:
+            handle.write(f"{net},{width:.3f},{height:.3f},{outer_width:.3f},{outer_height:.3f}\n")
+    print(f"ilfd: wrote {folder}/ilfd.gds, {folder}/ilfd.sp and {folder}/ilfd_wells.csv ({len(d.wells)} wells)")
 
 
 def load_devices(folder):

@@ -5,6 +5,10 @@ import sys
 from collections import defaultdict
 
 MOS = re.compile(r"sg13_(lv|hv)_(nmos|pmos)$", re.I)
+
+# Zero-bias junctions of the kit's isolbox model: p-well to nBuLay and NWell, and nBuLay to substrate
+WELL_AREA, WELL_EDGE = 0.9672e-15, 0.436e-15
+SUBSTRATE_AREA, SUBSTRATE_EDGE = 0.07013e-15, 0.4713e-15
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -67,17 +71,44 @@ def merge_fingers(lines):
     return kept[:body] + merged + kept[body:ends] + kept[ends:]
 
 
-def main(source, target):
+def well_junctions(rows, supply="vdd18", ground="vss"):
+    """Capacitor lines for the isolated wells, from rows of net, hole width and height, outer width and height in um.
+    Magic extracts no isolbox, so each p-well's junction to its NWell ring and nBuLay is added at zero bias,
+    its largest value."""
+    lines = []
+    for index, row in enumerate(rows):
+        if len(row) != 5:
+            raise ValueError(f"merge: a well needs a net and four sizes: {row}")
+        net, *sizes = row
+        width, height, outer_width, outer_height = (float(size) for size in sizes)
+        if min(width, height) <= 0 or outer_width < width or outer_height < height:
+            raise ValueError(f"merge: the well on {net} has impossible sizes: {row}")
+        well = WELL_AREA * width * height + WELL_EDGE * 2 * (width + height)
+        substrate = SUBSTRATE_AREA * outer_width * outer_height + SUBSTRATE_EDGE * 2 * (outer_width + outer_height)
+        lines.append(f"Cwell{index} {net} {supply} {well:.6g}")
+        lines.append(f"Cwellsub{index} {supply} {ground} {substrate:.6g}")
+    return lines
+
+
+def main(source, target, wells=None):
     with open(source) as handle:
         lines = handle.read().splitlines()
     before = sum(1 for line in lines if len(line.split()) > 5 and MOS.match(line.split()[5]))
     lines = merge_fingers(lines)
+
+    # Add the isolated wells' junctions ahead of the subcircuit's end
+    if wells:
+        with open(wells) as handle:
+            rows = [line.strip().split(",") for line in handle if line.strip()][1:]
+        ends = next(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+        lines[ends:ends] = well_junctions(rows)
+        print(f"merge: {len(rows)} isolated wells from {wells}")
     after = sum(1 for line in lines if len(line.split()) > 5 and MOS.match(line.split()[5]))
-    lines[0] = lines[0].replace("extracted by Magic", "extracted by Magic, fingers merged by layout/merge.py")
+    lines[0] = lines[0].replace("extracted by Magic", "extracted by Magic, fingers merged and well junctions added by layout/merge.py")
     with open(target, "w") as handle:
         handle.write("\n".join(lines) + "\n")
     print(f"merge: {before} MOS fingers into {after} devices, wrote {target}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    main(*sys.argv[1:4])

@@ -2,7 +2,7 @@
 
 import pytest
 
-from layout.merge import merge_fingers, number
+from layout.merge import merge_fingers, number, well_junctions
 
 # Two fingers of one 10 um device with drain and source swapped, and a device on another gate
 NETLIST = """* ilfd, extracted by Magic
@@ -71,3 +71,31 @@ def test_garbled_lines_fail():
         merge_fingers(["X1 d g s b sg13_lv_nmos w=five l=0.13u"])
     with pytest.raises(ValueError):
         merge_fingers(["X1 d g s sg13_lv_nmos w=5u l=0.13u"])
+
+
+def test_well_junction_known_answer():
+    lines = well_junctions([["ring1_p", "2", "5", "4", "10"]])
+    well = dict((line.split()[0], line.split()[1:]) for line in lines)
+
+    # 10 um2 and 14 um of p-well edge; 40 um2 and 28 um of nBuLay edge
+    assert well["Cwell0"][:2] == ["ring1_p", "vdd18"]
+    assert float(well["Cwell0"][2]) == pytest.approx(10 * 0.9672e-15 + 14 * 0.436e-15)
+    assert well["Cwellsub0"][:2] == ["vdd18", "vss"]
+    assert float(well["Cwellsub0"][2]) == pytest.approx(40 * 0.07013e-15 + 28 * 0.4713e-15)
+
+
+def test_well_junctions_in_either_order():
+    rows = [["ring1_p", "2", "5", "4", "10"], ["vfine", "3", "20", "6", "23"]]
+    first = {line.split()[1]: line.split()[3] for line in well_junctions(rows) if line.startswith("Cwell") and "sub" not in line}
+    second = {line.split()[1]: line.split()[3] for line in well_junctions(rows[::-1]) if "sub" not in line}
+    assert first == second
+    assert float(first["vfine"]) > float(first["ring1_p"])
+
+
+def test_garbled_wells_fail():
+    with pytest.raises(ValueError):
+        well_junctions([["ring1_p", "2", "5", "4"]])
+    with pytest.raises(ValueError):
+        well_junctions([["ring1_p", "2", "five", "4", "10"]])
+    with pytest.raises(ValueError):
+        well_junctions([["ring1_p", "5", "5", "4", "10"]])
