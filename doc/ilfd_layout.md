@@ -1,0 +1,64 @@
+# ILFD layout
+
+The injection-locked divide-by-3 is drawn by `layout/ilfd.py`, a gdstk script that places the kit's own devices and
+wires them with hand-placed paths. The npn13G2 comes from the kit's cell library, and the MOS devices, rppd resistors,
+cap_cmim capacitors and via stacks are the kit's PCells, which `layout/devices.py` writes with KLayout's Python.
+
+![ILFD layout](ilfd_layout.png)
+
+## Floorplan
+
+The three stages stand side by side, each drawn as one half and its mirror image, so the p and n sides are alike and
+every stage is the same. From the bottom up, a stage holds:
+
+- the substrate rail, the tail mirror and the ib bus;
+- the two npn13G2 pairs, each transistor drawn as two kit cells in parallel;
+- the six ring tracks on Metal4, 2 um apart, each running only from the stage that drives it to the stage that it
+  drives (ring 3 goes on to the output caps);
+- the two tank buses on TopMetal2, with a TopMetal1 stub of the same length from each injection cap that passes under
+  both buses and joins its own by a TopVia2;
+- the injection caps with the loads beside them, each load in its own isolated p-well;
+- the cap column of each side: the fixed cap, the two coarse caps and the four varactor caps, whose top plates are
+  joined by one TopMetal1 strip to the stage output. The varactors stand in one isolated p-well on vfine beside their
+  caps, the coarse switches sit between their p and n caps, and the resistors stand in columns on the outer side;
+- the buses of the fine trim taps, vdd18 and vss.
+
+The reference diode, the coarse-bit inverters, the output caps and their bias divider, and the fine trim ladder stand
+in a column to the right of stage 3.
+
+## Ports
+
+Every port is labelled on metal in the top cell.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd18, vss | Metal4 | top buses, left end |
+| vdd | Metal4 | top bus of the right column, right end |
+| ib, vfine | Metal4 | buses across the stages, left end |
+| tank_p, tank_n | TopMetal2 | buses across the stages, left end |
+| coarse0, coarse1 | Metal1 | gates of the coarse-bit inverters, right column |
+| out_p, out_n | Metal3 | bottom plates of the output caps, right column |
+
+## Isolated wells
+
+Each load sits in a p-well over nBuLay, inside an NWell ring that is tied to vdd18, with a p+ tie on the load's source.
+Magic extracts the load as an sg13_lv_nmos whose bulk is its own well, so LVS checks the tie to the source, but it
+extracts no device for the well itself. The kit models the well's junctions as an isolbox. `layout/ilfd.py` records the
+size of every isolated well, and `layout/merge.py` adds each well's junctions to the extraction as capacitors at zero
+bias, the largest value: about 20 fF from each ring node to vdd18, and 134 fF from vfine to vdd18 for each varactor well.
+
+## Building and checking
+
+| Command | Result |
+|---|---|
+| `make layout` | `build/layout/ilfd.gds`, the LVS schematic `build/layout/ilfd.sp`, and the well sizes |
+| `make extraction` | `build/layout/ilfd_extracted.spice`, the netlist that the ilfd bench simulates |
+| `make layout-plot` | `doc/ilfd_layout.png` |
+| `signoff run signoff/ilfd.toml` | DRC, LVS, the extraction and the ilfd bench at every corner on it, and the layout fault |
+
+The LVS schematic is `blocks/ilfd.sp` without its estimated wire loads (the cw_ capacitors), which the extraction
+replaces. `signoff/txclk.toml` still simulates `blocks/ilfd.sp` with them. Magic writes every gate finger as its own
+device, so `make extraction` merges the fingers of each MOS into one device with ng fingers before adding the well
+junctions. signoff checks that this netlist matches the schematic and holds at least half of Magic's wiring capacitance.
+
+You need the klayout module in the Python that `PYTHON_EXE` names (or set `KLAYOUT_PYTHON`).
