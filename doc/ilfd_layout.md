@@ -62,3 +62,37 @@ device, so `make extraction` merges the fingers of each MOS into one device with
 junctions. signoff checks that this netlist matches the schematic and holds at least half of Magic's wiring capacitance.
 
 You need the klayout module in the Python that `PYTHON_EXE` names (or set `KLAYOUT_PYTHON`).
+
+## Results
+
+The ilfd bench runs on the extraction at each corner. Its lock search stops at 10% either way, and at every corner
+below it was still locked at both limits, so each lock_margin_pct is a lower bound. The schematic column is the same
+bench under `signoff/txclk.toml` (`signoff sim` with no mismatch samples), on `blocks/ilfd.sp` with its estimated wire
+loads and no well junctions. The extracted column is from the whole signoff run of commit 6929de7 (tt and ss_hot) and
+from `signoff sim` on the same sources (ff_cold, whose run in the whole run ran out of its 11 minutes on a shared
+machine), and the schematic column was run on the same sources, with the fixed cap at 60 fF.
+
+| Corner | Extracted layout: lock range (code), lock_margin_pct | Schematic: lock range (code), lock_margin_pct |
+|---|---|---|
+| tt | 10.76 to 13.15 GHz (76), 7.47% | 10.82 to 13.23 GHz (47), 7.72% |
+| ss_hot | 10.78 to 13.17 GHz (115), 7.69% | 10.77 to 13.17 GHz (86), 7.65% |
+| ff_cold | 10.76 to 13.15 GHz (37), 7.49% | 10.81 to 13.21 GHz (8), 7.85% |
+
+On the extraction the ring's top code runs at 4.32 GHz at ss_hot and its bottom code at 3.37 GHz at ff_cold, so the
+4.0 GHz target lies inside the trim range at every corner (12 codes from the top at ss_hot).
+
+| Figure | Value |
+|---|---|
+| Cell area (ilfd.area_um2) | 24,772 um2, 203.8 by 121.5 um |
+| Wiring capacitance that Magic extracts | 916 fF |
+| Well junctions that layout/merge.py adds | 927 fF from the p-wells, 413 fF from nBuLay to substrate |
+| Ring node wiring (rings 1 and 2, ring 3 with the output caps) | 22.0 to 22.7 fF, 34.5 and 35.0 fF |
+| Tank inputs, p and n | 25.08 and 25.01 fF |
+| ilfd bench on the extraction with KLU, signoff sim on a shared machine (tt, ff_cold) | 380 and 420 s of CPU, 6 min 33 s and 7 min 13 s |
+
+signoff prints ilfd.wiring_fF as 2257 fF, Magic's wiring and the well junctions together.
+
+## Layout fault
+
+`tests/faults/ilfd_gate_tab_short.patch` starts the injection cap's bottom-plate tab at the output spine's column, so it
+ends short of the load gate and every load gate loses its injection cap. LVS catches it.
