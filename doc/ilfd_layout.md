@@ -88,7 +88,7 @@ On the extraction the ring's top code runs at 4.32 GHz at ss_hot and its bottom 
 | Well junctions that layout/merge.py adds | 927 fF from the p-wells, 413 fF from nBuLay to substrate |
 | Ring node wiring (rings 1 and 2, ring 3 with the output caps) | 22.0 to 22.7 fF, 34.5 and 35.0 fF |
 | Tank inputs, p and n | 25.08 and 25.01 fF |
-| ilfd bench on the extraction with KLU, signoff sim on a shared machine (tt, ff_cold) | 380 and 420 s of CPU, 6 min 33 s and 7 min 13 s |
+| ilfd bench on the extraction with KLU, signoff sim on a shared machine (tt, ss_hot, ff_cold) | 380, 342 and 420 s of CPU (6 min 33 s, 5 min 46 s, 7 min 13 s) |
 
 signoff prints ilfd.wiring_fF as 2257 fF, Magic's wiring and the well junctions together.
 
