@@ -27,11 +27,30 @@ test: pytest signoff pending
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -v tests
 
+# Run the drawn blocks' configurations on two cores beside txclk's, whose loop bench keeps one core busy for most
+# of an hour, and print their logs once txclk's run ends
+DRAWN_CONFIGS := $(filter signoff/ilfd.toml,$(SIGNOFF_CONFIGS))
+MAIN_CONFIGS := $(filter-out $(DRAWN_CONFIGS),$(SIGNOFF_CONFIGS))
+DRAWN_CORES := 2
+MAIN_CORES := $(shell n=$$(nproc); echo $$(( n > 3 ? n - $(DRAWN_CORES) : 1 )))
+
 signoff: $(VENV)/.installed layout extraction
-	@for config in $(SIGNOFF_CONFIGS); do \
-	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build
+	@status=0; pids=""; \
+	for config in $(DRAWN_CONFIGS); do \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  echo "signoff run $$config -j $(DRAWN_CORES), in the background, logged in $$log"; \
+	  signoff run $$config -j $(DRAWN_CORES) > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for config in $(MAIN_CONFIGS); do \
+	  echo "signoff run $$config -j $(MAIN_CORES)"; \
+	  signoff run $$config -j $(MAIN_CORES) || status=1; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(DRAWN_CONFIGS); do \
+	  echo "signoff run $$config:"; cat build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Drawn ILFD, its device cells and its LVS netlist
 layout: build/layout/ilfd.gds
