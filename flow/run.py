@@ -61,10 +61,14 @@ def run_flow(work):
         raise FlowError("the flow stopped with exit code {}:\n{}".format(process.returncode, "\n".join(tail)))
 
 
-def read(path):
+def present(path):
     if not path.is_file():
-        raise FlowError(f"missing report {path}")
-    return path.read_text()
+        raise FlowError(f"missing {path}")
+    return path
+
+
+def read(path):
+    return present(path).read_text()
 
 
 def main():
@@ -75,7 +79,7 @@ def main():
         reports = work / "reports" / PLATFORM / DESIGN / "base"
         logs = work / "logs" / PLATFORM / DESIGN / "base"
         for stage in STAGES:
-            read(results / f"{stage}.odb")
+            present(results / f"{stage}.odb")
 
         # Slack from the final stage's own timing, both corners
         setup, hold, table = worst_slacks(read(reports / "6_slack.rpt"))

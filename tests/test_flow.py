@@ -168,7 +168,7 @@ def test_flow_without_reports_fails(tmp_path, monkeypatch, capsys):
     fake_flow(tmp_path, monkeypatch, "@echo Running final_report.tcl")
     assert run.main() == 1
     output = capsys.readouterr().out
-    assert "missing report" in output
+    assert "missing" in output
     assert "route_violations" not in output
 
 
