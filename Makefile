@@ -10,7 +10,7 @@ export MPLBACKEND := Agg
 # Put the project's environment first, so that signoff's benches run its python3 too
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test pytest signoff pending loop cycles noise bench logic pump-offset corners-loop corners-cycles plots clean
+.PHONY: test pytest signoff pending loop cycles noise bench logic flow pump-offset corners-loop corners-cycles plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -46,6 +46,10 @@ cycles: $(VENV)/.installed
 # Calibration logic: cocotb cases around the analog model, and the reset test
 logic: $(VENV)/.installed
 	signoff sim signoff/txclk.toml logic
+
+# Calibration logic through the stock OpenROAD flow, slack at both Liberty corners
+flow: $(VENV)/.installed
+	signoff sim signoff/txclk.toml flow
 
 # Model bench at one corner, and its phase noise by source
 noise: $(VENV)/.installed
