@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # The kit's PCells need KLayout's own Python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: test pytest signoff pending layout extraction layout-plot loop cycles noise bench logic pump-offset corners-loop corners-cycles plots clean
+.PHONY: test pytest signoff pending layout extraction layout-plot loop cycles noise bench logic flow pump-offset corners-loop corners-cycles plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -92,6 +92,11 @@ cycles: $(VENV)/.installed
 # Calibration logic: cocotb cases around the analog model, and the reset test
 logic: $(VENV)/.installed
 	signoff sim signoff/txclk.toml logic
+
+# Calibration logic through the stock OpenROAD flow, slack at both Liberty corners. Outside CI for now, because
+# its detailed routing takes about half an hour
+flow: $(VENV)/.installed
+	$(PYTHON) flow/run.py
 
 # Model bench at one corner, and its phase noise by source
 noise: $(VENV)/.installed
