@@ -52,8 +52,10 @@ in ``signoff/pending`` under the key named in the last column.
        ff_cold.
      - misses lv_rating
      - Each load sits in an isolated p-well tied to its source. The lowered rail is dropped.
-     - cycles.lv_stress_v at every corner, over every sg13_lv device of the transistor netlist. The layout's LVS is
-       pending until the ILFD is drawn.
+     - cycles.lv_stress_v at every corner, over every sg13_lv device of the transistor netlist. In the drawn ILFD
+       (signoff/ilfd.toml) each load sits in its own p-well over nBuLay inside an NWell ring on vdd18. Magic extracts
+       it as an sg13_lv_nmos whose bulk is its well, and LVS matches that bulk to the load's source. The wells'
+       junctions enter the simulated extraction as capacitors (pending row ilfd-layout).
    * - M1
      - vin rises 100 us after reset. A fixed wait ends with no fb, every trim window counts 0, the trim ends at code 31,
        and the loop never locks until the next reset.
