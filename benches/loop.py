@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import (calibrate, filter_values, pump_code, pump_current, rail_start, running_state,
+from benches.calibrate import (calibrate, filter_values, pump_code, pump_current, rail_start, running_state, settled,
                                trim_code, vco_frequency)
 from benches.noise import estimate
 from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Codes, Corner, SimulationError, quiet_reference,
@@ -23,6 +23,7 @@ from measure.netlist import LV_DEVICES, flatten, lv_stress, read_netlist
 from measure.phase import (correction_sign, count_error, cycle_advance, cycle_counts, lock_error, pair_edges,
                            trajectory_difference)
 from measure.power import supply_power
+from measure.rail import replay
 from model.loop import LoopParameters, closed_loop_bandwidth, phase_margin, phase_step_response
 from tb.locktime import lock_time_us
 from tb.simulate import SimulationError as LogicError
@@ -45,6 +46,15 @@ SECOND_HOLD = 14e-9
 SECOND_SETTLE = 9e-9
 LOCK_PROBE = 0.02
 
+# At a held vctrl the VCO still slows by about 2.3 MHz over the first 35 ns as the oscillators' bias settles, so the
+# loop's lock point holds for 30 ns and carries the frequency of three windows from 6 ns on to its end value
+LOOP_FIRST_HOLD = 30e-9
+DRIFT_FROM = 6e-9
+
+# The held rail's current is carried past its run as one exponential fitted from 16 ns on, for four time constants
+RAIL_TAIL_FROM = 16e-9
+RAIL_TAIL_SPAN = 4
+
 # Output range served by the bands
 RANGE = (11.75e9, 12.25e9)
 
@@ -55,6 +65,7 @@ class LockPoint:
     kvco: float
     state: object
     grid: np.ndarray
+    rail_draw: list
 
 
 def filter_preset(volts):
@@ -86,18 +97,19 @@ def running_preset(state):
     return "\n".join([*lines, running_load("xtop.vdd18", state.load)])
 
 
-def lock_point(corner, codes, klu=False):
+def lock_point(corner, codes, klu=False, first_hold=FIRST_HOLD):
     """The vctrl that holds the VCO at N fref in the loop's own deck, its local gain, and a reference grid.
 
     The filter is held at the calibrated vctrl and then 20 mV away, with the oscillators and the rail preset to
-    their running state. The grid is anchored on the feedback edges of the first hold."""
+    their running state. The grid is anchored on the feedback edges of the first hold. A first hold longer than
+    FIRST_HOLD reads the frequency in three windows and carries it to its end value."""
     state = running_state(corner, codes)
     first = codes.vtune
     second = first + (LOCK_PROBE if first < 0.7 else -LOCK_PROBE)
-    stop = FIRST_HOLD + SECOND_HOLD
+    stop = first_hold + SECOND_HOLD
     # Force the pump's output, not vctrl itself, so that the varactor sees the loop filter at the tank frequency as
     # it does in the loop. An ideal source on vctrl reads the VCO 7 MHz fast at tt.
-    force = f"vforce xtop.vcp 0 pwl(0 {first:.5f} {FIRST_HOLD - 0.1e-9:.4e} {first:.5f} {FIRST_HOLD:.4e} {second:.5f})"
+    force = f"vforce xtop.vcp 0 pwl(0 {first:.5f} {first_hold - 0.1e-9:.4e} {first:.5f} {first_hold:.4e} {second:.5f})"
     body = "\n".join([supplies(), quiet_reference(), top(codes, vco_en=1, preset=1), force, KICKS,
                       running_preset(state)])
 
@@ -107,13 +119,21 @@ def lock_point(corner, codes, klu=False):
     rest, _ = simulate(corner, "lock_point_rest", body, ["v(xtop.vdd18)"], 10e-12, 1e-12, klu=klu)
     rail = float(rest["v(xtop.vdd18)"][0])
     body += f"\n* rail held at its operating point\nvrailhold xtop.vdd18 0 {rail:.5f}"
-    waves, _ = simulate(corner, "lock_point", body, ["v(fb)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.vdd18)"],
+    waves, _ = simulate(corner, "lock_point", body,
+                        ["v(fb)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.vdd18)", "i(vrailhold)"],
                         stop, VCO_STEP, klu=klu)
     time = waves["time"]
     tank = differential(waves["v(xtop.tank_p)"], waves["v(xtop.tank_n)"])
-    low = frequency(time, tank, 0.0, start=FIRST_HOLD - 8e-9, stop=FIRST_HOLD - 0.2e-9)
-    high = frequency(time, tank, 0.0, start=FIRST_HOLD + SECOND_SETTLE, stop=stop)
-    kvco = (high - low) / (second - first)
+    if first_hold > FIRST_HOLD:
+        bounds = np.linspace(DRIFT_FROM, first_hold - 0.2e-9, 4)
+        windows = [frequency(time, tank, 0.0, start=low, stop=high) for low, high in zip(bounds[:-1], bounds[1:])]
+        low, near = settled(windows), windows[-1]
+        print(f"first hold: {' '.join(f'{(value - TARGET) / 1e6:+.3f}' for value in windows)} MHz from N fref in "
+              f"three windows from {DRIFT_FROM * 1e9:.0f} ns, {(low - TARGET) / 1e6:+.3f} MHz at the end", flush=True)
+    else:
+        low = near = frequency(time, tank, 0.0, start=first_hold - 8e-9, stop=first_hold - 0.2e-9)
+    high = frequency(time, tank, 0.0, start=first_hold + SECOND_SETTLE, stop=stop)
+    kvco = (high - near) / (second - first)
     if not np.isfinite(kvco) or kvco <= 0:
         raise SimulationError(f"the VCO does not tune between {first:.4f} and {second:.4f} V in the loop's deck")
     vtune = first + (TARGET - low) / kvco
@@ -123,9 +143,9 @@ def lock_point(corner, codes, klu=False):
 
     # Anchor a 500 MHz grid on the last feedback edge of the first hold
     fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
-    edges = fb[fb < FIRST_HOLD]
+    edges = fb[fb < first_hold]
     if len(edges) < 4:
-        raise SimulationError(f"the feedback divider gave {len(edges)} rising edges in {FIRST_HOLD * 1e9:.0f} ns")
+        raise SimulationError(f"the feedback divider gave {len(edges)} rising edges in {first_hold * 1e9:.0f} ns")
     grid = edges[-1] + PERIOD * np.arange(-len(edges) - 1, 400)
     departures = [edge - grid[np.argmin(abs(grid - edge))] for edge in edges]
     print(f"feedback: first edge {edges[0] * 1e9:.3f} ns, departures from the 500 MHz grid "
@@ -135,17 +155,39 @@ def lock_point(corner, codes, klu=False):
     # and falls off the grid. Its grid partner can lie before the run starts, and the phase detector would then
     # see that feedback edge alone and hold the pump on until the next reference edge.
     grid = np.concatenate([[edges[0]], grid[grid > edges[0] + PERIOD / 2]])
-    return LockPoint(vtune=vtune, kvco=kvco, state=state, grid=grid)
+
+    # Take the oscillators' start transient from the source that held the rail, to replay it in the loop
+    try:
+        windows = np.concatenate([np.arange(0, 2e-9, 0.25e-9), np.arange(2e-9, 6e-9, 0.5e-9),
+                                  np.arange(6e-9, stop - 0.5e-9, 1e-9), [time[-1]]])
+        draw, tau = replay(time, waves["i(vrailhold)"], windows, RAIL_TAIL_FROM, RAIL_TAIL_SPAN)
+    except MeasureError as error:
+        raise SimulationError(f"the held rail's current can't be replayed: {error}") from None
+    peak = min(amps for _, amps in draw)
+    print(f"held rail: the oscillators drew up to {-peak * 1e3:.3f} mA over their running load, "
+          f"{-draw[-2 * RAIL_TAIL_SPAN - 2][1] * 1e3:.3f} mA at {stop * 1e9:.0f} ns, decaying over {tau * 1e9:.1f} ns",
+          flush=True)
+    return LockPoint(vtune=vtune, kvco=kvco, state=state, grid=grid, rail_draw=draw)
+
+
+def rail_replay(draw):
+    """The oscillators' start transient, as the held rail supplied it, fed to the rail from the bench.
+
+    The preset leaves the oscillators drawing up to about 1.4 mA more than their running load, decaying over some
+    30 ns. The regulator's loop would answer that with a sag of about 8 mV that lasts 200 ns, through which the
+    VCO pushes C1 away from the lock voltage, so the bench supplies it as the held rail did."""
+    values = " ".join(f"{time:.4e} {amps:.4e}" for time, amps in draw)
+    return f"* oscillators' start transient from the held-rail run\nirailstart xtop.vdd18 0 pwl({values})"
 
 
 def loop_deck(corner, codes, point, edges, stop):
     return "\n".join([supplies(), reference(edges, corner.vdd, stop), top(codes), KICKS, filter_preset(point.vtune),
-                      pump_preset(point.vtune), running_preset(point.state)])
+                      pump_preset(point.vtune), running_preset(point.state), rail_replay(point.rail_draw)])
 
 
 def loop_run(corner, codes):
     """The whole transistor loop from preset codes and vctrl, with a reference phase step at the start."""
-    point = lock_point(corner, codes, klu=True)
+    point = lock_point(corner, codes, klu=True, first_hold=LOOP_FIRST_HOLD)
     edges = point.grid[:int(LOOP_STOP * FREF) + 2] + STEP_SIZE
     saved = ["v(ref)", "v(fb)", "v(xtop.vtune)", "v(xtop.vcp)", "v(xtop.xlpf.nz)", "v(xtop.vdd18)"]
     waves, seconds = simulate(corner, "loop", loop_deck(corner, codes, point, edges, LOOP_STOP), saved, LOOP_STOP,
