@@ -97,7 +97,7 @@ def running_preset(state):
     return "\n".join([*lines, running_load("xtop.vdd18", state.load)])
 
 
-def lock_point(corner, codes, klu=False, first_hold=FIRST_HOLD):
+def lock_point(corner, codes, klu=False, first_hold=FIRST_HOLD, replay_rail=False):
     """The vctrl that holds the VCO at N fref in the loop's own deck, its local gain, and a reference grid.
 
     The filter is held at the calibrated vctrl and then 20 mV away, with the oscillators and the rail preset to
@@ -157,6 +157,8 @@ def lock_point(corner, codes, klu=False, first_hold=FIRST_HOLD):
     grid = np.concatenate([[edges[0]], grid[grid > edges[0] + PERIOD / 2]])
 
     # Take the oscillators' start transient from the source that held the rail, to replay it in the loop
+    if not replay_rail:
+        return LockPoint(vtune=vtune, kvco=kvco, state=state, grid=grid, rail_draw=[])
     try:
         windows = np.concatenate([np.arange(0, 2e-9, 0.25e-9), np.arange(2e-9, 6e-9, 0.5e-9),
                                   np.arange(6e-9, stop - 0.5e-9, 1e-9), [time[-1]]])
@@ -180,17 +182,19 @@ def rail_replay(draw):
     return f"* oscillators' start transient from the held-rail run\nirailstart xtop.vdd18 0 pwl({values})"
 
 
-def loop_deck(corner, codes, point, edges, stop):
+def loop_deck(corner, codes, point, edges, stop, replay_rail=False):
     return "\n".join([supplies(), reference(edges, corner.vdd, stop), top(codes), KICKS, filter_preset(point.vtune),
-                      pump_preset(point.vtune), running_preset(point.state), rail_replay(point.rail_draw)])
+                      pump_preset(point.vtune), running_preset(point.state),
+                      *([rail_replay(point.rail_draw)] if replay_rail else [])])
 
 
 def loop_run(corner, codes):
     """The whole transistor loop from preset codes and vctrl, with a reference phase step at the start."""
-    point = lock_point(corner, codes, klu=True, first_hold=LOOP_FIRST_HOLD)
+    point = lock_point(corner, codes, klu=True, first_hold=LOOP_FIRST_HOLD, replay_rail=True)
     edges = point.grid[:int(LOOP_STOP * FREF) + 2] + STEP_SIZE
     saved = ["v(ref)", "v(fb)", "v(xtop.vtune)", "v(xtop.vcp)", "v(xtop.xlpf.nz)", "v(xtop.vdd18)"]
-    waves, seconds = simulate(corner, "loop", loop_deck(corner, codes, point, edges, LOOP_STOP), saved, LOOP_STOP,
+    deck = loop_deck(corner, codes, point, edges, LOOP_STOP, replay_rail=True)
+    waves, seconds = simulate(corner, "loop", deck, saved, LOOP_STOP,
                               VCO_STEP, klu=True)
     time = waves["time"]
     ref = crossings(time, waves["v(ref)"], corner.vdd / 2, "rise")
