@@ -24,10 +24,11 @@ from model.loop import LoopParameters, phase_step_response
 # Tuning fit: probes about the calibrated vctrl, each rounded to 1 mV
 FIT_OFFSETS = (-0.06, -0.03, 0.0, 0.03, 0.06)
 
-# Divider delay: a short run of the whole deck with the filter held. The ILFD's phase still creeps by under
-# a picosecond a cycle after 3 ns, so the last three edges are carried to their end value.
-DELAY_STOP = 8e-9
-DELAY_FROM = 3e-9
+# Divider delay: a short run of the whole deck with the filter held. At ss_hot the first feedback edge after 3 ns
+# still came from the dividers' start (772 against 648 ps), so the three edges are taken from 5 ns on. The ILFD's
+# phase still creeps by under a picosecond a cycle there, so they are carried to their end value.
+DELAY_STOP = 11e-9
+DELAY_FROM = 5e-9
 
 # Behavioural feedback edge, 0 to vdd, and the excess phase held in nanoseconds on 1 nF
 EDGE = 60e-12

@@ -171,16 +171,18 @@ in ``signoff/pending`` under the key named in the last column.
      - The loop bench preset the filter to 0.497 V from 2.5 ns open-loop runs, while the loop locks near 0.485 V. With
        R1 C1 = 1.2 us a preset error holds the phase near dV T / (R1 Icp), about 24 ps for 10 mV.
      - misses lock_tt
-     - The lock point is found in the loop's own deck, with the pump's output held at the calibrated vctrl and 20 mV
-       above, vdd18 held at the regulator's operating-point voltage, and each frequency read once the ILFD has locked
-       and vctrl has followed through R3 and C3. The oscillators, bias block, bipolars' thermal nodes, dividers and rail
+     - The lock point is found in the loop's own deck, with the pump's output held at the calibrated vctrl for 30 ns
+       and then 20 mV above, vdd18 held at the regulator's operating-point voltage, and each frequency read once the
+       ILFD has locked and vctrl has followed through R3 and C3. The first frequency is carried to its end value from
+       three windows, because the VCO still drifts while the oscillators' bias settles, and the oscillators' start
+       transient, as the held rail supplied it, is fed to the rail in the loop run. The oscillators, bias block, bipolars' thermal nodes, dividers and rail
        load are preset to their running state, the phase detector is preset clear and the pump's dump node to vctrl, and
        the dividers' first edge always gets a reference edge of its own. The PFD and pump's own offset with real edges
        and the bias block puts the feedback edge 4.87, 0.64 and 7.87 ps ahead of the reference at tt, ss_hot and ff_cold
        (pump bench, make pump-offset, doc/notes/pfd-pump-offset.md). The settle bench finds its lock point in its own
        deck and presets the PFD, pump and bias from an in-phase run.
-     - loop bench at tt, which prints the lock point. lock_tt is not met: 29.4 ps in the eighth recorded attempt, from
-       the oscillators' start transient on the rail (doc/notes/loop-static-offset.md, listed under txclk:spec:lock_tt).
+     - loop bench at tt, which prints the lock point. lock_tt is met with 21.19 ps in the CI run of f76f142
+       (doc/notes/loop-static-offset.md, ten recorded attempts).
    * - L2
      - model_error_pct restarted the model at 50 ns from the transistors' state and divided by 200 ps where a larger
        step was applied.
@@ -236,9 +238,12 @@ in ``signoff/pending`` under the key named in the last column.
    * - L9
      - The whole loop costs 20 to 38 ms a time point, and CI ran past an hour.
      - blocks sign-off
-     - The loop bench runs its lock point and its transient with the KLU solver (16 to 17 ms a point at tt), runs
-       0.245 us, and every bench's minutes are half as much again as its measured time.
-     - The README records the loop's CPU time and the time of the whole CI run.
+     - The loop bench runs its lock point and its transient with the KLU solver (15 to 17 ms a point at tt) and runs
+       0.225 us. The calibration's lock-voltage search starts from the band search's own run at vmid, the pump's
+       mismatch samples run the calibrated code alone, and every bench's minutes are half as much again as its
+       measured time.
+     - The README records the loop's CPU time and the time of the whole CI run. The CI run of f76f142 spent 80
+       minutes on txclk's spec check, over the hour aimed at.
    * - L10
      - make loop stopped on a new machine because only .ci/run installed the Python packages.
      - blocks a new user

@@ -4,7 +4,8 @@
 
 The whole transistor loop at tt (loop bench, schematic) starts from the calibrated codes (band 6, trim 69, icp 0),
 vctrl preset to its lock point and the reference 200 ps late. lock_tt asks for at most 25 ps over the last 50
-reference cycles of the 0.245 us run, and model_agreement for at most 20% of the step.
+reference cycles of the run (0.245 us for attempts 1 to 8, 0.225 us since), and model_agreement for at most 20% of
+the step.
 
 | Attempt | Start of the run | Lock error (ps) | Model error (%) |
 |---|---|---|---|
@@ -16,10 +17,15 @@ reference cycles of the 0.245 us run, and model_agreement for at most 20% of the
 | 6 | as 5, with the phase detector reset and the pump's dump node preset (lock point 0.5002 V, 483 MHz/V) | 34.152 | 12.08 |
 | 7 | as 6, with the PFD of own flip-flops, the ILFD's PTAT bias share, the 0.25 pF trim DAC filter and a bandgap start-up aid that was later removed (lock point 0.5003 V) | 35.557 | 12.83 |
 | 8 | as 7, with vdd18 held at its operating point in the lock-point run (lock point 0.5029 V, 450 MHz/V) | 29.363 | 9.63 |
+| 9 | as 8 with the 0.225 us run, and the oscillators' start transient, as the held rail supplied it in the lock-point run, fed to vdd18 from the bench so that the regulator sees its operating-point load (lock point 0.5031 V, 446 MHz/V) | 32.048 | 11.69 |
+| 10 | as 9, with the lock point held for 30 ns and its frequency carried to its end value from three windows (lock point 0.5076 V, 482 MHz/V) | 21.916 | 10.77 |
 
-Attempts 2 to 6 are runs of `benches/loop.py loop` at tt made outside CI, attempts 7 and 8 runs of `signoff sim
-signoff/txclk.toml loop --corner tt`, each with the decks of its version. Attempt 4 met the row with two faults in its start,
-found afterwards: the unpaired first feedback edge and the phase detector left set in the operating point (below).
+Attempts 2 to 6 are runs of `benches/loop.py loop` at tt made outside CI, attempts 7 to 10 runs of `signoff sim
+signoff/txclk.toml loop --corner tt`, each with the decks of its version. The 0.225 us run alone gave 28.968 ps and
+9.57% on the decks of attempt 8 (commit 62252fe). Attempt 10 (the loop bench of commit 1d13b54, run before the ILFD's
+fixed capacitor went from 85 to 60 fF) meets the row, and the bench keeps it. In the CI run of commit f76f142, with
+the 60 fF capacitor, the loop bench gives 21.189 ps and 10.89%. Attempt 4 met the row with two faults in its start, found
+afterwards: the unpaired first feedback edge and the phase detector left set in the operating point (below).
 With them removed, and the lock-point gain read once vctrl has settled, the loop gives 34.2 ps (attempt 6).
 
 ## Cause
@@ -52,9 +58,12 @@ through its slow integral path. With R1 C1 = 1.2 us, a preset error dV holds the
 
 ## Fixes made
 
-- The lock point is found in the loop's own deck, with the pump's output held at the calibrated vctrl and then 20 mV
-  above, vdd18 held at the regulator's operating-point voltage, and each frequency read once the ILFD has locked and
-  vctrl has followed.
+- The lock point is found in the loop's own deck, with the pump's output held at the calibrated vctrl for 30 ns and
+  then 20 mV above, vdd18 held at the regulator's operating-point voltage, and each frequency read once the ILFD has
+  locked and vctrl has followed. The first frequency is read in three windows from 6 ns on and carried to its end
+  value, because the VCO still drifts while the oscillators' bias settles (below).
+- The oscillators' start transient, which the source holding vdd18 supplies in the lock-point run, is fed to vdd18
+  in the loop run, so that the regulator sees its operating-point load through the start and the rail does not sag.
 - The divider preamplifiers and the converter's input are held balanced in the operating point, so the feedback edges
   lie within 3 ps of the 500 MHz grid from the second edge on, and the first edge always gets a reference edge of
   its own.
@@ -65,22 +74,23 @@ through its slow integral path. With R1 C1 = 1.2 us, a preset error dV holds the
 ## Bench stimuli
 
 The loop and ten-cycle decks use ideal sources only outside the blocks, and only to set the start. A current source
-from vdd18 to ground carries the oscillators' extra running load in the operating point and is gone by 1.5 ns. Each
+from vdd18 to ground carries the oscillators' extra running load in the operating point and is gone by 1.5 ns. A
+second one replays the held rail's current of the lock-point run in window means (0.25 ns at the start, 1 ns from
+6 ns on) and then an exponential fitted from 16 ns on, for four time constants (about 40 ns at tt). Each
 preset node carries a 1 aF capacitor so that KLU accepts its preset. The runs that find the start use ideal sources
 as measurement fixtures: the 60 ns state run feeds the oscillators from a source at the regulator's output voltage
 and reads their current through a 0 V source, and the lock-point run holds the pump's output and vdd18 with sources.
 
 ## What remains
 
-Attempt 8 follows the model through the step, within 9.6% of it, but ends on a static error near +20 ps on top of
-the model's own 10 ps tail. C1 ends some 9 mV under the loop's own lock voltage, and the integral path carries that
-for about a microsecond. Two sources remain, both in the start rather than in the blocks.
+Attempt 10 meets the row by 3 to 4 ps. The lock point is carried to its end value from three windows, but the drift has
+more than one time constant: with vctrl and vdd18 held (the lock-point deck run for 50 ns at 0.5029 V, tt) the VCO
+runs 0.2 MHz over N fref at 2 ns, 1.1 MHz under at 11 ns and 2.3 MHz under at 35 ns, and still loses 0.11 MHz every
+3 ns there, while the oscillators draw 1.46 mA over their running load at the start and 0.10 mA at 44 ns. The end of
+the run still shows some of that drift. Attempt 9 showed how the two start errors hid each other: the rail's sag of
+about 8 mV in the first 30 ns ran the VCO fast and offset part of the drift, so removing the sag alone raised the
+error to 32.0 ps.
 
-- The oscillators draw up to 1.1 mA more than their preset load in the first 10 ns (0.24 mA at 11 ns, read from the
-  source that holds vdd18 in the lock-point run), so the loop's own rail sags by up to 7.7 mV and comes back over
-  some 200 ns. While it is low the VCO runs fast, and the loop takes C1 down by about 3 mV.
-- The lock point is read in the first 12 ns of its run, while the same start transient is still decaying.
-
-The next steps are a running-state preset that also covers the oscillators' first 20 ns of load (or a longer state
-run, whose cost the loop bench's time allows only in part), and a bandgap-referenced bias for the VCO's varactor
-gates, which removes most of the pushing (about -300 MHz/V) through which the rail moves the VCO.
+A running state that has settled, from an oscillator run long enough to show the drift's slowest time constant,
+would remove the rest. The node behind the drift (the bipolars' thermal nodes or the bias block's filtered lines) is
+not named yet. The 30 ns hold adds about 3 minutes of CPU to the loop bench.
