@@ -27,12 +27,13 @@ test: pytest signoff pending
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -v tests
 
-# Run the drawn blocks' configurations on two cores beside txclk's, whose loop bench keeps one core busy for most
-# of an hour, and print their logs once txclk's run ends
+# Run the drawn blocks' configurations on two cores beside txclk's, and print their logs once txclk's run ends.
+# txclk keeps every core, because the ILFD's run ends within a quarter of an hour while txclk's benches queue
+# behind its loop bench for over an hour.
 DRAWN_CONFIGS := $(filter signoff/ilfd.toml,$(SIGNOFF_CONFIGS))
 MAIN_CONFIGS := $(filter-out $(DRAWN_CONFIGS),$(SIGNOFF_CONFIGS))
 DRAWN_CORES := 2
-MAIN_CORES := $(shell n=$$(nproc); echo $$(( n > 3 ? n - $(DRAWN_CORES) : 1 )))
+MAIN_CORES := $(shell nproc)
 
 signoff: $(VENV)/.installed layout extraction
 	@mkdir -p build
