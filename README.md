@@ -119,7 +119,7 @@ make test
 `make test` runs pytest on the measurement code, the model and the logic's table generator, then `signoff run` on
 every configuration in `signoff/`, then prints `signoff/pending`. The CI run of commit f76f142 on a clean clone ran txclk's spec check in 4813 s (80 minutes) on 6 of the 8 cores,
 beside the ILFD's configuration on the other two, with the loop bench at tt the longest run (80 minutes under that
-load). That is well over the hour that CI aims at. Its settle bench stopped at ss_hot at a divider-delay check, which
+load). That is well over the hour that CI aims at. `make signoff` now gives txclk every core, since the ILFD's run ended within 15 minutes and left its two cores idle. Its settle bench stopped at ss_hot at a divider-delay check, which
 was mended after the run (the delay is now read from 5 ns on) and has not been through a whole CI run since. `make layout` draws the ILFD, `make flow` runs the logic through the stock flow (outside CI for now), `make bench BENCH=vco CORNER=ss_hot` runs one
 bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the model bench with its phase-noise plot, and
 `make pump-offset CORNER=tt` the PFD and pump's offset sweep.
