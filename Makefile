@@ -27,13 +27,13 @@ test: pytest signoff pending
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -v tests
 
-# Run the drawn blocks' configurations on two cores beside txclk's, and print their logs once txclk's run ends.
-# txclk keeps every core, because the ILFD's run ends within a quarter of an hour while txclk's benches queue
-# behind its loop bench for over an hour.
+# Run the drawn blocks' configurations on one core beside txclk's, and print their logs once txclk's run ends.
+# Their cores come out of txclk's, so that no more runs go at once than there are cores.
 DRAWN_CONFIGS := $(filter signoff/ilfd.toml,$(SIGNOFF_CONFIGS))
 MAIN_CONFIGS := $(filter-out $(DRAWN_CONFIGS),$(SIGNOFF_CONFIGS))
-DRAWN_CORES := 2
-MAIN_CORES := $(shell nproc)
+CORES := $(shell nproc)
+DRAWN_CORES := 1
+MAIN_CORES := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - $(DRAWN_CORES) : 1 )))
 
 signoff: $(VENV)/.installed layout extraction
 	@mkdir -p build
@@ -99,10 +99,10 @@ logic: $(VENV)/.installed
 flow: $(VENV)/.installed
 	$(PYTHON) flow/run.py
 
-# Model bench at one corner, and its phase noise by source
+# Jitter bench at one corner, and its phase noise by source
 noise: $(VENV)/.installed
-	signoff sim signoff/txclk.toml model --corner $(CORNER)
-	$(PYTHON) benches/plot_noise.py build/signoff/txclk.sim.model doc/phase_noise_$(CORNER).png "txclk phase noise by source at $(CORNER), model bench (schematic)"
+	signoff sim signoff/txclk.toml jitter --corner $(CORNER)
+	$(PYTHON) benches/plot_noise.py build/signoff/txclk.sim.jitter doc/phase_noise_$(CORNER).png "txclk phase noise by source at $(CORNER), jitter bench (schematic)"
 
 # Any declared bench at one corner: make bench BENCH=vco CORNER=ss_hot
 bench: $(VENV)/.installed

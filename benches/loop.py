@@ -235,12 +235,11 @@ def corner_filter(corner):
     return filter_values(corner)
 
 
-def model_run(corner):
-    """Loop bandwidth and phase margin at each lock point that calibration can pick across the output range.
+def lock_points(corner, targets):
+    """Codes and loop parameters at the lock point that calibration picks for each target frequency.
 
     The pump code and Icp are taken at each lock vctrl from the VCO's local gain there, because the varactor's
     gain at the lock point differs from its mean over the pump window by up to two to one."""
-    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     trim = trim_code(corner)
     values = corner_filter(corner)
 
@@ -249,7 +248,7 @@ def model_run(corner):
 
     # Calibrate to each target, then take the gain and pump at its lock point
     points = []
-    for target in (RANGE[0], TARGET, RANGE[1]):
+    for target in targets:
         band, vtune = calibrated_lock(measure, target)
         if not PUMP_WINDOW[0] <= vtune <= PUMP_WINDOW[1]:
             raise SimulationError(f"calibration for {target / 1e9:.3f} GHz ends in band {band} with vctrl "
@@ -258,32 +257,46 @@ def model_run(corner):
         icp = pump_code(kvco)
         up, down = pump_current(corner, icp, vtune)
         parameters = LoopParameters(icp=(up + down) / 2, kvco=kvco, **values)
+        print(f"lock point {target / 1e9:.3f} GHz: band {band}, vctrl {vtune:.3f} V, "
+              f"local Kvco {kvco / 1e6:.0f} MHz/V, icp code {icp}, Icp {parameters.icp * 1e6:.1f} uA", flush=True)
+        points.append((Codes(band=band, trim=trim, icp=icp, vtune=vtune, kvco=kvco), parameters))
+    print(f"{measure.cache_info().misses} VCO runs", flush=True)
+    return points
+
+
+def model_run(corner):
+    """Loop bandwidth and phase margin at each lock point that calibration can pick across the output range."""
+    start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    results = []
+    for codes, parameters in lock_points(corner, (RANGE[0], TARGET, RANGE[1])):
         try:
             bandwidth, margin = closed_loop_bandwidth(parameters) / 1e6, phase_margin(parameters)
         except ValueError as error:
-            raise SimulationError(f"the loop model fails at {target / 1e9:.3f} GHz: {error}") from None
-        print(f"lock point {target / 1e9:.3f} GHz: band {band}, vctrl {vtune:.3f} V, "
-              f"local Kvco {kvco / 1e6:.0f} MHz/V, icp code {icp}, Icp {parameters.icp * 1e6:.1f} uA", flush=True)
+            raise SimulationError(f"the loop model fails in band {codes.band}: {error}") from None
         print(f"loop_bw_mhz = {bandwidth:.3f}")
         print(f"phase_margin_deg = {margin:.2f}")
-        points.append((bandwidth, margin))
-        if target == TARGET:
-            lock = (Codes(band=band, trim=trim, icp=icp, vtune=vtune, kvco=kvco), parameters)
+        results.append((bandwidth, margin))
 
-    # Jitter at the 12 GHz lock point
-    rj, sij = estimate(corner, *lock)
+    # Report the spread
+    bandwidths, margins = [result[0] for result in results], [result[1] for result in results]
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
+    print(f"bandwidth {min(bandwidths):.3f} to {max(bandwidths):.3f} MHz, phase margin {min(margins):.2f} to "
+          f"{max(margins):.2f} deg over the three lock points; {seconds:.0f} s of simulator CPU", flush=True)
+
+
+def jitter_run(corner):
+    """Random and supply-induced jitter at the 12 GHz lock point."""
+    (codes, parameters), = lock_points(corner, (TARGET,))
+    rj, sij = estimate(corner, codes, parameters)
     print(f"rj_ps = {rj:.4f}")
     print(f"sij_ps = {sij:.4f}")
 
-    # Report the spread
-    bandwidths, margins = [point[0] for point in points], [point[1] for point in points]
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
-    print(f"bandwidth {min(bandwidths):.3f} to {max(bandwidths):.3f} MHz, phase margin {min(margins):.2f} to "
-          f"{max(margins):.2f} deg over the three lock points; {measure.cache_info().misses} VCO runs, "
-          f"{seconds:.0f} s of simulator CPU", flush=True)
 
-    # Add the regulator's cold start on transistors to the logic's calibration and lock around the model. The logic
-    # runs on the ring and band tables in tb/tables, which come from a recorded signoff run, not from this one.
+def locktime_run(corner):
+    """The regulator's cold start on transistors, then the logic's calibration and lock around the model.
+
+    The logic runs on the ring and band tables in tb/tables, which come from a recorded signoff run, not from
+    this one."""
     start = rail_start(corner)
     calibration = lock_time_us(corner.name)
     print(f"cold start {start * 1e6:.3f} us to pgood, then {calibration:.3f} us of calibration and lock in the logic",
@@ -348,13 +361,14 @@ def cycles_run(corner, codes):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "cycles", "model", "settle"):
-        sys.exit("usage: loop.py loop|cycles|model|settle")
+    alone = {"model": model_run, "jitter": jitter_run, "locktime": locktime_run}
+    if len(sys.argv) != 2 or sys.argv[1] not in ("loop", "cycles", "settle", *alone):
+        sys.exit("usage: loop.py loop|cycles|settle|model|jitter|locktime")
     try:
         corner = Corner()
         print(f"{sys.argv[1]} bench at {corner.name}: vdd {corner.vdd} V, vin {corner.vin} V", flush=True)
-        if sys.argv[1] == "model":
-            model_run(corner)
+        if sys.argv[1] in alone:
+            alone[sys.argv[1]](corner)
             return
         codes = calibrate(corner)
         print(f"codes: band {codes.band}, trim {codes.trim}, icp {codes.icp}, vctrl {codes.vtune:.3f} V, "
