@@ -17,8 +17,16 @@ export SETUP_SLACK_MARGIN = 0.05
 # Floorplan
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6
+
+# One free site beside every cell, so that neighbouring pins don't compete for Metal2
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export MAKE_TRACKS = $(TXCLK_ROOT)/flow/tracks.tcl
 export POST_FLOORPLAN_TCL = $(TXCLK_ROOT)/flow/clock_root.tcl
+
+# Pins on the top and bottom edges only. On the left and right edges every Metal1 rail ends in a via stack of
+# Metal2 to Metal5 under the core ring, and a pin on the track beside one is hard to leave without a spacing error.
+export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # Clock tree within Liberty's fanout limit of 8
 export CTS_CLUSTER_SIZE = 8

@@ -12,7 +12,23 @@ if {![llength $logic_clock_root]} { set logic_clock_root [get_pins {divider\[1\]
 create_generated_clock -name clk_ctrl -source [get_ports refclk] -divide_by 4 $logic_clock_root
 
 # Feedback count, on the falling edge of fb
-create_clock -name fb -period 2.0 [get_ports fb]
+# fb runs fastest while the coarse trim search counts the first coarse code at or above target. That code lies one
+# coarse step, at most 25.7% in the logic bench's ring tables, above a code that counted under target (4.08 GHz with
+# the window's one count), so fb stays under 641 MHz at every corner. The tables' own worst is 596 MHz (code 96 at tt),
+# and the VCO's top at ff_cold gives 577 MHz through a locked ILFD. 1.5 ns (667 MHz) leaves 4% over the bound.
+create_clock -name fb -period 1.5 [get_ports fb]
+
+# The count and its Gray copy load only on the fb edges where half is high, every other edge, so a path from one count
+# bit into another register of the count gets two fb periods for setup, and hold stays on the launch edge. A
+# register's path to itself keeps one period, because the edge after a load must hold the new value. Synthesis merges
+# count[9] into gray[9].
+set count_registers [get_cells {fb_count.count* fb_count.gray\[9\]$_DFFE_NN0P_}]
+set load_registers [get_cells {fb_count.count* fb_count.gray*}]
+foreach register $count_registers {
+  set others [lsearch -all -inline -not -exact $load_registers $register]
+  set_multicycle_path 2 -setup -from $register -to $others
+  set_multicycle_path 1 -hold -from $register -to $others
+}
 
 # The Gray count crosses into clk_ctrl through a two-flop synchroniser
 set_clock_groups -asynchronous -group {refclk clk_ctrl} -group {fb}
