@@ -21,6 +21,8 @@ export PLACE_DENSITY = 0.6
 # One free site beside every cell, so that neighbouring pins don't compete for Metal2
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Tracks on the cells' grid, and the logic clock's root gate
 export MAKE_TRACKS = $(TXCLK_ROOT)/flow/tracks.tcl
 export POST_FLOORPLAN_TCL = $(TXCLK_ROOT)/flow/clock_root.tcl
 

@@ -5,13 +5,12 @@ OpenROAD-flow-scripts installation at `$FLOW_HOME` with its ihp-sg13g2 platform.
 synthesis (Yosys with its built-in `read_slang`) to the final report, then reads the slack and the routing
 violations. Nothing of the flow is copied into the project. It writes only to its own work folder.
 
-You run it with
+The flow is a command bench of signoff/txclk.toml, and CI runs it on one core. You run it as
 
-    make flow
+    signoff sim signoff/txclk.toml flow
 
-which works in build/flow/. It prints each clock's worst setup and hold slack at both corners as it goes, and ends on
-three figures. It is not yet a bench of signoff/txclk.toml, so CI does not run it: its detailed routing takes about
-half an hour, and the three rows stand on signoff/pending with the figures below until that time is cut.
+which works in build/signoff/txclk.sim.flow/ (`make flow` runs the same script in build/flow/). It prints each
+clock's worst setup and hold slack at both corners as it goes, and ends on three figures.
 
 | Figure | Meaning | Source |
 |---|---|---|
@@ -30,14 +29,29 @@ The SDC is flow/txclk_logic.sdc.
 |---|---|---|---|
 | refclk | port refclk | 2.0 ns | divider, reset and lock-window synchronisers, lock-window count |
 | clk_ctrl | generated, refclk divided by 4, on the output of clk_ctrl_root | 8.0 ns | sequencer, registers, flag and Gray-count synchronisers |
-| fb | port fb | 2.0 ns | feedback counter, on the falling edge |
+| fb | port fb | 1.5 ns | feedback counter, on the falling edge |
 
+- fb runs fastest while the coarse trim search counts the first coarse code at or above its target (see below), and 1.5 ns leaves 4% over that bound.
+- The count and its Gray copy load only on every other falling edge of fb, where half is high. Paths from one count register into another therefore get two fb periods for setup, with hold on the launch edge. Each register's path to itself and every path from half keep one period.
 - refclk and clk_ctrl are asynchronous to fb. The Gray count crosses through a two-flop synchroniser.
 - The lock-window group changes only where clk_ctrl falls, so its paths into clk_ctrl have two reference periods for setup and are checked for hold against that falling edge.
 - Every cell and net delay is derated by 5%, early 0.95 and late 1.05.
 - The register interface inputs have 1.6 ns (max) and 0.2 ns (min) outside, and the control outputs 1.6 ns and 0 ns, against clk_ctrl at the registers' mean clock arrival once the tree is built.
 - pgood, the vwin flags, lockwin and rst_n enter through synchronisers, so no path from them is timed.
 - Inputs are driven by sg13g2_buf_4 and outputs see 10 fF.
+
+The coarse search counts codes 32, 64 and 96 from the slow end and stops at the first that reaches its target (ring
+at 4.0 GHz, fb at 500 MHz). The fastest code it counts therefore lies one coarse step above a code that counted under
+target, which with the coarse window's resolution of one count (2%) means a ring under 4.08 GHz. The largest coarse
+step in the logic bench's ring tables (tb/tables, vco and ilfd benches of an earlier commit, schematic) is 25.7%, from
+code 64 to 96 at ff_cold, so fb stays under 4.08 GHz x 1.257 / 8 = 641 MHz at every corner. The tables' own fastest
+is 596 MHz, code 96 at tt (ring 4.771 GHz). The VCO's top at ff_cold, 13.83 GHz in band 0 (vco bench, schematic),
+gives 577 MHz through a locked ILFD during the band search. When the tables are made again, read the coarse step
+from them again.
+
+Held to one fb period, the count's increment missed 1.5 ns by 0.32 ns after the clock tree's timing repair (worst
+of both corners, endpoint gray[9], this branch, run a of doc/notes/flow-route-time.md). With the two-period paths the
+repair after the clock tree and after global routing finds no setup violation (run c).
 
 ## Flow settings
 
@@ -51,7 +65,10 @@ The settings are in flow/config.mk. Those that differ from the platform's defaul
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | timing is repaired after the SDC is read again with the tree built, so port delays count from the tree's mean arrival |
 | POST_FLOORPLAN_TCL | flow/clock_root.tcl | adds the AND gate clk_ctrl_root after the divider and moves the logic's clock pins to it |
 | LAYER_PARASITICS_FILE | flow/stage.tcl | the kit's layer RC, and the SDC's derates again in every stage |
-| MAKE_TRACKS, FASTROUTE_TCL | flow/tracks.tcl, flow/fastroute.tcl | tracks on the cells' grid (0.48 um in x, 0.42 um in y) and a layer adjustment of 0.3 |
+| CELL_PAD_IN_SITES_GLOBAL_PLACEMENT, CELL_PAD_IN_SITES_DETAIL_PLACEMENT | 1, 1 | one free site on either side of every cell, so that neighbouring pins don't compete for Metal2 and pin access runs cell by cell |
+| PLACE_PINS_ARGS | -exclude left:* -exclude right:* | pins on the top and bottom edges (Metal2), away from the via stacks where the Metal1 rails meet the core ring |
+| MAKE_TRACKS | flow/tracks.tcl | tracks on the cells' grid (0.48 um in x, 0.42 um in y) |
+| FASTROUTE_TCL | flow/fastroute.tcl | global routing may fill 30% of Metal2's tracks, 50% of Metal3's and 70% of Metal4's and Metal5's, so long runs go up and the lower layers stay free for pin access |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells |
 
 Note that with both corners in one session, OpenSTA gives the generated clock clk_ctrl the slow corner's latency up
@@ -61,25 +78,25 @@ therefore pessimistic, and the flow repairs some hold paths that a timer with on
 ## Results
 
 The figures come from the flow's own RC extraction of the routed layout (OpenRCX, 6_final.spef), timed in the final
-stage with both Liberty corners and the 5% derate. The run is `signoff sim signoff/txclk.toml flow` on commit 0ba44af,
-with one thread. It took 34.6 minutes of wall time and 34.2 minutes of CPU, most of it in detailed routing (29 minutes).
+stage with both Liberty corners and the 5% derate. The run is `signoff sim signoff/txclk.toml flow` on commit af96ba6,
+with one thread. It took 17.3 minutes of wall time and 17.1 minutes of CPU, 12.4 of them in detailed routing.
 
 | Clock | Setup, slow | Hold, slow | Setup, fast | Hold, fast |
 |---|---|---|---|---|
-| refclk | 0.675 ns | 0.277 ns | 1.474 ns | 0.116 ns |
-| clk_ctrl | 0.806 ns | 0.257 ns | 3.015 ns | 0.109 ns |
-| fb | 0.162 ns | 0.429 ns | 1.265 ns | 0.178 ns |
-| recovery and removal (reset) | 1.025 ns | 0.448 ns | 1.622 ns | 0.177 ns |
+| refclk | 0.561 ns | 0.286 ns | 1.428 ns | 0.121 ns |
+| clk_ctrl | 0.884 ns | 0.240 ns | 3.061 ns | 0.103 ns |
+| fb | 0.208 ns | 0.436 ns | 0.986 ns | 0.181 ns |
+| recovery and removal (reset) | 1.019 ns | 0.490 ns | 1.621 ns | 0.193 ns |
 
 | Figure | Value | Specification |
 |---|---|---|
-| setup_slack_ns | 0.1615 ns (fb, slow) | at least 0 |
-| hold_slack_ns | 0.1094 ns (clk_ctrl, fast) | at least 0 |
+| setup_slack_ns | 0.2076 ns (fb, slow, half to count[6] in one period) | at least 0 |
+| hold_slack_ns | 0.1033 ns (clk_ctrl, fast, in the Gray-count synchroniser) | at least 0 |
 | route_violations | 0 (no DRC violation, no antenna violation) | at most 0 |
 
-The block holds 333 registers and 3,512 logic cells, with 148 clock buffers and inverters and 376 repair buffers, in
-58,266 um2 of cells at 41% utilization.
+The block holds 333 registers and 3,512 logic cells, with 157 clock buffers and inverters and 359 repair buffers, in
+58,184 um2 of cells at 41% utilization.
 
-The detailed router leaves one Metal3 spacing violation after its fourth pass, between the fb input pin on the left
-edge and a VDD shape of the power grid, and clears it only in the 21st pass. The first three passes take most of
-its time.
+Pin access takes 40 s in global routing and 52 s in detailed routing. The detailed router's four passes take 3.6,
+3.3, 2.8 and 1.4 minutes and leave 994, 208, 109 and 0 violations, nearly all on Metal2. Earlier runs, and why
+routing once took 29 minutes, are in doc/notes/flow-route-time.md.
