@@ -83,6 +83,9 @@ xcf vfine vss cap_cmim w=12.9u l=12.9u
 xmfd dac_gate mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
 xnfd dac_gate dac_gate dac_src vss sg13_hv_nmos w=38u l=8u ng=38 as=6.63p ad=6.63p ps=52.26u pd=52.26u
 xsfd dac_src vdd vss vss sg13_lv_nmos w=76u l=0.13u ng=38 as=13.26p ad=13.26p ps=91.26u pd=91.26u
+* Without vdd the switch is off and dac_src would follow dac_gate towards vin. The clamp sinks the
+* reference there until vdd comes, and is held off by vdd in operation.
+xcfd vss vdd dac_src dac_src sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * a bit at 1 turns its sink off, so vfine rises 25 mV a code
 xif0 fine0_n fine0 vdd vss sg13g2_inv_1
 xif1 fine1_n fine1 vdd vss sg13g2_inv_1
@@ -119,6 +122,9 @@ xo3 ib_div2 mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p p
 xo4 ib_div3 mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo5 ib_c2c mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo6 ib_cp mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+* The pump's bias diode sits on a switch gated by vdd, so without vdd ib_cp would charge to vin. The
+* clamp sinks it until vdd comes, and is held off by vdd in operation.
+xccp vss vdd ib_cp ib_cp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xo7 ib_vwin mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo8 ib_buf mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo9 ib_ldo mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u

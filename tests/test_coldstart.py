@@ -1,0 +1,138 @@
+"""Cold start bench tests"""
+
+import numpy as np
+import pytest
+
+from benches.coldstart import SEQUENCES, deck, quiet, ramp, stress_peak, worst
+from measure import MeasureError
+
+TIME = np.linspace(0.0, 10e-6, 101)
+
+
+def devices():
+    return [
+        ("xtop.xvco.xmref", "sg13_lv_nmos", ["xtop.ib_vco", "xtop.ib_vco", "xtop.xvco.ref_src", "0"]),
+        ("xtop.xcp.xbs", "sg13_lv_nmos", ["xtop.xcp.sb", "vdd", "0", "0"]),
+        ("xtop.xldo.xni", "sg13_hv_nmos", ["xtop.ib_ldo", "xtop.ib_ldo", "0", "0"]),
+    ]
+
+
+def waves():
+    """ib_vco peaks at 2.0 V at 3 us, the pump's switch holds 1.0 V across it at 6 us, the hv device sees 2.4 V."""
+    return {
+        "time": TIME,
+        "v(xtop.ib_vco)": 2.0 * np.exp(-((TIME - 3e-6) / 1e-6) ** 2),
+        "v(xtop.xvco.ref_src)": np.zeros(TIME.size),
+        "v(xtop.xcp.sb)": np.where(np.isclose(TIME, 6e-6), 1.0, 0.2),
+        "v(vdd)": np.zeros(TIME.size),
+        "v(xtop.ib_ldo)": np.full(TIME.size, 2.4),
+    }
+
+
+def test_peak_names_device_pair_and_time():
+    print("ib_vco at 2.0 V against ground at 3 us, the hv diode left out")
+    volts, path, pair, at = stress_peak(devices(), waves())
+    assert volts == pytest.approx(2.0)
+    assert path == "xtop.xvco.xmref"
+    assert pair == ("d", "s")
+    assert at == pytest.approx(3e-6)
+
+
+def test_peak_follows_the_larger_in_either_order():
+    print("the pump's switch raised to 2.2 V, devices listed both ways")
+    data = waves()
+    data["v(xtop.xcp.sb)"] = np.where(np.isclose(TIME, 6e-6), 2.2, 0.2)
+    for order in (devices(), devices()[::-1]):
+        volts, path, pair, at = stress_peak(order, data)
+        assert (volts, path, pair) == (pytest.approx(2.2), "xtop.xcp.xbs", ("d", "g"))
+        assert at == pytest.approx(6e-6)
+
+
+def test_peak_refuses_missing_or_garbled_waves():
+    print("missing node, NaN, short trace and time running backwards")
+    data = waves()
+    del data["v(xtop.xcp.sb)"]
+    with pytest.raises(MeasureError):
+        stress_peak(devices(), data)
+    data = waves()
+    data["v(xtop.ib_vco)"][10] = np.nan
+    with pytest.raises(MeasureError):
+        stress_peak(devices(), data)
+    data = waves()
+    data["v(xtop.xvco.ref_src)"] = np.zeros(TIME.size - 1)
+    with pytest.raises(MeasureError):
+        stress_peak(devices(), data)
+    data = waves()
+    data["time"] = TIME[::-1]
+    with pytest.raises(MeasureError):
+        stress_peak(devices(), data)
+    with pytest.raises(MeasureError):
+        stress_peak([devices()[2]], waves())
+
+
+def test_worst_takes_the_larger_sequence_in_either_order():
+    print("vin first at 1.25 V against vdd first at 2.50 V, both orders")
+    low = (1.25, "xtop.xwin.xlp2", ("g", "b"), 1.7e-6)
+    high = (2.5, "xtop.xvco.xmref", ("d", "b"), 2.1e-6)
+    assert worst({"vin_first": low, "vdd_first": high}) == ("vdd_first", high)
+    assert worst({"vdd_first": high, "vin_first": low}) == ("vdd_first", high)
+    assert worst({"vin_first": high, "vdd_first": low}) == ("vin_first", high)
+
+
+def test_worst_refuses_empty_or_garbled_results():
+    print("no sequence, a NaN figure and a short result")
+    with pytest.raises(MeasureError):
+        worst({})
+    with pytest.raises(MeasureError):
+        worst({"vin_first": (float("nan"), "x", ("d", "s"), 0.0)})
+    with pytest.raises(MeasureError):
+        worst({"vin_first": (1.0, "x")})
+
+
+def test_quiet_reads_differential_swing_only():
+    print("a 20 mV tank differential on a rising common mode, quiet ring and divider")
+    rising = np.linspace(0.0, 1.8, TIME.size)
+    wobble = 0.01 * np.sin(2 * np.pi * TIME / 1e-6)
+    data = {"time": TIME,
+            "v(xtop.tank_p)": rising + wobble, "v(xtop.tank_n)": rising - wobble,
+            "v(xtop.xilfd.ring1_p)": rising, "v(xtop.xilfd.ring1_n)": rising,
+            "v(xtop.div3_p)": rising, "v(xtop.div3_n)": rising}
+    swings = quiet(data, 0.0)
+    assert swings["tank"] == pytest.approx(0.04, rel=0.05)
+    assert swings["ring"] == pytest.approx(0.0) and swings["divider"] == pytest.approx(0.0)
+    swings = quiet(data, 5e-6)
+    assert swings["tank"] == pytest.approx(0.04, rel=0.05)
+
+
+def test_quiet_refuses_missing_nodes_or_window():
+    print("ring node missing, window past the end")
+    data = {"time": TIME, **{f"v({node})": np.zeros(TIME.size) for node in
+                             ("xtop.tank_p", "xtop.tank_n", "xtop.xilfd.ring1_p", "xtop.div3_p", "xtop.div3_n")}}
+    with pytest.raises(MeasureError):
+        quiet(data, 0.0)
+    data["v(xtop.xilfd.ring1_n)"] = np.zeros(TIME.size)
+    with pytest.raises(MeasureError):
+        quiet(data, 10e-6)
+
+
+def test_ramps_hold_the_late_supply_off():
+    print("vin first holds vdd at 1 mV, vdd first holds vin")
+    assert ramp("vvdd", "vdd", 14e-6, 1e-6, "{vdd}") == "vvdd vdd 0 pwl(0 0.001 1.4000e-05 0.001 1.5000e-05 {vdd})"
+    assert ramp("vvin", "vin", 0.0, 100e-9, "{vin}") == "vvin vin 0 pwl(0 0.001 1.0000e-07 {vin})"
+    first, second = SEQUENCES
+    assert first.name == "vin_first" and first.vin_at == 0 and first.vdd_at > 10e-6
+    assert second.name == "vdd_first" and second.vdd_at == 0 and second.vin_at > 1e-6
+    for sequence in SEQUENCES:
+        assert sequence.stop > max(sequence.vin_at, sequence.vdd_at) + 1e-6
+
+
+def test_deck_holds_the_logic_reset_codes():
+    print("VCO off, preset on, band 8, trim and pump code 0")
+    text = deck(SEQUENCES[0])
+    line = next(line for line in text.splitlines() if line.startswith("xtop "))
+    pins = line.split()[1:-1]
+    assert pins[6:10] == ["0", "0", "0", "vdd"]
+    assert pins[10:17] == ["0"] * 7
+    assert pins[17:20] == ["0"] * 3
+    assert pins[20:22] == ["0", "vdd"]
+    assert "cload_p clk_p 0 100f" in text
