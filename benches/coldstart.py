@@ -36,7 +36,7 @@ SETTLE = 2e-6
 # the vin-first run at ff_cold stopped on a time step too small in the ILFD as vdd rose.
 STEP = 10e-9
 
-# Oscillator nodes that must stay quiet for the coarse step to hold
+# Oscillator nodes that must stay at rest. The ring and dividers have no enable, and only their balance holds them.
 QUIET = (("tank", "xtop.tank_p", "xtop.tank_n"), ("ring", "xtop.xilfd.ring1_p", "xtop.xilfd.ring1_n"),
          ("divider", "xtop.div3_p", "xtop.div3_n"))
 QUIET_LIMIT = 0.05
@@ -127,19 +127,18 @@ def cold_start(corner, sequence, devices, nodes):
           f"vdd18 {rail[-1]:.3f} V and pgood {waves['v(pgood)'][-1]:.2f} V at {time[-1] * 1e6:.1f} us; "
           f"ib_vco up to {np.max(waves['v(xtop.ib_vco)']):.3f} V", flush=True)
 
-    # The run must reach the settled start, with both flags asserted
+    # Check that the run reached the settled start
     low = [flag for flag in ("pgood", "ready") if waves[f"v({flag})"][-1] < corner.vdd / 2]
     if low:
         raise SimulationError(f"{sequence.name}: {' and '.join(low)} not asserted {time[-1] * 1e6:.1f} us into the run")
 
-    # No oscillator may start, since the coarse step can't follow one
+    # Fail a run in which an oscillator started, since it no longer shows the start at rest
     swings = quiet(waves, 0.0)
     print(f"{sequence.name}: peak-to-peak {', '.join(f'{name} {volts * 1e3:.1f} mV' for name, volts in swings.items())}",
           flush=True)
     loud = [name for name, volts in swings.items() if volts > QUIET_LIMIT]
     if loud:
-        raise SimulationError(f"{sequence.name}: the {' and '.join(loud)} started, which the {STEP * 1e9:.0f} ns "
-                              f"step can't follow")
+        raise SimulationError(f"{sequence.name}: the {' and '.join(loud)} started during the run")
 
     result = stress_peak(devices, waves)
     volts, path, pair, at = result

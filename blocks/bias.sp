@@ -123,7 +123,9 @@ xo4 ib_div3 mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p p
 xo5 ib_c2c mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo6 ib_cp mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 * The pump's bias diode sits on a switch gated by vdd, so without vdd ib_cp would charge to vin. The
-* clamp sinks it until vdd comes, and is held off by vdd in operation.
+* clamp sinks it until vdd comes, and is held off by vdd in operation. It follows vdd up while the
+* pump's switch takes over. With ib_cp held 0.3 V above vdd, as the bias bench's 1.5 V point does, it
+* draws 0.3 uA.
 xccp vss vdd ib_cp ib_cp sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xo7 ib_vwin mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
 xo8 ib_buf mirror_gate vin vin sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u

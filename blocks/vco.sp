@@ -25,7 +25,7 @@ xmref ib ib ref_src vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmrep ref_src vrep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Start-up path for ib, off once the rail is up
 * The replica conducts only once vdd18 rises, and until then ib would charge to vin. The clamp sinks ib
-* near 0.6 V while vrep is low and sits 0.6 V past cut-off in operation, with its well on ib.
+* near 0.6 V while vrep is low, and in operation its gate sits 0.6 V above ib. Its well is on ib.
 xmclamp vss vrep ib ib sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Tail gate filter

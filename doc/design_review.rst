@@ -250,3 +250,17 @@ in ``signoff/pending`` under the key named in the last column.
      - make builds a virtual environment in .venv from requirements.txt before any target that runs Python, and
        puts it first on the path of signoff's benches. .ci/run calls make test as it stands.
      - .ci/run on a clean clone.
+   * - R5
+     - In a cold start at tt with vdd present, vin rising in 100 ns and the VCO off, ib_vco and the VCO's tail gate
+       reach 2.50 V and its replica switch holds 2.25 V for 3.5 us, because the reference diode sits on a switch
+       gated from a tap of vdd18. With vin first, ib_cp and the trim DAC's reference node charge towards vin in the
+       same way until vdd comes. The ldo bench's stress figure covers only the bias block's and regulator's own
+       nodes, so rail_start_rating could not see any of them.
+     - misses rail_start_rating
+     - A small lv PMOS clamp on each of the three nodes, gated by the rail of its switch (vrep for ib_vco, vdd for
+       ib_cp and dac_src), carries the reference current until the rail is up and is held off in operation
+       (doc/notes/bias-start-paths.md). The coldstart bench runs the top level through a cold start with vin first
+       and one with vdd first, with the logic's reset codes, and judges every sg13_lv device of the top level.
+     - coldstart bench at every corner (lv_stress_v): 1.271, 1.222 and 1.328 V at tt, ss_hot and ff_cold
+       (schematic, this branch), against 2.50 V at tt before the clamps. vco bench and bias bench at tt (schematic,
+       this branch) for the running bias.
