@@ -262,5 +262,6 @@ in ``signoff/pending`` under the key named in the last column.
        (doc/notes/bias-start-paths.md). The coldstart bench runs the top level through a cold start with vin first
        and one with vdd first, with the logic's reset codes, and judges every sg13_lv device of the top level.
      - coldstart bench at every corner (lv_stress_v): 1.271, 1.222 and 1.328 V at tt, ss_hot and ff_cold
-       (schematic, this branch), against 2.50 V at tt before the clamps. vco bench and bias bench at tt (schematic,
-       this branch) for the running bias.
+       (schematic, this branch), against 2.50 V at tt before the clamps. The vco bench at tt gives the same 48
+       frequencies before and after, and the bias bench at tt the same figures except at its 1.5 V output point,
+       where ib_cp stands above vdd (schematic, this branch).
