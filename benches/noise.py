@@ -9,8 +9,11 @@ from dataclasses import dataclass
 import numpy as np
 
 from benches.calibrate import bias, oscillator
+from benches.edge_noise import (chain_run, crossing_noise, held_copy, leaf_devices, pfd_run, saved_nodes,
+                                touching)
 from benches.sim import FREF, ROOT, TARGET, VCO_STEP, SimulationError, run_control, simulate
 from measure.edges import crossings, differential, frequency
+from measure.netlist import read_netlist
 from model.loop import closed_loop, error_transfer, jitter_rms, supply_jitter_peak
 
 # Charge kicks for the impulse sensitivity, 10 fC in a 2 ps triangle, about 1.5% of the tank's charge swing
@@ -47,9 +50,23 @@ PUSH_FROM = 1.0e-9
 # The reference input is not part of the macro and is taken as noiseless
 REFERENCE_NOISE = 0.0
 
-# ILFD, dividers, converter and PFD: an allowance of white timing noise on every feedback edge.
-# Their latches have no stable balanced point, so .noise can't bias them at their crossing.
-FEEDBACK_EDGE_JITTER = 0.3e-12
+# Charge kicks into the ILFD's first ring node once the tank has settled from its own kicks, one every five ring
+# cycles. The injection pulls the ring's phase back within two output edges, and 2 fC moves an edge by under 0.5 ps.
+RING_KICK_CHARGE = 2e-15
+RING_KICKS = 8
+RING_SPACING = 5
+RING_GAP = 1.5e-9
+RING_HARMONICS = 3
+RING_PERIOD = 3 / TARGET
+
+# Ring noise deck: the first stage's output node with the pair's emitters left to their tails, and the nodes
+# that hang off it through capacitors and resistors held at DC only
+RING_NODE = "xilfd.ring1_p"
+RING_FREE = ("xilfd.xs1.emitter", "xilfd.xs2.emitter")
+RING_FLOATING = ("xilfd.xs1.gate_p", *(f"xilfd.xs1.varactor{index}_p" for index in range(1, 5)),
+                 "xilfd.xs1.switch0_p", "xilfd.xs1.switch0_n", "xilfd.xs1.switch1_p", "xilfd.xs1.switch1_n")
+# Three stages and two sides, each the first stage's output node a sixth of a cycle on
+RING_NODES = 6
 
 TANK_NODES = ("tank_p", "tank_n", "xvco.emit", "xvco.base_p", "xvco.base_n", "xvco.var_p", "xvco.var_n",
               "xvco.tail_gate", "xvco.tail_src", "xvco.vbase", "xvco.vrep", "xvco.vvar", "xvco.vsw", "vdd18")
@@ -65,6 +82,9 @@ class Sensitivity:
     rail: float
     load: float
     clk_slope: float
+    ring: np.ndarray = None
+    ring_bias: dict = None
+    drive: tuple = None
 
 
 # Pure helpers
@@ -106,6 +126,49 @@ def phase_steps(edges, kicks, period, settle=1.5):
         steps.append(-2 * np.pi * shift / fitted)
         positions.append(((kick - before[-1]) / fitted) % 1.0)
     return np.array(steps), np.array(positions)
+
+
+def ring_areas(ring_edges, tank_edges, kicks, phase_edges, ring_period, response=3, baseline=2):
+    """Integrated phase (rad s) that each kick into the locked ring leaves at its output, and where it lands.
+
+    Each output edge is placed in the tank's cycle, counted between the tank's own edges so that the tank's slow
+    drift drops out. The injection pulls the ring back within a cycle or two, so the shifts of the first
+    `response` edges after a kick from the `baseline` edges before it, summed and times 2 pi, give the area under
+    the ring's phase response."""
+    ring_edges, tank_edges = np.asarray(ring_edges, dtype=float), np.asarray(tank_edges, dtype=float)
+    kicks, phase_edges = np.asarray(kicks, dtype=float), np.asarray(phase_edges, dtype=float)
+    tank = tank_edges[(tank_edges > kicks[0] - (baseline + 2) * ring_period)]
+    if len(tank) < 6:
+        raise ValueError(f"{len(tank)} tank edges around the ring kicks")
+    count = np.interp(ring_edges, tank, np.arange(len(tank)))
+    inside = (ring_edges > tank[0]) & (ring_edges < tank[-1])
+    ring_edges, place = ring_edges[inside], count[inside] % 1.0
+    period = float(np.median(np.diff(tank)))
+    areas, positions = [], []
+    for number, kick in enumerate(kicks):
+        before = np.flatnonzero(ring_edges < kick)[-baseline:]
+        after = np.flatnonzero(ring_edges > kick)[:response]
+        earlier = phase_edges[phase_edges < kick]
+        if len(before) < baseline or len(after) < response or not len(earlier):
+            raise ValueError(f"ring kick {number} at {kick * 1e9:.3f} ns has {len(before)} output edges before it "
+                             f"and {len(after)} after it")
+        if number + 1 < len(kicks) and ring_edges[after[-1]] > kicks[number + 1]:
+            raise ValueError(f"ring kick {number + 1} comes within {response} output edges of kick {number}")
+        rest = float(np.angle(np.mean(np.exp(2j * np.pi * place[before]))) / (2 * np.pi)) % 1.0
+        shifts = ((place[after] - rest + 0.5) % 1.0 - 0.5) * period
+        areas.append(-2 * np.pi * float(np.sum(shifts)))
+        positions.append(((kick - earlier[-1]) / ring_period) % 1.0)
+    return np.array(areas), np.array(positions)
+
+
+def locked_phase_noise(area, low, carrier, offsets):
+    """One-sided phase noise (rad^2/Hz) of an injection-locked oscillator from one noise current, in band.
+
+    area holds the phase area per charge (rad/A) at equally spaced points of the cycle. Well inside the lock's
+    bandwidth the locked phase follows a current as the free-running one would, with the area in place of the
+    integrator 1/(j 2 pi f)."""
+    offsets = np.asarray(offsets, dtype=float)
+    return cyclostationary_phase_noise(area, low, carrier, offsets) * (2 * np.pi * offsets) ** 2
 
 
 def fourier_fit(positions, values, harmonics):
@@ -215,18 +278,32 @@ def read_density(corner, prefix, output):
 
 # Transistor runs
 
+def ilfd_instance(codes):
+    level = {0: "0", 1: "vdd"}
+    coarse = " ".join(level[(codes.trim >> (5 + index)) & 1] for index in range(2))
+    return f"xilfd vdd18 vdd 0 ib_ilfd tank_p tank_n {coarse} vfine div3_p div3_n ilfd"
+
+
+def ring_devices(corner, codes):
+    devices = leaf_devices(read_netlist(str(corner.netlist)), [ilfd_instance(codes)])
+    return touching(devices, [RING_NODE, *RING_FREE, *RING_FLOATING])
+
+
 def sensitivity_run(corner, codes):
-    """One transient with charge kicks into tank_p and into the tail node, at the lock point's band and vctrl."""
+    """One transient with charge kicks into tank_p, the tail node and the ILFD's ring, at the lock point."""
     period = 1 / TARGET
     tank = kick_times(KICK_START, period, TANK_KICKS, KICK_SPACING)
     emit = kick_times(tank[-1] + KICK_SPACING * period, period, EMIT_KICKS, KICK_SPACING)
-    stop = emit[-1] + (KICK_SPACING + 1) * period
+    ring = kick_times(emit[-1] + RING_GAP, RING_PERIOD, RING_KICKS, RING_SPACING)
+    stop = ring[-1] + (RING_SPACING + 1) * RING_PERIOD
     body = "\n".join([
         oscillator(codes, vco_en=1, vtune=codes.vtune, sense=True),
         "* charge kicks",
         f"ikick_tank 0 tank_p {triangle_pwl(tank, KICK_CHARGE, KICK_WIDTH)}",
-        f"ikick_emit 0 xvco.emit {triangle_pwl(emit, KICK_CHARGE, KICK_WIDTH)}"])
-    saved = [f"v({node})" for node in TANK_NODES] + ["v(clk_p)", "v(clk_n)", "i(vsense)"]
+        f"ikick_emit 0 xvco.emit {triangle_pwl(emit, KICK_CHARGE, KICK_WIDTH)}",
+        f"ikick_ring 0 {RING_NODE} {triangle_pwl(ring, RING_KICK_CHARGE, KICK_WIDTH)}"])
+    ring_nodes = saved_nodes(ring_devices(corner, codes), ["xilfd.ring1_n", "div3_p", "div3_n"])
+    saved = sorted({*(f"v({node})" for node in [*TANK_NODES, *ring_nodes]), "v(clk_p)", "v(clk_n)", "i(vsense)"})
     waves, _ = simulate(corner, "isf", body, saved, stop, VCO_STEP, top_level=False)
     time = waves["time"]
     edges = crossings(time, differential(waves["v(tank_p)"], waves["v(tank_n)"]), 0.0, "rise")
@@ -237,7 +314,7 @@ def sensitivity_run(corner, codes):
     for name, kicks in (("tank", tank), ("emit", emit)):
         order = HARMONICS if name == "tank" else min(HARMONICS, (len(kicks) - 1) // 2)
         try:
-            steps, positions = phase_steps(edges, kicks, period)
+            steps, positions = phase_steps(edges[edges < emit[-1] + RING_GAP], kicks, period)
             values = steps / KICK_CHARGE
             coefficients[name] = fourier_fit(positions, values, order)
         except ValueError as error:
@@ -245,6 +322,18 @@ def sensitivity_run(corner, codes):
         spread = np.max(np.abs(values))
         print(f"sensitivity of {name}: largest {spread * KICK_CHARGE * 1e3:.2f} mrad for {KICK_CHARGE * 1e15:.0f} fC, "
               f"mean {coefficients[name][0] * KICK_CHARGE * 1e3:+.3f} mrad", flush=True)
+
+    # Phase area of the locked ring in rad/A, against the ring's own cycle
+    ring_phase = crossings(time, differential(waves["v(xilfd.ring1_p)"], waves["v(xilfd.ring1_n)"]), 0.0, "rise")
+    output = crossings(time, differential(waves["v(div3_p)"], waves["v(div3_n)"]), 0.0, "rise")
+    try:
+        areas, positions = ring_areas(output, edges, ring, ring_phase, RING_PERIOD)
+        ring_coefficients = fourier_fit(positions, areas / RING_KICK_CHARGE, RING_HARMONICS)
+    except ValueError as error:
+        raise SimulationError(f"the ring kicks can't be read: {error}") from None
+    print(f"ILFD ring: phase area {np.min(areas) * 1e15:+.3f} to {np.max(areas) * 1e15:+.3f} rad fs for "
+          f"{RING_KICK_CHARGE * 1e15:.0f} fC, mean {ring_coefficients[0] * RING_KICK_CHARGE * 1e15:+.3f} rad fs",
+          flush=True)
 
     # Node voltages at each phase point, averaged over the three cycles before the first kick
     starts = edges[edges < KICK_START - period][-3:]
@@ -259,14 +348,40 @@ def sensitivity_run(corner, codes):
     window = (time > starts[0]) & (time < starts[-1] + period)
     load = float(np.mean(waves["i(vsense)"][window]))
 
+    # Ring voltages at each phase point of its cycle, over the three cycles before its first kick
+    ring_starts = ring_phase[ring_phase < ring[0] - RING_PERIOD][-3:]
+    if len(ring_starts) < 3:
+        raise SimulationError("the ring gave too few rising edges before its kicks")
+    ring_bias = {node: np.mean([np.interp(start + points * RING_PERIOD, time, waves[f"v({node})"])
+                                for start in ring_starts], axis=0) for node in ring_nodes}
+    between = (time > ring_starts[0]) & (time < ring[0])
+    drive_p = waves["v(div3_p)"][between]
+    drive = (float(np.mean(drive_p)), float((np.max(drive_p) - np.min(drive_p)) / 2))
+
     # Output slope at the buffer's crossing
     clk = differential(waves["v(clk_p)"], waves["v(clk_n)"])
     rising = np.flatnonzero((clk[:-1] < 0) & (clk[1:] >= 0) & window[:-1])
     slope = float(np.median((clk[rising + 1] - clk[rising]) / (time[rising + 1] - time[rising])))
     print(f"tank at {1 / period / 1e9:.4f} GHz, rail {np.mean(bias_points['vdd18']):.4f} V at {load * 1e3:.2f} mA, "
-          f"clock slope {slope / 1e9:.1f} mV/ps", flush=True)
+          f"clock slope {slope / 1e9:.1f} mV/ps; ILFD output {drive[0]:.3f} V, {drive[1] * 1e3:.0f} mV a side",
+          flush=True)
     return Sensitivity(tank=coefficients["tank"], emit=coefficients["emit"], period=period, bias=bias_points,
-                       rail=float(np.mean(bias_points["vdd18"])), load=load, clk_slope=slope)
+                       rail=float(np.mean(bias_points["vdd18"])), load=load, clk_slope=slope,
+                       ring=ring_coefficients, ring_bias=ring_bias, drive=drive)
+
+
+def ring_deck(corner, codes, isf):
+    """The ring's first output node at each point of its cycle: its noise current (A^2/Hz) by point."""
+    devices = ring_devices(corner, codes)
+    lines = ["vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
+    names = []
+    for index in range(PHASES):
+        volts = {node: float(values[index]) for node, values in isf.ring_bias.items()}
+        copy, outputs = held_copy(f"r{index}", devices, volts, (RING_NODE,), RING_FREE, RING_FLOATING)
+        lines += [f"* ring at point {index}", *copy]
+        names.append(outputs[RING_NODE])
+    run_control(corner, "noise_ring", "\n".join(lines), noise_commands([f"out_{name}" for name in names], "ring"))
+    return [read_density(corner, "ring", f"out_{name}") for name in names]
 
 
 def tank_deck(corner, codes, isf, tail_current):
@@ -378,16 +493,17 @@ def supply_deck(corner, codes, isf, pump_code):
     commands = ["op", "print v(vdd18) i(vs_tail) i(vs_pump)", "let tail = i(vs_tail)",
                 "echo \"tail current $&tail\""]
     commands += noise_commands(["out_rail", "out_tail", "out_filter", "out_buffer"], "supply")
-    for name, plot, steering in (("on", 9, True), ("off", 11, False)):
-        commands += state(steering, steering) + [f"noise v(out_pump) vnin {NOISE_SWEEP}",
-                                                 f"wrdata supply_pump_{name}.txt noise{plot}.onoise_spectrum"]
+    for name, plot, up, down in (("on", 9, True, True), ("off", 11, False, False), ("up", 13, True, False),
+                                 ("down", 15, False, True)):
+        commands += state(up, down) + [f"noise v(out_pump) vnin {NOISE_SWEEP}",
+                                       f"wrdata supply_pump_{name}.txt noise{plot}.onoise_spectrum"]
     commands += [f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}", "wrdata supply_rejection.txt vm(vdd18)",
                  f"alter vvin dc = {trough:.4f}", f"ac lin 1 {RIPPLE_HZ:g} {RIPPLE_HZ:g}",
                  "wrdata supply_rejection_trough.txt vm(vdd18)"]
     run_control(corner, "noise_supply", "\n".join(lines), commands)
     densities = {name: read_density(corner, "supply", f"out_{name}") for name in ("rail", "tail", "filter", "buffer")}
-    densities["pump_on"] = read_density(corner, "supply", "pump_on")
-    densities["pump_off"] = read_density(corner, "supply", "pump_off")
+    for name in ("on", "off", "up", "down"):
+        densities[f"pump_{name}"] = read_density(corner, "supply", f"pump_{name}")
     rejection = {}
     for name, volts in (("nominal", corner.vin), ("trough", trough)):
         table = np.loadtxt(corner.folder / f"supply_rejection{'' if name == 'nominal' else '_trough'}.txt")
@@ -499,15 +615,43 @@ def estimate(corner, codes, parameters):
     isf.emit[0] = steady
     supply, rejection, tail_current = supply_deck(corner, codes, isf, codes.icp)
     tank = tank_deck(corner, codes, isf, tail_current)
+    ring = ring_deck(corner, codes, isf)
+    feedback = feedback_sources(corner, codes, isf)
+    overlap = feedback.pop("overlap")
     pushing, delay_pushing = pushing_runs(corner, codes, isf)
-    rj = random_jitter(corner, parameters, isf, tank, supply, pushing)
+    rj = random_jitter(corner, parameters, isf, tank, supply, pushing, ring, feedback, overlap)
     sij = supply_jitter(corner, parameters, rejection, pushing, delay_pushing)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     print(f"jitter estimate: {seconds:.0f} s of simulator CPU", flush=True)
     return rj, sij
 
 
-def random_jitter(corner, parameters, isf, tank, supply, pushing):
+def feedback_sources(corner, codes, isf):
+    """The PFD's overlap, and each feedback block's crossings as per-edge white variance and slow density."""
+    overlap, pfd_crossings, pfd_devices = pfd_run(corner, codes)
+    chain_crossings, chain_devices = chain_run(corner, codes, isf.drive)
+    blocks = {"overlap": overlap}
+    for label, found, devices in (("pfd", pfd_crossings, pfd_devices), ("chain", chain_crossings, chain_devices)):
+        for crossing, (variance, frequencies, slow) in zip(found, crossing_noise(corner, label, found, devices)):
+            print(f"  {crossing.block:<21} {' '.join(crossing.nodes):<28} {crossing.slope / 1e9:7.2f} mV/ps, "
+                  f"window {crossing.window * 1e12:5.1f} ps, white {math.sqrt(variance) * 1e15:6.2f} fs rms an edge",
+                  flush=True)
+            total = blocks.setdefault(crossing.block, [0.0, frequencies, 0.0])
+            total[0] += variance
+            total[2] = total[2] + slow
+    return blocks
+
+
+def ring_timing(isf, ring, grid):
+    """Timing density (s^2/Hz) of the ILFD's output edges from the ring's own devices, in band."""
+    area = fourier_values(isf.ring, np.arange(PHASES) / PHASES)
+    low = np.array([interpolate_density(frequencies, density, grid) for frequencies, density in ring])
+    carrier = np.array([float(interpolate_density(frequencies, density, TARGET / 3)) for frequencies, density in ring])
+    phase = RING_NODES * locked_phase_noise(area, low, carrier, grid)
+    return phase / (2 * np.pi / RING_PERIOD) ** 2
+
+
+def random_jitter(corner, parameters, isf, tank, supply, pushing, ring, feedback, overlap):
     """Random jitter (ps rms) from 10 kHz to 100 MHz, by source; writes phase_noise.csv."""
     kvco = parameters.kvco
     grid = np.geomspace(1e3, 1e9, 2401)
@@ -521,9 +665,11 @@ def random_jitter(corner, parameters, isf, tank, supply, pushing):
                                        np.full(PHASES, float(at(supply["tail"], TARGET))), grid)
     vco["VCO tail and bias line"] = tail
 
-    # Sources outside the VCO, each as the density that its shaping takes
-    duty = parameters.reset_delay * FREF
-    pump = duty * at(supply["pump_on"], grid) + (1 - duty) * at(supply["pump_off"], grid)
+    # Sources outside the VCO, each as the density that its shaping takes. The pump is weighted by the time that
+    # the PFD holds each of its states in a reference cycle.
+    steady = 1 / FREF - overlap.both - overlap.up_only - overlap.down_only
+    pump = FREF * (overlap.both * at(supply["pump_on"], grid) + overlap.up_only * at(supply["pump_up"], grid)
+                   + overlap.down_only * at(supply["pump_down"], grid) + steady * at(supply["pump_off"], grid))
     def source(values, shaping):
         values = np.broadcast_to(values, grid.shape).copy()
         return (lambda f: np.interp(f, grid, values)), shaping
@@ -533,7 +679,14 @@ def random_jitter(corner, parameters, isf, tank, supply, pushing):
     loop_sources["filter resistors"] = source(fm_phase_noise(kvco, at(supply["filter"], grid), grid), "vco")
     rail = fm_phase_noise(pushing, at(supply["rail"], grid), grid)
     loop_sources["regulator and bias reference"] = source(rail, "vco")
-    loop_sources["ILFD, dividers and PFD"] = source(edge_noise_density(FEEDBACK_EDGE_JITTER, FREF), "ref")
+    # Feedback path: timing noise of each feedback edge as phase noise at the reference
+    reference_phase = (2 * np.pi * FREF) ** 2
+    loop_sources["ILFD"] = source(reference_phase * ring_timing(isf, ring, grid), "ref")
+    for name in ("dividers", "converter", "PFD and pump drivers"):
+        variance, frequencies, slow = feedback[name]
+        slow_here = np.interp(np.log(grid), np.log(frequencies), slow)
+        loop_sources[name] = source(edge_noise_density(math.sqrt(variance), FREF) + reference_phase * slow_here,
+                                    "ref")
     if REFERENCE_NOISE:
         loop_sources["reference"] = source(REFERENCE_NOISE, "ref")
     total, parts = jitter_rms(parameters, loop_sources, *BAND)
@@ -548,10 +701,15 @@ def random_jitter(corner, parameters, isf, tank, supply, pushing):
     print("random jitter: an estimate from impulse sensitivities and the .noise of each device at its bias points; "
           "ngspice's devices are silent in a transient")
     print("reference input: taken as noiseless (the reference source is not part of the macro)")
-    print(f"ILFD, dividers, converter and PFD: an allowance of {FEEDBACK_EDGE_JITTER * 1e12:.2f} ps rms of white "
-          f"timing noise on each feedback edge, not simulated")
+    print("ILFD: phase areas of charge kicks into the locked ring and the .noise of its devices at 12 points of "
+          "its cycle")
+    for name in ("dividers", "converter", "PFD and pump drivers"):
+        print(f"{name}: .noise of the devices at each timed crossing, {math.sqrt(feedback[name][0]) * 1e15:.1f} fs "
+              f"rms of white timing noise an edge")
     print(f"output buffer: its differential output noise over the {isf.clk_slope / 1e9:.1f} mV/ps crossing slope")
-    print(f"VCO pushing from vdd18 {pushing / 1e6:.1f} MHz/V; pump noise weighted by a {duty * 100:.1f}% duty")
+    print(f"VCO pushing from vdd18 {pushing / 1e6:.1f} MHz/V; pump noise weighted by the PFD's states: both on "
+          f"{overlap.both * 1e12:.0f} ps, up alone {overlap.up_only * 1e12:.0f} ps, dn alone "
+          f"{overlap.down_only * 1e12:.0f} ps a cycle")
     free = sum(vco.values())
     for offset in (100e3, 1e6, 10e6):
         value = float(np.interp(offset, grid, free))

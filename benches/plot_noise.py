@@ -1,6 +1,7 @@
 # Phase noise plot by source
 
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +13,21 @@ import numpy as np
 
 # Sources under this level everywhere are left off the plot
 FLOOR_DBC = -170
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def run_name():
+    """The commit that the run folder's bench ran on, as git reports the working tree now."""
+    git = ["git", "-C", str(ROOT)]
+    try:
+        commit = subprocess.run([*git, "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        changed = subprocess.run([*git, "status", "--porcelain", "--untracked-files=no", "benches", "model", "blocks"],
+                                 capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "outside a git checkout"
+    edits = " with uncommitted changes" if changed.stdout.strip() else ""
+    return f"commit {commit.stdout.strip()}{edits}"
 
 
 def main():
@@ -49,8 +65,8 @@ def main():
     axes.set_ylim(bottom=FLOOR_DBC)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=6.5, loc="lower left", ncol=2)
-    axes.set_title(sys.argv[3] if len(sys.argv) > 3 else "txclk phase noise by source, model bench, schematic",
-                   fontsize=9)
+    title = sys.argv[3] if len(sys.argv) > 3 else "txclk phase noise by source, jitter bench, schematic"
+    axes.set_title(f"{title}\nrun of {run_name()}", fontsize=9)
     figure.tight_layout()
     figure.savefig(sys.argv[2], metadata={"Software": "benches/plot_noise.py", "Source": str(found[0])})
     print(f"wrote {sys.argv[2]}")
