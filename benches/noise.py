@@ -53,10 +53,10 @@ REFERENCE_NOISE = 0.0
 # Charge kicks into the ILFD's first ring node once the tank has settled from its own kicks, one every five ring
 # cycles. The injection pulls the ring's phase back within two output edges, and 2 fC moves an edge by under 0.5 ps.
 RING_KICK_CHARGE = 2e-15
-RING_KICKS = 8
+RING_KICKS = 6
 RING_SPACING = 5
-RING_GAP = 1.5e-9
-RING_HARMONICS = 3
+RING_GAP = 1.0e-9
+RING_HARMONICS = 2
 RING_PERIOD = 3 / TARGET
 
 # Ring noise deck: the first stage's output node with the pair's emitters left to their tails, and the nodes
