@@ -250,3 +250,17 @@ in ``signoff/pending`` under the key named in the last column.
      - make builds a virtual environment in .venv from requirements.txt before any target that runs Python, and
        puts it first on the path of signoff's benches. .ci/run calls make test as it stands.
      - .ci/run on a clean clone.
+   * - R6
+     - The jitter bench took the pump's noise at the model's 150 ps up and dn overlap, while the PFD holds both for
+       315 to 600 ps, and it carried the ILFD, dividers, converter and PFD as an allowance of 0.3 ps rms on each
+       feedback edge instead of their device noise.
+     - misstates random_jitter
+     - The bench runs the PFD and pump with edges in phase at its corner and weights the pump's four steering states
+       by the time the PFD holds each. The ILFD takes the VCO's impulse-sensitivity method in its locked state: six
+       2 fC kicks into a ring node give its phase areas, and ``.noise`` at 12 points of its cycle the sources. Each
+       crossing that sets a feedback edge in the dividers, converter, PFD and pump drivers is timed in a run from
+       clean edges, and ``.noise`` of the devices on the node, held at that instant, over the node's admittance and
+       slope gives its timing noise (doc/model.md, doc/notes/jitter-feedback-path.md).
+     - jitter bench at tt, ss_hot and ff_cold on commit 76ca6d0 (schematic): up and dn overlap 439, 620 and 322 ps;
+       rj_ps 0.999, 1.174 and 0.812 ps rms, of which the feedback path carries 0.13, 0.22 and 0.09 ps; sij_ps 0.895,
+       0.879 and 1.063 ps peak.

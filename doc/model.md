@@ -145,12 +145,16 @@ over the last 50 cycles of a 125-cycle (0.25 us) run.
 The loop and model benches take Icp and Kvco from their own transistor runs at the corner, and R1, C1, C2, R3 and C3
 from one transient of the corner's own lpf netlist, four copies of it each driven to show one element.
 
-## Jitter estimate of the model bench
+## Jitter estimate of the jitter bench
 
-The model bench estimates random jitter (`rj_ps`) and supply-induced jitter (`sij_ps`) at the 12 GHz lock point
-of each corner, with the band, trim, vctrl, Kvco and Icp that calibration gives there (`benches/noise.py`). ngspice
-has no periodic noise analysis and its devices are silent in a transient, so `rj_ps` is an estimate from simulated
-impulse sensitivities and device noise. It is not a noise simulation.
+The jitter bench (`signoff sim signoff/txclk.toml jitter --corner CORNER`) estimates random jitter (`rj_ps`) and
+supply-induced jitter (`sij_ps`) at the 12 GHz lock point of each corner, with the band, trim, vctrl, Kvco and Icp
+that calibration gives there (`benches/noise.py` and `benches/edge_noise.py`). ngspice has no periodic noise analysis
+and its devices are silent in a transient, so `rj_ps` is an estimate from simulated impulse sensitivities and device
+noise. It is not a noise simulation, and every figure below is such an estimate.
+
+The reference input is taken as noiseless. The reference source is not part of the macro, so its own phase noise is
+not in `rj_ps`. Its path inside the macro, the PFD's reference buffer and flip-flop, is.
 
 ### VCO phase noise
 
@@ -163,7 +167,7 @@ tank, five for the tail node) gives the ISF in rad/C. The ISF of tank_n is that 
 The mean of the tail node's ISF carries the slow noise of the tail line, and it includes amplitude effects that
 last longer than the few cycles that the fit leaves after a kick. It is therefore taken from two further 2.5 ns runs
 with a steady 200 uA added to the tail node and taken from it, as 2 pi times the change of frequency over the change
-of current. At every corner the two differ in sign (see the figures below), so the slower effects dominate.
+of current. At every corner the two differ in sign, so the slower effects dominate.
 
 The kicked run also gives the node voltages at 12 points of the cycle before the first kick. A `.noise` deck, run with the
 default matrix solver because KLU breaks `.noise`, holds each device at each point and reads its short-circuit
@@ -187,21 +191,80 @@ The first term carries slow noise, flicker included, through the mean of the ISF
 The other two carry the white noise near f0 through every harmonic of the ISF. The varactor bias is a voltage on the
 varactor gates, so its density times Kvco^2 / f^2 is used instead.
 
+### ILFD
+
+The ILFD is an oscillator locked to the tank, and it takes the same method. After the tail node's kicks and a
+1 ns pause, the kicked run puts six kicks of 2 fC into the first ring node (xilfd.ring1_p), one every five ring
+cycles and each 1/6 of a ring cycle later than the one before. The injection pulls the ring's phase back within
+about two output edges, so a kick leaves no lasting step. What it leaves is an area under the phase response. The
+bench places each ILFD output edge in the tank's cycle, counting between the tank's own edges so that the tank's
+slow drift drops out, and sums the shifts of the three edges after a kick from the two before it. That sum times
+2 pi, over the charge, is the phase area A(x) in rad/A, and a Fourier series of two harmonics runs through the
+six values.
+
+Well inside the lock's bandwidth the ring's phase follows a current as a free-running oscillator would, with A(x) in
+place of h(x)/(j 2 pi f). The ring's in-band phase noise from one node is therefore the bracket of the formula above
+with A in place of h, and without the 1/(2 pi f)^2. The ring returns within a cycle or two, which puts the lock's
+bandwidth near 600 MHz or above, so its roll-off is left out below 100 MHz and the ILFD's share reads slightly high.
+
+A `.noise` deck holds the devices that touch ring1_p at 12 points of the ring's cycle, read from the three ring
+cycles before the first ring kick. ring1_p is held and its current read, the bases, collectors, tank, taps, vfine
+and bias line are held, both pairs' emitters are left to their tails, and the nodes that hang off ring1_p through
+capacitors and resistors (the load gate, the varactor and switch nodes) are held at DC only, through 1 MH. The three
+stages and two sides are alike, a sixth of a cycle apart, so the node's noise is counted six times. The ILFD's
+output phase over 2 pi 4 GHz is the timing noise of every feedback edge.
+
+### Dividers, converter and PFD
+
+A latch at its crossing has no stable operating point of its own, so the bench holds the devices instead. It times
+each crossing that sets a feedback edge and reads the node's noise there.
+
+- The dividers and converter run for 12 ns from a clean 4 GHz drive at the ILFD output's level and swing, read from
+  the kicked run, through 160 ohm (the ILFD's output coupling). The bias block feeds them, and the PFD's input
+  stage loads the converter. The run must give a feedback period within 1% of 2 ns.
+- The PFD and pump run for 6.6 ns with reference and feedback in phase, 60 ps edges through 50 ohm, the pump at the
+  lock point's code, its output held at the lock vctrl, and its bias 20 uA, as in the pfd bench.
+
+| Block | Timed crossings |
+|---|---|
+| dividers | each divider's preamplifier output (its latches' clock) and output |
+| converter | the differential amplifier, the first inverter's input and output, the second inverter and fb |
+| PFD and pump drivers | feedback path: the two input inverters, the set node, the flip-flop's output, the three inverters to dnb and the pump's out-side down gate (gdo); reference path: the two input inverters, the set node, the flip-flop's output, the two inverters to up and the out-side up gate (guo) |
+
+Each node is read at the latest crossing before the edge it leads to (the feedback edge, or the pump gate's turn-on).
+A `.noise` deck holds every device that touches the node with all its terminals at the run's voltages at that
+instant, reads the node's short-circuit noise current S(f), and an AC run of the same copy gives the node's
+admittance Y(f) with every other node held. With the crossing slope s, the node's conductance g (Y at 1 kHz), its
+capacitance C (from Y at 2 GHz), the white level S_w of S at 2 GHz and the window w, half the node's swing over its
+slope, one edge's white timing variance is
+
+    sigma^2 = min( S_w / (4 g C), S_w w / (2 C^2) ) / s^2
+
+This is the node's noise voltage over the slope, limited to what the white current can put on the node's
+capacitance in the time the node takes from the start of its swing to the crossing. Flicker above the white level
+moves the edge as a slow current would, by min(1/g, w/C)^2 (S(f) - S_w) / s^2 in s^2/Hz. The two nodes of a CML
+crossing add. Every crossing is independent, so the variances of a feedback edge add and enter the loop as white
+timing noise of 2 sigma^2 / fref (s^2/Hz), with the flicker on top, referred to the reference as (2 pi fref)^2 times
+that.
+
 ### Sources outside the VCO
 
 | Source | Taken from | Shaping |
 |---|---|---|
-| pump | `.noise` of the pump with the bias block at the lock vctrl, steered to the output (both sources on) for the 150 ps reset of each reference cycle and to the dump node for the rest | pump |
+| pump | `.noise` of the pump with the bias block at the lock vctrl in four states (both sources on the output, up alone, dn alone, both on the dump node), weighted by the time that the PFD holds each in a cycle in the bench's own PFD and pump run | pump |
 | filter resistors | `.noise` of vctrl with the pump's output open | vco, through Kvco |
 | regulator and bias reference | `.noise` of vdd18 from the regulator and bias block at the oscillators' running current | vco, through the VCO's pushing |
-| ILFD, dividers, converter and PFD | an allowance of 0.3 ps rms of white timing noise on every feedback edge, not simulated | ref |
+| ILFD | phase areas of the locked ring and `.noise` of its devices, as above | ref |
+| dividers, converter, PFD and pump drivers | `.noise` of the devices at each timed crossing, as above | ref |
 | output buffer | `.noise` of its differential output with balanced inputs, over the crossing slope of the kicked run | none, it follows the loop |
-| reference input | none, because the reference source is not part of the macro | ref |
+| reference input | none, taken as noiseless | ref |
 
-Each density is referred to the VCO phase by its shaping in `jitter_rms` and integrated from 10 kHz to 100 MHz.
-The bench prints each source's rms jitter and share of the variance, the free-running VCO at 0.1, 1 and 10 MHz,
-and `rj_ps`. It writes the output phase noise by source to phase_noise.csv in its run folder, which
-`benches/plot_noise.py` draws (`make noise CORNER=tt`).
+Each density is referred to the VCO phase by its shaping in `jitter_rms` and integrated from 10 kHz to 100 MHz. A
+feedback edge's timing reaches the output through N L/(1+L), so its noise is low-passed by the loop and multiplied
+by N in phase. The bench prints each crossing's slope, window and white timing noise, each block's white timing
+noise an edge, the PFD's overlap, each source's rms jitter and share of the variance, the free-running VCO at 0.1, 1
+and 10 MHz, and `rj_ps`. It writes the output phase noise by source to phase_noise.csv in its run folder, which
+`benches/plot_noise.py` draws (`make noise CORNER=tt`) with the commit of the run in its title.
 
 ### Supply-induced jitter
 
@@ -220,62 +283,80 @@ and `sij_ps` adds the three shares as peaks.
 
 ### Figures
 
-These figures come from the model bench (`signoff sim signoff/txclk.toml model --corner CORNER`) on the schematic,
-one run at each corner, at the 12 GHz lock point. The CPU time is that of the jitter estimate alone, on a shared
-host. The whole bench took 492, 469 and 527 s of simulator CPU at tt, ss_hot and ff_cold.
+These figures come from the jitter bench on the schematic, one run at each corner on commit 76ca6d0, at the 12 GHz
+lock point. Every random-jitter figure is an estimate from simulated sensitivities and device noise. The CPU time is
+that of the whole bench, calibration included, on the shared host with a load average near 8.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band, vctrl, local Kvco | 6, 0.497 V, 550 MHz/V | 1, 0.479 V, 597 MHz/V | 13, 0.615 V, 569 MHz/V |
-| mean ISF of the tail node, kicks and steady current | +0.94e11, -1.48e11 rad/C | +1.29e11, -2.33e11 rad/C | +0.85e11, -0.52e11 rad/C |
-| free-running VCO at 1 MHz | -84.8 dBc/Hz | -85.8 dBc/Hz | -92.9 dBc/Hz |
-| regulator and bias reference | 0.843 ps | 0.919 ps | 0.746 ps |
-| VCO tail and bias line | 0.438 ps | 0.572 ps | 0.156 ps |
-| pump | 0.170 ps | 0.187 ps | 0.157 ps |
-| VCO varactors | 0.094 ps | 0.122 ps | 0.077 ps |
-| VCO pair | 0.086 ps | 0.096 ps | 0.059 ps |
-| filter resistors | 0.062 ps | 0.080 ps | 0.051 ps |
-| ILFD, dividers and PFD (allowance) | 0.043 ps | 0.045 ps | 0.045 ps |
-| VCO coil loss | 0.041 ps | 0.050 ps | 0.032 ps |
+| band, vctrl, local Kvco, Icp | 6, 0.509 V, 585 MHz/V, 140.9 uA | 1, 0.488 V, 624 MHz/V, 124.0 uA | 13, 0.624 V, 575 MHz/V, 164.0 uA |
+| PFD with edges in phase: up, dn, both on | 443, 439, 439 ps | 625, 620, 620 ps | 324, 322, 322 ps |
+| white timing noise an edge: dividers, converter, PFD and pump drivers | 270, 273, 287 fs | 433, 482, 485 fs | 202, 166, 183 fs |
+| ILFD phase area for 2 fC, over the cycle | -440 to +1952 rad fs | -815 to +2380 rad fs | -214 to +1852 rad fs |
+| mean ISF of the tail node, kicks and steady current | +0.96e11, -1.44e11 rad/C | +1.33e11, -2.29e11 rad/C | +0.86e11, -0.47e11 rad/C |
+| free-running VCO at 1 MHz | -85.0 dBc/Hz | -85.9 dBc/Hz | -93.8 dBc/Hz |
+| regulator and bias reference | 0.837 ps (70.2%) | 0.918 ps (61.2%) | 0.749 ps (84.9%) |
+| VCO tail and bias line | 0.402 ps (16.2%) | 0.539 ps (21.1%) | 0.140 ps (3.0%) |
+| pump | 0.310 ps (9.6%) | 0.401 ps (11.7%) | 0.242 ps (8.9%) |
+| VCO varactors | 0.097 ps (0.9%) | 0.126 ps (1.1%) | 0.078 ps (0.9%) |
+| PFD and pump drivers | 0.089 ps (0.8%) | 0.148 ps (1.6%) | 0.060 ps (0.5%) |
+| VCO pair | 0.084 ps (0.7%) | 0.094 ps (0.6%) | 0.062 ps (0.6%) |
+| converter | 0.082 ps (0.7%) | 0.145 ps (1.5%) | 0.050 ps (0.4%) |
+| filter resistors | 0.064 ps (0.4%) | 0.082 ps (0.5%) | 0.052 ps (0.4%) |
+| dividers | 0.048 ps (0.2%) | 0.076 ps (0.4%) | 0.036 ps (0.2%) |
+| VCO coil loss | 0.041 ps (0.2%) | 0.050 ps (0.2%) | 0.032 ps (0.2%) |
 | VCO band switches | 0.015 ps | 0.012 ps | 0.012 ps |
 | output buffer | 0.009 ps | 0.009 ps | 0.008 ps |
-| rj_ps | 0.977 ps rms | 1.115 ps rms | 0.788 ps rms |
-| vdd18/vin at 10 MHz, at vin and 50 mV below | -28.9, -28.8 dB | -29.8, -29.4 dB | -27.5, -27.5 dB |
-| VCO pushing from vdd18 | -296 MHz/V | -306 MHz/V | -316 MHz/V |
-| VCO deviation, error transfer at 10 MHz | 532 kHz, 1.181 | 518 kHz, 1.187 | 663 kHz, 1.191 |
-| VCO, buffer and ILFD shares | 0.833, 0.001, 0.005 ps | 0.815, 0.001, 0.003 ps | 1.047, 0.000, 0.005 ps |
-| sij_ps | 0.838 ps peak | 0.819 ps peak | 1.053 ps peak |
-| CPU of the jitter estimate | 148 s | 146 s | 119 s |
+| ILFD | 0.007 ps | 0.008 ps | 0.006 ps |
+| rj_ps | 0.999 ps rms | 1.174 ps rms | 0.812 ps rms |
+| vdd18/vin at 10 MHz, at vin and 50 mV below | -28.9, -28.8 dB | -29.7, -29.3 dB | -27.6, -27.5 dB |
+| VCO pushing from vdd18 | -313 MHz/V | -321 MHz/V | -321 MHz/V |
+| VCO deviation, error transfer at 10 MHz | 563 kHz, 1.193 | 551 kHz, 1.197 | 668 kHz, 1.193 |
+| VCO, buffer and ILFD shares | 0.891, 0.000, 0.004 ps | 0.874, 0.001, 0.004 ps | 1.058, 0.002, 0.004 ps |
+| sij_ps | 0.895 ps peak | 0.879 ps peak | 1.063 ps peak |
+| CPU of the whole bench | 686 s | 704 s | 744 s |
 
-`rj_ps` meets its limit of 1.5 ps at every corner and its stretch target of 1.0 ps at tt and ff_cold. At ss_hot it
-is 1.115 ps, over the stretch target. `sij_ps` meets its limit of 1.0 ps at tt and ss_hot, misses it at ff_cold, and
-misses the stretch target of 0.5 ps at every corner. The VCO's pushing from vdd18 sets both (see
-doc/notes/vco-pushing-jitter.md). In `rj_ps` the regulator's output noise carries 68 to 90% of the variance. At
-100 kHz and tt, 88% of that noise comes from the core amplifier of the bandgap in the bias block, through the
-regulator's reference. The VCO's tail line comes next, because the tail mirrors its 20 uA reference 200 times.
+The figures in brackets are each source's share of the variance. `rj_ps` meets its limit of 1.5 ps at every corner
+and its stretch target of 1.0 ps at tt and ff_cold. At ss_hot it is 1.174 ps, over the stretch target. The feedback
+path (ILFD, dividers, converter, PFD and pump drivers) carries 0.13, 0.22 and 0.09 ps. The allowance that it replaced
+gave 0.044 ps at tt, and with the model's 150 ps overlap the pump gave 0.173 ps there instead of 0.310 ps (jitter
+bench at tt on commit a615065, where `rj_ps` read 0.958 ps). Among the crossings the slowest edges carry the most:
+the converter's first inverter (234 fs at tt), the dividers' outputs (124 to 188 fs) and the PFD's flip-flop outputs
+(116 fs each).
+
+`sij_ps` meets its limit of 1.0 ps at tt and ss_hot, misses it at ff_cold with 1.063 ps, and misses the stretch
+target of 0.5 ps at every corner. The VCO's pushing from vdd18 sets both (see doc/notes/vco-pushing-jitter.md). In
+`rj_ps` the regulator's output noise carries the largest share at every corner. The VCO's tail line comes next at tt
+and ss_hot, because the tail mirrors its 20 uA reference 200 times, and the pump comes next at ff_cold.
 
 ![Phase noise by source at tt](phase_noise_tt.png)
 
-The plot shows L(f) at the output by source at tt, drawn by `benches/plot_noise.py` from the run above. The dashed
-curve is the free-running VCO from its own devices. Below about 15 kHz the pump leads. The regulator and the VCO's
-tail line lead from there to 4 MHz, the pump, the VCO's pair and its varactors are level near 10 MHz, and beyond
-20 MHz the pair leads.
+The plot shows L(f) at the output by source at tt, drawn by `benches/plot_noise.py` from the tt run above, whose
+commit its title names. The dashed curve is the free-running VCO from its own devices. Below about 22 kHz the pump
+leads, with the PFD and pump drivers third. The regulator leads from there to 0.9 MHz and the VCO's tail line to
+2 MHz, the pump again from 2 to 24 MHz, and beyond that the VCO's pair.
 
 ### Limits of the estimate
 
-- The ILFD, dividers, converter and PFD carry an allowance, because their latches have no stable balanced point at
-  which `.noise` could bias them.
 - Sources are taken as uncorrelated. The bias block feeds both the regulator's reference and the VCO's tail line.
 - The pushing is static. The decoupling of the varactor tap (corner near 25 MHz) passes about 0.93 of it at
   10 MHz, so the VCO's share of `sij_ps` reads slightly high.
-- Kvco is the model bench's, read from 2.5 ns oscillator runs with vctrl held through the filter. The whole deck's
-  lock-point run, with the oscillators in their running state, reads about 0.77 of it at tt (450 against
-  584 MHz/V), so the varactor bias and filter terms may read high.
-- The ISF holds the amplitude-to-phase conversion that settles within about four cycles of a kick. Slower
+- Kvco is the bench's, read from 2.5 ns oscillator runs with vctrl held through the filter. The whole deck's
+  lock-point run, with the oscillators in their running state, reads about 0.83 of it at tt (483 against
+  585 MHz/V), so the varactor bias and filter terms may read high.
+- The VCO's ISF holds the amplitude-to-phase conversion that settles within about four cycles of a kick. Slower
   conversion through the bias networks is left out.
 - The kicks are small enough to be linear. The kicked run at tt repeated by hand with 5 fC kicks gave an rms ISF
   within 0.2% (tank) and 1.3% (tail node) of the 10 fC run. Their means are not resolved (for the tail node 1.42e11
   against 0.94e11 rad/C), which is why the tail node's mean comes from the steady current.
+- The crossing estimate holds every neighbour of a timed node, so a latch's regeneration and a differential pair's
+  tail are left out. The pair's devices then put their whole noise into the node, which reads high, and the noise is
+  read only at the crossing that sets the edge. The master latches of the dividers, which settle before the slave
+  tracks them, are not timed.
+- The dividers and converter run from a clean sine, so the ILFD's own edge shape is not theirs, and the PFD and
+  pump run with an ideal 20 uA bias and the pump's output held.
+- The ring's noise deck reads ring1_p alone and counts it six times. Correlation between the two sides of the
+  ring's tail current is left out, which reads high.
 
 ## Limitations
 
