@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # The kit's PCells need KLayout's own Python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: test pytest signoff pending layout extraction layout-plot loop cycles noise bench logic flow pump-offset corners-loop corners-cycles plots clean
+.PHONY: test pytest signoff pending layout extraction layout-plot loop cycles noise bench logic tables flow pump-offset corners-loop corners-cycles plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -93,6 +93,12 @@ cycles: $(VENV)/.installed
 # Calibration logic: cocotb cases around the analog model, and the reset test
 logic: $(VENV)/.installed
 	signoff sim signoff/txclk.toml logic
+
+# Logic bench's tables: the locktime bench at every corner, a core each, then its tables into tb/tables. The
+# bench's own verdict is left aside because lock_time is not met yet; a corner that wrote no tables fails the copy.
+tables: $(VENV)/.installed
+	-signoff sim signoff/txclk.toml locktime --corner tt,ss_hot,ff_cold -j 3 --out build/tables
+	$(PYTHON) tb/tables.py build/tables
 
 # Calibration logic through the stock OpenROAD flow, slack at both Liberty corners. Outside CI for now, because
 # its detailed routing takes about half an hour

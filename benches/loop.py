@@ -295,11 +295,23 @@ def jitter_run(corner):
 def locktime_run(corner):
     """The regulator's cold start on transistors, then the logic's calibration and lock around the model.
 
-    The logic runs on the ring and band tables in tb/tables, which come from a recorded signoff run, not from
-    this one."""
+    The logic runs on ring and band tables made in this run from the corner's netlists (tb/tables.py): the ring at
+    the codes that the trim search visits and the VCO at the bands and vctrl points that the band search and the
+    vwin rule can reach, with every other code and point fitted."""
+    from tb.tables import TableError, bench_tables
+
+    begin = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     start = rail_start(corner)
-    calibration = lock_time_us(corner.name)
+    try:
+        tables = bench_tables(corner, corner.folder / "tables")
+    except TableError as error:
+        raise SimulationError(f"tables: {error}") from None
+    simulated = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begin
+    calibration = lock_time_us(corner.name, tables.parent)
     print(f"cold start {start * 1e6:.3f} us to pgood, then {calibration:.3f} us of calibration and lock in the logic",
+          flush=True)
+    print(f"{simulated:.0f} s of simulator CPU, "
+          f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begin - simulated:.0f} s in the logic's runs",
           flush=True)
     print(f"lock_time_us = {start * 1e6 + calibration:.3f}")
 

@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 TABLES = Path(__file__).resolve().parent / "tables"
+# A bench that made its own tables names their folder here
+TABLES_FOLDER = "LOGIC_TABLES"
 
 VMID = 0.575
 # Fine trim DAC with the ILFD's varactors on it, worst over codes and corners (small-signal impedance of vfine)
@@ -53,7 +55,8 @@ class Tables:
     lock_high: float
 
     @classmethod
-    def read(cls, corner, folder=TABLES):
+    def read(cls, corner, folder=None):
+        folder = Path(folder or os.environ.get(TABLES_FOLDER) or TABLES)
         ring = np.zeros(128)
         vco = {}
         lock = {}
