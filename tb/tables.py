@@ -354,8 +354,8 @@ def install(run, out=TABLES, root=ROOT):
         found, _ = read_digest(source)
         if found != current:
             raise TableError(f"{source} came from other blocks than these (digest {found[:12]}, now {current[:12]})")
-        text = source.read_text().replace("from the locktime bench's own runs", "from the locktime bench's runs "
-                                          "of make tables", 1)
+        text = source.read_text().replace("tb/tables.py from the locktime bench's own runs", "tb/tables.py (make "
+                                          "tables) from the locktime bench's runs on the blocks of the digest below", 1)
         (out / f"{corner}.csv").write_text(text)
         print(f"{corner}: {source} -> {out / f'{corner}.csv'}", flush=True)
 
