@@ -139,59 +139,96 @@ near half their target at ss_hot, so a coarse window is judged only at the faste
 
 The logic bench (`make logic`, or the bench logic in signoff/txclk.toml) runs the cocotb cases in tb/ on Icarus
 around a model of the analog part, then the reset test. The model takes the ring's free-running frequency at every
-trim code, each band's frequency at 0.30, 0.575 and 0.85 V and the ILFD's lock range from tables in tb/tables/, which
-tb/tables.py writes from the vco and ilfd benches of the signoff run of commit ac96064 (schematic, all three corners).
-The ilfd bench gives the ring at nine codes a corner, so the tables take every code from a five-term fit of the ring's
-period to those codes (fit within 0.7% at tt and ss_hot and 1.1% at ff_cold). The ILFD is locked when the VCO lies
-within the lock range of three times the ring (at least 10% each way, where the ilfd bench's search stops). The DAC
-settles with 113 ns, its worst measured time constant. The loop runs a reference cycle at a time on the filter's equations from the loop model
+trim code, each band's frequency at 0.30, 0.575 and 0.85 V and the ILFD's lock range from the tables below. The ILFD
+is locked when the VCO lies within the lock range of three times the ring. The DAC settles with 113 ns, its worst
+measured time constant. The loop runs a reference cycle at a time on the filter's equations from the loop model
 (model/loop.py), with the pump current from icp and a PFD that slips a cycle rather than hold more than a period of
 error.
 
+### Tables of the analog model
+
+tb/tables.py makes the tables at a corner from short runs of the oscillator deck of benches/calibrate.py (bias block,
+regulator, VCO with its coil and buffer, ILFD, first divider and loop filter, schematic), and runs only what the
+logic's searches reach for 11.75, 12.0 and 12.25 GHz:
+
+| Quantity | Run | Fitted |
+|---|---|---|
+| Ring, trim codes 0 to 127 | 5 ns runs with the VCO off at codes 0, 32, 64, 96 and 127, at the middle of the coarse step that holds 4.0 GHz, and at the code nearest each target's ring (3.917, 4.0 and 4.083 GHz) by the fit, repeated until the fit asks for no new code | every other code, from a five-term fit of the period (constant, each coarse bit, the fine code to second order) |
+| VCO at vmid | 2.5 ns runs with the filter preset to vmid, in every band that the band search can probe for a target, followed both ways where a band lies from 0.7% below to 1.2% above the target (two 400 ns counts against 200) | the other bands |
+| VCO at 0.30 and 0.85 V | 2.5 ns runs with the pump's side of the filter held, in every band in which the logic can release the loop (the search's end bands and the vwin rule's steps from them, followed both ways within 10 mV of a threshold), on each side of vmid that vctrl crosses, and both sides of one end band for 12.0 GHz | the other points, from a seven-term fit of 1/f^2 (constant, each band bit, the varactor at 0.30 and at 0.85 V, which is the same device in every band) |
+| ILFD lock range | not run | 0.90 to 1.10 of three times the ring, where the ilfd bench's search stops at every corner |
+
+Each VCO run is made with the trim at the code nearest 4.0 GHz. Between the three points of a band the model takes a
+quadratic, and beyond 0.30 and 0.85 V a straight line. Every table lists in its header what was run and the fits'
+residuals, and in its `measured` column the run value of each run code or point.
+
+The locktime bench makes its own tables at its corner and runs the logic on them (below). The logic bench reads the
+committed tables in tb/tables/, which are those of the locktime bench at each corner. You regenerate them after any
+change to the blocks with
+
+```
+make tables
+```
+
+which runs the locktime bench at tt, ss_hot and ff_cold on three cores (about 10 minutes of CPU each) and copies each
+corner's tables into tb/tables/. Each table carries the sha256 digest of the block files that its runs simulate
+(blocks/bias.sp, div2.sp, ilfd.sp, ldo.sp, lpf.sp, outbuf.sp, tankcoil.sp and vco.sp), and
+tests/test_logic_tables.py fails when those files differ from it.
+
+### Cases
+
 The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL as committed with this
-page (model around the logic, tables from the schematic runs):
+page and on the committed tables (logic bench on this branch, model around the logic, tables from the schematic):
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
-| normal_tt | tt | normal calibration at tt | pass | 15.711 |
-| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 21.303 |
-| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 15.855 |
-| vin_late | tt | pgood 100 us after reset (M1) | pass | 15.711 |
+| normal_tt | tt | normal calibration at tt | pass | 16.255 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 11.568 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 14.951 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 16.255 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
-| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 15.521 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 18.639 |
+| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 13.467 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 16.212 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
-| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 14.360 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 13.473 |
-| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 19.027 |
-| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 15.711 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 16.712 |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 15.719 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 14.654 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 13.330 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 16.255 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 13.177 |
 | first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss | none |
-| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 15.855 |
-| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 14.055 |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 14.951 |
+| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | fail | none |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
 
 Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more.
 A failing case must set the fail flag (or no_fb) without ever asserting lock. The highest ring frequency that the
-trim search visits is 4.361 GHz at ff_cold (divider limit 6.0 GHz) and 4.178 GHz at ss_hot with a 510.4 MHz
-reference (limit 4.3 GHz, 2.8% below it). first_probe_narrow is a listed miss (tb/misses.txt), which the bench prints
-and does not count.
-
-| Corner | lock_time_us, worst of 11.75, 12.0 and 12.25 GHz |
-|---|---|
-| tt | 19.752 |
-| ss_hot | 21.303 |
-| ff_cold | 19.048 |
-
-With the regulator's start-up added they are over the 20 us limit (doc/notes/logic-lock-time.md).
+trim search visits is 4.229 GHz at ff_cold (divider limit 6.0 GHz). At ss_hot the coarse search counts code 96,
+which runs at 4.351 GHz there (a run code of the ss_hot table), above the dividers' 4.3 GHz. In dividers_ss_hot the
+search then reaches 6.085 GHz (code 127), ends with trim_end on each attempt and sets fail after three restarts, so
+the case fails (failed_tests = 1, doc/notes/logic-divider-limit-ss-hot.md). first_probe_narrow is a listed miss
+(tb/misses.txt), which the bench prints and does not count.
 
 The reset test drives every input with X, and then with values from a fixed seed, during and after reset, and counts
 the outputs that hold an X or a Z (unknown_outputs = 0). It first checks that it sees the unknown outputs before any
 reset.
 
-`tb/locktime.py` gives `lock_time_us(corner)`, the worst time from pgood to lock over 11.75, 12.0 and 12.25 GHz at a
-corner's tables. The model bench adds the regulator's start-up to it.
+### Lock time
+
+`tb/locktime.py` gives `lock_time_us(corner, tables)`, the worst time from pgood to lock over 11.75, 12.0 and
+12.25 GHz on a corner's tables. The locktime bench (`signoff sim signoff/txclk.toml locktime --corner tt`) runs the
+regulator's cold start on transistors, makes its own tables at its corner as described above, runs the logic on
+them and adds the two:
+
+| Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
+|---|---|---|---|---|
+| tt | 9.227 | 13.796, 16.255, 12.362 | 25.482 | 629 |
+| ss_hot | 12.227 | 19.179, 11.568, 11.249 | 31.406 | 504 |
+| ff_cold | 7.581 | 15.347, 14.951, 10.795 | 22.928 | 776 |
+
+These come from the locktime bench on this branch at each corner (cold start and tables from the schematic, lock
+from the model around the logic). The CPU column is that of ngspice and Icarus as the bench prints it. Every corner is
+over the 20 us limit (doc/notes/logic-lock-time.md).
 
 ## Codes picked on transistors
 

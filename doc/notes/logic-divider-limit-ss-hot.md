@@ -1,0 +1,21 @@
+# Coarse trim code 96 above the dividers' limit at ss_hot
+
+## Failure
+
+On the tables that the locktime bench makes from its own runs, the logic bench's case dividers_ss_hot fails. Its
+dividers drop cycles above 4.3 GHz at ss_hot, with a 510.4 MHz reference. The coarse search counts code 96, which
+runs at 4.351 GHz at ss_hot (run code of the ss_hot table, locktime bench on this branch, schematic). The search then
+reaches 6.085 GHz at code 127, ends with trim_end on each attempt and sets fail after three restarts (flags 0x44,
+logic bench on this branch, model around the logic). On the tables of commit ac96064, code 96 read 3.41 GHz at
+ss_hot and the case passed with its highest ring at 4.178 GHz.
+
+## Cause
+
+The ILFD's fixed ring capacitor went from 85 to 60 fF a side so that the drawn ring reaches 4 GHz at ss_hot, and its
+bias gained a PTAT share. The schematic's ring at ss_hot now runs at 3.41 GHz at code 64 and 4.35 GHz at code 96, so
+the coarse search's fastest code lies above what the dividers count at ss_hot.
+
+## Fix
+
+Not fixed. The coarse codes, the coarse search's order or a faster first CML divider must keep every code that the
+search counts below the dividers' limit at ss_hot (pending row review-s2).
