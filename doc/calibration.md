@@ -159,7 +159,8 @@ logic's searches reach for 11.75, 12.0 and 12.25 GHz:
 | ILFD lock range | not run | 0.90 to 1.10 of three times the ring, where the ilfd bench's search stops at every corner |
 
 Each VCO run is made with the trim at the code nearest 4.0 GHz. Between the three points of a band the model takes a
-quadratic, and beyond 0.30 and 0.85 V a straight line. Every table lists in its header what was run and the fits'
+quadratic, beyond 0.30 and 0.85 V a straight line, and between two trim codes, while the fine DAC settles, a straight
+line. Every table lists in its header what was run and the fits'
 residuals, and in its `measured` column the run value of each run code or point.
 
 The locktime bench makes its own tables at its corner and runs the logic on them (below). The logic bench reads the

@@ -11,9 +11,10 @@ ss_hot and the case passed with its highest ring at 4.178 GHz.
 
 ## Cause
 
-The ILFD's fixed ring capacitor went from 85 to 60 fF a side so that the drawn ring reaches 4 GHz at ss_hot, and its
-bias gained a PTAT share. The schematic's ring at ss_hot now runs at 3.41 GHz at code 64 and 4.35 GHz at code 96, so
-the coarse search's fastest code lies above what the dividers count at ss_hot.
+Since commit ac96064 the ILFD's fixed ring capacitor went from 85 to 60 fF a side, so that the drawn ring reaches
+4 GHz at ss_hot, and its bias gained a PTAT share. The schematic's ring at ss_hot now runs at 3.41 GHz at code 64 and
+4.35 GHz at code 96, so the coarse search's fastest code lies above what the dividers count at ss_hot. Which of the
+two changes moved it most has not been run apart.
 
 ## Fix
 
