@@ -77,7 +77,8 @@ def ring_basis(codes):
 
 
 def fit_ring(ring):
-    """Ring frequency at all 128 codes from a fit of the period to the measured codes, and the worst residual."""
+    """Ring frequency at all 128 codes from a fit of the period to the run codes, held to them, and the fit's worst
+    residual before it is held."""
     codes = sorted(ring)
     if len(codes) < 6:
         raise TableError(f"only {len(codes)} ring points, too few for the five-term fit")
@@ -88,7 +89,22 @@ def fit_ring(ring):
     terms, *_ = np.linalg.lstsq(basis, periods, rcond=None)
     fitted = 1 / (ring_basis(np.arange(128)) @ terms)
     residual = max(abs(fitted[code] / ring[code] - 1) for code in codes)
-    return fitted, residual
+    return hold_to_runs(fitted, ring), residual
+
+
+def hold_to_runs(fitted, ring):
+    """The fit held to the run value at each run code, its ratio to the fit interpolated linearly between the run
+    codes of a coarse step and held beyond them."""
+    held = fitted.copy()
+    for step in range(4):
+        codes = [code for code in sorted(ring) if code >> 5 == step]
+        if not codes:
+            continue
+        span = np.arange(step * 32, step * 32 + 32)
+        held[span] = fitted[span] * np.interp(span, codes, [ring[code] / fitted[code] for code in codes])
+        if np.any(np.diff(held[span]) <= 0):
+            raise TableError(f"the ring held to its run codes does not rise with the fine code in coarse step {step}")
+    return held
 
 
 def ring_points(measure, targets=TARGETS):
@@ -302,7 +318,8 @@ def describe(table):
 
     return [
         f"ring run at {len(codes)} codes ({' '.join(map(str, codes))}); the other {128 - len(codes)} codes from a "
-        f"five-term fit of the period, within {table.ring_residual * 100:.2f}% at the run codes",
+        f"five-term fit of the period (within {table.ring_residual * 100:.2f}% at the run codes), held to the run "
+        f"codes by its ratio to them, interpolated between the run codes of a coarse step",
         f"VCO run with the trim at code {table.trim}: at vmid (preset) in bands {bands(VMID)}, at 0.30 V in bands "
         f"{bands(POINTS[0])}, at 0.85 V in bands {bands(POINTS[2])}; the other {48 - len(table.vco)} of 48 points "
         f"from a seven-term fit of 1/f^2, within {table.vco_residual * 100:.3f}% at the run points; the band search "

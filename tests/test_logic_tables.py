@@ -60,6 +60,18 @@ def test_ring_runs_the_code_nearest_each_target():
     assert trim == int(np.argmin(np.abs(truth - 4.0e9)))
 
 
+def test_fit_is_held_to_the_run_codes():
+    print("fitting a ring whose fine slope the five terms miss")
+    counter = Counter(lambda code: ring_model(code) * (1 + 0.01 * (code & 31) / 31 * ((code >> 5) - 1.5)))
+    ring, _ = ring_points(counter)
+    held, residual = fit_ring(ring)
+    assert residual > 1e-3
+    for code, hertz in ring.items():
+        assert held[code] == pytest.approx(hertz, rel=1e-12)
+    for step in range(4):
+        assert np.all(np.diff(held[step * 32:step * 32 + 32]) > 0)
+
+
 def test_too_few_ring_codes_are_an_error():
     with pytest.raises(TableError):
         fit_ring({code: ring_model(code) for code in (0, 32, 64, 96, 127)})
