@@ -255,11 +255,11 @@ in ``signoff/pending`` under the key named in the last column.
        signoff run of commit ac96064, so code 64 read 3.84 GHz at tt where the ring now runs at 4.29 GHz (2.73
        against 3.41 GHz at ss_hot).
      - misstates lock_time
-     - The locktime bench makes its tables at its corner from the corner's netlists (tb/tables.py): the ring at 10
-       to 13 codes and the VCO at the bands and vctrl points that the logic's searches reach for 11.75, 12.0 and
+     - The locktime bench makes its tables at its corner from the corner's netlists (tb/tables.py): the ring at ten
+       codes and the VCO at the bands and vctrl points that the logic's searches reach for 11.75, 12.0 and
        12.25 GHz, each fitted at the rest. The committed tables of the logic bench come from the same runs (make
        tables) and carry the digest of the blocks they simulate (doc/notes/logic-tables-stale.md).
-     - locktime bench at tt, ss_hot and ff_cold on this branch: lock_time_us 25.482, 31.406 and 22.928 us (schematic
+     - locktime bench at tt, ss_hot and ff_cold on this branch: lock_time_us 25.434, 31.439 and 23.901 us (schematic
        for the cold start and the tables, model around the logic). tests/test_logic_tables.py fails when blocks/
        differ from the committed tables' digest. The logic bench on the new tables gives failed_tests = 1
        (dividers_ss_hot, doc/notes/logic-divider-limit-ss-hot.md) and unknown_outputs = 0.

@@ -153,7 +153,7 @@ logic's searches reach for 11.75, 12.0 and 12.25 GHz:
 
 | Quantity | Run | Fitted |
 |---|---|---|
-| Ring, trim codes 0 to 127 | 5 ns runs with the VCO off at codes 0, 32, 64, 96 and 127, at the middle of the coarse step that holds 4.0 GHz, and at the code nearest each target's ring (3.917, 4.0 and 4.083 GHz) by the fit, repeated until the fit asks for no new code | every other code, from a five-term fit of the period (constant, each coarse bit, the fine code to second order) |
+| Ring, trim codes 0 to 127 | 5 ns runs with the VCO off at codes 0, 32, 64, 96 and 127, at the middle of the coarse step that holds 4.0 GHz, and at the code nearest each target's ring (3.917, 4.0 and 4.083 GHz) by the fit, repeated until the fit asks for no new code | every other code, from a five-term fit of the period (constant, each coarse bit, the fine code to second order), held to the run codes by its ratio to them, interpolated between the run codes of each coarse step |
 | VCO at vmid | 2.5 ns runs with the filter preset to vmid, in every band that the band search can probe for a target, followed both ways where a band lies from 0.7% below to 1.2% above the target (two 400 ns counts against 200) | the other bands |
 | VCO at 0.30 and 0.85 V | 2.5 ns runs with the pump's side of the filter held, in every band in which the logic can release the loop (the search's end bands and the vwin rule's steps from them, followed both ways within 10 mV of a threshold), on each side of vmid that vctrl crosses, and both sides of one end band for 12.0 GHz | the other points, from a seven-term fit of 1/f^2 (constant, each band bit, the varactor at 0.30 and at 0.85 V, which is the same device in every band) |
 | ILFD lock range | not run | 0.90 to 1.10 of three times the ring, where the ilfd bench's search stops at every corner |
@@ -183,30 +183,30 @@ page and on the committed tables (logic bench on this branch, model around the l
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
-| normal_tt | tt | normal calibration at tt | pass | 16.255 |
-| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 11.568 |
-| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 14.951 |
-| vin_late | tt | pgood 100 us after reset (M1) | pass | 16.255 |
+| normal_tt | tt | normal calibration at tt | pass | 16.207 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 11.656 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 14.887 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 16.207 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
 | trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 13.467 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 16.212 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 16.221 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
-| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 15.719 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 14.654 |
-| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 13.330 |
-| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 16.255 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 13.177 |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 15.720 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 14.855 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 13.322 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 16.207 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 15.199 |
 | first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss | none |
-| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 14.951 |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 14.887 |
 | dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | fail | none |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
 
 Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more.
 A failing case must set the fail flag (or no_fb) without ever asserting lock. The highest ring frequency that the
-trim search visits is 4.229 GHz at ff_cold (divider limit 6.0 GHz). At ss_hot the coarse search counts code 96,
+trim search visits is 4.239 GHz at ff_cold (divider limit 6.0 GHz). At ss_hot the coarse search counts code 96,
 which runs at 4.351 GHz there (a run code of the ss_hot table), above the dividers' 4.3 GHz. In dividers_ss_hot the
-search then reaches 6.085 GHz (code 127), ends with trim_end on each attempt and sets fail after three restarts, so
+search then reaches 6.067 GHz (code 127), ends with trim_end on each attempt and sets fail after three restarts, so
 the case fails (failed_tests = 1, doc/notes/logic-divider-limit-ss-hot.md). first_probe_narrow is a listed miss
 (tb/misses.txt), which the bench prints and does not count.
 
@@ -223,9 +223,9 @@ them and adds the two:
 
 | Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
 |---|---|---|---|---|
-| tt | 9.227 | 13.796, 16.255, 12.362 | 25.482 | 629 |
-| ss_hot | 12.227 | 19.179, 11.568, 11.249 | 31.406 | 504 |
-| ff_cold | 7.581 | 15.347, 14.951, 10.795 | 22.928 | 776 |
+| tt | 9.227 | 13.755, 16.207, 15.747 | 25.434 | 595 |
+| ss_hot | 12.227 | 19.211, 11.656, 13.270 | 31.439 | 481 |
+| ff_cold | 7.581 | 16.319, 14.887, 15.120 | 23.901 | 691 |
 
 These come from the locktime bench on this branch at each corner (cold start and tables from the schematic, lock
 from the model around the logic). The CPU column is that of ngspice and Icarus as the bench prints it. Every corner is

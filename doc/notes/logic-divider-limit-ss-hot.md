@@ -5,7 +5,7 @@
 On the tables that the locktime bench makes from its own runs, the logic bench's case dividers_ss_hot fails. Its
 dividers drop cycles above 4.3 GHz at ss_hot, with a 510.4 MHz reference. The coarse search counts code 96, which
 runs at 4.351 GHz at ss_hot (run code of the ss_hot table, locktime bench on this branch, schematic). The search then
-reaches 6.085 GHz at code 127, ends with trim_end on each attempt and sets fail after three restarts (flags 0x44,
+reaches 6.067 GHz at code 127, ends with trim_end on each attempt and sets fail after three restarts (flags 0x44,
 logic bench on this branch, model around the logic). On the tables of commit ac96064, code 96 read 3.41 GHz at
 ss_hot and the case passed with its highest ring at 4.178 GHz.
 

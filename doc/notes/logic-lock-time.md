@@ -26,6 +26,6 @@ model around the logic). The regulator's start-up comes in front of this.
 
 Those figures came from the tables of the signoff run of commit ac96064, whose ring no longer matches the ILFD
 (logic-tables-stale.md). On the tables that the locktime bench makes from its own runs, the time from pgood to lock is
-16.255, 19.179 and 15.347 us at tt, ss_hot and ff_cold, and with the cold start lock_time_us is 25.482, 31.406 and
-22.928 us (locktime bench on this branch, schematic for the cold start and the tables, model around the logic).
+16.207, 19.211 and 16.319 us at tt, ss_hot and ff_cold, and with the cold start lock_time_us is 25.434, 31.439 and
+23.901 us (locktime bench on this branch, schematic for the cold start and the tables, model around the logic).
 doc/calibration.md gives each target's time.

@@ -21,9 +21,17 @@ searches reach for 11.75, 12.0 and 12.25 GHz and fits the rest. The committed ta
 tables of those runs at each corner (`make tables`), each with the sha256 digest of the block files that its runs
 simulate, and a pytest fails when the blocks differ from it. doc/calibration.md describes the tables.
 
-Attempts, locktime bench at tt (schematic, this branch):
+Attempts, locktime bench on this branch (schematic for the cold start and the tables, model around the logic). CPU
+is that of ngspice and Icarus as the bench prints it.
 
-| Attempt | Ring runs | VCO runs | CPU | Result |
-|---|---|---|---|---|
-| Ring by the trim search for each target and the coarse anchors, VCO at three points in every band that the band search can release, bands followed both ways within 1.25% | 15 | not reached | 286 s | stopped at the bench's 5 minutes before the first VCO run |
-| Ring at the anchors and the codes nearest each target, fitted again until no new code; VCO at vmid in every probed band and on the side of vmid that vctrl crosses in every released band, bands followed both ways from 0.7% below to 1.2% above the target | 10 | 17 | 593 s | lock_time_us 25.482 (9.227 us to pgood, 16.255 us to lock) |
+| Attempt | Corner | Ring runs | VCO runs | CPU | lock_time_us |
+|---|---|---|---|---|---|
+| Ring by the trim search for each target and the coarse anchors; VCO at three points in every band in which the loop can be released, bands followed both ways within 1.25% of the target | tt | 15 | none | 286 s of the run | none, stopped at the bench's 5 minutes before the first VCO run |
+| Ring at the anchors and at the codes nearest each target by the five-term fit, fitted again until no new code; VCO at vmid in every probed band and on the side of vmid that vctrl crosses in every released band, bands followed both ways from 0.7% below to 1.2% above the target | tt | 10 | 17 | 629 s | 25.482 |
+| As above | ss_hot | 10 | 10 | 504 s | 31.406 |
+| As above | ff_cold | 13 | 18 | 776 s | 22.928 |
+| As above, with the fit held to the run codes, so that the nearest code is found in fewer runs and the table equals each run code's value (fit residual up to 0.95% before) | tt | 10 | 17 | 595 s | 25.434 |
+| As above | ss_hot | 10 | 10 | 481 s | 31.439 |
+| As above | ff_cold | 10 | 18 | 691 s | 23.901 |
+
+The committed tables come from the last three runs.
