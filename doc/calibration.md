@@ -160,8 +160,8 @@ logic's searches reach for 11.75, 12.0 and 12.25 GHz:
 
 Each VCO run is made with the trim at the code nearest 4.0 GHz. Between the three points of a band the model takes a
 quadratic, beyond 0.30 and 0.85 V a straight line, and between two trim codes, while the fine DAC settles, a straight
-line. Every table lists in its header what was run and the fits'
-residuals, and in its `measured` column the run value of each run code or point.
+line. Every table lists in its header what was run and the fits' residuals, and in its `measured` column the run
+value of each run code or point.
 
 The locktime bench makes its own tables at its corner and runs the logic on them (below). The logic bench reads the
 committed tables in tb/tables/, which are those of the locktime bench at each corner. You regenerate them after any
@@ -171,10 +171,11 @@ change to the blocks with
 make tables
 ```
 
-which runs the locktime bench at tt, ss_hot and ff_cold on three cores (about 10 minutes of CPU each) and copies each
+which runs the locktime bench at tt, ss_hot and ff_cold on three cores (8 to 12 minutes of CPU each) and copies each
 corner's tables into tb/tables/. Each table carries the sha256 digest of the block files that its runs simulate
 (blocks/bias.sp, div2.sp, ilfd.sp, ldo.sp, lpf.sp, outbuf.sp, tankcoil.sp and vco.sp), and
-tests/test_logic_tables.py fails when those files differ from it.
+tests/test_logic_tables.py fails when those files differ from it. The committed tables were made on this branch by
+the same two commands, with the three corners run one after another on one core (`-j 1`).
 
 ### Cases
 
