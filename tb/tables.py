@@ -264,7 +264,6 @@ def vco_points(measure, targets=TARGETS):
     for band in (0, 15):
         if full_rank():
             break
-        probed.add(band)
         probe(band, VMID)
     if not full_rank():
         raise TableError(f"the VCO points {sorted(points)} do not fix all seven terms")
