@@ -224,12 +224,13 @@ them and adds the two:
 
 | Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
 |---|---|---|---|---|
-| tt | 9.227 | 13.755, 16.207, 15.747 | 25.434 | 595 |
-| ss_hot | 12.227 | 19.211, 11.656, 13.270 | 31.439 | 481 |
-| ff_cold | 7.581 | 16.319, 14.887, 15.120 | 23.901 | 691 |
+| tt | 9.227 | 13.755, 16.207, 15.747 | 25.434 | 595 to 609 |
+| ss_hot | 12.227 | 19.211, 11.656, 13.270 | 31.439 | 416 to 481 |
+| ff_cold | 7.581 | 16.319, 14.887, 15.120 | 23.901 | 691 to 755 |
 
 These come from the locktime bench on this branch at each corner (cold start and tables from the schematic, lock
-from the model around the logic). The CPU column is that of ngspice and Icarus as the bench prints it. Every corner is
+from the model around the logic). The CPU column is that of ngspice and Icarus as the bench prints it, over two runs of the same code beside
+other engineers' runs, which gave the same figures. Every corner is
 over the 20 us limit (doc/notes/logic-lock-time.md).
 
 ## Codes picked on transistors

@@ -34,4 +34,5 @@ is that of ngspice and Icarus as the bench prints it.
 | As above | ss_hot | 10 | 10 | 481 s | 31.439 |
 | As above | ff_cold | 10 | 18 | 691 s | 23.901 |
 
-The committed tables come from the last three runs.
+The committed tables come from a second run of that code at each corner, which gave the same tables and figures in
+609, 416 and 755 s, and lists a band run only to fix the VCO fit (band 0 at ff_cold) apart from the probed bands.
