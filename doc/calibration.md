@@ -229,8 +229,8 @@ them and adds the two:
 | ff_cold | 7.581 | 16.319, 14.887, 15.120 | 23.901 | 691 to 755 |
 
 These come from the locktime bench on this branch at each corner (cold start and tables from the schematic, lock
-from the model around the logic). The CPU column is that of ngspice and Icarus as the bench prints it, over two runs of the same code beside
-other engineers' runs, which gave the same figures. Every corner is
+from the model around the logic). The CPU column is that of ngspice and Icarus as the bench prints it, over two runs of the same code on a
+shared machine, which gave the same figures. Every corner is
 over the 20 us limit (doc/notes/logic-lock-time.md).
 
 ## Codes picked on transistors
