@@ -3,7 +3,6 @@
 import functools
 import resource
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,19 +10,18 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import (calibrate, filter_values, pump_code, pump_current, rail_start, running_state, settled,
-                               trim_code, vco_frequency)
+from benches.calibrate import (calibrate, filter_values, pump_code, pump_current, rail_start, running_state, trim_code,
+                               vco_frequency)
 from benches.noise import estimate
-from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Codes, Corner, SimulationError, quiet_reference,
-                         reference, running_load, simulate, supplies, top)
+from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Codes, Corner, SimulationError,
+                         reference, simulate, supplies, top)
 from benches.tuning import PUMP_WINDOW, calibrated_lock, local_gain
 from measure import MeasureError
-from measure.edges import crossings, differential, frequency, peak_to_peak
+from measure.edges import crossings, differential, peak_to_peak
 from measure.netlist import LV_DEVICES, flatten, lv_stress, read_netlist
 from measure.phase import (correction_sign, count_error, cycle_advance, cycle_counts, lock_error, pair_edges,
                            trajectory_difference)
 from measure.power import supply_power
-from measure.rail import replay
 from model.loop import LoopParameters, closed_loop_bandwidth, phase_margin, phase_step_response
 from tb.locktime import lock_time_us
 from tb.simulate import SimulationError as LogicError
@@ -35,37 +33,21 @@ CYCLES = 10
 # The model settles a 200 ps step to a tail under 15 ps within 60 reference cycles at tt, and the last 50 are judged
 LOOP_STOP = 0.225e-6
 
-# The ten judged cycles start after ten in lock, and the reference leads by 50 ps so that the pump must act
-SETTLING_CYCLES = 10
+# The loop runs closed from its preset for this many reference cycles before the step, so that the dividers, the
+# pump and the oscillators' start have passed when the reference steps
+PREFIX_CYCLES = 14
+
+# The ten judged cycles start after twenty in lock, which the dividers' couplings need (40 to 60 ns), and the
+# reference leads by 50 ps from the first of them
+SETTLING_CYCLES = 20
 CYCLE_OFFSET = 50e-12
 
-# Lock-point run: the filter held at two values, each long enough for the ILFD to pull in. vctrl follows the
-# second value through R3 and C3 with its varactor load, about 3 ns, so the second frequency is read from 9 ns on.
-FIRST_HOLD = 12e-9
-SECOND_HOLD = 14e-9
-SECOND_SETTLE = 9e-9
-LOCK_PROBE = 0.02
-
-# At a held vctrl the VCO still slows by about 2.3 MHz over the first 35 ns as the oscillators' bias settles, so the
-# loop's lock point holds for 30 ns and carries the frequency of three windows from 6 ns on to its end value
-LOOP_FIRST_HOLD = 30e-9
-DRIFT_FROM = 6e-9
-
-# The held rail's current is carried past its run as one exponential fitted from 16 ns on, for four time constants
-RAIL_TAIL_FROM = 16e-9
-RAIL_TAIL_SPAN = 4
+# The anchor run shows the deck's first feedback edges
+ANCHOR_STOP = 10e-9
+ANCHOR_EDGES = 3
 
 # Output range served by the bands
 RANGE = (11.75e9, 12.25e9)
-
-
-@dataclass
-class LockPoint:
-    vtune: float
-    kvco: float
-    state: object
-    grid: np.ndarray
-    rail_draw: list
 
 
 def filter_preset(volts):
@@ -86,6 +68,12 @@ def pump_preset(volts):
     return "\n".join(lines)
 
 
+def start_load(node, amps):
+    """A load that the operating point sees in place of the oscillators' running current, gone within 1 ns."""
+    return "\n".join(["* operating-point stand-in for the oscillators' running current",
+                      f"iopload {node} 0 pwl(0 {amps:.4e} 0.5n {amps:.4e} 1n 0)"])
+
+
 def running_preset(state):
     """The oscillators' running state and the rail's extra load, for the operating point of a top-level deck.
 
@@ -94,140 +82,107 @@ def running_preset(state):
     lines = ["* oscillator nodes at their running averages"]
     for index, (node, volts) in enumerate(state.voltages.items()):
         lines += [f".ic v(xtop.{node})={volts:.5f}", f"cpreset{index} xtop.{node} 0 1a"]
-    return "\n".join([*lines, running_load("xtop.vdd18", state.load)])
+    return "\n".join([*lines, start_load("xtop.vdd18", state.load)])
 
 
-def lock_point(corner, codes, klu=False, first_hold=FIRST_HOLD, replay_rail=False):
-    """The vctrl that holds the VCO at N fref in the loop's own deck, its local gain, and a reference grid.
+def loop_deck(corner, codes, state, stimulus):
+    """The top level at the calibrated codes with its start preset, driven by the given reference source.
 
-    The filter is held at the calibrated vctrl and then 20 mV away, with the oscillators and the rail preset to
-    their running state. The grid is anchored on the feedback edges of the first hold. A first hold longer than
-    FIRST_HOLD reads the frequency in three windows and carries it to its end value."""
-    state = running_state(corner, codes)
-    first = codes.vtune
-    second = first + (LOCK_PROBE if first < 0.7 else -LOCK_PROBE)
-    stop = first_hold + SECOND_HOLD
-    # Force the pump's output, not vctrl itself, so that the varactor sees the loop filter at the tank frequency as
-    # it does in the loop. An ideal source on vctrl reads the VCO 7 MHz fast at tt.
-    force = f"vforce xtop.vcp 0 pwl(0 {first:.5f} {first_hold - 0.1e-9:.4e} {first:.5f} {first_hold:.4e} {second:.5f})"
-    body = "\n".join([supplies(), quiet_reference(), top(codes, vco_en=1, preset=1), force, KICKS,
+    Every ideal source apart from the supplies and the reference is gone within the run's first nanosecond."""
+    return "\n".join([supplies(), stimulus, top(codes), KICKS, filter_preset(codes.vtune), pump_preset(codes.vtune),
                       running_preset(state)])
 
-    # Hold vdd18 at the regulator's operating-point voltage, where the loop's rail returns to after the start. On its
-    # own the rail sags by about 5 mV in the first 20 ns and takes some 200 ns to come back (regulator crossover
-    # near 0.2 MHz), and the VCO pushes by about -0.3 MHz/mV, so a lock point read on the sagging rail lies low.
-    rest, _ = simulate(corner, "lock_point_rest", body, ["v(xtop.vdd18)"], 10e-12, 1e-12, klu=klu)
-    rail = float(rest["v(xtop.vdd18)"][0])
-    body += f"\n* rail held at its operating point\nvrailhold xtop.vdd18 0 {rail:.5f}"
-    waves, _ = simulate(corner, "lock_point", body,
-                        ["v(fb)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.vdd18)", "i(vrailhold)"],
-                        stop, VCO_STEP, klu=klu)
-    time = waves["time"]
-    tank = differential(waves["v(xtop.tank_p)"], waves["v(xtop.tank_n)"])
-    if first_hold > FIRST_HOLD:
-        bounds = np.linspace(DRIFT_FROM, first_hold - 0.2e-9, 4)
-        windows = [frequency(time, tank, 0.0, start=low, stop=high) for low, high in zip(bounds[:-1], bounds[1:])]
-        low, near = settled(windows), windows[-1]
-        print(f"first hold: {' '.join(f'{(value - TARGET) / 1e6:+.3f}' for value in windows)} MHz from N fref in "
-              f"three windows from {DRIFT_FROM * 1e9:.0f} ns, {(low - TARGET) / 1e6:+.3f} MHz at the end", flush=True)
-    else:
-        low = near = frequency(time, tank, 0.0, start=first_hold - 8e-9, stop=first_hold - 0.2e-9)
-    high = frequency(time, tank, 0.0, start=first_hold + SECOND_SETTLE, stop=stop)
-    kvco = (high - near) / (second - first)
-    if not np.isfinite(kvco) or kvco <= 0:
-        raise SimulationError(f"the VCO does not tune between {first:.4f} and {second:.4f} V in the loop's deck")
-    vtune = first + (TARGET - low) / kvco
-    print(f"lock point: {low / 1e9:.5f} GHz at {first:.4f} V, {high / 1e9:.5f} GHz at {second:.4f} V, "
-          f"{TARGET / 1e9:.3f} GHz at {vtune:.4f} V, Kvco {kvco / 1e6:.0f} MHz/V there; vdd18 held at {rail:.4f} V",
-          flush=True)
 
-    # Anchor a 500 MHz grid on the last feedback edge of the first hold
-    fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
-    edges = fb[fb < first_hold]
-    if len(edges) < 4:
-        raise SimulationError(f"the feedback divider gave {len(edges)} rising edges in {first_hold * 1e9:.0f} ns")
+def reference_grid(corner, codes, state, klu=False):
+    """A 500 MHz grid on the deck's own feedback edges, from a short run of the deck with the reference following fb.
+
+    The phase detector then sees both edges together, as in lock, and the pump holds vctrl at its preset, so the
+    feedback edges are those of the loop run started in phase. The dividers' first edge comes from the
+    converter's start-up and falls off the grid, so it gets a reference edge of its own. Its grid partner can lie
+    before the run starts, and the phase detector would then see that feedback edge alone and hold the pump on
+    until the next reference edge."""
+    follow = "* reference following the feedback, for the anchor run only\nerefsource refsource 0 fb 0 1\n" \
+             "rrefsource refsource ref 50"
+    waves, _ = simulate(corner, "anchor", loop_deck(corner, codes, state, follow), ["v(fb)"], ANCHOR_STOP, VCO_STEP,
+                        klu=klu)
+    edges = crossings(waves["time"], waves["v(fb)"], corner.vdd / 2, "rise")
+    if len(edges) < ANCHOR_EDGES:
+        raise SimulationError(f"the feedback divider gave {len(edges)} rising edges in {ANCHOR_STOP * 1e9:.0f} ns")
     grid = edges[-1] + PERIOD * np.arange(-len(edges) - 1, 400)
     departures = [edge - grid[np.argmin(abs(grid - edge))] for edge in edges]
     print(f"feedback: first edge {edges[0] * 1e9:.3f} ns, departures from the 500 MHz grid "
           f"{' '.join(f'{value * 1e12:.1f}' for value in departures)} ps", flush=True)
-
-    # Pair the dividers' first edge with a reference edge of its own, since it comes from the converter's start-up
-    # and falls off the grid. Its grid partner can lie before the run starts, and the phase detector would then
-    # see that feedback edge alone and hold the pump on until the next reference edge.
-    grid = np.concatenate([[edges[0]], grid[grid > edges[0] + PERIOD / 2]])
-
-    # Take the oscillators' start transient from the source that held the rail, to replay it in the loop
-    if not replay_rail:
-        return LockPoint(vtune=vtune, kvco=kvco, state=state, grid=grid, rail_draw=[])
-    try:
-        windows = np.concatenate([np.arange(0, 2e-9, 0.25e-9), np.arange(2e-9, 6e-9, 0.5e-9),
-                                  np.arange(6e-9, stop - 0.5e-9, 1e-9), [time[-1]]])
-        draw, tau = replay(time, waves["i(vrailhold)"], windows, RAIL_TAIL_FROM, RAIL_TAIL_SPAN)
-    except MeasureError as error:
-        raise SimulationError(f"the held rail's current can't be replayed: {error}") from None
-    peak = min(amps for _, amps in draw)
-    print(f"held rail: the oscillators drew up to {-peak * 1e3:.3f} mA over their running load, "
-          f"{-draw[-2 * RAIL_TAIL_SPAN - 2][1] * 1e3:.3f} mA at {stop * 1e9:.0f} ns, decaying over {tau * 1e9:.1f} ns",
-          flush=True)
-    return LockPoint(vtune=vtune, kvco=kvco, state=state, grid=grid, rail_draw=draw)
-
-
-def rail_replay(draw):
-    """The oscillators' start transient, as the held rail supplied it, fed to the rail from the bench.
-
-    The preset leaves the oscillators drawing up to about 1.4 mA more than their running load, decaying over some
-    30 ns. The regulator's loop would answer that with a sag of about 8 mV that lasts 200 ns, through which the
-    VCO pushes C1 away from the lock voltage, so the bench supplies it as the held rail did."""
-    values = " ".join(f"{time:.4e} {amps:.4e}" for time, amps in draw)
-    return f"* oscillators' start transient from the held-rail run\nirailstart xtop.vdd18 0 pwl({values})"
-
-
-def loop_deck(corner, codes, point, edges, stop, replay_rail=False):
-    return "\n".join([supplies(), reference(edges, corner.vdd, stop), top(codes), KICKS, filter_preset(point.vtune),
-                      pump_preset(point.vtune), running_preset(point.state),
-                      *([rail_replay(point.rail_draw)] if replay_rail else [])])
+    return np.concatenate([[edges[0]], grid[grid > edges[0] + PERIOD / 2]])
 
 
 def loop_run(corner, codes):
-    """The whole transistor loop from preset codes and vctrl, with a reference phase step at the start."""
-    point = lock_point(corner, codes, klu=True, first_hold=LOOP_FIRST_HOLD, replay_rail=True)
-    edges = point.grid[:int(LOOP_STOP * FREF) + 2] + STEP_SIZE
+    """The whole transistor loop from the calibrated codes, closed for PREFIX_CYCLES, then a reference phase step."""
+    state = running_state(corner, codes)
+    grid = reference_grid(corner, codes, state, klu=True)
+
+    # Step every reference edge after the prefix
+    stepped = PREFIX_CYCLES + 1
+    stop = grid[stepped] + LOOP_STOP
+    edges = grid[grid < stop + PERIOD].copy()
+    edges[stepped:] += STEP_SIZE
+    print(f"loop: preset to vctrl {codes.vtune:.4f} V, closed for {PREFIX_CYCLES} reference cycles, reference "
+          f"{STEP_SIZE * 1e12:.0f} ps late from {edges[stepped] * 1e9:.2f} ns, run to {stop * 1e9:.1f} ns", flush=True)
     saved = ["v(ref)", "v(fb)", "v(xtop.vtune)", "v(xtop.vcp)", "v(xtop.xlpf.nz)", "v(xtop.vdd18)"]
-    deck = loop_deck(corner, codes, point, edges, LOOP_STOP, replay_rail=True)
-    waves, seconds = simulate(corner, "loop", deck, saved, LOOP_STOP,
-                              VCO_STEP, klu=True)
+    deck = loop_deck(corner, codes, state, reference(edges, corner.vdd, stop))
+    waves, seconds = simulate(corner, "loop", deck, saved, stop, VCO_STEP, klu=True)
     time = waves["time"]
     ref = crossings(time, waves["v(ref)"], corner.vdd / 2, "rise")
     fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
     at, errors = pair_edges(ref, fb)
     vtune = np.interp(at, time, waves["v(xtop.vtune)"])
     rail = np.interp(at, time, waves["v(xtop.vdd18)"])
-    print(f"phase error at the first edge {errors[0] * 1e12:.1f} ps, at the end {errors[-1] * 1e12:.1f} ps; "
-          f"vdd18 from {rail[0]:.4f} to {rail[-1]:.4f} V", flush=True)
+
+    # Find the first stepped edge among the paired ones
+    after = at > edges[stepped] - PERIOD / 2
+    if not after.any() or abs(at[after][0] - edges[stepped]) > PERIOD / 4:
+        raise SimulationError(f"no paired reference edge at the step ({edges[stepped] * 1e9:.2f} ns)")
+    first = int(np.argmax(after))
+    before = errors[max(0, first - 4):first]
+    print(f"before the step: phase error {' '.join(f'{value * 1e12:.1f}' for value in before)} ps, vctrl "
+          f"{vtune[first - 1]:.4f} V, vdd18 {rail[first - 1]:.4f} V", flush=True)
+    print(f"phase error at the step {errors[first] * 1e12:.1f} ps, at the end {errors[-1] * 1e12:.1f} ps; "
+          f"vdd18 from {rail[0]:.4f} to {rail[-1]:.4f} V, lowest {rail.min():.4f} V", flush=True)
+    last = errors[-50:]
+    print(f"last 50 cycles: mean phase error {np.mean(last) * 1e12:.2f} ps (static offset of the loop), "
+          f"spread {np.ptp(last) * 1e12:.2f} ps", flush=True)
     print(f"lock_error_ps = {lock_error(ref, fb, last=50) * 1e12:.3f}")
     print(f"loop_cpu_s = {seconds:.0f}")
     print(f"loop_points = {len(time)}")
 
-    # Start the model at the first reference edge on the grid, from the state there, with the VCO's offset
-    regular = np.abs(np.diff(at) - PERIOD) < PERIOD / 4
-    first = int(np.argmax(regular)) if not regular.all() else 0
-    if not regular[first:].all():
-        raise SimulationError("the paired reference cycles are not consecutive, so the model can't follow them")
+    # Take the VCO's offset from N fref at the step from the feedback edges' slide over the last cycles before it
+    slide = np.polyfit(at[first - 4:first], errors[first - 4:first], 1)[0]
+    vco_offset = -TARGET * slide - codes.kvco * (np.mean(vtune[first - 4:first]) - vtune[first])
+    print(f"VCO {vco_offset / 1e6:+.3f} MHz from N fref at the step by the feedback edges, "
+          f"{codes.kvco * (vtune[first] - codes.vtune) / 1e6:+.3f} MHz by the calibrated vctrl and Kvco", flush=True)
+
+    # Start the model at the step from the transistors' filter state, with the model bench's Kvco and Icp
+    whole = at, errors, vtune
     at, errors, vtune = at[first:], errors[first:], vtune[first:]
-    up, down = pump_current(corner, codes.icp, point.vtune)
-    parameters = LoopParameters(icp=(up + down) / 2, kvco=point.kvco, **corner_filter(corner))
-    state = [float(np.interp(at[0], time, waves[name])) for name in ("v(xtop.xlpf.nz)", "v(xtop.vcp)", "v(xtop.vtune)")]
-    applied = -errors[0]
-    _, predicted, _ = phase_step_response(parameters, applied, len(errors), v0=state,
-                                          df0_hz=point.kvco * (state[2] - point.vtune))
+    regular = np.abs(np.diff(at) - PERIOD) < PERIOD / 4
+    if not regular.all():
+        raise SimulationError("the paired reference cycles after the step are not consecutive, so the model can't "
+                              "follow them")
+    up, down = pump_current(corner, codes.icp, codes.vtune)
+    parameters = LoopParameters(icp=(up + down) / 2, kvco=codes.kvco, **corner_filter(corner))
+    voltages = [float(np.interp(at[0], time, waves[name]))
+                for name in ("v(xtop.xlpf.nz)", "v(xtop.vcp)", "v(xtop.vtune)")]
+    offset = errors[0] + STEP_SIZE
+    _, predicted, _ = phase_step_response(parameters, STEP_SIZE, len(errors), v0=voltages, offset0=offset,
+                                          df0_hz=vco_offset)
     table = corner.folder / "lock_cycles.csv"
     with open(table, "w") as handle:
         handle.write("time_s,phase_error_s,vtune_v,model_error_s\n")
-        handle.writelines(f"{t:.6e},{e:.6e},{v:.6f},{m:.6e}\n" for t, e, v, m in zip(at, errors, vtune, predicted))
-    print(f"model: Icp {parameters.icp * 1e6:.1f} uA, Kvco {parameters.kvco / 1e6:.0f} MHz/V, step applied "
-          f"{applied * 1e12:.1f} ps at {at[0] * 1e9:.2f} ns from vctrl {state[2]:.4f} V; "
-          f"{len(errors)} reference cycles written to {table.name}", flush=True)
-    difference = trajectory_difference(at, errors, at, predicted, applied)
+        model = np.concatenate([np.full(first, np.nan), predicted])
+        handle.writelines(f"{t:.6e},{e:.6e},{v:.6f},{m:.6e}\n" for t, e, v, m in zip(*whole, model))
+    print(f"model: icp code {codes.icp}, Icp {parameters.icp * 1e6:.1f} uA, Kvco {parameters.kvco / 1e6:.0f} MHz/V, "
+          f"step {STEP_SIZE * 1e12:.0f} ps at {at[0] * 1e9:.2f} ns after an offset of {offset * 1e12:.1f} ps, from "
+          f"vctrl {voltages[2]:.4f} V; {len(model)} reference cycles written to {table.name}", flush=True)
+    difference = trajectory_difference(at, errors, at, predicted, STEP_SIZE)
     print(f"model_error_pct = {difference:.2f}")
 
 
@@ -304,20 +259,35 @@ def locktime_run(corner):
     print(f"lock_time_us = {start * 1e6 + calibration:.3f}")
 
 
+def divided_cycles(at, errors, tank, first, last):
+    """VCO cycles between consecutive feedback edges, for the paired reference edges from first to last."""
+    inside = (at > first - PERIOD / 4) & (at < last + PERIOD / 4)
+    expected = round((last - first) / PERIOD) + 1
+    if np.count_nonzero(inside) != expected:
+        raise SimulationError(f"{np.count_nonzero(inside)} of {expected} reference edges from {first * 1e9:.2f} ns "
+                              f"have a feedback edge")
+    divided = at[inside] + errors[inside]
+    cycles = cycle_advance(divided, tank)
+    return cycles, np.sum(cycles) / (divided[-1] - divided[0]) - TARGET
+
+
 def cycles_run(corner, codes):
-    """Ten reference cycles in lock on transistors, after ten that let the operating point settle."""
-    point = lock_point(corner, codes)
+    """Ten reference cycles on transistors, after twenty in lock that let the dividers and the start settle.
+
+    The reference leads by 50 ps from the first judged edge, so that the pump must act."""
+    state = running_state(corner, codes)
+    grid = reference_grid(corner, codes, state)
     total = SETTLING_CYCLES + CYCLES
-    stop = point.grid[0] + (total + 1.5) * PERIOD
-    edges = point.grid[:total + 3] - CYCLE_OFFSET
-    # Pair the dividers' start-up edge without the offset, which could put its reference edge before the run starts
-    edges[0] = point.grid[0]
+    stop = grid[0] + (total + 1.5) * PERIOD
+    edges = grid[:total + 3].copy()
+    edges[SETTLING_CYCLES:] -= CYCLE_OFFSET
     netlist = "\n".join([read_netlist(str(corner.netlist)), read_netlist(str(ROOT / "blocks/txclk.sp")), top(codes)])
     devices = [device for device in flatten(netlist, "xtop") if device[1].lower() in LV_DEVICES]
     nodes = sorted({node for _, _, pins in devices for node in pins if node != "0"})
     saved = ["v(ref)", "v(fb)", "v(clk_p)", "v(clk_n)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.xlpf.nz)", "i(vvin)",
              "i(vvdd)", *(f"v({node})" for node in nodes)]
-    waves, seconds = simulate(corner, "cycles", loop_deck(corner, codes, point, edges, stop), saved, stop, VCO_STEP)
+    deck = loop_deck(corner, codes, state, reference(edges, corner.vdd, stop))
+    waves, seconds = simulate(corner, "cycles", deck, saved, stop, VCO_STEP)
     time = waves["time"]
     print(f"step_cost_ms = {seconds / len(time) * 1e3:.3f}")
 
@@ -327,19 +297,36 @@ def cycles_run(corner, codes):
         raise SimulationError(f"the run holds {len(ref)} reference edges, fewer than {total + 1}")
     judged = ref[SETTLING_CYCLES:total + 1]
     start, end = judged[0], judged[-1]
-
-    # Count VCO cycles in each reference cycle by the VCO's phase advance. Edges counted in a fixed window
-    # flip by one wherever a VCO edge crosses a reference edge while the loop takes out its starting offset.
-    tank = crossings(time, differential(waves["v(xtop.tank_p)"], waves["v(xtop.tank_n)"]), 0.0, "rise")
-    advance = cycle_advance(judged, tank)
-    print(f"VCO cycles a reference cycle: {' '.join(f'{cycles:.3f}' for cycles in advance)}; VCO edges in each: "
-          f"{' '.join(str(count) for count in cycle_counts(judged, tank))}", flush=True)
-    print(f"count_error = {count_error(np.round(advance), N)}")
-
-    # Judge the pump's correction by the charge on C1
     fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
     at, errors = pair_edges(ref, fb)
-    inside = (at >= start) & (at < end)
+    tank = crossings(time, differential(waves["v(xtop.tank_p)"], waves["v(xtop.tank_n)"]), 0.0, "rise")
+
+    # Show the lock over the last ten settling cycles, before the reference leads
+    settled_edges = ref[SETTLING_CYCLES - CYCLES:SETTLING_CYCLES + 1]
+    cycles, offset = divided_cycles(at, errors, tank, settled_edges[0], settled_edges[-1])
+    near = (at > settled_edges[0] - PERIOD / 4) & (at < settled_edges[-1] + PERIOD / 4)
+    print(f"in lock before the lead: VCO {offset / 1e6:+.3f} MHz from N fref on average, phase error "
+          f"{' '.join(f'{value * 1e12:.1f}' for value in errors[near])} ps", flush=True)
+
+    # Count VCO cycles between consecutive feedback edges of the judged cycles, unrounded
+    cycles, offset = divided_cycles(at, errors, tank, start, end)
+    inside = (at > start - PERIOD / 4) & (at < end + PERIOD / 4)
+    print(f"VCO cycles between feedback edges: {' '.join(f'{value:.4f}' for value in cycles)}; VCO edges in each "
+          f"reference cycle: {' '.join(str(count) for count in cycle_counts(judged, tank))}", flush=True)
+    print(f"count_error = {count_error(cycles, N)}")
+
+    # Compare the frequency error with the model's answer to the lead
+    up, down = pump_current(corner, codes.icp, codes.vtune)
+    parameters = LoopParameters(icp=(up + down) / 2, kvco=codes.kvco, **corner_filter(corner))
+    _, predicted, _ = phase_step_response(parameters, -CYCLE_OFFSET, CYCLES + 1)
+    expected = -TARGET * (predicted[-1] - predicted[0]) / (CYCLES * PERIOD)
+    print(f"judged cycles: VCO {offset / 1e6:+.3f} MHz from N fref on average, {expected / 1e6:+.3f} MHz of it "
+          f"expected from the model's answer to the {CYCLE_OFFSET * 1e12:.0f} ps lead; phase error "
+          f"{errors[inside][0] * 1e12:.1f} to {errors[inside][-1] * 1e12:.1f} ps (model "
+          f"{predicted[0] * 1e12:.1f} to {predicted[-1] * 1e12:.1f} ps)", flush=True)
+
+    # Judge the pump's correction by the charge on C1
+    inside = (at > start - PERIOD / 4) & (at < end - PERIOD / 4)
     integral = waves["v(xtop.xlpf.nz)"]
     change = np.interp(end, time, integral) - np.interp(start, time, integral)
     print(f"phase error {np.mean(errors[inside]) * 1e12:.1f} ps, C1 moved {change * 1e6:.1f} uV over the ten cycles",

@@ -28,6 +28,12 @@ def main():
     if "model_error_s" in table.dtype.names:
         upper.plot(time_us, table["model_error_s"] * 1e12, linewidth=0.8, label="model")
         upper.legend(loc="lower right", fontsize=8)
+
+        # Mark the reference step, where the model starts
+        modelled = np.flatnonzero(np.isfinite(table["model_error_s"]))
+        if modelled.size and modelled[0] > 0:
+            for axis in (upper, lower):
+                axis.axvline(time_us[modelled[0]], color="grey", linestyle="--", linewidth=0.8)
     upper.axhline(25, color="grey", linestyle=":", linewidth=0.8)
     upper.axhline(-25, color="grey", linestyle=":", linewidth=0.8)
     upper.set_ylabel("fb - ref (ps)")

@@ -53,32 +53,35 @@ def cycle_counts(ref_edges, osc_edges):
     return counts[complete]
 
 
-def cycle_advance(ref_edges, osc_edges):
-    """Oscillator cycles elapsed over each reference interval that the oscillator edges span.
+def cycle_advance(edges, osc_edges):
+    """Oscillator cycles elapsed over each interval between consecutive edges that the oscillator edges span.
 
-    The oscillator's phase at a reference edge is interpolated between its own edges, so an edge that crosses
-    a reference edge while the loop moves its phase by a few picoseconds does not count as a whole cycle."""
-    ref = increasing(ref_edges, "ref_edges", 2)
+    The edges can be the reference's or the divided clock's. The oscillator's phase at each edge is interpolated
+    between its own edges, so an edge that crosses an oscillator edge while the loop moves its phase by a few
+    picoseconds does not count as a whole cycle."""
+    marks = increasing(edges, "edges", 2)
     osc = increasing(osc_edges, "osc_edges", 2)
 
-    inside = (ref >= osc[0]) & (ref < osc[-1])
+    inside = (marks >= osc[0]) & (marks < osc[-1])
     if np.count_nonzero(inside) < 2:
-        raise MeasureError("fewer than two reference edges lie inside the oscillator edges")
-    times = ref[inside]
+        raise MeasureError("fewer than two edges lie inside the oscillator edges")
+    times = marks[inside]
     index = np.searchsorted(osc, times, side="right") - 1
     phase = index + (times - osc[index]) / (osc[index + 1] - osc[index])
     whole = np.diff(np.flatnonzero(inside)) == 1
     if not np.all(whole):
-        raise MeasureError("the reference edges inside the oscillator edges are not consecutive")
+        raise MeasureError("the edges inside the oscillator edges are not consecutive")
     return np.diff(phase)
 
 
-def count_error(counts, n=24):
-    """Largest |count - n| in cycles."""
-    values = finite_array(counts, "counts")
-    if np.any(values != np.round(values)):
-        raise MeasureError("counts must be whole numbers")
-    return int(np.max(np.abs(values - n)))
+def count_error(cycles, n=24):
+    """Whole cycles by which the count furthest from n departs from it.
+
+    The cycles need not be whole. A departure of at most half a cycle counts as n, so it gives 0, and each further
+    cycle adds one."""
+    values = finite_array(cycles, "cycles")
+    distance = float(np.max(np.abs(values - n)))
+    return 0 if distance <= 0.5 else int(np.ceil(distance - 0.5))
 
 
 def correction_sign(phase_offset, delta_vctrl, kvco_sign=+1):

@@ -133,7 +133,16 @@ def test_count_error_other_ratio():
     assert count_error([12, 12, 13], n=12) == 1
 
 
-@pytest.mark.parametrize("counts", [[], [24, 24.5], [24, float("nan")]])
+@pytest.mark.parametrize(
+    "cycles, expected",
+    [([24.013, 24.010, 24.022], 0), ([24.5, 23.5], 0), ([24.51], 1), ([23.04] * 3, 1), ([25.6, 24.0], 2)],
+)
+def test_count_error_of_unrounded_cycles(cycles, expected):
+    print(f"{cycles} VCO cycles a feedback cycle")
+    assert count_error(cycles) == expected
+
+
+@pytest.mark.parametrize("counts", [[], [24, float("nan")]])
 def test_count_error_bad_counts(counts):
     with pytest.raises(MeasureError):
         count_error(counts)
@@ -244,3 +253,28 @@ def test_cycle_advance_sees_a_slipped_cycle():
 def test_cycle_advance_without_a_whole_interval(osc):
     with pytest.raises(MeasureError):
         cycle_advance(REF, osc)
+
+
+def test_feedback_at_25_24_of_the_reference_fails_the_count():
+    print("VCO at 24 fref, feedback edges at 25/24 of the reference rate")
+    osc = oscillator(T_VCO)
+    fb = 1e-9 + T_REF * 24 / 25 * np.arange(100)
+    cycles = cycle_advance(fb, osc)
+    assert cycles == pytest.approx(np.full(cycles.size, 23.04), abs=1e-9)
+    assert count_error(cycles) == 1
+
+
+def test_feedback_in_lock_counts_24_through_a_phase_slide():
+    print("feedback edges sliding 4 ps a cycle against a VCO at 24 fref")
+    fb = REF + 4e-12 * np.arange(100)
+    cycles = cycle_advance(fb, oscillator(T_VCO))
+    assert cycles == pytest.approx(np.full(99, 24 * (1 + 4e-12 / T_REF)), rel=1e-9)
+    assert count_error(cycles) == 0
+
+
+def test_feedback_that_swallows_a_cycle_counts_25():
+    print("one feedback interval spans 25 VCO cycles")
+    fb = np.concatenate([REF[:41], REF[41:] + T_VCO])
+    cycles = cycle_advance(fb, oscillator(T_VCO))
+    assert cycles[40] == pytest.approx(25.0, abs=1e-9)
+    assert count_error(cycles) == 1
