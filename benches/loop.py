@@ -148,8 +148,8 @@ def loop_run(corner, codes):
     print(f"phase error at the step {errors[first] * 1e12:.1f} ps, at the end {errors[-1] * 1e12:.1f} ps; "
           f"vdd18 from {rail[0]:.4f} to {rail[-1]:.4f} V, lowest {rail.min():.4f} V", flush=True)
     last = errors[-50:]
-    print(f"last 50 cycles: mean phase error {np.mean(last) * 1e12:.2f} ps (static offset of the loop), "
-          f"spread {np.ptp(last) * 1e12:.2f} ps", flush=True)
+    print(f"last 50 cycles: phase error {np.min(last) * 1e12:.2f} to {np.max(last) * 1e12:.2f} ps, mean "
+          f"{np.mean(last) * 1e12:.2f} ps, {(last[-1] - last[-2]) * 1e12:+.3f} ps in the last cycle", flush=True)
     print(f"lock_error_ps = {lock_error(ref, fb, last=50) * 1e12:.3f}")
     print(f"loop_cpu_s = {seconds:.0f}")
     print(f"loop_points = {len(time)}")

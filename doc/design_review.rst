@@ -250,3 +250,26 @@ in ``signoff/pending`` under the key named in the last column.
      - make builds a virtual environment in .venv from requirements.txt before any target that runs Python, and
        puts it first on the path of signoff's benches. .ci/run calls make test as it stands.
      - .ci/run on a clean clone.
+   * - R4
+     - lock_tt was met by the loop bench's start. A current source replayed the oscillators' start into vdd18 during
+       the judged run, and the lock point was carried from a 30 ns hold to an end value. Without them the same loop
+       gave 29 to 32 ps, and the run lasts a fifth of R1 C1.
+     - hides a miss of lock_tt
+     - The judged run has no ideal source on a block's node after its first nanosecond. The filter, pump and PFD are
+       preset to calibration's vctrl and the oscillators to their running state by initial conditions, the loop runs
+       closed for 14 reference cycles, and then the reference steps 200 ps late for 0.225 us. The model takes
+       calibration's Kvco and the Icp of its pump code, as the model bench does. The PFD and pump's own offset is
+       rerun with the PFD of own flip-flops (-3.07 ps at tt, make pump-offset, doc/notes/pfd-pump-offset.md).
+     - loop bench at tt (schematic, commit c829ac3): lock_tt met with 18.076 ps, still rising by 0.13 ps a cycle at
+       the end of the run, and model_error_pct 16.13% (doc/notes/loop-static-offset.md, attempt 11). The rail's
+       8 mV sag at the oscillators' start, through the VCO's pushing, leaves C1 4 mV low (pending vco-pushing).
+       tests/test_loop_deck.py fails a loop deck with any other source acting after 1 ns.
+   * - R7
+     - count_error rounded the VCO's phase advance over each reference cycle, so any VCO within 2% of 12 GHz read 24.
+       The ten judged cycles advanced 24.010 to 24.022 VCO cycles each in the CI run of f76f142.
+     - hides a divider fault
+     - The cycles bench counts VCO cycles between consecutive feedback edges without rounding, and count_error is the
+       whole cycles beyond half a cycle from 24. It starts as the loop bench does, settles 20 reference cycles in
+       lock, and the reference leads by 50 ps from the first judged edge. It prints the judged cycles' mean
+       frequency error beside the model's answer to that lead.
+     - R7RUN

@@ -19,12 +19,16 @@ the step.
 | 8 | as 7, with vdd18 held at its operating point in the lock-point run (lock point 0.5029 V, 450 MHz/V) | 29.363 | 9.63 |
 | 9 | as 8 with the 0.225 us run, and the oscillators' start transient, as the held rail supplied it in the lock-point run, fed to vdd18 from the bench so that the regulator sees its operating-point load (lock point 0.5031 V, 446 MHz/V) | 32.048 | 11.69 |
 | 10 | as 9, with the lock point held for 30 ns and its frequency carried to its end value from three windows (lock point 0.5076 V, 482 MHz/V) | 21.916 | 10.77 |
+| 11 | no source on the rail and no lock-point run: the filter, the pump and the PFD preset to the calibrated vctrl (0.5086 V), the oscillators to their running state, the loop closed for 14 reference cycles before the step, 0.225 us after it, and the model with calibration's Kvco (564 MHz/V) and Icp | 18.076 | 16.13 |
 
-Attempts 2 to 6 are runs of `benches/loop.py loop` at tt made outside CI, attempts 7 to 10 runs of `signoff sim
-signoff/txclk.toml loop --corner tt`, each with the decks of its version. The 0.225 us run alone gave 28.968 ps and
+Attempts 2 to 6 are runs of `benches/loop.py loop` at tt made outside CI, attempts 7 to 11 runs of `signoff sim
+signoff/txclk.toml loop --corner tt`, each with the decks of its version. Attempt 11 is the loop bench of commit c829ac3
+(schematic). The 0.225 us run alone gave 28.968 ps and
 9.57% on the decks of attempt 8 (commit 62252fe). Attempt 10 (the loop bench of commit 1d13b54, run before the ILFD's
-fixed capacitor went from 85 to 60 fF) meets the row, and the bench keeps it. In the CI run of commit f76f142, with
-the 60 fF capacitor, the loop bench gives 21.189 ps and 10.89%. Attempt 4 met the row with two faults in its start, found
+fixed capacitor went from 85 to 60 fF) met the row, and so did the CI run of commit f76f142 on the same start, with
+the 60 fF capacitor (21.189 ps and 10.89%). Both met it through the bench's start, not the design: a current source
+on vdd18 replayed the oscillators' start through the judged run, so that the regulator never saw it, and the lock
+point was carried from a 30 ns hold to an end value that no run reached. Attempt 11 removes both (below). Attempt 4 met the row with two faults in its start, found
 afterwards: the unpaired first feedback edge and the phase detector left set in the operating point (below).
 With them removed, and the lock-point gain read once vctrl has settled, the loop gives 34.2 ps (attempt 6).
 
@@ -56,41 +60,61 @@ through its slow integral path. With R1 C1 = 1.2 us, a preset error dV holds the
   over some 200 ns (regulator crossover near 0.2 MHz). The VCO pushes by about -0.3 MHz/mV, so the lock point read on
   the sagging rail lay about 2.6 mV low, and the loop's own sag moves C1 down by about 3 mV while it lasts.
 
-## Fixes made
+## The bench's start
 
-- The lock point is found in the loop's own deck, with the pump's output held at the calibrated vctrl for 30 ns and
-  then 20 mV above, vdd18 held at the regulator's operating-point voltage, and each frequency read once the ILFD has
-  locked and vctrl has followed. The first frequency is read in three windows from 6 ns on and carried to its end
-  value, because the VCO still drifts while the oscillators' bias settles (below).
-- The oscillators' start transient, which the source holding vdd18 supplies in the lock-point run, is fed to vdd18
-  in the loop run, so that the regulator sees its operating-point load through the start and the rail does not sag.
-- The divider preamplifiers and the converter's input are held balanced in the operating point, so the feedback edges
-  lie within 3 ps of the 500 MHz grid from the second edge on, and the first edge always gets a reference edge of
-  its own.
-- The phase detector's flip-flops are preset clear and the pump's dump node to the preset vctrl.
-- The model starts at the first reference edge on the grid, from the transistors' state there, and the error is
-  divided by the step that was applied.
+The loop bench now starts the way the design would be in lock, set by initial conditions only, and lets the loop
+itself settle the rest before the step.
 
-## Bench stimuli
+- The filter's three nodes, the pump's output and its dump node are preset to the vctrl that calibration returns,
+  and the phase detector's flip-flops are preset clear. No lock-point run is made.
+- The oscillators, the bias block and the bipolars' thermal nodes are preset to their running state from a 60 ns run
+  of the oscillators on a rail held at the regulator's voltage. A current source carries their extra running load
+  in the operating point and is gone by 1 ns, as are the kicks into the tank and the ring.
+- The divider preamplifiers and the converter's input are held balanced in the operating point. A 10 ns run of the
+  same deck, with the reference following fb through an ideal buffer so that the phase detector sees both edges
+  together, gives the feedback edges on which the 500 MHz reference is placed. The dividers' first edge (0.087 ns
+  at tt, 0.37 ns off the grid) gets a reference edge of its own.
+- The loop then runs closed for 14 reference cycles, the reference steps 200 ps late, and the run goes on for
+  0.225 us. lock_error_ps is judged over its last 50 cycles.
+- The model starts at the first stepped edge from the transistors' filter state, with calibration's Kvco and the
+  Icp that the pump gives at that code and vctrl, as in the model bench. The VCO's offset from N fref there is taken
+  from the slide of the last four feedback edges before the step.
 
-The loop and ten-cycle decks use ideal sources only outside the blocks, and only to set the start. A current source
-from vdd18 to ground carries the oscillators' extra running load in the operating point and is gone by 1.5 ns. A
-second one replays the held rail's current of the lock-point run in window means (0.25 ns at the start, 1 ns from
-6 ns on) and then an exponential fitted from 16 ns on, for four time constants (about 40 ns at tt). Each
-preset node carries a 1 aF capacitor so that KLU accepts its preset. The runs that find the start use ideal sources
-as measurement fixtures: the 60 ns state run feeds the oscillators from a source at the regulator's output voltage
-and reads their current through a 0 V source, and the lock-point run holds the pump's output and vdd18 with sources.
+Apart from the supplies and the reference, every ideal source of the judged run is gone within its first
+nanosecond (tests/test_loop_deck.py checks the deck). Each preset node carries a 1 aF capacitor so that KLU
+accepts its preset. Ideal sources remain only in the runs that find the start: the 60 ns state run feeds the
+oscillators from a source at the regulator's voltage, and the anchor run buffers fb into the reference.
+
+## What the start shows
+
+In attempt 11 calibration gives band 6, trim 47, icp code 0, vctrl 0.5086 V and Kvco 564 MHz/V. During the 14 closed
+cycles before the step vdd18 sags from 1.8003 to 1.7922 V, because the oscillators draw more than their running
+load while they start and the regulator's loop crosses over near 0.2 MHz. The VCO pushes by about -300 MHz/V, so it
+runs fast, and the loop takes vctrl from 0.5086 to 0.5032 V while the feedback slides to 5.4 ps early. At the step
+the feedback edges give the VCO 4.7 MHz over N fref.
+
+After the step the rail comes back over some 200 ns (1.8003 V again at 236 ns), and the VCO slows with it. C1 has
+meanwhile followed the sag to 0.5045 V, 4 mV under the preset, and R1 must carry the difference, which holds the phase
+near 2.4 ps a millivolt late. The error crosses zero near 177 ns and ends at +18.08 ps at 252 ns, still rising by
+0.13 ps a cycle. Over the last 50 cycles it spans -16.8 to +18.1 ps, so lock_error_ps is 18.076.
+
+The model starts at the step from the transistors' filter state with the VCO's offset there held, and settles to
+-14 ps. Its largest difference from the transistors, 32.3 ps (16.13% of the step), comes at the end of the run,
+where the rail's return has slowed the VCO. Before that, from 60 to 130 ns, the transistors lag the model by up to
+23 ps. That fits the pump's shortfall after a large step that the pending row pump-dump-amplifier describes, which
+this run does not separate from the rail.
+
+The loop transient of attempt 11 has 154,396 time points in 3923 s of CPU (25.4 ms a point on the shared machine),
+and the whole bench took 4772 s. The 44 ns lock-point run of the earlier start is replaced by a 10 ns anchor run, and
+the loop transient grows by the 30 ns before the step, so the bench runs 265 ns of the whole deck against 269 ns
+before.
 
 ## What remains
 
-Attempt 10 meets the row by 3 to 4 ps. The lock point is carried to its end value from three windows, but the drift has
-more than one time constant: with vctrl and vdd18 held (the lock-point deck run for 50 ns at 0.5029 V, tt) the VCO
-runs 0.2 MHz over N fref at 2 ns, 1.1 MHz under at 11 ns and 2.3 MHz under at 35 ns, and still loses 0.11 MHz every
-3 ns there, while the oscillators draw 1.46 mA over their running load at the start and 0.10 mA at 44 ns. The end of
-the run still shows some of that drift. Attempt 9 showed how the two start errors hid each other: the rail's sag of
-about 8 mV in the first 30 ns ran the VCO fast and offset part of the drift, so removing the sag alone raised the
-error to 32.0 ps.
+lock_tt is met in attempt 11, but the run ends 0.225 us after the step, a fifth of R1 C1, with the error still
+rising. C1 sits 4 mV under the lock vctrl after the sag, which holds the phase near +10 ps until R1 C1 takes it out.
+Whether the error stays under 25 ps after 254 ns has not been run.
 
-A running state that has settled, from an oscillator run long enough to show the drift's slowest time constant,
-would remove the rest. The node behind the drift (the bipolars' thermal nodes or the bias block's filtered lines) is
-not named yet. The 30 ns hold adds about 3 minutes of CPU to the loop bench.
+The cause is the design's, not the bench's. The oscillators' start sags vdd18 by 8 mV for some 200 ns, and the VCO's
+pushing turns that into 2.4 MHz, which the loop stores on C1. A varactor bias that does not follow vdd18 (pending
+row vco-pushing) would remove most of it, and a regulator loop that answers a 1 mA load step faster would shorten it.

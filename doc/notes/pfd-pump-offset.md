@@ -17,7 +17,17 @@ A positive delay means that the feedback edge lags the reference, which widens t
 
 ## Results
 
-Pump bench, schematic, code 0, 10 ps largest step.
+Pump bench, schematic, code 0, 10 ps largest step, with the PFD of own flip-flops (doc/notes/pfd-own-flip-flops.md),
+run on this branch with `make pump-offset CORNER=tt` (437 s of CPU).
+
+| Corner | Lock vctrl | Net charge at -10, 0, +10 ps (fC) | Slope | Offset of zero net charge |
+|---|---|---|---|---|
+| tt | 0.5078 V | -0.851, +0.374, +1.607 | 122.9 uA | -3.07 ps |
+
+The line passes within 0.003 fC of every point. In lock the feedback edge therefore leads the reference by 3.1 ps at
+tt, from the PFD and pump alone. The sweep has not been rerun at ss_hot and ff_cold with this PFD.
+
+The same sweep with the kit flip-flops that the PFD used before gave the following, with the same bench otherwise.
 
 | Corner | Lock vctrl | Net charge at -10, 0, +10 ps (fC) | Slope | Offset of zero net charge |
 |---|---|---|---|---|
@@ -25,11 +35,8 @@ Pump bench, schematic, code 0, 10 ps largest step.
 | ss_hot | 0.4913 V | -0.995, +0.068, +1.130 | 106.3 uA | -0.64 ps |
 | ff_cold | 0.6236 V | -0.312, +1.156, +2.641 | 147.7 uA | -7.87 ps |
 
-The line passes within 0.006 fC of every point. Its slope lies 9 to 15% below the pump's static up current at
-0.575 V (142.6, 125.5 and 162.7 uA at tt, ss_hot and ff_cold, code 0), so the switching charge also changes with
-the delay.
-
-In lock the feedback edge therefore leads the reference by 4.9 ps at tt, 0.6 ps at ss_hot and 7.9 ps at ff_cold.
-The ripple on vctrl at that delay lies between its values at -10 and 0 ps (131.7 and 118.1 uV at tt, 173.6 and
-159.7 uV at ff_cold), up to about 7% above the in-phase figure that the pump bench judges, which raises the
-reference spur by up to about 0.6 dB.
+With the kit flip-flops the slope lay 9 to 15% below the pump's static up current at 0.575 V (142.6, 125.5 and
+162.7 uA at tt, ss_hot and ff_cold, code 0), so the switching charge also changes with the delay. The ripple on
+vctrl at the offset lay between its values at -10 and 0 ps (131.7 and 118.1 uV at tt, 173.6 and 159.7 uV at
+ff_cold), up to about 7% above the in-phase figure that the pump bench judges, which raised the reference spur by up
+to about 0.6 dB. With the own flip-flops at tt the ripple is 124.7 uV at -10 ps and 111.2 uV in phase.
