@@ -6,9 +6,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches.sim import FREF, TARGET, VCO_STEP, Codes, SimulationError, simulate, supplies
+from benches.sim import FREF, TARGET, VCO_STEP, Codes, SimulationError, running_load, simulate, supplies
 from measure.edges import crossings, differential, frequency
 from measure.netlist import flatten, read_netlist
+from model.pump_table import code_for_band
 
 RING_STEP = 1 / (TARGET / 3) / 50
 
@@ -23,8 +24,12 @@ RING_TARGET = 8 * FREF
 BAND_RAISES = False
 TRIM_RAISES = True
 
-# Icp x Kvco is held near 200 uA x 350 MHz/V in every band
-ICP_KVCO = 200e-6 * 350e6
+# Half the span of the settled gain's central difference
+GAIN_PROBE = 0.02
+
+# A 24 ns running-state run gives the settled gain within 1% of the 60 ns one (586 against 590 MHz/V, band 6 at tt)
+# in under half the time, so the benches that need only the gain use it
+GAIN_STATE_STOP = 24e-9
 
 # The oscillators' bias networks settle over about 100 ns. Three windows of a 60 ns run give their end values.
 RAIL_STOP = 60e-9
@@ -114,11 +119,15 @@ def vco_frequency(corner, band, trim, vtune=None):
     return hertz
 
 
-@dataclass
+@dataclass(eq=False)
 class RunningState:
     """Node voltages of the running oscillators, averaged over whole VCO cycles, and the extra rail load."""
     voltages: dict
     load: float
+
+
+# Running states already found in this process, by corner, band, trim and vctrl
+STATES = {}
 
 
 def settled(windows):
@@ -151,12 +160,20 @@ def held_nodes(devices):
                   | thermal | bias)
 
 
-def running_state(corner, codes):
+def running_state(corner, codes, stop=RAIL_STOP):
     """The state of the bias block, VCO, buffer and ring once their bias networks have taken up their running charge.
 
     The loads run from a source at the regulator's own output voltage for RAIL_STOP, so that only they move, and
     each node's average is carried to its end value from three windows. The rail's extra load is that end
-    current less the current that the loads draw in an operating point with those nodes preset."""
+    current less the current that the loads draw in an operating point with those nodes preset. A state already
+    found in this process for the same band, trim and vctrl is reused."""
+    key = (corner.name, codes.band, codes.trim, round(codes.vtune, 5), stop)
+    if key not in STATES:
+        STATES[key] = find_running_state(corner, codes, stop)
+    return STATES[key]
+
+
+def find_running_state(corner, codes, stop):
     body = oscillator(codes, vco_en=1, vtune=codes.vtune, sense=True)
     waves, _ = simulate(corner, "rail_rest", body, ["i(vsense)", "v(vdd18)"], 10e-12, 1e-12, top_level=False)
     volts = float(waves["v(vdd18)"][0])
@@ -166,14 +183,14 @@ def running_state(corner, codes):
     devices = flatten("\n".join([read_netlist(str(corner.netlist)), held]), "")
     nodes = held_nodes(devices)
     saved = ["i(vsense)", "v(tank_p)", "v(tank_n)", *(f"v({node})" for node in nodes)]
-    waves, _ = simulate(corner, "rail_running", held, saved, RAIL_STOP, 2 * VCO_STEP, top_level=False)
+    waves, _ = simulate(corner, "rail_running", held, saved, stop, 2 * VCO_STEP, top_level=False)
     time = waves["time"]
     tank = crossings(time, differential(waves["v(tank_p)"], waves["v(tank_n)"]), 0.0, "rise")
 
     # Average over whole VCO cycles in three windows
     bounds = []
     for index in range(3):
-        inside = tank[(tank >= RAIL_STOP * (index + 1) / 4) & (tank <= RAIL_STOP * (index + 2) / 4)]
+        inside = tank[(tank >= stop * (index + 1) / 4) & (tank <= stop * (index + 2) / 4)]
         if len(inside) < 20:
             raise SimulationError(f"the tank gave {len(inside)} rising crossings in window {index + 1} of the rail run")
         bounds.append((inside[0], inside[-1]))
@@ -198,6 +215,40 @@ def running_state(corner, codes):
     print(f"vdd18 at {volts:.4f} V: {len(nodes)} oscillator nodes preset, load {rest * 1e3:.3f} mA in the operating "
           f"point, {running * 1e3:.3f} mA running, {load * 1e3:.3f} mA more", flush=True)
     return RunningState(voltages=voltages, load=load)
+
+
+@functools.cache
+def settled_frequency(corner, band, trim, vtune, state):
+    """Tank frequency in a band with vctrl held through the filter, the oscillators started from a running state.
+
+    The bias networks start at their running charge, so the 2.5 ns run reads the frequency that the loop sees
+    rather than one that still drifts as those networks settle."""
+    body = "\n".join([oscillator(Codes(band=band, trim=trim), vco_en=1, vtune=vtune),
+                      "* oscillator nodes at their running averages",
+                      *(f".ic v({node})={volts:.5f}" for node, volts in state.voltages.items()),
+                      running_load("vdd18", state.load)])
+    label = f"{vtune * 1e3:.0f}mv"
+    waves, _ = simulate(corner, f"settled_{band}_{label}", body, ["v(tank_p)", "v(tank_n)"], 2.5e-9, VCO_STEP,
+                        top_level=False)
+    tank = differential(waves["v(tank_p)"], waves["v(tank_n)"])
+    hertz = frequency(waves["time"], tank, 0.0, start=1.0e-9)
+    print(f"band {band:2d}, vctrl {label}, running state: VCO {hertz / 1e9:.5f} GHz", flush=True)
+    return hertz
+
+
+def settled_gain(corner, band, trim, vtune, state, target=TARGET, probe=GAIN_PROBE):
+    """The VCO's gain in the running state by a central difference about vtune, and the vctrl that meets the target.
+
+    Both ends are rounded to 1 mV, so that a repeated voltage reuses its run."""
+    low, high = round(vtune - probe, 3), round(vtune + probe, 3)
+    below, above = (settled_frequency(corner, band, trim, volts, state) for volts in (low, high))
+    gain = (above - below) / (high - low)
+    if not np.isfinite(gain) or gain <= 0:
+        raise SimulationError(f"the VCO does not tune between {low:.3f} and {high:.3f} V in its running state")
+    lock = low + (target - below) / gain
+    print(f"band {band}: settled Kvco {gain / 1e6:.1f} MHz/V over {low:.3f} to {high:.3f} V, {target / 1e9:.3f} GHz "
+          f"at {lock:.4f} V in the running state", flush=True)
+    return gain, lock
 
 
 def successive_approximation(measure, width, target, rising):
@@ -280,10 +331,9 @@ def control_voltage(corner, band, trim):
     return vtune, kvco
 
 
-def pump_code(kvco):
-    """The pump current code that holds Icp x Kvco near its nominal product."""
-    current = ICP_KVCO / kvco
-    return int(np.clip(round((current - 140e-6) / 20e-6), 0, 7))
+def pump_code(band):
+    """The pump current code that the logic applies in a band, from the generated table."""
+    return code_for_band(band)
 
 
 def pump_current(corner, icp, volts):
@@ -381,4 +431,10 @@ def calibrate(corner):
         print(f"vctrl {vtune:.3f} V is outside 0.38 to 0.77 V: band {band} steps by {step}", flush=True)
         band = int(np.clip(band + step, 0, 15))
         vtune, kvco = control_voltage(corner, band, trim)
-    return Codes(band=band, trim=trim, icp=pump_code(kvco), vtune=vtune, kvco=kvco)
+
+    # Read the gain from runs that start in the running state at the calibrated vctrl
+    state = running_state(corner, Codes(band=band, trim=trim, vtune=vtune))
+    gain, lock = settled_gain(corner, band, trim, vtune, state)
+    print(f"band {band}: Kvco {kvco / 1e6:.0f} MHz/V from the search's runs, {gain / 1e6:.0f} MHz/V in the running "
+          f"state; lock {lock - vtune:+.4f} V from the calibrated vctrl there", flush=True)
+    return Codes(band=band, trim=trim, icp=pump_code(band), vtune=vtune, kvco=gain)

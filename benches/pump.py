@@ -12,9 +12,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import bias, oscillator, pump_code, vco_frequency
+from benches.calibrate import GAIN_STATE_STOP, bias, oscillator, pump_code, running_state, settled_gain, vco_frequency
 from benches.sim import FREF, TARGET, VCO_STEP, Codes, Corner, SimulationError, bits, run_control, simulate
-from benches.tuning import calibrated_lock, local_gain
+from benches.tuning import calibrated_lock
 from measure import MeasureError
 from measure.edges import differential, frequency
 from measure.spur import fundamental, narrowband_spur
@@ -60,7 +60,7 @@ def held_frequency(corner, band, volts):
 
 
 def lock_gain(corner):
-    """The band and vctrl that calibration picks for N fref, and the VCO's local gain there through the filter."""
+    """The band and vctrl that calibration picks for N fref, and the VCO's local gain there in its running state."""
     def measure(band, volts):
         if volts is None:
             return vco_frequency(corner, band, TRIM)
@@ -68,9 +68,11 @@ def lock_gain(corner):
 
     cached = functools.cache(measure)
     band, vtune = calibrated_lock(cached, TARGET)
-    kvco = local_gain(lambda volts: cached(band, volts), vtune, PROBE)
+    state = running_state(corner, Codes(band=band, trim=TRIM, vtune=vtune), GAIN_STATE_STOP)
+    kvco, _ = settled_gain(corner, band, TRIM, vtune, state, TARGET, PROBE)
     print(f"lock point: band {band}, vctrl {vtune:.4f} V for {TARGET / 1e9:.3f} GHz, local Kvco {kvco / 1e6:.1f} MHz/V "
-          f"over {2 * PROBE * 1e3:.0f} mV; {cached.cache_info().misses} VCO runs", flush=True)
+          f"over {2 * PROBE * 1e3:.0f} mV in the running state; {cached.cache_info().misses} VCO runs in the search",
+          flush=True)
     return band, vtune, kvco
 
 
@@ -257,9 +259,9 @@ def main():
         # Static match across the window
         print(f"worst_match_pct = {static_currents(corner):.4f}")
 
-        # Lock point, its gain and the pump code that calibration picks for it
+        # Lock point, its gain and the pump code that the logic applies in its band
         band, vtune, kvco = lock_gain(corner)
-        icp = pump_code(kvco)
+        icp = pump_code(band)
         print(f"lock_vctrl_v = {vtune:.4f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
         print(f"icp_code = {icp}")

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import bias, pump_current, settled, vco_frequency
+from benches.calibrate import bias, pump_current, running_state, settled, settled_frequency
 from benches.loop import LOOP_STOP, PERIOD, STEP_SIZE, corner_filter
 from benches.sim import (KICKS, N, TARGET, VCO_STEP, SimulationError, bits, quiet_reference, reference,
                          simulate, supplies, top)
@@ -222,9 +222,10 @@ def control_path(codes, preset):
 # Fits from transistor runs
 
 def tuning_fit(corner, codes):
-    """VCO frequency against vctrl about the calibrated lock point, in the calibrated band."""
+    """VCO frequency against vctrl about the calibrated lock point, in the calibrated band, in the running state."""
     volts = [round(codes.vtune + offset, 3) for offset in FIT_OFFSETS]
-    hertz = [vco_frequency(corner, codes.band, codes.trim, value) for value in volts]
+    state = running_state(corner, codes)
+    hertz = [settled_frequency(corner, codes.band, codes.trim, value, state) for value in volts]
     fit = fit_tuning(volts, hertz, codes.vtune)
     residual = max(abs(float(fit.frequency(value)) - value_hz) for value, value_hz in zip(volts, hertz))
     lock = fit.lock_voltage(TARGET)

@@ -34,9 +34,10 @@ xpre presetb preset vdd vss sg13g2_inv_1
 
 * Down current bank, 10 uA a finger
 * Every bank finger is 1.65u wide so that the replica scales by finger count alone
-* 14 fixed fingers give 140 uA
-xd0 sn ib sd0 vss sg13_lv_nmos w=23.1u l=1u ng=14 as=4.2p ad=4.2p ps=30u pd=30u
-xs0 sd0 vdd vss vss sg13_lv_nmos w=28u l=0.13u ng=14 as=5p ad=5p ps=36u pd=36u
+* 8 fixed fingers give 80 uA, so that the table's code 1 (100 uA) puts the loop bandwidth near 3.5 MHz with
+* the VCO's gain at its lock points; 140 uA took ss_hot to 5.2 MHz
+xd0 sn ib sd0 vss sg13_lv_nmos w=13.2u l=1u ng=8 as=2.4p ad=2.4p ps=18u pd=18u
+xs0 sd0 vdd vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.8p ad=2.8p ps=21u pd=21u
 * Code bits add 20, 40 and 80 uA
 xd1 sn ib sd1 vss sg13_lv_nmos w=3.3u l=1u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xs1 sd1 icp0 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.7p ad=0.7p ps=5.4u pd=5.4u
@@ -45,9 +46,9 @@ xs2 sd2 icp1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.4p ad=1.4p ps=10u pd=10
 xd3 sn ib sd3 vss sg13_lv_nmos w=13.2u l=1u ng=8 as=2.4p ad=2.4p ps=18u pd=18u
 xs3 sd3 icp2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.8p ad=2.8p ps=21u pd=21u
 
-* Replica down bank at half the main bank
-xr0 rn ib rd0 vss sg13_lv_nmos w=11.55u l=1u ng=7 as=2.2p ad=2.2p ps=16u pd=16u
-xq0 rd0 vdd vss vss sg13_lv_nmos w=14u l=0.13u ng=7 as=2.6p ad=2.6p ps=19u pd=19u
+* Replica down bank at half the main bank, 4 fixed fingers for the main bank's 8
+xr0 rn ib rd0 vss sg13_lv_nmos w=6.6u l=1u ng=4 as=1.2p ad=1.2p ps=9u pd=9u
+xq0 rd0 vdd vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.4p ad=1.4p ps=10u pd=10u
 xr1 rn ib rd1 vss sg13_lv_nmos w=1.65u l=1u as=0.56p ad=0.56p ps=3.98u pd=3.98u
 xq1 rd1 icp0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xr2 rn ib rd2 vss sg13_lv_nmos w=3.3u l=1u ng=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -56,7 +57,8 @@ xr3 rn ib rd3 vss sg13_lv_nmos w=6.6u l=1u ng=4 as=1.2p ad=1.2p ps=9u pd=9u
 xq3 rd3 icp2 vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.4p ad=1.4p ps=10u pd=10u
 
 * Up source, gate set by the matching loop
-* 88u at L=0.5u carries 280 uA at |Vgs| 0.55 V and stays saturated with 0.15 V across it
+* 88u at L=0.5u carries 280 uA at |Vgs| 0.55 V and stays saturated with 0.15 V across it, so the 220 uA
+* of code 7 leaves it more headroom
 xup sp vbp vdd vdd sg13_lv_pmos w=88u l=0.5u ng=8 as=15p ad=15p ps=110u pd=110u
 
 * Replica up source at half, same finger width
@@ -85,7 +87,7 @@ xsu2 dump gud sp vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.1p ad=3.1p ps=21u pd=2
 * The NMOS switches conduct only above about 0.8 V, so these gates rise fast and fall slowly.
 * 2u (350 uA) lifts about 15 fF of switch gate past 0.8 V in 35 ps
 xkdd_p gdd dn vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* The out side is a NOR with preset. 2.3u under an 8u head was trimmed for zero net charge at code 3.
+* The out side is a NOR with preset. 2.3u under an 8u head was trimmed for zero net charge at 200 uA.
 xkdo_p gdo dnb kdo vdd sg13_lv_pmos w=2.3u l=0.13u as=0.782p ad=0.782p ps=5.28u pd=5.28u
 xkdo_g kdo preset vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 * Minimum width (50 uA) takes about 110 ps to pull the gate below 0.8 V

@@ -20,9 +20,10 @@ class LoopParameters:
     kvco: float
     n: int = 24
     fref: float = 500e6
+    # Loop filter as drawn in blocks/lpf.sp
     r1: float = 6e3
-    c1: float = 60e-12
-    c2: float = 1e-12
+    c1: float = 200e-12
+    c2: float = 2e-12
     r3: float = 2e3
     c3: float = 1e-12
     reset_delay: float = 150e-12

@@ -22,6 +22,9 @@ module txclk_cal (
     output logic       preset
 );
 
+    // Pump current for each band, from the generated table
+    import icp_table_pkg::icp_for_band;
+
     // Windows in logic cycles; a window counts two fb/2 cycles a logic cycle when fb equals ref
     localparam logic [6:0] WINDOW_COARSE = 7'd25;
     localparam logic [6:0] WINDOW_FINE = 7'd100;
@@ -148,16 +151,6 @@ module txclk_cal (
     logic [6:0] side_step;
     logic       restart_request;
 
-    // Pump current for each band, so that Icp x Kvco stays near 200 uA x 350 MHz/V
-    function automatic logic [2:0] icp_for_band(input logic [3:0] code);
-        case (code)
-            4'd0, 4'd1, 4'd2, 4'd3: icp_for_band = 3'd0;
-            4'd4, 4'd5, 4'd6, 4'd7: icp_for_band = 3'd1;
-            4'd8, 4'd9, 4'd10: icp_for_band = 3'd2;
-            4'd11, 4'd12, 4'd13, 4'd14: icp_for_band = 3'd3;
-            default: icp_for_band = 3'd4;
-        endcase
-    endfunction
 
     // Wait for the fine trim DAC (at most 113 ns) to come within a quarter step, t = 120 ns x ln(4 x step)
     function automatic logic [7:0] settle_time(input logic [6:0] from, input logic [6:0] to);

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model.pump_table import nominal_current
+
 TABLES = Path(__file__).resolve().parent / "tables"
 
 VMID = 0.575
@@ -213,7 +215,7 @@ class Analog:
             error = (self.ref_phase - self.fb_phase) / self.fref
             self.error = error
             self.lockwin = abs(error) > LOCKWIN_THRESHOLD
-            icp = 140e-6 + 20e-6 * codes["icp"]
+            icp = nominal_current(codes["icp"])
             width = min(abs(error), period - RESET_DELAY)
             before = self.vctrl
             self.advance(math.copysign(icp, error) * self.pump_window(error), width)

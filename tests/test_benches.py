@@ -6,6 +6,7 @@ import pytest
 
 from benches.calibrate import pump_code, successive_approximation
 from benches.sim import Codes, SimulationError, reference, running_load, top
+from model.pump_table import read_table
 
 
 def linear(slope, offset):
@@ -47,15 +48,12 @@ def test_search_counts_its_probes():
     assert len(set(calls)) == len(calls)
 
 
-def test_pump_code_holds_the_product():
-    print("Icp x Kvco near 200 uA x 350 MHz/V")
-    assert pump_code(350e6) == 3
-    assert pump_code(250e6) == 7
-    assert pump_code(500e6) == 0
-    assert pump_code(700e6) == 0
-    assert pump_code(200e6) == 7
+def test_pump_code_is_the_table_code_for_the_band():
+    print("the benches' pump code comes from the band through the generated table")
+    table = read_table()
+    assert [pump_code(band) for band in range(16)] == table
     with pytest.raises(ValueError):
-        pump_code(float("nan"))
+        pump_code(16)
 
 
 def test_top_ties_codes_to_the_rails():

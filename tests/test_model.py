@@ -1,6 +1,8 @@
 """Loop model tests"""
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -25,7 +27,9 @@ from model.loop import (
     supply_jitter_peak,
 )
 
-PLAN = LoopParameters(icp=200e-6, kvco=350e6)
+# The first plan's filter, against whose figures the model was checked
+PLAN_FILTER = {"r1": 6e3, "c1": 60e-12, "c2": 1e-12, "r3": 2e3, "c3": 1e-12}
+PLAN = LoopParameters(icp=200e-6, kvco=350e6, **PLAN_FILTER)
 FVCO = 12e9
 
 # C2 and C3 shrunk to nothing leave the classic second-order loop K (1 + s tau) / s^2
@@ -57,12 +61,12 @@ def test_default_error_transfer_at_10_mhz():
 
 
 def test_double_pump_current_doubles_crossover():
-    ratio = crossover(LoopParameters(icp=400e-6, kvco=350e6)) / crossover(PLAN)
+    ratio = crossover(LoopParameters(icp=400e-6, kvco=350e6, **PLAN_FILTER)) / crossover(PLAN)
     assert 1.7 < ratio < 2.2
 
 
 def test_kvco_and_icp_enter_as_a_product():
-    swapped = LoopParameters(icp=100e-6, kvco=700e6)
+    swapped = LoopParameters(icp=100e-6, kvco=700e6, **PLAN_FILTER)
     assert crossover(swapped) == pytest.approx(crossover(PLAN), rel=1e-9)
 
 
@@ -304,3 +308,16 @@ def test_parameters_changed_after_creation_are_checked():
 def test_bad_arguments(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_default_filter_is_the_drawn_one():
+    print("the model's default R1, C1, C2, R3 and C3 against the values written beside the devices of blocks/lpf.sp")
+    text = (Path(__file__).resolve().parents[1] / "blocks/lpf.sp").read_text()
+    scale = {"kOhm": 1e3, "pF": 1e-12}
+    drawn = {name.lower(): float(value) * scale[unit]
+             for name, value, unit in re.findall(r"(?m)^\* (R1|C1|C2|R3|C3) ([0-9.]+) (kOhm|pF)", text)}
+    assert sorted(drawn) == ["c1", "c2", "c3", "r1", "r3"]
+    defaults = LoopParameters(icp=200e-6, kvco=350e6)
+    for name, value in drawn.items():
+        print(f"{name}: drawn {value:g}, default {getattr(defaults, name):g}")
+        assert getattr(defaults, name) == pytest.approx(value, rel=1e-9)
