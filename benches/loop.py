@@ -11,12 +11,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import (GAIN_STATE_STOP, calibrate, filter_values, pump_code, pump_current, rail_start,
-                               running_state, settled, settled_gain, trim_code, vco_frequency)
+from benches.calibrate import (BAND_RAISES, GAIN_STATE_STOP, VMID, calibrate, filter_values, pump_code, pump_current,
+                               rail_start, running_state, settled, settled_frequency, successive_approximation,
+                               trim_code, vco_frequency)
 from benches.noise import estimate
 from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Codes, Corner, SimulationError, quiet_reference,
                          reference, running_load, simulate, supplies, top)
-from benches.tuning import PUMP_WINDOW, calibrated_lock
+from benches.tuning import PUMP_WINDOW, calibrated_lock_gain
 from measure import MeasureError
 from measure.edges import crossings, differential, frequency, peak_to_peak
 from measure.netlist import LV_DEVICES, flatten, lv_stress, read_netlist
@@ -238,41 +239,35 @@ def corner_filter(corner):
 def lock_points(corner, targets):
     """Codes and loop parameters at the lock point that calibration picks for each target frequency.
 
-    The band and vctrl come from the calibration's search at each target. Kvco is the local gain there with the
-    oscillators started from their running state, found once a corner at the lock point nearest N fref, because
-    the gain of runs that start from the operating point reads about a quarter high. The pump code is the
-    logic's for the band, and Icp is measured with the pump held at the lock vctrl."""
+    The band search runs from the operating point, as the calibration's does. The lock search then runs with the
+    oscillators started from their running state, found once a corner at vmid in the band that the search picks for
+    the target nearest N fref, and Kvco is the slope of its last two probes. The pump code is the logic's for the
+    band, and Icp is measured with the pump held at the lock vctrl."""
     trim = trim_code(corner)
     values = corner_filter(corner)
 
     # Run each band and vctrl once, whichever target asks for it
     measure = functools.cache(lambda band, volts: vco_frequency(corner, band, trim, volts))
+    nearest = min(targets, key=lambda target: abs(target - TARGET))
+    band, _ = successive_approximation(lambda code: measure(code, None), 4, nearest, BAND_RAISES)
+    state = running_state(corner, Codes(band=band, trim=trim, vtune=VMID), GAIN_STATE_STOP)
+    settled_run = lambda band, volts: settled_frequency(corner, band, trim, volts, state)
 
-    # Calibrate to each target
-    found = []
+    # Calibrate to each target, then take the pump at its lock point
+    points = []
     for target in targets:
-        band, vtune = calibrated_lock(measure, target)
+        band, vtune, kvco = calibrated_lock_gain(measure, target, settled_run)
         if not PUMP_WINDOW[0] <= vtune <= PUMP_WINDOW[1]:
             raise SimulationError(f"calibration for {target / 1e9:.3f} GHz ends in band {band} with vctrl "
                                   f"{vtune:.3f} V, outside the pump window")
-        found.append((target, band, vtune))
-    print(f"{measure.cache_info().misses} VCO runs in the searches", flush=True)
-
-    # One running state a corner, at the lock point nearest N fref
-    _, band, vtune = min(found, key=lambda point: abs(point[0] - TARGET))
-    state = running_state(corner, Codes(band=band, trim=trim, vtune=vtune), GAIN_STATE_STOP)
-
-    # Take the settled gain and the pump at each lock point
-    points = []
-    for target, band, vtune in found:
-        kvco, lock = settled_gain(corner, band, trim, vtune, state, target)
         icp = pump_code(band)
         up, down = pump_current(corner, icp, vtune)
         parameters = LoopParameters(icp=(up + down) / 2, kvco=kvco, **values)
-        print(f"lock point {target / 1e9:.3f} GHz: band {band}, vctrl {vtune:.3f} V ({lock:.3f} V in the running "
-              f"state), settled Kvco {kvco / 1e6:.0f} MHz/V, icp code {icp}, Icp {parameters.icp * 1e6:.1f} uA",
-              flush=True)
+        print(f"lock point {target / 1e9:.3f} GHz: band {band}, vctrl {vtune:.3f} V in the running state, "
+              f"settled Kvco {kvco / 1e6:.0f} MHz/V, icp code {icp}, Icp {parameters.icp * 1e6:.1f} uA", flush=True)
         points.append((Codes(band=band, trim=trim, icp=icp, vtune=vtune, kvco=kvco), parameters))
+    print(f"{measure.cache_info().misses} VCO runs from the operating point, "
+          f"{settled_frequency.cache_info().misses} from the running state", flush=True)
     return points
 
 

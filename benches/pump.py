@@ -12,11 +12,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import GAIN_STATE_STOP, bias, oscillator, pump_code, running_state, settled_gain, vco_frequency
-from benches.sim import FREF, TARGET, VCO_STEP, Codes, Corner, SimulationError, bits, run_control, simulate
-from benches.tuning import calibrated_lock
+from benches.calibrate import (BAND_RAISES, GAIN_STATE_STOP, VMID, bias, pump_code, running_state, settled_frequency,
+                               successive_approximation, vco_frequency)
+from benches.sim import FREF, TARGET, Codes, Corner, SimulationError, bits, run_control, simulate
+from benches.tuning import calibrated_lock_gain
 from measure import MeasureError
-from measure.edges import differential, frequency
 from measure.spur import fundamental, narrowband_spur
 
 PERIOD = 1 / FREF
@@ -24,13 +24,6 @@ CODES = (0, 3, 7)
 
 # The ILFD loads the tank at mid trim. Its trim moves the local gain by under 0.5% (tt, codes 0, 64 and 69).
 TRIM = 64
-
-# Probes 20 mV apart about the lock point give the local gain
-PROBE = 0.01
-
-# Held runs of the VCO: the frequency is read after the start-up kick has died away
-HELD_STOP = 2.5e-9
-HELD_START = 1.0e-9
 
 # Pump runs: the filter's ripple is judged over the last cycles, in two halves that must agree
 SETTLE_CYCLES = 10
@@ -48,31 +41,19 @@ FIRST_EDGE = 1e-9
 OUTPUTS = (0.30, 0.575, 0.85)
 
 
-def held_frequency(corner, band, volts):
-    """Tank frequency with the pump's output held at volts and vctrl following through the loop filter."""
-    body = oscillator(Codes(band=band, trim=TRIM), vco_en=1, vtune=volts)
-    name = f"held_{band}_{volts * 1e3:.0f}mv"
-    waves, _ = simulate(corner, name, body, ["v(tank_p)", "v(tank_n)"], HELD_STOP, VCO_STEP, top_level=False)
-    tank = differential(waves["v(tank_p)"], waves["v(tank_n)"])
-    hertz = frequency(waves["time"], tank, 0.0, start=HELD_START)
-    print(f"band {band:2d}, held at {volts:.3f} V: VCO {hertz / 1e9:.5f} GHz", flush=True)
-    return hertz
-
-
 def lock_gain(corner):
-    """The band and vctrl that calibration picks for N fref, and the VCO's local gain there in its running state."""
-    def measure(band, volts):
-        if volts is None:
-            return vco_frequency(corner, band, TRIM)
-        return held_frequency(corner, band, volts)
+    """The band and vctrl that calibration picks for N fref, and the VCO's local gain there in its running state.
 
-    cached = functools.cache(measure)
-    band, vtune = calibrated_lock(cached, TARGET)
-    state = running_state(corner, Codes(band=band, trim=TRIM, vtune=vtune), GAIN_STATE_STOP)
-    kvco, _ = settled_gain(corner, band, TRIM, vtune, state, TARGET, PROBE)
+    The band search runs from the operating point, the lock search from the running state at vmid in that band,
+    and the gain is the slope of the lock search's last two probes."""
+    band_run = functools.cache(lambda band: vco_frequency(corner, band, TRIM))
+    band, _ = successive_approximation(band_run, 4, TARGET, BAND_RAISES)
+    state = running_state(corner, Codes(band=band, trim=TRIM, vtune=VMID), GAIN_STATE_STOP)
+    band, vtune, kvco = calibrated_lock_gain(lambda band, volts: band_run(band), TARGET,
+                                             lambda band, volts: settled_frequency(corner, band, TRIM, volts, state))
     print(f"lock point: band {band}, vctrl {vtune:.4f} V for {TARGET / 1e9:.3f} GHz, local Kvco {kvco / 1e6:.1f} MHz/V "
-          f"over {2 * PROBE * 1e3:.0f} mV in the running state; {cached.cache_info().misses} VCO runs in the search",
-          flush=True)
+          f"in the running state; {band_run.cache_info().misses} VCO runs from the operating point, "
+          f"{settled_frequency.cache_info().misses} from the running state", flush=True)
     return band, vtune, kvco
 
 

@@ -37,9 +37,24 @@ def calibrated_lock(measure, target):
 
     measure(band, vctrl) gives the VCO frequency, with vctrl None for the preset to vmid. The band search
     and the vwin rule are those of the calibration, aimed at the target."""
+    band, vtune, _ = calibrated_lock_gain(measure, target)
+    return band, vtune
+
+
+def calibrated_lock_gain(measure, target, lock_measure=None):
+    """The band and vctrl that the calibration ends in for a target frequency, and the slope of the last two probes.
+
+    The band search runs on measure(band, None), the preset to vmid. The lock search runs on lock_measure(band,
+    vctrl) when it is given, with vmid probed as a vctrl of its own, and otherwise on measure, where a probe at vmid
+    reuses the band search's run."""
+    def search(band):
+        if lock_measure is None:
+            return secant_lock(lambda volts: measure(band, at_vmid(volts)), target)
+        return secant_lock(lambda volts: lock_measure(band, volts), target)
+
     band, hertz = successive_approximation(lambda code: measure(code, None), 4, target, BAND_RAISES)
     print(f"{target / 1e9:.3f} GHz: band search ends in band {band}, {hertz / 1e9:.4f} GHz at vmid", flush=True)
-    vtune = lock_voltage(lambda volts: measure(band, at_vmid(volts)), target)
+    vtune, gain = search(band)
 
     # Step toward the centre at most twice
     for _ in range(2):
@@ -49,8 +64,8 @@ def calibrated_lock(measure, target):
         print(f"{target / 1e9:.3f} GHz: vctrl {vtune:.3f} V is outside {VWIN[0]} to {VWIN[1]} V, "
               f"band {band} steps by {step}", flush=True)
         band = int(np.clip(band + step, 0, 15))
-        vtune = lock_voltage(lambda volts: measure(band, at_vmid(volts)), target)
-    return band, vtune
+        vtune, gain = search(band)
+    return band, vtune, gain
 
 
 def local_gain(measure, vtune, probe=PROBE):

@@ -34,8 +34,8 @@ xpre presetb preset vdd vss sg13g2_inv_1
 
 * Down current bank, 10 uA a finger
 * Every bank finger is 1.65u wide so that the replica scales by finger count alone
-* 8 fixed fingers give 80 uA, so that the table's code 1 (100 uA) puts the loop bandwidth near 3.5 MHz with
-* the VCO's gain at its lock points; 140 uA took ss_hot to 5.2 MHz
+* 8 fixed fingers give 80 uA, so that the table's code 2 (120 uA) puts the loop bandwidth near 4 MHz with the
+* VCO's settled gain at its lock points; 140 uA took ss_hot to the 5.2 MHz limit
 xd0 sn ib sd0 vss sg13_lv_nmos w=13.2u l=1u ng=8 as=2.4p ad=2.4p ps=18u pd=18u
 xs0 sd0 vdd vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=2.8p ad=2.8p ps=21u pd=21u
 * Code bits add 20, 40 and 80 uA

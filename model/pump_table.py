@@ -19,7 +19,7 @@ CODE_STEP = 20e-6
 
 # A band serves 11.75 to 12.25 GHz only at some corners, and there the VCO's gain at the lock point depends on the
 # varactor's vctrl, not on the band, so every band takes the same code
-ICP_BY_BAND = (1,) * BANDS
+ICP_BY_BAND = (2,) * BANDS
 
 
 def nominal_current(code):

@@ -4,22 +4,22 @@ package icp_table_pkg;
 
     function automatic logic [2:0] icp_for_band(input logic [3:0] band);
         case (band)
-            4'd0: icp_for_band = 3'd1;
-            4'd1: icp_for_band = 3'd1;
-            4'd2: icp_for_band = 3'd1;
-            4'd3: icp_for_band = 3'd1;
-            4'd4: icp_for_band = 3'd1;
-            4'd5: icp_for_band = 3'd1;
-            4'd6: icp_for_band = 3'd1;
-            4'd7: icp_for_band = 3'd1;
-            4'd8: icp_for_band = 3'd1;
-            4'd9: icp_for_band = 3'd1;
-            4'd10: icp_for_band = 3'd1;
-            4'd11: icp_for_band = 3'd1;
-            4'd12: icp_for_band = 3'd1;
-            4'd13: icp_for_band = 3'd1;
-            4'd14: icp_for_band = 3'd1;
-            4'd15: icp_for_band = 3'd1;
+            4'd0: icp_for_band = 3'd2;
+            4'd1: icp_for_band = 3'd2;
+            4'd2: icp_for_band = 3'd2;
+            4'd3: icp_for_band = 3'd2;
+            4'd4: icp_for_band = 3'd2;
+            4'd5: icp_for_band = 3'd2;
+            4'd6: icp_for_band = 3'd2;
+            4'd7: icp_for_band = 3'd2;
+            4'd8: icp_for_band = 3'd2;
+            4'd9: icp_for_band = 3'd2;
+            4'd10: icp_for_band = 3'd2;
+            4'd11: icp_for_band = 3'd2;
+            4'd12: icp_for_band = 3'd2;
+            4'd13: icp_for_band = 3'd2;
+            4'd14: icp_for_band = 3'd2;
+            4'd15: icp_for_band = 3'd2;
             default: icp_for_band = 3'd0;
         endcase
     endfunction

@@ -85,14 +85,26 @@ locks, the band search fails (flag band). The steps are registers.
 
 ### Pump current
 
-| Band | 0 to 3 | 4 to 7 | 8 to 10 | 11 to 14 | 15 |
-|---|---|---|---|---|---|
-| icp | 0 (140 uA) | 1 (160 uA) | 2 (180 uA) | 3 (200 uA) | 4 (220 uA) |
+icp follows the band through one table, which `model/pump_table.py` writes into a SystemVerilog package for the
+logic (`rtl/icp_table_pkg.sv`, function `icp_for_band`) and a CSV file for the benches and the model
+(`model/pump_table.csv`). Neither file is edited by hand. To change a code, edit `ICP_BY_BAND` in the generator and
+run `python3 -m model.pump_table`; `python3 -m model.pump_table --check` fails when the committed files differ from
+it, and a test compares the package, as Icarus evaluates it, with the benches' code in every band.
 
-The table takes each band's mean gain over 0.30 to 0.85 V from the vco bench at tt (517 MHz/V in band 0 to
-328 MHz/V in band 15). Across the sixteen bands it holds Icp x Kvco within 5.5% of its mean at tt, 6.3% at ss_hot and
-10.2% at ff_cold, whose gain varies less from band to band (vco bench of the signoff run of commit ac96064, schematic;
-doc/notes/logic-pump-table.md). It can be overridden through the icp register.
+| Band | 0 to 15 |
+|---|---|
+| icp | 2 |
+
+| icp | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Pump current at tt (uA) | 80 | 100 | 120 | 140 | 160 | 180 | 200 | 220 |
+
+Every band takes the same code. A band serves 11.75 to 12.25 GHz only at some corners (bands 4 to 8 at tt, 0 to 3 at
+ss_hot, 11 to 15 at ff_cold), and within that range the VCO's gain at the lock point depends on where the varactor
+sits in vctrl, not on the band. A table graded by band instead follows the corners, since it gives the ff_cold
+bands the largest current where the pump is already strongest. The code can be overridden through the icp register.
+
+The loop figures at the lock points that calibration picks are in the model bench's rows (see below).
 
 ### Band step after release
 
@@ -206,7 +218,8 @@ pump's output and vdd18 held, each frequency read once the ILFD has locked, and 
 | ss_hot | 102 | 3.979 | 1 | 0.487 | 620 | 0 | 0.4674 | 483 |
 | ff_cold | 36 | 3.989 | 13 | 0.624 | 565 | 0 | 0.6286 | 470 |
 
-The two Kvco columns differ by about a quarter. The short runs start from the operating point and read the gain
-while the oscillator's amplitude and bias still settle, and the lock-point run reads it in the running state. The
-pump-current rule takes the first, so it picks code 0 (140 uA at tt) at every corner, and the model bench's loop
-bandwidth leans high by the same ratio (listed as model-bench-kvco).
+The calibrated Kvco in this table came from runs that start from the operating point, and the lock point's Kvco
+from a gain read 9 to 14 ns after a step of vctrl, which reads about 15% low while the varactors' gate node relaxes
+(doc/notes/kvco-running-state.md). The calibration now returns the gain in the oscillators' running state, from two
+2.5 ns runs preset from the state that the loop bench's lock point also uses, and the band's code from the pump
+table.

@@ -28,10 +28,12 @@ finite positive number (reset_delay may be zero) or N is fractional.
 | kvco | none | Hz/V | VCO gain, positive |
 | n | 24 | | feedback division |
 | fref | 500e6 | Hz | reference frequency |
-| r1, c1 | 6e3, 60e-12 | ohm, F | zero of the filter |
-| c2 | 1e-12 | F | vcp to vss |
+| r1, c1 | 6e3, 200e-12 | ohm, F | zero of the filter |
+| c2 | 2e-12 | F | vcp to vss |
 | r3, c3 | 2e3, 1e-12 | ohm, F | pole from vcp to vtune |
 | reset_delay | 150e-12 | s | PFD reset delay, which limits the widest pump pulse to 1/fref minus this value |
+
+The filter's defaults are the values drawn in `blocks/lpf.sp`, and a test holds them to the values written there.
 
 ## Usage
 
@@ -106,44 +108,45 @@ after the regulator) and returns abs(1/(1+L)) times the deviation over 2 pi f_ri
 
 ## Figures for the default parameters
 
-These figures come from the model, printed by `python3 -m model.loop` with Icp of 200 uA and Kvco of
-350 MHz/V. The lock error is for a 200 ps reference step over a 300-cycle (0.6 us) run, taken over its last
+These figures come from the model, printed by `python3 -m model.loop` with Icp of 200 uA, Kvco of 350 MHz/V and the
+drawn filter. The lock error is for a 200 ps reference step over a 300-cycle (0.6 us) run, taken over its last
 50 cycles. The supply jitter is for a 375 kHz deviation at 10 MHz.
-
-| Figure | Value |
-|---|---|
-| crossover_mhz | 2.672 MHz |
-| phase_margin_deg | 67.72 deg |
-| loop_bw_mhz | 3.907 MHz |
-| sampled_bw_mhz | 3.907 MHz |
-| peaking_db | 1.054 dB |
-| error_transfer_10mhz | 1.155 |
-| sij_ps | 0.5744 ps |
-| lock_error_ps | 11.08 ps |
-
-With `--icp 400e-6` the same command gives a crossover of 5.02 MHz, 1.88 times the default, because abs(L)
-falls slightly faster than 1/f around crossover.
-
-## Figures for the drawn filter
-
-The defaults are the filter of the first plan. The drawn filter (`blocks/lpf.sp`) has C1 of 200 pF and C2 of
-2.0 pF, which shortens the settling tail after a phase step (see `doc/notes/lpf-settling-tail.md`). These figures
-come from the model, printed by
-`python3 -m model.loop --icp 200e-6 --kvco 350e6 --c1 200e-12 --c2 2e-12 --cycles 125`, whose lock error is taken
-over the last 50 cycles of a 125-cycle (0.25 us) run.
 
 | Figure | Value |
 |---|---|
 | crossover_mhz | 2.628 MHz |
 | phase_margin_deg | 68.96 deg |
 | loop_bw_mhz | 3.946 MHz |
+| sampled_bw_mhz | 3.946 MHz |
 | peaking_db | 0.367 dB |
 | error_transfer_10mhz | 1.162 |
 | sij_ps | 0.5779 ps |
-| lock_error_ps | 9.956 ps |
+| lock_error_ps | 7.151 ps |
 
-The loop and model benches take Icp and Kvco from their own transistor runs at the corner, and R1, C1, C2, R3 and C3
-from one transient of the corner's own lpf netlist, four copies of it each driven to show one element.
+With `--icp 400e-6` the same command gives a crossover of 4.795 MHz, 1.82 times the default, because abs(L) falls
+faster than 1/f around crossover. The first plan's filter (C1 of 60 pF and C2 of 1 pF) gave a 3.907 MHz bandwidth and
+1.054 dB of peaking with the same Icp and Kvco, and a longer settling tail (see `doc/notes/lpf-settling-tail.md`).
+
+## Parameters from transistor runs
+
+The loop and model benches take R1, C1, C2, R3 and C3 from one transient of the corner's own lpf netlist, four
+copies of it each driven to show one element. Icp is the mean of the pump's up and down currents at the code that the
+logic applies in the band (`model/pump_table.csv`, see `doc/calibration.md`), with the pump's output held at the
+lock vctrl.
+
+Kvco is the VCO's gain in its running state. A running-state run of the oscillators (bias block, regulator held at
+its output, VCO, buffer, ILFD and first divider) carries the average of every node that only capacitors, resistors
+and gates touch to its end value, and two 2.5 ns runs preset from that state, 20 mV either side of the lock vctrl,
+give the gain as their central difference (`settled_gain` in `benches/calibrate.py`). The model and jitter benches
+find one 24 ns state a corner, at the lock point nearest 12 GHz, and preset the gain runs of all three lock points
+from it. The calibration of the loop, cycles and settle benches uses the 60 ns state that the loop bench's lock
+point also uses. At tt the two states give 586 and 590 MHz/V in band 6 (schematic, run by hand).
+
+Note that a gain read soon after a step of vctrl reads low, because the varactors' AC-coupled gate node takes
+roughly 10 ns to relax after the step. 9 to 14 ns after a 20 mV step the gain is about 15% under its relaxed value,
+which is why the loop bench's lock-point run reports 446 to 483 MHz/V (doc/notes/kvco-running-state.md). The loop
+sees the relaxed gain, since its crossover lies far below the gate node's corner. The lag costs an estimated
+3 degrees of phase at crossover (about 0.7 of a step at once and the rest over 10 ns), which the model leaves out.
 
 ## Jitter estimate of the model bench
 
@@ -268,9 +271,8 @@ tail line lead from there to 4 MHz, the pump, the VCO's pair and its varactors a
 - Sources are taken as uncorrelated. The bias block feeds both the regulator's reference and the VCO's tail line.
 - The pushing is static. The decoupling of the varactor tap (corner near 25 MHz) passes about 0.93 of it at
   10 MHz, so the VCO's share of `sij_ps` reads slightly high.
-- Kvco is the model bench's, read from 2.5 ns oscillator runs with vctrl held through the filter. The whole deck's
-  lock-point run, with the oscillators in their running state, reads about 0.77 of it at tt (450 against
-  584 MHz/V), so the varactor bias and filter terms may read high.
+- Kvco is the gain in the oscillators' running state (see above). The figures below were taken before the gain
+  and the pump range changed (code 0 at 140 uA then, gain from runs that started at the operating point).
 - The ISF holds the amplitude-to-phase conversion that settles within about four cycles of a kick. Slower
   conversion through the bias networks is left out.
 - The kicks are small enough to be linear. The kicked run at tt repeated by hand with 5 fC kicks gave an rms ISF

@@ -13,5 +13,8 @@ The table follows the gain's spread across bands at tt (517 to 328 MHz/V). At ff
 
 ## Fix
 
-Not fixed. The table is a register override, so a corner-aware choice, for example from the band's count slope, can
-replace it.
+The table graded the wrong quantity. It followed each band's mean gain over the whole pump window, which spans
+10.9 to 13.1 GHz at tt, while the loop only ever locks a band inside 11.75 to 12.25 GHz. There the gain at the lock
+point is set by the varactor's vctrl and is about the same in every band that serves the range. The graded table
+also gave the ff_cold bands the largest code, where the pump's current is already 16% above tt. The table now holds
+one code for every band and is generated once for the logic and the benches (doc/calibration.md, pump table).

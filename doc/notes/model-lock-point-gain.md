@@ -67,3 +67,9 @@ can't help the steep middle, because code 0 is the floor and Icp x Kvco there is
 You can bring both ends in by linearising the varactor, for example with two or three segments at staggered gate
 bias, so that the gain varies less across the inner window. A pump DAC whose lowest code sits near 100 uA is the
 smaller change if only the steep middle must be fixed.
+
+## Later change
+
+The pump code is no longer chosen from the local gain. The bench applies the code that the logic applies in the band,
+from the generated pump table, and reads the gain in the oscillators' running state
+(doc/notes/kvco-running-state.md). The table above is kept as the record of the runs that made it.
