@@ -250,3 +250,28 @@ in ``signoff/pending`` under the key named in the last column.
      - make builds a virtual environment in .venv from requirements.txt before any target that runs Python, and
        puts it first on the path of signoff's benches. .ci/run calls make test as it stands.
      - .ci/run on a clean clone.
+   * - R1
+     - The benches picked the pump code from Kvco (code 0 at every lock point and corner), while the logic picked
+       it by band (code 1 in band 6 at tt, code 3 in band 13 at ff_cold), so every loop figure described a code
+       that the chip never applies. With the logic's code 3 at ff_cold the model gave about 5.4 to 6.6 MHz against
+       the 2.8 to 5.2 MHz row.
+     - misses loop_bandwidth
+     - One table of pump codes by band, written by ``model/pump_table.py`` into a SystemVerilog package that the
+       logic imports and a CSV file that the benches and the logic bench's model read. Every band takes code 2,
+       because the gain at a lock point in 11.75 to 12.25 GHz does not follow the band. The pump's fixed bank is
+       80 uA instead of 140 uA, so code 2 gives 120 uA at tt (doc/notes/pump-range.md).
+     - tests/test_pump_table.py evaluates the package's ``icp_for_band`` in Icarus for every band against the
+       benches' code. Model bench at every corner (this branch, schematic, icp code 2 at every lock point):
+       @BW@. Pump bench at tt: @PUMP@.
+   * - R2
+     - Kvco was read from 2.5 ns oscillator runs started from the operating point (564 to 626 MHz/V), while the
+       loop bench's lock-point run gave 446 to 483 MHz/V, and the same number set the pump code, the settle bench's
+       behavioural VCO, the spur and the jitter terms.
+     - wrong loop figures
+     - Kvco comes from 2.5 ns runs preset from the oscillators' running state in the calibration, the model,
+       jitter, pump and settle benches. Those runs give 586 to 590 MHz/V at tt in band 6, 4% above the runs from
+       the operating point. The lock-point run reads low because its gain is taken 9 to 14 ns after a step of
+       vctrl, while the varactors' AC-coupled gate node is still relaxing. A 42 ns run with the step shows the
+       gain rising from 456 to 533 MHz/V over that time (doc/notes/kvco-running-state.md).
+     - Runs by hand at tt from the model bench's netlist (24 ns and 60 ns states, the step run), and the model
+       bench's settled gains at every corner (this branch, schematic): @KVCO@.

@@ -6,7 +6,7 @@ import pytest
 
 from benches.calibrate import secant_lock
 from benches.sim import SimulationError
-from benches.tuning import band_step, calibrated_lock, local_gain, lock_voltage
+from benches.tuning import band_step, calibrated_lock, calibrated_lock_gain, local_gain, lock_voltage
 
 VMID = 0.575
 
@@ -116,3 +116,26 @@ def test_local_gain_refuses_garbled_input():
         local_gain(lambda volts: 12.0e9, math.nan)
     with pytest.raises(ValueError):
         local_gain(lambda volts: 12.0e9, 0.5, probe=0.0)
+
+
+def test_lock_search_runs_on_its_own_measure():
+    print("band search on one curve, lock search on another 5 MHz higher, as the running state reads it")
+    searched, locked = [], []
+    band_curve = bands(130e6, lambda volts: 450e6 * (volts - VMID))
+    settled_curve = lambda band, volts: band_curve(band, volts) + 5e6
+
+    def band_measure(band, volts):
+        searched.append((band, volts))
+        return band_curve(band, volts)
+
+    def lock_measure(band, volts):
+        locked.append((band, volts))
+        return settled_curve(band, volts)
+
+    band, vtune, gain = calibrated_lock_gain(band_measure, 12.0e9, lock_measure)
+    assert band == 6
+    assert vtune == pytest.approx(VMID - 5 / 450, abs=1e-4)
+    assert gain == pytest.approx(450e6, rel=1e-6)
+    assert all(volts is None for _, volts in searched)
+    assert locked and all(volts is not None for _, volts in locked)
+    assert (6, VMID) in locked

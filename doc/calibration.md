@@ -104,7 +104,21 @@ ss_hot, 11 to 15 at ff_cold), and within that range the VCO's gain at the lock p
 sits in vctrl, not on the band. A table graded by band instead follows the corners, since it gives the ff_cold
 bands the largest current where the pump is already strongest. The code can be overridden through the icp register.
 
-The loop figures at the lock points that calibration picks are in the model bench's rows (see below).
+The model bench applies the table's code at the lock points that calibration picks for 11.75, 12.0 and 12.25 GHz,
+with Icp measured at the lock vctrl and Kvco in the oscillators' running state (model bench on this branch, schematic,
+model with parameters from transistor runs at the corner):
+
+| Corner | Target (GHz) | Band | Lock vctrl (V) | Kvco (MHz/V) | icp | Icp (uA) | Bandwidth (MHz) | Phase margin (deg) |
+|---|---|---|---|---|---|---|---|---|
+@TT@| ss_hot | 11.75 | 3 | 0.551 | 639 | 2 | 107.5 | 4.451 | 64.45 |
+| ss_hot | 12.00 | 1 | 0.478 | 588 | 2 | 106.4 | 4.033 | 65.96 |
+| ss_hot | 12.25 | 0 | 0.621 | 586 | 2 | 108.1 | 4.082 | 65.78 |
+| ff_cold | 11.75 | 15 | 0.555 | 535 | 2 | 139.1 | 3.579 | 72.01 |
+| ff_cold | 12.00 | 13 | 0.619 | 564 | 2 | 140.9 | 3.860 | 71.37 |
+| ff_cold | 12.25 | 11 | 0.658 | 549 | 2 | 141.7 | 3.771 | 71.57 |
+
+Icp x Kvco at the three lock points of a corner lies within @SPREAD@ of each other. The bandwidth row (2.8 to
+5.2 MHz) keeps at least @MARGIN@ to either limit, and the phase margin stays at least @PM@ degrees above 55.
 
 ### Band step after release
 
