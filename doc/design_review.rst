@@ -262,16 +262,19 @@ in ``signoff/pending`` under the key named in the last column.
        80 uA instead of 140 uA, so code 2 gives 120 uA at tt (doc/notes/pump-range.md).
      - tests/test_pump_table.py evaluates the package's ``icp_for_band`` in Icarus for every band against the
        benches' code. Model bench at every corner (this branch, schematic, icp code 2 at every lock point):
-       @BW@. Pump bench at tt: @PUMP@.
+       3.179 to 3.754 MHz and 69.50 to 71.16 deg at tt, 4.033 to 4.451 MHz and 64.45 to 65.96 deg
+       at ss_hot, 3.579 to 3.860 MHz and 71.37 to 72.01 deg at ff_cold. Pump bench at tt: @PUMP@.
    * - R2
      - Kvco was read from 2.5 ns oscillator runs started from the operating point (564 to 626 MHz/V), while the
        loop bench's lock-point run gave 446 to 483 MHz/V, and the same number set the pump code, the settle bench's
        behavioural VCO, the spur and the jitter terms.
      - wrong loop figures
      - Kvco comes from 2.5 ns runs preset from the oscillators' running state in the calibration, the model,
-       jitter, pump and settle benches. Those runs give 586 to 590 MHz/V at tt in band 6, 4% above the runs from
-       the operating point. The lock-point run reads low because its gain is taken 9 to 14 ns after a step of
-       vctrl, while the varactors' AC-coupled gate node is still relaxing. A 42 ns run with the step shows the
-       gain rising from 456 to 533 MHz/V over that time (doc/notes/kvco-running-state.md).
+       jitter, pump and settle benches. Those runs give 586 to 590 MHz/V at tt in band 6 over 0.489 to 0.529 V,
+       against 564 MHz/V from the operating point over 0.482 to 0.507 V. The lock-point run reads low because its
+       gain is taken 9 to 14 ns after a step of vctrl, while the varactors' AC-coupled gate node is still
+       relaxing. A 42 ns run with the step gives 456 MHz/V 3 to 5 ns after the step and 533 MHz/V 27 to 29 ns
+       after it (doc/notes/kvco-running-state.md).
      - Runs by hand at tt from the model bench's netlist (24 ns and 60 ns states, the step run), and the model
-       bench's settled gains at every corner (this branch, schematic): @KVCO@.
+       bench's settled gains at every corner (this branch, schematic): 486 to 556 MHz/V at tt, 586 to 639 MHz/V
+       at ss_hot and 535 to 564 MHz/V at ff_cold.

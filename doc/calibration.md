@@ -110,15 +110,21 @@ model with parameters from transistor runs at the corner):
 
 | Corner | Target (GHz) | Band | Lock vctrl (V) | Kvco (MHz/V) | icp | Icp (uA) | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-@TT@| ss_hot | 11.75 | 3 | 0.551 | 639 | 2 | 107.5 | 4.451 | 64.45 |
+| tt | 11.75 | 8 | 0.504 | 537 | 2 | 121.0 | 3.606 | 69.93 |
+| tt | 12.00 | 6 | 0.501 | 556 | 2 | 120.9 | 3.754 | 69.50 |
+| tt | 12.25 | 4 | 0.462 | 486 | 2 | 119.8 | 3.179 | 71.16 |
+| ss_hot | 11.75 | 3 | 0.551 | 639 | 2 | 107.5 | 4.451 | 64.45 |
 | ss_hot | 12.00 | 1 | 0.478 | 588 | 2 | 106.4 | 4.033 | 65.96 |
 | ss_hot | 12.25 | 0 | 0.621 | 586 | 2 | 108.1 | 4.082 | 65.78 |
 | ff_cold | 11.75 | 15 | 0.555 | 535 | 2 | 139.1 | 3.579 | 72.01 |
 | ff_cold | 12.00 | 13 | 0.619 | 564 | 2 | 140.9 | 3.860 | 71.37 |
 | ff_cold | 12.25 | 11 | 0.658 | 549 | 2 | 141.7 | 3.771 | 71.57 |
 
-Icp x Kvco at the three lock points of a corner lies within @SPREAD@ of each other. The bandwidth row (2.8 to
-5.2 MHz) keeps at least @MARGIN@ to either limit, and the phase margin stays at least @PM@ degrees above 55.
+The bandwidth row (2.8 to 5.2 MHz) keeps at least 13% to either limit, and the phase margin stays at least
+9 degrees above 55. Kvco is the slope between the lock search's last two probes, which lie within 25 mV of the lock
+vctrl (at 12.25 GHz and tt, 0.421 and 0.455 V for a lock at 0.462 V). Icp x Kvco at the three lock points of a
+corner spans 15% at tt, 10% at ss_hot and 7% at ff_cold, against the plan's 10% (pending row logic-pump-table). The
+model bench took 734, 708 and 793 s of simulator CPU at tt, ss_hot and ff_cold on a shared host.
 
 ### Band step after release
 

@@ -136,11 +136,19 @@ lock vctrl.
 
 Kvco is the VCO's gain in its running state. A running-state run of the oscillators (bias block, regulator held at
 its output, VCO, buffer, ILFD and first divider) carries the average of every node that only capacitors, resistors
-and gates touch to its end value, and two 2.5 ns runs preset from that state, 20 mV either side of the lock vctrl,
-give the gain as their central difference (`settled_gain` in `benches/calibrate.py`). The model and jitter benches
-find one 24 ns state a corner, at the lock point nearest 12 GHz, and preset the gain runs of all three lock points
-from it. The calibration of the loop, cycles and settle benches uses the 60 ns state that the loop bench's lock
-point also uses. At tt the two states give 586 and 590 MHz/V in band 6 (schematic, run by hand).
+and gates touch to its end value, and 2.5 ns runs preset from that state give the frequency at a held vctrl
+(`running_state` and `settled_frequency` in `benches/calibrate.py`).
+
+- The model and jitter benches find one 24 ns state a corner, at vmid in the band that the search picks for the
+  target nearest 12 GHz. The band search runs from the operating point, as before, and the lock search of every
+  target runs from the state. Kvco is the slope between the lock search's last two probes, which lie within 25 mV of
+  the lock vctrl. The pump bench does the same at 12 GHz.
+- The calibration of the loop, cycles and settle benches takes the 60 ns state at the calibrated vctrl that the loop
+  bench's lock point also uses, and two runs 20 mV either side of that vctrl give Kvco as their central difference
+  (`settled_gain`). The settle bench's tuning fit runs from the same state.
+
+At tt in band 6 the 24 ns and 60 ns states give 586 and 590 MHz/V by the central difference about 0.509 V
+(schematic, run by hand from the model bench's own netlist).
 
 Note that a gain read soon after a step of vctrl reads low, because the varactors' AC-coupled gate node takes
 roughly 10 ns to relax after the step. 9 to 14 ns after a 20 mV step the gain is about 15% under its relaxed value,

@@ -36,13 +36,20 @@ varactor's own gate capacitance the gate node relaxes over roughly 10 ns. A step
 it through the gate capacitance, and the varactor sees only part of the step until the node has relaxed. A gain read
 9 to 14 ns after a step, as the lock-point run reads it, is therefore about 15% low. The loop's crossover (about 2.6 MHz) lies
 far below the gate node's corner (about 20 MHz), so the loop sees the relaxed gain, which the 2.5 ns runs read
-because each starts with the gate node at its bias. Preset from the running state, they read 4% more than from the
-operating point.
+because each starts with the gate node at its bias. Preset from the running state they read 590 MHz/V over 0.489
+to 0.529 V, against 564 MHz/V from the operating point over 0.482 to 0.507 V, so the bias networks' slow settling
+moves the gain by a few percent at most.
 
 ## Fix
 
-Every bench takes Kvco from 2.5 ns runs preset from a running state (`settled_gain` in `benches/calibrate.py`). The
-calibration of the loop, cycles and settle benches uses the 60 ns state that the loop bench's lock point also uses.
-The model, jitter and pump benches use a 24 ns state at the lock point nearest 12 GHz to keep their time down. The
+Every bench takes Kvco from 2.5 ns runs preset from a running state (`settled_frequency` in
+`benches/calibrate.py`). The calibration of the loop, cycles and settle benches uses the 60 ns state that the loop
+bench's lock point also uses, with a central difference 20 mV either side of the calibrated vctrl. The model, jitter
+and pump benches use one 24 ns state a corner and run their lock search from it, and take the slope of its last two
+probes, which saves the central difference's two runs at each lock point. With a central difference about each
+lock vctrl after the search, the model bench took 763 s of CPU at tt (13 minutes 22 seconds of its 15-minute
+time-out on a shared host). With the lock search from the state it took 734, 708 and 793 s at tt, ss_hot and
+ff_cold, 12 to 13.5 minutes (this branch, schematic). That is still above the 6 to 8 minutes it took before, and
+close to its time-out. The
 gate node's lag costs the loop an estimated 3 degrees of phase at crossover (about 0.7 of a step at once and the rest
 over 10 ns), which the model leaves out.

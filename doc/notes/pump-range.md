@@ -12,8 +12,8 @@ code 0 alone would have taken ss_hot past the limit.
 ## Cause
 
 Icp x Kvco at the lock points is about the same at every corner, because the corners that lower the pump current
-(ss_hot, 89% of tt) raise the varactor's gain, and the reverse at ff_cold (116% of tt). The lowest code was already
-the right current for ss_hot, so no code was left below it, and a table graded by band added current at ff_cold.
+(ss_hot, 89% of tt) raise the varactor's gain, and the reverse at ff_cold (116% of tt). The lowest code already put
+ss_hot at the limit, so no code was left below it, and a table graded by band added current at ff_cold.
 
 ## Fix
 
@@ -27,6 +27,8 @@ The pump's fixed bank is 8 fingers of 10 uA instead of 14 (replica 4 instead of 
 | 0 (140 uA range) | 140 uA | model bench, CI run of f76f142, gain from runs started at the operating point | tt 4.35 to 4.72, ss_hot 4.86 to 5.20, ff_cold 4.35 to 4.71 | 61.7 to 70.2 |
 | 1 (80 uA range) | 101 uA | model bench at tt, this branch, settled gain by a central difference about each lock vctrl | tt 3.017 to 3.246 | 70.97 to 71.63 |
 
+| 2 (80 uA range) | 120 uA | model bench at every corner, this branch, settled gain from the lock search's last two probes | tt 3.179 to 3.754, ss_hot 4.033 to 4.451, ff_cold 3.579 to 3.860 | 64.45 to 72.01 |
+
 Code 1 left tt 8% above the lower limit, and the model's step response over the loop bench's 112 reference cycles
-ended with 16 ps of error in the last 50 cycles at 101 uA and 586 MHz/V, against 10 ps at 121 uA. Code 2 was taken
-instead. Its figures are in the model bench's rows.
+ended with 16 ps of error in the last 50 cycles at 101 uA and 586 MHz/V, against 10 ps at 121 uA. Code 2 keeps 13%
+to either limit.
