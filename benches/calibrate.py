@@ -163,7 +163,7 @@ def held_nodes(devices):
 def running_state(corner, codes, stop=RAIL_STOP):
     """The state of the bias block, VCO, buffer and ring once their bias networks have taken up their running charge.
 
-    The loads run from a source at the regulator's own output voltage for RAIL_STOP, so that only they move, and
+    The loads run from a source at the regulator's own output voltage for stop, so that only they move, and
     each node's average is carried to its end value from three windows. The rail's extra load is that end
     current less the current that the loads draw in an operating point with those nodes preset. A state already
     found in this process for the same band, trim and vctrl is reused."""
