@@ -318,3 +318,31 @@ in ``signoff/pending`` under the key named in the last column.
        count_error 0, the VCO 2.95 MHz over N fref in lock before the lead and 4.81 MHz over the judged cycles
        (4.36 MHz from the model's answer to the lead). tests/test_measure_phase.py fails a feedback train at 25/24 of
        the reference rate (doc/notes/cycles-count-rounding.md). ss_hot and ff_cold not run yet.
+   * - R1
+     - The benches picked the pump code from Kvco (code 0 at every lock point and corner), while the logic picked
+       it by band (code 1 in band 6 at tt, code 3 in band 13 at ff_cold), so every loop figure described a code
+       that the chip never applies. With the logic's code 3 at ff_cold the model gave about 5.4 to 6.6 MHz against
+       the 2.8 to 5.2 MHz row.
+     - misses loop_bandwidth
+     - One table of pump codes by band, written by ``model/pump_table.py`` into a SystemVerilog package that the
+       logic imports and a CSV file that the benches and the logic bench's model read. Every band takes code 2,
+       because the gain at a lock point in 11.75 to 12.25 GHz does not follow the band. The pump's fixed bank is
+       80 uA instead of 140 uA, so code 2 gives 120 uA at tt (doc/notes/pump-range.md).
+     - tests/test_pump_table.py evaluates the package's ``icp_for_band`` in Icarus for every band against the
+       benches' code. Model bench at every corner (this branch, schematic, icp code 2 at every lock point):
+       3.179 to 3.754 MHz and 69.50 to 71.16 deg at tt, 4.033 to 4.451 MHz and 64.45 to 65.96 deg
+       at ss_hot, 3.579 to 3.860 MHz and 71.37 to 72.01 deg at ff_cold. Pump bench at tt: @PUMP@.
+   * - R2
+     - Kvco was read from 2.5 ns oscillator runs started from the operating point (564 to 626 MHz/V), while the
+       loop bench's lock-point run gave 446 to 483 MHz/V, and the same number set the pump code, the settle bench's
+       behavioural VCO, the spur and the jitter terms.
+     - wrong loop figures
+     - Kvco comes from 2.5 ns runs preset from the oscillators' running state in the calibration, the model,
+       jitter, pump and settle benches. Those runs give 586 to 590 MHz/V at tt in band 6 over 0.489 to 0.529 V,
+       against 564 MHz/V from the operating point over 0.482 to 0.507 V. The lock-point run reads low because its
+       gain is taken 9 to 14 ns after a step of vctrl, while the varactors' AC-coupled gate node is still
+       relaxing. A 42 ns run with the step gives 456 MHz/V 3 to 5 ns after the step and 533 MHz/V 27 to 29 ns
+       after it (doc/notes/kvco-running-state.md).
+     - Runs by hand at tt from the model bench's netlist (24 ns and 60 ns states, the step run), and the model
+       bench's settled gains at every corner (this branch, schematic): 486 to 556 MHz/V at tt, 586 to 639 MHz/V
+       at ss_hot and 535 to 564 MHz/V at ff_cold.
