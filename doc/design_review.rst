@@ -263,7 +263,9 @@ in ``signoff/pending`` under the key named in the last column.
      - tests/test_pump_table.py evaluates the package's ``icp_for_band`` in Icarus for every band against the
        benches' code. Model bench at every corner (this branch, schematic, icp code 2 at every lock point):
        3.179 to 3.754 MHz and 69.50 to 71.16 deg at tt, 4.033 to 4.451 MHz and 64.45 to 65.96 deg
-       at ss_hot, 3.579 to 3.860 MHz and 71.37 to 72.01 deg at ff_cold. Pump bench at tt: @PUMP@.
+       at ss_hot, 3.579 to 3.860 MHz and 71.37 to 72.01 deg at ff_cold. Pump bench at tt (this branch,
+       schematic, run outside signoff because the bench passed its 11 minutes there): ref_spur_dbc -83.68 dBc at
+       code 2, net charge 1.68, 0.97, 0.62 and -0.47 fC a cycle at codes 0, 2, 3 and 7.
    * - R2
      - Kvco was read from 2.5 ns oscillator runs started from the operating point (564 to 626 MHz/V), while the
        loop bench's lock-point run gave 446 to 483 MHz/V, and the same number set the pump code, the settle bench's

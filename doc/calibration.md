@@ -181,26 +181,27 @@ settles with 113 ns, its worst measured time constant. The loop runs a reference
 error.
 
 The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL as committed with this
-page (model around the logic, tables from the schematic runs):
+page, with the pump table's code 2 in every band (logic bench on this branch, model around the logic, tables from the
+schematic runs):
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
-| normal_tt | tt | normal calibration at tt | pass | 15.711 |
-| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 21.303 |
-| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 15.855 |
-| vin_late | tt | pgood 100 us after reset (M1) | pass | 15.711 |
+| normal_tt | tt | normal calibration at tt | pass | 11.736 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 17.624 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 16.143 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 11.736 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
-| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 15.521 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 18.639 |
+| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 13.467 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 17.062 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
-| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 14.360 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 13.473 |
-| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 19.027 |
-| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 15.711 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 16.712 |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 12.471 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 11.983 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 19.265 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 11.736 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 14.189 |
 | first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss | none |
-| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 15.855 |
-| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 14.055 |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 16.143 |
+| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 12.260 |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
 

@@ -32,3 +32,9 @@ The pump's fixed bank is 8 fingers of 10 uA instead of 14 (replica 4 instead of 
 Code 1 left tt 8% above the lower limit, and the model's step response over the loop bench's 112 reference cycles
 ended with 16 ps of error in the last 50 cycles at 101 uA and 586 MHz/V, against 10 ps at 121 uA. Code 2 keeps 13%
 to either limit.
+
+The pump bench at tt with the new range (this branch, schematic, run outside signoff from its own header and
+netlist) gives 82.4, 142.6 and 221.3 uA up at codes 0, 3 and 7 with the output at 0.575 V, a worst up and down match
+of 0.77% (code 0 at 0.30 V), a net charge of 1.68, 0.97, 0.62 and -0.47 fC a cycle at codes 0, 2, 3 and 7 with the
+edges in phase, and a reference spur of -83.68 dBc at code 2 with a running-state Kvco of 546 MHz/V. The
+make-before-break trim of the down switches still dates from the 200 uA code, which is now code 6.
