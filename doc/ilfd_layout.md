@@ -45,23 +45,37 @@ Each load sits in a p-well over nBuLay, inside an NWell ring that is tied to vdd
 Magic extracts the load as an sg13_lv_nmos whose bulk is its own well, so LVS checks the tie to the source, but it
 extracts no device for the well itself. The kit models the well's junctions as an isolbox. `layout/ilfd.py` records the
 size of every isolated well, and `layout/merge.py` adds each well's junctions to the extraction as capacitors at zero
-bias, the largest value: about 20 fF from each ring node to vdd18, and 134 fF from vfine to vdd18 for each varactor well.
+bias, the largest value: about 20 fF from each ring node to vdd18, and 134 fF from vfine to vdd18 for each of the six
+varactor wells (0.81 pF in all). That junction slows the fine trim DAC (doc/notes/ilfd-layout-vfine.md).
 
 ## Building and checking
 
 | Command | Result |
 |---|---|
 | `make layout` | `build/layout/ilfd.gds`, the LVS schematic `build/layout/ilfd.sp`, and the well sizes |
-| `make extraction` | `build/layout/ilfd_extracted.spice`, the netlist that the ilfd bench simulates |
+| `make extraction` | `build/layout/ilfd_extracted.spice`, the netlist that every bench holding the ILFD simulates |
 | `make layout-plot` | `doc/ilfd_layout.png` |
 | `signoff run signoff/ilfd.toml` | DRC, LVS, the extraction and the ilfd bench at every corner on it, and the layout fault |
 
-The LVS schematic is `blocks/ilfd.sp` without its estimated wire loads (the cw_ capacitors), which the extraction
-replaces. `signoff/txclk.toml` still simulates `blocks/ilfd.sp` with them. Magic writes every gate finger as its own
-device, so `make extraction` merges the fingers of each MOS into one device with ng fingers before adding the well
-junctions. signoff checks that this netlist matches the schematic and holds at least half of Magic's wiring capacitance.
+The LVS schematic is `blocks/ilfd.sp`, which carries no estimated wire loads since the extraction took their place,
+and `make layout` copies it. Magic writes every gate finger as its own device, so `make extraction` merges the fingers
+of each MOS into one device with ng fingers before adding the well junctions. signoff checks that this netlist matches
+the schematic and holds at least half of Magic's wiring capacitance.
 
 You need the klayout module in the Python that `PYTHON_EXE` names (or set `KLAYOUT_PYTHON`).
+
+## In txclk's benches
+
+`signoff/txclk.toml` gives the ILFD its layout and the same extracted netlist, so every bench of txclk that holds the
+ILFD simulates the extraction: ilfd, ilfd_hold, vco, pump, cycles, loop, model, jitter and the settle bench's fits.
+Build it with `make layout extraction` before you run one of them by hand. `make signoff` builds it first.
+
+txclk's configuration is of kind models, so signoff runs no DRC and no LVS check on the ILFD there. Once a run it
+extracts `build/layout/ilfd.gds` with Magic, matches the project's netlist against `blocks/ilfd.sp` with Netgen and
+checks that it holds at least half of Magic's capacitance. Every bench that holds the ILFD fails if either does not
+hold. DRC, LVS and the layout fault are judged by `signoff/ilfd.toml` alone. In a deck, signoff renames a probe of an
+inner node to the extraction's flat name (v(xdut.xs1.gate_p) becomes v(xdut.xs1_gate_p)). The scripts probe only the
+ring nodes, which keep their names.
 
 ## Results
 
