@@ -161,7 +161,8 @@ while pass lt 2
       alter vf3 dc = $&level
       let level = vlogic*floor(rest/16)
       alter vf4 dc = $&level
-      tran 2.5p 7n 0 2.5p
+      * Start from a 1 fs first step, as benches/ilfd.sp does (doc/notes/ilfd-mismatch-start.md)
+      tran 0.1p 7n 0 2.5p
       let vdiff = v(out_p) - v(out_n)
       meas tran ta when vdiff=0 rise=1 td=2.5n
       meas tran tb when vdiff=0 rise=7 td=2.5n
@@ -205,7 +206,7 @@ while pass lt 2
 
   * Free-run the held code at the other temperature
   set temp = $&thold
-  tran 2.5p 7n 0 2.5p
+  tran 0.1p 7n 0 2.5p
   let vdiff = v(out_p) - v(out_n)
   meas tran ta when vdiff=0 rise=1 td=2.5n
   meas tran tb when vdiff=0 rise=7 td=2.5n
@@ -228,7 +229,7 @@ while pass lt 2
     let tstop = 5n + 54/ftest
     alter @vinjp[sin] = [ $&v18 $&vamp $&ftest 0 0 0 ]
     alter @vinjn[sin] = [ $&v18 $&vamp $&ftest 0 0 180 ]
-    tran $&tstep $&tstop 0 $&tstep
+    tran 0.1p $&tstop 0 $&tstep
 
     * Check that 16 ring cycles after 5 ns span 48 injection cycles
     * A ring that slips runs short of 17 rises, so a failed measure counts as unlocked.

@@ -106,6 +106,24 @@ On the extraction the ring's top code runs at 4.32 GHz at ss_hot and its bottom 
 
 signoff prints ilfd.wiring_fF as 2257 fF, Magic's wiring and the well junctions together.
 
+### txclk's benches on the extraction
+
+These runs are `signoff sim signoff/txclk.toml BENCH --corner CORNER --samples 0` on this branch, one at a time on the
+shared machine (load average about 7), with the ILFD from the extraction and every other block from its schematic.
+The schematic column holds the same bench on `blocks/ilfd.sp` with its wire loads, run on the same machine just
+before the change (ilfd at tt), from the table above (ilfd at ss_hot and ff_cold) or from the CI run of commit
+f76f142 (cycles). txclk's configuration runs
+without KLU, unlike `signoff/ilfd.toml`.
+
+| Bench, corner | Extracted ILFD | Schematic ILFD |
+|---|---|---|
+| ilfd, tt | 10.76 to 13.15 GHz (code 76), lock_margin_pct 7.47%, lv_stress_v 1.215 V, 629 s of CPU (10 min 35 s) | 10.82 to 13.23 GHz (code 47), 7.72%, 1.259 V, 484 s of CPU (8 min 14 s) |
+| ilfd, ss_hot | 10.78 to 13.17 GHz (code 115), 7.69%, 1.303 V, 630 s of CPU (10 min 32 s) | 10.77 to 13.17 GHz (code 86), 7.65% |
+| ilfd, ff_cold | no value: the run passed its 12 minutes (719 s of CPU) in the last lock run, at -10%; it had calibrated code 37 (3.984 GHz) and held lock from -5% to +10% | 10.81 to 13.21 GHz (code 8), 7.85% |
+| cycles, tt | count_error 0, correction_sign 1, power_mw 45.82 (vin 41.18, vdd 4.64 mW), lv_stress_v 1.335 V (in the PFD), out_swing_mv 1110, 2363 s of CPU (39 min 54 s) | 0, 1, 45.7 mW, 1.335 V, 1113 mV |
+
+In the cycles bench the calibration picked band 4 and trim code 76, and the lock-point run gave 437 MHz/V at 12 GHz.
+
 ## Layout fault
 
 `tests/faults/ilfd_gate_tab_short.patch` starts the injection cap's bottom-plate tab at the output spine's column, so it
