@@ -45,23 +45,37 @@ Each load sits in a p-well over nBuLay, inside an NWell ring that is tied to vdd
 Magic extracts the load as an sg13_lv_nmos whose bulk is its own well, so LVS checks the tie to the source, but it
 extracts no device for the well itself. The kit models the well's junctions as an isolbox. `layout/ilfd.py` records the
 size of every isolated well, and `layout/merge.py` adds each well's junctions to the extraction as capacitors at zero
-bias, the largest value: about 20 fF from each ring node to vdd18, and 134 fF from vfine to vdd18 for each varactor well.
+bias, the largest value: about 20 fF from each ring node to vdd18, and 134 fF from vfine to vdd18 for each of the six
+varactor wells (0.81 pF in all). That junction slows the fine trim DAC (doc/notes/ilfd-layout-vfine.md).
 
 ## Building and checking
 
 | Command | Result |
 |---|---|
 | `make layout` | `build/layout/ilfd.gds`, the LVS schematic `build/layout/ilfd.sp`, and the well sizes |
-| `make extraction` | `build/layout/ilfd_extracted.spice`, the netlist that the ilfd bench simulates |
+| `make extraction` | `build/layout/ilfd_extracted.spice`, the netlist that every bench holding the ILFD simulates |
 | `make layout-plot` | `doc/ilfd_layout.png` |
 | `signoff run signoff/ilfd.toml` | DRC, LVS, the extraction and the ilfd bench at every corner on it, and the layout fault |
 
-The LVS schematic is `blocks/ilfd.sp` without its estimated wire loads (the cw_ capacitors), which the extraction
-replaces. `signoff/txclk.toml` still simulates `blocks/ilfd.sp` with them. Magic writes every gate finger as its own
-device, so `make extraction` merges the fingers of each MOS into one device with ng fingers before adding the well
-junctions. signoff checks that this netlist matches the schematic and holds at least half of Magic's wiring capacitance.
+The LVS schematic is `blocks/ilfd.sp`, which carries no estimated wire loads since the extraction took their place,
+and `make layout` copies it. Magic writes every gate finger as its own device, so `make extraction` merges the fingers
+of each MOS into one device with ng fingers before adding the well junctions. signoff checks that this netlist matches
+the schematic and holds at least half of Magic's wiring capacitance.
 
 You need the klayout module in the Python that `PYTHON_EXE` names (or set `KLAYOUT_PYTHON`).
+
+## In txclk's benches
+
+`signoff/txclk.toml` gives the ILFD its layout and the same extracted netlist, so every bench of txclk that holds the
+ILFD simulates the extraction: ilfd, ilfd_hold, vco, pump, cycles, loop, model, jitter and the settle bench's fits.
+Build it with `make layout extraction` before you run one of them by hand. `make signoff` builds it first.
+
+txclk's configuration is of kind models, so signoff runs no DRC and no LVS check on the ILFD there. Once a run it
+extracts `build/layout/ilfd.gds` with Magic, matches the project's netlist against `blocks/ilfd.sp` with Netgen and
+checks that it holds at least half of Magic's capacitance. Every bench that holds the ILFD fails if either does not
+hold. DRC, LVS and the layout fault are judged by `signoff/ilfd.toml` alone. In a deck, signoff renames a probe of an
+inner node to the extraction's flat name (v(xdut.xs1.gate_p) becomes v(xdut.xs1_gate_p)). The scripts probe only the
+ring nodes, which keep their names.
 
 ## Results
 
@@ -91,6 +105,24 @@ On the extraction the ring's top code runs at 4.32 GHz at ss_hot and its bottom 
 | ilfd bench on the extraction with KLU, signoff sim on a shared machine (tt, ss_hot, ff_cold) | 380, 342 and 420 s of CPU (6 min 33 s, 5 min 46 s, 7 min 13 s) |
 
 signoff prints ilfd.wiring_fF as 2257 fF, Magic's wiring and the well junctions together.
+
+### txclk's benches on the extraction
+
+These runs are `signoff sim signoff/txclk.toml BENCH --corner CORNER --samples 0` on this branch, one at a time on the
+shared machine (load average about 7), with the ILFD from the extraction and every other block from its schematic.
+The schematic column holds the same bench on `blocks/ilfd.sp` with its wire loads, run on the same machine just
+before the change (ilfd at tt), from the table above (ilfd at ss_hot and ff_cold) or from the CI run of commit
+f76f142 (cycles). txclk's configuration runs
+without KLU, unlike `signoff/ilfd.toml`.
+
+| Bench, corner | Extracted ILFD | Schematic ILFD |
+|---|---|---|
+| ilfd, tt | 10.76 to 13.15 GHz (code 76), lock_margin_pct 7.47%, lv_stress_v 1.215 V, 629 s of CPU (10 min 35 s) | 10.82 to 13.23 GHz (code 47), 7.72%, 1.259 V, 484 s of CPU (8 min 14 s) |
+| ilfd, ss_hot | 10.78 to 13.17 GHz (code 115), 7.69%, 1.303 V, 630 s of CPU (10 min 32 s) | 10.77 to 13.17 GHz (code 86), 7.65% |
+| ilfd, ff_cold | no value: the run passed its 12 minutes (719 s of CPU) in the last lock run, at -10%; it had calibrated code 37 (3.984 GHz) and held lock from -5% to +10% | 10.81 to 13.21 GHz (code 8), 7.85% |
+| cycles, tt | count_error 0, correction_sign 1, power_mw 45.82 (vin 41.18, vdd 4.64 mW), lv_stress_v 1.335 V (in the PFD), out_swing_mv 1110, 2363 s of CPU (39 min 54 s) | 0, 1, 45.7 mW, 1.335 V, 1113 mV |
+
+In the cycles bench the calibration picked band 4 and trim code 76, and the lock-point run gave 437 MHz/V at 12 GHz.
 
 ## Layout fault
 
