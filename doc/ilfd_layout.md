@@ -53,12 +53,12 @@ varactor wells (0.81 pF in all). That junction slows the fine trim DAC (doc/note
 | Command | Result |
 |---|---|
 | `make layout` | `build/layout/ilfd.gds`, the LVS schematic `build/layout/ilfd.sp`, and the well sizes |
-| `make extraction` | `build/layout/ilfd_extracted.spice`, the netlist that every bench holding the ILFD simulates |
+| `make extraction` | `build/layout/ilfd_extracted.spice`, the netlist that the ilfd bench of `signoff/ilfd.toml` simulates |
 | `make layout-plot` | `doc/ilfd_layout.png` |
 | `signoff run signoff/ilfd.toml` | DRC, LVS, the extraction and the ilfd bench at every corner on it, and the layout fault |
 
-The LVS schematic is `blocks/ilfd.sp`, which carries no estimated wire loads since the extraction took their place,
-and `make layout` copies it. Magic writes every gate finger as its own device, so `make extraction` merges the fingers
+The LVS schematic is `blocks/ilfd.sp` without its estimated wire loads (the cw_ capacitors), which the extraction
+replaces. `signoff/txclk.toml` still simulates `blocks/ilfd.sp` with them. Magic writes every gate finger as its own device, so `make extraction` merges the fingers
 of each MOS into one device with ng fingers before adding the well junctions. signoff checks that this netlist matches
 the schematic and holds at least half of Magic's wiring capacitance.
 
@@ -66,16 +66,18 @@ You need the klayout module in the Python that `PYTHON_EXE` names (or set `KLAYO
 
 ## In txclk's benches
 
-`signoff/txclk.toml` gives the ILFD its layout and the same extracted netlist, so every bench of txclk that holds the
-ILFD simulates the extraction: ilfd, ilfd_hold, vco, pump, cycles, loop, model, jitter and the settle bench's fits.
-Build it with `make layout extraction` before you run one of them by hand. `make signoff` builds it first.
+txclk's benches still simulate the schematic with its wire loads. Given a `[[cell]]` entry with the layout and the
+extracted netlist, as `signoff/ilfd.toml` has, every bench of txclk that holds the ILFD would simulate the
+extraction: ilfd, ilfd_hold, vco, pump, cycles, loop, model, jitter and the settle bench's fits. The runs in the table
+under "txclk's benches on the extraction" were made that way. txclk's configuration is of kind models, so signoff
+would run no DRC and no LVS check on the ILFD there. Once a run it would extract `build/layout/ilfd.gds` with Magic,
+match the project's netlist against `blocks/ilfd.sp` with Netgen and check that it holds at least half of Magic's
+capacitance. In a deck, signoff renames a probe of an inner node to the extraction's flat name
+(v(xdut.xs1.gate_p) becomes v(xdut.xs1_gate_p)). The scripts probe only the ring nodes, which keep their names.
 
-txclk's configuration is of kind models, so signoff runs no DRC and no LVS check on the ILFD there. Once a run it
-extracts `build/layout/ilfd.gds` with Magic, matches the project's netlist against `blocks/ilfd.sp` with Netgen and
-checks that it holds at least half of Magic's capacitance. Every bench that holds the ILFD fails if either does not
-hold. DRC, LVS and the layout fault are judged by `signoff/ilfd.toml` alone. In a deck, signoff renames a probe of an
-inner node to the extraction's flat name (v(xdut.xs1.gate_p) becomes v(xdut.xs1_gate_p)). The scripts probe only the
-ring nodes, which keep their names.
+The entry is not in `signoff/txclk.toml` yet, because the extraction lengthens the benches on CI's critical path: the
+vco bench, which the band fault reruns after the spec stage, needs a 1 fs first step and about 15 minutes at tt
+(doc/notes/ilfd-layout-vco-bench.md), and the whole-loop bench has not been run on it (pending row extracted-loop).
 
 ## Results
 
@@ -108,8 +110,9 @@ signoff prints ilfd.wiring_fF as 2257 fF, Magic's wiring and the well junctions 
 
 ### txclk's benches on the extraction
 
-These runs are `signoff sim signoff/txclk.toml BENCH --corner CORNER --samples 0` on this branch, one at a time on the
-shared machine (load average about 7), with the ILFD from the extraction and every other block from its schematic.
+These runs are `signoff sim signoff/txclk.toml BENCH --corner CORNER --samples 0` with the `[[cell]]` entry above
+added (commit 590fd92 of the extraction's work, not in the main line), one at a time on the shared machine (load average
+about 7), with the ILFD from the extraction and every other block from its schematic.
 The schematic column holds the same bench on `blocks/ilfd.sp` with its wire loads, run on the same machine just
 before the change (ilfd at tt), from the table above (ilfd at ss_hot and ff_cold) or from the CI run of commit
 f76f142 (cycles). txclk's configuration runs
