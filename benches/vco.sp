@@ -11,6 +11,7 @@
 .param wire=1.0
 .param vdd18=1.8
 .csparam vlogic={vdd}
+.csparam vrail={vdd18*vdd/1.2}
 
 * Supplies
 * vdd18 follows the vdd corner by 5 %, so ff_cold runs at 1.89 V
@@ -100,6 +101,7 @@ let ibufband = 0
 let vcemax = 0
 let bufvcemax = 0
 let vbcmax = -1
+let railmid = vector(nbands)
 
 * Run every band at three tuning voltages
 let band = 0
@@ -135,6 +137,8 @@ while band < nbands
       meas tran iavg avg i(vsup) from=$&tmeas
       meas tran ivco avg i(vmvco) from=$&tmeas
       meas tran ibuf avg i(vmbuf) from=$&tmeas
+      meas tran vrailavg avg v(vdd18) from=$&tmeas
+      let railmid[band] = vrailavg
       if vdpk > swing
         let swing = vdpk
       end
@@ -242,6 +246,37 @@ while band < nbands
   let band = band + 1
 end
 let kvco = gain[midband]
+
+* Pushing from vdd18
+* One more run of the band nearest 12 GHz at mid tune, with the supply 50 mV higher
+let level0 = vlogic*(midband - 2*floor(midband/2))
+let level1 = vlogic*(floor(midband/2) - 2*floor(midband/4))
+let level2 = vlogic*(floor(midband/4) - 2*floor(midband/8))
+let level3 = vlogic*floor(midband/8)
+alter vb0 dc = $&level0
+alter vb1 dc = $&level1
+alter vb2 dc = $&level2
+alter vb3 dc = $&level3
+let tune = tunes[1]
+alter vtun dc = tune
+let raised = vrail + 0.05
+alter vsup dc = $&raised
+let pushing = 0
+let pushvalid = 0
+tran $&tstep $&tstop 0 $&tstep
+let vd = v(tank_p) - v(tank_n)
+let tfirst = 0
+let tlast = 0
+meas tran tfirst when vd=0 rise=1 from=$&tmeas
+meas tran tlast when vd=0 rise=7 from=$&tmeas
+meas tran vrailhigh avg v(vdd18) from=$&tmeas
+if tlast > tfirst
+  let fhigh = 6/(tlast - tfirst)/1e9
+  let pushing = 1000*(fhigh - freq[midband*ntunes + 1])/(vrailhigh - railmid[midband])
+  let pushvalid = 1
+  echo "band $&midband vtune $&tune vdd18 $&vrailhigh f_ghz $&fhigh"
+end
+destroy all
 let kvco_low = vecmin(gain)
 let kvco_high = vecmax(gain)
 
@@ -260,6 +295,11 @@ echo "kvco = $&kvco"
 echo "kvco_band = $&midband"
 echo "kvco_min = $&kvco_low"
 echo "kvco_max = $&kvco_high"
+if pushvalid > 0
+  echo "pushing_mhz_per_v = $&pushing"
+else
+  echo "no frequency in the pushing run, so no pushing figure"
+end
 echo "tank_swing_vpk = $&swing"
 echo "out_swing_vpp = $&outswing"
 let supply_ma = 1000*isupply

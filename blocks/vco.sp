@@ -2,21 +2,38 @@
 
 .subckt vco vdd18 vss ib en vtune band0 band1 band2 band3 tank_p tank_n
 
-* Bias ladder
-* 60 uA, sized with 257 ohm/sq, 70 ohm of heads and 6.4 uA of base
-* current drawn at vbase
+* Base bias divider
+* The bases' level moves the frequency by under 1 MHz/V of vdd18, so it stays a
+* divider of the rail, whose 4.6 kOhm source takes the 6.4 uA of base current.
 xrl1 vdd18 vbase vss rppd w=1u l=21.7u
-xrl2 vbase vrep vss rppd w=1u l=14.6u
-xrl3 vrep vvar vss rppd w=1u l=10.1u
-xrl4 vvar vsw vss rppd w=1u l=47.8u
-xrl5 vsw vss vss rppd w=1u l=19.2u
-
-* Tap decoupling
-* 0.6 pF each puts the tap corners near 25 MHz
+xrl2 vbase vss vss rppd w=1u l=92.5u
 xcd1 vbase vss cap_cmim w=20u l=20u
+
+* Ladder current from ib
+* A copy of the reference diode's 20 uA feeds the ladder, so each tap is a
+* multiple of VBG by an rppd ratio and carries no share of vdd18. The copy's
+* source sits 30 mV below the diode's, so it runs near 23 uA.
+xmlm lad_m ib vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Wide self-cascode on the same gate holds the copy's drain near 0.29 V
+xmlc lad_c ib lad_m vss sg13_lv_nmos w=32u l=0.5u ng=4 as=6.12p ad=6.12p ps=39.4u pd=39.4u
+* Shield, keeps the lv pair's drain below 1.5 V when ib is absent
+xmls lad_x vdd18 lad_c vss sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* 1:1 mirror at the bias block's output size, vdsat near 0.2 V
+xmpd lad_x lad_x vdd18 vdd18 sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+xmpo vrep lad_x vdd18 vdd18 sg13_hv_pmos w=80u l=2u ng=8 as=15.3p ad=15.3p ps=93.06u pd=93.06u
+
+* Bias ladder
+* 23 uA from ib, sized with 257 ohm/sq and 70 ohm of heads
+xrl3 vrep var_tap vss rppd w=1u l=26.34u
+xrl4 var_tap vsw vss rppd w=1u l=123.06u
+xrl5 vsw vss vss rppd w=1u l=49.69u
 xcd2 vrep vss cap_cmim w=20u l=20u
-xcd3 vvar vss cap_cmim w=20u l=20u
 xcd4 vsw vss cap_cmim w=20u l=20u
+
+* Varactor bias filter
+* 100 kOhm and 5 pF put the corner near 320 kHz, far below the loop bandwidth
+xrvf var_tap vvar vss rppd w=0.5u l=192u
+xcd3 vvar vss cap_cmim w=57.7u l=57.7u
 
 * Reference diode
 * 20 uA at 20 uA/um, Vgs near 0.5 V and gm/ID 7.6 at l=0.5u
