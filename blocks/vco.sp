@@ -31,9 +31,18 @@ xcd2 vrep vss cap_cmim w=20u l=20u
 xcd4 vsw vss cap_cmim w=20u l=20u
 
 * Varactor bias filter
-* 100 kOhm and 5 pF put the corner near 320 kHz, far below the loop bandwidth
-xrvf var_tap vvar vss rppd w=0.5u l=192u
-xcd3 vvar vss cap_cmim w=57.7u l=57.7u
+* The tap carries the bias block's current noise, about 0.5 uV/rtHz at 1 MHz.
+* Two sections of 200 kOhm and 8 pF put the poles near 38 and 260 kHz and
+* take it 100 times down at 1 MHz and 1600 times at the loop bandwidth.
+xrvf var_tap var_mid vss rppd w=0.5u l=385u
+xcvf var_mid vss cap_cmim w=73u l=73u
+xrvg var_mid vvar vss rppd w=0.5u l=385u
+xcd3 vvar vss cap_cmim w=73u l=73u
+* Filter bypass while en is low
+* The slow pole needs about 30 us to settle to 0.1 %, so both resistors are
+* shorted until the VCO is enabled, which comes after the ring's trim.
+xsf1 var_tap en var_mid var_tap sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsf2 var_mid en vvar var_tap sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Reference diode
 * 20 uA at 20 uA/um, Vgs near 0.5 V and gm/ID 7.6 at l=0.5u
