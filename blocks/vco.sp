@@ -3,8 +3,8 @@
 .subckt vco vdd18 vss ib en vtune band0 band1 band2 band3 tank_p tank_n
 
 * Base bias divider
-* The bases' level moves the frequency by under 1 MHz/V of vdd18, so it stays a
-* divider of the rail, whose 4.6 kOhm source takes the 6.4 uA of base current.
+* The bases' level moves the frequency by 2 MHz/V of vdd18 at most, so it stays
+* a divider of the rail, whose 4.6 kOhm source takes the 6.4 uA of base current.
 xrl1 vdd18 vbase vss rppd w=1u l=21.7u
 xrl2 vbase vss vss rppd w=1u l=92.5u
 xcd1 vbase vss cap_cmim w=20u l=20u
