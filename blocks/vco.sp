@@ -31,9 +31,9 @@ xcd2 vrep vss cap_cmim w=20u l=20u
 xcd4 vsw vss cap_cmim w=20u l=20u
 
 * Varactor bias filter
-* The tap carries the bias block's current noise, about 0.5 uV/rtHz at 1 MHz.
-* Two sections of 200 kOhm and 8 pF put the poles near 38 and 260 kHz and
-* take it 100 times down at 1 MHz and 1600 times at the loop bandwidth.
+* The tap carries 0.55 uV/rtHz at 1 MHz, mostly the bias block's current noise.
+* Two sections of 200 kOhm and 8 pF (poles near 38 and 260 kHz) leave 8 nV/rtHz
+* at 1 MHz and 1.6 nV/rtHz at 4 MHz, where the last resistor's own noise leads.
 xrvf var_tap var_mid vss rppd w=0.5u l=385u
 xcvf var_mid vss cap_cmim w=73u l=73u
 xrvg var_mid vvar vss rppd w=0.5u l=385u

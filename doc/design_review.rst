@@ -250,3 +250,16 @@ in ``signoff/pending`` under the key named in the last column.
      - make builds a virtual environment in .venv from requirements.txt before any target that runs Python, and
        puts it first on the path of signoff's benches. .ci/run calls make test as it stands.
      - .ci/run on a clean clone.
+   * - R9
+     - The varactor gates' bias (vvar, 1.04 V), the replica switch's gate (vrep) and the band switches' rest level
+       (vsw) are taps of a ladder from vdd18, so the VCO pushes by -296, -306 and -316 MHz/V at tt, ss_hot and
+       ff_cold. With the regulator's 3.6 to 4.2% of the 10 MHz ripple on vin this gives 0.88 to 1.06 ps peak of
+       supply-induced jitter, and the regulator's output noise carries most of the random jitter.
+     - misses supply_jitter
+     - vrep, vvar and vsw come from an rppd ladder fed by a self-cascoded 1:1 copy of ib through an hv PMOS mirror,
+       so each is VBG times an rppd ratio. vvar passes two 200 kOhm, 8 pF sections (poles near 38 and 260 kHz),
+       shorted while en is low. The bases stay on a divider of the rail, as their level does not push. The levels at
+       tt are within 0.6 mV of the old ones (doc/notes/vco-pushing-bias.md).
+     - vco bench at every corner (pushing_mhz_per_v, schematic): -11.8, -8.4 and -11.6 MHz/V at tt, ss_hot and
+       ff_cold, -337.5 MHz/V at tt before. Jitter bench at every corner (schematic, estimate as of commit a615065):
+       sij_ps 0.017, 0.012 and 0.051 ps, rj_ps 0.409, 0.441 and 0.236 ps at tt, ss_hot and ff_cold.

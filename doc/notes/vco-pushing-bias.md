@@ -35,8 +35,9 @@ bandgap voltage times an rppd ratio, as ib is VBG over an rppd resistor in the b
 reference diode's size, with a wide self-cascode on the same gate that holds its drain near 0.29 V, an hv NMOS
 shield on vdd18 that keeps the lv pair below 1.5 V while ib is absent, and a 1:1 hv PMOS mirror of the bias block's
 output size. The copy's source sits about 30 mV below the diode's (the replica switch's drop), so the ladder runs at
-23.2 uA at tt. The bases stay on a divider of the rail with the old ladder's source resistance, since their level
-does not push.
+23.2 uA at tt. The copy's current moves by about 0.76% for each millivolt that this drop changes (gm/ID of 7.6), so a
+change to the replica switch or the reference diode needs the ladder's lengths rescaled to hold the levels. The bases
+stay on a divider of the rail with the old ladder's source resistance, since their level does not push.
 
 The varactor level passes two sections of 200 kOhm and 8 pF (poles near 38 and 260 kHz). Two lv PMOS switches on en
 short both resistors while the VCO is disabled, so the level has settled when the band search enables it after the
@@ -46,13 +47,15 @@ Levels in the operating point of the vco bench deck (hand-run, schematic):
 
 | Node | tt before | tt after | ss_hot before, after | ff_cold before, after |
 |---|---|---|---|---|
-| vbase | 1.4199 V | 1.4198 V | 1.2947, 1.2947 V | 1.5119, 1.5119 V |
-| vrep | 1.1923 V | 1.1929 V | 1.134, 1.1990 V | 1.255, 1.2069 V |
-| vvar | 1.0336 V | 1.0340 V | 0.983, 1.0395 V | 1.085, 1.0460 V |
-| vsw | 0.2980 V | 0.2981 V | 0.283, 0.2996 V | 0.313, 0.3017 V |
+| vbase | 1.4199 V | 1.4198 V | 1.2901, 1.2947 V | 1.5127, 1.5119 V |
+| vrep | 1.1923 V | 1.1929 V | 1.0836, 1.1990 V | 1.2700, 1.2069 V |
+| vvar | 1.0336 V | 1.0340 V | 0.9398, 1.0395 V | 1.1004, 1.0460 V |
+| vsw | 0.2980 V | 0.2981 V | 0.2706, 0.2996 V | 0.3176, 0.3017 V |
 
-The before values at ss_hot and ff_cold are the tt ladder ratios at the bench's vdd18 of 1.704 and 1.883 V. In the
-loop the regulator holds vdd18 near 1.8 V at every corner, so the old levels sat near their tt values there.
+The bench's vdd18 is 1.704 V at ss_hot and 1.883 V at ff_cold, and the old taps followed it, at ss_hot also loaded
+by the larger base current at 125 C. In the loop the regulator holds vdd18 near 1.8 V at every corner, where the old
+vvar would sit near 0.99 V at ss_hot and 1.05 V at ff_cold, so the VCO now runs some 20 to 30 MHz lower at ss_hot and
+about the same at ff_cold for a given band and vctrl.
 
 The vco bench's runs of the 48 points at tt (16 bands at vtune 0.30, 0.575 and 0.85 V) moved by -0.4 to 0.0 MHz.
 The pushing figure is one more run of the band nearest 12 GHz at vtune 0.575 V with the supply 50 mV higher.

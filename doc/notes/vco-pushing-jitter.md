@@ -22,7 +22,22 @@ channel noise), by the device contributions of the bench's regulator noise deck.
 
 ## Fix
 
-Not applied. A bandgap-referenced bias for the varactor gates would remove most of the pushing. It changes
-blocks/vco.sp and is listed separately (vco-pushing). At ss_hot the VCO's tail line adds 0.57 ps rms, because the
-tail mirrors its 20 uA reference 200 times. A tail gate filter with its corner below the loop bandwidth (it is near
-8 MHz now) could lower that share, which was not tried.
+The varactor, replica and band-switch levels now come from a ladder fed by a copy of the bandgap-derived ib, and
+the varactor level passes a two-section filter with poles near 38 and 260 kHz (doc/notes/vco-pushing-bias.md). The
+pushing fell to -11.8, -8.4 and -11.6 MHz/V at tt, ss_hot and ff_cold (vco bench, schematic). The jitter bench on
+this branch gives the figures below, with the estimate as it stood at commit a615065 (schematic). The figures in
+parentheses are those of the CI run of f76f142.
+
+| Jitter bench, this branch | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| VCO pushing at the lock point | -4.8 MHz/V | -2.8 MHz/V | -14.4 MHz/V |
+| rj_ps | 0.409 ps rms (0.958 before) | 0.441 ps rms (1.098 before) | 0.236 ps rms (0.788 before) |
+| sij_ps | 0.017 ps peak (0.895 before) | 0.012 ps peak (0.879 before) | 0.051 ps peak (1.063 before) |
+
+The estimate's decks model the ladder as fed from a held rail, so rj_ps leaves out the new level's own noise, about
+85 fs rms at tt by the runs of doc/notes/vco-pushing-bias.md. The largest share of sij_ps is now the VCO's
+remaining deviation (0.014, 0.008 and 0.048 ps), set by the regulator's rejection of 28.8 to 28.9, 29.3 to 29.7 and
+27.5 to 27.6 dB at 10 MHz at tt, ss_hot and ff_cold, which leaves 1.7 to 2.1 mV of the ripple on vdd18. The VCO's
+tail line now leads rj_ps with 0.34, 0.35 and 0.12 ps rms, because the tail mirrors its 20 uA reference 200 times.
+A tail gate filter with its corner below the loop bandwidth (it is near 8 MHz now) could lower that share, which was
+not tried.
