@@ -62,19 +62,31 @@ The pushing figure is one more run of the band nearest 12 GHz at vtune 0.575 V w
 
 | vco bench, schematic | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
-| fmin_ghz | 10.926 | 10.926 | 10.28 | 10.266 | 11.68 | 11.684 |
-| fmax_ghz | 13.080 | 13.080 | 12.34 | 12.333 | 13.84 | 13.844 |
-| band_overlap_pct | 43.196 | 43.192 | 34.1 | 38.219 | 40.8 | 43.102 |
-| kvco (band) | 432.43 (6) | 432.43 (6) | | 455.43 (1) | | 397.88 (13) |
-| pushing_mhz_per_v | -337.5 | -11.8 | | -8.4 | | -11.6 |
+| fmin_ghz | 10.926 | 10.926 | 10.277 | 10.266 | 11.68 | 11.684 |
+| fmax_ghz | 13.080 | 13.080 | 12.340 | 12.333 | 13.84 | 13.844 |
+| band_overlap_pct | 43.196 | 43.192 | 34.083 | 38.219 | 40.8 | 43.102 |
+| kvco (band) | 432.43 (6) | 432.43 (6) | 416.00 (2) | 455.43 (1) | | 397.88 (13) |
+| pushing_mhz_per_v | -337.5 | -11.8 | -301.2 | -8.4 | | -11.6 |
 
-The before runs at ss_hot and ff_cold are those of the CI run of f76f142, which had no pushing figure. The after
+The before run at ss_hot is the vco bench's deck as signoff wrote it for this branch at ff_cold, with the ss_hot
+model sections, temperature and parameters and the block of commit a615065 put in by hand. The before figures at
+ff_cold are those of the CI run of f76f142, which had no pushing figure. The after
 runs are of commit f58ae7a, whose ladder, mirror and levels are those of the final block with a single 100 kOhm,
 5 pF section in place of the two sections. The range at ss_hot and ff_cold moves because the bench's vdd18 follows
 the vdd corner by 5% and the old levels followed it. The overlap at ss_hot rose from 34.1 to 38.2%.
 
 The ladder draws 23 uA more from vdd18 through the mirror's diode, so the VCO draws 4.627 mA in band 0 at tt
 (4.581 mA before).
+
+The jitter bench on this branch (schematic, its estimate as at commit a615065) gives these figures. Those before are
+from the CI run of f76f142.
+
+| Jitter bench | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pushing at the 12 GHz lock point | -4.8 MHz/V (-296 before) | -2.8 MHz/V (-306) | -14.4 MHz/V (-316) |
+| band, vctrl at the lock point | 6, 0.506 V | 1, 0.526 V | 13, 0.621 V |
+| sij_ps | 0.017 ps peak (0.895) | 0.012 ps peak (0.879) | 0.051 ps peak (1.063) |
+| rj_ps | 0.409 ps rms (0.958) | 0.441 ps rms (1.098) | 0.236 ps rms (0.788) |
 
 ## Noise of the new level
 
