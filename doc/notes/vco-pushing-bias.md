@@ -58,20 +58,20 @@ vvar would sit near 0.99 V at ss_hot and 1.05 V at ff_cold, so the VCO now runs 
 about the same at ff_cold for a given band and vctrl.
 
 The vco bench's runs of the 48 points at tt (16 bands at vtune 0.30, 0.575 and 0.85 V) moved by -0.4 to 0.0 MHz.
-The pushing figure is one more run of the band nearest 12 GHz at vtune 0.575 V with the supply 50 mV higher.
+The pushing figure is one more run of the band nearest 12 GHz at vtune 0.575 V with the supply 50 mV higher, one
+transient beside the bench's 48, so the bench took 638 to 727 s of CPU a corner after the change.
 
 | vco bench, schematic | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
-| fmin_ghz | 10.926 | 10.926 | 10.277 | 10.266 | 11.68 | 11.684 |
-| fmax_ghz | 13.080 | 13.080 | 12.340 | 12.333 | 13.84 | 13.844 |
-| band_overlap_pct | 43.196 | 43.192 | 34.083 | 38.219 | 40.8 | 43.102 |
-| kvco (band) | 432.43 (6) | 432.43 (6) | 416.00 (2) | 455.43 (1) | | 397.88 (13) |
-| pushing_mhz_per_v | -337.5 | -11.8 | -301.2 | -8.4 | | -11.6 |
+| fmin_ghz | 10.926 | 10.926 | 10.277 | 10.266 | 11.681 | 11.684 |
+| fmax_ghz | 13.080 | 13.080 | 12.340 | 12.333 | 13.835 | 13.844 |
+| band_overlap_pct | 43.196 | 43.192 | 34.083 | 38.219 | 40.797 | 43.102 |
+| kvco (band) | 432.43 (6) | 432.43 (6) | 416.00 (2) | 455.43 (1) | 381.50 (13) | 397.88 (13) |
+| pushing_mhz_per_v | -337.5 | -11.8 | -301.2 | -8.4 | -292.6 | -11.6 |
 
-The before run at ss_hot is the vco bench's deck as signoff wrote it for this branch at ff_cold, with the ss_hot
-model sections, temperature and parameters and the block of commit a615065 put in by hand. The before figures at
-ff_cold are those of the CI run of f76f142, which had no pushing figure. The after
-runs are of commit f58ae7a, whose ladder, mirror and levels are those of the final block with a single 100 kOhm,
+The before runs at ss_hot and ff_cold are the vco bench's deck as signoff wrote it for this branch at ff_cold, with
+the block of commit a615065 put in by hand, and at ss_hot also that corner's model sections, temperature and
+parameters. The after runs are of commit f58ae7a, whose ladder, mirror and levels are those of the final block with a single 100 kOhm,
 5 pF section in place of the two sections. The range at ss_hot and ff_cold moves because the bench's vdd18 follows
 the vdd corner by 5% and the old levels followed it. The overlap at ss_hot rose from 34.1 to 38.2%.
 
