@@ -260,7 +260,7 @@ in ``signoff/pending`` under the key named in the last column.
        so each is VBG times an rppd ratio. vvar passes two 200 kOhm, 8 pF sections (poles near 38 and 260 kHz),
        shorted while en is low. The bases stay on a divider of the rail, as their level does not push. The levels at
        tt are within 0.6 mV of the old ones (doc/notes/vco-pushing-bias.md).
-     - vco bench at every corner (pushing_mhz_per_v, schematic): -11.8, -8.4 and -11.6 MHz/V at tt, ss_hot and
+     - vco bench at every corner (pushing_mhz_per_v, schematic): -11.4, -8.4 and -11.6 MHz/V at tt, ss_hot and
        ff_cold, against -337.5, -301.2 and -292.6 MHz/V before. Jitter bench at every corner (schematic, with the
        estimate as of commit a615065): sij_ps 0.017, 0.012 and 0.051 ps and rj_ps 0.409, 0.441 and 0.236 ps at tt,
        ss_hot and ff_cold. The new level's own noise is not in that estimate (about 85 fs rms at tt by hand-run
