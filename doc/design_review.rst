@@ -261,7 +261,8 @@ in ``signoff/pending`` under the key named in the last column.
        shorted while en is low. The bases stay on a divider of the rail, as their level does not push. The levels at
        tt are within 0.6 mV of the old ones (doc/notes/vco-pushing-bias.md).
      - vco bench at every corner (pushing_mhz_per_v, schematic): -11.4, -8.4 and -11.6 MHz/V at tt, ss_hot and
-       ff_cold, against -337.5, -301.2 and -292.6 MHz/V before. Jitter bench at every corner (schematic, with the
+       ff_cold (ss_hot and ff_cold on commit f58ae7a, whose levels are the same), against -337.5, -301.2 and
+       -292.6 MHz/V before. Jitter bench at every corner (schematic, with the
        estimate as of commit a615065): sij_ps 0.017, 0.012 and 0.051 ps and rj_ps 0.409, 0.441 and 0.236 ps at tt,
        ss_hot and ff_cold. The new level's own noise is not in that estimate (about 85 fs rms at tt by hand-run
        .noise, doc/notes/vco-pushing-bias.md).

@@ -72,10 +72,10 @@ transient beside the bench's 48, so the bench took 638 to 727 s of CPU a corner 
 The before runs at ss_hot and ff_cold are the vco bench's deck as signoff wrote it for this branch at ff_cold, with
 the block of commit a615065 put in by hand, and at ss_hot also that corner's model sections, temperature and
 parameters. The after runs are of commit f58ae7a, whose ladder, mirror and levels are those of the final block with a single 100 kOhm,
-5 pF section in place of the two sections. The final block at tt (commit 74c440a, with this note's comments only
-added since) gives 10.926 to 13.080 GHz, 43.188% overlap, kvco 432.43 MHz/V in band 6 and -11.4 MHz/V of pushing,
-and its 48 points lie 0 to 0.4 MHz below the old block's. The range at ss_hot and ff_cold moves because the bench's vdd18 follows
-the vdd corner by 5% and the old levels followed it. The overlap at ss_hot rose from 34.1 to 38.2%.
+5 pF section in place of the two sections. The final block at tt (commit 74c440a, with only comments changed
+since) gives 10.926 to 13.080 GHz, 43.188% overlap, kvco 432.43 MHz/V in band 6 and -11.4 MHz/V of pushing, and
+its 48 points lie 0 to 0.4 MHz below the old block's. The range at ss_hot and ff_cold moves because the bench's
+vdd18 follows the vdd corner by 5% and the old levels followed it. The overlap at ss_hot rose from 34.1 to 38.2%.
 
 The ladder draws 23 uA more from vdd18 through the mirror's diode, so the VCO draws 4.627 mA in band 0 at tt
 (4.581 mA before).

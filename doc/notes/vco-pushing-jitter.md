@@ -24,7 +24,7 @@ channel noise), by the device contributions of the bench's regulator noise deck.
 
 The varactor, replica and band-switch levels now come from a ladder fed by a copy of the bandgap-derived ib, and
 the varactor level passes a two-section filter with poles near 38 and 260 kHz (doc/notes/vco-pushing-bias.md). The
-pushing fell to -11.8, -8.4 and -11.6 MHz/V at tt, ss_hot and ff_cold (vco bench, schematic). The jitter bench on
+pushing fell to -11.4, -8.4 and -11.6 MHz/V at tt, ss_hot and ff_cold (vco bench, schematic). The jitter bench on
 this branch gives the figures below, with the estimate as it stood at commit a615065 (schematic). The figures in
 parentheses are those of the CI run of f76f142.
 
