@@ -100,8 +100,7 @@ tables: $(VENV)/.installed
 	-signoff sim signoff/txclk.toml locktime --corner tt,ss_hot,ff_cold -j 3 --out build/tables
 	$(PYTHON) tb/tables.py build/tables
 
-# Calibration logic through the stock OpenROAD flow, slack at both Liberty corners. Outside CI for now, because
-# its detailed routing takes about half an hour
+# Calibration logic through the stock OpenROAD flow, slack at both Liberty corners (the flow bench of make test)
 flow: $(VENV)/.installed
 	$(PYTHON) flow/run.py
 
