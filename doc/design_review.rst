@@ -3,8 +3,8 @@ Design review
 
 The plan of txclk was reviewed before design work by reviewers who had no part in it and who worked from the
 specification and the plan alone. They worked concrete cases by hand, and every finding below was accepted and fixed in
-the plan. A second reading of the plan and specification found five more cases (S1 to S5), and a review of the first closed
-loop found ten more (L1 to L10). The table gives each failing
+the plan. A second reading of the plan and specification found five more cases (S1 to S5), a review of the first closed
+loop found ten more (L1 to L10), and a review of the landed design nine more (R1 to R9). The table gives each failing
 case, its severity, the fix, and the test or run that covers it. A case whose test or run does not exist yet is listed
 in ``signoff/pending`` under the key named in the last column.
 
@@ -250,74 +250,6 @@ in ``signoff/pending`` under the key named in the last column.
      - make builds a virtual environment in .venv from requirements.txt before any target that runs Python, and
        puts it first on the path of signoff's benches. .ci/run calls make test as it stands.
      - .ci/run on a clean clone.
-   * - R5
-     - In a cold start at tt with vdd present, vin rising in 100 ns and the VCO off, ib_vco and the VCO's tail gate
-       reach 2.50 V and its replica switch holds 2.25 V for 3.5 us, because the reference diode sits on a switch
-       gated from a tap of vdd18. With vin first, ib_cp and the trim DAC's reference node charge towards vin in the
-       same way until vdd comes. The ldo bench's stress figure covers only the bias block's and regulator's own
-       nodes, so rail_start_rating could not see any of them.
-     - misses rail_start_rating
-     - A small lv PMOS clamp on each of the three nodes, gated by the rail of its switch (vrep for ib_vco, vdd for
-       ib_cp and dac_src), carries the reference current until the rail is up and is held off in operation
-       (doc/notes/bias-start-paths.md). The coldstart bench runs the top level through a cold start with vin first
-       and one with vdd first, with the logic's reset codes, and judges every sg13_lv device of the top level.
-     - coldstart bench at every corner (lv_stress_v): 1.271, 1.222 and 1.328 V at tt, ss_hot and ff_cold
-       (schematic, this branch), against 2.50 V at tt before the clamps. The vco bench at tt gives the same 48
-       frequencies before and after, and the bias bench at tt the same figures except at its 1.5 V output point,
-       where ib_cp stands above vdd (schematic, this branch).
-   * - R6
-     - The jitter bench took the pump's noise at the model's 150 ps up and dn overlap, while the PFD holds both for
-       315 to 600 ps, and it carried the ILFD, dividers, converter and PFD as an allowance of 0.3 ps rms on each
-       feedback edge instead of their device noise.
-     - misstates random_jitter
-     - The bench runs the PFD and pump with edges in phase at its corner and weights the pump's four steering states
-       by the time the PFD holds each. The ILFD takes the VCO's impulse-sensitivity method in its locked state: six
-       2 fC kicks into a ring node give its phase areas, and ``.noise`` at 12 points of its cycle the sources. Each
-       crossing that sets a feedback edge in the dividers, converter, PFD and pump drivers is timed in a run from
-       clean edges, and ``.noise`` of the devices on the node, held at that instant, over the node's admittance and
-       slope gives its timing noise (doc/model.md, doc/notes/jitter-feedback-path.md).
-     - jitter bench at tt, ss_hot and ff_cold on commit 76ca6d0 (schematic): up and dn overlap 439, 620 and 322 ps;
-       rj_ps 0.999, 1.174 and 0.812 ps rms, of which the feedback path carries 0.13, 0.22 and 0.09 ps; sij_ps 0.895,
-       0.879 and 1.063 ps peak.
-   * - R3
-     - The logic bench and the lock-time run used ring and band tables written from the vco and ilfd benches of the
-       signoff run of commit ac96064, so code 64 read 3.84 GHz at tt where the ring now runs at 4.29 GHz (2.73
-       against 3.41 GHz at ss_hot).
-     - misstates lock_time
-     - The locktime bench makes its tables at its corner from the corner's netlists (tb/tables.py): the ring at ten
-       codes and the VCO at the bands and vctrl points that the logic's searches reach for 11.75, 12.0 and
-       12.25 GHz, each fitted at the rest. The committed tables of the logic bench come from the same runs (make
-       tables) and carry the digest of the blocks they simulate (doc/notes/logic-tables-stale.md).
-     - locktime bench at tt, ss_hot and ff_cold on this branch: lock_time_us 25.434, 31.439 and 23.901 us (schematic
-       for the cold start and the tables, model around the logic). tests/test_logic_tables.py fails when blocks/
-       differ from the committed tables' digest. The logic bench on the new tables gives failed_tests = 1
-       (dividers_ss_hot, doc/notes/logic-divider-limit-ss-hot.md) and unknown_outputs = 0.
-   * - R4
-     - lock_tt was met by the loop bench's start. A current source replayed the oscillators' start into vdd18 during
-       the judged run, and the lock point was carried from a 30 ns hold to an end value. Without them the same loop
-       gave 29 to 32 ps, and the run lasts a fifth of R1 C1.
-     - hides a miss of lock_tt
-     - The judged run has no ideal source on a block's node after its first nanosecond. The filter, pump and PFD are
-       preset to calibration's vctrl and the oscillators to their running state by initial conditions, the loop runs
-       closed for 14 reference cycles, and then the reference steps 200 ps late for 0.225 us. The model takes
-       calibration's Kvco and the Icp of its pump code, as the model bench does. The PFD and pump's own offset is
-       rerun with the PFD of own flip-flops (-3.07 ps at tt, make pump-offset, doc/notes/pfd-pump-offset.md).
-     - loop bench at tt (schematic, commit c829ac3): lock_tt met with 18.076 ps, still rising by 0.13 ps a cycle at
-       the end of the run, and model_error_pct 16.13% (doc/notes/loop-static-offset.md, attempt 11). The rail's
-       8 mV sag at the oscillators' start, through the VCO's pushing, leaves C1 4 mV low (pending vco-pushing).
-       tests/test_loop_deck.py fails a loop deck with any other source acting after 1 ns.
-   * - R7
-     - count_error rounded the VCO's phase advance over each reference cycle, so any VCO within 2% of 12 GHz read 24.
-       The ten judged cycles advanced 24.010 to 24.022 VCO cycles each in the CI run of f76f142.
-     - hides a divider fault
-     - The cycles bench counts VCO cycles between consecutive feedback edges without rounding, and count_error is the
-       whole cycles beyond half a cycle from 24. It starts as the loop bench does, settles 20 reference cycles in
-       lock, and the reference leads by 50 ps from the first judged edge. It prints the judged cycles' mean
-       frequency error beside the model's answer to that lead.
-     - cycles bench at tt (schematic, commit c829ac3): 24.0000 to 24.0002 VCO cycles between feedback edges,
-       count_error 0, the VCO 2.95 MHz over N fref in lock before the lead and 4.81 MHz over the judged cycles
-       (4.36 MHz from the model's answer to the lead). tests/test_measure_phase.py fails a feedback train at 25/24 of
-       the reference rate (doc/notes/cycles-count-rounding.md). ss_hot and ff_cold not run yet.
    * - R1
      - The benches picked the pump code from Kvco (code 0 at every lock point and corner), while the logic picked
        it by band (code 1 in band 6 at tt, code 3 in band 13 at ff_cold), so every loop figure described a code
@@ -348,6 +280,83 @@ in ``signoff/pending`` under the key named in the last column.
      - Runs by hand at tt from the model bench's netlist (24 ns and 60 ns states, the step run), and the model
        bench's settled gains at every corner (this branch, schematic): 486 to 556 MHz/V at tt, 586 to 639 MHz/V
        at ss_hot and 535 to 564 MHz/V at ff_cold.
+   * - R3
+     - The logic bench and the lock-time run used ring and band tables written from the vco and ilfd benches of the
+       signoff run of commit ac96064, so code 64 read 3.84 GHz at tt where the ring now runs at 4.29 GHz (2.73
+       against 3.41 GHz at ss_hot).
+     - misstates lock_time
+     - The locktime bench makes its tables at its corner from the corner's netlists (tb/tables.py): the ring at ten
+       codes and the VCO at the bands and vctrl points that the logic's searches reach for 11.75, 12.0 and
+       12.25 GHz, each fitted at the rest. The committed tables of the logic bench come from the same runs (make
+       tables) and carry the digest of the blocks they simulate (doc/notes/logic-tables-stale.md).
+     - locktime bench at tt, ss_hot and ff_cold on this branch: lock_time_us 25.434, 31.439 and 23.901 us (schematic
+       for the cold start and the tables, model around the logic). tests/test_logic_tables.py fails when blocks/
+       differ from the committed tables' digest. The logic bench on the new tables gives failed_tests = 1
+       (dividers_ss_hot, doc/notes/logic-divider-limit-ss-hot.md) and unknown_outputs = 0.
+   * - R4
+     - lock_tt was met by the loop bench's start. A current source replayed the oscillators' start into vdd18 during
+       the judged run, and the lock point was carried from a 30 ns hold to an end value. Without them the same loop
+       gave 29 to 32 ps, and the run lasts a fifth of R1 C1.
+     - hides a miss of lock_tt
+     - The judged run has no ideal source on a block's node after its first nanosecond. The filter, pump and PFD are
+       preset to calibration's vctrl and the oscillators to their running state by initial conditions, the loop runs
+       closed for 14 reference cycles, and then the reference steps 200 ps late for 0.225 us. The model takes
+       calibration's Kvco and the Icp of its pump code, as the model bench does. The PFD and pump's own offset is
+       rerun with the PFD of own flip-flops (-3.07 ps at tt, make pump-offset, doc/notes/pfd-pump-offset.md).
+     - loop bench at tt (schematic, commit c829ac3): lock_tt met with 18.076 ps, still rising by 0.13 ps a cycle at
+       the end of the run, and model_error_pct 16.13% (doc/notes/loop-static-offset.md, attempt 11). The rail's
+       8 mV sag at the oscillators' start, through the VCO's pushing, leaves C1 4 mV low (pending vco-pushing).
+       tests/test_loop_deck.py fails a loop deck with any other source acting after 1 ns.
+   * - R5
+     - In a cold start at tt with vdd present, vin rising in 100 ns and the VCO off, ib_vco and the VCO's tail gate
+       reach 2.50 V and its replica switch holds 2.25 V for 3.5 us, because the reference diode sits on a switch
+       gated from a tap of vdd18. With vin first, ib_cp and the trim DAC's reference node charge towards vin in the
+       same way until vdd comes. The ldo bench's stress figure covers only the bias block's and regulator's own
+       nodes, so rail_start_rating could not see any of them.
+     - misses rail_start_rating
+     - A small lv PMOS clamp on each of the three nodes, gated by the rail of its switch (vrep for ib_vco, vdd for
+       ib_cp and dac_src), carries the reference current until the rail is up and is held off in operation
+       (doc/notes/bias-start-paths.md). The coldstart bench runs the top level through a cold start with vin first
+       and one with vdd first, with the logic's reset codes, and judges every sg13_lv device of the top level.
+     - coldstart bench at every corner (lv_stress_v): 1.271, 1.222 and 1.328 V at tt, ss_hot and ff_cold
+       (schematic, this branch), against 2.50 V at tt before the clamps. The vco bench at tt gives the same 48
+       frequencies before and after, and the bias bench at tt the same figures except at its 1.5 V output point,
+       where ib_cp stands above vdd (schematic, this branch).
+   * - R6
+     - The jitter bench took the pump's noise at the model's 150 ps up and dn overlap, while the PFD holds both for
+       315 to 600 ps, and it carried the ILFD, dividers, converter and PFD as an allowance of 0.3 ps rms on each
+       feedback edge instead of their device noise.
+     - misstates random_jitter
+     - The bench runs the PFD and pump with edges in phase at its corner and weights the pump's four steering states
+       by the time the PFD holds each. The ILFD takes the VCO's impulse-sensitivity method in its locked state: six
+       2 fC kicks into a ring node give its phase areas, and ``.noise`` at 12 points of its cycle the sources. Each
+       crossing that sets a feedback edge in the dividers, converter, PFD and pump drivers is timed in a run from
+       clean edges, and ``.noise`` of the devices on the node, held at that instant, over the node's admittance and
+       slope gives its timing noise (doc/model.md, doc/notes/jitter-feedback-path.md).
+     - jitter bench at tt, ss_hot and ff_cold on commit 76ca6d0 (schematic): up and dn overlap 439, 620 and 322 ps;
+       rj_ps 0.999, 1.174 and 0.812 ps rms, of which the feedback path carries 0.13, 0.22 and 0.09 ps; sij_ps 0.895,
+       0.879 and 1.063 ps peak.
+   * - R7
+     - count_error rounded the VCO's phase advance over each reference cycle, so any VCO within 2% of 12 GHz read 24.
+       The ten judged cycles advanced 24.010 to 24.022 VCO cycles each in the CI run of f76f142.
+     - hides a divider fault
+     - The cycles bench counts VCO cycles between consecutive feedback edges without rounding, and count_error is the
+       whole cycles beyond half a cycle from 24. It starts as the loop bench does, settles 20 reference cycles in
+       lock, and the reference leads by 50 ps from the first judged edge. It prints the judged cycles' mean
+       frequency error beside the model's answer to that lead.
+     - cycles bench at tt (schematic, commit c829ac3): 24.0000 to 24.0002 VCO cycles between feedback edges,
+       count_error 0, the VCO 2.95 MHz over N fref in lock before the lead and 4.81 MHz over the judged cycles
+       (4.36 MHz from the model's answer to the lead). tests/test_measure_phase.py fails a feedback train at 25/24 of
+       the reference rate (doc/notes/cycles-count-rounding.md). ss_hot and ff_cold not run yet.
+   * - R8
+     - Lock time is 25 to 30 us: pgood comes 9 to 12 us after a cold start, because the bandgap core leaves its
+       start-up kick after about 5 us and the regulator slews its rail slowly, and the logic then takes 16 to 19 us
+       with 800 ns fine windows, DAC waits and a 1.2 us release.
+     - misses lock_time
+     - Not built yet: a bandgap start that drives the core until it runs, a faster regulator start, and count windows
+       and trim steps sized from the drawn ILFD's measured lock range.
+     - locktime bench at every corner on tables from its own runs (25.13, 31.91 and 23.12 us at tt, ss_hot and
+       ff_cold, make tables on the merged blocks, schematic); pending row txclk:spec:lock_time.
    * - R9
      - The varactor gates' bias (vvar, 1.04 V), the replica switch's gate (vrep) and the band switches' rest level
        (vsw) are taps of a ladder from vdd18, so the VCO pushes by -296, -306 and -316 MHz/V at tt, ss_hot and
@@ -364,3 +373,8 @@ in ``signoff/pending`` under the key named in the last column.
        estimate as of commit a615065): sij_ps 0.017, 0.012 and 0.051 ps and rj_ps 0.409, 0.441 and 0.236 ps at tt,
        ss_hot and ff_cold. The new level's own noise is not in that estimate (about 85 fs rms at tt by hand-run
        .noise, doc/notes/vco-pushing-bias.md).
+
+The same review found four lesser points. The flow's fb clock is now constrained at 1.5 ns, above the fastest fb that
+the coarse trim search can produce at any corner (doc/flow.md). The README names the whole CI run that its figures
+come from. The lock-time table of doc/calibration.md is that of its note, from the locktime bench's own tables. The
+loop model's default filter is the drawn one (blocks/lpf.sp), which tests/test_model.py checks.
