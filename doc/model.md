@@ -295,7 +295,9 @@ and `sij_ps` adds the three shares as peaks.
 ### Figures
 
 These figures come from the jitter bench on the schematic, one run at each corner on commit 76ca6d0, at the 12 GHz
-lock point. Every random-jitter figure is an estimate from simulated sensitivities and device noise. The CPU time is
+lock point. That commit predates the VCO's bandgap-referenced varactor level and the one pump-code table, which take
+the rail's share of both figures down by some thirty times (doc/notes/vco-pushing-bias.md), so they describe the
+earlier VCO. The README gives the figures of the last whole CI run. Every random-jitter figure is an estimate from simulated sensitivities and device noise. The CPU time is
 that of the whole bench, calibration included, on the shared host with a load average near 8.
 
 | Figure | tt | ss_hot | ff_cold |
