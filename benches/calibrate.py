@@ -27,9 +27,10 @@ TRIM_RAISES = True
 # Half the span of the settled gain's central difference
 GAIN_PROBE = 0.02
 
-# A 24 ns running-state run gives the settled gain within 1% of the 60 ns one (586 against 590 MHz/V, band 6 at tt)
-# in under half the time, so the benches that need only the gain use it
-GAIN_STATE_STOP = 24e-9
+# A short running-state run serves the benches that need only the gain. A 24 ns run gave it within 1% of the 60 ns
+# one (586 against 590 MHz/V, band 6 at tt), and a 12 ns run the model bench's bandwidths within 0.3% of the 24 ns
+# run's at tt in 40% of the state run's time, so the gain benches use 12 ns
+GAIN_STATE_STOP = 12e-9
 
 # The oscillators' bias networks settle over about 100 ns. Three windows of a 60 ns run give their end values.
 RAIL_STOP = 60e-9

@@ -139,7 +139,7 @@ its output, VCO, buffer, ILFD and first divider) carries the average of every no
 and gates touch to its end value, and 2.5 ns runs preset from that state give the frequency at a held vctrl
 (`running_state` and `settled_frequency` in `benches/calibrate.py`).
 
-- The model and jitter benches find one 24 ns state a corner, at vmid in the band that the search picks for the
+- The model and jitter benches find one 12 ns state a corner, at vmid in the band that the search picks for the
   target nearest 12 GHz. The band search runs from the operating point, as before, and the lock search of every
   target runs from the state. Kvco is the slope between the lock search's last two probes, which lie within 25 mV of
   the lock vctrl. The pump bench does the same at 12 GHz.

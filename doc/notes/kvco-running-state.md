@@ -45,7 +45,7 @@ moves the gain by a few percent at most.
 Every bench takes Kvco from 2.5 ns runs preset from a running state (`settled_frequency` in
 `benches/calibrate.py`). The calibration of the loop, cycles and settle benches uses the 60 ns state that the loop
 bench's lock point also uses, with a central difference 20 mV either side of the calibrated vctrl. The model, jitter
-and pump benches use one 24 ns state a corner and run their lock search from it, and take the slope of its last two
+and pump benches use one 12 ns state a corner and run their lock search from it, and take the slope of its last two
 probes, which saves the central difference's two runs at each lock point. With a central difference about each
 lock vctrl after the search, the model bench took 763 s of CPU at tt (13 minutes 22 seconds of its 15-minute
 time-out on a shared host). With the lock search from the state it took 734, 708 and 793 s at tt, ss_hot and
@@ -53,3 +53,8 @@ ff_cold, 12 to 13.5 minutes (this branch, schematic). That is still above the 6 
 close to its time-out. The
 gate node's lag costs the loop an estimated 3 degrees of phase at crossover (about 0.7 of a step at once and the rest
 over 10 ns), which the model leaves out.
+
+A 12 ns state in place of the 24 ns one moved the model bench's bandwidths at tt from 3.579, 3.718 and 3.146 MHz to
+3.569, 3.708 and 3.150 MHz and its phase margins by under 0.05 deg, and cut the bench from 803 to 632 s of simulator
+CPU (model bench at tt, schematic, the first figures from the CI run of commit d3ab6ea, the second from a run of the
+same code with the shorter state, both on a loaded machine). The gain benches now use 12 ns.
