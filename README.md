@@ -18,73 +18,87 @@ N = 3 x 2 x 2 x 2.
 ```
 
 Every block is a hand-written SPICE subcircuit in `blocks/`, and `blocks/txclk.sp` connects them. The calibration
-logic is synthesisable SystemVerilog in `rtl/`, with a cocotb bench in `tb/` that closes it around the loop model.
-The ILFD is drawn by a gdstk script (`layout/ilfd.py`, described in `doc/ilfd_layout.md`) and signed off as a drawn
-block in its own configuration, `signoff/ilfd.toml`, while the loop's benches still simulate its schematic. The logic
-goes through the stock OpenROAD flow by `make flow` (`doc/flow.md`), outside CI for now. `signoff/pending` lists these
+logic is synthesisable SystemVerilog in `rtl/`, with a cocotb bench in `tb/` that closes it around the loop model,
+and it goes through the stock OpenROAD flow as a bench of its own (`doc/flow.md`). The ILFD is drawn by a gdstk
+script (`layout/ilfd.py`, described in `doc/ilfd_layout.md`) and signed off as a drawn block in its own
+configuration, `signoff/ilfd.toml`, while txclk's benches still simulate its schematic. `signoff/pending` lists this
 with every other open item.
+
+The VCO's varactor gates, its replica switch and its band switches take their levels from a copy of its bandgap bias
+current into a ladder of rppd, not from the 1.8 V rail, so the VCO pushes by about -10 MHz/V from the rail instead
+of -300 MHz/V (doc/notes/vco-pushing-bias.md). One table of pump codes by band (`model/pump_table.py`, which writes
+`rtl/icp_table_pkg.sv` and `model/pump_table.csv`) serves the logic, the benches and the model, and every loop figure
+takes the VCO's gain from runs that start in the oscillators' running state.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with estimated wire loads) or from the model
-with parameters taken from transistor runs at the same corner, except the drawn ILFD's row, which comes from its
-extracted layout, and the flow's rows, which come from the flow's own extraction of the routed logic. The runs are the benches of `signoff/txclk.toml` at the corners tt, ss_hot (slow, 125 C, low
-supplies) and ff_cold (fast, -40 C, high supplies), as `make test` runs them, in the CI run of commit f76f142 on a
-clean clone unless the row says otherwise.
+Every figure below comes from the schematic (hand-written netlists with estimated wire loads) or from the model with
+parameters taken from transistor runs at the same corner, except the drawn ILFD's row, which comes from its extracted
+layout, and the flow's rows, which come from the flow's own extraction of the routed logic. The runs are the benches
+of `signoff/txclk.toml` at the corners tt, ss_hot (slow, 125 C, low supplies) and ff_cold (fast, -40 C, high
+supplies), as `make test` runs them, in the CI run of commit d3ab6ea on a clean clone (8 cores, empty HOME) unless the row says otherwise.
+After that run the model, jitter and pump benches take the VCO's gain from a 12 ns running state instead of 24 ns
+(bandwidths within 0.3% at tt, model bench, doc/notes/kvco-running-state.md), and a pump mismatch sample no longer
+runs the static match, which no row judges there; neither change has been through a whole CI run.
 
 | Row (specification limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Output range, every corner covers 11.75 to 12.25 GHz | 10.93 to 13.08 GHz | 10.28 to 12.34 GHz | 11.68 to 13.84 GHz | vco bench, schematic |
-| Band overlap, at least 25% | 43.2% | 34.1% | 40.8% | vco bench, schematic |
-| ILFD lock at its calibrated code covers 11.75 to 12.25 GHz | 10.82 to 13.23 GHz | 10.77 to 13.17 GHz | 10.81 to 13.21 GHz | ilfd bench, schematic; the search stops at 10% either way |
-| ILFD lock, 4 mismatch samples | 10.78 to 10.84 GHz low edge, 13.18 to 13.25 GHz high edge, every sample | | | ilfd bench at tt, schematic |
-| Drawn ILFD at its calibrated code, least reach of its lock range beyond 11.75 and 12.25 GHz, at least 0% | 7.47% | 7.69% | 7.49% | ilfd bench of signoff/ilfd.toml on the extracted layout (fingers merged, isolated wells' junctions added), CI run of f76f142; the search stops at 10% either way, so each is a lower bound |
-| Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 4.35 to 4.72 MHz | 4.86 to 5.20 MHz | 4.35 to 4.71 MHz | model bench: model with Icp, local Kvco and the corner's filter from transistor runs |
-| Phase margin, at least 55 deg | 66.7 to 67.8 deg | 61.7 to 63.0 deg | 69.4 to 70.2 deg | model bench, as above |
-| Random jitter, 10 kHz to 100 MHz, at most 1.5 ps rms (stretch 1.0) | 0.958 ps | 1.098 ps (stretch missed) | 0.788 ps | model bench: estimate from impulse sensitivities and .noise of each device, reference taken as noiseless |
-| Supply-induced jitter, 50 mV at 10 MHz on vin, at most 1.0 ps peak (stretch 0.5) | 0.895 ps | 0.879 ps | 1.063 ps (not met) | model bench: regulator rejection, VCO pushing runs, model error transfer |
-| Lock time from cold start, at most 20 us | 25.1 us (not met) | 29.7 us (not met) | 23.1 us (not met) | model bench: regulator cold start on transistors, then the logic around the model on recorded tables |
-| Reference spur, at most -42 dBc | -83.74 dBc | -87.25 dBc | -80.29 dBc | pump bench: ripple on vctrl from the PFD, pump, filter, vwin and bias with real edges in phase, Kvco from VCO runs in the same bench |
-| Reference spur, 8 mismatch samples | -85.44 to -81.82 dBc, every sample | | | pump bench at tt, schematic, the calibrated pump code alone in each sample |
+| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 19.80 ps |  |  | loop bench at tt, whole transistor loop, schematic |
+| Model against the transistor loop, at most 20% | 11.72% |  |  | loop bench at tt, model from the step |
+| Settling run, lock error over the last 50 cycles, at most 25 ps | 26.99 ps (not met) | 15.90 ps | 29.13 ps (not met) | settle bench: behavioural VCO and dividers fitted at the corner, the rest as transistors |
+| Model against the settling run, at most 20% | 16.72% | 13.19% | 16.06% | settle bench |
+| VCO cycles between feedback edges, within half a cycle of 24 (count error 0) | 0 | 0 | 0 | cycles bench, ten cycles after 20 in lock, schematic |
+| Pump correction of the right sign | 1 | 1 | 1 | cycles bench, schematic |
+| Power at typical, at most 60 mW | 45.9 mW |  |  | cycles bench, schematic |
+| lv device stress in lock, at most 1.5 V | 1.335 V | 1.289 V | 1.388 V | cycles bench, every sg13_lv device of the top level, schematic |
+| Clock swing into 100 fF a side, at least 500 mV | 1108 mV | 956 mV | 1207 mV | cycles bench, schematic |
+| Lowest frequency of any band in the pump window, at most 11.75 GHz | 10.93 GHz | 10.27 GHz | 11.68 GHz | vco bench, schematic |
+| Highest frequency of any band in the pump window, at least 12.25 GHz | 13.08 GHz | 12.33 GHz | 13.84 GHz | vco bench, schematic |
+| Band overlap, at least 25% | 43.2% | 38.2% | 43.1% | vco bench, schematic |
+| ILFD lock at its calibrated code, low edge at most 11.75 GHz | 10.82 GHz | 10.77 GHz | 10.81 GHz | ilfd bench, schematic; the search stops at 10% either way |
+| ILFD lock at its calibrated code, high edge at least 12.25 GHz | 13.23 GHz | 13.17 GHz | 13.21 GHz | ilfd bench, schematic |
+| ILFD lock, 4 mismatch samples, low edge | 10.82 to 10.85 GHz |  |  | ilfd bench at tt, schematic |
+| ILFD lock, 4 mismatch samples, high edge | 13.23 to 13.26 GHz |  |  | ilfd bench at tt, schematic |
+| Drawn ILFD, least reach of its lock range beyond 11.75 and 12.25 GHz, at least 0% | 7.47% | 7.69% | 7.49% | ilfd bench of signoff/ilfd.toml on the extracted layout; the search stops at 10% either way, so each is a lower bound |
+| Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 3.15 to 3.72 MHz | 4.05 to 4.55 MHz | 3.59 to 3.87 MHz | model bench: model with the table's Icp, the running-state Kvco and the corner's filter from transistor runs |
+| Phase margin, at least 55 deg | 69.6 to 71.3 deg | 64.1 to 65.9 deg | 71.3 to 72.0 deg | model bench, as above |
+| Random jitter, 10 kHz to 100 MHz, at most 1.5 ps rms (stretch 1.0) | 0.563 ps | 0.657 ps | 0.330 ps | jitter bench: estimate from impulse sensitivities and .noise of each device, reference taken as noiseless |
+| Supply-induced jitter, 50 mV at 10 MHz on vin, at most 1.0 ps peak (stretch 0.5) | 0.015 ps | 0.010 ps | 0.047 ps | jitter bench: regulator rejection, VCO and buffer pushing runs, model error transfer |
+| Lock time from cold start, at most 20 us | 25.1 us (not met) | 31.9 us (not met) | 23.1 us (not met) | locktime bench: regulator cold start on transistors, then the logic around the model on tables from its own runs |
+| Reference spur, at most -42 dBc | -83.5 dBc | -85.5 dBc | -80.0 dBc | pump bench: ripple on vctrl with real edges in phase, running-state Kvco, schematic |
+| Reference spur, 8 mismatch samples | -85.82 to -82.19 dBc in 7 samples; sample 5 gave no value because its window-comparator sweep failed its first point, and with that sweep left out of samples (commit after d3ab6ea) it gives -83.47 dBc (hand-run of the sample's deck) |  |  | pump bench at tt, schematic, the calibrated pump code alone in each sample |
 | Regulator output, 1.71 to 1.89 V at 0 and 20 mA | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
-| Regulator phase margin, at least 45 deg | 60.4 deg | 57.9 deg | 62.1 deg | ldo bench, schematic |
-| lv device stress while vin ramps, at most 1.5 V | 1.20 V | 1.14 V | 1.26 V | ldo bench, schematic |
-| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 21.19 ps | | | loop bench at tt, whole transistor loop, schematic, 0.225 us |
-| Model against the transistor loop, at most 20% | 10.89% | | | loop bench at tt, model from the first reference edge |
-| Settling run, lock error over the last 50 cycles, at most 25 ps | 9.32 ps | no value: the bench stopped at its divider-delay check in that run (see below) | 12.15 ps | settle bench: behavioural VCO and dividers fitted at the corner, bias, PFD, pump, filter and vwin as transistors |
-| Model against the settling run, at most 20% | 16.47% | no value, as above | 14.49% | settle bench |
-| VCO cycles a reference cycle, exactly 24 | 24 | 24 | 24 | cycles bench, the VCO's phase advance over each of ten reference cycles after ten in lock, schematic |
-| Pump correction of the right sign | right | right | right | cycles bench, schematic |
-| Power at typical, at most 60 mW | 45.7 mW | | | cycles bench (vin 41.1 mW, vdd 4.7 mW), schematic |
-| lv device stress in lock, at most 1.5 V | 1.335 V | 1.258 V | 1.388 V | cycles bench, every sg13_lv device of the top level, schematic |
-| Clock swing into 100 fF a side, at least 500 mV | 1113 mV | 964 mV | 1215 mV | cycles bench, schematic |
-| Logic bench, no failed case | 0 failed | | | logic bench: cocotb on Icarus around the loop model (no corner) |
-| Reset test, no unknown output | 0 unknown | | | logic bench: Icarus reset test (no corner) |
-| Stock flow, no negative setup slack at slow and fast with a 5% derate | 0.1615 ns | | | make flow, outside CI: OpenROAD-flow-scripts on ihp-sg13g2, the flow's RC extraction of the routed logic, both Liberty corners, run on commit 0ba44af; CI does not run it yet |
-| Stock flow, no negative hold slack | 0.1094 ns | | | make flow, as above |
-| Stock flow, routed with no violation | 0 | | | make flow, as above |
+| Regulator phase margin, at least 45 deg, at 0 and 20 mA | 60.4 and 105.0 deg | 57.9 and 111.7 deg | 62.1 and 103.2 deg | ldo bench, schematic |
+| lv device stress in a cold start, vin first and vdd first, at most 1.5 V | no value: 1.200 V with vin first, then the vdd-first run passed its minutes | no value: the bench printed 1.204 V and passed its minutes | no value: 1.283 V with vin first, then the vdd-first run passed its minutes | coldstart bench, every sg13_lv device of the top level, schematic (signoff/pending) |
+| Logic bench, no failed case | 0 failed |  |  | logic bench: cocotb on Icarus around the loop model (no corner) |
+| Reset test, no unknown output | 0 unknown |  |  | logic bench: Icarus reset test (no corner) |
+| Stock flow, no negative setup slack at slow and fast with a 5% derate | 0.2615 ns |  |  | flow bench: the stock flow on ihp-sg13g2, its RC extraction of the routed logic, both Liberty corners (no corner) |
+| Stock flow, no negative hold slack | 0.1035 ns |  |  | flow bench, as above |
+| Stock flow, routed with no violation | 0 |  |  | flow bench, as above |
 
 The loop bench at tt runs the calibration, a 60 ns run of the oscillators with their rail held that gives their
-running state, a 44 ns lock-point run of the whole deck with the rail held, and the 0.225 us loop transient of
-136,554 time points in 3358 s of CPU (25 ms a point with the KLU solver, in CI beside the other
-benches). Its lock transient is `doc/lock_tt.png`. The lock point is held 30 ns and carried to its end value from
-three windows, because the VCO still drifts while the oscillators' bias settles, and the oscillators' start
-transient is fed to the rail as the held rail supplied it, so that the regulator does not sag. With both the loop meets the row by a few picoseconds.
-The attempts and what remains are in `doc/notes/loop-static-offset.md`.
+running state, a 10 ns run of the whole deck that places the reference on its own feedback edges, and then the loop:
+14 reference cycles closed on the calibrated vctrl, a 200 ps reference step, and 0.225 us after it, of which the last
+50 cycles are judged. Its start is set by initial conditions only, and no source other than the supplies and the
+reference acts after the first nanosecond. The model compared with it takes the same Kvco and Icp as the model bench.
+In the CI run of d3ab6ea its transient took 154,401 time points in 4056 s of CPU (26 ms a point with the KLU
+solver, beside the other benches), and the whole bench 85 minutes. The last 50 cycles span -18.4 to +19.8 ps, and the
+error still rises by 0.15 ps a cycle at the end (pending row loop-run-length). Its lock transient is `doc/lock_tt.png`, from that run. The attempts and what remains are in
+`doc/notes/loop-static-offset.md`.
 
-The pump bench gives a net charge of 1.48, 2.17 and 1.80 fC per reference cycle with the edges in phase at the lock
-point at tt, ss_hot and ff_cold, with the PFD of own flip-flops (0.61, 0.55 and 1.16 fC with the kit flip-flops it
-replaced). With the kit flip-flops the PFD and pump's own offset put the feedback edge 4.87, 0.64 and 7.87 ps ahead
-(`make pump-offset`, schematic, doc/notes/pfd-pump-offset.md); that sweep has not been rerun with the new PFD. Trimmed at -40 C and
-held at 125 C, and the reverse, the ILFD (with its earlier 85 fF fixed capacitor) stays locked from 11.16 to 12.86 GHz with tt, ss and ff models, because
-a PTAT share of its bias makes up most of the ring's drift (`benches/ilfd_hold.sp`, doc/notes/ilfd-temperature-hold.md).
+The ten-cycle bench counts VCO cycles between consecutive feedback edges, unrounded, after 20 reference cycles in
+lock, and judges the largest distance from 24 (half a cycle or less counts as 24). The PFD and pump's own static
+offset puts the feedback edge 3.07 ps late at tt (pump-offset sweep with the current PFD, schematic,
+doc/notes/pfd-pump-offset.md). Trimmed at -40 C and held at 125 C, and the reverse, the ILFD (with its earlier 85 fF
+fixed capacitor) stays locked from 11.16 to 12.86 GHz with tt, ss and ff models, because a PTAT share of its bias
+makes up most of the ring's drift (`benches/ilfd_hold.sp`, doc/notes/ilfd-temperature-hold.md).
 
 The drawn ILFD (`layout/ilfd.py`, `doc/ilfd_layout.md`, plot in `doc/ilfd_layout.png`) covers 24,772 um2
 (203.8 x 121.5 um) and carries 2,257 fF of extracted wiring capacitance, both from the CI run of f76f142. Of that,
 916 fF is Magic's wiring, 927 fF p-well junction and 413 fF nBuLay-to-substrate junction (whole run of
-signoff/ilfd.toml on commit 6929de7). Its fixed ring capacitor went from 85 to 60 fF a side so that the drawn ring
-reaches its 4 GHz target at ss_hot. The loop's benches simulate the schematic with that value and estimated wire
-loads until the extraction goes back into the loop (pending row extracted-loop).
+signoff/ilfd.toml on commit 6929de7). Given to txclk's configuration, the extraction runs the ilfd and cycles benches
+at tt within their rows, but the vco bench needs a finer first step and about 15 minutes at tt, and the whole loop has
+not run on it, so txclk's benches keep the schematic until CI's time allows (pending row extracted-loop).
 
 Four faults are planted by signoff in copies of the project: the loop filter's R1 drawn at a quarter of its length
 (caught by phase_margin), the VCO's largest band capacitor drawn at the size of the next (band_overlap), the
@@ -92,17 +106,17 @@ logic's trim comparison reversed (logic_bench), and in the drawn ILFD an injecti
 of its load gates (caught by LVS in signoff/ilfd.toml). The patches are in `tests/faults/`.
 
 The loop's own model is in `model/` and is described in `doc/model.md`, with the jitter estimate. The calibration
-logic, its registers and its bench are in `doc/calibration.md`, and the design review with its cases in
+logic, its registers, its tables and its bench are in `doc/calibration.md`, and the design review with its cases in
 `doc/design_review.rst`.
 
 ## Setting up
 
 You need the machine's `ngspice`, Magic, Netgen and KLayout, the IHP SG13G2 kit under `PDK_ROOT`, Python 3.11,
-`PYTHON_EXE` naming a Python with the klayout module (the ILFD's device cells come from the kit's PCells), and the
-`signoff` command. `make flow` also needs OpenROAD, Yosys and the stock flow at `FLOW_HOME`.
-Both make commands below first build a virtual environment in `.venv` from `requirements.txt`, and signoff's benches
-run with it. `signoff` is the project's sign-off: only a run whose last line is
-`SIGNOFF PASS` is signed off. While items stand on `signoff/pending` its last line is `SIGNOFF OPEN`.
+`PYTHON_EXE` naming a Python with the klayout module (the ILFD's device cells come from the kit's PCells),
+OpenROAD, Yosys and the stock flow at `FLOW_HOME`, and the `signoff` command, which is the project's sign-off. Only
+a run whose last line is `SIGNOFF PASS` is signed off. While items stand on `signoff/pending` its last line is
+`SIGNOFF OPEN`. Both make commands below first build a virtual environment in `.venv` from `requirements.txt`, and
+signoff's benches run with it.
 
 Run the main job, the whole transistor loop at the typical corner and its lock plot (`doc/lock_tt.png`):
 
@@ -116,13 +130,15 @@ Run the tests, as CI does (`.ci/run` installs the system packages and calls this
 make test
 ```
 
-`make test` runs pytest on the measurement code, the model and the logic's table generator, then `signoff run` on
-every configuration in `signoff/`, then prints `signoff/pending`. The CI run of commit f76f142 on a clean clone ran txclk's spec check in 4813 s (80 minutes) on 6 of the 8 cores,
-beside the ILFD's configuration on the other two, with the loop bench at tt the longest run (80 minutes under that
-load). That is well over the hour that CI aims at. `make signoff` now gives txclk every core, since the ILFD's run ended within 15 minutes and left its two cores idle. Its settle bench stopped at ss_hot at a divider-delay check, which
-was mended after the run (the delay is now read from 5 ns on) and has not been through a whole CI run since. `make layout` draws the ILFD, `make flow` runs the logic through the stock flow (outside CI for now), `make bench BENCH=vco CORNER=ss_hot` runs one
-bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the model bench with its phase-noise plot, and
-`make pump-offset CORNER=tt` the PFD and pump's offset sweep.
+`make test` runs pytest on the measurement code, the model, the logic's tables and the bench scripts, then
+`signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. txclk's configuration runs on all
+cores but one, and the ILFD's on the last one beside it. {CITIME}
+
+`make layout` draws the ILFD, `make flow` runs the logic through the stock flow, `make bench BENCH=vco CORNER=ss_hot`
+runs one bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the jitter bench with its
+phase-noise plot, `make pump-offset CORNER=tt` the PFD and pump's offset sweep, and `make tables` the locktime bench
+at every corner, whose tables it installs in `tb/tables/` for the logic bench. Run `make tables` after any change to
+a block that the tables come from: a pytest fails until they match the blocks again.
 
 All of the Python packages that the project imports are served by the registry, so none was replaced.
 
@@ -131,13 +147,13 @@ All of the Python packages that the project imports are served by the registry, 
 | Folder | Contents |
 |---|---|
 | blocks/ | one subcircuit a block, and txclk.sp, the top level |
-| benches/ | ngspice benches of the blocks, and the scripts of the model, loop, settle, ten-cycle and pump runs |
-| rtl/ | the calibration logic in SystemVerilog |
+| benches/ | ngspice benches of the blocks, and the scripts of the model, jitter, lock-time, cold-start, loop, settle, ten-cycle and pump runs |
+| rtl/ | the calibration logic in SystemVerilog, with the generated pump-code package |
 | layout/ | the ILFD's gdstk script, its device cells and the extraction's clean-up |
 | flow/ | the logic's run through the stock OpenROAD flow, its constraints and report reading |
 | tb/ | the logic's cocotb bench, reset test and the tables of its analog model |
 | measure/ | measurement code that the benches use |
-| model/ | the sampled z-domain loop model |
+| model/ | the sampled z-domain loop model and the pump-code table's generator |
 | signoff/ | txclk.toml and ilfd.toml, their locked limits and the list of open items |
 | tests/ | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
 | doc/ | design review, design notes, model guide and plots |
