@@ -132,8 +132,9 @@ make test
 
 `make test` runs pytest on the measurement code, the model, the logic's tables and the bench scripts, then
 `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. txclk's configuration runs on all
-cores but one, and the ILFD's on the last one beside it. The CI run of d3ab6ea on a clean clone took about 120 minutes
-from 21:38 to past 23:37, over the 80-minute aim and at CI's 120-minute limit: the whole-loop bench took 85 minutes
+cores but one, and the ILFD's on the last one beside it. The CI run of d3ab6ea on a clean clone took 121 minutes, over
+the 80-minute aim and past CI's 120-minute limit, and ended SIGNOFF FAIL for txclk on the pump's sample 5 and on the
+logic fault, whose faulted bench passed its 2 minutes (both mended after it): the whole-loop bench took 85 minutes
 beside the other benches, the spec stage ended after 96 minutes, and the fault stage took over 20 minutes more,
 because signoff gives each of the three faults two of txclk's seven workers, so the vco and model benches of the
 band and filter faults run their three corners in two rounds. Its summed CPU time was not printed before this was
