@@ -324,7 +324,7 @@ def cycles_run(corner, codes):
     settled_edges = ref[SETTLING_CYCLES - CYCLES:SETTLING_CYCLES + 1]
     cycles, offset = divided_cycles(at, errors, tank, settled_edges[0], settled_edges[-1])
     near = (at > settled_edges[0] - PERIOD / 4) & (at < settled_edges[-1] + PERIOD / 4)
-    print(f"in lock before the lead: VCO {offset / 1e6:+.3f} MHz from N fref on average, phase error "
+    print(f"in lock before the reference offset: VCO {offset / 1e6:+.3f} MHz from N fref on average, phase error "
           f"{' '.join(f'{value * 1e12:.1f}' for value in errors[near])} ps", flush=True)
 
     # Count VCO cycles between consecutive feedback edges of the judged cycles, unrounded
@@ -334,7 +334,7 @@ def cycles_run(corner, codes):
           f"reference cycle: {' '.join(str(count) for count in cycle_counts(judged, tank))}", flush=True)
     print(f"count_error = {count_error(cycles, N)}")
 
-    # Compare the frequency error with the model's answer to the lead
+    # Compare the frequency error with the model's answer to the reference offset
     up, down = pump_current(corner, codes.icp, codes.vtune)
     parameters = LoopParameters(icp=(up + down) / 2, kvco=codes.kvco, **corner_filter(corner))
     _, predicted, _ = phase_step_response(parameters, -CYCLE_OFFSET, CYCLES + 1)

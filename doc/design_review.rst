@@ -345,8 +345,8 @@ in ``signoff/pending`` under the key named in the last column.
        lock, and the reference leads by 50 ps from the first judged edge. It prints the judged cycles' mean
        frequency error beside the model's answer to that lead.
      - cycles bench at tt (schematic, commit c829ac3): 24.0000 to 24.0002 VCO cycles between feedback edges,
-       count_error 0, the VCO 2.95 MHz over N fref in lock before the lead and 4.81 MHz over the judged cycles
-       (4.36 MHz from the model's answer to the lead). tests/test_measure_phase.py fails a feedback train at 25/24 of
+       count_error 0, the VCO 2.95 MHz over N fref in lock before the reference offset and 4.81 MHz over the judged cycles
+       (4.36 MHz from the model's answer to the reference offset). tests/test_measure_phase.py fails a feedback train at 25/24 of
        the reference rate (doc/notes/cycles-count-rounding.md). ss_hot and ff_cold not run yet.
    * - R8
      - Lock time is 25 to 30 us: pgood comes 9 to 12 us after a cold start, because the bandgap core leaves its

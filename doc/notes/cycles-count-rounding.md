@@ -20,8 +20,8 @@ from an unbalanced start, and their preamplifiers now start balanced. The refere
 start of the run, so the judged cycles held the loop's correction of that lead, and a VCO that takes out a lead
 must run fast. The loop model with the loop bench's filter, Icp (140.9 uA) and Kvco (564 MHz/V) at tt on this
 branch gives 8.1 MHz fast over cycles 10 to 20 after a 50 ps lead, so most of the 5 to 11 MHz was that
-correction. The lead now starts at the first judged edge. The bench prints the VCO's mean offset from N fref over
-the last ten settling cycles, in lock, and over the judged cycles beside the model's answer to the lead.
+correction. The reference offset now starts at the first judged edge. The bench prints the VCO's mean offset from N fref over
+the last ten settling cycles, in lock, and over the judged cycles beside the model's answer to the reference offset.
 
 ## Results
 
