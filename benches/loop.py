@@ -340,7 +340,7 @@ def cycles_run(corner, codes):
     _, predicted, _ = phase_step_response(parameters, -CYCLE_OFFSET, CYCLES + 1)
     expected = -TARGET * (predicted[-1] - predicted[0]) / (CYCLES * PERIOD)
     print(f"judged cycles: VCO {offset / 1e6:+.3f} MHz from N fref on average, {expected / 1e6:+.3f} MHz of it "
-          f"expected from the model's answer to the {CYCLE_OFFSET * 1e12:.0f} ps lead; phase error "
+          f"expected from the model's answer to the {CYCLE_OFFSET * 1e12:.0f} ps reference offset; phase error "
           f"{errors[inside][0] * 1e12:.1f} to {errors[inside][-1] * 1e12:.1f} ps (model "
           f"{predicted[0] * 1e12:.1f} to {predicted[-1] * 1e12:.1f} ps)", flush=True)
 

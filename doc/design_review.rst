@@ -343,7 +343,7 @@ in ``signoff/pending`` under the key named in the last column.
      - The cycles bench counts VCO cycles between consecutive feedback edges without rounding, and count_error is the
        whole cycles beyond half a cycle from 24. It starts as the loop bench does, settles 20 reference cycles in
        lock, and the reference leads by 50 ps from the first judged edge. It prints the judged cycles' mean
-       frequency error beside the model's answer to that lead.
+       frequency error beside the model's answer to that reference offset.
      - cycles bench at tt (schematic, commit c829ac3): 24.0000 to 24.0002 VCO cycles between feedback edges,
        count_error 0, the VCO 2.95 MHz over N fref in lock before the reference offset and 4.81 MHz over the judged cycles
        (4.36 MHz from the model's answer to the reference offset). tests/test_measure_phase.py fails a feedback train at 25/24 of

@@ -16,10 +16,10 @@ an interval and count_error 1, which fails the row (tests/test_measure_phase.py)
 
 The run starts as the loop bench does, from the calibrated vctrl with the oscillators in their running state. It
 settles 20 reference cycles in lock (40 ns) before the ten judged cycles. The dividers' couplings took 40 to 60 ns
-from an unbalanced start, and their preamplifiers now start balanced. The reference used to lead by 50 ps from the
-start of the run, so the judged cycles held the loop's correction of that lead, and a VCO that takes out a lead
+from an unbalanced start, and their preamplifiers now start balanced. The reference used to run 50 ps early from the
+start of the run, so the judged cycles held the loop's correction of that offset, and a VCO that takes out such an offset
 must run fast. The loop model with the loop bench's filter, Icp (140.9 uA) and Kvco (564 MHz/V) at tt on this
-branch gives 8.1 MHz fast over cycles 10 to 20 after a 50 ps lead, so most of the 5 to 11 MHz was that
+branch gives 8.1 MHz fast over cycles 10 to 20 after a 50 ps offset, so most of the 5 to 11 MHz was that
 correction. The reference offset now starts at the first judged edge. The bench prints the VCO's mean offset from N fref over
 the last ten settling cycles, in lock, and over the judged cycles beside the model's answer to the reference offset.
 
@@ -28,7 +28,7 @@ the last ten settling cycles, in lock, and over the judged cycles beside the mod
 Cycles bench at tt, schematic, commit c829ac3. Over the last ten settling cycles the VCO runs 2.95 MHz over N fref on
 average while the feedback slides from 3.1 to 7.8 ps early, which is the rail's sag at the oscillators' start seen
 through the VCO's pushing (doc/notes/loop-static-offset.md). Over the judged cycles the VCO runs 4.81 MHz over N fref,
-of which the model's answer to the 50 ps lead gives 4.36 MHz, and the phase error falls from 41.8 to 33.8 ps (model
+of which the model's answer to the 50 ps offset gives 4.36 MHz, and the phase error falls from 41.8 to 33.8 ps (model
 50.0 to 42.7 ps, started from no offset). Each judged feedback interval holds 24.0000 to 24.0002 VCO cycles, so
 count_error is 0, and correction_sign is 1 (C1 rises 90.4 uV at a mean error of 38.8 ps).
 
