@@ -76,9 +76,7 @@ cdiv_n div3_n vss 20f
 * would otherwise stay at its operating point.
 ikick tank_p tank_n pulse(0 2m 10p 20p 20p 20p)
 
-* KLU runs the 49 transients about a third faster with the same frequencies (tt, 10.9264 to 13.0798 GHz and
-* 43.19% either way)
-.option method=trap klu
+.option method=trap
 * Start the operating point from the bandgap core's running levels. Without them the operating point failed
 * once at ff_cold (band 13, vctrl 0.85 V), in the core's first bipolar.
 .nodeset v(xbias.core_a)=0.8 v(xbias.core_b)=0.8 v(xbias.amp_out)=0.74 v(xbias.kick)=0
