@@ -1,8 +1,12 @@
 # txclk transistor runs
 
+import fcntl
+import hashlib
+import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -17,6 +21,11 @@ FREF = 500e6
 N = 24
 TARGET = N * FREF
 VCO_STEP = 1 / TARGET / 50
+
+# Runs of identical decks, shared by the benches of one build
+RUN_STORE = ROOT / "build" / "runs"
+# Raw files above this size are not kept, since only the short calibration runs repeat across benches
+STORE_LIMIT = 50e6
 
 PORTS = ("vin vdd vss ref clk_p clk_n band0 band1 band2 band3 coarse0 coarse1 fine0 fine1 fine2 fine3 fine4 "
          "icp0 icp1 icp2 vco_en preset fb lockwin vwin_low vwin_high pgood ready").split()
@@ -68,10 +77,53 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
+def deck_digest(deck_text):
+    """A digest of everything that an ngspice run reads: the deck with its included files, and the kit's model files."""
+    digest = hashlib.sha256()
+    for line in deck_text.splitlines():
+        # Comments and blank lines change no run, and the netlist's first comment names the bench
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        words = line.split()
+        source = Path(words[1]) if len(words) >= 2 and words[0].lower() in (".include", ".lib") else None
+
+        # Take the project's own files by their text, wherever the bench's folder is, and the kit's by name and date
+        if source is not None and source.suffix in (".spice", ".sp") and source.is_file():
+            digest.update(f"{words[0]} {' '.join(words[2:])}\n".encode())
+            digest.update(deck_digest(source.read_text()).encode())
+        elif source is not None and source.is_file():
+            stat = source.stat()
+            digest.update(f"{line}:{stat.st_size}:{stat.st_mtime_ns}\n".encode())
+        else:
+            digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def ngspice_identity():
+    """ngspice's version and start-up file, which a stored run must share.
+
+    The start-up file names the project's root as a source path, which differs between the project and a copy."""
+    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    settings = []
+    for key, value in sorted(os.environ.items()):
+        if key == "SPICE_USERINIT_DIR":
+            start = Path(value) / ".spiceinit"
+            settings.append(start.read_text().replace(str(ROOT), "ROOT") if start.is_file() else "no start-up file")
+        elif "SPICE" in key:
+            settings.append(f"{key}={value}")
+    return version + "\n".join(settings)
+
+
 def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu=False):
-    """Run one deck at the corner in the run folder and return its saved vectors and CPU seconds."""
+    """Run one deck at the corner in the run folder and return its saved vectors and CPU seconds.
+
+    Another bench of the same build may already have run exactly the same deck (the calibration searches repeat
+    at every bench of a corner). The run is then taken from build/runs, keyed by a digest of the deck, every file
+    it includes and the kit's model files, and the run log says so. A bench that needs a deck that another bench
+    is running waits for it rather than running it a second time."""
     deck = corner.folder / f"{name}.sp"
     raw = corner.folder / f"{name}.raw"
+    log = corner.folder / f"{name}.log"
     raw.unlink(missing_ok=True)
     deck.write_text("\n".join([
         f"* txclk {name} at {corner.name}",
@@ -88,22 +140,51 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu
         f".tran 0.1p {stop:.6g} 0 {step:.4g}",
         ".end", ""]))
     print(f"{name}: simulating {stop * 1e9:.1f} ns", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    # Batch mode writes the raw file as the run goes, so a long run can be followed from outside
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "-r", raw.name, deck.name], cwd=corner.folder,
-                          capture_output=True, text=True)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    text = done.stdout + done.stderr
-    (corner.folder / f"{name}.log").write_text(text)
-    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-           or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
-    if done.returncode or bad or not raw.exists():
-        raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
-    waves = read_raw(raw)
-    points = len(waves["time"])
-    print(f"{name}: {points} time points in {seconds:.1f} s of CPU, {seconds / points * 1e3:.2f} ms a point", flush=True)
-    return waves, seconds
+    key = hashlib.sha256((deck_digest(deck.read_text()) + ngspice_identity()).encode())
+    key = key.hexdigest()[:32]
+    RUN_STORE.mkdir(parents=True, exist_ok=True)
+    stored = RUN_STORE / key
+    with open(RUN_STORE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (stored / "done.json").is_file():
+            record = json.loads((stored / "done.json").read_text())
+            shutil.copyfile(stored / "run.raw", raw)
+            log.write_text(f"* run taken from build/runs/{key}, made by an identical deck at {record['folder']}\n"
+                           + (stored / "run.log").read_text())
+            waves = read_raw(raw)
+            print(f"{name}: {len(waves['time'])} time points, taken from the identical run of {record['folder']} "
+                  f"({record['seconds']:.1f} s of CPU there)", flush=True)
+            return waves, record["seconds"]
+
+        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+        # Batch mode writes the raw file as the run goes, so a long run can be followed from outside
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "-r", raw.name, deck.name], cwd=corner.folder,
+                              capture_output=True, text=True)
+        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+               or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
+        if done.returncode or bad or not raw.exists():
+            raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
+        waves = read_raw(raw)
+        points = len(waves["time"])
+        print(f"{name}: {points} time points in {seconds:.1f} s of CPU, {seconds / points * 1e3:.2f} ms a point", flush=True)
+
+        # Keep the run for the other benches, whole or not at all
+        if raw.stat().st_size <= STORE_LIMIT:
+            partial = RUN_STORE / f"{key}.partial"
+            shutil.rmtree(partial, ignore_errors=True)
+            partial.mkdir()
+            shutil.copyfile(raw, partial / "run.raw")
+            (partial / "run.log").write_text(text)
+            folder = os.path.relpath(corner.folder, ROOT)
+            (partial / "done.json").write_text(json.dumps({"folder": f"{folder}/{name}", "seconds": seconds}))
+            shutil.rmtree(stored, ignore_errors=True)
+            partial.rename(stored)
+        return waves, seconds
 
 
 def run_control(corner, name, body, commands, options=()):
