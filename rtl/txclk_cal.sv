@@ -27,16 +27,16 @@ module txclk_cal (
 
     // Windows in logic cycles; a window counts two fb/2 cycles a logic cycle when fb equals ref
     localparam logic [6:0] WINDOW_COARSE = 7'd25;
-    localparam logic [6:0] WINDOW_FINE = 7'd100;
+    localparam logic [6:0] WINDOW_FINE = 7'd50;
     localparam logic [6:0] WINDOW_BAND = 7'd50;
     localparam logic [9:0] TARGET_COARSE = 10'd50;
-    localparam logic [9:0] TARGET_FINE = 10'd200;
+    localparam logic [9:0] TARGET_FINE = 10'd100;
     localparam logic [9:0] TARGET_BAND = 10'd100;
 
     // Waits in logic cycles
     localparam logic [7:0] SETTLE_SWITCH = 8'd8;
     localparam logic [7:0] SETTLE_VCO = 8'd16;
-    localparam logic [7:0] RELEASE_WAIT = 8'd150;
+    localparam logic [7:0] RELEASE_WAIT = 8'd96;
     localparam logic [6:0] LOCK_QUIET = 7'd64;
     localparam logic [8:0] LOCK_TIMEOUT = 9'd500;
     localparam logic [5:0] OUTER_HOLD = 6'd50;
@@ -45,6 +45,12 @@ module txclk_cal (
     // Defaults of the lock-test and side-probe trim steps
     localparam logic [6:0] LOCK_STEP = 7'd8;
     localparam logic [6:0] SIDE_STEP = 7'd5;
+
+    // A lock test moves a free-running ring by 4 to 12 counts of a 400 ns window (4 to 12%)
+    localparam logic [9:0] LOCK_MOVE = 10'd4;
+    localparam logic [9:0] LOCK_MOVE_MAX = 10'd12;
+    // A band probe within this of the ring's own count may be the ring, so it gets a lock test
+    localparam logic [9:0] RING_NEAR = 10'd2;
 
     // Register addresses
     localparam logic [3:0] ADDR_STATE = 4'd0;
@@ -113,12 +119,19 @@ module txclk_cal (
     logic [6:0] trial;
     logic       closing_up;
     logic [6:0] trim_found;
+    logic [9:0] ring_count;
+    logic [6:0] test_up;
+    logic       test_up_known;
+    logic [6:0] test_down;
+    logic       test_down_known;
+    logic [6:0] test_code;
+    logic       up_usable;
+    logic       down_usable;
 
     // Band search
     logic [3:0] band_found;
     logic [3:0] band_trial;
     logic [1:0] band_index;
-    logic       at_second;
     logic       side_up;
     logic [6:0] side_code;
     logic [9:0] first_count;
@@ -152,44 +165,45 @@ module txclk_cal (
     logic       restart_request;
 
 
-    // Wait for the fine trim DAC (at most 113 ns) to come within a quarter step, t = 120 ns x ln(4 x step)
+    // Wait for the fine trim DAC with the drawn ILFD on vfine (at most 185 ns) until its error averaged over the next
+    // 400 ns window is a quarter step or less, t = 185 ns x ln(4 x 0.409 x step)
     function automatic logic [7:0] settle_time(input logic [6:0] from, input logic [6:0] to);
         logic [4:0] step;
         if (to[4:0] > from[4:0]) step = to[4:0] - from[4:0];
         else step = from[4:0] - to[4:0];
         case (step)
             5'd0: settle_time = SETTLE_SWITCH;
-            5'd1: settle_time = 8'd21;
-            5'd2: settle_time = 8'd32;
-            5'd3: settle_time = 8'd38;
-            5'd4: settle_time = 8'd42;
-            5'd5: settle_time = 8'd45;
-            5'd6: settle_time = 8'd48;
-            5'd7: settle_time = 8'd50;
-            5'd8: settle_time = 8'd52;
-            5'd9: settle_time = 8'd54;
-            5'd10: settle_time = 8'd56;
-            5'd11: settle_time = 8'd57;
-            5'd12: settle_time = 8'd59;
-            5'd13: settle_time = 8'd60;
-            5'd14: settle_time = 8'd61;
-            5'd15: settle_time = 8'd62;
-            5'd16: settle_time = 8'd63;
-            5'd17: settle_time = 8'd64;
-            5'd18: settle_time = 8'd65;
-            5'd19: settle_time = 8'd65;
-            5'd20: settle_time = 8'd66;
-            5'd21: settle_time = 8'd67;
-            5'd22: settle_time = 8'd68;
-            5'd23: settle_time = 8'd68;
-            5'd24: settle_time = 8'd69;
-            5'd25: settle_time = 8'd70;
-            5'd26: settle_time = 8'd70;
-            5'd27: settle_time = 8'd71;
-            5'd28: settle_time = 8'd71;
-            5'd29: settle_time = 8'd72;
-            5'd30: settle_time = 8'd72;
-            5'd31: settle_time = 8'd73;
+            5'd1: settle_time = 8'd12;
+            5'd2: settle_time = 8'd28;
+            5'd3: settle_time = 8'd37;
+            5'd4: settle_time = 8'd44;
+            5'd5: settle_time = 8'd49;
+            5'd6: settle_time = 8'd53;
+            5'd7: settle_time = 8'd57;
+            5'd8: settle_time = 8'd60;
+            5'd9: settle_time = 8'd63;
+            5'd10: settle_time = 8'd65;
+            5'd11: settle_time = 8'd67;
+            5'd12: settle_time = 8'd69;
+            5'd13: settle_time = 8'd71;
+            5'd14: settle_time = 8'd73;
+            5'd15: settle_time = 8'd75;
+            5'd16: settle_time = 8'd76;
+            5'd17: settle_time = 8'd77;
+            5'd18: settle_time = 8'd79;
+            5'd19: settle_time = 8'd80;
+            5'd20: settle_time = 8'd81;
+            5'd21: settle_time = 8'd82;
+            5'd22: settle_time = 8'd83;
+            5'd23: settle_time = 8'd84;
+            5'd24: settle_time = 8'd85;
+            5'd25: settle_time = 8'd86;
+            5'd26: settle_time = 8'd87;
+            5'd27: settle_time = 8'd88;
+            5'd28: settle_time = 8'd89;
+            5'd29: settle_time = 8'd90;
+            5'd30: settle_time = 8'd91;
+            5'd31: settle_time = 8'd91;
         endcase
     endfunction
 
@@ -229,6 +243,13 @@ module txclk_cal (
     function automatic logic [9:0] distance(input logic [9:0] a, input logic [9:0] b);
         distance = (a > b) ? a - b : b - a;
     endfunction
+
+    // Second code of a lock test: the nearest counted code on the VCO's side, else on the other side, else the
+    // fixed step. Either must lie in the calibrated code's coarse step.
+    assign up_usable = test_up_known && test_up[6:5] == trim_found[6:5];
+    assign down_usable = test_down_known && test_down[6:5] == trim_found[6:5];
+    assign test_code = (up_usable && (count >= TARGET_BAND || !down_usable)) ? test_up
+        : down_usable ? test_down : toward_middle(trim_found, lock_step);
 
     assign fb_count = gray_to_binary(fb_gray);
     assign window_count = fb_count - window_start;
@@ -281,7 +302,11 @@ module txclk_cal (
             band_found <= '0;
             band_trial <= '0;
             band_index <= '0;
-            at_second <= 1'b0;
+            ring_count <= '0;
+            test_up <= '0;
+            test_up_known <= 1'b0;
+            test_down <= '0;
+            test_down_known <= 1'b0;
             side_up <= 1'b0;
             side_code <= '0;
             first_count <= '0;
@@ -311,6 +336,8 @@ module txclk_cal (
                         low_known <= 1'b0;
                         low_exact <= 1'b0;
                         up_exact <= 1'b0;
+                        test_up_known <= 1'b0;
+                        test_down_known <= 1'b0;
                         wait_time <= settle_time(trim_code, 7'd32);
                         trim_code <= 7'd32;
                         window_length <= WINDOW_COARSE;
@@ -357,7 +384,7 @@ module txclk_cal (
                         state <= S_FINE;
                     end else begin
                         low <= {coarse, 5'd0};
-                        low_count <= {count[7:0], 2'b00};
+                        low_count <= {count[8:0], 1'b0};
                         low_known <= 1'b1;
                         if (coarse == 2'd3) begin
                             bit_index <= 3'd4;
@@ -376,12 +403,12 @@ module txclk_cal (
                 // Fine bits by successive approximation
                 // A trial further above the last code below target than its count deficit allows is cleared
                 // without a window, so that the ring never runs far past its target where the dividers can drop
-                // cycles. This assumes a fine step of at least one count (0.5%), and allows four counts more while
+                // cycles. This assumes a fine step of at least 0.5%, half a count, and allows two counts more while
                 // the last code below target is known only from a coarse window.
                 S_FINE: begin
                     weight = 7'd1 << bit_index;
                     deficit = (low_count < TARGET_FINE) ? TARGET_FINE - low_count : 10'd0;
-                    if (low_known && {3'b0, weight} > deficit + (low_exact ? 10'd1 : 10'd5)) begin
+                    if (low_known && {3'b0, weight} > {deficit[8:0], 1'b0} + (low_exact ? 10'd2 : 10'd6)) begin
                         if (bit_index == 3'd0) state <= S_CLOSE;
                         else bit_index <= bit_index - 3'd1;
                     end else begin
@@ -407,6 +434,16 @@ module txclk_cal (
                         up_code <= trial;
                         up_count <= count;
                         up_exact <= 1'b1;
+                    end
+
+                    // Keep the nearest codes whose ring counts a lock test's move from target
+                    if (count >= TARGET_FINE + LOCK_MOVE && count <= TARGET_FINE + LOCK_MOVE_MAX) begin
+                        test_up <= trial;
+                        test_up_known <= 1'b1;
+                    end else if (count + LOCK_MOVE <= TARGET_FINE && count + LOCK_MOVE_MAX >= TARGET_FINE
+                            && count + (low_exact ? 10'd1 : 10'd4) >= low_count) begin
+                        test_down <= trial;
+                        test_down_known <= 1'b1;
                     end
                     if (bit_index == 3'd0) state <= S_CLOSE;
                     else begin
@@ -435,9 +472,11 @@ module txclk_cal (
                         if (up_exact && up_code == low + 7'd1
                                 && distance(up_count, TARGET_FINE) < distance(low_count, TARGET_FINE)) begin
                             trim_found <= low + 7'd1;
+                            ring_count <= up_count;
                             if (low + 7'd1 == 7'd127 && distance(up_count, TARGET_FINE) > 10'd1) fail = 1'b1;
                         end else begin
                             trim_found <= low;
+                            ring_count <= low_count;
                             if ((low == 7'd0 || low == 7'd127) && distance(low_count, TARGET_FINE) > 10'd1) fail = 1'b1;
                         end
                         if (fail) begin
@@ -448,7 +487,6 @@ module txclk_cal (
                             preset <= 1'b1;
                             band_found <= '0;
                             band_index <= 2'd3;
-                            at_second <= 1'b0;
                             state <= S_BAND;
                         end
                     end
@@ -466,36 +504,36 @@ module txclk_cal (
                     state <= S_CLOSE;
                 end
 
-                // Band probe, counted at the calibrated trim and at the second code in either order
+                // Band probe at the calibrated trim
                 S_BAND: begin
                     band_trial <= band_found | (4'd1 << band_index);
                     band_code <= band_found | (4'd1 << band_index);
-                    if (at_second) begin
-                        wait_time <= settle_time(trim_code, toward_middle(trim_found, lock_step));
-                        trim_code <= toward_middle(trim_found, lock_step);
-                    end else begin
-                        if (band_index == 2'd3 && settle_time(trim_code, trim_found) < SETTLE_VCO) wait_time <= SETTLE_VCO;
-                        else wait_time <= settle_time(trim_code, trim_found);
-                        trim_code <= trim_found;
-                    end
+                    if (band_index == 2'd3 && settle_time(trim_code, trim_found) < SETTLE_VCO) wait_time <= SETTLE_VCO;
+                    else wait_time <= settle_time(trim_code, trim_found);
+                    trim_code <= trim_found;
                     window_length <= WINDOW_BAND;
                     resume <= S_BAND_FIRST;
                     state <= S_SETTLE;
                 end
 
+                // A count away from the ring's own comes from the VCO, or from a ring that the VCO pulls toward
+                // itself, so its side of target is the VCO's. A count near the ring's own gets a lock test.
                 S_BAND_FIRST: begin
                     first_count <= count;
-                    at_second <= !at_second;
-                    if (at_second) begin
-                        wait_time <= settle_time(trim_code, trim_found);
-                        trim_code <= trim_found;
+                    if (distance(count, ring_count) > RING_NEAR) begin
+                        if (count > TARGET_BAND) band_found <= band_trial;
+                        if (band_index == 2'd0) state <= S_RELEASE;
+                        else begin
+                            band_index <= band_index - 2'd1;
+                            state <= S_BAND;
+                        end
                     end else begin
-                        wait_time <= settle_time(trim_code, toward_middle(trim_found, lock_step));
-                        trim_code <= toward_middle(trim_found, lock_step);
+                        wait_time <= settle_time(trim_code, test_code);
+                        trim_code <= test_code;
+                        window_length <= WINDOW_BAND;
+                        resume <= S_BAND_SECOND;
+                        state <= S_SETTLE;
                     end
-                    window_length <= WINDOW_BAND;
-                    resume <= S_BAND_SECOND;
-                    state <= S_SETTLE;
                 end
 
                 // Counts within one of each other mean the ILFD is locked
@@ -534,7 +572,6 @@ module txclk_cal (
                 S_SIDE_SECOND: begin
                     if (distance(count, first_count) <= 10'd1) begin
                         if (count + first_count > {TARGET_BAND[8:0], 1'b0}) band_found <= band_trial;
-                        at_second <= 1'b0;
                         if (band_index == 2'd0) state <= S_RELEASE;
                         else begin
                             band_index <= band_index - 2'd1;
@@ -564,10 +601,14 @@ module txclk_cal (
                         timer <= RELEASE_WAIT;
                         steps <= '0;
                         moved <= 1'b0;
-                    end else if (timer == 8'd0) begin
-                        state <= S_VWIN;
+                        quiet <= '0;
                     end else begin
-                        timer <= timer - 8'd1;
+                        // The lock window's quiet cycles count from the release, so a loop that settles within the
+                        // wait locks at its end
+                        if (lockwin_group != 3'd0) quiet <= '0;
+                        else if (quiet != LOCK_QUIET - 7'd1) quiet <= quiet + 7'd1;
+                        if (timer == 8'd0) state <= S_VWIN;
+                        else timer <= timer - 8'd1;
                     end
                 end
 
@@ -575,7 +616,6 @@ module txclk_cal (
                 // A band code one higher runs slower, so vctrl above the window steps the band down.
                 S_VWIN: begin
                     if (!vwin_low && !vwin_high) begin
-                        quiet <= '0;
                         lock_timer <= LOCK_TIMEOUT;
                         state <= S_LOCK_WAIT;
                     end else if (moved && vwin_low != last_up) begin
@@ -593,6 +633,7 @@ module txclk_cal (
                         else icp_code <= icp_for_band(band_code - 4'd1);
                         steps <= steps + 2'd1;
                         moved <= 1'b1;
+                        quiet <= '0;
                         last_up <= vwin_low;
                         timer <= RELEASE_WAIT;
                         state <= S_RELEASE;

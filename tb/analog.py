@@ -16,8 +16,8 @@ TABLES = Path(__file__).resolve().parent / "tables"
 TABLES_FOLDER = "LOGIC_TABLES"
 
 VMID = 0.575
-# Fine trim DAC with the ILFD's varactors on it, worst over codes and corners (small-signal impedance of vfine)
-DAC_TAU = 113e-9
+# Fine trim DAC into the drawn ILFD: 163 ns measured at tt, 185 ns taken for ss_hot by the schematic's ratio
+DAC_TAU = 185e-9
 LOCKWIN_THRESHOLD = 100e-12
 RESET_DELAY = 150e-12
 # The loop filter as built (blocks/lpf.sp)
