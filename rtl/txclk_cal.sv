@@ -32,6 +32,7 @@ module txclk_cal (
     localparam logic [9:0] TARGET_COARSE = 10'd50;
     localparam logic [9:0] TARGET_FINE = 10'd100;
     localparam logic [9:0] TARGET_BAND = 10'd100;
+    localparam logic [9:0] TARGET_HALVES = 10'd200;
 
     // Waits in logic cycles
     localparam logic [7:0] SETTLE_SWITCH = 8'd8;
@@ -49,8 +50,12 @@ module txclk_cal (
     // A lock test moves a free-running ring by 4 to 12 counts of a 400 ns window (4 to 12%)
     localparam logic [9:0] LOCK_MOVE = 10'd4;
     localparam logic [9:0] LOCK_MOVE_MAX = 10'd12;
-    // A band probe within this of the ring's own count may be the ring, so it gets a lock test
-    localparam logic [9:0] RING_NEAR = 10'd2;
+    // Two counts of the same free-running ring differ by at most this
+    localparam logic [9:0] RING_NEAR = 10'd1;
+    // Neighbouring bands differ by at most 1.5%, and the plan's narrowest lock range is 4.5%, both in half counts of
+    // a 400 ns window
+    localparam logic [9:0] BAND_STEP_HALVES = 10'd3;
+    localparam logic [9:0] LOCK_RANGE_HALVES = 10'd9;
 
     // Register addresses
     localparam logic [3:0] ADDR_STATE = 4'd0;
@@ -121,12 +126,31 @@ module txclk_cal (
     logic [6:0] trim_found;
     logic [9:0] ring_count;
     logic [6:0] test_up;
+    logic [9:0] test_up_count;
     logic       test_up_known;
     logic [6:0] test_down;
+    logic [9:0] test_down_count;
     logic       test_down_known;
     logic [6:0] test_code;
+    logic [9:0] test_free;
+    logic       test_free_known;
     logic       up_usable;
     logic       down_usable;
+    logic       use_up;
+    logic [9:0] free_count;
+    logic       free_known;
+    logic [9:0] between_low;
+    logic [9:0] between_high;
+    logic [3:0] anchor_band;
+    logic [9:0] anchor_count;
+    logic       anchor_known;
+    logic       sure_locked;
+    logic [9:0] found_halves;
+    logic       found_known;
+    logic [3:0] miss_band;
+    logic [9:0] miss_halves;
+    logic       miss_known;
+    logic [3:0] band_pick;
 
     // Band search
     logic [3:0] band_found;
@@ -248,8 +272,24 @@ module txclk_cal (
     // fixed step. Either must lie in the calibrated code's coarse step.
     assign up_usable = test_up_known && test_up[6:5] == trim_found[6:5];
     assign down_usable = test_down_known && test_down[6:5] == trim_found[6:5];
-    assign test_code = (up_usable && (count >= TARGET_BAND || !down_usable)) ? test_up
-        : down_usable ? test_down : toward_middle(trim_found, lock_step);
+    assign use_up = up_usable && (count >= TARGET_BAND || !down_usable);
+    assign test_code = use_up ? test_up : down_usable ? test_down : toward_middle(trim_found, lock_step);
+    assign test_free = use_up ? test_up_count : test_down_count;
+    assign test_free_known = use_up || down_usable;
+
+    // A count between target and the free-running ring's count, or within RING_NEAR of them, may come from a ring
+    // that the VCO pulls without locking it
+    assign between_low = (free_count < TARGET_BAND ? free_count : TARGET_BAND) - RING_NEAR;
+    assign between_high = (free_count > TARGET_BAND ? free_count : TARGET_BAND) + RING_NEAR;
+
+    // A band near one that a lock test found locked holds its VCO within the lock range
+    assign sure_locked = anchor_known && {distance(anchor_count, TARGET_BAND), 1'b0}
+        + BAND_STEP_HALVES * {6'b0, (band_trial > anchor_band) ? band_trial - anchor_band : anchor_band - band_trial}
+        <= LOCK_RANGE_HALVES;
+
+    // Of the slowest band above target and the next band, which was counted below it, the nearer
+    assign band_pick = (found_known && miss_known && miss_band == band_found + 4'd1
+                        && TARGET_HALVES - miss_halves < found_halves - TARGET_HALVES) ? band_found + 4'd1 : band_found;
 
     assign fb_count = gray_to_binary(fb_gray);
     assign window_count = fb_count - window_start;
@@ -266,8 +306,10 @@ module txclk_cal (
         logic [6:0] weight;
         logic [9:0] lockwin_sum;
         logic       fail;
+        logic [9:0] halves;
 
         deficit = '0;
+        halves = '0;
         weight = '0;
         lockwin_sum = '0;
         fail = 1'b0;
@@ -304,9 +346,21 @@ module txclk_cal (
             band_index <= '0;
             ring_count <= '0;
             test_up <= '0;
+            test_up_count <= '0;
             test_up_known <= 1'b0;
             test_down <= '0;
+            test_down_count <= '0;
             test_down_known <= 1'b0;
+            free_count <= '0;
+            free_known <= 1'b0;
+            anchor_band <= '0;
+            anchor_count <= '0;
+            anchor_known <= 1'b0;
+            found_halves <= '0;
+            found_known <= 1'b0;
+            miss_band <= '0;
+            miss_halves <= '0;
+            miss_known <= 1'b0;
             side_up <= 1'b0;
             side_code <= '0;
             first_count <= '0;
@@ -439,13 +493,18 @@ module txclk_cal (
                     // Keep the nearest codes whose ring counts a lock test's move from target
                     if (count >= TARGET_FINE + LOCK_MOVE && count <= TARGET_FINE + LOCK_MOVE_MAX) begin
                         test_up <= trial;
+                        test_up_count <= count;
                         test_up_known <= 1'b1;
                     end else if (count + LOCK_MOVE <= TARGET_FINE && count + LOCK_MOVE_MAX >= TARGET_FINE
                             && count + (low_exact ? 10'd1 : 10'd4) >= low_count) begin
                         test_down <= trial;
+                        test_down_count <= count;
                         test_down_known <= 1'b1;
                     end
-                    if (bit_index == 3'd0) state <= S_CLOSE;
+
+                    // A kept trial that counts exactly target ends the search, since no code can count nearer
+                    if (bit_index == 3'd0 || (count == TARGET_FINE && count + (low_exact ? 10'd1 : 10'd4) >= low_count))
+                        state <= S_CLOSE;
                     else begin
                         bit_index <= bit_index - 3'd1;
                         state <= S_FINE;
@@ -461,7 +520,7 @@ module txclk_cal (
                         window_length <= WINDOW_FINE;
                         resume <= S_CLOSE_EVAL;
                         state <= S_SETTLE;
-                    end else if (!(up_exact && up_code == low + 7'd1) && low != 7'd127) begin
+                    end else if (!(up_exact && up_code == low + 7'd1) && low != 7'd127 && low_count != TARGET_FINE) begin
                         closing_up <= 1'b1;
                         wait_time <= settle_time(trim_code, low + 7'd1);
                         trim_code <= low + 7'd1;
@@ -487,6 +546,10 @@ module txclk_cal (
                             preset <= 1'b1;
                             band_found <= '0;
                             band_index <= 2'd3;
+                            free_known <= 1'b0;
+                            anchor_known <= 1'b0;
+                            found_known <= 1'b0;
+                            miss_known <= 1'b0;
                             state <= S_BAND;
                         end
                     end
@@ -504,32 +567,58 @@ module txclk_cal (
                     state <= S_CLOSE;
                 end
 
-                // Band probe at the calibrated trim
+                // Band probe at the trim that the last probe left, whose free-running count is known, else at the
+                // calibrated trim
                 S_BAND: begin
                     band_trial <= band_found | (4'd1 << band_index);
                     band_code <= band_found | (4'd1 << band_index);
-                    if (band_index == 2'd3 && settle_time(trim_code, trim_found) < SETTLE_VCO) wait_time <= SETTLE_VCO;
-                    else wait_time <= settle_time(trim_code, trim_found);
-                    trim_code <= trim_found;
+                    if (free_known) begin
+                        wait_time <= SETTLE_SWITCH;
+                    end else begin
+                        if (band_index == 2'd3 && settle_time(trim_code, trim_found) < SETTLE_VCO) wait_time <= SETTLE_VCO;
+                        else wait_time <= settle_time(trim_code, trim_found);
+                        trim_code <= trim_found;
+                        free_count <= ring_count;
+                        free_known <= 1'b1;
+                    end
                     window_length <= WINDOW_BAND;
                     resume <= S_BAND_FIRST;
                     state <= S_SETTLE;
                 end
 
-                // A count away from the ring's own comes from the VCO, or from a ring that the VCO pulls toward
-                // itself, so its side of target is the VCO's. A count near the ring's own gets a lock test.
+                // A ring that the VCO pulls without locking counts between its own count and the VCO's, so a count
+                // beyond target and the ring's count lies on the VCO's side. Any other count gets a lock test at a
+                // second code: the calibrated trim, or a code counted a lock test's move away on the VCO's side.
                 S_BAND_FIRST: begin
                     first_count <= count;
-                    if (distance(count, ring_count) > RING_NEAR) begin
-                        if (count > TARGET_BAND) band_found <= band_trial;
+                    if (count < between_low || count > between_high || sure_locked) begin
+                        halves = {count[8:0], 1'b0};
+                        if (halves > TARGET_HALVES) begin
+                            band_found <= band_trial;
+                            found_halves <= halves;
+                            found_known <= 1'b1;
+                        end else begin
+                            miss_band <= band_trial;
+                            miss_halves <= halves;
+                            miss_known <= 1'b1;
+                        end
                         if (band_index == 2'd0) state <= S_RELEASE;
                         else begin
                             band_index <= band_index - 2'd1;
                             state <= S_BAND;
                         end
                     end else begin
-                        wait_time <= settle_time(trim_code, test_code);
-                        trim_code <= test_code;
+                        if (trim_code != trim_found) begin
+                            wait_time <= settle_time(trim_code, trim_found);
+                            trim_code <= trim_found;
+                            free_count <= ring_count;
+                            free_known <= 1'b1;
+                        end else begin
+                            wait_time <= settle_time(trim_code, test_code);
+                            trim_code <= test_code;
+                            free_count <= test_free;
+                            free_known <= test_free_known;
+                        end
                         window_length <= WINDOW_BAND;
                         resume <= S_BAND_SECOND;
                         state <= S_SETTLE;
@@ -540,7 +629,19 @@ module txclk_cal (
                 // Both counts of a locked probe count the VCO, so their sum halves the quantisation
                 S_BAND_SECOND: begin
                     if (distance(count, first_count) <= 10'd1) begin
-                        if (count + first_count > {TARGET_BAND[8:0], 1'b0}) band_found <= band_trial;
+                        halves = count + first_count;
+                        if (halves > TARGET_HALVES) begin
+                            band_found <= band_trial;
+                            found_halves <= halves;
+                            found_known <= 1'b1;
+                        end else begin
+                            miss_band <= band_trial;
+                            miss_halves <= halves;
+                            miss_known <= 1'b1;
+                        end
+                        anchor_band <= band_trial;
+                        anchor_count <= count;
+                        anchor_known <= 1'b1;
                         if (band_index == 2'd0) state <= S_RELEASE;
                         else begin
                             band_index <= band_index - 2'd1;
@@ -548,6 +649,7 @@ module txclk_cal (
                         end
                     end else begin
                         // Unlocked: try the trim about 5% down, then up
+                        free_known <= 1'b0;
                         side_up <= 1'b0;
                         side_code <= side_of(trim_found, side_step, 1'b0);
                         wait_time <= settle_time(trim_code, side_of(trim_found, side_step, 1'b0));
@@ -571,7 +673,16 @@ module txclk_cal (
                 // The side that locks counts the VCO itself and so gives its direction
                 S_SIDE_SECOND: begin
                     if (distance(count, first_count) <= 10'd1) begin
-                        if (count + first_count > {TARGET_BAND[8:0], 1'b0}) band_found <= band_trial;
+                        halves = count + first_count;
+                        if (halves > TARGET_HALVES) begin
+                            band_found <= band_trial;
+                            found_halves <= halves;
+                            found_known <= 1'b1;
+                        end else begin
+                            miss_band <= band_trial;
+                            miss_halves <= halves;
+                            miss_known <= 1'b1;
+                        end
                         if (band_index == 2'd0) state <= S_RELEASE;
                         else begin
                             band_index <= band_index - 2'd1;
@@ -594,8 +705,8 @@ module txclk_cal (
                 // Release the preset and wait for the loop to pull in
                 S_RELEASE: begin
                     if (preset) begin
-                        band_code <= band_found;
-                        icp_code <= icp_for_band(band_found);
+                        band_code <= band_pick;
+                        icp_code <= icp_for_band(band_pick);
                         trim_code <= trim_found;
                         preset <= 1'b0;
                         timer <= RELEASE_WAIT;
