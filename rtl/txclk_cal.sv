@@ -190,44 +190,45 @@ module txclk_cal (
 
 
     // Wait for the fine trim DAC with the drawn ILFD on vfine (at most 185 ns) until its error averaged over the next
-    // 400 ns window is a quarter step or less, t = 185 ns x ln(4 x 0.409 x step)
+    // 400 ns window is half a code or less, t = 185 ns x ln(2 x 0.409 x step). A search decision that this error
+    // turns lies within a code of target, where the closing comparison counts both codes.
     function automatic logic [7:0] settle_time(input logic [6:0] from, input logic [6:0] to);
         logic [4:0] step;
         if (to[4:0] > from[4:0]) step = to[4:0] - from[4:0];
         else step = from[4:0] - to[4:0];
         case (step)
             5'd0: settle_time = SETTLE_SWITCH;
-            5'd1: settle_time = 8'd12;
-            5'd2: settle_time = 8'd28;
-            5'd3: settle_time = 8'd37;
-            5'd4: settle_time = 8'd44;
-            5'd5: settle_time = 8'd49;
-            5'd6: settle_time = 8'd53;
-            5'd7: settle_time = 8'd57;
-            5'd8: settle_time = 8'd60;
-            5'd9: settle_time = 8'd63;
-            5'd10: settle_time = 8'd65;
-            5'd11: settle_time = 8'd67;
-            5'd12: settle_time = 8'd69;
-            5'd13: settle_time = 8'd71;
-            5'd14: settle_time = 8'd73;
-            5'd15: settle_time = 8'd75;
-            5'd16: settle_time = 8'd76;
-            5'd17: settle_time = 8'd77;
-            5'd18: settle_time = 8'd79;
-            5'd19: settle_time = 8'd80;
-            5'd20: settle_time = 8'd81;
-            5'd21: settle_time = 8'd82;
-            5'd22: settle_time = 8'd83;
-            5'd23: settle_time = 8'd84;
-            5'd24: settle_time = 8'd85;
-            5'd25: settle_time = 8'd86;
-            5'd26: settle_time = 8'd87;
-            5'd27: settle_time = 8'd88;
-            5'd28: settle_time = 8'd89;
-            5'd29: settle_time = 8'd90;
-            5'd30: settle_time = 8'd91;
-            5'd31: settle_time = 8'd91;
+            5'd1: settle_time = 8'd8;
+            5'd2: settle_time = 8'd12;
+            5'd3: settle_time = 8'd21;
+            5'd4: settle_time = 8'd28;
+            5'd5: settle_time = 8'd33;
+            5'd6: settle_time = 8'd37;
+            5'd7: settle_time = 8'd41;
+            5'd8: settle_time = 8'd44;
+            5'd9: settle_time = 8'd47;
+            5'd10: settle_time = 8'd49;
+            5'd11: settle_time = 8'd51;
+            5'd12: settle_time = 8'd53;
+            5'd13: settle_time = 8'd55;
+            5'd14: settle_time = 8'd57;
+            5'd15: settle_time = 8'd58;
+            5'd16: settle_time = 8'd60;
+            5'd17: settle_time = 8'd61;
+            5'd18: settle_time = 8'd63;
+            5'd19: settle_time = 8'd64;
+            5'd20: settle_time = 8'd65;
+            5'd21: settle_time = 8'd66;
+            5'd22: settle_time = 8'd67;
+            5'd23: settle_time = 8'd68;
+            5'd24: settle_time = 8'd69;
+            5'd25: settle_time = 8'd70;
+            5'd26: settle_time = 8'd71;
+            5'd27: settle_time = 8'd72;
+            5'd28: settle_time = 8'd73;
+            5'd29: settle_time = 8'd74;
+            5'd30: settle_time = 8'd75;
+            5'd31: settle_time = 8'd75;
         endcase
     endfunction
 
@@ -287,9 +288,11 @@ module txclk_cal (
         + BAND_STEP_HALVES * {6'b0, (band_trial > anchor_band) ? band_trial - anchor_band : anchor_band - band_trial}
         <= LOCK_RANGE_HALVES;
 
-    // Of the slowest band above target and the next band, which was counted below it, the nearer
-    assign band_pick = (found_known && miss_known && miss_band == band_found + 4'd1
-                        && TARGET_HALVES - miss_halves < found_halves - TARGET_HALVES) ? band_found + 4'd1 : band_found;
+    // Of the slowest band above target and the next band, which was counted below it, the nearer. Band 0 is not
+    // counted when every probe lies below target, and the next band is then taken within half a count.
+    assign band_pick = (miss_known && miss_band == band_found + 4'd1
+                        && (found_known ? TARGET_HALVES - miss_halves < found_halves - TARGET_HALVES
+                                        : TARGET_HALVES - miss_halves <= 10'd1)) ? band_found + 4'd1 : band_found;
 
     assign fb_count = gray_to_binary(fb_gray);
     assign window_count = fb_count - window_start;
@@ -714,11 +717,11 @@ module txclk_cal (
                         moved <= 1'b0;
                         quiet <= '0;
                     end else begin
-                        // The lock window's quiet cycles count from the release, so a loop that settles within the
-                        // wait locks at its end
+                        // The lock window's quiet cycles count from the release. A loop that stays quiet that long
+                        // with vctrl inside the window has settled, so it need not wait for the band step's read.
                         if (lockwin_group != 3'd0) quiet <= '0;
                         else if (quiet != LOCK_QUIET - 7'd1) quiet <= quiet + 7'd1;
-                        if (timer == 8'd0) state <= S_VWIN;
+                        if (timer == 8'd0 || (quiet == LOCK_QUIET - 7'd1 && !vwin_low && !vwin_high)) state <= S_VWIN;
                         else timer <= timer - 8'd1;
                     end
                 end

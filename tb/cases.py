@@ -49,7 +49,7 @@ def cases():
         Case("trim_beyond_top", "ss_hot",
              Options(fref=510.4e6, ring_scale=ring_scale_for("ss_hot", 127, 194.0, 510.4e6)), expect="fail",
              limit=120e-6, checks=["trim_end"], about="code 127 still 3% slow, a calibration failure (M4)"),
-        Case("in_phase", "tt", Options(ring_scale=ring_scale_for("tt", 69, 200.5), pin_phase=True), hold=6e-6,
+        Case("in_phase", "tt", Options(ring_scale=ring_scale_for("tt", 69, 201.0), pin_phase=True), hold=6e-6,
              about="half-count trim and fb edges on ref edges in lock (M5)"),
         Case("between_bands", "tt", Options(fref=between), about="target midway between bands 6 and 7 (B1)"),
         Case("target_078", "tt", Options(band_spread=1.35, fref=fref_for("tt", 6, 0.78, 1.35)),
