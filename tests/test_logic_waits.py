@@ -1,0 +1,45 @@
+"""Tests of the logic's DAC waits against the DAC model of its bench"""
+
+import math
+import re
+from pathlib import Path
+
+from tb.analog import DAC_TAU
+
+SEQUENCER = Path(__file__).resolve().parents[1] / "rtl" / "txclk_cal.sv"
+CYCLE = 8e-9
+WINDOW = 400e-9
+SWITCH = 8
+
+
+def rtl_waits():
+    """The wait in clk_ctrl cycles for each fine step, as the sequencer's table gives it."""
+    text = SEQUENCER.read_text()
+    rows = re.findall(r"5'd(\d+): settle_time = (?:8'd(\d+)|SETTLE_SWITCH);", text)
+    return {int(step): SWITCH if cycles == "" else int(cycles) for step, cycles in rows}
+
+
+def residual(step, cycles):
+    """The DAC's error in codes, averaged over the window after a wait of cycles, for a step of step codes."""
+    start = step * math.exp(-cycles * CYCLE / DAC_TAU)
+    return start * DAC_TAU / WINDOW * (1 - math.exp(-WINDOW / DAC_TAU))
+
+
+def test_every_step_has_a_wait():
+    assert sorted(rtl_waits()) == list(range(32))
+
+
+def test_waits_leave_half_a_code():
+    for step, cycles in rtl_waits().items():
+        assert residual(step, cycles) <= 0.5, f"step {step}: {residual(step, cycles):.3f} codes after {cycles} cycles"
+
+
+def test_waits_are_no_longer_than_needed():
+    for step, cycles in rtl_waits().items():
+        if cycles > SWITCH:
+            assert residual(step, cycles - 1) > 0.5, f"step {step}: {cycles - 1} cycles would do"
+
+
+def test_waits_rise_with_the_step():
+    waits = rtl_waits()
+    assert all(waits[step + 1] >= waits[step] for step in range(31))

@@ -37,12 +37,12 @@ clk_ctrl cycles, and with fb at ref it counts two a cycle, so its target is twic
 |---|---|---|
 | Wait for pgood | Nothing runs until the synchronised pgood is high, so a late vin only delays the sequence. | none |
 | Coarse trim | vco_en low, so the ring free-runs. Codes 32, 64 and 96 (fine code 0) are counted from the slow end, and the search stops at the first one that counts at or above target. | 200 ns each, target 50 |
-| Fine trim | Successive approximation over the five fine bits. A trial is kept only when it counts at or below target. | 800 ns each, target 200 |
-| Closing comparison | The nearer of the last code and the next one up, counting each once only. | 800 ns if not counted yet |
-| Band search | vco_en high, vctrl preset. Successive approximation over the four band bits, each probe counted at the calibrated trim and at the second code. | 400 ns each, target 100 |
+| Fine trim | Successive approximation over the five fine bits. A trial is kept only when it counts at or below target, and a kept trial that counts exactly target ends the search. | 400 ns each, target 100 |
+| Closing comparison | The nearer of the last code and the next one up, counting each once only. | 400 ns if not counted yet |
+| Band search | vco_en high, vctrl preset. Successive approximation over the four band bits. A probe that may have counted the free-running ring gets a lock test at a second code. | 400 ns each, target 100 |
 | Pump current | icp from the band by a fixed table. | none |
-| Release and band step | The preset is released. After 1.2 us vwin is read, and the band is stepped toward the inner window at most twice. | 1.2 us after each change |
-| Lock | lock is set once the lock-window flag has stayed quiet for 256 reference cycles. | 0.5 us or more |
+| Release and band step | The nearer of the last two bands is released. After 0.77 us vwin is read, and the band is stepped toward the inner window at most twice. | 0.77 us after each change |
+| Lock | lock is set once the lock-window flag has stayed quiet for 256 reference cycles, counted from the release. | 0.5 us or more |
 
 A band code one higher runs slower, so a probe that counts above target keeps its bit, and vctrl above 0.77 V steps
 the band down.
@@ -54,34 +54,53 @@ within a coarse step the fine range overlaps the next coarse code by about 2%, o
 code that counts at target or one above is therefore not taken, and its target stays in reach from the code below.
 
 A fine trial that lies further above the last code below target than its count deficit allows is cleared without a
-window. The rule assumes a fine step of at least one count (0.5%), and allows four counts more while that code is known
-only from a coarse window. This keeps the ring close to its target, where the dividers count correctly at every
+window. The rule assumes a fine step of at least 0.5% (half a count), and allows two counts more while that code is
+known only from a coarse window. This keeps the ring close to its target, where the dividers count correctly at every
 corner. A trial that counts less than the code below it has overrun the dividers, which then drop cycles, so it is
 taken as above target.
 
-The fine trim DAC settles with 78 to 100 ns at tt and at most 113 ns at ss_hot, with the ILFD's fine varactors on
-vfine (small-signal impedance of vfine in an operating point of the bias block, regulator and ILFD, schematic).
-Before every window the logic waits until the DAC is within a quarter step of its new code, t = 120 ns x
-ln(4 x step), rounded up to whole clk_ctrl cycles for each step.
+The fine windows last 400 ns, so a count is 1%. The drawn ILFD's lock range reaches at least 7.47% beyond 11.75 and
+12.25 GHz at its calibrated code (ilfd bench of signoff/ilfd.toml, extracted layout), so a trim within 1.5% of eight
+times the reference leaves about 6% of it.
+
+The fine trim DAC settles with 155 to 163 ns at tt into the drawn ILFD, whose varactor wells put about 0.81 pF of
+junction on vfine (doc/notes/ilfd-layout-vfine.md). No extracted figure exists at ss_hot, where the schematic's time
+constant is 1.13 times that at tt, so the logic takes 185 ns. Before every window the logic waits until the DAC's
+error, averaged over the 400 ns window that follows, is half a code or less, t = 185 ns x ln(2 x 0.409 x step),
+rounded up to whole clk_ctrl cycles and at least 8. A search decision that this error can turn lies within a code of
+target, and the closing comparison counts both codes there.
 
 | Fine step (codes) | 0 (coarse or band change) | 1 | 2 | 4 | 5 | 8 | 16 | 31 |
 |---|---|---|---|---|---|---|---|---|
-| Wait (clk_ctrl cycles) | 8 | 21 | 32 | 42 | 45 | 52 | 63 | 73 |
+| Wait (clk_ctrl cycles) | 8 | 8 | 12 | 28 | 33 | 44 | 60 | 75 |
 
 A search that ends on code 0 or 127 more than one count from target is a calibration failure (flag trim_end).
 
 ### Band search and lock test
 
-Each probe counts the VCO through the ILFD at the calibrated trim and at a second code eight fine codes toward the
-middle of the fine range. The second code never crosses a coarse boundary, where the fine range overlaps the next
-coarse step. Eight codes move a free-running ring by 3.2% or more at every corner (ring tables below), so a
-free-running ring differs by at least three counts and never passes. Counts within one of each other mean lock, and
-the decision uses their sum, which halves the quantisation. The probes count the two codes in alternate order, so that
-only one trim change, and one DAC wait, falls in each probe.
+Each probe counts the VCO through the ILFD at the trim that the previous probe left, whose free-running count the
+trim search has measured. A ring that the VCO pulls without locking counts between its own count and the VCO's, so a
+count outside target and the ring's count (by more than one) lies on the VCO's side of target and decides the bit at
+once. A count between them is either a locked VCO near target or the ring. It gets a lock test unless a lock test has
+already found a band locked so near that this probe's VCO must lie within the plan's 4.5% lock range: the locked
+band's distance from target plus 1.5% for each band between them, where the tables put neighbouring bands 0.9 to 1.3%
+apart.
 
-When a probe reads unlocked, it is repeated at five fine codes down, and then up, each with its second code a further
-eight codes out on its own side. The side that locks counts the VCO itself, which gives the direction. If neither side
-locks, the band search fails (flag band). The steps are registers.
+The lock test counts a second code. From the calibrated trim, that is the nearest code that the trim search counted
+4 to 12 counts from target on the side of the probe's count, so that a locked VCO stays within a narrow lock range and
+a free-running ring moves by at least three counts. When the search counted no such code, it is lock_step fine codes
+toward the middle of the fine range. From any other code, the second code is the calibrated trim. Counts within one of
+each other mean lock, and the decision uses their sum, which halves the quantisation. No code of a lock test crosses a
+coarse boundary, where the fine range overlaps the next coarse step.
+
+When a lock test reads unlocked, the probe is repeated at side_step fine codes down, and then up, each with its second
+code a further lock_step codes out on its own side. The side that locks counts the VCO itself, which gives the
+direction. If neither side locks, the band search fails (flag band). The steps are registers.
+
+The search ends on the slowest band that counts above target. The next band, when the search counted it below
+target, is released instead if it lies nearer target. When no probe counts above target, band 0 has not been counted,
+and the next band is taken if it counts within half a count of target. The inner window (0.38 to 0.77 V) holds about
+0.8 to 1.0% of the VCO on either side of vmid, so the nearer band seldom needs a step after the release.
 
 ### Pump current
 
@@ -128,15 +147,18 @@ model bench took 734, 708 and 793 s of simulator CPU at tt, ss_hot and ff_cold o
 
 ### Band step after release
 
-The inner window (0.38 to 0.77 V) only chooses a band. After the release and after each step the logic waits 1.2 us
-and reads vwin again. If a step sends vctrl out of the inner window on the other side, neither neighbour is inside,
+The inner window (0.38 to 0.77 V) only chooses a band. After the release and after each step the logic waits 0.77 us
+(96 clk_ctrl cycles) and reads vwin again. In the model, with every band within 3% of each target at every corner
+released from vmid, no vwin flag changes later than 0.51 us after the release. The wait adds the comparators' 100 ns
+and allows the transistor pump's 79% of Icp after a step (pending row pump-dump-amplifier). A loop whose lock window
+stays quiet for 256 reference cycles with vctrl inside the inner window locks without waiting for the read. If a step sends vctrl out of the inner window on the other side, neither neighbour is inside,
 and the band before the step is kept. After two steps, at an end band or when a band is kept, the band stands if
 vctrl lies inside the outer thresholds (0.30 and 0.85 V); otherwise it is an end-band failure (flag end_band).
 
 ### Lock and loss of lock
 
-Lock needs 64 clk_ctrl cycles in a row whose four reference cycles carry no lock-window flag. If it does not come
-within 4 us the attempt fails. In lock any of these is a loss of lock (flag lost):
+Lock needs 64 clk_ctrl cycles in a row whose four reference cycles carry no lock-window flag, counted from the
+release or the last band step. If it does not come within 4 us of the vwin read the attempt fails. In lock any of these is a loss of lock (flag lost):
 
 - an outer vwin flag held for 50 clk_ctrl cycles (400 ns),
 - the lock-window flag set in more than 8 of the last 16 reference cycles,
@@ -160,7 +182,7 @@ near half their target at ss_hot, so a coarse window is judged only at the faste
 | 6 | count_low | read | last count [7:0] (last window, or the last 400 ns lock-monitor count) |
 | 7 | count_high | read | last count [9:8] |
 | 8 | restarts | read | [1:0] restarts so far |
-| 9 | lock_step | read, write | [6:0] fine codes to the lock test's second code, 8 after reset |
+| 9 | lock_step | read, write | [6:0] fine codes to a side probe's second code, and to the lock test's when the trim search counted no code 4 to 12 counts from target, 8 after reset |
 | 10 | side_step | read, write | [6:0] fine codes to the side probes, 5 after reset |
 
 | State | 0 | 1 | 2 | 3 | 4, 5 | 6, 7 | 8 to 10 | 11, 12 | 13 | 14 | 15 | 16 | 17 | 18 |
@@ -172,8 +194,8 @@ near half their target at ss_hot, so a coarse window is judged only at the faste
 The logic bench (`make logic`, or the bench logic in signoff/txclk.toml) runs the cocotb cases in tb/ on Icarus
 around a model of the analog part, then the reset test. The model takes the ring's free-running frequency at every
 trim code, each band's frequency at 0.30, 0.575 and 0.85 V and the ILFD's lock range from the tables below. The ILFD
-is locked when the VCO lies within the lock range of three times the ring. The DAC settles with 113 ns, its worst
-measured time constant. The loop runs a reference cycle at a time on the filter's equations from the loop model
+is locked when the VCO lies within the lock range of three times the ring. The DAC settles with 185 ns, the time
+constant that the logic's waits take for the drawn ILFD. The loop runs a reference cycle at a time on the filter's equations from the loop model
 (model/loop.py), with the pump current from icp and a PFD that slips a cycle rather than hold more than a period of
 error.
 
@@ -236,7 +258,8 @@ blocks as committed, model around the logic, tables from the schematic):
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
 
-Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more.
+Every locked case must end with the ring within 1.5 counts of the 400 ns window (1.5%) of eight times the reference
+and hold lock for 2 us or more.
 A failing case must set the fail flag (or no_fb) without ever asserting lock. The highest ring frequency that the
 trim search visits is 4.239 GHz at ff_cold (divider limit 6.0 GHz). At ss_hot the coarse search counts code 96,
 which runs at 4.351 GHz there (a run code of the ss_hot table), above the dividers' 4.3 GHz. In dividers_ss_hot the

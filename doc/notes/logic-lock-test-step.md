@@ -15,7 +15,16 @@ range.
 
 ## Fix
 
-Partly fixed. A probe that reads unlocked is repeated five fine codes down and then up, each with its second code a
-further eight codes out on its own side, which finds the VCO whenever the ILFD's lock range is 8% or more (the ilfd
-bench measures at least 10%). The step that the ring's own slope would give, from the counts of the trim search, is
-not built.
+A probe that reads unlocked is repeated five fine codes down and then up, each with its second code a further eight
+codes out on its own side, which finds the VCO whenever the ILFD's lock range is 8% or more.
+
+The lock test's second code now comes from the ring's own counts. Every fine trial of the trim search that counts 4 to
+12 counts from target (400 ns window) is kept, the nearest one on each side, and the lock test moves to the one on the
+side of the probe's count. A free-running ring then moves by at least three counts, and a VCO that the ILFD holds
+near target stays within 4 to 12% of the new ring on its own side, inside a narrow lock range. Eight codes toward the
+middle remain only for a search that counted no such code. A first attempt took any counted code at least four counts
+away, which at 12.0 GHz at tt was the coarse code 12% below target, and a locked ILFD read unlocked there
+(logic-lock-time.md).
+
+With this, first_probe_narrow passes in the logic bench (lock 10.066 us from pgood on the ss_hot tables, this
+branch) and is no longer a listed miss. The side probes' steps are still fixed codes.

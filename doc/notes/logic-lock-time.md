@@ -29,3 +29,45 @@ Those figures came from the tables of the signoff run of commit ac96064, whose r
 16.207, 19.211 and 16.319 us at tt, ss_hot and ff_cold, and with the cold start lock_time_us is 25.434, 31.439 and
 23.901 us (locktime bench on this branch, schematic for the cold start and the tables, model around the logic).
 doc/calibration.md gives each target's time.
+
+## Windows and waits from the drawn ILFD
+
+The time from pgood to lock was still 16.2 us at tt and 19.2 us at ss_hot, and the drawn ILFD's vfine settles with
+155 to 163 ns at tt, so the waits above leave a one-code step 0.35 LSB short (ilfd-layout-vfine.md). Most of the time
+went to 800 ns fine windows, to a lock test in every band probe, with two DAC waits each, and to the fixed 1.2 us
+release wait. The drawn ILFD's lock range reaches at least 7.47% beyond the output range at its calibrated code, far
+more than the 0.5% that an 800 ns window resolves.
+
+Each attempt below is the worst time from pgood to lock over 11.75, 12.0 and 12.25 GHz at tt, ss_hot and ff_cold
+(lock_time_us on the committed tables, model around the logic, this branch).
+
+| Attempt | tt (us) | ss_hot (us) | ff_cold (us) |
+|---|---|---|---|
+| Before (800 ns fine windows, 113 ns DAC, lock test in every probe, 1.2 us release wait) | 15.904 | 19.685 | 15.535 |
+| 400 ns fine windows; waits for a 185 ns DAC to a quarter code averaged over the window; a lock test only for a probe within two counts of the ring's count, its second code the nearest counted code at least four counts from target; 0.77 us release wait | 22.957 | 17.432 | 12.775 |
+| Second code only from fine trials 4 to 12 counts from target, not the coarse code | 11.679 | 14.326 | 12.775 |
+| A probe keeps the trim of the last probe, whose ring count is known, and decides at once outside target and that count | 10.348 | 13.016 | 11.691 |
+| No lock test for a band near one that a lock test found locked | 10.348 | 11.302 | 9.925 |
+| The nearer of the last two bands is released | 9.268 | 10.015 | 7.999 |
+| The next band is also taken when band 0 was not counted | 9.268 | 8.820 | 7.999 |
+| Waits to half a code averaged over the window | 10.904 | 9.192 | 7.293 |
+| Lock without waiting for the vwin read once the loop is quiet (as built) | 10.904 | 8.920 | 7.022 |
+
+In the second attempt the only code at least four counts from target was the coarse code, 12% below it, which unlocked
+a locked ILFD in the lock test, so side probes followed. Limiting the second code to 4 to 12 counts removed that. The
+waits to half a code are shorter in seven of the nine runs, but at 12.0 GHz at tt band 7 (0.74% below target) counted
+100 and band 6 (0.36% above) 201 in two counts, so band 7 was released, vctrl settled at 0.78 V and a band step
+followed.
+
+As built, the sequence at tt takes 0.3 to 0.9 us for the coarse trim, 1.0 to 3.8 us for the fine trim, 2.0 to 3.6 us
+for the band search, 0.5 to 1.6 us for the release and band steps, and up to 1.9 us until the lock window stays quiet
+for 256 reference cycles. The last part follows the loop, whose phase error stays above 100 ps for 0.1 to 1.7 us after
+a release from vmid in the model, longer the further the lock point lies from vmid.
+
+## Status
+
+Not fixed. The logic takes 10.9 us at tt, 8.9 us at ss_hot and 7.0 us at ff_cold from pgood to lock on the
+committed tables, against 8 us aimed at. A band step after the release costs 0.77 us and a longer settling, and a
+400 ns count cannot tell two bands apart that lie within a count of target. The fine trim's five windows and their
+DAC waits take up to 3.8 us.
+
