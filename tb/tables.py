@@ -24,9 +24,9 @@ POINTS = (0.30, VMID, 0.85)
 VWIN = (0.38, 0.77)
 COARSE_ANCHORS = (0, 32, 64, 96, 127)
 
-# A band probe keeps its bit when two 400 ns counts of the VCO sum to more than 200. Each count lies within one of
-# the VCO's, so the bit can be kept from 0.5% below the target and dropped up to 1% above it. Both ways are followed
-# over that span and 0.2% more.
+# A band probe keeps its bit when a 400 ns count of the VCO exceeds 100, or after a lock test when its two counts sum
+# to more than 200. Each count lies within one of the VCO's, so the bit can be kept from 0.5% below the target and
+# dropped up to 1% above it. Both ways are followed over that span and 0.2% more.
 BAND_KEEP = -0.007
 BAND_DROP = 0.012
 

@@ -234,26 +234,26 @@ on the blocks as committed (three corners on three cores, 14 minutes of wall tim
 ### Cases
 
 The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL as committed with this
-page and on the committed tables (`signoff sim signoff/txclk.toml logic` on the tables of `make tables` from the
-blocks as committed, model around the logic, tables from the schematic):
+page and on the committed tables (`signoff sim signoff/txclk.toml logic` on this branch, tables of `make tables` from
+the blocks as committed, model around the logic, tables from the schematic). The bench took 44 s of CPU:
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
-| normal_tt | tt | normal calibration at tt | pass | 14.504 |
-| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 13.255 |
-| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 15.535 |
-| vin_late | tt | pgood 100 us after reset (M1) | pass | 14.504 |
+| normal_tt | tt | normal calibration at tt | pass | 10.904 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 8.200 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 6.951 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 10.904 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
-| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 13.678 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 16.980 |
+| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 7.950 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 7.684 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
-| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 15.720 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 14.949 |
-| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 13.646 |
-| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 14.504 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 15.559 |
-| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss | none |
-| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 15.535 |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 7.000 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 9.154 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.584 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 10.904 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 10.081 |
+| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | pass | 10.066 |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 6.951 |
 | dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | listed miss | none |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
@@ -263,9 +263,9 @@ and hold lock for 2 us or more.
 A failing case must set the fail flag (or no_fb) without ever asserting lock. The highest ring frequency that the
 trim search visits is 4.239 GHz at ff_cold (divider limit 6.0 GHz). At ss_hot the coarse search counts code 96,
 which runs at 4.351 GHz there (a run code of the ss_hot table), above the dividers' 4.3 GHz. In dividers_ss_hot the
-search then reaches 6.067 GHz (code 127), ends with trim_end on each attempt and sets fail after three restarts, so
-the case fails (doc/notes/logic-divider-limit-ss-hot.md). It stands with first_probe_narrow as a listed miss
-(tb/misses.txt), which the bench prints and does not count, so failed_tests is 0.
+search then reaches 6.064 GHz (code 127), ends with trim_end on each attempt and sets fail after three restarts, so
+the case fails (doc/notes/logic-divider-limit-ss-hot.md). It stands as a listed miss (tb/misses.txt), which the bench
+prints and does not count, so failed_tests is 0.
 
 The reset test drives every input with X, and then with values from a fixed seed, during and after reset, and counts
 the outputs that hold an X or a Z (unknown_outputs = 0). It first checks that it sees the unknown outputs before any
@@ -280,14 +280,15 @@ them and adds the two:
 
 | Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
 |---|---|---|---|---|
-| tt | 9.227 | 13.992, 14.504, 15.904 | 25.130 | 641 |
-| ss_hot | 12.227 | 19.685, 13.255, 13.592 | 31.913 | 521 |
-| ff_cold | 7.581 | 14.523, 15.535, 15.120 | 23.116 | 776 |
+| tt | 9.227 | 8.763, 10.904, 8.240 | 20.131 | 515 |
+| ss_hot | 12.227 | 8.917, 8.200, 8.075 | 21.144 | 391 |
+| ff_cold | not run | 7.022, 6.951, 6.613 | not run | |
 
-These come from the locktime bench at each corner in the run of `make tables` on the blocks as committed (cold start
-and tables from the schematic, lock from the model around the logic). The CPU column is that of ngspice and Icarus as
-the bench prints it, three corners at once on a shared machine. Every corner is
-over the 20 us limit (doc/notes/logic-lock-time.md).
+The tt and ss_hot rows come from the locktime bench on this branch (cold start and tables from the schematic, lock
+from the model around the logic), one corner at a time. At ff_cold only the logic was run, on the committed tables,
+whose cold start in the run of `make tables` on the blocks as committed gave pgood after 7.581 us. The CPU column is
+the bench's user time. Both corners run are over the 20 us limit, tt by 0.13 us, and the logic's share is over the
+8 us aimed at, mostly at 12.0 GHz at tt, where the release needs a band step (doc/notes/logic-lock-time.md).
 
 ## Codes picked on transistors
 

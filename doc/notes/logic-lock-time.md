@@ -67,7 +67,9 @@ a release from vmid in the model, longer the further the lock point lies from vm
 ## Status
 
 Not fixed. The logic takes 10.9 us at tt, 8.9 us at ss_hot and 7.0 us at ff_cold from pgood to lock on the
-committed tables, against 8 us aimed at. A band step after the release costs 0.77 us and a longer settling, and a
+committed tables, against 8 us aimed at. With the cold start in front, the locktime bench gives lock_time_us =
+20.131 at tt and 21.144 at ss_hot (this branch, cold start and tables from the schematic, lock from the model around
+the logic), against the limit of 20 us. A band step after the release costs 0.77 us and a longer settling, and a
 400 ns count cannot tell two bands apart that lie within a count of target. The fine trim's five windows and their
 DAC waits take up to 3.8 us.
 
