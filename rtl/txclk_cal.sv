@@ -283,8 +283,8 @@ module txclk_cal (
     assign between_low = (free_count < TARGET_BAND ? free_count : TARGET_BAND) - RING_NEAR;
     assign between_high = (free_count > TARGET_BAND ? free_count : TARGET_BAND) + RING_NEAR;
 
-    // A band near one that a lock test found locked holds its VCO within the lock range
-    assign sure_locked = anchor_known && {distance(anchor_count, TARGET_BAND), 1'b0}
+    // A band near one that a lock test found locked holds its VCO within the lock range of the calibrated ring
+    assign sure_locked = anchor_known && trim_code == trim_found && {distance(anchor_count, TARGET_BAND), 1'b0}
         + BAND_STEP_HALVES * {6'b0, (band_trial > anchor_band) ? band_trial - anchor_band : anchor_band - band_trial}
         <= LOCK_RANGE_HALVES;
 

@@ -235,25 +235,25 @@ on the blocks as committed (three corners on three cores, 14 minutes of wall tim
 
 The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL as committed with this
 page and on the committed tables (`signoff sim signoff/txclk.toml logic` on this branch, tables of `make tables` from
-the blocks as committed, model around the logic, tables from the schematic). The bench took 44 s of CPU:
+the blocks as committed, model around the logic, tables from the schematic). The bench took 67 s of CPU:
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
 | normal_tt | tt | normal calibration at tt | pass | 10.904 |
 | normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 8.200 |
-| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 6.951 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 7.687 |
 | vin_late | tt | pgood 100 us after reset (M1) | pass | 10.904 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
 | trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 7.950 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 7.684 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 8.648 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
 | in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 7.000 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 9.154 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 9.883 |
 | target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.584 |
 | drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 10.904 |
 | first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 10.081 |
 | first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | pass | 10.066 |
-| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 6.951 |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 7.687 |
 | dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | listed miss | none |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
@@ -280,9 +280,9 @@ them and adds the two:
 
 | Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
 |---|---|---|---|---|
-| tt | 9.227 | 8.763, 10.904, 8.240 | 20.131 | 515 |
+| tt | 9.227 | 9.204, 10.904, 8.240 | 20.131 | 515 |
 | ss_hot | 12.227 | 8.917, 8.200, 8.075 | 21.144 | 391 |
-| ff_cold | not run | 7.022, 6.951, 6.613 | not run | |
+| ff_cold | not run | 7.921, 7.687, 6.610 | not run | |
 
 The tt and ss_hot rows come from the locktime bench on this branch (cold start and tables from the schematic, lock
 from the model around the logic), one corner at a time. At ff_cold only the logic was run, on the committed tables,

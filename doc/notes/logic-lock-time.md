@@ -51,25 +51,27 @@ Each attempt below is the worst time from pgood to lock over 11.75, 12.0 and 12.
 | The nearer of the last two bands is released | 9.268 | 10.015 | 7.999 |
 | The next band is also taken when band 0 was not counted | 9.268 | 8.820 | 7.999 |
 | Waits to half a code averaged over the window | 10.904 | 9.192 | 7.293 |
-| Lock without waiting for the vwin read once the loop is quiet (as built) | 10.904 | 8.920 | 7.022 |
+| Lock without waiting for the vwin read once the loop is quiet | 10.904 | 8.917 | 7.022 |
+| No band taken as locked without a test while the trim is away from the calibrated code (as built) | 10.904 | 8.917 | 7.921 |
 
 In the second attempt the only code at least four counts from target was the coarse code, 12% below it, which unlocked
 a locked ILFD in the lock test, so side probes followed. Limiting the second code to 4 to 12 counts removed that. The
-waits to half a code are shorter in seven of the nine runs, but at 12.0 GHz at tt band 7 (0.74% below target) counted
-100 and band 6 (0.36% above) 201 in two counts, so band 7 was released, vctrl settled at 0.78 V and a band step
-followed.
+waits to half a code are shorter in seven of the nine runs, but at 12.0 GHz at tt band 7 (0.74% below target) was
+released instead of band 6 (0.36% above), because 400 ns counts resolve 1% and the two distances lie within a count,
+so vctrl settled at 0.78 V and a band step followed.
 
-As built, the sequence at tt takes 0.3 to 0.9 us for the coarse trim, 1.0 to 3.8 us for the fine trim, 2.0 to 3.6 us
-for the band search, 0.5 to 1.6 us for the release and band steps, and up to 1.9 us until the lock window stays quiet
-for 256 reference cycles. The last part follows the loop, whose phase error stays above 100 ps for 0.1 to 1.7 us after
-a release from vmid in the model, longer the further the lock point lies from vmid.
+Over the nine runs as built, the trim search takes 1.2 to 4.8 us with its coarse windows, the band search 2.0 to
+3.6 us, the release and any band step 0.5 to 1.6 us, and the wait for 256 quiet reference cycles after that up to
+1.9 us (state trace of the logic bench's lock-time runs, this branch). The last part follows the loop, whose phase
+error stays above 100 ps for 0.1 to 1.7 us after a release from vmid in the model, longer the further the lock point
+lies from vmid.
 
 ## Status
 
-Not fixed. The logic takes 10.9 us at tt, 8.9 us at ss_hot and 7.0 us at ff_cold from pgood to lock on the
+Not fixed. The logic takes 10.9 us at tt, 8.9 us at ss_hot and 7.9 us at ff_cold from pgood to lock on the
 committed tables, against 8 us aimed at. With the cold start in front, the locktime bench gives lock_time_us =
 20.131 at tt and 21.144 at ss_hot (this branch, cold start and tables from the schematic, lock from the model around
 the logic), against the limit of 20 us. A band step after the release costs 0.77 us and a longer settling, and a
 400 ns count cannot tell two bands apart that lie within a count of target. The fine trim's five windows and their
-DAC waits take up to 3.8 us.
+DAC waits take up to 3.6 us.
 
