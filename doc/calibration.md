@@ -60,7 +60,7 @@ corner. A trial that counts less than the code below it has overrun the dividers
 taken as above target.
 
 The fine windows last 400 ns, so a count is 1%. The drawn ILFD's lock range reaches at least 7.47% beyond 11.75 and
-12.25 GHz at its calibrated code (ilfd bench of signoff/ilfd.toml, extracted layout), so a trim within 1.5% of eight
+12.25 GHz at its calibrated code (ilfd bench of signoff/ilfd.toml on the extracted layout, CI run of d3ab6ea), so a trim within 1.5% of eight
 times the reference leaves about 6% of it.
 
 The fine trim DAC settles with 155 to 163 ns at tt into the drawn ILFD, whose varactor wells put about 0.81 pF of
@@ -81,10 +81,11 @@ A search that ends on code 0 or 127 more than one count from target is a calibra
 Each probe counts the VCO through the ILFD at the trim that the previous probe left, whose free-running count the
 trim search has measured. A ring that the VCO pulls without locking counts between its own count and the VCO's, so a
 count outside target and the ring's count (by more than one) lies on the VCO's side of target and decides the bit at
-once. A count between them is either a locked VCO near target or the ring. It gets a lock test unless a lock test has
-already found a band locked so near that this probe's VCO must lie within the plan's 4.5% lock range: the locked
-band's distance from target plus 1.5% for each band between them, where the tables put neighbouring bands 0.9 to 1.3%
-apart.
+once. A count between them is either a locked VCO near target or the ring. It gets a lock test unless the trim is at its
+calibrated code and a lock test has already found a band locked so near that this probe's VCO must lie within the
+plan's 4.5% lock range: the locked band's distance from target plus 1.5% for each band between them, where the tables
+put neighbouring bands 0.9 to 1.3% apart. The logic bench's model pulls no ring, so an unlocked ILFD there counts the
+free-running ring.
 
 The lock test counts a second code. From the calibrated trim, that is the nearest code that the trim search counted
 4 to 12 counts from target on the side of the probe's count, so that a locked VCO stays within a narrow lock range and
