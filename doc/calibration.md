@@ -281,8 +281,8 @@ them and adds the two:
 
 | Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
 |---|---|---|---|---|
-| tt | 9.227 | 9.204, 10.904, 8.240 | 20.131 | 515 |
-| ss_hot | 12.227 | 8.917, 8.200, 8.075 | 21.144 | 391 |
+| tt | 9.227 | 9.204, 10.904, 8.240 | 20.131 | 531 |
+| ss_hot | 12.227 | 8.917, 8.200, 8.075 | 21.144 | 385 |
 | ff_cold | not run | 7.921, 7.687, 6.610 | not run | |
 
 The tt and ss_hot rows come from the locktime bench on this branch (cold start and tables from the schematic, lock
