@@ -27,16 +27,17 @@ module txclk_cal (
 
     // Windows in logic cycles; a window counts two fb/2 cycles a logic cycle when fb equals ref
     localparam logic [6:0] WINDOW_COARSE = 7'd25;
-    localparam logic [6:0] WINDOW_FINE = 7'd100;
+    localparam logic [6:0] WINDOW_FINE = 7'd50;
     localparam logic [6:0] WINDOW_BAND = 7'd50;
     localparam logic [9:0] TARGET_COARSE = 10'd50;
-    localparam logic [9:0] TARGET_FINE = 10'd200;
+    localparam logic [9:0] TARGET_FINE = 10'd100;
     localparam logic [9:0] TARGET_BAND = 10'd100;
+    localparam logic [9:0] TARGET_HALVES = 10'd200;
 
     // Waits in logic cycles
     localparam logic [7:0] SETTLE_SWITCH = 8'd8;
     localparam logic [7:0] SETTLE_VCO = 8'd16;
-    localparam logic [7:0] RELEASE_WAIT = 8'd150;
+    localparam logic [7:0] RELEASE_WAIT = 8'd96;
     localparam logic [6:0] LOCK_QUIET = 7'd64;
     localparam logic [8:0] LOCK_TIMEOUT = 9'd500;
     localparam logic [5:0] OUTER_HOLD = 6'd50;
@@ -45,6 +46,16 @@ module txclk_cal (
     // Defaults of the lock-test and side-probe trim steps
     localparam logic [6:0] LOCK_STEP = 7'd8;
     localparam logic [6:0] SIDE_STEP = 7'd5;
+
+    // A lock test moves a free-running ring by 4 to 12 counts of a 400 ns window (4 to 12%)
+    localparam logic [9:0] LOCK_MOVE = 10'd4;
+    localparam logic [9:0] LOCK_MOVE_MAX = 10'd12;
+    // Two counts of the same free-running ring differ by at most this
+    localparam logic [9:0] RING_NEAR = 10'd1;
+    // Neighbouring bands differ by at most 1.5%, and the plan's narrowest lock range is 4.5%, both in half counts of
+    // a 400 ns window
+    localparam logic [9:0] BAND_STEP_HALVES = 10'd3;
+    localparam logic [9:0] LOCK_RANGE_HALVES = 10'd9;
 
     // Register addresses
     localparam logic [3:0] ADDR_STATE = 4'd0;
@@ -113,12 +124,38 @@ module txclk_cal (
     logic [6:0] trial;
     logic       closing_up;
     logic [6:0] trim_found;
+    logic [9:0] ring_count;
+    logic [6:0] test_up;
+    logic [9:0] test_up_count;
+    logic       test_up_known;
+    logic [6:0] test_down;
+    logic [9:0] test_down_count;
+    logic       test_down_known;
+    logic [6:0] test_code;
+    logic [9:0] test_free;
+    logic       test_free_known;
+    logic       up_usable;
+    logic       down_usable;
+    logic       use_up;
+    logic [9:0] free_count;
+    logic       free_known;
+    logic [9:0] between_low;
+    logic [9:0] between_high;
+    logic [3:0] anchor_band;
+    logic [9:0] anchor_count;
+    logic       anchor_known;
+    logic       sure_locked;
+    logic [9:0] found_halves;
+    logic       found_known;
+    logic [3:0] miss_band;
+    logic [9:0] miss_halves;
+    logic       miss_known;
+    logic [3:0] band_pick;
 
     // Band search
     logic [3:0] band_found;
     logic [3:0] band_trial;
     logic [1:0] band_index;
-    logic       at_second;
     logic       side_up;
     logic [6:0] side_code;
     logic [9:0] first_count;
@@ -152,44 +189,46 @@ module txclk_cal (
     logic       restart_request;
 
 
-    // Wait for the fine trim DAC (at most 113 ns) to come within a quarter step, t = 120 ns x ln(4 x step)
+    // Wait for the fine trim DAC with the drawn ILFD on vfine (at most 185 ns) until its error averaged over the next
+    // 400 ns window is half a code or less, t = 185 ns x ln(2 x 0.409 x step). A search decision that this error
+    // turns lies within a code of target, where the closing comparison counts both codes.
     function automatic logic [7:0] settle_time(input logic [6:0] from, input logic [6:0] to);
         logic [4:0] step;
         if (to[4:0] > from[4:0]) step = to[4:0] - from[4:0];
         else step = from[4:0] - to[4:0];
         case (step)
             5'd0: settle_time = SETTLE_SWITCH;
-            5'd1: settle_time = 8'd21;
-            5'd2: settle_time = 8'd32;
-            5'd3: settle_time = 8'd38;
-            5'd4: settle_time = 8'd42;
-            5'd5: settle_time = 8'd45;
-            5'd6: settle_time = 8'd48;
-            5'd7: settle_time = 8'd50;
-            5'd8: settle_time = 8'd52;
-            5'd9: settle_time = 8'd54;
-            5'd10: settle_time = 8'd56;
-            5'd11: settle_time = 8'd57;
-            5'd12: settle_time = 8'd59;
-            5'd13: settle_time = 8'd60;
-            5'd14: settle_time = 8'd61;
-            5'd15: settle_time = 8'd62;
-            5'd16: settle_time = 8'd63;
-            5'd17: settle_time = 8'd64;
-            5'd18: settle_time = 8'd65;
-            5'd19: settle_time = 8'd65;
-            5'd20: settle_time = 8'd66;
-            5'd21: settle_time = 8'd67;
-            5'd22: settle_time = 8'd68;
+            5'd1: settle_time = 8'd8;
+            5'd2: settle_time = 8'd12;
+            5'd3: settle_time = 8'd21;
+            5'd4: settle_time = 8'd28;
+            5'd5: settle_time = 8'd33;
+            5'd6: settle_time = 8'd37;
+            5'd7: settle_time = 8'd41;
+            5'd8: settle_time = 8'd44;
+            5'd9: settle_time = 8'd47;
+            5'd10: settle_time = 8'd49;
+            5'd11: settle_time = 8'd51;
+            5'd12: settle_time = 8'd53;
+            5'd13: settle_time = 8'd55;
+            5'd14: settle_time = 8'd57;
+            5'd15: settle_time = 8'd58;
+            5'd16: settle_time = 8'd60;
+            5'd17: settle_time = 8'd61;
+            5'd18: settle_time = 8'd63;
+            5'd19: settle_time = 8'd64;
+            5'd20: settle_time = 8'd65;
+            5'd21: settle_time = 8'd66;
+            5'd22: settle_time = 8'd67;
             5'd23: settle_time = 8'd68;
             5'd24: settle_time = 8'd69;
             5'd25: settle_time = 8'd70;
-            5'd26: settle_time = 8'd70;
-            5'd27: settle_time = 8'd71;
-            5'd28: settle_time = 8'd71;
-            5'd29: settle_time = 8'd72;
-            5'd30: settle_time = 8'd72;
-            5'd31: settle_time = 8'd73;
+            5'd26: settle_time = 8'd71;
+            5'd27: settle_time = 8'd72;
+            5'd28: settle_time = 8'd73;
+            5'd29: settle_time = 8'd74;
+            5'd30: settle_time = 8'd75;
+            5'd31: settle_time = 8'd75;
         endcase
     endfunction
 
@@ -230,6 +269,31 @@ module txclk_cal (
         distance = (a > b) ? a - b : b - a;
     endfunction
 
+    // Second code of a lock test: the nearest counted code on the VCO's side, else on the other side, else the
+    // fixed step. Either must lie in the calibrated code's coarse step.
+    assign up_usable = test_up_known && test_up[6:5] == trim_found[6:5];
+    assign down_usable = test_down_known && test_down[6:5] == trim_found[6:5];
+    assign use_up = up_usable && (count >= TARGET_BAND || !down_usable);
+    assign test_code = use_up ? test_up : down_usable ? test_down : toward_middle(trim_found, lock_step);
+    assign test_free = use_up ? test_up_count : test_down_count;
+    assign test_free_known = use_up || down_usable;
+
+    // A count between target and the free-running ring's count, or within RING_NEAR of them, may come from a ring
+    // that the VCO pulls without locking it
+    assign between_low = (free_count < TARGET_BAND ? free_count : TARGET_BAND) - RING_NEAR;
+    assign between_high = (free_count > TARGET_BAND ? free_count : TARGET_BAND) + RING_NEAR;
+
+    // A band near one that a lock test found locked holds its VCO within the lock range of the calibrated ring
+    assign sure_locked = anchor_known && trim_code == trim_found && {distance(anchor_count, TARGET_BAND), 1'b0}
+        + BAND_STEP_HALVES * {6'b0, (band_trial > anchor_band) ? band_trial - anchor_band : anchor_band - band_trial}
+        <= LOCK_RANGE_HALVES;
+
+    // Of the slowest band above target and the next band, which was counted below it, the nearer. Band 0 is not
+    // counted when every probe lies below target, and the next band is then taken within half a count.
+    assign band_pick = (miss_known && miss_band == band_found + 4'd1
+                        && (found_known ? TARGET_HALVES - miss_halves < found_halves - TARGET_HALVES
+                                        : TARGET_HALVES - miss_halves <= 10'd1)) ? band_found + 4'd1 : band_found;
+
     assign fb_count = gray_to_binary(fb_gray);
     assign window_count = fb_count - window_start;
 
@@ -245,8 +309,10 @@ module txclk_cal (
         logic [6:0] weight;
         logic [9:0] lockwin_sum;
         logic       fail;
+        logic [9:0] halves;
 
         deficit = '0;
+        halves = '0;
         weight = '0;
         lockwin_sum = '0;
         fail = 1'b0;
@@ -281,7 +347,23 @@ module txclk_cal (
             band_found <= '0;
             band_trial <= '0;
             band_index <= '0;
-            at_second <= 1'b0;
+            ring_count <= '0;
+            test_up <= '0;
+            test_up_count <= '0;
+            test_up_known <= 1'b0;
+            test_down <= '0;
+            test_down_count <= '0;
+            test_down_known <= 1'b0;
+            free_count <= '0;
+            free_known <= 1'b0;
+            anchor_band <= '0;
+            anchor_count <= '0;
+            anchor_known <= 1'b0;
+            found_halves <= '0;
+            found_known <= 1'b0;
+            miss_band <= '0;
+            miss_halves <= '0;
+            miss_known <= 1'b0;
             side_up <= 1'b0;
             side_code <= '0;
             first_count <= '0;
@@ -311,6 +393,8 @@ module txclk_cal (
                         low_known <= 1'b0;
                         low_exact <= 1'b0;
                         up_exact <= 1'b0;
+                        test_up_known <= 1'b0;
+                        test_down_known <= 1'b0;
                         wait_time <= settle_time(trim_code, 7'd32);
                         trim_code <= 7'd32;
                         window_length <= WINDOW_COARSE;
@@ -357,7 +441,7 @@ module txclk_cal (
                         state <= S_FINE;
                     end else begin
                         low <= {coarse, 5'd0};
-                        low_count <= {count[7:0], 2'b00};
+                        low_count <= {count[8:0], 1'b0};
                         low_known <= 1'b1;
                         if (coarse == 2'd3) begin
                             bit_index <= 3'd4;
@@ -376,12 +460,12 @@ module txclk_cal (
                 // Fine bits by successive approximation
                 // A trial further above the last code below target than its count deficit allows is cleared
                 // without a window, so that the ring never runs far past its target where the dividers can drop
-                // cycles. This assumes a fine step of at least one count (0.5%), and allows four counts more while
+                // cycles. This assumes a fine step of at least 0.5%, half a count, and allows two counts more while
                 // the last code below target is known only from a coarse window.
                 S_FINE: begin
                     weight = 7'd1 << bit_index;
                     deficit = (low_count < TARGET_FINE) ? TARGET_FINE - low_count : 10'd0;
-                    if (low_known && {3'b0, weight} > deficit + (low_exact ? 10'd1 : 10'd5)) begin
+                    if (low_known && {3'b0, weight} > {deficit[8:0], 1'b0} + (low_exact ? 10'd2 : 10'd6)) begin
                         if (bit_index == 3'd0) state <= S_CLOSE;
                         else bit_index <= bit_index - 3'd1;
                     end else begin
@@ -408,7 +492,22 @@ module txclk_cal (
                         up_count <= count;
                         up_exact <= 1'b1;
                     end
-                    if (bit_index == 3'd0) state <= S_CLOSE;
+
+                    // Keep the nearest codes whose ring counts a lock test's move from target
+                    if (count >= TARGET_FINE + LOCK_MOVE && count <= TARGET_FINE + LOCK_MOVE_MAX) begin
+                        test_up <= trial;
+                        test_up_count <= count;
+                        test_up_known <= 1'b1;
+                    end else if (count + LOCK_MOVE <= TARGET_FINE && count + LOCK_MOVE_MAX >= TARGET_FINE
+                            && count + (low_exact ? 10'd1 : 10'd4) >= low_count) begin
+                        test_down <= trial;
+                        test_down_count <= count;
+                        test_down_known <= 1'b1;
+                    end
+
+                    // A kept trial that counts exactly target ends the search, since no code can count nearer
+                    if (bit_index == 3'd0 || (count == TARGET_FINE && count + (low_exact ? 10'd1 : 10'd4) >= low_count))
+                        state <= S_CLOSE;
                     else begin
                         bit_index <= bit_index - 3'd1;
                         state <= S_FINE;
@@ -424,7 +523,7 @@ module txclk_cal (
                         window_length <= WINDOW_FINE;
                         resume <= S_CLOSE_EVAL;
                         state <= S_SETTLE;
-                    end else if (!(up_exact && up_code == low + 7'd1) && low != 7'd127) begin
+                    end else if (!(up_exact && up_code == low + 7'd1) && low != 7'd127 && low_count != TARGET_FINE) begin
                         closing_up <= 1'b1;
                         wait_time <= settle_time(trim_code, low + 7'd1);
                         trim_code <= low + 7'd1;
@@ -435,9 +534,11 @@ module txclk_cal (
                         if (up_exact && up_code == low + 7'd1
                                 && distance(up_count, TARGET_FINE) < distance(low_count, TARGET_FINE)) begin
                             trim_found <= low + 7'd1;
+                            ring_count <= up_count;
                             if (low + 7'd1 == 7'd127 && distance(up_count, TARGET_FINE) > 10'd1) fail = 1'b1;
                         end else begin
                             trim_found <= low;
+                            ring_count <= low_count;
                             if ((low == 7'd0 || low == 7'd127) && distance(low_count, TARGET_FINE) > 10'd1) fail = 1'b1;
                         end
                         if (fail) begin
@@ -448,7 +549,10 @@ module txclk_cal (
                             preset <= 1'b1;
                             band_found <= '0;
                             band_index <= 2'd3;
-                            at_second <= 1'b0;
+                            free_known <= 1'b0;
+                            anchor_known <= 1'b0;
+                            found_known <= 1'b0;
+                            miss_known <= 1'b0;
                             state <= S_BAND;
                         end
                     end
@@ -466,43 +570,81 @@ module txclk_cal (
                     state <= S_CLOSE;
                 end
 
-                // Band probe, counted at the calibrated trim and at the second code in either order
+                // Band probe at the trim that the last probe left, whose free-running count is known, else at the
+                // calibrated trim
                 S_BAND: begin
                     band_trial <= band_found | (4'd1 << band_index);
                     band_code <= band_found | (4'd1 << band_index);
-                    if (at_second) begin
-                        wait_time <= settle_time(trim_code, toward_middle(trim_found, lock_step));
-                        trim_code <= toward_middle(trim_found, lock_step);
+                    if (free_known) begin
+                        wait_time <= SETTLE_SWITCH;
                     end else begin
                         if (band_index == 2'd3 && settle_time(trim_code, trim_found) < SETTLE_VCO) wait_time <= SETTLE_VCO;
                         else wait_time <= settle_time(trim_code, trim_found);
                         trim_code <= trim_found;
+                        free_count <= ring_count;
+                        free_known <= 1'b1;
                     end
                     window_length <= WINDOW_BAND;
                     resume <= S_BAND_FIRST;
                     state <= S_SETTLE;
                 end
 
+                // A ring that the VCO pulls without locking counts between its own count and the VCO's, so a count
+                // beyond target and the ring's count lies on the VCO's side. Any other count gets a lock test at a
+                // second code: the calibrated trim, or a code counted a lock test's move away on the VCO's side.
                 S_BAND_FIRST: begin
                     first_count <= count;
-                    at_second <= !at_second;
-                    if (at_second) begin
-                        wait_time <= settle_time(trim_code, trim_found);
-                        trim_code <= trim_found;
+                    if (count < between_low || count > between_high || sure_locked) begin
+                        halves = {count[8:0], 1'b0};
+                        if (halves > TARGET_HALVES) begin
+                            band_found <= band_trial;
+                            found_halves <= halves;
+                            found_known <= 1'b1;
+                        end else begin
+                            miss_band <= band_trial;
+                            miss_halves <= halves;
+                            miss_known <= 1'b1;
+                        end
+                        if (band_index == 2'd0) state <= S_RELEASE;
+                        else begin
+                            band_index <= band_index - 2'd1;
+                            state <= S_BAND;
+                        end
                     end else begin
-                        wait_time <= settle_time(trim_code, toward_middle(trim_found, lock_step));
-                        trim_code <= toward_middle(trim_found, lock_step);
+                        if (trim_code != trim_found) begin
+                            wait_time <= settle_time(trim_code, trim_found);
+                            trim_code <= trim_found;
+                            free_count <= ring_count;
+                            free_known <= 1'b1;
+                        end else begin
+                            wait_time <= settle_time(trim_code, test_code);
+                            trim_code <= test_code;
+                            free_count <= test_free;
+                            free_known <= test_free_known;
+                        end
+                        window_length <= WINDOW_BAND;
+                        resume <= S_BAND_SECOND;
+                        state <= S_SETTLE;
                     end
-                    window_length <= WINDOW_BAND;
-                    resume <= S_BAND_SECOND;
-                    state <= S_SETTLE;
                 end
 
                 // Counts within one of each other mean the ILFD is locked
                 // Both counts of a locked probe count the VCO, so their sum halves the quantisation
                 S_BAND_SECOND: begin
                     if (distance(count, first_count) <= 10'd1) begin
-                        if (count + first_count > {TARGET_BAND[8:0], 1'b0}) band_found <= band_trial;
+                        halves = count + first_count;
+                        if (halves > TARGET_HALVES) begin
+                            band_found <= band_trial;
+                            found_halves <= halves;
+                            found_known <= 1'b1;
+                        end else begin
+                            miss_band <= band_trial;
+                            miss_halves <= halves;
+                            miss_known <= 1'b1;
+                        end
+                        anchor_band <= band_trial;
+                        anchor_count <= count;
+                        anchor_known <= 1'b1;
                         if (band_index == 2'd0) state <= S_RELEASE;
                         else begin
                             band_index <= band_index - 2'd1;
@@ -510,6 +652,7 @@ module txclk_cal (
                         end
                     end else begin
                         // Unlocked: try the trim about 5% down, then up
+                        free_known <= 1'b0;
                         side_up <= 1'b0;
                         side_code <= side_of(trim_found, side_step, 1'b0);
                         wait_time <= settle_time(trim_code, side_of(trim_found, side_step, 1'b0));
@@ -533,8 +676,16 @@ module txclk_cal (
                 // The side that locks counts the VCO itself and so gives its direction
                 S_SIDE_SECOND: begin
                     if (distance(count, first_count) <= 10'd1) begin
-                        if (count + first_count > {TARGET_BAND[8:0], 1'b0}) band_found <= band_trial;
-                        at_second <= 1'b0;
+                        halves = count + first_count;
+                        if (halves > TARGET_HALVES) begin
+                            band_found <= band_trial;
+                            found_halves <= halves;
+                            found_known <= 1'b1;
+                        end else begin
+                            miss_band <= band_trial;
+                            miss_halves <= halves;
+                            miss_known <= 1'b1;
+                        end
                         if (band_index == 2'd0) state <= S_RELEASE;
                         else begin
                             band_index <= band_index - 2'd1;
@@ -557,17 +708,21 @@ module txclk_cal (
                 // Release the preset and wait for the loop to pull in
                 S_RELEASE: begin
                     if (preset) begin
-                        band_code <= band_found;
-                        icp_code <= icp_for_band(band_found);
+                        band_code <= band_pick;
+                        icp_code <= icp_for_band(band_pick);
                         trim_code <= trim_found;
                         preset <= 1'b0;
                         timer <= RELEASE_WAIT;
                         steps <= '0;
                         moved <= 1'b0;
-                    end else if (timer == 8'd0) begin
-                        state <= S_VWIN;
+                        quiet <= '0;
                     end else begin
-                        timer <= timer - 8'd1;
+                        // The lock window's quiet cycles count from the release. A loop that stays quiet that long
+                        // with vctrl inside the window has settled, so it need not wait for the band step's read.
+                        if (lockwin_group != 3'd0) quiet <= '0;
+                        else if (quiet != LOCK_QUIET - 7'd1) quiet <= quiet + 7'd1;
+                        if (timer == 8'd0 || (quiet == LOCK_QUIET - 7'd1 && !vwin_low && !vwin_high)) state <= S_VWIN;
+                        else timer <= timer - 8'd1;
                     end
                 end
 
@@ -575,7 +730,6 @@ module txclk_cal (
                 // A band code one higher runs slower, so vctrl above the window steps the band down.
                 S_VWIN: begin
                     if (!vwin_low && !vwin_high) begin
-                        quiet <= '0;
                         lock_timer <= LOCK_TIMEOUT;
                         state <= S_LOCK_WAIT;
                     end else if (moved && vwin_low != last_up) begin
@@ -593,6 +747,7 @@ module txclk_cal (
                         else icp_code <= icp_for_band(band_code - 4'd1);
                         steps <= steps + 2'd1;
                         moved <= 1'b1;
+                        quiet <= '0;
                         last_up <= vwin_low;
                         timer <= RELEASE_WAIT;
                         state <= S_RELEASE;
