@@ -368,9 +368,9 @@ def dc_runs(corner):
     """Load sweep, then line sweeps at the running load and at full load."""
     low, high, step = LOAD_SWEEP
     run_control(corner, "regulator_load", regulator("dc 0"),
-                [f"dc iload {low:g} {high:g} {step:g}", "wrdata load_sweep.txt v(vout) i(vmeter) v(pgood)"])
-    inputs, vout, load = read_table(corner.folder / "load_sweep.txt", (0, 1, 3))
-    return inputs, vout, load
+                [f"dc iload {low:g} {high:g} {step:g}", "wrdata load_sweep.txt v(vout) i(vmeter) i(vsup)"])
+    inputs, vout, load, supply = read_table(corner.folder / "load_sweep.txt", (0, 1, 3, 5))
+    return inputs, vout, load, -supply
 
 
 def line_runs(corner, inputs):
@@ -421,7 +421,7 @@ def main():
         print(f"regulator bench at {corner.name}: vin {corner.vin} V, vdd {corner.vdd} V", flush=True)
 
         # Mirror input for each load, and the rail at the plan's running load
-        inputs, vout, load = dc_runs(corner)
+        inputs, vout, load, supply = dc_runs(corner)
         rail = rail_at(load, vout, RUNNING_RAIL_LOAD, "load current")
         off, on, rise = load_currents(corner, rail)
         targets = {"off": off, "running": on, "full": FULL_LOAD}
@@ -429,6 +429,7 @@ def main():
 
         # DC figures, no load being the sweep's first point
         rail_none = rail_at(inputs, vout, 0.0, "mirror input")
+        quiescent = rail_at(inputs, supply, 0.0, "mirror input")
         rail_running = rail_at(load, vout, on, "load current")
         rail_full = rail_at(load, vout, FULL_LOAD, "load current")
         lines = line_runs(corner, {"running": mirror["running"], "full": mirror["full"]})
@@ -467,6 +468,7 @@ def main():
         "load_running_ma": on * 1e3,
         "tail_step_ma": (on - off) * 1e3,
         "tail_step_rise_ns": rise * 1e9,
+        "vin_current_no_load_ma": quiescent * 1e3,
         "vout_no_load_v": rail_none,
         "vout_running_v": rail_running,
         "vout_full_load_v": rail_full,
