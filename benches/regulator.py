@@ -34,8 +34,8 @@ DROPOUT_FALL = 0.01
 
 # The oscillators' load runs, with vdd18 held at the rail. In the first the ring runs alone from its kick at 20 ps
 # until vco_en rises, and the tank is kicked once the tail conducts. After vco_en the tail current comes up in two
-# parts, about half within a nanosecond and the rest as the tail gate's 20 ns filter recovers, so the running
-# current comes from a second run with the tail on from the start. Band 8 and trim 64 are mid codes, since neither
+# parts, about half within a nanosecond and the rest over some 100 ns as the tail gate's filter recovers, so the
+# running current comes from a second run with the tail on from the start. Band 8 and trim 64 are mid codes, since neither
 # moves the rail current much.
 LOAD_CODES = Codes(band=8, trim=64)
 ENABLE_AT = 4e-9
