@@ -57,12 +57,16 @@ START_STOP = 25e-6
 START_STEP = 5e-9
 SETTLE_SHARE = 0.01
 
-# Tail step: on at 2 us and off at 12 us, each judged until the next edge
+# Tail step: on at 2 us and off at 17 us, each judged until the next edge
 STEP_ON = 2e-6
-STEP_OFF = 12e-6
-STEP_STOP = 22e-6
+STEP_OFF = 17e-6
+STEP_STOP = 32e-6
 STEP_STEP = 2e-9
 STEP_BAND = 2e-3
+
+# The oscillators' operating-point current against a held vdd18, for the load that follows the rail. Below the sweep
+# the load falls linearly to zero, and above it the load holds its last value.
+CURVE_SWEEP = (1.0, 2.5, 0.05)
 
 # A settling time is read only if the waveform then stays quiet for the last part of its window
 QUIET_SHARE = 0.1
@@ -333,7 +337,44 @@ def load_deck(rail, enable=True):
                       "xenable en enable_n vdd 0 sg13g2_inv_1"])
 
 
+def rail_load(curves, currents, rail):
+    """A behavioural current on vout that follows the rail as the oscillators' rest current does, scaled to their
+    running current at the rail, and switched from vco_en low to high by v(switch)."""
+    tables = {}
+    for name in ("off", "on"):
+        volts, rest = curves[name]
+        volts = increasing(volts, f"{name} curve rail", 2)
+        rest = finite_array(rest, f"{name} curve current", 2)
+        if rest.size != volts.size:
+            raise MeasureError(f"{name} curve: {rest.size} currents against {volts.size} rail voltages")
+        if not volts[0] < rail < volts[-1]:
+            raise MeasureError(f"{name} curve: the rail {rail:.4f} V lies outside {volts[0]:.3f} to {volts[-1]:.3f} V")
+        at_rail = float(np.interp(rail, volts, rest))
+        if at_rail <= 0 or np.any(rest < 0):
+            raise MeasureError(f"{name} curve: a current that is zero or negative")
+        scale = finite_number(currents[name], f"{name} current") / at_rail
+        points = [(0.0, 0.0), *zip(volts, rest * scale), (5.0, rest[-1] * scale)]
+        tables[name] = ", ".join(f"{volts:.4f}, {amps:.5e}" for volts, amps in points)
+    return (f"bload vout 0 i = (1 - v(switch)) * pwl(v(vout), {tables['off']}) "
+            f"+ v(switch) * pwl(v(vout), {tables['on']})")
+
+
 # Runs
+
+def load_curves(corner, rail):
+    """The oscillators' operating-point current against a held vdd18, with vco_en low and high."""
+    low, high, step = CURVE_SWEEP
+    curves = {}
+    for name, level in (("off", "0"), ("on", "vdd")):
+        body = load_deck(rail, enable=False).replace(" ib_vco vdd vtune ", f" ib_vco {level} vtune ")
+        run_control(corner, f"load_curve_{name}", body,
+                    [f"dc vheld {low:g} {high:g} {step:g}", f"wrdata load_curve_{name}.txt i(vsense)"])
+        curves[name] = read_table(corner.folder / f"load_curve_{name}.txt", (0, 1))
+    print("oscillators at rest: " + "; ".join(
+        f"vco_en {name}, {np.interp(rail, *curves[name]) * 1e3:.3f} mA at {rail:.3f} V and "
+        f"{np.interp(1.5, *curves[name]) * 1e3:.3f} mA at 1.5 V" for name in curves), flush=True)
+    return curves
+
 
 def load_currents(corner, rail):
     """Rail current with the ring alone and with the VCO running, and the time that the tail's first rise takes."""
@@ -415,6 +456,14 @@ def step_run(corner, off_input, on_input, rise):
     return waves, seconds
 
 
+def rail_step_run(corner, curves, currents, rail, rise):
+    switch = f"pwl(0 0 {STEP_ON:.4e} 0 {STEP_ON + rise:.4e} 1 {STEP_OFF:.4e} 1 {STEP_OFF + rise:.4e} 0)"
+    body = "\n".join([regulator("dc 0"), "* oscillators' load, set by the rail", f"vswitch switch 0 {switch}",
+                      rail_load(curves, currents, rail)])
+    return simulate(corner, "regulator_rail_step", body, ["v(vout)", "v(pgood)"], STEP_STOP, STEP_STEP,
+                    top_level=False)
+
+
 def main():
     try:
         corner = Corner()
@@ -424,6 +473,7 @@ def main():
         inputs, vout, load, supply = dc_runs(corner)
         rail = rail_at(load, vout, RUNNING_RAIL_LOAD, "load current")
         off, on, rise = load_currents(corner, rail)
+        curves = load_curves(corner, rail)
         targets = {"off": off, "running": on, "full": FULL_LOAD}
         mirror = {name: input_for(inputs, load, amps) for name, amps in targets.items()}
 
@@ -459,6 +509,14 @@ def main():
         print(f"tail step: {len(time)} time points, {step_seconds:.1f} s of CPU; the mirror draws "
               f"{np.interp(STEP_ON - 0.1e-6, time, drawn) * 1e3:.3f} mA before and "
               f"{np.interp(STEP_OFF - 0.1e-6, time, drawn) * 1e3:.3f} mA after the step", flush=True)
+
+        # Tail step into the load that follows the rail
+        follow, follow_seconds = rail_step_run(corner, curves, {"off": off, "on": on}, rail, rise)
+        time = follow["time"]
+        follow_on = step_response(time, follow["v(vout)"], STEP_ON, STEP_OFF)
+        follow_off = step_response(time, follow["v(vout)"], STEP_OFF, STEP_STOP)
+        follow_pgood = float(np.min(follow["v(pgood)"][time >= STEP_ON]))
+        print(f"tail step into the rail-set load: {len(time)} time points, {follow_seconds:.1f} s of CPU", flush=True)
     except (MeasureError, SimulationError) as error:
         sys.exit(f"regulator bench failed: {error}")
 
@@ -504,6 +562,11 @@ def main():
         "step_off_settle_us": off_response[3] * 1e6,
         "step_rail_shift_mv": (on_response[2] - on_response[0]) * 1e3,
         "step_pgood_low_v": pgood_low,
+        "rail_load_on_departure_mv": follow_on[1] * 1e3,
+        "rail_load_on_settle_us": follow_on[3] * 1e6,
+        "rail_load_off_departure_mv": follow_off[1] * 1e3,
+        "rail_load_off_settle_us": follow_off[3] * 1e6,
+        "rail_load_pgood_low_v": follow_pgood,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

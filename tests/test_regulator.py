@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from benches.regulator import (dropout, first_reach, input_for, integrated_noise, label, least_rejection,
-                               load_deck, moving_mean, rail_at, read_table, rejection_db, settle_time, step_response,
+from benches.regulator import (dropout, first_reach, input_for, integrated_noise, label, last_rise, least_rejection,
+                               load_deck, moving_mean, rail_at, rail_load, read_table, rejection_db, settle_time, step_response,
                                window_mean)
 from benches.sim import SimulationError
 from measure import MeasureError
@@ -222,6 +222,17 @@ def test_first_reach_from_either_side():
         first_reach(time, time, 2.0, 0.0)
 
 
+def test_last_rise_takes_the_final_assertion():
+    print("a flag that rises at 2 us, falls at 4 us and rises for good at 6 us reads 6 us")
+    time = np.linspace(0, 10e-6, 10001)
+    flag = np.where((time > 2e-6) & (time < 4e-6) | (time > 6e-6), 1.2, 0.0)
+    assert last_rise(time, flag, 0.6) == pytest.approx(6e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        last_rise(time, np.where(time < 9e-6, flag, 0.0), 0.6)
+    with pytest.raises(MeasureError):
+        last_rise(time, np.zeros(time.size), 0.6)
+
+
 def test_labels():
     assert [label(hertz) for hertz in (10e3, 1e6, 100e6, 1e9)] == ["10khz", "1mhz", "100mhz", "1ghz"]
 
@@ -250,3 +261,38 @@ def test_load_deck_places_the_enable_and_the_held_rail():
     running = load_deck(1.8, enable=False)
     assert " ib_vco vdd vtune " in running
     assert "sg13g2_inv_1" not in running
+
+
+def curves():
+    volts = np.arange(1.0, 2.501, 0.05)
+    return {"off": [volts, 5e-3 * volts], "on": [volts, 7.5e-3 * volts]}
+
+
+def test_rail_load_scales_each_curve_to_its_running_current():
+    print("rest curves of 9 and 13.5 mA at 1.8 V scaled to 9.2 and 13.8 mA")
+    text = rail_load(curves(), {"off": 9.2e-3, "on": 13.8e-3}, 1.8)
+    off, on = text.split("pwl(v(vout), ")[1:]
+    off_points = np.array([float(value) for value in off.split(")")[0].split(",")]).reshape(-1, 2)
+    on_points = np.array([float(value) for value in on.split(")")[0].split(",")]).reshape(-1, 2)
+    assert np.interp(1.8, *off_points.T) == pytest.approx(9.2e-3, rel=1e-4)
+    assert np.interp(1.8, *on_points.T) == pytest.approx(13.8e-3, rel=1e-4)
+    assert np.interp(1.5, *on_points.T) == pytest.approx(13.8e-3 * 1.5 / 1.8, rel=1e-3)
+    assert off_points[0].tolist() == [0.0, 0.0]
+    assert text.startswith("bload vout 0 i = (1 - v(switch)) * pwl(")
+
+
+def test_rail_load_refuses_bad_curves():
+    with pytest.raises(MeasureError):
+        rail_load(curves(), {"off": 9.2e-3, "on": 13.8e-3}, 2.8)
+    bad = curves()
+    bad["on"] = [bad["on"][0][::-1], bad["on"][1]]
+    with pytest.raises(MeasureError):
+        rail_load(bad, {"off": 9.2e-3, "on": 13.8e-3}, 1.8)
+    bad = curves()
+    bad["off"] = [bad["off"][0], -bad["off"][1]]
+    with pytest.raises(MeasureError):
+        rail_load(bad, {"off": 9.2e-3, "on": 13.8e-3}, 1.8)
+    bad = curves()
+    bad["off"] = [bad["off"][0], bad["off"][1][:-1]]
+    with pytest.raises(MeasureError):
+        rail_load(bad, {"off": 9.2e-3, "on": 13.8e-3}, 1.8)
