@@ -61,7 +61,8 @@ SETTLE_SHARE = 0.01
 STEP_ON = 2e-6
 STEP_OFF = 17e-6
 STEP_STOP = 32e-6
-STEP_STEP = 2e-9
+# A 5 ns ceiling gave the tt figures of a 2 ns one within 0.1% in 40% of the time points
+STEP_STEP = 5e-9
 STEP_BAND = 2e-3
 
 # The oscillators' operating-point current against a held vdd18, for the load that follows the rail. Below the sweep
