@@ -35,9 +35,13 @@ current, averaged over whole VCO cycles in three windows and carried to its end 
 
 Every other run holds the bias block and the regulator alone, with a 100:1 hv NMOS mirror on vdd18 in place of the
 oscillators. Its input is set from a load sweep so that it draws the currents measured above. The mirror is a
-current sink, while the oscillators draw less as the rail falls (at rest at tt, 13.10 mA at 1.8 V and 9.98 mA at
-1.5 V with vco_en high, hand-run of the bench's load deck), so the step and start-up figures below are for a load
-that is harsher than the real one.
+current sink, while the oscillators draw less as the rail falls (at rest at tt, 13.09 mA at 1.798 V and 9.98 mA
+at 1.5 V with vco_en high, from the bench's own sweep), so the mirror's step and start-up figures are for a load
+that is harsher than the real one. The bench therefore runs the tail step a second time into a load that follows the
+rail (the rail-set load of the table), a behavioural current on vdd18 taken from the oscillators' operating-point current against a held vdd18 from
+1.0 to 2.5 V, with vco_en low and high, and scaled at the rail to the running currents. Below 1.0 V it falls linearly
+to zero, and above 2.5 V it holds. Both loads step in the time of the tail's first rise, while the real tail brings
+about half its current within a nanosecond and the rest over some 100 ns (doc/notes/ldo-tail-step.md).
 
 | Figure | How it is taken |
 |---|---|
@@ -47,13 +51,13 @@ that is harsher than the real one.
 | Rejection | rail over vin, AC from 10 kHz to 1 GHz at 20 points a decade, at the corner's vin and at its trough 50 mV lower |
 | Noise | .noise of the rail at the running load, integrated from 10 kHz to 100 MHz, with vin noiseless |
 | Start-up | vin from 1 mV to its corner value in 100 ns with vdd present and the running load on the rail from the start |
-| Tail step | the mirror steps from the ring-alone current to the running current at 2 us in the tail's first-rise time, and back at 12 us |
+| Tail step | the load steps from the ring-alone current to the running current at 2 us in the tail's first-rise time, and back at 17 us, each edge judged for 15 us, with a 2 mV band for settling |
 
 ## Results
 
 Every figure comes from the regulator bench on the schematic (hand-written netlists with estimated wire loads), at
-the corner of its column, on this branch at commit 5492434. The load figures come from the oscillators' own runs, the
-others from the regulator and bias block with the mirror load.
+the corner of its column, on this branch at commit 66c6419. The load figures come from the oscillators' own runs, the
+others from the regulator and bias block with the mirror load or, where the row says so, the rail-set load.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -87,11 +91,15 @@ others from the regulator and bias block with the mirror load.
 | Start-up, pgood after vin starts to rise (us) | 9.10 | 11.53 | 7.64 |
 | Start-up, rail peak (V) | 1.798 | 1.806 | 1.793 |
 | Start-up, rail within 1% of its end value after (us) | 9.24 | 11.64 | 7.84 |
-| Tail on, rail departure (mV) | -594 | -550 | -627 |
-| Tail on, settled within 2 mV after (us) | 5.18 | 6.24 | 4.27 |
-| Tail off, rail departure (mV) | +529 | +402 | +617 |
-| Tail off, settled within 2 mV after (us) | 4.96 | 6.32 | 3.99 |
-| pgood during the tail step | falls | falls | falls |
+| Tail on, mirror load, rail departure (mV) | -594 | -550 | -627 |
+| Tail on, mirror load, settled within 2 mV after (us) | 5.18 | 6.27 | 4.27 |
+| Tail off, mirror load, rail departure (mV) | +529 | +402 | +617 |
+| Tail off, mirror load, settled within 2 mV after (us) | 4.96 | 6.34 | 3.99 |
+| Tail on, rail-set load, rail departure (mV) | -281 | -236 | -308 |
+| Tail on, rail-set load, settled within 2 mV after (us) | 9.80 | 12.52 | 7.81 |
+| Tail off, rail-set load, rail departure (mV) | +410 | +314 | +473 |
+| Tail off, rail-set load, settled within 2 mV after (us) | 8.25 | 11.40 | 6.38 |
+| pgood during the tail step, either load | falls | falls | falls |
 
 The rejection at the running load is plotted in `doc/regulator_rejection.png` (tt, ss_hot and ff_cold at their
 own vin, and at ss_hot also at the trough and at 20 mA at the trough), from the runs of the table.
@@ -113,7 +121,7 @@ margin is also judged by the ldo bench, at 0 and 20 mA, and was not run here.
 
 These figures miss the plan's budgets or need your attention:
 
-- The VCO tail's turn-on step pulls the rail down by 550 to 627 mV, and pgood falls for 2.3 to 2.5 us at every corner. When the tail turns off the rail rises by 402 to 617 mV, to 2.41 V at ff_cold, and pgood falls again. The logic lowers vco_en and restarts whenever pgood falls (read in rtl/txclk_cal.sv, not simulated), so the band search cannot be expected to complete. With a load that follows the rail (hand-run at tt) the drop is 266 mV and pgood still falls. The cause and the runs are in doc/notes/ldo-tail-step.md. Nothing is fixed.
+- The VCO tail's turn-on step pulls the rail down by 236 to 308 mV with the rail-set load and by 550 to 627 mV with the mirror, and pgood falls at every corner, for 2.3 to 2.5 us with the mirror and 3.8 to 5.1 us with the rail-set load. When the tail turns off the rail rises by 314 to 617 mV, to 2.41 V at ff_cold with the mirror, and pgood falls again. The logic lowers vco_en and restarts whenever pgood falls (read in rtl/txclk_cal.sv, not simulated), so the band search cannot be expected to complete. The cause and the runs are in doc/notes/ldo-tail-step.md. Nothing is fixed.
 - pgood comes 9.1 us (tt) to 11.5 us (ss_hot) after vin starts to rise, against the plan's 2.0 us (doc/notes/ldo-startup.md).
 - The dropout at 20 mA is 0.270 V at ss_hot, against the plan's figure of about 0.2 V.
 - The regulator and bias block draw 1.08 mA from vin at no load at tt, against the plan's 0.4 mA for each (0.8 mA together). The divider and bleed alone take 0.5 mA, and the bias block's outputs are sunk in diodes here.
@@ -124,8 +132,10 @@ These figures miss the plan's budgets or need your attention:
 
 | Corner | CPU of the whole bench (s) | of which the oscillators' load runs (s) |
 |---|---|---|
-| tt | 112 | 63 |
-| ss_hot | 116 | 59 |
-| ff_cold | 130 | 80 |
+| tt | 147 | 87 |
+| ss_hot | 119 | 57 |
+| ff_cold | 190 | 101 |
 
-CPU is that of `signoff sim` for the bench (/usr/bin/time, user and system) on a machine shared with other runs.
+CPU is that of `signoff sim` for the bench (/usr/bin/time, user and system) on a machine shared with other runs, so it
+varies from run to run. The step runs take a 5 ns ceiling on
+their time step, which gave the figures of a 2 ns ceiling within 0.1% at tt with 6445 time points instead of 16039.

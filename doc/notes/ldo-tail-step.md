@@ -2,17 +2,18 @@
 
 ## Failure
 
-When vco_en rises for the band search, the VCO's tail adds 4.54 mA to the 9.23 mA that the ring and buffer already draw from vdd18 (tt). In the regulator bench the rail then falls from 1.799 V to 1.206 V within 0.32 us, pgood is low from 2.96 to 5.43 us (the step comes at 2 us), and the rail takes 5.2 us to come within 2 mV of its end value. When the tail turns off again the rail rises to 2.33 V, and pgood is low again from 12.96 to 15.41 us (the step comes at 12 us). The other corners behave alike (doc/regulator.md).
+When vco_en rises for the band search, the VCO's tail adds 4.54 mA to the 9.23 mA that the ring and buffer already draw from vdd18 (tt). In the regulator bench the rail then falls from 1.799 V to 1.206 V within 0.32 us, pgood is low from 2.96 to 5.43 us (the step comes at 2 us), and the rail takes 5.2 us to come within 2 mV of its end value. When the tail turns off again the rail rises to 2.33 V, and pgood is low again from 17.96 to 20.41 us (the step comes at 17 us). The other corners behave alike (doc/regulator.md).
 
-The bench draws the step through a 100:1 hv NMOS mirror, a current sink that is harsher than the oscillators in two ways. Two hand-runs of copies of the bench's step deck at tt measured how much each matters.
+The bench draws that step through a 100:1 hv NMOS mirror, a current sink that is harsher than the oscillators in two ways. The oscillators draw less as the rail falls, and about half of the tail's current arrives within 0.7 ns of vco_en and the rest over some 100 ns. The bench therefore also runs the step into a behavioural current on vdd18 that follows the rail as the oscillators' operating-point current does, scaled to their running current, and a hand-run of a copy of the step deck at tt gave the tail's slower second half to the mirror.
 
 | Load in the step deck (tt) | Rail low (V) | Rail high at turn-off (V) | pgood low (us) |
 |---|---|---|---|
-| mirror, whole step in 0.67 ns (regulator bench) | 1.206 | 2.327 | 2.96 to 5.43, 12.96 to 15.41 |
-| mirror, 2.14 mA in 0.67 ns, the rest with a 110 ns time constant | 1.235 | not run | 2.97 to 5.49 |
-| current set by the rail (below), with the same two-part step | 1.533 | 2.334 | 2.97 to 7.37, 12.96 to 15.52 |
+| mirror, whole step in 0.67 ns (regulator bench, commit 66c6419) | 1.206 | 2.327 | 2.96 to 5.43, 17.96 to 20.41 |
+| set by the rail, whole step in 0.67 ns (regulator bench, commit 66c6419) | 1.518 | 2.209 | 2.95 to 7.32, 17.96 to 21.37 |
+| mirror, 2.14 mA in 0.67 ns, the rest with a 110 ns time constant (hand-run) | 1.235 | not run | 2.97 to 5.49 |
+| set by the rail with its table held above 1.9 V, two-part step as above, off at 12 us (hand-run) | 1.533 | 2.334 | 2.97 to 7.37, 12.96 to 15.52 |
 
-The two-part shape comes from the bench's own load runs at tt: about 2.1 mA arrives within 0.7 ns of vco_en, and the rest follows as the tail gate's filter recovers (in a 16 ns run of the load deck with vco_en at 4 ns, the current averaged 11.33 mA from 6 to 7 ns and 11.52 mA from 15 to 16 ns against 13.77 mA running, a time constant near 110 ns). The rail-set load is a behavioural current source on vdd18. It takes the oscillators' operating-point current against a held vdd18 from 1.0 to 1.9 V with vco_en low and high (9.04 and 13.10 mA at 1.8 V, 6.22 and 9.98 mA at 1.5 V), scaled to the running 9.23 and 13.77 mA. All of these are schematic runs on this branch.
+The rail-set load takes the oscillators' operating-point current against a held vdd18 with vco_en low and high (9.03 and 13.09 mA at 1.798 V, 6.22 and 9.98 mA at 1.5 V at tt) and scales it to the running 9.23 and 13.77 mA. The two-part shape comes from the bench's load runs at tt. In a 16 ns run of the load deck with vco_en at 4 ns, the current averaged 11.33 mA from 6 to 7 ns and 11.52 mA from 15 to 16 ns against 13.77 mA running, a time constant near 110 ns. The slower second half raises the lowest rail by 29 mV with the mirror and by 15 mV with the rail-set load. Holding the rail-set table flat above 1.9 V, as the hand-run did, raises the peak at turn-off by 125 mV. Neither keeps pgood up. All of these are schematic runs on this branch.
 
 An attempt to run the step into the oscillators themselves, held at rest, was dropped. The ILFD ring started from numerical noise within a few nanoseconds, and the run had reached only 0.36 us of 22 us at a 30 ps step when it was stopped.
 
@@ -20,8 +21,8 @@ An attempt to run the step into the oscillators themselves, held at rest, was dr
 
 The loop is slow by design, to hold the supply rejection at 10 MHz (ldo-psrr.md). Above its 240 kHz zero the amplifier (20 uS) drives only 6.2 kOhm, so a rail error e gives 0.5 e at the feedback node, 0.062 e at the driver gate, 0.31 mS times e in the driver and 2.5 mS times e in the pass device. A 4.5 mA step needs about 1.8 V of error before the zero capacitor (106 pF) has been charged to the new driver level, and the 800 pF output capacitor alone carries the step at 5.7 mV/ns meanwhile. These figures are estimated from the sizes in blocks/ldo.sp. They agree with the runs, in which the rail's lowest point comes 0.3 us after the step and recovery takes about 5 us.
 
-The logic in rtl/txclk_cal.sv lowers vco_en and returns to waiting for pgood whenever pgood falls. Read from the source and not simulated, the expected sequence is that the tail turns off about 1 us after it turned on, the rail overshoots to about 2.3 V, and the trim search starts again once pgood returns, so the band search may never complete. The 2.3 V overshoot is above the 1.5 V that the lv devices of the VCO, ILFD and buffer are held to, unless their own voltages stay lower. No bench has run the oscillators on the rail during the overshoot.
+The logic in rtl/txclk_cal.sv lowers vco_en and returns to waiting for pgood whenever pgood falls. Read from the source and not simulated, the expected sequence is that the tail turns off about 1 us after it turned on, the rail overshoots to 2.2 to 2.4 V, and the trim search starts again once pgood returns, so the band search may never complete. The rail then lies well above 1.5 V, the rating that every sg13_lv device is held to. Whether the lv devices of the VCO, ILFD and buffer stay within it has not been run, since no bench runs the oscillators on the rail during the overshoot.
 
 ## Fix
 
-None in this branch. The regulator's steady state is unchanged here, and its start-up is being reworked elsewhere. A fix must keep the rail's load constant across vco_en (for example by steering the tail's current into a dummy path on vdd18 while the VCO is off) or make the regulator's output stiff from about 100 kHz to 10 MHz without losing the rejection at 10 MHz. Neither has been tried.
+None. blocks/ldo.sp is not changed in this branch. A fix must keep the rail's load constant across vco_en (for example by steering the tail's current into a dummy path on vdd18 while the VCO is off) or make the regulator's output stiff from about 100 kHz to 10 MHz without losing the rejection at 10 MHz. Neither has been tried.
