@@ -4,7 +4,7 @@
 
 When vco_en rises for the band search, the VCO's tail adds 4.54 mA to the 9.23 mA that the ring and buffer already draw from vdd18 (tt). In the regulator bench the rail then falls from 1.799 V to 1.206 V within 0.32 us, pgood is low from 2.96 to 5.43 us (the step comes at 2 us), and the rail takes 5.2 us to come within 2 mV of its end value. When the tail turns off again the rail rises to 2.33 V, and pgood is low again from 17.96 to 20.41 us (the step comes at 17 us). The other corners behave alike (doc/regulator.md).
 
-The bench draws that step through a 100:1 hv NMOS mirror, a current sink that is harsher than the oscillators in two ways. The oscillators draw less as the rail falls, and about half of the tail's current arrives within 0.7 ns of vco_en and the rest over some 100 ns. The bench therefore also runs the step into a behavioural current on vdd18 that follows the rail as the oscillators' operating-point current does, scaled to their running current, and a hand-run of a copy of the step deck at tt gave the tail's slower second half to the mirror.
+The bench draws that step through a 100:1 hv NMOS mirror, a current sink that is harsher than the oscillators in two ways. The oscillators draw less as the rail falls, and about half of the tail's current arrives within 0.7 ns of vco_en and the rest over some 100 ns. The bench therefore also runs the step into a behavioural current on vdd18 that follows the rail as the oscillators' operating-point current does, scaled to their running current, and a hand-run at tt of a copy of the step deck gave the mirror the tail's slower second half.
 
 | Load in the step deck (tt) | Rail low (V) | Rail high at turn-off (V) | pgood low (us) |
 |---|---|---|---|
