@@ -38,8 +38,23 @@ xrk sense vss vss rppd w=0.5u l=385u
 * weak pull-up, about 1 uA
 xms kick vss vin vin sg13_hv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xns kick sense vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* Kick with about one unit. A weaker kick leaves both core nodes nearly equal, and the amplifier then takes 25 us to start.
-xnk mirror_gate kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Preset the amplifier output to its running level while the kick is on. The charge stays on the compensation
+* capacitor when the kick ends, so the amplifier takes over near its operating point instead of slewing from 0 V
+* with the little input that a barely unbalanced core gives it.
+* switch, its drop small beside the resistor's
+xnk kick_res kick vss vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 136k sets about 11 uA from vin, so the preset tracks the core current over the corners
+xrp kick_mirror kick_res vss rppd w=0.5u l=262u
+xpk kick_mirror kick_mirror vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpo kick_clamp kick_mirror vin vin sg13_hv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* copy of the second stage as a diode, so the preset sets it to about one unit
+xnc kick_clamp kick_clamp vss vss sg13_hv_nmos w=16u l=2u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u
+* Connect the preset through a switch rather than drive amp_out from vin, so that amp_out sees no device on vin
+* and the operating point from vin = 0 converges at ff_cold.
+xnw amp_out kick kick_clamp vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Pull the mirror gate with about one unit as well. Its gate load of about 19 pF takes over 1 us to swing at ss_hot
+* on the preset alone.
+xnm mirror_gate kick vss vss sg13_hv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Ready flag
 * hv pull-down trips at about 65% of the core current
