@@ -9,9 +9,9 @@ xnr pref ib vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xpr pref pref vin vin sg13_hv_pmos w=20u l=2u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u
 
 * Soft start
-* The amplifier sees vref through a 1 us filter, so the rail follows the bias start-up without overshoot. vref
-* rises within 1 us of a cold start, and through a 0.5 us filter the rail reached 1.907 V at no load at ss_hot.
-* 200k, so the filter draws little from vref
+* The amplifier sees vref through a 1 us filter, so the rail follows the bias start-up without overshoot. The
+* bandgap now runs within 0.5 us of a cold start, and through a 0.5 us filter the rail reached 1.907 V at no load
+* at ss_hot.
 xrss vref vref_soft vss rppd w=0.5u l=384u
 xcss vref_soft vss cap_cmim w=58u l=58u
 
