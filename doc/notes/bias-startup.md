@@ -11,3 +11,5 @@ The core amplifier output had to slew about 0.74 V into a 20 pF compensation cap
 ## Fix
 
 The compensation capacitor is 2.2 pF, which keeps the crossover near 0.5 MHz, below the 1 MHz pole of the mirror gate line. The amplifier pair runs at gm/ID 6 instead of 20, so it slews three times faster for the same crossover. The kick device is 0.5/2 um instead of 0.5/5 um, about one unit of current. ready now rises 0.50 us before the end of the ramp at tt, 1.08 us after it at ss_hot and 1.47 us before it at ff_cold (benches/bias.sp, schematic). vref overshoots to 0.942 V for a moment as the amplifier takes over from the kick. The regulator's soft start hides this from vdd18.
+
+The kick has since been joined by a preset of the amplifier output, which brings ready to 0.32 us after a cold start at tt (bias-startup-preset.md).

@@ -15,3 +15,5 @@ The ready flag follows the bandgap's start-up sense node, which crosses the flag
 ## Fix
 
 None yet, since neither block is part of this change. The sequencer in rtl/txclk_cal.sv returns to waiting for pgood whenever pgood is low, so a false start in this window is dropped when pgood falls. That was read from the source, not simulated. Holding good_n high from vdd until the comparators on vin run, for example by a stronger pull-up that they release, would remove the window.
+
+The bandgap's start-up now presets its amplifier output (bias-startup-preset.md), and in a vin step with vdd present ready rises once, 0.23 to 0.46 us after the step. The coldstart bench's vdd-first run has not been run on it.

@@ -11,3 +11,5 @@ vref from the bias block now rises in about 1.5 us with a spike during the bandg
 ## Fix
 
 None. The 0.5 us soft start and the 3 pF deglitch stay.
+
+The soft start has since been lengthened to 1 us, because the faster bandgap start lifted the rail past 1.89 V through the 0.5 us filter (ldo-startup.md).

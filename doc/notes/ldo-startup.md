@@ -44,3 +44,45 @@ ldo-boost-output.md, ldo-boost-pair.md, ldo-boost-latch.md, ldo-soft-start-short
 
 These figures come from rail_start and from a copy of its deck with the inner nodes saved, through signoff sim on the
 schematic, and the ramp peaks from benches/ldo.sp on the schematic.
+
+## Faster bandgap and a 1 us soft start
+
+The bandgap now presets its amplifier output during the kick and is ready 0.32, 0.46 and 0.23 us after a cold start
+(bias-startup-preset.md). With the 0.5 us soft start the rail then reached 1.907 V in a cold start at no load at
+ss_hot and 1.906 V in the 10 us ramp of benches/ldo.sp (1.859 V at tt), because vref arrived while the rail was
+still held at 0 V by the driver's dead zone, and the zero capacitor had charged past its no-load level by the time the
+rail caught up. The soft-start resistor is therefore 200 kOhm instead of 100 kOhm, for a 1 us filter.
+
+| Soft start | Cold start at no load, ss_hot, rail peak (V) | Cold start with 13.6 mA, ss_hot, pgood (us) |
+|---|---|---|
+| 0.5 us (100 kOhm) | 1.907 | 10.03 |
+| 0.75 us (150 kOhm) | 1.876 | 10.37 |
+| 1 us (200 kOhm), applied | 1.840 | 10.77 |
+
+With the 1 us filter the hand-run cold-start deck (a copy of rail_start with the inner nodes saved, schematic, this
+branch) gives:
+
+| Cold start | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| pgood with 13.6 mA (us) | 8.23 | 10.77 | 6.42 |
+| rail within 2.5% with 13.6 mA (us) | 7.44 | 9.77 | 5.75 |
+| pgood at no load (us) | 4.92 | 7.26 | 4.58 |
+| rail peak at no load (V) | 1.8035 | 1.8403 | 1.7974 |
+
+benches/ldo.sp gives a ramp peak of 1.8036, 1.8361 and 1.7974 V (1.8082, 1.8332 and 1.7977 V before) and pgood 0.81,
+1.82 and 1.30 us after the end of the ramp (3.26, 4.24 and 3.66 us before). Its operating points converge at every
+corner, and the rail at 0 and 20 mA is within 0.01 mV of the committed design's. The bench took 20, 22 and 23 s of CPU
+at tt, ss_hot and ff_cold.
+
+Most of the time to pgood with the load is still the regulator's. At tt the amplifier output crosses the driver's
+dead zone near 2 us, and the zero capacitor then charges toward its 13.6 mA level at the amplifier's slew and
+linear rate, as described above.
+
+## Dead-zone preset
+
+A follower from vin lifted the zero capacitor to the level at which a one-finger copy of the driver carries 1 uA
+(the driver about 30 uA, half its no-load current), enabled through a PMOS switch while the undervoltage comparator
+reported a low rail, with a 150 uA limit from pref. In the cold-start deck pgood rose at 6.68, 9.13 and 5.13 us with
+the 0.5 us soft start, and the 10 us ramp peaked at 1.888 V at ss_hot. In benches/ldo.sp the 20 mA operating point
+at tt converged with the rail at 0 V, the bench stopped after its PSRR runs at tt and ff_cold, and gmin stepping
+failed at ff_cold. The cause was not found, and the preset is not applied.
