@@ -108,6 +108,8 @@ let tmp = v(vfine)
 set vfine0 = "$&tmp"
 let tmp = v(ready)
 set ready0 = "$&tmp"
+let tmp = v(vin)
+set vin_full = "$&tmp"
 
 * Outputs at 1.5 V
 echo "bias: outputs at 1.5 V"
@@ -206,6 +208,24 @@ echo "vfine_dnl_15_16_lsb = $&dnl"
 echo "ready_v = $ready0"
 echo "ivin_ua = $ivin"
 echo "ivdd_ua = $ivdd"
+
+* Cold start, vin stepped in 100 ns as the rail_start deck does. vref carries only its wiring here, while at the
+* top level the regulator's soft-start filter loads it and hides a short overshoot of the core current.
+echo "bias: cold start"
+alter @vsup[pwl] = [ 0 0 100n $vin_full ]
+tran 5n 3u
+meas tran step_ready_first when v(ready)=0.6 rise=1
+meas tran step_ready_last when v(ready)=0.6 rise=last
+meas tran step_vref_peak max v(vref)
+meas tran step_vref_end find v(vref) at=2.99u
+let ready_first_us = step_ready_first * 1e6
+let ready_last_us = step_ready_last * 1e6
+let overshoot_mv = (step_vref_peak - step_vref_end) * 1000
+echo "ready_after_cold_start_us = $&ready_last_us"
+echo "ready_first_after_cold_start_us = $&ready_first_us"
+echo "vref_cold_start_overshoot_mv = $&overshoot_mv"
+echo "vref_cold_start_end_v = $&step_vref_end"
+alter @vsup[pwl] = [ 0 0 10u $vin_full ]
 
 * Start-up ramp, then the pump preset at 15 us
 echo "bias: start-up ramp and preset transient"
