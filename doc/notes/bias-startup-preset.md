@@ -36,10 +36,13 @@ committed design's (largest change -0.0005%, ib_ilfd at ss_hot). With the regula
 | pgood | 8.23 | 10.77 | 6.42 |
 
 vref does not rise above its final value in these runs (0.006 mV at most). Its last 2.5% waits on the regulator's
-soft-start filter, which it charges. In the bias bench's 10 us vin ramp the core now starts during the ramp, ready
+soft-start filter, which it charges. The core current does overshoot for a moment, which the bias bench's own cold
+start shows on a vref that carries only its wiring: ready after 0.31, 0.44 and 0.22 us, with vref 59, 14 and 184 mV
+above its final value at tt, ss_hot and ff_cold (benches/bias.sp, schematic, this branch). At the top level only the
+regulator takes vref, through its filter. In the bias bench's 10 us vin ramp the core now starts during the ramp, ready
 rises 2.80, 3.03 and 1.93 us before its end, and vref peaks at 0.947, 0.946 and 0.946 V (0.942, 0.940 and 0.942 V
-before) as the mirror leaves triode near the top of the ramp. The bias bench took 12, 11 and 10 s of CPU at tt,
-ss_hot and ff_cold.
+before) as the mirror leaves triode near the top of the ramp. With its cold start the bias bench took 10.5, 16.4
+and 15.9 s of CPU at tt, ss_hot and ff_cold (8.2, 9.2 and 12.2 s before).
 
 ## Attempts
 
@@ -55,6 +58,7 @@ change.
 | the same with a 1.25 times larger push and a PMOS from vin into the sense node for hysteresis | ready 1.32 us at tt and 0.74 us at ff_cold, while at ss_hot the core stopped at 55% with vref at 0.51 V; the hysteresis PMOS only turns on once the kick is near 1.8 V |
 | push set by a 272 kOhm rppd through a switch, diode of one finger of the second stage | ready 1.43, 1.79 and 1.06 us, pgood 8.56, 11.18 and 6.59 us, no overshoot |
 | the same with the mirror gate pulled by the old kick device | ready toggled from 0.32 us and settled at 1.21, 1.29 and 1.11 us, because the line came up before the preset and the kick chattered |
+| the fix with the mirror gate pulled by half a unit (0.5/4 um) | on the bias bench's vref, 15 and 29 mV of overshoot at tt and ss_hot, ready 0.45 and 0.64 us, but the bench's operating point at -40 C with ss_hot models then failed (gmin and source stepping) and gave -2.8 uA, so it was not applied |
 | push set by 136 kOhm, full copy of the second stage, mirror gate pulled (the fix) | ready 0.32, 0.46 and 0.23 us, one rise each, pgood 7.60, 10.03 and 5.88 us with the 0.5 us soft start |
 
 With the 0.5 us soft start, the fix lifted the rail to 1.907 V in a cold start at no load at ss_hot (1.832 V before)
