@@ -35,6 +35,11 @@ committed design's (largest change -0.0005%, ib_ilfd at ss_hot). With the regula
 | vref within 2.5% | 3.95 | 4.95 | 3.15 |
 | pgood | 8.23 | 10.77 | 6.42 |
 
+The locktime bench on this branch gives the same pgood times (8.230, 10.770 and 6.421 us) and lock_time_us 24.134,
+30.455 and 21.956 at tt, ss_hot and ff_cold (25.13, 31.91 and 23.12 us before), with 15.904, 19.685 and 15.535 us in
+the logic after pgood. It took 588, 381 and 630 s of CPU. The cycles bench at tt, which holds the whole top level,
+still meets every row (count error 0, sign 1, 45.82 mW, lv stress 1.335 V, swing 1106 mV) in 1785 s of CPU.
+
 vref does not rise above its final value in these runs (0.006 mV at most). Its last 2.5% waits on the regulator's
 soft-start filter, which it charges. The core current does overshoot for a moment, which the bias bench's own cold
 start shows on a vref that carries only its wiring: ready after 0.31, 0.44 and 0.22 us, with vref 59, 14 and 184 mV
