@@ -25,4 +25,26 @@ The logic in rtl/txclk_cal.sv lowers vco_en and returns to waiting for pgood whe
 
 ## Fix
 
-None. blocks/ldo.sp is not changed in this branch. A fix must keep the rail's load constant across vco_en (for example by steering the tail's current into a dummy path on vdd18 while the VCO is off) or make the regulator's output stiff from about 100 kHz to 10 MHz without losing the rejection at 10 MHz. Neither has been tried.
+Not applied yet. A fix must keep the rail's load constant across vco_en, or make the regulator's output stiff from
+about 100 kHz to 10 MHz without losing the rejection at 10 MHz. One attempt at the first was run.
+
+### Attempt: steering the tail at its drain
+
+The tail device ran whatever vco_en did, with its source switch held on from the 1.2 V ladder tap (as the reference
+diode's replica is), and its current went to the core through an lv NMOS switch gated by vco_en (200u/0.13u) or
+straight from vdd18 through an hv NMOS switch (100u/0.45u) gated by the inverse of vco_en, which a level-shifting
+inverter of hv devices on vdd18 made. Because the tail's gate and source no longer move when vco_en switches, its
+current does not dip as it would if the tail itself were switched.
+
+| Run (tt, schematic, a copy of blocks/vco.sp with the steering) | Result |
+|---|---|
+| VCO with its coil on an ideal 1.8 V supply, vco_en low, high from 4 ns, low from 14 ns (hand-run) | 4.211 mA with vco_en low, 4.123 mA running (10 to 14 ns), 4.241 mA after; the handover dips for under 0.6 ns, about 2 pC |
+| the same with the tail switched at its source and a separate dummy copy of the tail on the same gate | 4.211 mA with vco_en low, but only 2.09 mA running at 10 to 14 ns, because the tail's source jump pulls its gate down through 1 pF of Cgs and the 20 ns gate filter restores it slowly |
+| vco bench at tt with the steering | 10.918 to 13.082 GHz, 41.79% least overlap (10.926 to 13.080 GHz and 43.19% without it); the last run, the pushing run with vdd18 50 mV higher, stopped with "Timestep too small" at 14.5 fs |
+| vco bench at tt with the steering and a 1 fs first step in every run | 13 of 49 runs stopped at their first step |
+| the pushing run alone by hand, first steps of 14, 10, 7, 5 and 20 fs | all complete except the 7 fs one, at 12.0461 GHz |
+
+The steering removes the load step (0.09 mA left against 4.5 mA). It is not applied because the vco bench's runs
+then stop at their first step at some step sizes, which is the same start-up fragility of the varactors' induced
+gate noise branch that doc/notes/ilfd-mismatch-start.md describes, and the bench's figures would be lost. The bench's
+start must be made robust first.
