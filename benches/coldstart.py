@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from benches.sim import Codes, Corner, SimulationError, quiet_reference, simulate, supplies, top
 from measure import MeasureError
 from measure.checks import finite_array, increasing
-from measure.edges import differential
+from measure.edges import crossings, differential
 from measure.netlist import LV_DEVICES, TERMINALS, flatten, lv_stress, read_netlist
 
 # The logic's reset codes: trim 0, band 8, pump code 0, vctrl preset, VCO tail off
@@ -32,14 +32,38 @@ LATE_VDD = 17e-6
 RAIL_START = 18e-6
 SETTLE = 2e-6
 
-# No oscillator runs, so a 10 ns ceiling on the time step follows the ramps and the regulator's start. With 20 ns
-# the vin-first run at ff_cold stopped on a time step too small in the ILFD as vdd rose.
+# A 10 ns ceiling on the time step follows the ramps and the regulator's start. With 20 ns the vin-first run at
+# ff_cold stopped on a time step too small in the ILFD as vdd rose.
 STEP = 10e-9
 
-# Oscillator nodes that must stay at rest. The ring and dividers have no enable, and only their balance holds them.
-QUIET = (("tank", "xtop.tank_p", "xtop.tank_n"), ("ring", "xtop.xilfd.ring1_p", "xtop.xilfd.ring1_n"),
-         ("divider", "xtop.div3_p", "xtop.div3_n"))
+# The ILFD ring and the dividers have no enable, so they run in silicon once their rail and bias are up. Their
+# balanced state is unstable, and a run that leaves it by numerical noise must then follow GHz cycles for
+# microseconds. Hold each differential pair together by a conductance, which carries no current while the pair
+# is balanced, and release them for the last WINDOW of each run, where the ring is kicked and the chain runs.
+HELD = ("xtop.xilfd.ring1", "xtop.xilfd.ring2", "xtop.xilfd.ring3",
+        "xtop.xdiv1.pre", "xtop.xdiv1.master", "xtop.div6",
+        "xtop.xdiv2.pre", "xtop.xdiv2.master", "xtop.div12",
+        "xtop.xdiv3.pre", "xtop.xdiv3.master", "xtop.div24")
+HOLD_SIEMENS = 0.1
+RELEASE = 1e-9
+
+# A hold carries only a pair's differential current, so it can't move the common mode. Its mean current in every
+# microsecond must stay under HOLD_LIMIT to show that each pair rests balanced on its own. The mean lets through
+# the picosecond pulse that the varactor model's step sends through the tank into the ring's load gates.
+HOLD_LIMIT = 1e-6
+HOLD_BIN = 1e-6
+
+# The chain needs about 5 ns to start from the kick, and fb then runs at an eighth of the ring's 2 to 3 GHz
+WINDOW = 12e-9
+FB_EDGES = 4
+RUN_LIMIT = 0.2
+
+# The tank must be at rest from a microsecond before the window to the end, because the logic holds the VCO's
+# tail off. It is not judged earlier, because a step of the varactor model's gate noise branch can ring it down
+# from some 30 mV (doc/notes/coldstart-running-chain.md), which a tank without its tail can't sustain.
+QUIET = (("tank", "xtop.tank_p", "xtop.tank_n"),)
 QUIET_LIMIT = 0.05
+QUIET_SPAN = 1e-6
 
 
 @dataclass
@@ -48,6 +72,11 @@ class Sequence:
     vin_at: float
     vdd_at: float
     stop: float
+
+
+    @property
+    def release(self):
+        return self.stop - WINDOW
 
 
 SEQUENCES = (Sequence("vin_first", 0.0, LATE_VDD, LATE_VDD + VDD_RAMP + SETTLE),
@@ -63,11 +92,23 @@ def ramp(name, node, start, rise, level):
     return f"{name} {node} 0 pwl({points})"
 
 
+def holds(sequence):
+    """Conductances across the held pairs, ramped off in RELEASE before the window, and the ring's kick."""
+    release = sequence.release
+    lines = ["* hold the ring and dividers balanced until the window",
+             f"vhold hold 0 pwl(0 1 {release - RELEASE:.6e} 1 {release:.6e} 0)"]
+    for index, pair in enumerate(HELD):
+        lines.append(f"bhold{index} {pair}_p {pair}_n i=v({pair}_p,{pair}_n)*v(hold)*{HOLD_SIEMENS:g}")
+    lines += ["* kick the ring as the window opens",
+              f"ikickring xtop.xilfd.ring1_n xtop.xilfd.ring1_p pulse(0 200u {release + 20e-12:.6e} 20p 20p 100p 1)"]
+    return "\n".join(lines)
+
+
 def deck(sequence):
     clock_load = supplies().split("\n")[2:]
     return "\n".join([ramp("vvin", "vin", sequence.vin_at, VIN_RAMP, "{vin}"),
                       ramp("vvdd", "vdd", sequence.vdd_at, VDD_RAMP, "{vdd}"),
-                      *clock_load, quiet_reference(), top(RESET_CODES, vco_en=0, preset=1)])
+                      *clock_load, quiet_reference(), top(RESET_CODES, vco_en=0, preset=1), holds(sequence)])
 
 
 def stress_peak(devices, waves):
@@ -100,25 +141,61 @@ def worst(results):
     return name, results[name]
 
 
-def quiet(waves, start):
-    """Largest peak-to-peak of each oscillator's differential from start on, which must stay under QUIET_LIMIT."""
-    time = increasing(waves.get("time", []), "time", 2)
-    inside = time >= start
+def pair_trace(waves, pair):
+    keys = (f"v({pair}_p)", f"v({pair}_n)")
+    if any(key not in waves for key in keys):
+        raise MeasureError(f"{pair}: {' or '.join(keys)} is not among the waveforms")
+    return differential(waves[keys[0]], waves[keys[1]])
+
+
+def span(time, start, stop):
+    inside = (time >= start) & (time <= stop)
     if inside.sum() < 2:
-        raise MeasureError(f"fewer than two time points after {start * 1e6:.3f} us")
-    swings = {}
-    for name, positive, negative in QUIET:
-        keys = (f"v({positive})", f"v({negative})")
-        if any(key not in waves for key in keys):
-            raise MeasureError(f"{name}: {' or '.join(keys)} is not among the waveforms")
-        swing = differential(waves[keys[0]], waves[keys[1]])[inside]
-        swings[name] = float(np.ptp(swing))
-    return swings
+        raise MeasureError(f"fewer than two time points from {start * 1e6:.4f} to {stop * 1e6:.4f} us")
+    return inside
+
+
+def quiet(waves, start, stop=np.inf):
+    """Peak-to-peak of the tank's differential from start to stop, which must stay under QUIET_LIMIT."""
+    time = increasing(waves.get("time", []), "time", 2)
+    inside = span(time, start, stop)
+    return {name: float(np.ptp(differential(*(finite_array(waves.get(f"v({node})"), node, 2)
+                                              for node in (positive, negative)))[inside]))
+            for name, positive, negative in QUIET}
+
+
+def hold_current(waves, release):
+    """Largest mean current (A) of any hold in any HOLD_BIN before its release, its pair, and its largest peak."""
+    time = increasing(waves.get("time", []), "time", 2)
+    end = release - RELEASE
+    span(time, 0.0, end)
+    edges = np.append(np.arange(0.0, end, HOLD_BIN), end)
+    means, peaks = {}, {}
+    for pair in HELD:
+        current = HOLD_SIEMENS * np.abs(pair_trace(waves, pair))
+        peaks[pair] = float(np.max(current[time <= end]))
+        charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
+        means[pair] = float(np.max(np.diff(np.interp(edges, time, charge)) / np.diff(edges)))
+    pair = max(means, key=means.get)
+    return means[pair], pair, max(peaks.values())
+
+
+def running(waves, release, vdd):
+    """Peak-to-peak of every held pair in the window and the count of fb crossings of vdd/2 there."""
+    time = increasing(waves.get("time", []), "time", 2)
+    inside = span(time, release, np.inf)
+    swings = {pair: float(np.ptp(pair_trace(waves, pair)[inside])) for pair in HELD}
+    fb = finite_array(waves.get("v(fb)"), "fb", 2)
+    if fb.size != time.size:
+        raise MeasureError(f"fb: {fb.size} samples against {time.size} time points")
+    edges = crossings(time[inside], fb[inside], vdd / 2, "both").size
+    return swings, edges
 
 
 def cold_start(corner, sequence, devices, nodes):
-    saved = ["v(vin)", "v(vdd)", "v(xtop.vdd18)", "v(xtop.ib_vco)", "v(pgood)", "v(ready)",
-             *(f"v({node})" for _, *pair in QUIET for node in pair), *(f"v({node})" for node in nodes)]
+    saved = ["v(vin)", "v(vdd)", "v(xtop.vdd18)", "v(xtop.ib_vco)", "v(pgood)", "v(ready)", "v(fb)",
+             *(f"v({node})" for _, *pair in QUIET for node in pair),
+             *(f"v({pair}_{side})" for pair in HELD for side in "pn"), *(f"v({node})" for node in nodes)]
     saved = list(dict.fromkeys(saved))
     waves, seconds = simulate(corner, sequence.name, deck(sequence), saved, sequence.stop, STEP)
     time = waves["time"]
@@ -132,18 +209,40 @@ def cold_start(corner, sequence, devices, nodes):
     if low:
         raise SimulationError(f"{sequence.name}: {' and '.join(low)} not asserted {time[-1] * 1e6:.1f} us into the run")
 
-    # Fail a run in which an oscillator started, since it no longer shows the start at rest
-    swings = quiet(waves, 0.0)
-    print(f"{sequence.name}: peak-to-peak {', '.join(f'{name} {volts * 1e3:.1f} mV' for name, volts in swings.items())}",
-          flush=True)
+    # Check that the VCO stayed off
+    start = sequence.release - QUIET_SPAN
+    swings = quiet(waves, start)
+    whole = quiet(waves, 0.0)
+    for name, volts in swings.items():
+        print(f"{sequence.name}: {name} peak-to-peak {volts * 1e3:.1f} mV from {start * 1e6:.2f} us, "
+              f"{whole[name] * 1e3:.1f} mV over the run", flush=True)
     loud = [name for name, volts in swings.items() if volts > QUIET_LIMIT]
     if loud:
         raise SimulationError(f"{sequence.name}: the {' and '.join(loud)} started during the run")
 
+    # Check that every pair rested balanced without its hold
+    amps, pair, peak = hold_current(waves, sequence.release)
+    print(f"{sequence.name}: largest mean hold current in a microsecond {amps * 1e9:.3f} nA, on {pair}; "
+          f"largest peak {peak * 1e6:.3f} uA", flush=True)
+    if amps > HOLD_LIMIT:
+        raise SimulationError(f"{sequence.name}: the hold on {pair} carried {amps * 1e6:.2f} uA in a microsecond")
+
+    # Check that the ring and dividers ran in the window
+    swings, edges = running(waves, sequence.release, corner.vdd)
+    print(f"{sequence.name}: in the window, fb crosses vdd/2 {edges} times; smallest peak-to-peak "
+          f"{min(swings.values()) * 1e3:.0f} mV on {min(swings, key=swings.get)}", flush=True)
+    still = [pair for pair, volts in swings.items() if volts < RUN_LIMIT]
+    if still or edges < FB_EDGES:
+        raise SimulationError(f"{sequence.name}: the chain did not run in the window "
+                              f"({edges} fb crossings; at rest: {', '.join(still) or 'none'})")
+
+    # Judge the start at rest and the running window together
+    for label, start, stop in (("at rest", 0.0, sequence.release), ("in the window", sequence.release, np.inf)):
+        part = span(time, start, stop)
+        volts, path, pair, at = stress_peak(devices, {key: values[part] for key, values in waves.items()})
+        print(f"{sequence.name}: {label}, largest lv stress {volts:.3f} V on {path} between {pair[0]} and {pair[1]} "
+              f"at {at * 1e6:.4f} us", flush=True)
     result = stress_peak(devices, waves)
-    volts, path, pair, at = result
-    print(f"{sequence.name}: largest lv stress {volts:.3f} V on {path} between {pair[0]} and {pair[1]} at "
-          f"{at * 1e6:.3f} us", flush=True)
     return result, seconds
 
 

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from benches.coldstart import SEQUENCES, deck, quiet, ramp, stress_peak, worst
+from benches.coldstart import (HELD, HOLD_SIEMENS, RELEASE, SEQUENCES, deck, hold_current, quiet, ramp, running,
+                               stress_peak, worst)
 from measure import MeasureError
 
 TIME = np.linspace(0.0, 10e-6, 101)
@@ -90,29 +91,90 @@ def test_worst_refuses_empty_or_garbled_results():
 
 
 def test_quiet_reads_differential_swing_only():
-    print("a 20 mV tank differential on a rising common mode, quiet ring and divider")
+    print("a 20 mV tank differential on a rising common mode, judged over the run and from 5 us")
     rising = np.linspace(0.0, 1.8, TIME.size)
     wobble = 0.01 * np.sin(2 * np.pi * TIME / 1e-6)
-    data = {"time": TIME,
-            "v(xtop.tank_p)": rising + wobble, "v(xtop.tank_n)": rising - wobble,
-            "v(xtop.xilfd.ring1_p)": rising, "v(xtop.xilfd.ring1_n)": rising,
-            "v(xtop.div3_p)": rising, "v(xtop.div3_n)": rising}
-    swings = quiet(data, 0.0)
-    assert swings["tank"] == pytest.approx(0.04, rel=0.05)
-    assert swings["ring"] == pytest.approx(0.0) and swings["divider"] == pytest.approx(0.0)
-    swings = quiet(data, 5e-6)
-    assert swings["tank"] == pytest.approx(0.04, rel=0.05)
+    data = {"time": TIME, "v(xtop.tank_p)": rising + wobble, "v(xtop.tank_n)": rising - wobble}
+    assert quiet(data, 0.0)["tank"] == pytest.approx(0.04, rel=0.05)
+    assert quiet(data, 5e-6)["tank"] == pytest.approx(0.04, rel=0.05)
+    data["v(xtop.tank_n)"] = rising
+    assert quiet(data, 0.0)["tank"] == pytest.approx(0.02, rel=0.05)
 
 
 def test_quiet_refuses_missing_nodes_or_window():
-    print("ring node missing, window past the end")
-    data = {"time": TIME, **{f"v({node})": np.zeros(TIME.size) for node in
-                             ("xtop.tank_p", "xtop.tank_n", "xtop.xilfd.ring1_p", "xtop.div3_p", "xtop.div3_n")}}
+    print("tank node missing, window past the end")
+    data = {"time": TIME, "v(xtop.tank_p)": np.zeros(TIME.size)}
     with pytest.raises(MeasureError):
         quiet(data, 0.0)
-    data["v(xtop.xilfd.ring1_n)"] = np.zeros(TIME.size)
+    data["v(xtop.tank_n)"] = np.zeros(TIME.size)
     with pytest.raises(MeasureError):
-        quiet(data, 10e-6)
+        quiet(data, 10.5e-6)
+
+
+def held_waves(release, swing, fb_period):
+    """Every held pair balanced until release and at swing peak-to-peak after it, with fb toggling after it."""
+    time = np.concatenate([np.linspace(0.0, release, 201), release + np.linspace(1e-12, 12e-9, 1200)])
+    after = time > release
+    data = {"time": time}
+    for index, pair in enumerate(HELD):
+        common = np.full(time.size, 0.9)
+        wobble = np.where(after, swing / 4 * np.sin(2 * np.pi * 2.5e9 * time + index), 0.0)
+        data[f"v({pair}_p)"] = common + wobble
+        data[f"v({pair}_n)"] = common - wobble
+    toggling = np.sin(2 * np.pi * (time - release) / fb_period) > 0
+    data["v(fb)"] = np.where(after & toggling, 1.2, 0.0)
+    return data
+
+
+def test_hold_current_reads_the_largest_pair_before_release():
+    print("ring2 held 10 uV apart, its hold carries 1 uA; the window's swing is not counted")
+    release = 9e-6
+    data = held_waves(release, 0.4, 3e-9)
+    apart = np.where(data["time"] < release - RELEASE, 10e-6, 0.0)
+    data["v(xtop.xilfd.ring2_p)"] = data["v(xtop.xilfd.ring2_p)"] + apart
+    amps, pair, peak = hold_current(data, release)
+    assert pair == "xtop.xilfd.ring2"
+    assert amps == pytest.approx(HOLD_SIEMENS * 10e-6, rel=1e-3)
+    assert peak == pytest.approx(HOLD_SIEMENS * 10e-6)
+
+
+def test_hold_current_averages_a_short_pulse():
+    print("div24 pulled 1 mV apart for one 45 ns sample: 100 uA peak, 2.5 uA in its microsecond")
+    release = 9e-6
+    data = held_waves(release, 0.4, 3e-9)
+    pulse = np.zeros(data["time"].size)
+    pulse[100] = 1e-3
+    data["v(xtop.div24_p)"] = data["v(xtop.div24_p)"] + pulse
+    amps, pair, peak = hold_current(data, release)
+    assert pair == "xtop.div24"
+    assert peak == pytest.approx(100e-6)
+    assert amps == pytest.approx(100e-6 * 45e-9 / 1e-6, rel=0.01)
+
+
+def test_running_counts_swing_and_fb_edges_in_the_window():
+    print("every pair at 0.4 V peak-to-peak and fb at 3 ns after release; then ring1 left at rest")
+    release = 9e-6
+    data = held_waves(release, 0.4, 3e-9)
+    swings, edges = running(data, release, 1.2)
+    assert min(swings.values()) == pytest.approx(0.4, rel=0.02)
+    assert edges >= 7
+    data["v(xtop.xilfd.ring1_n)"] = data["v(xtop.xilfd.ring1_p)"]
+    swings, _ = running(data, release, 1.2)
+    assert swings["xtop.xilfd.ring1"] == pytest.approx(0.0)
+
+
+def test_running_refuses_missing_fb_or_pair():
+    print("fb missing, then a held pair missing")
+    data = held_waves(9e-6, 0.4, 3e-9)
+    del data["v(fb)"]
+    with pytest.raises(MeasureError):
+        running(data, 9e-6, 1.2)
+    data = held_waves(9e-6, 0.4, 3e-9)
+    del data["v(xtop.div24_n)"]
+    with pytest.raises(MeasureError):
+        running(data, 9e-6, 1.2)
+    with pytest.raises(MeasureError):
+        hold_current(data, 9e-6)
 
 
 def test_ramps_hold_the_late_supply_off():
@@ -136,3 +198,17 @@ def test_deck_holds_the_logic_reset_codes():
     assert pins[17:20] == ["0"] * 3
     assert pins[20:22] == ["0", "vdd"]
     assert "cload_p clk_p 0 100f" in text
+
+
+def test_deck_holds_every_pair_until_the_window():
+    print("one hold a pair, released in the ns before the window, and the ring kicked as it opens")
+    for sequence in SEQUENCES:
+        text = deck(sequence)
+        holds = [line for line in text.splitlines() if line.startswith("bhold")]
+        assert len(holds) == len(HELD)
+        for pair, line in zip(HELD, holds):
+            assert f"v({pair}_p,{pair}_n)*v(hold)" in line
+        control = next(line for line in text.splitlines() if line.startswith("vhold "))
+        assert f"{sequence.release - RELEASE:.6e} 1 {sequence.release:.6e} 0)" in control
+        assert sequence.release > max(sequence.vin_at, sequence.vdd_at) + 1e-6
+        assert f"pulse(0 200u {sequence.release + 20e-12:.6e}" in text
