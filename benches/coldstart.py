@@ -40,11 +40,15 @@ STEP = 10e-9
 # balanced state is unstable, and a run that leaves it by numerical noise must then follow GHz cycles for
 # microseconds. Hold each differential pair together by a conductance, which carries no current while the pair
 # is balanced, and release them for the last WINDOW of each run, where the ring is kicked and the chain runs.
+# The holds take over a microsecond after the late input's ramp. Held through the ramps, the vdd-first run at
+# ff_cold stopped on a time step too small in the ILFD's stage 3 NPN as vin rose.
 HELD = ("xtop.xilfd.ring1", "xtop.xilfd.ring2", "xtop.xilfd.ring3",
         "xtop.xdiv1.pre", "xtop.xdiv1.master", "xtop.div6",
         "xtop.xdiv2.pre", "xtop.xdiv2.master", "xtop.div12",
         "xtop.xdiv3.pre", "xtop.xdiv3.master", "xtop.div24")
 HOLD_SIEMENS = 0.1
+HOLD_DELAY = 1e-6
+ENGAGE = 100e-9
 RELEASE = 1e-9
 
 # A hold carries only a pair's differential current, so it can't move the common mode. Its mean current in every
@@ -75,6 +79,10 @@ class Sequence:
 
 
     @property
+    def hold_at(self):
+        return max(self.vin_at + VIN_RAMP, self.vdd_at + VDD_RAMP) + HOLD_DELAY
+
+    @property
     def release(self):
         return self.stop - WINDOW
 
@@ -93,10 +101,10 @@ def ramp(name, node, start, rise, level):
 
 
 def holds(sequence):
-    """Conductances across the held pairs, ramped off in RELEASE before the window, and the ring's kick."""
-    release = sequence.release
+    """Conductances across the held pairs, on from hold_at, off in RELEASE before the window, and the ring's kick."""
+    engage, release = sequence.hold_at, sequence.release
     lines = ["* hold the ring and dividers balanced until the window",
-             f"vhold hold 0 pwl(0 1 {release - RELEASE:.6e} 1 {release:.6e} 0)"]
+             f"vhold hold 0 pwl(0 0 {engage:.6e} 0 {engage + ENGAGE:.6e} 1 {release - RELEASE:.6e} 1 {release:.6e} 0)"]
     for index, pair in enumerate(HELD):
         lines.append(f"bhold{index} {pair}_p {pair}_n i=v({pair}_p,{pair}_n)*v(hold)*{HOLD_SIEMENS:g}")
     lines += ["* kick the ring as the window opens",
@@ -164,16 +172,23 @@ def quiet(waves, start, stop=np.inf):
             for name, positive, negative in QUIET}
 
 
-def hold_current(waves, release):
-    """Largest mean current (A) of any hold in any HOLD_BIN before its release, its pair, and its largest peak."""
+def resting(waves, release):
+    """Peak-to-peak of every held pair's differential before the release."""
     time = increasing(waves.get("time", []), "time", 2)
-    end = release - RELEASE
-    span(time, 0.0, end)
-    edges = np.append(np.arange(0.0, end, HOLD_BIN), end)
+    inside = span(time, 0.0, release - RELEASE)
+    return {pair: float(np.ptp(pair_trace(waves, pair)[inside])) for pair in HELD}
+
+
+def hold_current(waves, engage, release):
+    """Largest mean current (A) of any hold in any HOLD_BIN while it is on, its pair, and its largest peak."""
+    time = increasing(waves.get("time", []), "time", 2)
+    start, end = engage + ENGAGE, release - RELEASE
+    inside = span(time, start, end)
+    edges = np.append(np.arange(start, end, HOLD_BIN), end)
     means, peaks = {}, {}
     for pair in HELD:
         current = HOLD_SIEMENS * np.abs(pair_trace(waves, pair))
-        peaks[pair] = float(np.max(current[time <= end]))
+        peaks[pair] = float(np.max(current[inside]))
         charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (current[1:] + current[:-1]) / 2)])
         means[pair] = float(np.max(np.diff(np.interp(edges, time, charge)) / np.diff(edges)))
     pair = max(means, key=means.get)
@@ -220,8 +235,16 @@ def cold_start(corner, sequence, devices, nodes):
     if loud:
         raise SimulationError(f"{sequence.name}: the {' and '.join(loud)} started during the run")
 
+    # Check that the ring and dividers rested until the window
+    swings = resting(waves, sequence.release)
+    loudest = max(swings, key=swings.get)
+    print(f"{sequence.name}: before the window, largest peak-to-peak {swings[loudest] * 1e3:.3f} mV on {loudest}",
+          flush=True)
+    if swings[loudest] > QUIET_LIMIT:
+        raise SimulationError(f"{sequence.name}: {loudest} started before the window")
+
     # Check that every pair rested balanced without its hold
-    amps, pair, peak = hold_current(waves, sequence.release)
+    amps, pair, peak = hold_current(waves, sequence.hold_at, sequence.release)
     print(f"{sequence.name}: largest mean hold current in a microsecond {amps * 1e9:.3f} nA, on {pair}; "
           f"largest peak {peak * 1e6:.3f} uA", flush=True)
     if amps > HOLD_LIMIT:

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from benches.coldstart import (HELD, HOLD_SIEMENS, RELEASE, SEQUENCES, deck, hold_current, quiet, ramp, running,
-                               stress_peak, worst)
+from benches.coldstart import (ENGAGE, HELD, HOLD_SIEMENS, RELEASE, SEQUENCES, deck, hold_current, quiet, ramp,
+                               resting, running, stress_peak, worst)
 from measure import MeasureError
 
 TIME = np.linspace(0.0, 10e-6, 101)
@@ -132,7 +132,7 @@ def test_hold_current_reads_the_largest_pair_before_release():
     data = held_waves(release, 0.4, 3e-9)
     apart = np.where(data["time"] < release - RELEASE, 10e-6, 0.0)
     data["v(xtop.xilfd.ring2_p)"] = data["v(xtop.xilfd.ring2_p)"] + apart
-    amps, pair, peak = hold_current(data, release)
+    amps, pair, peak = hold_current(data, 1e-6, release)
     assert pair == "xtop.xilfd.ring2"
     assert amps == pytest.approx(HOLD_SIEMENS * 10e-6, rel=1e-3)
     assert peak == pytest.approx(HOLD_SIEMENS * 10e-6)
@@ -145,7 +145,7 @@ def test_hold_current_averages_a_short_pulse():
     pulse = np.zeros(data["time"].size)
     pulse[100] = 1e-3
     data["v(xtop.div24_p)"] = data["v(xtop.div24_p)"] + pulse
-    amps, pair, peak = hold_current(data, release)
+    amps, pair, peak = hold_current(data, 1e-6, release)
     assert pair == "xtop.div24"
     assert peak == pytest.approx(100e-6)
     assert amps == pytest.approx(100e-6 * 45e-9 / 1e-6, rel=0.01)
@@ -174,7 +174,30 @@ def test_running_refuses_missing_fb_or_pair():
     with pytest.raises(MeasureError):
         running(data, 9e-6, 1.2)
     with pytest.raises(MeasureError):
-        hold_current(data, 9e-6)
+        hold_current(data, 1e-6, 9e-6)
+    with pytest.raises(MeasureError):
+        resting(data, 9e-6)
+
+
+def test_hold_current_skips_the_time_before_the_holds_engage():
+    print("ring1 1 mV apart until 1.9 us, before the holds engage at 2 us, balanced after")
+    release = 9e-6
+    data = held_waves(release, 0.4, 3e-9)
+    data["v(xtop.xilfd.ring1_p)"] = data["v(xtop.xilfd.ring1_p)"] + np.where(data["time"] < 1.9e-6, 1e-3, 0.0)
+    amps, _, peak = hold_current(data, 2e-6 - ENGAGE, release)
+    assert amps == pytest.approx(0.0) and peak == pytest.approx(0.0)
+    assert resting(data, release)["xtop.xilfd.ring1"] == pytest.approx(1e-3)
+
+
+def test_resting_reads_each_pair_before_the_release_only():
+    print("every pair balanced before release, div12 60 mV apart for one sample, 0.4 V swing after release")
+    release = 9e-6
+    data = held_waves(release, 0.4, 3e-9)
+    assert max(resting(data, release).values()) == pytest.approx(0.0)
+    data["v(xtop.div12_n)"][50] -= 0.06
+    swings = resting(data, release)
+    assert max(swings, key=swings.get) == "xtop.div12"
+    assert swings["xtop.div12"] == pytest.approx(0.06)
 
 
 def test_ramps_hold_the_late_supply_off():
@@ -201,7 +224,7 @@ def test_deck_holds_the_logic_reset_codes():
 
 
 def test_deck_holds_every_pair_until_the_window():
-    print("one hold a pair, released in the ns before the window, and the ring kicked as it opens")
+    print("one hold a pair, on after the late ramp, off in the ns before the window, and the ring kicked as it opens")
     for sequence in SEQUENCES:
         text = deck(sequence)
         holds = [line for line in text.splitlines() if line.startswith("bhold")]
@@ -209,6 +232,8 @@ def test_deck_holds_every_pair_until_the_window():
         for pair, line in zip(HELD, holds):
             assert f"v({pair}_p,{pair}_n)*v(hold)" in line
         control = next(line for line in text.splitlines() if line.startswith("vhold "))
+        assert control.startswith(f"vhold hold 0 pwl(0 0 {sequence.hold_at:.6e} 0 {sequence.hold_at + ENGAGE:.6e} 1 ")
         assert f"{sequence.release - RELEASE:.6e} 1 {sequence.release:.6e} 0)" in control
-        assert sequence.release > max(sequence.vin_at, sequence.vdd_at) + 1e-6
+        assert sequence.hold_at > max(sequence.vin_at, sequence.vdd_at) + 1e-6
+        assert sequence.release > sequence.hold_at + 0.5e-6
         assert f"pulse(0 200u {sequence.release + 20e-12:.6e}" in text
