@@ -41,12 +41,13 @@ STEP = 10e-9
 # microseconds. Hold each differential pair together by a conductance, which carries no current while the pair
 # is balanced, and release them for the last WINDOW of each run, where the ring is kicked and the chain runs.
 # The holds take over a microsecond after the late input's ramp. Held through the ramps, the vdd-first run at
-# ff_cold stopped on a time step too small in the ILFD's stage 3 NPN as vin rose.
+# ff_cold stopped on a time step too small in the ILFD's stage 3 NPN as vin rose, and with 0.1 S it stopped at
+# vtune at 15.2 us.
 HELD = ("xtop.xilfd.ring1", "xtop.xilfd.ring2", "xtop.xilfd.ring3",
         "xtop.xdiv1.pre", "xtop.xdiv1.master", "xtop.div6",
         "xtop.xdiv2.pre", "xtop.xdiv2.master", "xtop.div12",
         "xtop.xdiv3.pre", "xtop.xdiv3.master", "xtop.div24")
-HOLD_SIEMENS = 0.1
+HOLD_SIEMENS = 1.0
 HOLD_DELAY = 1e-6
 ENGAGE = 100e-9
 RELEASE = 1e-9
