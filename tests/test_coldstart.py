@@ -127,7 +127,7 @@ def held_waves(release, swing, fb_period):
 
 
 def test_hold_current_reads_the_largest_pair_before_release():
-    print("ring2 held 10 uV apart, its hold carries 1 uA; the window's swing is not counted")
+    print("ring2 held 10 uV apart until the release; the window's swing is not counted")
     release = 9e-6
     data = held_waves(release, 0.4, 3e-9)
     apart = np.where(data["time"] < release - RELEASE, 10e-6, 0.0)
@@ -139,7 +139,7 @@ def test_hold_current_reads_the_largest_pair_before_release():
 
 
 def test_hold_current_averages_a_short_pulse():
-    print("div24 pulled 1 mV apart for one 45 ns sample: 100 uA peak, 2.5 uA in its microsecond")
+    print("div24 pulled 1 mV apart at one sample, 45 ns apart: its mean in a microsecond is 45 ns of the peak")
     release = 9e-6
     data = held_waves(release, 0.4, 3e-9)
     pulse = np.zeros(data["time"].size)
@@ -147,8 +147,8 @@ def test_hold_current_averages_a_short_pulse():
     data["v(xtop.div24_p)"] = data["v(xtop.div24_p)"] + pulse
     amps, pair, peak = hold_current(data, 1e-6, release)
     assert pair == "xtop.div24"
-    assert peak == pytest.approx(100e-6)
-    assert amps == pytest.approx(100e-6 * 45e-9 / 1e-6, rel=0.01)
+    assert peak == pytest.approx(HOLD_SIEMENS * 1e-3)
+    assert amps == pytest.approx(HOLD_SIEMENS * 1e-3 * 45e-9 / 1e-6, rel=0.01)
 
 
 def test_running_counts_swing_and_fb_edges_in_the_window():
