@@ -58,8 +58,9 @@ RELEASE = 1e-9
 HOLD_LIMIT = 1e-6
 HOLD_BIN = 1e-6
 
-# The chain needs about 5 ns to start from the kick, and fb then runs at an eighth of the ring's 2 to 3 GHz
-WINDOW = 12e-9
+# The chain needs up to 7 ns to start from the kick, and fb then runs at an eighth of the ring's 2.2 to 2.8 GHz.
+# A 12 ns window gave only three fb crossings at ss_hot.
+WINDOW = 16e-9
 FB_EDGES = 4
 RUN_LIMIT = 0.2
 

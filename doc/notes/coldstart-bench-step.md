@@ -9,9 +9,9 @@ benches/coldstart.py runs the top level through two cold starts with the logic's
 | vin first | rises in 100 ns from 0 | rises in 1 us from 17 us | 20.0 us |
 | vdd first | rises in 100 ns from 1.5 us | rises in 1 us from 0 | 19.6 us |
 
-Both inputs start from 1 mV, as in the ldo bench. vin rises in 100 ns as in the locktime bench's cold start. The late input comes after the rail has settled (within 1% of its end value 16 us after vin at ss_hot), and each run must end with pgood and ready asserted. No oscillator runs, and the bench fails if the tank, the ILFD ring or the first divider output shows more than 50 mV of differential swing. lv_stress_v is the largest voltage between any two terminals of any sg13_lv device of the top level in either run, and the bench prints the device, terminals and time.
+Both inputs start from 1 mV, as in the ldo bench. vin rises in 100 ns as in the locktime bench's cold start. The late input comes after the rail has settled (within 1% of its end value 16 us after vin at ss_hot), and each run must end with pgood and ready asserted. lv_stress_v is the largest voltage between any two terminals of any sg13_lv device of the top level in either run, and the bench prints the device, terminals and time.
 
-The ILFD and the dividers have no enable, so in silicon the ring free-runs once the rail and its bias are up and the dividers follow it. The run does not kick them, and in the kept runs they stay at their balanced points at every corner. Their stress while running is judged by the cycles bench (lv_rating) and the ilfd bench. Note that only numerical noise holds them there. With the NMOS clamp on ib_cp tried in doc/notes/bias-start-paths.md, the dividers' differential voltage in the vdd-first run at tt grew from about 1e-8 V at 15 us to 0.6 V at 19.5 us, and the run stopped at 19.58 us with "timestep too small" at vtune. A change to the blocks can move that onset, and a run in which an oscillator starts then fails the bench, either on the 50 mV swing check or on the simulator's stop. It never passes.
+The ILFD ring and the dividers have no enable, so in silicon they run once their rail and bias are up. The bench holds them balanced through the start and lets them run in the last 12 ns of each run, and it judges both parts (doc/notes/coldstart-running-chain.md). The VCO stays off, and the bench fails if the tank shows more than 50 mV of differential swing from a microsecond before that window. The settings below were chosen before the holds, when only numerical noise kept the ring and dividers at rest.
 
 ## Attempts
 
@@ -33,4 +33,4 @@ In the stopped 20 ns run at ff_cold the ring's differential voltage alternated i
 | ss_hot | 2318, 2596 | 172 |
 | ff_cold | 2120, 2108 | 141 |
 
-CPU is that of the whole bench under signoff sim on this branch (/usr/bin/time), of which the two ngspice runs take 139 to 170 s. The machine was shared with other runs, and the same bench took 143, 177 and 146 s in an earlier run of the same netlists.
+CPU is that of the whole bench under signoff sim before the holds (/usr/bin/time), of which the two ngspice runs take 139 to 170 s. The cost of the present bench is in doc/notes/coldstart-running-chain.md. The machine was shared with other runs, and the same bench took 143, 177 and 146 s in an earlier run of the same netlists.
