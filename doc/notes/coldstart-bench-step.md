@@ -11,7 +11,7 @@ benches/coldstart.py runs the top level through two cold starts with the logic's
 
 Both inputs start from 1 mV, as in the ldo bench. vin rises in 100 ns as in the locktime bench's cold start. The late input comes after the rail has settled (within 1% of its end value 16 us after vin at ss_hot), and each run must end with pgood and ready asserted. lv_stress_v is the largest voltage between any two terminals of any sg13_lv device of the top level in either run, and the bench prints the device, terminals and time.
 
-The ILFD ring and the dividers have no enable, so in silicon they run once their rail and bias are up. The bench holds them balanced through the start and lets them run in the last 12 ns of each run, and it judges both parts (doc/notes/coldstart-running-chain.md). The VCO stays off, and the bench fails if the tank shows more than 50 mV of differential swing from a microsecond before that window. The settings below were chosen before the holds, when only numerical noise kept the ring and dividers at rest.
+The ILFD ring and the dividers have no enable, so in silicon they run once their rail and bias are up. The bench holds them balanced through the start and lets them run in the last 16 ns of each run, and it judges both parts (doc/notes/coldstart-running-chain.md). The VCO stays off, and the bench fails if the tank shows more than 50 mV of differential swing from a microsecond before that window. The settings below were chosen before the holds, when only numerical noise kept the ring and dividers at rest.
 
 ## Attempts
 
