@@ -66,7 +66,7 @@ RUN_LIMIT = 0.2
 
 # The tank must be at rest from a microsecond before the window to the end, because the logic holds the VCO's
 # tail off. It is not judged earlier, because a step of the varactor model's gate noise branch can ring it down
-# from some 30 mV (doc/notes/coldstart-running-chain.md), which a tank without its tail can't sustain.
+# from some 35 mV (doc/notes/coldstart-running-chain.md), which a tank without its tail can't sustain.
 QUIET = (("tank", "xtop.tank_p", "xtop.tank_n"),)
 QUIET_LIMIT = 0.05
 QUIET_SPAN = 1e-6
@@ -78,7 +78,6 @@ class Sequence:
     vin_at: float
     vdd_at: float
     stop: float
-
 
     @property
     def hold_at(self):
@@ -182,11 +181,11 @@ def resting(waves, release):
 
 
 def hold_current(waves, engage, release):
-    """Largest mean current (A) of any hold in any HOLD_BIN while it is on, its pair, and its largest peak."""
+    """Largest mean current (A) of any hold over bins of about HOLD_BIN while it is on, its pair, and its peak."""
     time = increasing(waves.get("time", []), "time", 2)
     start, end = engage + ENGAGE, release - RELEASE
     inside = span(time, start, end)
-    edges = np.append(np.arange(start, end, HOLD_BIN), end)
+    edges = np.linspace(start, end, max(1, round((end - start) / HOLD_BIN)) + 1)
     means, peaks = {}, {}
     for pair in HELD:
         current = HOLD_SIEMENS * np.abs(pair_trace(waves, pair))

@@ -139,7 +139,7 @@ def test_hold_current_reads_the_largest_pair_before_release():
 
 
 def test_hold_current_averages_a_short_pulse():
-    print("div24 pulled 1 mV apart at one sample, 45 ns apart: its mean in a microsecond is 45 ns of the peak")
+    print("div24 pulled 1 mV apart at one sample, 45 ns apart: its mean over a bin of about a microsecond is 45 ns of the peak")
     release = 9e-6
     data = held_waves(release, 0.4, 3e-9)
     pulse = np.zeros(data["time"].size)
@@ -148,7 +148,7 @@ def test_hold_current_averages_a_short_pulse():
     amps, pair, peak = hold_current(data, 1e-6, release)
     assert pair == "xtop.div24"
     assert peak == pytest.approx(HOLD_SIEMENS * 1e-3)
-    assert amps == pytest.approx(HOLD_SIEMENS * 1e-3 * 45e-9 / 1e-6, rel=0.01)
+    assert amps == pytest.approx(HOLD_SIEMENS * 1e-3 * 45e-9 / 1e-6, rel=0.02)
 
 
 def test_running_counts_swing_and_fb_edges_in_the_window():
