@@ -12,7 +12,7 @@ Nothing biases the dividers before vin, apart from the charge of vdd's own ramp.
 
 The bandgap biases the dividers once vin is up (ib_div1 at 0.65 V at 2.0 us and 0.70 V from 7 us). Until vdd18 rises, the ILFD's output rests at vdd - 0.25 V on both sides, so the first divider's clock is balanced. The balanced state of every latch pair is unstable, and so is the ring's once vdd18 is up. With 10 ns steps the imbalance stayed near 1 nV from 2 to 10 us. With the 2 ns steps of the pump's oscillation it grew by a factor of e in about 0.2 us.
 
-In silicon the dividers leave the balanced state within nanoseconds of their bias, and the ring runs as soon as vdd18 and its bias allow. They then draw their running current, and their supplies stand at or below their final values, so the start is harmless and the circuit is not changed. The bench has to judge the stress of the running chain as well as that of the start at rest.
+In silicon, noise and mismatch move the dividers off that state once they are biased, and the ring runs as soon as vdd18 and its bias allow. They then draw their running current, and their supplies stand at or below their final values, so the start is harmless and the circuit is not changed. The bench has to judge the stress of the running chain as well as that of the start at rest.
 
 ## Fix
 
@@ -22,7 +22,7 @@ A run that follows the running chain through a whole start needs steps of about 
 |---|---|
 | start at rest | a conductance of 1 S across each of the twelve differential pairs (the three ring stages, and each divider's preamplifier, master latch and output), which carries current only if its pair is unbalanced. The holds engage in 100 ns from a microsecond after the late input's ramp and are released in the nanosecond before the window |
 | window | the last 16 ns of each run. A 200 uA pulse of 100 ps starts the ring, and the dividers, converter and PFD follow it within 4 to 7 ns |
-| checks | each held pair under 50 mV peak-to-peak until the window, each hold under 1 uA on average in every microsecond, every held pair at least 0.2 V peak-to-peak and at least four crossings of vdd/2 by fb in the window, the tank under 50 mV from a microsecond before the window |
+| checks | each held pair under 50 mV peak-to-peak until the window, each hold under 1 uA on average in every bin of about a microsecond, every held pair at least 0.2 V peak-to-peak and at least four crossings of vdd/2 by fb in the window, the tank under 50 mV from a microsecond before the window |
 
 lv_stress_v is the largest stress of both parts. The window judges the running chain with every supply and bias at its final value. The running chain while vdd18 or vdd is still rising is not judged.
 
@@ -32,9 +32,13 @@ The mean over a microsecond lets through the short pulses that a step of the VCO
 |---|---|---|---|---|
 | tt | 1.200 and 1.286 | 1.204 and 1.287 | 1.2869 | xpfd.xffb.xarm.xnb, drain to gate, in the vdd-first window |
 | ss_hot | 1.204 and 1.224 | 1.202 and 1.209 | 1.2236 | xpfd.xffb.xset.xpa, drain to source, in the vin-first window |
-| ff_cold | | | | |
+| ff_cold | 1.276 and 1.389 | 1.512 and 1.376 | 1.5118 (not met) | xcp.xmatch.xp3, drain to bulk, at 1.701 us in the vdd-first run, at rest |
 
-These figures come from the coldstart bench on the schematic (this branch), run as `python3 benches/coldstart.py` with the header and netlists that signoff sim writes for the corner, because through signoff sim the bench does not finish in its 8 minutes (see Cost). At rest the largest stress is that of a device between vdd and ground, or of the pump's amplifier as vin rises. In the window it is on the flip-flop that fb clocks in the PFD, as in the cycles bench's figure in lock.
+These figures come from the coldstart bench on the schematic (this branch), run as `python3 benches/coldstart.py` with the header and netlists that signoff sim writes for the corner, one corner at a time, because through signoff sim at CI's load the bench does not finish in its 8 minutes (see Cost). At rest the largest stress is that of a device between vdd and ground, or of the pump's amplifier as vin rises. In the window it is on the flip-flop that fb clocks in the PFD.
+
+## Stress at ff_cold
+
+At ff_cold the figure is not met, and the holds play no part in it, because they engage at 2.6 us. As vin rises with vdd present, the pump's matching loop starts with rep swinging between 0.14 and 1.07 V while vmid and vcp climb through 0.05 to 0.33 V. For about 2 ns the drain of the amplifier's PMOS input device (xcp.xmatch.dp1, a diode-loaded node) is pulled to -0.25 V, 1.512 V below its n-well at vdd. The run took steps of 250 to 350 ps there, so the peak is resolved by about eight points only. It is probably the same loop that oscillates later in the run (doc/notes/cpump-matching-loop-oscillation.md), but that is not shown. No fix is made here, since the pump is not part of this change.
 
 ## Attempts
 
@@ -56,6 +60,6 @@ These figures come from the coldstart bench on the schematic (this branch), run 
 |---|---|---|---|
 | tt | 3353 and 5379 | 111.4 and 250.8 | 363 |
 | ss_hot | 2911 and 3653 | 128.7 and 154.4 | 284 |
-| ff_cold | | | |
+| ff_cold | 3675 and 6213 | 140.7 and 272.6 | 414 |
 
-CPU is that of the bench run directly on this branch (/usr/bin/time), on a machine shared with other runs, at 33 to 47 ms a time point. Most of the time points come from the pump's oscillation, which holds the step near 2 ns from about 18 us in the vin-first run and from 8 to 12 us in the vdd-first run. The window takes 440 to 670 of them. At CI's load, about 1.8 times slower than alone, the bench needs about 11 minutes at tt, so its 8 minutes are too short. Through signoff sim at tt, with the 12 ns window, the bench was stopped at 8 minutes with its vdd-first run at 19.599 us of its 19.6 us.
+CPU is that of the bench run directly on this branch (/usr/bin/time), on a machine shared with other runs, at 33 to 47 ms a time point. Most of the time points come from the pump's oscillation, which holds the step near 2 ns from about 18 us in the vin-first run and from 8 us (ff_cold), 9.6 us (tt) and 11.6 us (ss_hot) in the vdd-first run. The window takes 440 to 670 of them. The runs took 6.1, 4.7 and 6.9 minutes of wall time at tt, ss_hot and ff_cold. At CI's load, about 1.8 times slower than alone, the bench needs about 11 minutes at tt and 12.5 minutes at ff_cold, so its 8 minutes are too short. Through signoff sim at tt, with the 12 ns window, the bench was stopped at 8 minutes with its vdd-first run at 19.599 us of its 19.6 us.
