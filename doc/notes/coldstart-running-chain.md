@@ -34,7 +34,7 @@ The mean over a microsecond lets through the short pulses that a step of the VCO
 | ss_hot | 1.204 and 1.224 | 1.202 and 1.209 | 1.2236 | xpfd.xffb.xset.xpa, drain to source, in the vin-first window |
 | ff_cold | 1.276 and 1.389 | 1.512 and 1.376 | 1.5118 (not met) | xcp.xmatch.xp3, drain to bulk, at 1.701 us in the vdd-first run, at rest |
 
-These figures come from the coldstart bench on the schematic (this branch), run as `python3 benches/coldstart.py` with the header and netlists that signoff sim writes for the corner, one corner at a time. signoff sim on this branch gave the same figures at tt (1.2869 V, 353 s of CPU, 5.9 minutes) and ss_hot (1.2236 V, 211 s, 3.5 minutes) while the machine was lightly loaded, but at CI's load the bench does not finish in its 8 minutes (see Cost). At rest the largest stress is that of a device between vdd and ground, or of the pump's amplifier as vin rises. In the window it is on the flip-flop that fb clocks in the PFD.
+These figures come from the coldstart bench on the schematic (this branch), run as `python3 benches/coldstart.py` with the header and netlists that signoff sim writes for the corner, one corner at a time. signoff sim on this branch gave the same figures at tt (1.2869 V, 353 s of CPU, 5.9 minutes), ss_hot (1.2236 V, 211 s, 3.5 minutes) and ff_cold (1.5118 V, 423 s, 7.1 minutes) while the machine was lightly loaded, but at CI's load the bench does not finish in its 8 minutes (see Cost). At rest the largest stress is that of a device between vdd and ground, or of the pump's amplifier as vin rises. In the window it is on the flip-flop that fb clocks in the PFD.
 
 ## Stress at ff_cold
 
