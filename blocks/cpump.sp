@@ -21,6 +21,26 @@ xn4 dp1 dp1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xn5 out dp1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends cpump_ota
 
+.subckt cpump_dump vdd vss nb pb ref out
+
+* Input stage, the matching amplifier with its inputs swapped for the inverting output stage
+xin vdd vss nb pb out ref gate cpump_ota
+
+* Output stage, 80 uA
+* The PMOS output keeps the gate near the PMOS mirror's level, where both input pairs' drains stay saturated
+* from out = 0.30 to 0.85 V. L=0.5u keeps its gate capacitance below that of the compensation.
+xon out gate vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=2.8p ad=2.8p ps=22u pd=22u
+* Eight 10 uA bias fingers. A 200 ps error steers about 16 uA at ff_cold, and the rest of the current
+* raises the output stage's gm, which puts the pole on the dump capacitor well above the crossover.
+xop out nb vss vss sg13_lv_nmos w=13.2u l=1u ng=8 as=2.4p ad=2.4p ps=18u pd=18u
+
+* Miller compensation
+* 0.5 pF over the input stage's 85 uS per pair sets the crossover near 25 MHz.
+* The 4 kOhm in series puts the zero in the left half plane.
+xcc gate comp cap_cmim w=18.25u l=18.25u
+xrz comp out vss rppd w=1u l=15.3u
+.ends cpump_dump
+
 .subckt cpump vdd vss ib up upb dn dnb icp0 icp1 icp2 preset vmid out
 
 * Bias diode for the 20 uA reference, two 10 uA fingers
@@ -116,9 +136,10 @@ xmatch vdd vss ib pb rep out vbp cpump_ota
 xcbp vdd vbp cap_cmim w=36.5u l=36.5u
 
 * Hold the dump node at the output voltage
-xbuf vdd vss ib pb out dump dump cpump_ota
-* 2 pF on the dump node absorbs one cycle of unsteered current with under 20 mV of step
-xcdump dump vss cap_cmim w=36.5u l=36.5u
+xbuf vdd vss ib pb out dump cpump_dump
+* 1 pF on the dump node, so that the amplifier's output pole lies well above its crossover
+* A 200 ps error's 24 fC steps it by 24 mV, which the amplifier takes out within a few cycles.
+xcdump dump vss cap_cmim w=25.8u l=25.8u
 
 * Preset switch to vmid
 * Both sources keep running into dump during preset, so the matching loop needs no recovery at release.
