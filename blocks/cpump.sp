@@ -27,15 +27,15 @@ xn5 out dp1 vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin vdd vss nb pb out ref gate cpump_ota
 
 * Output stage, 80 uA
-* The PMOS output keeps the gate near the PMOS mirror's level, where both input pairs' drains stay saturated
-* from out = 0.30 to 0.85 V. L=0.5u keeps its gate capacitance below that of the compensation.
+* A PMOS output holds the gate near the PMOS mirror's level, which leaves the NMOS pair room at out = 0.85 V.
+* An NMOS output, with its gate near 0.5 V, left dump 96 mV low there. L=0.5u keeps the gate load small.
 xon out gate vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4 as=2.8p ad=2.8p ps=22u pd=22u
 * Eight 10 uA bias fingers. A 200 ps error steers about 16 uA at ff_cold, and the rest of the current
 * raises the output stage's gm, which puts the pole on the dump capacitor well above the crossover.
 xop out nb vss vss sg13_lv_nmos w=13.2u l=1u ng=8 as=2.4p ad=2.4p ps=18u pd=18u
 
 * Miller compensation
-* 0.5 pF over the input stage's 85 uS per pair sets the crossover near 25 MHz.
+* 0.5 pF over the input stage's 85 uS a pair sets the crossover near 27 MHz with one pair on, twice that with both.
 * The 4 kOhm in series puts the zero in the left half plane.
 xcc gate comp cap_cmim w=18.25u l=18.25u
 xrz comp out vss rppd w=1u l=15.3u
