@@ -18,5 +18,7 @@ within 16.72, 13.19 and 16.06% at tt, ss_hot and ff_cold.
 
 ## Fix
 
-Not fixed. The bench's run is as long as the loop bench's. A pump whose dump amplifier follows the output at the
-steering current, or a pump code that holds the bandwidth nearer 4 MHz at each lock point, would shorten the tail.
+The pump's dump amplifier now follows the output at the steering current of the step
+(doc/notes/settle-dump-amplifier.md). With it the settle bench gives 13.164 ps at tt and 20.100 ps at ff_cold, with
+the model within 9.96 and 9.95% (this branch, same bench and run length). The bench has not been run at ss_hot with
+the new amplifier. The pump code is unchanged.
