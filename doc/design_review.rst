@@ -150,8 +150,10 @@ in ``signoff/pending`` under the key named in the last column.
      - blocks calibration at ss_hot
      - After an unlocked probe the logic repeats it five fine codes down and then up, each side with its own second code
        eight codes further out, and the side that locks gives the direction.
-     - Logic bench: case first_probe_unlocked. With the plan's 4.5% lock range no probe reads locked (case
-       first_probe_narrow, a listed miss), while the ilfd bench measures at least 10% each way. Listed as review-s3.
+     - Logic bench: cases first_probe_unlocked and first_probe_narrow. The lock test's second code is now the
+       nearest fine trial that counted 4 to 12 counts from target on the VCO's side, taken from the ring's own counts,
+       so with the plan's 4.5% lock range the side probes read locked and first_probe_narrow passes (logic bench,
+       schematic tables of the merged blocks, doc/notes/logic-lock-test-step.md).
    * - S4
      - Codes calibrated at -40 C are not shown to hold lock at 125 C. The ring's drift over 165 C can exceed the lock
        range, and the restart interrupts the transmit clock for over 10 us.
@@ -223,10 +225,12 @@ in ``signoff/pending`` under the key named in the last column.
      - The fine trim DAC's filter (97.5 kOhm and 2 pF, 195 ns) leaves a third of a large step when a count window opens.
      - wrong trim code
      - The DAC's filter capacitor is 0.25 pF instead of 2 pF. With the ILFD's 0.8 pF of fine varactors on vfine its time
-       constant is at most 100 ns at tt and 113 ns at ss_hot (the old one was about 260 ns). The logic waits 120 ns x
-       ln(4 x step) before each window, so the DAC is within a quarter step.
+       constant is at most 100 ns at tt and 113 ns at ss_hot on the schematic (the old one was about 260 ns). The drawn
+       ILFD adds about 0.81 pF of well junction on vfine, so the logic now waits for a 185 ns DAC until its error,
+       averaged over the next 400 ns window, is half a code or less.
      - Small-signal impedance of vfine with the bias block, regulator and ILFD at tt, ss_hot and ff_cold (schematic),
-       and the logic bench, whose DAC model settles with 113 ns (doc/notes/logic-lock-time.md).
+       and the logic bench, whose DAC model settles with 185 ns, with tests/test_logic_waits.py checking the logic's
+       wait table against that model (doc/notes/logic-lock-time.md).
    * - L8
      - The kit NAND that resets the PFD puts 1.564 V across its upper NMOS at ff_cold.
      - misses lv_rating
@@ -318,8 +322,11 @@ in ``signoff/pending`` under the key named in the last column.
        ib_cp and dac_src), carries the reference current until the rail is up and is held off in operation
        (doc/notes/bias-start-paths.md). The coldstart bench runs the top level through a cold start with vin first
        and one with vdd first, with the logic's reset codes, and judges every sg13_lv device of the top level.
-     - coldstart bench at every corner (lv_stress_v): 1.271, 1.222 and 1.328 V at tt, ss_hot and ff_cold
-       (schematic, this branch), against 2.50 V at tt before the clamps. The vco bench at tt gives the same 48
+     - coldstart bench at every corner (lv_stress_v), which holds the ILFD ring and dividers balanced through each
+       start and runs them in the last 16 ns of each run: 1.2869, 1.2236 and 1.5118 V at tt, ss_hot and ff_cold
+       (schematic, before the bandgap's new start-up); the ff_cold figure is the pump's matching amplifier as vin rises
+       with vdd first, pending row txclk:spec:rail_start_rating (doc/notes/coldstart-running-chain.md). Before the
+       clamps it gave 2.50 V at tt. The vco bench at tt gives the same 48
        frequencies before and after, and the bias bench at tt the same figures except at its 1.5 V output point,
        where ib_cp stands above vdd (schematic, this branch).
    * - R6
@@ -353,10 +360,15 @@ in ``signoff/pending`` under the key named in the last column.
        start-up kick after about 5 us and the regulator slews its rail slowly, and the logic then takes 16 to 19 us
        with 800 ns fine windows, DAC waits and a 1.2 us release.
      - misses lock_time
-     - Not built yet: a bandgap start that drives the core until it runs, a faster regulator start, and count windows
-       and trim steps sized from the drawn ILFD's measured lock range.
-     - locktime bench at every corner on tables from its own runs (25.13, 31.91 and 23.12 us at tt, ss_hot and
-       ff_cold, make tables on the merged blocks, schematic); pending row txclk:spec:lock_time.
+     - The bandgap's start-up presets the core amplifier's output and lets go once the core's own sense shows it
+       running (ready after 0.32, 0.46 and 0.23 us), and the regulator's soft start is 1 us. The logic counts in 400 ns
+       fine windows, waits for the DAC by its measured time constant, takes the lock test's second code from the
+       ring's counts, releases the nearer of the last two bands and waits 0.77 us after release, from the loop's
+       settling. A faster regulator start is not built.
+     - locktime bench at every corner on tables from its own runs (schematic, merged blocks and logic): 19.134, 20.193
+       and 14.342 us at tt, ss_hot and ff_cold, with pgood at 8.230, 10.770 and 6.421 us (25.13, 31.91 and 23.12 us
+       before); pending row txclk:spec:lock_time for ss_hot (doc/notes/bias-startup-preset.md,
+       doc/notes/logic-lock-time.md).
    * - R9
      - The varactor gates' bias (vvar, 1.04 V), the replica switch's gate (vrep) and the band switches' rest level
        (vsw) are taps of a ladder from vdd18, so the VCO pushes by -296, -306 and -316 MHz/V at tt, ss_hot and
