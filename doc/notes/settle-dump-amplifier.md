@@ -77,6 +77,7 @@ ideal source, stepped it by 20 mV and then drew 20 uA from dump, to judge the am
 | 13 | as 12 with the PMOS output at 16u, L=0.5u (applied) | step deck, tt, from 0.50 V | -130.70 fC; follower deck with out at 0.30 and 0.50 V: 3% overshoot at tt, 4 and 9% at ff_cold, 2 and 18% at ss_hot |
 | 14 | attempt 13 in the settling run | settle bench, ff_cold | 20.100 ps, model 9.95% (29.13 ps and 16.06% in the CI run of d3ab6ea) |
 | 15 | attempt 13 in the settling run | settle bench, tt | 13.164 ps, model 9.96% (26.99 ps and 16.72% in the CI run of d3ab6ea) |
+| 16 | attempt 13 in the settling run | settle bench, ss_hot | 21.528 ps, model 6.41% (15.90 ps and 13.19% in the CI run of d3ab6ea) |
 
 Attempt 1 had a bench fault. The PFD started with dn high, vcp fell 53 mV before the first reference edge and
 vctrl sat 35 mV low at the step, so its figures do not describe the loop. Attempt 2 is the bench as committed.
@@ -104,9 +105,10 @@ VCO and dividers fitted at the corner, every other block as transistors) gives t
 |---|---|---|---|---|
 | ff_cold | 20.100 | 9.95 | -9.5 ps | 1813 s, of which 637 s in the settling run |
 | tt | 13.164 | 9.96 | +4.1 ps | 1423 s, of which 400 s in the settling run |
+| ss_hot | 21.528 | 6.41 | +16.9 ps | 1669 s, of which 609 s in the settling run |
 
-The settle bench at ss_hot (15.90 ps with the earlier amplifier in the CI run of d3ab6ea) was not run to its end on
-this branch. The loop, cycles, model, jitter and coldstart benches, which all contain the pump, were not run either.
+At ss_hot the figure is worse than the 15.90 ps of the earlier amplifier in the CI run of d3ab6ea, and the error
+still stands at +16.9 ps at the end of the run. Its cause was not traced. The loop, cycles, model, jitter and coldstart benches, which all contain the pump, were not run either.
 The error of -9.5 ps at the end at ff_cold is the loop's static offset there, which was -9.1 ps with the earlier
 amplifier (doc/notes/settle-pump-code.md).
 

@@ -19,6 +19,7 @@ within 16.72, 13.19 and 16.06% at tt, ss_hot and ff_cold.
 ## Fix
 
 The pump's dump amplifier now follows the output at the steering current of the step
-(doc/notes/settle-dump-amplifier.md). With it the settle bench gives 13.164 ps at tt and 20.100 ps at ff_cold, with
-the model within 9.96 and 9.95% (this branch, same bench and run length). The bench has not been run at ss_hot with
-the new amplifier. The pump code is unchanged.
+(doc/notes/settle-dump-amplifier.md). With it the settle bench gives 13.164 ps at tt, 20.100 ps at ff_cold and
+21.528 ps at ss_hot, with the model within 9.96, 9.95 and 6.41% (this branch, same bench and run length). At ss_hot
+the error still stands at +16.9 ps at the end, against 15.90 ps over the last 50 cycles before. The pump code is
+unchanged.
