@@ -108,7 +108,9 @@ VCO and dividers fitted at the corner, every other block as transistors) gives t
 | ss_hot | 21.528 | 6.41 | +16.9 ps | 1669 s, of which 609 s in the settling run |
 
 At ss_hot the figure is worse than the 15.90 ps of the earlier amplifier in the CI run of d3ab6ea, and the error
-still stands at +16.9 ps at the end of the run. Its cause was not traced. The loop, cycles, model, jitter and coldstart benches, which all contain the pump, were not run either.
+still stands at +16.9 ps at the end of the run. The error overshoots zero about 60 cycles after the step and peaks
+near +21.5 ps, and the model follows the run within 6.41%, so the pump now delivers the charge that the model's slower
+loop at ss_hot overshoots with. This was read from the bench's cycle table and not traced further. The loop, cycles, model, jitter and coldstart benches, which all contain the pump, were not run either.
 The error of -9.5 ps at the end at ff_cold is the loop's static offset there, which was -9.1 ps with the earlier
 amplifier (doc/notes/settle-pump-code.md).
 
