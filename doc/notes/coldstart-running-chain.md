@@ -40,6 +40,14 @@ These figures come from the coldstart bench on the schematic (this branch), run 
 
 At ff_cold the figure is not met, and the holds play no part in it, because they engage at 2.6 us. As vin rises with vdd present, the pump's matching loop starts with rep swinging between 0.14 and 1.07 V while vmid and vcp climb through 0.05 to 0.33 V. For about 2 ns the drain of the amplifier's PMOS input device (xcp.xmatch.dp1, a diode-loaded node) is pulled to -0.25 V, 1.512 V below its n-well at vdd. The run took steps of 250 to 350 ps there, so the peak is resolved by about eight points only. It is probably the same loop that oscillates later in the run (doc/notes/cpump-matching-loop-oscillation.md), but that is not shown. No fix is made here, since the pump is not part of this change.
 
+## With the bandgap's new start-up
+
+On the merged blocks (the bandgap's preset start-up and the two-stage dump amplifier), the bench at ff_cold gives
+1.3753 V (signoff sim, schematic): 1.275 V at rest and 1.371 V in the window with vin first, 1.307 V at rest and
+1.375 V in the window with vdd first. The matching amplifier's input drain (xcp.xmatch.xp3, drain to bulk) now peaks
+at 1.307 V as vin rises, against 1.512 V before, and the largest stress is on the PFD's fb flip-flop in the window.
+That run took 540.8 s of simulator CPU beside seven other runs. tt and ss_hot were not rerun on the merged blocks.
+
 ## Attempts
 
 | Setting | Result |
