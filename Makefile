@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # The kit's PCells need KLayout's own Python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: test pytest signoff pending layout extraction layout-plot loop cycles noise bench logic tables flow pump-offset corners-loop corners-cycles plots clean
+.PHONY: test pytest signoff pending layout extraction layout-plot loop cycles noise bench logic tables flow pump-offset corners-loop corners-cycles crossings plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -122,6 +122,29 @@ corners-loop: $(VENV)/.installed
 # Recorded pump sweep at one corner: the feedback delay of zero net charge
 pump-offset: $(VENV)/.installed
 	PUMP_OFFSETS_PS="-10 10" signoff sim signoff/txclk.toml pump --corner $(CORNER) --samples 0
+
+# Corner crossings, outside CI: each block's shortest bench, then the cycles bench, one run at a time.
+# Their configuration sits in signoff/crossings/, out of SIGNOFF_CONFIGS. Every run goes on after a failure,
+# and the target fails at the end if any run did.
+CROSSINGS_CONFIG := signoff/crossings/txclk-crossings.toml
+CROSSINGS ?= ss_cold ff_hot_low slow_transistors_fast_passives fast_transistors_slow_passives
+CROSSING_BENCHES ?= ldo bias div2 pfd ilfd vco pump cycles
+
+crossings: $(VENV)/.installed
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    log=build/crossings/$$bench-$$corner.log; \
+	    echo "signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner, logged in $$log"; \
+	    /usr/bin/time -f "cpu_s = %U user + %S system" -a -o $$log.time \
+	      signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 \
+	      --out build/crossings/$$bench/$$corner > $$log 2>&1 || status=1; \
+	    cat $$log.time >> $$log; rm -f $$log.time; \
+	    grep -E "^row |^$$bench |cpu_s" $$log; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build .pytest_cache $(VENV)
