@@ -41,8 +41,8 @@ the end if any run did.
 | Block | Bench | Rows of the specification judged there |
 |---|---|---|
 | ldo | ldo | rail_voltage_low, rail_voltage_high, rail_phase_margin |
-| bias | bias | none; its currents, levels and start are compared with the other corners |
-| div2, cml2cmos | div2 (three div2 stages and the converter) | none; it must divide by 8 at 4 GHz and over the trim search's range |
+| bias | bias | none; its output currents, vref and ready must show a running core |
+| div2, cml2cmos | div2 (three div2 stages and the converter) | none; it must divide by 8 at 4 GHz, and up to the 4.3 GHz that the ILFD trim search counts |
 | pfd | pfd (the pump at code 3 as its load) | none; lv device stress against the 1.5 V that the project holds every sg13_lv device to |
 | ilfd | ilfd | ilfd_low, ilfd_high |
 | vco, tankcoil, outbuf | vco (the buffer and the ILFD load the tank) | range_low, range_high, band_overlap |
@@ -78,6 +78,12 @@ that of the whole run (user and system, one core, on a machine shared with other
 | ss_cold | vco | lowest frequency in the pump window | at most 11.75 GHz | 10.301 GHz | met | 681 s |
 | ss_cold | vco | highest frequency in the pump window | at least 12.25 GHz | 12.399 GHz | met | |
 | ss_cold | vco | band overlap | at least 25% | 37.99% | met | |
+| fast_transistors_slow_passives | vco | lowest frequency in the pump window | at most 11.75 GHz | 10.340 GHz | met | 562 s |
+| fast_transistors_slow_passives | vco | highest frequency in the pump window | at least 12.25 GHz | 12.462 GHz | met | |
+| fast_transistors_slow_passives | vco | band overlap | at least 25% | 40.13% | met | |
+| slow_transistors_fast_passives | vco | lowest frequency in the pump window | at most 11.75 GHz | 11.587 GHz | met | 507 s |
+| slow_transistors_fast_passives | vco | highest frequency in the pump window | at least 12.25 GHz | 13.732 GHz | met | |
+| slow_transistors_fast_passives | vco | band overlap | at least 25% | 46.29% | met | |
 | ss_cold | pump | reference spur | at most -42 dBc | no value | not met | 343 s |
 | ff_hot_low | pump | reference spur | at most -42 dBc | -82.23 dBc | met | 685 s |
 | ff_hot_low | pump | static match, window comparator trips | no row | 3.75% worst, 0.369 and 0.777 V | works | |
@@ -124,6 +130,6 @@ These runs have not been made on this branch. None of them counts as passed.
 |---|---|
 | pfd | ff_hot_low, slow_transistors_fast_passives, fast_transistors_slow_passives |
 | ilfd | every crossing |
-| vco | ff_hot_low, slow_transistors_fast_passives, fast_transistors_slow_passives |
+| vco | ff_hot_low |
 | pump | slow_transistors_fast_passives, fast_transistors_slow_passives |
 | cycles | every crossing |
