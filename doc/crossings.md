@@ -84,10 +84,20 @@ that of the whole run (user and system, one core, on a machine shared with other
 | slow_transistors_fast_passives | vco | lowest frequency in the pump window | at most 11.75 GHz | 11.587 GHz | met | 507 s |
 | slow_transistors_fast_passives | vco | highest frequency in the pump window | at least 12.25 GHz | 13.732 GHz | met | |
 | slow_transistors_fast_passives | vco | band overlap | at least 25% | 46.29% | met | |
+| ff_hot_low | vco | lowest frequency in the pump window | at most 11.75 GHz | 11.642 GHz | met | 558 s |
+| ff_hot_low | vco | highest frequency in the pump window | at least 12.25 GHz | 13.767 GHz | met | |
+| ff_hot_low | vco | band overlap | at least 25% | 37.75% | met | |
+| every crossing | vco | buffer output swing, lv device stress, largest npn13G2 Vce | no row; 1.5 V for lv devices | 0.95 to 1.29 V peak-to-peak, 1.270 to 1.349 V, 1.303 to 1.507 V | met (lv) | |
 | ss_cold | pump | reference spur | at most -42 dBc | no value | not met | 343 s |
 | ff_hot_low | pump | reference spur | at most -42 dBc | -82.23 dBc | met | 685 s |
 | ff_hot_low | pump | static match, window comparator trips | no row | 3.75% worst, 0.369 and 0.777 V | works | |
 
+
+The VCO covers the output range at every crossing, with least margin at the low end where the passives are fast
+(11.587 GHz at slow_transistors_fast_passives and 11.642 GHz at ff_hot_low against 11.75 GHz) and at the high end
+where they are slow (12.399 GHz at ss_cold and 12.462 GHz at fast_transistors_slow_passives against 12.25 GHz). Its
+largest npn13G2 collector-emitter voltage reaches 1.507 V at slow_transistors_fast_passives, within the kit's BVceo
+of 1.4 to 1.6 V, which no row judges.
 
 ## Failures
 
@@ -130,6 +140,5 @@ These runs have not been made on this branch. None of them counts as passed.
 |---|---|
 | pfd | ff_hot_low, slow_transistors_fast_passives, fast_transistors_slow_passives |
 | ilfd | every crossing |
-| vco | ff_hot_low |
 | pump | slow_transistors_fast_passives, fast_transistors_slow_passives |
 | cycles | every crossing |
