@@ -75,6 +75,8 @@ that of the whole run (user and system, one core, on a machine shared with other
 | fast_transistors_slow_passives | div2 | as above | no row | 499.96 MHz; divides at 0.2 to 5 GHz, fails at 5.5 GHz | works | 275 s |
 | ss_cold | pfd | lv device stress | at most 1.5 V | 1.367 V | met | 753 s |
 | ss_cold | pfd | reset pulse at zero offset, lock window flag | no row | 549 ps, flagged at 400 ps either way and not at 200 ps | works | |
+| ss_cold | ilfd | lowest lock frequency at the calibrated code (97, 3.988 GHz free-running) | at most 11.75 GHz | 10.767 GHz, where the search stops at 10% | met | 446 s |
+| ss_cold | ilfd | highest lock frequency at the calibrated code | at least 12.25 GHz | 13.159 GHz, where the search stops at 10% | met | |
 | ss_cold | vco | lowest frequency in the pump window | at most 11.75 GHz | 10.301 GHz | met | 681 s |
 | ss_cold | vco | highest frequency in the pump window | at least 12.25 GHz | 12.399 GHz | met | |
 | ss_cold | vco | band overlap | at least 25% | 37.99% | met | |
@@ -96,8 +98,8 @@ that of the whole run (user and system, one core, on a machine shared with other
 The VCO covers the output range at every crossing, with least margin at the low end where the passives are fast
 (11.587 GHz at slow_transistors_fast_passives and 11.642 GHz at ff_hot_low against 11.75 GHz) and at the high end
 where they are slow (12.399 GHz at ss_cold and 12.462 GHz at fast_transistors_slow_passives against 12.25 GHz). Its
-largest npn13G2 collector-emitter voltage reaches 1.507 V at slow_transistors_fast_passives, within the kit's BVceo
-of 1.4 to 1.6 V, which no row judges.
+largest npn13G2 collector-emitter voltage reaches 1.507 V at slow_transistors_fast_passives, which lies inside the
+spread of the kit's BVceo (1.4 to 1.6 V) and above its low end. No row judges it.
 
 ## Failures
 
@@ -139,6 +141,6 @@ These runs have not been made on this branch. None of them counts as passed.
 | Bench | Crossings not run |
 |---|---|
 | pfd | ff_hot_low, slow_transistors_fast_passives, fast_transistors_slow_passives |
-| ilfd | every crossing |
+| ilfd | ff_hot_low, slow_transistors_fast_passives, fast_transistors_slow_passives |
 | pump | slow_transistors_fast_passives, fast_transistors_slow_passives |
 | cycles | every crossing |
