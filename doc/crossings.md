@@ -58,7 +58,7 @@ that of the whole run (user and system, one core, on a machine shared with other
 | Crossing | Bench | Figure | Limit | Value | Met | CPU |
 |---|---|---|---|---|---|---|
 | ss_cold | ldo | rail voltage at 0 and 20 mA | 1.71 to 1.89 V | 1.8014 to 1.8071 V | met | 27 s |
-| ss_cold | ldo | regulator phase margin at 20 and 0 mA | at least 45 deg | 63.2 and 110.4 deg | met | |
+| ss_cold | ldo | regulator phase margin at 0 and 20 mA | at least 45 deg | 63.2 and 110.4 deg | met | |
 | ff_hot_low | ldo | rail voltage | 1.71 to 1.89 V | 1.7850 to 1.8243 V | met | 16 s |
 | ff_hot_low | ldo | regulator phase margin | at least 45 deg | 58.0 and 105.0 deg | met | |
 | slow_transistors_fast_passives | ldo | rail voltage | 1.71 to 1.89 V | 1.8168 to 1.8329 V | met | 16 s |
@@ -92,8 +92,7 @@ that of the whole run (user and system, one core, on a machine shared with other
 | every crossing | vco | buffer output swing, lv device stress, largest npn13G2 Vce | no row; 1.5 V for lv devices | 0.95 to 1.29 V peak-to-peak, 1.270 to 1.349 V, 1.303 to 1.507 V | met (lv) | |
 | ss_cold | pump | reference spur | at most -42 dBc | no value | not met | 343 s |
 | ff_hot_low | pump | reference spur | at most -42 dBc | -82.23 dBc | met | 685 s |
-| ff_hot_low | pump | static match, window comparator trips | no row | 3.75% worst, 0.369 and 0.777 V | works | |
-
+| ff_hot_low | pump | static match, window comparator trips | no row | 3.75% worst, 0.369 and 0.777 V against bias levels of 0.379 and 0.766 V | works | |
 
 The VCO covers the output range at every crossing, with least margin at the low end where the passives are fast
 (11.587 GHz at slow_transistors_fast_passives and 11.642 GHz at ff_hot_low against 11.75 GHz) and at the high end
