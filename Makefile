@@ -128,7 +128,7 @@ pump-offset: $(VENV)/.installed
 # and the target fails at the end if any run did.
 CROSSINGS_CONFIG := signoff/crossings/txclk-crossings.toml
 CROSSINGS ?= ss_cold ff_hot_low slow_transistors_fast_passives fast_transistors_slow_passives
-CROSSING_BENCHES ?= ldo bias div2 pfd ilfd vco pump cycles
+CROSSING_BENCHES ?= ldo bias div2 ilfd pump vco pfd cycles
 
 crossings: $(VENV)/.installed
 	@mkdir -p build/crossings

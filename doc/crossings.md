@@ -36,6 +36,11 @@ in `build/crossings/BENCH-CROSSING.log` with its CPU time, and its decks and log
 `build/crossings/BENCH/CROSSING/`. Mismatch samples are left out. The target goes on after a failed run and fails at
 the end if any run did.
 
+The block benches run cheapest first. At ss_cold they took 2561 s of CPU together (ldo 27 s, bias 13 s, div2 298 s,
+ilfd 446 s, pump 343 s, vco 681 s, pfd 753 s), where the pump bench stopped early and took 685 s in full at
+ff_hot_low. The cycles bench took 2363 s at tt in an earlier run (doc/ilfd_layout.md), so a whole set of four
+crossings needs about six hours of one core.
+
 ## Benches
 
 | Block | Bench | Rows of the specification judged there |
