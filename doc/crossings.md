@@ -84,6 +84,8 @@ that of the whole run (user and system, one core, on a machine shared with other
 | ss_cold | ilfd | highest lock frequency at the calibrated code | at least 12.25 GHz | 13.159 GHz, where the search stops at 10% | met | |
 | ff_hot_low | ilfd | lowest lock frequency at the calibrated code (34, 3.996 GHz free-running) | at most 11.75 GHz | 10.788 GHz, where the search stops at 10% | met | 487 s |
 | ff_hot_low | ilfd | highest lock frequency at the calibrated code | at least 12.25 GHz | 13.186 GHz, where the search stops at 10% | met | |
+| slow_transistors_fast_passives | ilfd | lowest lock frequency at the calibrated code (72, 4.002 GHz free-running) | at most 11.75 GHz | 10.804 GHz, where the search stops at 10% | met | 471 s |
+| slow_transistors_fast_passives | ilfd | highest lock frequency at the calibrated code | at least 12.25 GHz | 13.205 GHz, where the search stops at 10% | met | |
 | ss_cold | vco | lowest frequency in the pump window | at most 11.75 GHz | 10.301 GHz | met | 681 s |
 | ss_cold | vco | highest frequency in the pump window | at least 12.25 GHz | 12.399 GHz | met | |
 | ss_cold | vco | band overlap | at least 25% | 37.99% | met | |
@@ -147,6 +149,6 @@ These runs have not been made on this branch. None of them counts as passed.
 | Bench | Crossings not run |
 |---|---|
 | pfd | ff_hot_low, slow_transistors_fast_passives, fast_transistors_slow_passives |
-| ilfd | slow_transistors_fast_passives, fast_transistors_slow_passives |
+| ilfd | fast_transistors_slow_passives |
 | pump | slow_transistors_fast_passives, fast_transistors_slow_passives |
 | cycles | every crossing |
