@@ -145,7 +145,15 @@ neither has been through a whole CI run (pending row ci-time).
 runs one bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the jitter bench with its
 phase-noise plot, `make pump-offset CORNER=tt` the PFD and pump's offset sweep, and `make tables` the locktime bench
 at every corner, whose tables it installs in `tb/tables/` for the logic bench. Run `make tables` after any change to
-a block that the tables come from: a pytest fails until they match the blocks again.
+a block that the tables come from: a pytest fails until they match the blocks again. `make regulator` characterises
+the regulator at every corner (`doc/regulator.md`, with its rejection plot), and `make crossings` runs each block's
+shortest bench at four corner crossings, one run at a time (`doc/crossings.md`). Neither is part of CI.
+
+The benches of one build share their identical transient runs. A run is kept in `build/runs` under a digest of its
+deck, of every file the deck includes (the corner's header and the blocks' netlists) and of ngspice's start-up file,
+and a bench that needs the same deck copies it from there, or waits while another bench is running it. Each run
+folder still holds its own copy of every run, and its log names the run it was taken from. Most of what is shared is
+the calibration (the trim, band and lock searches) that every loop bench repeats at its corner.
 
 All of the Python packages that the project imports are served by the registry, so none was replaced.
 
