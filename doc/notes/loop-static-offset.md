@@ -118,3 +118,12 @@ Whether the error stays under 25 ps after 254 ns has not been run.
 The cause is the design's, not the bench's. The oscillators' start sags vdd18 by 8 mV for some 200 ns, and the VCO's
 pushing turns that into 2.4 MHz, which the loop stores on C1. A varactor bias that does not follow vdd18 (pending
 row vco-pushing) would remove most of it, and a regulator loop that answers a 1 mA load step faster would shorten it.
+
+## A run twice as long
+
+The loop bench at tt was run once with the loop run to 0.45 us after the step instead of 0.225 us (a hand-run through
+signoff sim of commit 6fa3a24 with LOOP_STOP changed, schematic, with the former single-stage dump amplifier). Up to
+0.225 us it repeats the committed bench's run (19.94 ps at most over the 50 cycles that the bench judges). The error
+then peaks at 20.87 ps between 0.255 and 0.35 us after the step and falls to 17.0 ps at 0.45 us, 0.04 ps a cycle at
+the end, so it stays under 25 ps through the whole run. The last 50 cycles of that run span 16.96 to 19.08 ps. The
+transient took 290,757 time points in 6474 s of CPU. The run was not repeated with the two-stage dump amplifier.
