@@ -323,9 +323,10 @@ in ``signoff/pending`` under the key named in the last column.
        (doc/notes/bias-start-paths.md). The coldstart bench runs the top level through a cold start with vin first
        and one with vdd first, with the logic's reset codes, and judges every sg13_lv device of the top level.
      - coldstart bench at every corner (lv_stress_v), which holds the ILFD ring and dividers balanced through each
-       start and runs them in the last 16 ns of each run: 1.2869 and 1.2236 V at tt and ss_hot (schematic, before the
-       bandgap's new start-up) and 1.3753 V at ff_cold on the merged blocks, where it gave 1.5118 V before the
-       bandgap's new start-up (doc/notes/coldstart-running-chain.md). Before the clamps it gave 2.50 V at tt. The vco bench at tt gives the same 48
+       start and runs them in the last 16 ns of each run: 1.2869, 1.2236 and 1.5118 V at tt, ss_hot and ff_cold before
+       the bandgap's new start-up (schematic). On the merged blocks (CI run of fecdb91) ff_cold gives 1.3753 V, and the
+       vdd-first runs at tt and ss_hot stop at the VCO varactor model's gate-noise branch, so rail_start_rating is on
+       the pending list (doc/notes/coldstart-running-chain.md). Before the clamps it gave 2.50 V at tt. The vco bench at tt gives the same 48
        frequencies before and after, and the bias bench at tt the same figures except at its 1.5 V output point,
        where ib_cp stands above vdd (schematic, this branch).
    * - R6
