@@ -36,44 +36,45 @@ Every figure below comes from the schematic (hand-written netlists with estimate
 parameters taken from transistor runs at the same corner, except the drawn ILFD's row, which comes from its extracted
 layout, and the flow's rows, which come from the flow's own extraction of the routed logic. The runs are the benches
 of `signoff/txclk.toml` at the corners tt, ss_hot (slow, 125 C, low supplies) and ff_cold (fast, -40 C, high
-supplies), as `make test` runs them, in the CI run of commit d3ab6ea on a clean clone (8 cores, empty HOME) unless the row says otherwise.
-After that run the model, jitter and pump benches take the VCO's gain from a 12 ns running state instead of 24 ns
-(bandwidths within 0.3% at tt, model bench, doc/notes/kvco-running-state.md), and a pump mismatch sample no longer
-runs the static match, which no row judges there; neither change has been through a whole CI run.
+supplies), as `make test` runs them, in the CI run of commit fecdb91 on a clean clone (8 cores, empty HOME) unless the
+row says otherwise. That run ended before the ilfd bench's minutes were raised from 12 to 30, so four of its runs have
+no value (the ilfd rows were met at every corner and sample in the CI run of d3ab6ea, with the same blocks apart from
+the bandgap's start-up and the pump's dump amplifier).
 
 | Row (specification limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 19.80 ps |  |  | loop bench at tt, whole transistor loop, schematic |
-| Model against the transistor loop, at most 20% | 11.72% |  |  | loop bench at tt, model from the step |
-| Settling run, lock error over the last 50 cycles, at most 25 ps | 26.99 ps (not met) | 15.90 ps | 29.13 ps (not met) | settle bench: behavioural VCO and dividers fitted at the corner, the rest as transistors |
-| Model against the settling run, at most 20% | 16.72% | 13.19% | 16.06% | settle bench |
+| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 21.59 ps |  |  | loop bench at tt, whole transistor loop, schematic |
+| Model against the transistor loop, at most 20% | 9.12% |  |  | loop bench at tt, model from the step |
+| Settling run, lock error over the last 50 cycles, at most 25 ps | 12.91 ps | 21.37 ps | 20.05 ps | settle bench: behavioural VCO and dividers fitted at the corner, the rest as transistors |
+| Model against the settling run, at most 20% | 9.96% | 6.41% | 9.95% | settle bench |
 | VCO cycles between feedback edges, within half a cycle of 24 (count error 0) | 0 | 0 | 0 | cycles bench, ten cycles after 20 in lock, schematic |
 | Pump correction of the right sign | 1 | 1 | 1 | cycles bench, schematic |
 | Power at typical, at most 60 mW | 45.9 mW |  |  | cycles bench, schematic |
 | lv device stress in lock, at most 1.5 V | 1.335 V | 1.289 V | 1.388 V | cycles bench, every sg13_lv device of the top level, schematic |
-| Clock swing into 100 fF a side, at least 500 mV | 1108 mV | 956 mV | 1207 mV | cycles bench, schematic |
+| Clock swing into 100 fF a side, at least 500 mV | 1106 mV | 956 mV | 1206 mV | cycles bench, schematic |
 | Lowest frequency of any band in the pump window, at most 11.75 GHz | 10.93 GHz | 10.27 GHz | 11.68 GHz | vco bench, schematic |
 | Highest frequency of any band in the pump window, at least 12.25 GHz | 13.08 GHz | 12.33 GHz | 13.84 GHz | vco bench, schematic |
 | Band overlap, at least 25% | 43.2% | 38.2% | 43.1% | vco bench, schematic |
-| ILFD lock at its calibrated code, low edge at most 11.75 GHz | 10.82 GHz | 10.77 GHz | 10.81 GHz | ilfd bench, schematic; the search stops at 10% either way |
-| ILFD lock at its calibrated code, high edge at least 12.25 GHz | 13.23 GHz | 13.17 GHz | 13.21 GHz | ilfd bench, schematic |
-| ILFD lock, 4 mismatch samples, low edge | 10.82 to 10.85 GHz |  |  | ilfd bench at tt, schematic |
-| ILFD lock, 4 mismatch samples, high edge | 13.23 to 13.26 GHz |  |  | ilfd bench at tt, schematic |
+| ILFD lock at its calibrated code, low edge at most 11.75 GHz | 10.82 GHz | 10.77 GHz | no value: not finished in the bench's 12 minutes | ilfd bench, schematic; the search stops at 10% either way |
+| ILFD lock at its calibrated code, high edge at least 12.25 GHz | 13.23 GHz | 13.17 GHz | no value: as above | ilfd bench, schematic |
+| ILFD lock, 4 mismatch samples, low edge | 10.78 GHz in sample 4; samples 1 to 3 not finished in 12 minutes |  |  | ilfd bench at tt, schematic |
+| ILFD lock, 4 mismatch samples, high edge | 13.18 GHz in sample 4; samples 1 to 3 as above |  |  | ilfd bench at tt, schematic |
 | Drawn ILFD, least reach of its lock range beyond 11.75 and 12.25 GHz, at least 0% | 7.47% | 7.69% | 7.49% | ilfd bench of signoff/ilfd.toml on the extracted layout; the search stops at 10% either way, so each is a lower bound |
-| Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 3.15 to 3.72 MHz | 4.05 to 4.55 MHz | 3.59 to 3.87 MHz | model bench: model with the table's Icp, the running-state Kvco and the corner's filter from transistor runs |
-| Phase margin, at least 55 deg | 69.6 to 71.3 deg | 64.1 to 65.9 deg | 71.3 to 72.0 deg | model bench, as above |
-| Random jitter, 10 kHz to 100 MHz, at most 1.5 ps rms (stretch 1.0) | 0.563 ps | 0.657 ps | 0.330 ps | jitter bench: estimate from impulse sensitivities and .noise of each device, reference taken as noiseless |
-| Supply-induced jitter, 50 mV at 10 MHz on vin, at most 1.0 ps peak (stretch 0.5) | 0.015 ps | 0.010 ps | 0.047 ps | jitter bench: regulator rejection, VCO and buffer pushing runs, model error transfer |
-| Lock time from cold start, at most 20 us | 25.1 us (not met) | 31.9 us (not met) | 23.1 us (not met) | locktime bench: regulator cold start on transistors, then the logic around the model on tables from its own runs |
-| Reference spur, at most -42 dBc | -83.5 dBc | -85.5 dBc | -80.0 dBc | pump bench: ripple on vctrl with real edges in phase, running-state Kvco, schematic |
-| Reference spur, 8 mismatch samples | -85.82 to -82.19 dBc in 7 samples; sample 5 gave no value because its window-comparator sweep failed its first point, and with that sweep left out of samples (commit after d3ab6ea) it gives -83.47 dBc (hand-run of the sample's deck) |  |  | pump bench at tt, schematic, the calibrated pump code alone in each sample |
-| Regulator output, 1.71 to 1.89 V at 0 and 20 mA | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
-| Regulator phase margin, at least 45 deg, at 0 and 20 mA | 60.4 and 105.0 deg | 57.9 and 111.7 deg | 62.1 and 103.2 deg | ldo bench, schematic |
-| lv device stress in a cold start, vin first and vdd first, at most 1.5 V | no value: 1.200 V with vin first, then the vdd-first run passed its minutes | no value: the bench printed 1.204 V and passed its minutes | no value: 1.283 V with vin first, then the vdd-first run passed its minutes | coldstart bench, every sg13_lv device of the top level, schematic (signoff/pending) |
+| Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 3.07 to 3.66 MHz | 4.05 to 4.55 MHz | 3.57 to 3.84 MHz | model bench: model with the table's Icp, the running-state Kvco and the corner's filter from transistor runs |
+| Phase margin, at least 55 deg | 69.8 to 71.5 deg | 64.1 to 65.9 deg | 71.4 to 72.0 deg | model bench, as above |
+| Random jitter, 10 kHz to 100 MHz, at most 1.5 ps rms (stretch 1.0) | 0.570 ps | 0.658 ps | 0.333 ps | jitter bench: estimate from impulse sensitivities and .noise of each device, reference taken as noiseless |
+| Supply-induced jitter, 50 mV at 10 MHz on vin, at most 1.0 ps peak (stretch 0.5) | 0.014 ps | 0.010 ps | 0.050 ps | jitter bench: regulator rejection, VCO and buffer pushing runs, model error transfer |
+| Lock time from cold start, at most 20 us | 19.1 us | 20.2 us (not met) | 14.3 us | locktime bench: regulator cold start on transistors, then the logic around the model on tables from its own runs |
+| Reference spur, at most -42 dBc | -83.6 dBc | -85.5 dBc | -80.0 dBc | pump bench: ripple on vctrl with real edges in phase, running-state Kvco, schematic |
+| Reference spur, 8 mismatch samples | -84.7 to -81.5 dBc |  |  | pump bench at tt, schematic |
+| Regulator output, at least 1.71 V at 0 and 20 mA | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
+| Regulator output, at most 1.89 V | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
+| Regulator phase margin, at least 45 deg | 60.4 to 104.9 deg | 57.9 to 111.7 deg | 62.1 to 103.2 deg | ldo bench, schematic |
+| lv device stress in a cold start, vin first and vdd first, at most 1.5 V | no value: 1.303 V with vin first, then the vdd-first run stopped at 1.83 us at the varactor model's gate-noise branch | no value: 1.217 V with vin first, the vdd-first run stopped at 10.37 us in the same way | 1.375 V | coldstart bench, every sg13_lv device of the top level, schematic |
 | Logic bench, no failed case | 0 failed |  |  | logic bench: cocotb on Icarus around the loop model (no corner) |
 | Reset test, no unknown output | 0 unknown |  |  | logic bench: Icarus reset test (no corner) |
-| Stock flow, no negative setup slack at slow and fast with a 5% derate | 0.2615 ns |  |  | flow bench: the stock flow on ihp-sg13g2, its RC extraction of the routed logic, both Liberty corners (no corner) |
-| Stock flow, no negative hold slack | 0.1035 ns |  |  | flow bench, as above |
+| Stock flow, no negative setup slack at slow and fast with a 5% derate | 0.2898 ns |  |  | flow bench: the stock flow on ihp-sg13g2, its RC extraction of the routed logic, both Liberty corners (no corner) |
+| Stock flow, no negative hold slack | 0.1024 ns |  |  | flow bench, as above |
 | Stock flow, routed with no violation | 0 |  |  | flow bench, as above |
 
 The loop bench at tt runs the calibration, a 60 ns run of the oscillators with their rail held that gives their
@@ -81,9 +82,11 @@ running state, a 10 ns run of the whole deck that places the reference on its ow
 14 reference cycles closed on the calibrated vctrl, a 200 ps reference step, and 0.225 us after it, of which the last
 50 cycles are judged. Its start is set by initial conditions only, and no source other than the supplies and the
 reference acts after the first nanosecond. The model compared with it takes the same Kvco and Icp as the model bench.
-In the CI run of d3ab6ea its transient took 154,401 time points in 4056 s of CPU (26 ms a point with the KLU
-solver, beside the other benches), and the whole bench 85 minutes. The last 50 cycles span -18.4 to +19.8 ps, and the
-error still rises by 0.15 ps a cycle at the end (pending row loop-run-length). Its lock transient is `doc/lock_tt.png`, from that run. The attempts and what remains are in
+In the CI run of fecdb91 its transient took 154,397 time points in 4014 s of CPU (26 ms a point with the KLU
+solver, beside the other benches), and the whole bench 83 minutes. The last 50 cycles span -3.79 to +21.59 ps and the
+error falls by 0.05 ps in the last cycle. A hand-run of the same bench to 0.45 us after the step, with the former
+single-stage dump amplifier, peaks at 20.87 ps and ends at 17.0 ps (pending row loop-run-length). Its lock transient is
+`doc/lock_tt.png`, from the CI run of fecdb91. The attempts and what remains are in
 `doc/notes/loop-static-offset.md`.
 
 The ten-cycle bench counts VCO cycles between consecutive feedback edges, unrounded, after 20 reference cycles in
@@ -132,14 +135,18 @@ make test
 
 `make test` runs pytest on the measurement code, the model, the logic's tables and the bench scripts, then
 `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. txclk's configuration runs on all
-cores but one, and the ILFD's on the last one beside it. The CI run of d3ab6ea on a clean clone took 121 minutes, over
-the 80-minute aim and past CI's 120-minute limit, and ended SIGNOFF FAIL for txclk on the pump's sample 5 and on the
-logic fault, whose faulted bench passed its 2 minutes (both mended after it): the whole-loop bench took 85 minutes
-beside the other benches, the spec stage ended after 96 minutes, and the fault stage took over 20 minutes more,
-because signoff gives each of the three faults two of txclk's seven workers, so the vco and model benches of the
-band and filter faults run their three corners in two rounds. Its summed CPU time was not printed before this was
-written. The vco bench now runs with KLU and the gain benches with a 12 ns running state, which shorten both stages;
-neither has been through a whole CI run (pending row ci-time).
+cores but one, and the ILFD's on the last one beside it. The CI run of fecdb91 on a clean clone took 110 minutes
+(6590 s), under CI's 120-minute limit and 30 minutes over the 80-minute aim, and ended SIGNOFF FAIL for txclk
+(exit 2) and SIGNOFF PASS for the ILFD's configuration. txclk failed on errors only: four ilfd runs did not finish in
+the bench's 12 minutes beside seven other runs, and the cold-start bench's vdd-first runs at tt and ss_hot stopped at
+the varactor model's gate-noise branch. After it the ilfd and vco benches got 30 minutes and the pump bench 25, and
+rail_start_rating went back on the pending list; neither change has been through a whole CI run. The spec stage took
+85 minutes, bound by the whole-loop bench (83 minutes beside the other benches, its transient 4014 s of CPU), and the
+fault stage 24 minutes, because signoff gives each of the three faults two of txclk's seven workers, so the vco and
+model benches of the band and filter faults run their three corners in two rounds. The benches' shared runs cut the
+model bench from 13 to 9 minutes and the jitter bench from 15 to 9 minutes a corner. The summed CPU time was not
+printed, because .ci/run stopped at make's failure before its print; it now prints it whether make passes or not
+(pending row ci-time).
 
 `make layout` draws the ILFD, `make flow` runs the logic through the stock flow, `make bench BENCH=vco CORNER=ss_hot`
 runs one bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the jitter bench with its
