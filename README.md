@@ -38,8 +38,8 @@ layout, and the flow's rows, which come from the flow's own extraction of the ro
 of `signoff/txclk.toml` at the corners tt, ss_hot (slow, 125 C, low supplies) and ff_cold (fast, -40 C, high
 supplies), as `make test` runs them, in the CI run of commit fecdb91 on a clean clone (8 cores, empty HOME) unless the
 row says otherwise. That run ended before the ilfd bench's minutes were raised from 12 to 30, so four of its runs have
-no value (the ilfd rows were met at every corner and sample in the CI run of d3ab6ea, with the same blocks apart from
-the bandgap's start-up and the pump's dump amplifier).
+no value there. Those four come from `signoff sim` of the ilfd bench at ff_cold and at tt with its samples on commit
+a815cff, six runs at once.
 
 | Row (specification limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
@@ -55,10 +55,10 @@ the bandgap's start-up and the pump's dump amplifier).
 | Lowest frequency of any band in the pump window, at most 11.75 GHz | 10.93 GHz | 10.27 GHz | 11.68 GHz | vco bench, schematic |
 | Highest frequency of any band in the pump window, at least 12.25 GHz | 13.08 GHz | 12.33 GHz | 13.84 GHz | vco bench, schematic |
 | Band overlap, at least 25% | 43.2% | 38.2% | 43.1% | vco bench, schematic |
-| ILFD lock at its calibrated code, low edge at most 11.75 GHz | 10.82 GHz | 10.77 GHz | no value: not finished in the bench's 12 minutes | ilfd bench, schematic; the search stops at 10% either way |
-| ILFD lock at its calibrated code, high edge at least 12.25 GHz | 13.23 GHz | 13.17 GHz | no value: as above | ilfd bench, schematic |
-| ILFD lock, 4 mismatch samples, low edge | 10.78 GHz in sample 4; samples 1 to 3 not finished in 12 minutes |  |  | ilfd bench at tt, schematic |
-| ILFD lock, 4 mismatch samples, high edge | 13.18 GHz in sample 4; samples 1 to 3 as above |  |  | ilfd bench at tt, schematic |
+| ILFD lock at its calibrated code, low edge at most 11.75 GHz | 10.82 GHz | 10.77 GHz | 10.81 GHz (signoff sim of a815cff; in CI not finished in the bench's former 12 minutes) | ilfd bench, schematic; the search stops at 10% either way |
+| ILFD lock at its calibrated code, high edge at least 12.25 GHz | 13.23 GHz | 13.17 GHz | 13.21 GHz (as above) | ilfd bench, schematic |
+| ILFD lock, 4 mismatch samples, low edge | 10.78 to 10.86 GHz (signoff sim of a815cff; in CI samples 1 to 3 did not finish in 12 minutes) |  |  | ilfd bench at tt, schematic |
+| ILFD lock, 4 mismatch samples, high edge | 13.18 to 13.27 GHz (as above) |  |  | ilfd bench at tt, schematic |
 | Drawn ILFD, least reach of its lock range beyond 11.75 and 12.25 GHz, at least 0% | 7.47% | 7.69% | 7.49% | ilfd bench of signoff/ilfd.toml on the extracted layout; the search stops at 10% either way, so each is a lower bound |
 | Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 3.07 to 3.66 MHz | 4.05 to 4.55 MHz | 3.57 to 3.84 MHz | model bench: model with the table's Icp, the running-state Kvco and the corner's filter from transistor runs |
 | Phase margin, at least 55 deg | 69.8 to 71.5 deg | 64.1 to 65.9 deg | 71.4 to 72.0 deg | model bench, as above |
