@@ -152,8 +152,9 @@ in ``signoff/pending`` under the key named in the last column.
        eight codes further out, and the side that locks gives the direction.
      - Logic bench: cases first_probe_unlocked and first_probe_narrow. The lock test's second code is now the
        nearest fine trial that counted 4 to 12 counts from target on the VCO's side, taken from the ring's own counts,
-       so with the plan's 4.5% lock range the side probes read locked and first_probe_narrow passes (logic bench,
-       schematic tables of the merged blocks, doc/notes/logic-lock-test-step.md).
+       so with the plan's 4.5% lock range the side probes read locked and the loop locks (logic bench,
+       schematic tables of the merged blocks, doc/notes/logic-lock-test-step.md). Both cases end with the trim 1.15%
+       low, outside the bench's 0.75% check, and stand as listed misses (pending row logic-trim-accuracy).
    * - S4
      - Codes calibrated at -40 C are not shown to hold lock at 125 C. The ring's drift over 165 C can exceed the lock
        range, and the restart interrupts the transmit clock for over 10 us.

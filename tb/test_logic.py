@@ -154,13 +154,12 @@ async def run_case(dut, case):
         passed = bool(seen & FLAG_FAIL) and lock_at is None
         if lock_at is not None:
             notes.append("lock was asserted")
-    # A locked case must end with the ring within 1.5 counts of the 400 ns fine window (1.5%) of eight times the
-    # reference
+    # A locked case must end with the ring within 0.75% of eight times the reference
     if case.expect == "lock" and trim_at_lock is not None:
         ring = options.ring_scale * analog.tables.ring[trim_at_lock]
         offset = ring / (8 * options.fref) - 1
         notes.append(f"trim {trim_at_lock} at {offset * 100:+.2f}%")
-        if abs(offset) > 0.015:
+        if abs(offset) > 0.0075:
             passed = False
     if "trim_top" in case.checks and trim_at_lock not in (126, 127):
         passed = False

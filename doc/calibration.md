@@ -252,21 +252,23 @@ the blocks as committed, model around the logic, tables from the schematic). The
 | between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 9.883 |
 | target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.584 |
 | drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 10.904 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 10.081 |
-| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | pass | 10.066 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | listed miss: locks with the trim 1.15% low | 10.073 |
+| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss: locks with the trim 1.15% low | 10.066 |
 | dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 7.687 |
 | dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | listed miss | none |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
 
-Every locked case must end with the ring within 1.5 counts of the 400 ns window (1.5%) of eight times the reference
-and hold lock for 2 us or more.
+Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more.
+The 400 ns fine windows count in 1% steps, so first_probe_unlocked and first_probe_narrow lock with the trim 1.15%
+below target and stand as listed misses (pending row logic-trim-accuracy); the check is the one the bench had with
+the 800 ns windows and is not widened to the new step.
 A failing case must set the fail flag (or no_fb) without ever asserting lock. The highest ring frequency that the
 trim search visits is 4.239 GHz at ff_cold (divider limit 6.0 GHz). At ss_hot the coarse search counts code 96,
 which runs at 4.351 GHz there (a run code of the ss_hot table), above the dividers' 4.3 GHz. In dividers_ss_hot the
 search then reaches 6.064 GHz (code 127), ends with trim_end on each attempt and sets fail after three restarts, so
-the case fails (doc/notes/logic-divider-limit-ss-hot.md). It stands as a listed miss (tb/misses.txt), which the bench
-prints and does not count, so failed_tests is 0.
+the case fails (doc/notes/logic-divider-limit-ss-hot.md). It stands as a listed miss (tb/misses.txt) with the two
+above, which the bench prints and does not count, so failed_tests is 0.
 
 The reset test drives every input with X, and then with values from a fixed seed, during and after reset, and counts
 the outputs that hold an X or a Z (unknown_outputs = 0). It first checks that it sees the unknown outputs before any
