@@ -13,7 +13,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 # The kit's PCells need KLayout's own Python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-.PHONY: test pytest signoff pending layout extraction layout-plot loop cycles noise bench logic tables flow pump-offset corners-loop corners-cycles regulator crossings plots clean
+.PHONY: test pytest signoff pending layout extraction layout-plot loop cycles noise bench logic tables flow pump-offset pump-codes corners-loop corners-cycles regulator crossings plots clean
 
 # Build the Python environment from requirements.txt
 $(VENV)/.installed: requirements.txt
@@ -122,6 +122,10 @@ corners-loop: $(VENV)/.installed
 # Recorded pump sweep at one corner: the feedback delay of zero net charge
 pump-offset: $(VENV)/.installed
 	PUMP_OFFSETS_PS="-10 10" signoff sim signoff/txclk.toml pump --corner $(CORNER) --samples 0
+
+# Recorded pump sweep at one corner: net charge and ripple at codes 0, 3 and 7 beside the calibrated one
+pump-codes: $(VENV)/.installed
+	PUMP_CODES=1 signoff sim signoff/txclk.toml pump --corner $(CORNER) --samples 0
 
 # Regulator characterisation at every corner, one corner at a time, and its rejection plot. No row uses the
 # bench, so signoff run leaves it out.

@@ -250,9 +250,9 @@ def main():
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
         print(f"icp_code = {icp}")
 
-        # Net charge at each code, and the ripple at the calibrated one. A mismatch sample runs the calibrated
-        # code alone, since only its spur is judged there.
-        every_code = not offsets and not sample
+        # Net charge and ripple at the calibrated code, and at every code of the recorded sweep when PUMP_CODES is
+        # set (make pump-codes). No row judges the other codes, so signoff's runs leave them out.
+        every_code = os.environ.get("PUMP_CODES", "") not in ("", "0") and not offsets and not sample
         ripple, charges = {}, {}
         for code in sorted({*CODES, icp}) if every_code else [icp]:
             charges[code], ripple[code], _ = pump_run(corner, band, code, vtune)
