@@ -79,9 +79,17 @@ in lock.
 
 ## Run time
 
-A run takes 9 VCO runs of 2.5 ns (four for the band search, five held) and three pump transients of 42 ns, about 225
-to 295 s of simulator CPU and 4 to 5 minutes on a loaded machine. Sample 8 needs a fourth pump transient, because its
-gain asks for code 1, and took 327 s of CPU, over the 5 minutes aimed at.
+The runs that signoff makes run the pump transient at the calibrated code alone, since no row judges the other
+codes. Each corner still runs the static currents (worst_match_pct), the band search, the 12 ns running-state run
+and the lock search in that state. A mismatch sample runs the same without the static currents. You can run the
+sweep at codes 0, 3 and 7 (qnet_fc_codeN, ripple_uv_codeN and net_charge_fc) with `make pump-codes CORNER=tt`, and
+the figures above for codes other than the calibrated one come from such sweeps.
+
+With the calibrated code alone, `signoff sim signoff/txclk.toml pump --corner tt --samples 0 -j 1` on this branch
+(schematic) took 388 s of CPU: 10 s for the static currents, 90 s for four band runs, 108 s for the running state,
+90 s for three lock probes and 87 s for the pump transient at code 2. It gave band 6, vctrl 0.4983 V, Kvco
+549.6 MHz/V, a ripple of 120.7 uV and ref_spur_dbc -83.57, against -83.6 dBc in the CI run of fecdb91. The other
+corners and the mismatch samples have not been run since the change.
 
 ## Other lock points
 
