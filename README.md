@@ -104,9 +104,13 @@ at tt within their rows, but the vco bench needs a finer first step and about 15
 not run on it, so txclk's benches keep the schematic until CI's time allows (pending row extracted-loop).
 
 Four faults are planted by signoff in copies of the project: the loop filter's R1 drawn at a quarter of its length
-(caught by phase_margin), the VCO's largest band capacitor drawn at the size of the next (band_overlap), the
-logic's trim comparison reversed (logic_bench), and in the drawn ILFD an injection capacitor's tab that stops short
-of its load gates (caught by LVS in signoff/ilfd.toml). The patches are in `tests/faults/`.
+(caught by phase_margin), the regulator's zero capacitor drawn at a quarter of its area (rail_phase_margin, which
+falls to about 30 degrees at no load in the ldo bench), the logic's trim comparison reversed (logic_bench), and in
+the drawn ILFD an injection capacitor's tab that stops short of its load gates (caught by LVS in signoff/ilfd.toml).
+The patches are in `tests/faults/`. The circuit faults are aimed at short benches, because signoff reruns each
+fault's bench at every corner after the spec stage. An earlier fault, the VCO's largest band capacitor drawn at the
+size of the next, was caught by band_overlap in the CI run of fecdb91, but its vco bench takes 10 to 16 minutes a
+corner and held the fault stage near 24 minutes, so it is no longer planted.
 
 The loop's own model is in `model/` and is described in `doc/model.md`, with the jitter estimate. The calibration
 logic, its registers, its tables and its bench are in `doc/calibration.md`, and the design review with its cases in
