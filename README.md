@@ -150,7 +150,12 @@ fault stage 24 minutes, because signoff gives each of the three faults two of tx
 model benches of the band and filter faults run their three corners in two rounds. The benches' shared runs cut the
 model bench from 13 to 9 minutes and the jitter bench from 15 to 9 minutes a corner. The summed CPU time was not
 printed, because .ci/run stopped at make's failure before its print; it now prints it whether make passes or not
-(pending row ci-time).
+(pending row ci-time). The next landing's CI, on 25debaf with those longer minutes, did not finish within CI's
+120 minutes. Since then the band fault has given way to a regulator fault that the ldo bench catches in seconds at
+every corner (phase margin about 30 degrees at no load, hand-run of the patched copy), and the pump bench runs the
+calibrated code alone (388 s of CPU at tt alone, ref_spur -83.57 dBc as before), with the sweep over codes 0, 3 and
+7 in `make pump-codes`. A whole CI run on e8b4196 was started but had not ended when this was written, so its time
+and summed CPU are not known here.
 
 `make layout` draws the ILFD, `make flow` runs the logic through the stock flow, `make bench BENCH=vco CORNER=ss_hot`
 runs one bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the jitter bench with its

@@ -76,7 +76,7 @@ capacitance. In a deck, signoff renames a probe of an inner node to the extracti
 (v(xdut.xs1.gate_p) becomes v(xdut.xs1_gate_p)). The scripts probe only the ring nodes, which keep their names.
 
 The entry is not in `signoff/txclk.toml` yet, because the extraction lengthens the benches on CI's critical path: the
-vco bench, which the band fault reruns after the spec stage, needs a 1 fs first step and about 15 minutes at tt
+vco bench needs a 1 fs first step and about 15 minutes at tt
 (doc/notes/ilfd-layout-vco-bench.md), and the whole-loop bench has not been run on it (pending row extracted-loop).
 
 ## Results
