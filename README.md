@@ -154,8 +154,11 @@ printed, because .ci/run stopped at make's failure before its print; it now prin
 120 minutes. Since then the band fault has given way to a regulator fault that the ldo bench catches in seconds at
 every corner (phase margin about 30 degrees at no load, hand-run of the patched copy), and the pump bench runs the
 calibrated code alone (388 s of CPU at tt alone, ref_spur -83.57 dBc as before), with the sweep over codes 0, 3 and
-7 in `make pump-codes`. A whole CI run on e8b4196 was started but had not ended when this was written, so its time
-and summed CPU are not known here.
+7 in `make pump-codes`. The CI run of e8b4196 on a clean clone (HOME empty, 8 cores) took 92 minutes (5520 s), with
+485 minutes of summed user CPU and 2.5 of system CPU, and ended SIGNOFF OPEN for txclk (exit 0; open only on the
+pending rows lock_time and rail_start_rating) and SIGNOFF PASS for the ILFD's configuration. Its spec stage took
+71 minutes (4287 s) and its fault stage 20 (1174 s, 3 of 3 caught), now bound by the filter fault's model bench,
+which shares no calibration run with the clean tree. That is 12 minutes over the 80-minute aim (pending row ci-time).
 
 `make layout` draws the ILFD, `make flow` runs the logic through the stock flow, `make bench BENCH=vco CORNER=ss_hot`
 runs one bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the jitter bench with its
