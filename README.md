@@ -110,7 +110,7 @@ the drawn ILFD an injection capacitor's tab that stops short of its load gates (
 The patches are in `tests/faults/`. The circuit faults are aimed at short benches, because signoff reruns each
 fault's bench at every corner after the spec stage. An earlier fault, the VCO's largest band capacitor drawn at the
 size of the next, was caught by band_overlap in the CI run of fecdb91, but its vco bench takes 10 to 16 minutes a
-corner and held the fault stage near 24 minutes, so it is no longer planted.
+corner and the fault stage that ran it took 24 minutes, so it is no longer planted.
 
 The loop's own model is in `model/` and is described in `doc/model.md`, with the jitter estimate. The calibration
 logic, its registers, its tables and its bench are in `doc/calibration.md`, and the design review with its cases in
@@ -152,8 +152,9 @@ model bench from 13 to 9 minutes and the jitter bench from 15 to 9 minutes a cor
 printed, because .ci/run stopped at make's failure before its print; it now prints it whether make passes or not
 (pending row ci-time). The next landing's CI, on 25debaf with those longer minutes, did not finish within CI's
 120 minutes. Since then the band fault has given way to a regulator fault that the ldo bench catches in seconds at
-every corner (phase margin about 30 degrees at no load, hand-run of the patched copy), and the pump bench runs the
-calibrated code alone (388 s of CPU at tt alone, ref_spur -83.57 dBc as before), with the sweep over codes 0, 3 and
+every corner (phase margin about 30 degrees at no load, ldo bench on a patched copy, schematic), and the pump bench runs the
+calibrated code alone (pump bench at tt, schematic, run alone before the merge: 388 s of CPU, ref_spur -83.57 dBc as in the CI run
+of fecdb91), with the sweep over codes 0, 3 and
 7 in `make pump-codes`. The CI run of e8b4196 on a clean clone (HOME empty, 8 cores) took 92 minutes (5520 s), with
 485 minutes of summed user CPU and 2.5 of system CPU, and ended SIGNOFF OPEN for txclk (exit 0; open only on the
 pending rows lock_time and rail_start_rating) and SIGNOFF PASS for the ILFD's configuration. Its spec stage took

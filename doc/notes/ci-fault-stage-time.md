@@ -8,17 +8,17 @@ The CI run of fecdb91 took 110 minutes on 8 cores. 85 of them were the spec stag
 
 signoff runs the faults after the spec stage. It gives each fault an equal share of the configuration's workers: two of seven for three faults. Each fault reruns its row's bench at every corner, so a bench of three corners runs in two rounds.
 
-| Fault | Bench | CPU a corner (fecdb91) |
+| Fault | Bench | Time a corner in the spec stage of fecdb91 |
 |---|---|---|
-| VCO band capacitor bit 3 drawn as bit 2 | vco | 10 to 16 min |
-| Loop filter R1 at a quarter | model, whose calibration runs all contain the filter | 6 to 8 min, and no run is shared with the clean tree |
+| VCO band capacitor bit 3 drawn as bit 2 | vco | 10 to 16 min from the run folder's first to last file |
+| Loop filter R1 at a quarter | model, whose calibration runs all contain the filter | 6 to 8 min of its own CPU, and no run is shared with the clean tree |
 | Trim comparison reversed | logic | under 1 min |
 
-The band fault alone set about 25 minutes.
+Which fault ended last in the 24-minute fault stage was not recorded. In the CI run of e8b4196, without the band fault, the fault stage still took 20 minutes (1174 s), so the filter fault's model bench sets most of it.
 
 ## Fix
 
-The band fault is no longer planted. In its place is a regulator slip: the zero capacitor drawn at half its side. It is caught by rail_phase_margin in the ldo bench, which runs in seconds. Hand-runs of the patched copy gave 30.6, 29.5 and 31.5 degrees at no load at tt, ss_hot and ff_cold, against the 45-degree limit.
+The band fault is no longer planted. In its place is a regulator slip: the zero capacitor drawn at half its side. It is caught by rail_phase_margin in the ldo bench, which runs in seconds. Hand-runs of the ldo bench on a patched copy (schematic, on 25debaf) gave 30.6, 29.5 and 31.5 degrees at no load at tt, ss_hot and ff_cold, against the 45-degree limit.
 
 Two other slips were tried in the same runs. The output capacitor at a tenth of its area raised the margin to 76 to 127 degrees, so it is no fault for this row. The zero resistor at a tenth of its length gave 18 to 20 degrees.
 
