@@ -77,25 +77,113 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def deck_digest(deck_text):
-    """A digest of everything that an ngspice run reads: the deck with its included files, and the kit's model files."""
-    digest = hashlib.sha256()
-    for line in deck_text.splitlines():
-        # Comments and blank lines change no run, and the netlist's first comment names the bench
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        words = line.split()
-        source = Path(words[1]) if len(words) >= 2 and words[0].lower() in (".include", ".lib") else None
+def netlist_lines(text, folder, models):
+    """The lines of a netlist with continuations joined, comments dropped and every included netlist in place.
 
-        # Take the project's own files by their text, wherever the bench's folder is, and the kit's by name and date
-        if source is not None and source.suffix in (".spice", ".sp") and source.is_file():
-            digest.update(f"{words[0]} {' '.join(words[2:])}\n".encode())
-            digest.update(deck_digest(source.read_text()).encode())
-        elif source is not None and source.is_file():
-            stat = source.stat()
-            digest.update(f"{line}:{stat.st_size}:{stat.st_mtime_ns}\n".encode())
+    The project's files and the kit's .spice files are read as text, wherever the bench's folder is. Any other
+    included file is a model file of the kit, which is taken by its line, size and date and listed in models."""
+    lines = []
+    for line in text.splitlines():
+        line = re.split(r"\s[$;]", line)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise SimulationError(f"a netlist in {folder} opens with a continuation line")
+            lines[-1] += " " + line[1:].strip()
         else:
-            digest.update(line.encode() + b"\n")
+            lines.append(line)
+
+    expanded = []
+    for line in lines:
+        words = line.split()
+        if words[0].lower() not in (".include", ".inc", ".lib") or len(words) < 2:
+            expanded.append(line)
+            continue
+        source = folder / words[1].strip("'\"")
+        if not source.is_file():
+            raise SimulationError(f"{source} is included but does not exist")
+        if source.suffix in (".spice", ".sp"):
+            expanded.append(" ".join([words[0], *words[2:]]))
+            expanded += netlist_lines(source.read_text(), source.parent, models)
+        else:
+            stat = source.stat()
+            models.append(f"{line}:{stat.st_size}:{stat.st_mtime_ns}")
+            expanded.append(models[-1])
+    return expanded
+
+
+def split_subcircuits(lines):
+    """The lines outside any subcircuit, and every definition of each subcircuit by its lower-case name.
+
+    A nested definition also stays in the text of the one around it."""
+    outside, definitions, open_definitions = [], {}, []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise SimulationError(f"a subcircuit has no name: {line}")
+            open_definitions.append((words[1].lower(), [line]))
+        elif keyword == ".ends":
+            if not open_definitions:
+                raise SimulationError(f"{line} closes no subcircuit")
+            name, body = open_definitions.pop()
+            body.append(line)
+            definitions.setdefault(name, []).append(body)
+            if open_definitions:
+                open_definitions[-1][1].extend(body)
+        elif open_definitions:
+            open_definitions[-1][1].append(line)
+        else:
+            outside.append(line)
+    if open_definitions:
+        raise SimulationError(f"subcircuit {open_definitions[-1][0]} has no .ends")
+    return outside, definitions
+
+
+def instantiated(line):
+    """The lower-case name of the subcircuit that an X line instantiates: its last word that is no parameter."""
+    line = re.split(r"(?i)\sparams:", re.sub(r"\{[^}]*\}", "{}", line))[0]
+    words = [word for word in re.sub(r"\s*=\s*", "=", line).split()[1:] if "=" not in word]
+    if not words:
+        raise SimulationError(f"an instance names no subcircuit: {line}")
+    return words[-1].lower()
+
+
+def deck_digest(deck_text, folder="."):
+    """A digest of what an ngspice run of the deck can reach.
+
+    It covers the deck's lines outside any subcircuit, with those of its included files, every subcircuit that
+    its instances reach through others, and the kit's model files by name, size and date. A subcircuit that the
+    deck does not reach changes nothing, so a change to one block leaves the runs of decks without it shared."""
+    models = []
+    outside, definitions = split_subcircuits(netlist_lines(deck_text, Path(folder), models))
+
+    # Follow the instances from the deck's own lines down
+    reached, unknown = set(), set()
+    waiting = [instantiated(line) for line in outside if line[0] in "xX"]
+    while waiting:
+        name = waiting.pop()
+        if name in reached or name in unknown:
+            continue
+        if name not in definitions:
+            unknown.add(name)
+            continue
+        reached.add(name)
+        for body in definitions[name]:
+            waiting += [instantiated(line) for line in body[1:-1] if line[0] in "xX"]
+
+    # Leave a subcircuit that no text defines to the kit's model files, which must then be included
+    if unknown and not models:
+        raise SimulationError(f"no netlist or model file defines {', '.join(sorted(unknown))}")
+
+    digest = hashlib.sha256()
+    for line in outside:
+        digest.update(line.encode() + b"\n")
+    for name in sorted(reached):
+        for body in definitions[name]:
+            digest.update("\n".join(body).encode() + b"\n")
     return digest.hexdigest()
 
 
@@ -118,8 +206,8 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu
     """Run one deck at the corner in the run folder and return its saved vectors and CPU seconds.
 
     Another bench of the same build may already have run exactly the same deck (the calibration searches repeat
-    at every bench of a corner). The run is then taken from build/runs, keyed by a digest of the deck, every file
-    it includes and the kit's model files, and the run log says so. A bench that needs a deck that another bench
+    at every bench of a corner). The run is then taken from build/runs, keyed by a digest of the deck, the
+    subcircuits that it reaches and the kit's model files, and the run log says so. A bench that needs a deck that another bench
     is running waits for it rather than running it a second time."""
     deck = corner.folder / f"{name}.sp"
     raw = corner.folder / f"{name}.raw"
@@ -141,7 +229,7 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu
         ".end", ""]))
     print(f"{name}: simulating {stop * 1e9:.1f} ns", flush=True)
 
-    key = hashlib.sha256((deck_digest(deck.read_text()) + ngspice_identity()).encode())
+    key = hashlib.sha256((deck_digest(deck.read_text(), corner.folder) + ngspice_identity()).encode())
     key = key.hexdigest()[:32]
     RUN_STORE.mkdir(parents=True, exist_ok=True)
     stored = RUN_STORE / key
