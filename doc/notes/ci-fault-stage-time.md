@@ -22,4 +22,14 @@ The band fault is no longer planted. In its place is a regulator slip: the zero 
 
 Two other slips were tried in the same runs. The output capacitor at a tenth of its area raised the margin to 76 to 127 degrees, so it is no fault for this row. The zero resistor at a tenth of its length gave 18 to 20 degrees.
 
-The filter fault still reruns every calibration run of the model bench. A run digest over the subcircuits that a deck reaches, together with the filter's zero as a subcircuit of its own, would let the calibration decks share their runs with the clean tree, because those decks hold vctrl. That is not built.
+The filter fault is no longer planted either, and the run store no longer takes every cell into each digest. A run's digest now covers the deck's lines outside any subcircuit, the subcircuits that its instances reach (through other subcircuits and every included netlist, the kit's standard cells among them) and the kit's model files by name, size and date. A change to a block then leaves every run of a deck without that block in the store.
+
+In place of the filter fault is a pump slip: the bias diode drawn with one 10 uA finger instead of two, so Icp nearly doubles. It is caught by loop_bandwidth in the model bench. That bench reaches the pump only through its Icp runs, 2 ns decks of the bias block and the pump, so its calibration runs come from the clean tree's store. The table gives `signoff sim` of the model bench on the schematic at each corner, first on a copy of 884e9c0 and then on a second copy with the patch applied and the first copy's build/runs, one run at a time. CPU is the user time of the whole command.
+
+| Corner | Clean runs made | Clean CPU, wall | Patched runs made (from the store) | Patched CPU, wall | Icp clean, patched | Loop bandwidth clean | Loop bandwidth patched |
+|---|---|---|---|---|---|---|---|
+| tt | 34 | 335 s, 5.6 min | 6 (28) | 9.6 s, 10 s | 120 to 121 uA, 226 to 228 uA | 3.071 to 3.656 MHz | 6.195 to 7.125 MHz |
+| ss_hot | 32 | 308 s, 5.2 min | 6 (26) | 11.2 s, 12 s | 107 to 108 uA, 201 to 203 uA | 4.055 to 4.553 MHz | 7.292 to 7.949 MHz |
+| ff_cold | 32 | 333 s, 5.6 min | 6 (26) | 9.5 s, 10 s | 139 to 142 uA, 261 to 264 uA | 3.569 to 3.839 MHz | 7.198 to 7.632 MHz |
+
+The slip also takes the phase margin to 51.8 to 54.1 degrees at ss_hot. The whole `signoff run` was not repeated, so the fault stage's new time in CI is not measured yet.
