@@ -37,6 +37,9 @@ module txclk_cal (
     // Waits in logic cycles
     localparam logic [7:0] SETTLE_SWITCH = 8'd8;
     localparam logic [7:0] SETTLE_VCO = 8'd16;
+    // After 64 ns the DAC's error averaged over the next window is 29% of its step, so a free-running ring 4 counts
+    // from the first code still moves by 2.8 counts
+    localparam logic [7:0] LOCK_TEST_SETTLE = 8'd8;
     localparam logic [7:0] RELEASE_WAIT = 8'd96;
     localparam logic [6:0] LOCK_QUIET = 7'd64;
     localparam logic [8:0] LOCK_TIMEOUT = 9'd500;
@@ -50,6 +53,10 @@ module txclk_cal (
     // A lock test moves a free-running ring by 4 to 12 counts of a 400 ns window (4 to 12%)
     localparam logic [9:0] LOCK_MOVE = 10'd4;
     localparam logic [9:0] LOCK_MOVE_MAX = 10'd12;
+    // A band window ends at its half when twice the half's count lies at least three counts outside target and the
+    // ring's count, because it differs from the whole window's count by less than two
+    localparam logic [6:0] HALF_LEFT = WINDOW_BAND / 7'd2 + 7'd1;
+    localparam logic [9:0] EARLY_MARGIN = 10'd3;
     // Two counts of the same free-running ring differ by at most this
     localparam logic [9:0] RING_NEAR = 10'd1;
     // Neighbouring bands differ by at most 1.5%, and the plan's narrowest lock range is 4.5%, both in half counts of
@@ -110,6 +117,8 @@ module txclk_cal (
     logic [7:0] wait_time;
     logic [6:0] window_length;
     logic [6:0] window_left;
+    logic [9:0] estimate;
+    logic       early_exit;
 
     // Trim search
     logic [1:0] coarse;
@@ -151,6 +160,10 @@ module txclk_cal (
     logic [9:0] miss_halves;
     logic       miss_known;
     logic [3:0] band_pick;
+    logic [9:0] probe_distance;
+    logic [9:0] other_distance;
+    logic       other_known;
+    logic       close_call;
 
     // Band search
     logic [3:0] band_found;
@@ -288,14 +301,30 @@ module txclk_cal (
         + BAND_STEP_HALVES * {6'b0, (band_trial > anchor_band) ? band_trial - anchor_band : anchor_band - band_trial}
         <= LOCK_RANGE_HALVES;
 
-    // Of the slowest band above target and the next band, which was counted below it, the nearer. Band 0 is not
+    // Of the slowest band above target and the next band, which was counted below it, the nearer. A tie goes to the
+    // band below target, because the VCO tunes faster above vmid than below it at every corner. Band 0 is not
     // counted when every probe lies below target, and the next band is then taken within half a count.
     assign band_pick = (miss_known && miss_band == band_found + 4'd1
-                        && (found_known ? TARGET_HALVES - miss_halves < found_halves - TARGET_HALVES
+                        && (found_known ? TARGET_HALVES - miss_halves <= found_halves - TARGET_HALVES
                                         : TARGET_HALVES - miss_halves <= 10'd1)) ? band_found + 4'd1 : band_found;
+
+    // The last probe, counted once, and the other band about target lie so near each other's distance from target
+    // that one count cannot tell which is nearer
+    assign probe_distance = distance({count[8:0], 1'b0}, TARGET_HALVES);
+    assign other_distance = (count > TARGET_BAND) ? distance(miss_halves, TARGET_HALVES)
+                                                  : distance(found_halves, TARGET_HALVES);
+    assign other_known = (count > TARGET_BAND) ? miss_known && miss_band == band_trial + 4'd1
+                                               : found_known && band_found + 4'd1 == band_trial;
+    assign close_call = band_index == 2'd0 && other_known && distance(count, TARGET_BAND) <= RING_NEAR
+        && distance(probe_distance, other_distance) <= 10'd2;
 
     assign fb_count = gray_to_binary(fb_gray);
     assign window_count = fb_count - window_start;
+
+    // A band probe whose first half already lies clearly outside target and the ring's count ends there
+    assign estimate = (window_left == 7'd1) ? window_count : {window_count[8:0], 1'b0};
+    assign early_exit = window_left == HALF_LEFT && window_length == WINDOW_BAND && resume == S_BAND_FIRST
+        && (estimate + EARLY_MARGIN <= between_low || estimate >= between_high + EARLY_MARGIN);
 
     // Outputs, with the register overrides
     assign lock = locked;
@@ -415,12 +444,12 @@ module txclk_cal (
                 end
 
                 S_WINDOW: begin
-                    if (window_left == 7'd1) begin
-                        count <= window_count;
-                        last_count <= window_count;
+                    if (window_left == 7'd1 || early_exit) begin
+                        count <= estimate;
+                        last_count <= estimate;
                         // Under half the target means no fb. The slower coarse codes can legitimately count
                         // near half at ss_hot, so a coarse window is judged only at the fastest coarse code.
-                        if (window_count < {3'b0, window_length} && !(resume == S_COARSE && coarse != 2'd3)) begin
+                        if (estimate < {3'b0, window_length} && !(resume == S_COARSE && coarse != 2'd3)) begin
                             flag_no_fb <= 1'b1;
                             vco_en <= 1'b0;
                             state <= S_STOP;
@@ -486,7 +515,6 @@ module txclk_cal (
                         low_count <= count;
                         low_known <= 1'b1;
                         low_exact <= 1'b1;
-                        up_exact <= up_exact && up_code == trial + 7'd1;
                     end else begin
                         up_code <= trial;
                         up_count <= count;
@@ -594,7 +622,7 @@ module txclk_cal (
                 // second code: the calibrated trim, or a code counted a lock test's move away on the VCO's side.
                 S_BAND_FIRST: begin
                     first_count <= count;
-                    if (count < between_low || count > between_high || sure_locked) begin
+                    if (count < between_low || count > between_high || (sure_locked && !close_call)) begin
                         halves = {count[8:0], 1'b0};
                         if (halves > TARGET_HALVES) begin
                             band_found <= band_trial;
@@ -610,14 +638,21 @@ module txclk_cal (
                             band_index <= band_index - 2'd1;
                             state <= S_BAND;
                         end
+                    end else if (sure_locked) begin
+                        // Count again at the same code, so that the sum of two counts decides
+                        wait_time <= 8'd0;
+                        window_length <= WINDOW_BAND;
+                        resume <= S_BAND_SECOND;
+                        state <= S_SETTLE;
                     end else begin
+                        // The lock test's window starts before the DAC has settled, because it only has to move a
+                        // free-running ring. The next probe's window starts more than 400 ns later.
+                        wait_time <= LOCK_TEST_SETTLE;
                         if (trim_code != trim_found) begin
-                            wait_time <= settle_time(trim_code, trim_found);
                             trim_code <= trim_found;
                             free_count <= ring_count;
                             free_known <= 1'b1;
                         end else begin
-                            wait_time <= settle_time(trim_code, test_code);
                             trim_code <= test_code;
                             free_count <= test_free;
                             free_known <= test_free_known;

@@ -43,3 +43,22 @@ def test_waits_are_no_longer_than_needed():
 def test_waits_rise_with_the_step():
     waits = rtl_waits()
     assert all(waits[step + 1] >= waits[step] for step in range(31))
+
+
+def rtl_constant(name):
+    match = re.search(rf"localparam logic \[\d+:0\] {name} = \d+'d(\d+);", SEQUENCER.read_text())
+    assert match, f"{name} is not in the sequencer"
+    return int(match.group(1))
+
+
+def test_lock_test_wait_moves_a_free_ring():
+    # A ring at the nearest second code moves by more than two counts, so the test cannot read it as locked
+    move = rtl_constant("LOCK_MOVE")
+    cycles = rtl_constant("LOCK_TEST_SETTLE")
+    moved = move * (1 - residual(1, cycles))
+    assert moved > rtl_constant("RING_NEAR") + 1, f"a free ring moves {moved:.2f} counts"
+
+
+def test_half_window_margin_covers_its_error():
+    # Twice a half window's count lies within two counts of the whole window's
+    assert rtl_constant("EARLY_MARGIN") > 2

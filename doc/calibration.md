@@ -38,8 +38,8 @@ clk_ctrl cycles, and with fb at ref it counts two a cycle, so its target is twic
 | Wait for pgood | Nothing runs until the synchronised pgood is high, so a late vin only delays the sequence. | none |
 | Coarse trim | vco_en low, so the ring free-runs. Codes 32, 64 and 96 (fine code 0) are counted from the slow end, and the search stops at the first one that counts at or above target. | 200 ns each, target 50 |
 | Fine trim | Successive approximation over the five fine bits. A trial is kept only when it counts at or below target, and a kept trial that counts exactly target ends the search. | 400 ns each, target 100 |
-| Closing comparison | The nearer of the last code and the next one up, counting each once only. | 400 ns if not counted yet |
-| Band search | vco_en high, vctrl preset. Successive approximation over the four band bits. A probe that may have counted the free-running ring gets a lock test at a second code. | 400 ns each, target 100 |
+| Closing comparison | The nearer of the last code and the next one up. A code that the search has counted already is not counted again. | 400 ns if not counted yet |
+| Band search | vco_en high, vctrl preset. Successive approximation over the four band bits. A probe that may have counted the free-running ring gets a lock test at a second code. | 400 ns each, target 100, or 200 ns for a probe far from target |
 | Pump current | icp from the band by a fixed table. | none |
 | Release and band step | The nearer of the last two bands is released. After 0.77 us vwin is read, and the band is stepped toward the inner window at most twice. | 0.77 us after each change |
 | Lock | lock is set once the lock-window flag has stayed quiet for 256 reference cycles, counted from the release. | 0.5 us or more |
@@ -68,7 +68,7 @@ junction on vfine (doc/notes/ilfd-layout-vfine.md). No extracted figure exists a
 constant is 1.13 times that at tt, so the logic takes 185 ns. Before every window the logic waits until the DAC's
 error, averaged over the 400 ns window that follows, is half a code or less, t = 185 ns x ln(2 x 0.409 x step),
 rounded up to whole clk_ctrl cycles and at least 8. A search decision that this error can turn lies within a code of
-target, and the closing comparison counts both codes there.
+target, where the closing comparison decides between the two codes, from their counts in the search when it has them.
 
 | Fine step (codes) | 0 (coarse or band change) | 1 | 2 | 4 | 5 | 8 | 16 | 31 |
 |---|---|---|---|---|---|---|---|---|
@@ -87,6 +87,10 @@ plan's 4.5% lock range: the locked band's distance from target plus 1.5% for eac
 put neighbouring bands 0.9 to 1.3% apart. The logic bench's model pulls no ring, so an unlocked ILFD there counts the
 free-running ring.
 
+A probe's window ends after 200 ns when twice its count lies three counts or more outside target and the ring's count.
+Twice a 200 ns count differs from the 400 ns count by less than two, so the decision is the one the whole window would
+give. The first probes, which lie furthest from target, mostly end there.
+
 The lock test counts a second code. From the calibrated trim, that is the nearest code that the trim search counted
 4 to 12 counts from target on the side of the probe's count, so that a locked VCO stays within a narrow lock range and
 a free-running ring moves by at least three counts. When the search counted no such code, it is lock_step fine codes
@@ -94,13 +98,23 @@ toward the middle of the fine range. From any other code, the second code is the
 each other mean lock, and the decision uses their sum, which halves the quantisation. No code of a lock test crosses a
 coarse boundary, where the fine range overlaps the next coarse step.
 
+The second window of a lock test starts 64 ns after the trim changes, without waiting for the DAC. A locked VCO counts
+the same at any trim within the lock range, and the DAC's error averaged over the window is then 29% of its step, so a
+free-running ring at the nearest second code (four counts away) still moves by 2.8 counts. The next probe counts more
+than 400 ns later, when the DAC has settled to a fifth of a code.
+
 When a lock test reads unlocked, the probe is repeated at side_step fine codes down, and then up, each with its second
 code a further lock_step codes out on its own side. The side that locks counts the VCO itself, which gives the
 direction. If neither side locks, the band search fails (flag band). The steps are registers.
 
 The search ends on the slowest band that counts above target. The next band, when the search counted it below
-target, is released instead if it lies nearer target. When no probe counts above target, band 0 has not been counted,
-and the next band is taken if it counts within half a count of target. The inner window (0.38 to 0.77 V) holds about
+target, is released instead if it lies nearer target or as near. A tie goes to the band below target because the VCO
+tunes faster above vmid than below it (in every band the tables give 7 to 11% more tuning from 0.575 to 0.85 V than
+from 0.30 to 0.575 V at tt and ss_hot, and 43 to 48% more at ff_cold), so its lock point lies nearer vmid. A single count carries a whole count of
+quantisation, twice that of a lock test's sum, so when the last probe's single count lies within one of target and its
+distance is within one count of the other band's, the probe is counted once more at the same code and the sum decides.
+When no probe counts above target, band 0 has not been counted, and the next band is taken if it counts within half a
+count of target. The inner window (0.38 to 0.77 V) holds about
 0.8 to 1.0% of the VCO on either side of vmid, so the nearer band seldom needs a step after the release.
 
 ### Pump current
@@ -236,24 +250,24 @@ on the blocks as committed (three corners on three cores, 14 minutes of wall tim
 
 The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL as committed with this
 page and on the committed tables (`signoff sim signoff/txclk.toml logic` on this branch, tables of `make tables` from
-the blocks as committed, model around the logic, tables from the schematic). The bench took 67 s of CPU:
+the blocks as committed, model around the logic, tables from the schematic). The bench took 24 s of CPU:
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
-| normal_tt | tt | normal calibration at tt | pass | 10.904 |
-| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 8.200 |
+| normal_tt | tt | normal calibration at tt | pass | 9.224 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 7.280 |
 | normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 7.687 |
-| vin_late | tt | pgood 100 us after reset (M1) | pass | 10.904 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 9.224 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
-| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 7.950 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 8.648 |
+| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 7.268 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 7.708 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
-| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 7.000 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 9.883 |
-| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.584 |
-| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 10.904 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | listed miss: locks with the trim 1.15% low | 10.073 |
-| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss: locks with the trim 1.15% low | 10.066 |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 6.655 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 9.634 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.679 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 9.224 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | listed miss: locks with the trim 1.15% low | 9.595 |
+| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss: locks with the trim 1.15% low | 9.384 |
 | dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 7.687 |
 | dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | listed miss | none |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
@@ -283,15 +297,15 @@ them and adds the two:
 
 | Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
 |---|---|---|---|---|
-| tt | 9.227 | 9.204, 10.904, 8.240 | 20.131 | 531 |
-| ss_hot | 12.227 | 8.917, 8.200, 8.075 | 21.144 | 385 |
-| ff_cold | not run | 7.921, 7.687, 6.610 | not run | |
+| tt | 8.230 | 8.795, 9.224, 8.365 | 17.454 | 251 |
+| ss_hot | 10.770 | 8.043, 7.280, 7.604 | 18.812 | 223 |
+| ff_cold | 6.421 | 7.119, 7.687, 6.476 | 14.108 | 329 |
 
-The tt and ss_hot rows come from the locktime bench on this branch (cold start and tables from the schematic, lock
-from the model around the logic), one corner at a time. At ff_cold only the logic was run, on the committed tables,
-whose cold start in the run of `make tables` on the blocks as committed gave pgood after 7.581 us. The CPU column is
-the bench's user time. Both corners run are over the 20 us limit, tt by 0.13 us, and the logic's share is over the
-8 us aimed at, mostly at 12.0 GHz at tt, where the release needs a band step (doc/notes/logic-lock-time.md).
+Every row comes from the locktime bench on this branch (`signoff sim` at one corner at a time, cold start and tables
+from the schematic, lock from the model around the logic). Each bench's tables equal the committed ones. The CPU
+column is the simulator's user time. At ss_hot every simulation was taken from an identical earlier run of the same
+bench on the same blocks, and the column gives that run's time. Every corner meets the 20 us limit, ss_hot by
+1.19 us, but the logic's share is still over the 8 us aimed at at tt and ss_hot (doc/notes/logic-lock-time.md).
 
 ## Codes picked on transistors
 

@@ -52,7 +52,18 @@ Each attempt below is the worst time from pgood to lock over 11.75, 12.0 and 12.
 | The next band is also taken when band 0 was not counted | 9.268 | 8.820 | 7.999 |
 | Waits to half a code averaged over the window | 10.904 | 9.192 | 7.293 |
 | Lock without waiting for the vwin read once the loop is quiet | 10.904 | 8.917 | 7.022 |
-| No band taken as locked without a test while the trim is away from the calibrated code (as built) | 10.904 | 8.917 | 7.921 |
+| No band taken as locked without a test while the trim is away from the calibrated code | 10.904 | 8.917 | 7.921 |
+| The same logic on the tables of the current blocks | 10.904 | 9.424 | 7.921 |
+| The closing comparison takes the next code's count from the search, where the search counted it | 10.904 | 9.023 | 7.921 |
+| A lock test's second window starts 64 ns after the trim changes | 9.089 | 8.067 | 7.631 |
+| Every probe taken as locked without a test is counted once more when within a count of target (taken out again) | 9.224 | 8.876 | 7.631 |
+| Fine trials and band probes end after 200 ns when twice the count lies three counts outside the decision (taken out again) | failed: trim 1.36% high at 11.75 GHz | 7.840 | 7.399 |
+| Only band probes end after 200 ns | 8.832 | 8.043 | 9.407 |
+| The band below target also taken on a tie | 8.832 | 8.043 | 9.407 |
+| The last probe counted once more when its single count leaves the pick within a count (as built) | 9.224 | 8.043 | 7.687 |
+
+The rows from "The same logic on the tables of the current blocks" on use the committed tables of the current blocks,
+on which the logic as built before gives 9.424 us at ss_hot instead of 8.917 us.
 
 In the second attempt the only code at least four counts from target was the coarse code, 12% below it, which unlocked
 a locked ILFD in the lock test, so side probes followed. Limiting the second code to 4 to 12 counts removed that. The
@@ -66,12 +77,34 @@ Over the nine runs as built, the trim search takes 1.2 to 4.8 us with its coarse
 error stays above 100 ps for 0.1 to 1.7 us after a release from vmid in the model, longer the further the lock point
 lies from vmid.
 
+## Lock-test waits, half windows and the band pick
+
+At ss_hot most of the time was the trim search (4.3 us) and the band search (3.6 us), whose two lock tests each waited
+about 0.35 us for the DAC. A lock test needs no settled DAC, only a free-running ring that moves by more than a count,
+so its second window now starts after 64 ns (doc/calibration.md, Band search and lock test). The closing comparison
+counted the code above the last one again even when the search had counted it, because the mark of a known count was
+cleared by every kept trial in between. It now stays set until the search starts again.
+
+Ending fine trials after 200 ns when their count is far from target changed the phase of every later window. At tt and
+11.75 GHz code 46 (1.36% above target) then counted exactly 100 after its two-code DAC step and ended the search, so
+the trim check failed. The trim search is therefore left as it was and only band probes end early. A single count of
+code 46 can read 100 because its 400 ns window carries a count of quantisation and the DAC's half code of error, which
+together exceed the bench's 0.75%. The normal cases pass the check with the search's window phases as built, at
+-0.72% and +0.73% in two of them, so any change of those phases can fail it (pending row logic-trim-accuracy).
+
+With the band probes shortened, at ff_cold and 12.0 GHz band 12 (0.71% above target, two counts summing 201 halves)
+was released instead of band 13 (0.23% below, one count of 99), and a band step followed. A second count of every
+probe taken as locked without a test costs 0.4 to 0.7 us in runs that need none, so only the last probe is counted
+again, and only when its single count leaves the two bands about target within a count of each other. Ties go to the
+band below target, which tunes on the steeper side of vmid.
+
 ## Status
 
-Not fixed. The logic takes 10.9 us at tt, 8.9 us at ss_hot and 7.9 us at ff_cold from pgood to lock on the
-committed tables, against 8 us aimed at. With the cold start in front, the locktime bench gives lock_time_us =
-20.131 at tt and 21.144 at ss_hot (this branch, cold start and tables from the schematic, lock from the model around
-the logic), against the limit of 20 us. A band step after the release costs 0.77 us and a longer settling, and a
-400 ns count cannot tell two bands apart that lie within a count of target. The fine trim's five windows and their
-DAC waits take up to 3.6 us.
+The limit is met, the aim is not. The logic takes 9.224 us at tt, 8.043 us at ss_hot and 7.687 us at ff_cold from
+pgood to lock, and the locktime bench gives lock_time_us = 17.454, 18.812 and 14.108 us (this branch, one corner at a
+time, cold start and tables from the schematic, lock from the model around the logic), against the limit of 20 us and
+the 16 us aimed at. The trim search still takes about 4.3 us at ss_hot, of which 1.2 us are DAC waits before its
+fine windows and 0.9 us its three coarse windows. No run needs a band step now, but release to lock takes 0.8 to
+2.3 us, bound by the loop's settling from vmid and the 256 quiet reference cycles. It is longest at tt, where the lock
+points lie 0.1 to 0.15 V below vmid.
 
