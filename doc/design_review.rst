@@ -365,10 +365,14 @@ in ``signoff/pending`` under the key named in the last column.
        running (ready after 0.32, 0.46 and 0.23 us), and the regulator's soft start is 1 us. The logic counts in 400 ns
        fine windows, waits for the DAC by its measured time constant, takes the lock test's second code from the
        ring's counts, releases the nearer of the last two bands and waits 0.77 us after release, from the loop's
-       settling. A faster regulator start is not built.
-     - locktime bench at every corner on tables from its own runs (schematic, merged blocks and logic): 19.134, 20.193
-       and 14.342 us at tt, ss_hot and ff_cold, with pgood at 8.230, 10.770 and 6.421 us (25.13, 31.91 and 23.12 us
-       before); pending row txclk:spec:lock_time for ss_hot (doc/notes/bias-startup-preset.md,
+       settling. The band search then counts a lock test's second code 64 ns after the trim moves, stops a probe
+       that is clearly far from target after 200 ns, reuses counts that the trim search made, and counts the last
+       probe twice only when one count can't tell the two nearest bands apart. A faster regulator start is not
+       built.
+     - locktime bench at every corner on tables from its own runs (schematic cold start and tables, model around the
+       logic, commit 49cd18c): 17.454, 18.812 and 14.108 us at tt, ss_hot and ff_cold, with pgood at 8.230, 10.770
+       and 6.421 us (19.134, 20.193 and 14.342 us with the former band search, 25.13, 31.91 and 23.12 us before
+       that); the 16 us aim is not met at tt and ss_hot (doc/notes/bias-startup-preset.md,
        doc/notes/logic-lock-time.md).
    * - R9
      - The varactor gates' bias (vvar, 1.04 V), the replica switch's gate (vrep) and the band switches' rest level
