@@ -36,6 +36,15 @@ SETTLE = 2e-6
 # ff_cold stopped on a time step too small in the ILFD as vdd rose.
 STEP = 10e-9
 
+# The vdd-first run integrates with a damped trapezoidal rule (ngspice's xmu, 0.5 is undamped). Undamped, the
+# idle tank flips sign from step to step at the 10 ns step, and the run stopped on a time step too small at the VCO
+# varactors, at 1.83 us at tt as the preset lifted vtune and at 10.37 us at ss_hot. With 0.49 the run at tt stopped
+# 0.14 ns after the ring's kick. The vin-first run stays undamped, because damped it crawled at ff_cold from
+# 1.23 us in steps of about 50 fs. Damping lowers the peaks in the window by 13 to 25 mV, so the figure for the
+# settled chain rests on the undamped vin-first window.
+UNDAMPED = 0.5
+DAMPED = 0.45
+
 # The ILFD ring and the dividers have no enable, so they run in silicon once their rail and bias are up. Their
 # balanced state is unstable, and a run that leaves it by numerical noise must then follow GHz cycles for
 # microseconds. Hold each differential pair together by a conductance, which carries no current while the pair
@@ -78,6 +87,7 @@ class Sequence:
     vin_at: float
     vdd_at: float
     stop: float
+    damping: float = UNDAMPED
 
     @property
     def hold_at(self):
@@ -89,7 +99,7 @@ class Sequence:
 
 
 SEQUENCES = (Sequence("vin_first", 0.0, LATE_VDD, LATE_VDD + VDD_RAMP + SETTLE),
-             Sequence("vdd_first", LATE_VIN, 0.0, LATE_VIN + VIN_RAMP + RAIL_START))
+             Sequence("vdd_first", LATE_VIN, 0.0, LATE_VIN + VIN_RAMP + RAIL_START, DAMPED))
 
 
 def ramp(name, node, start, rise, level):
@@ -115,9 +125,13 @@ def holds(sequence):
 
 def deck(sequence):
     clock_load = supplies().split("\n")[2:]
+    damping = []
+    if sequence.damping != UNDAMPED:
+        damping = ["* damp the trapezoidal rule", f".option xmu={sequence.damping:g}"]
     return "\n".join([ramp("vvin", "vin", sequence.vin_at, VIN_RAMP, "{vin}"),
                       ramp("vvdd", "vdd", sequence.vdd_at, VDD_RAMP, "{vdd}"),
-                      *clock_load, quiet_reference(), top(RESET_CODES, vco_en=0, preset=1), holds(sequence)])
+                      *clock_load, quiet_reference(), top(RESET_CODES, vco_en=0, preset=1), holds(sequence),
+                      *damping])
 
 
 def stress_peak(devices, waves):

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from benches.coldstart import (ENGAGE, HELD, HOLD_SIEMENS, RELEASE, SEQUENCES, deck, hold_current, quiet, ramp,
-                               resting, running, stress_peak, worst)
+from benches.coldstart import (DAMPED, ENGAGE, HELD, HOLD_SIEMENS, RELEASE, SEQUENCES, deck, hold_current, quiet,
+                               ramp, resting, running, stress_peak, worst)
 from measure import MeasureError
 
 TIME = np.linspace(0.0, 10e-6, 101)
@@ -237,3 +237,12 @@ def test_deck_holds_every_pair_until_the_window():
         assert sequence.hold_at > max(sequence.vin_at, sequence.vdd_at) + 1e-6
         assert sequence.release > sequence.hold_at + 0.5e-6
         assert f"pulse(0 200u {sequence.release + 20e-12:.6e}" in text
+
+
+def test_deck_damps_the_vdd_first_run_only():
+    print("vdd first damps the trapezoidal rule, vin first leaves it undamped")
+    first, second = SEQUENCES
+    assert not any(line.lower().startswith(".option") for line in deck(first).splitlines())
+    options = [line for line in deck(second).splitlines() if line.lower().startswith(".option")]
+    assert options == [f".option xmu={DAMPED:g}"]
+    assert 0.0 < DAMPED < 0.5
