@@ -46,7 +46,7 @@ On the merged blocks (the bandgap's preset start-up and the two-stage dump ampli
 1.3753 V (signoff sim, schematic): 1.275 V at rest and 1.371 V in the window with vin first, 1.307 V at rest and
 1.375 V in the window with vdd first. The matching amplifier's input drain (xcp.xmatch.xp3, drain to bulk) now peaks
 at 1.307 V as vin rises, against 1.512 V before, and the largest stress is on the PFD's fb flip-flop in the window.
-That run took 540.8 s of simulator CPU beside seven other runs. In the CI run of fecdb91 on the same blocks, ff_cold gave the same 1.3753 V, but the vdd-first runs at tt and ss_hot stopped with "Timestep too small", at 1.83 us on the VCO varactor's coupling node (xtop.xvco.xcvp) at tt and at 10.37 us on xtop.xvco.var_p at ss_hot, the varactor model's gate-noise branch again. Their vin-first runs gave 1.303 and 1.217 V. The bench is not yet robust to that branch, so rail_start_rating stands on the pending list without a value at those corners.
+That run took 540.8 s of simulator CPU beside seven other runs. In the CI run of fecdb91 on the same blocks, ff_cold gave the same 1.3753 V, but the vdd-first runs at tt and ss_hot stopped with "Timestep too small", at 1.83 us on the VCO varactor's coupling node (xtop.xvco.xcvp) at tt and at 10.37 us on xtop.xvco.var_p at ss_hot, the varactor model's gate-noise branch again. Their vin-first runs gave 1.303 and 1.217 V. The vdd-first run now integrates with a damped trapezoidal rule and completes at every corner, as the note "Cold start past the VCO varactors' step" describes with its figures.
 
 ## Attempts
 
