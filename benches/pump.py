@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.calibrate import (BAND_RAISES, GAIN_STATE_STOP, VMID, bias, pump_code, running_state, settled_frequency,
-                               successive_approximation, vco_frequency)
+                               successive_approximation, trim_code, vco_frequency)
 from benches.sim import FREF, TARGET, Codes, Corner, SimulationError, bits, run_control, simulate
 from benches.tuning import calibrated_lock_gain
 from measure import MeasureError
@@ -22,11 +22,14 @@ from measure.spur import fundamental, narrowband_spur
 PERIOD = 1 / FREF
 CODES = (0, 3, 7)
 
-# The ILFD loads the tank at mid trim. Its trim moves the local gain by under 0.5% (tt, codes 0, 64 and 69).
-TRIM = 64
+# The nominal run takes the calibrated trim, so that its calibration runs are those of the model and jitter benches.
+# A mismatch sample, whose runs no other bench shares, holds mid trim instead of running the trim search, because
+# the trim moves the local gain by under 0.5% (tt, codes 0, 64 and 69).
+SAMPLE_TRIM = 64
 
-# Pump runs: the filter's ripple is judged over the last cycles, in two halves that must agree
-SETTLE_CYCLES = 10
+# Pump runs: the filter's ripple is judged over the last cycles, in two halves that must agree. In 20-cycle runs at
+# each corner the ripple over any 5 cycles from the fifth on lies within 0.7% of that over the last 5.
+SETTLE_CYCLES = 4
 JUDGED_CYCLES = 10
 MAX_STEP = 10e-12
 PERIODIC = 0.02
@@ -41,19 +44,20 @@ FIRST_EDGE = 1e-9
 OUTPUTS = (0.30, 0.575, 0.85)
 
 
-def lock_gain(corner):
+def lock_gain(corner, trim):
     """The band and vctrl that calibration picks for N fref, and the VCO's local gain there in its running state.
 
     The band search runs from the operating point, the lock search from the running state at vmid in that band,
-    and the gain is the slope of the lock search's last two probes."""
-    band_run = functools.cache(lambda band: vco_frequency(corner, band, TRIM))
+    and the gain is the slope of the lock search's last two probes. The runs are those of the model bench's lock
+    point for N fref at the same trim."""
+    band_run = functools.cache(lambda band: vco_frequency(corner, band, trim))
     band, _ = successive_approximation(band_run, 4, TARGET, BAND_RAISES)
-    state = running_state(corner, Codes(band=band, trim=TRIM, vtune=VMID), GAIN_STATE_STOP)
+    state = running_state(corner, Codes(band=band, trim=trim, vtune=VMID), GAIN_STATE_STOP)
     band, vtune, kvco = calibrated_lock_gain(lambda band, volts: band_run(band), TARGET,
-                                             lambda band, volts: settled_frequency(corner, band, TRIM, volts, state))
-    print(f"lock point: band {band}, vctrl {vtune:.4f} V for {TARGET / 1e9:.3f} GHz, local Kvco {kvco / 1e6:.1f} MHz/V "
-          f"in the running state; {band_run.cache_info().misses} VCO runs from the operating point, "
-          f"{settled_frequency.cache_info().misses} from the running state", flush=True)
+                                             lambda band, volts: settled_frequency(corner, band, trim, volts, state))
+    print(f"lock point at trim {trim}: band {band}, vctrl {vtune:.4f} V for {TARGET / 1e9:.3f} GHz, local Kvco "
+          f"{kvco / 1e6:.1f} MHz/V in the running state; {band_run.cache_info().misses} VCO runs from the operating "
+          f"point, {settled_frequency.cache_info().misses} from the running state", flush=True)
     return band, vtune, kvco
 
 
@@ -105,7 +109,7 @@ def pump_run(corner, band, icp, vtune, offset=0.0, step=MAX_STEP):
     name = f"pump_{icp}" if offset == 0 else f"pump_{icp}_{offset * 1e12:+.1f}ps"
     if step != MAX_STEP:
         name += f"_step_{step * 1e12:g}ps"
-    saved = ["v(vtune)", "i(vsense)", "i(vvddcp)", "v(up)", "v(dn)"]
+    saved = ["v(vtune)", "i(vsense)", "i(vvddcp)"]
     # The default solver: KLU failed the operating point of a mismatch sample's bias block at tt
     waves, _ = simulate(corner, name, pump_deck(band, icp, vtune, offset), saved, stop, step, top_level=False)
     time = waves["time"]
@@ -244,7 +248,8 @@ def main():
             print(f"worst_match_pct = {static_currents(corner):.4f}")
 
         # Lock point, its gain and the pump code that the logic applies in its band
-        band, vtune, kvco = lock_gain(corner)
+        trim = SAMPLE_TRIM if sample else trim_code(corner)
+        band, vtune, kvco = lock_gain(corner, trim)
         icp = pump_code(band)
         print(f"lock_vctrl_v = {vtune:.4f}")
         print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
