@@ -18,8 +18,11 @@ the regulator, as in the calibration's oscillator deck.
 
 The gain is the difference of two runs 20 mV apart about the lock vctrl. In each run the pump's output is held by a
 source and vctrl follows through the loop filter, with every filter node preset, so that the varactor sees C3 as
-in the loop. The ILFD loads the tank at trim code 64. Its trim moves the gain by under 0.5% (579.7, 577.4 and 578 MHz/V
-at codes 0, 64 and 69 at tt, held at 0.495 and 0.515 V).
+in the loop. The ILFD loads the tank at the trim code that the trim search picks at the corner, so that the band
+search, the running state and the lock search are exactly the runs that the model and jitter benches make for their
+12.000 GHz lock point, and the bench takes them from build/runs when those benches have run first. A mismatch sample
+holds trim code 64 instead, since no other bench shares its runs and the trim search would add seven ring runs. The
+trim moves the gain by under 0.5% (579.7, 577.4 and 578 MHz/V at codes 0, 64 and 69 at tt, held at 0.495 and 0.515 V).
 
 The pump code is then taken from that gain by the calibration's Icp x Kvco rule. At the three corners the gain lies
 above 500 MHz/V, so the code is 0 (125 to 163 uA).
@@ -29,11 +32,22 @@ above 500 MHz/V, so the code is 0 (125 to 163 uA).
 The pump transient contains the bias block, PFD, pump, loop filter and window comparators. The VCO, with its tail
 off, and the regulator are included so that the varactors load vctrl. Reference and feedback come from identical
 500 MHz sources through 50 ohm with 60 ps edges, in phase, and every filter node starts at the lock vctrl. The run
-lasts 20 reference cycles at a 10 ps largest step (doc/notes/pump-bench-step.md). The first 10 cycles are left to
-settle. A is the fundamental of vctrl over the last 10, by a Fourier sum over whole cycles after the straight-line
-drift between the first and last of them is taken out. The two halves of 5 cycles must agree within 2%, or the
-bench fails. In the runs below they agree within 0.2%. A 60-cycle run at tt (5 ps step) gave A within 0.2% of its
-final value over any 5 cycles from the second on.
+lasts 14 reference cycles at a 10 ps largest step (doc/notes/pump-bench-step.md). The first 4 cycles are left to
+settle. The last 10 are judged in two halves of 5 cycles. In each the fundamental of vctrl is found by a Fourier sum
+over whole cycles after the straight-line drift between its first and last cycle is taken out. The halves must agree
+within 2%, or the bench fails, and A is the second. In the runs of this note they agree within 0.3%. A 60-cycle
+run at tt (5 ps step) gave A within 0.2% of its final value over any 5 cycles from the second on.
+
+Up to commit 73b9ffc the bench left 10 cycles of a 20-cycle run to settle. Its decks run on to 20 cycles (10 ps
+step, schematic) show that 4 are enough. Over any 5 cycles from the fifth on, A lies within 0.7% of A over cycles 15
+to 20 at the nominal lock points at tt (code 2, 120.7 uV), ss_hot (88.3 uV) and ff_cold (178.2 uV), and in mismatch
+sample 1 at tt (114.7 uV). At ss_hot A beats by about 1% peak to peak even late in the run (87.7 to 88.7 uV over
+5-cycle windows within cycles 10 to 20). The A that the bench now judges, over cycles 9 to 14, lies within 0.5% of A
+over cycles 15 to 20 in all four runs, or 0.04 dB of spur.
+
+A 20 ps largest step saves little. Fourteen cycles of the nominal tt deck took 1717 time points and 22.9 s of CPU
+at 13 ms a point, where the bench's 10 ps transient takes 3206 points and 24 to 30 s. The 20 ps run also put A 0.5%
+below a 5 ps run of the same deck, where 10 ps is 0.1% below, so the step stays at 10 ps.
 
 ## Results
 
@@ -80,16 +94,48 @@ in lock.
 ## Run time
 
 The runs that signoff makes run the pump transient at the calibrated code alone, since no row judges the other
-codes. Each corner still runs the static currents (worst_match_pct), the band search, the 12 ns running-state run
-and the lock search in that state. A mismatch sample runs the same without the static currents. You can run the
-sweep at codes 0, 3 and 7 (qnet_fc_codeN, ripple_uv_codeN and net_charge_fc) with `make pump-codes CORNER=tt`, and
-the figures above for codes other than the calibrated one come from such sweeps.
+codes. Each corner runs the static currents (worst_match_pct), the trim search, the band search, the 12 ns
+running-state run and the lock search in that state. A mismatch sample runs the same at trim 64, without the static
+currents and the trim search. You can run the sweep at codes 0, 3 and 7 (qnet_fc_codeN, ripple_uv_codeN and
+net_charge_fc) with `make pump-codes CORNER=tt`, and the figures above for codes other than the calibrated one come
+from such sweeps.
 
-With the calibrated code alone, `signoff sim signoff/txclk.toml pump --corner tt --samples 0 -j 1` on this branch
-(schematic) took 388 s of CPU: 10 s for the static currents, 90 s for four band runs, 108 s for the running state,
-90 s for three lock probes and 87 s for the pump transient at code 2. It gave band 6, vctrl 0.4983 V, Kvco
-549.6 MHz/V, a ripple of 120.7 uV and ref_spur_dbc -83.57, against -83.6 dBc in the CI run of fecdb91. The other
-corners and the mismatch samples have not been run since the change.
+The runs below are `signoff sim signoff/txclk.toml pump --corner C --samples 0 -j 1` (schematic) of the bench at the
+commit named in each column, one run at a time beside other work on the machine, with build/runs empty. CPU is the
+simulator's.
+
+| Run | tt, 73b9ffc | tt, 685853b | ss_hot, 685853b | ff_cold, 685853b |
+|---|---|---|---|---|
+| Static currents | 6.5 s | 8.1 s | 7.3 s | 12.8 s |
+| Trim search, seven ring runs | none (trim 64) | 58.9 s | 62.6 s | 57.3 s |
+| Band search, four runs | 41.9 s | 41.8 s | 37.3 s | 42.0 s |
+| Running state | 47.4 s | 47.2 s | 38.5 s | 44.2 s |
+| Lock search, three probes | 43.4 s | 32.6 s | 40.5 s | 42.0 s |
+| Pump transient | 42.6 s (4477 points) | 24.3 s (3206 points) | 23.9 s (3209 points) | 23.6 s (3201 points) |
+| Whole bench | 182 s | 213 s | 210 s | 222 s |
+| Runs that no other bench makes | 182 s | 32 s | 31 s | 36 s |
+| Trim, band, lock vctrl | 64, 6, 0.4983 V | 47, 6, 0.4969 V | 81, 1, 0.5218 V | 13, 13, 0.6163 V |
+| Kvco | 549.6 MHz/V | 544.2 MHz/V | 609.0 MHz/V | 561.2 MHz/V |
+| A at code 2 | 120.69 uV | 120.76 uV | 87.84 uV | 178.21 uV |
+| ref_spur_dbc | -83.57 | -83.65 | -85.43 | -80.00 |
+
+An earlier tt run of the bench of commit 73b9ffc, with the same figures, took 388 s of CPU, so a run's CPU varies
+about twofold with the load on the machine. Every calibration run of the nominal bench now comes from the same calls
+that the model and jitter benches make for 12.000 GHz at the same corner, so in a whole signoff run the bench adds
+only its static currents and its pump transient. A second run of the bench at tt with build/runs filled took 7 s,
+and the model bench at tt, started after it, took its trim search, band search, running state and 12.000 GHz lock
+search from the pump bench's runs (it was stopped after that lock point). The bench of commit 73b9ffc was not run
+at ss_hot and ff_cold.
+
+A mismatch sample runs the band search, running state, lock search and pump transient, all with its own mismatch
+draw, so no other run can stand in for them. The draw moves the lock point and the gain (464 to 628 MHz/V over the 8
+samples above), so a sample cannot take the nominal run's Kvco either. In a run with `--samples 2` at tt (commit
+685853b, schematic), sample 1 took 160 s (46.6 s band search, 40.8 s running state, 42.2 s lock search, 30.4 s pump
+transient) and sample 2 took 152 s. Sample 1 gave band 6, vctrl 0.5229 V, Kvco 559.2 MHz/V, A 114.57 uV and
+ref_spur_dbc -83.87, and sample 2 band 6, 0.5255 V, 563.0 MHz/V, 104.09 uV and -84.64. Sample 1's transient run on
+to 20 cycles gives A 114.68 uV over cycles 15 to 20, or -83.86 dBc as the bench of commit 73b9ffc would judge it,
+since its calibration runs are unchanged. The samples now take nearly all of the bench's CPU in a signoff run, about
+130 s each of calibration against 25 to 30 s of pump transient.
 
 ## Other lock points
 
