@@ -295,7 +295,10 @@ def cycles_run(corner, codes):
 
     The reference leads by 50 ps from the first judged edge, so that the pump must act."""
     state = running_state(corner, codes)
-    grid = reference_grid(corner, codes, state)
+
+    # Solve both runs with KLU, as the loop bench does. At tt the anchor run is then exactly the loop bench's and is
+    # taken from the run store.
+    grid = reference_grid(corner, codes, state, klu=True)
     total = SETTLING_CYCLES + CYCLES
     stop = grid[0] + (total + 1.5) * PERIOD
     edges = grid[:total + 3].copy()
@@ -306,7 +309,7 @@ def cycles_run(corner, codes):
     saved = ["v(ref)", "v(fb)", "v(clk_p)", "v(clk_n)", "v(xtop.tank_p)", "v(xtop.tank_n)", "v(xtop.xlpf.nz)", "i(vvin)",
              "i(vvdd)", *(f"v({node})" for node in nodes)]
     deck = loop_deck(corner, codes, state, reference(edges, corner.vdd, stop))
-    waves, seconds = simulate(corner, "cycles", deck, saved, stop, VCO_STEP)
+    waves, seconds = simulate(corner, "cycles", deck, saved, stop, VCO_STEP, klu=True)
     time = waves["time"]
     print(f"step_cost_ms = {seconds / len(time) * 1e3:.3f}")
 
