@@ -221,7 +221,7 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu
         body,
         ".save " + " ".join(saved),
         ".option method=trap",
-        *(["* KLU for speed on the typical loop; it failed an operating point at ss_hot", ".option klu"] if klu else []),
+        *(["* KLU for speed on the top-level decks", ".option klu"] if klu else []),
         "* Start from a 1 fs step, a hundredth of the print step. The first step resets the induced gate noise",
         "* branch of the rfmode varactors from its operating-point value, and a larger one can stall the run",
         "* (doc/notes/ilfd-mismatch-start.md).",
