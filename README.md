@@ -103,14 +103,19 @@ signoff/ilfd.toml on commit 6929de7). Given to txclk's configuration, the extrac
 at tt within their rows, but the vco bench needs a finer first step and about 15 minutes at tt, and the whole loop has
 not run on it, so txclk's benches keep the schematic until CI's time allows (pending row extracted-loop).
 
-Four faults are planted by signoff in copies of the project: the loop filter's R1 drawn at a quarter of its length
-(caught by phase_margin), the regulator's zero capacitor drawn at a quarter of its area (rail_phase_margin, which
-falls to about 30 degrees at no load in the ldo bench), the logic's trim comparison reversed (logic_bench), and in
-the drawn ILFD an injection capacitor's tab that stops short of its load gates (caught by LVS in signoff/ilfd.toml).
-The patches are in `tests/faults/`. The circuit faults are aimed at short benches, because signoff reruns each
-fault's bench at every corner after the spec stage. An earlier fault, the VCO's largest band capacitor drawn at the
-size of the next, was caught by band_overlap in the CI run of fecdb91, but its vco bench takes 10 to 16 minutes a
-corner and the fault stage that ran it took 24 minutes, so it is no longer planted.
+Four faults are planted by signoff in copies of the project: the pump's bias diode drawn with one of its two
+fingers, which nearly doubles Icp and takes the model's loop_bandwidth to 6.2 to 7.9 MHz at the three corners (model
+bench on a patched copy of 884e9c0, model with parameters from schematic runs), the regulator's zero capacitor drawn
+at a quarter of its area (rail_phase_margin, which falls to about 30 degrees at no load in the ldo bench), the
+logic's trim comparison reversed (logic_bench), and in the drawn ILFD an injection capacitor's tab that stops short
+of its load gates (caught by LVS in signoff/ilfd.toml). The patches are in `tests/faults/`. The circuit faults are
+aimed at short benches, because signoff reruns each fault's bench at every corner after the spec stage, and the run
+store's digest covers only the subcircuits that a deck reaches, so the patched model bench takes its calibration
+runs from the clean tree's and reruns only its six pump runs (10 to 12 s a corner). Two earlier faults were caught
+in CI and are no longer planted because their benches took minutes a corner: the VCO's largest band capacitor drawn
+at the size of the next (band_overlap, CI run of fecdb91) and the loop filter's R1 drawn at a quarter of its length
+(phase_margin, CI run of e8b4196), which reran every calibration run because the filter is in every calibration
+deck.
 
 The loop's own model is in `model/` and is described in `doc/model.md`, with the jitter estimate. The calibration
 logic, its registers, its tables and its bench are in `doc/calibration.md`, and the design review with its cases in
