@@ -80,6 +80,7 @@ let ftarget = ftargetc
 let fcode = vector(128)*0
 let icode = vector(128)*0
 let swcode = vector(128)*0
+let tfree = 7n
 echo "ilfd: vdd18 = $&v18 V, calibration target $&ftarget Hz"
 
 * Hold the tank at vdd18 while the ring free-runs
@@ -136,6 +137,20 @@ while step lt nstep
 
   * Run the code unless it is already known
   if fcode[code] eq 0
+
+    * Stop eight periods of the fastest lower code after the 2.5 ns settle
+    * Code 0 runs first for 7 ns. The ring speeds up with the code within a band, and a band starts
+    * at most 8% below the top of the band under it, so eight periods of the bound hold the seven
+    * rising edges that the measure needs. A slower code fails its measure and voids the run.
+    let fbound = 0
+    let lowcode = 0
+    while lowcode lt code
+      let fbound = max(fbound, fcode[lowcode])
+      let lowcode = lowcode + 1
+    end
+    if fbound gt 0
+      let tfree = 2.5n + 8/fbound
+    end
     let coarse = floor(code/32)
     let rest = code - 32*coarse
     let level = vlogic*(coarse - 2*floor(coarse/2))
@@ -157,13 +172,15 @@ while step lt nstep
     * The first step resets the induced gate noise branch of the rfmode varactors from its
     * operating point value, which jolts their gates and the ring within a picosecond. Take
     * that jolt in small steps, because a 25 fs first step stalled mismatch sample 3 at code 66.
-    tran 0.1p 7n 0 2.5p
+    tran 0.1p $&tfree 0 2.5p
+
+    * Measure six ring cycles after 2.5 ns, with the current and swing over the same cycles
     let vdiff = v(out_p) - v(out_n)
     let fr = 0
     meas tran ta when vdiff=0 rise=1 td=2.5n
     meas tran tb when vdiff=0 rise=7 td=2.5n
-    meas tran i18 avg i(vvdd18) from=2.5n to=7n
-    meas tran swing pp vdiff from=2.5n to=7n
+    meas tran i18 avg i(vvdd18) from=$&ta to=$&tb
+    meas tran swing pp vdiff from=$&ta to=$&tb
     let fr = 6/(tb - ta)
     set fs = "$&fr"
     set is = "$&i18"
@@ -241,20 +258,24 @@ alter vf3 dc = $&level
 let level = vlogic*floor(rest/16)
 alter vf4 dc = $&level
 
-* Step out from three times the calibrated frequency, then bisect each edge
+* Probe each side at its limit, and step out from three times the calibrated frequency only if that fails
+* A limit that locks ends its side, because the lock range is one interval about the ring's own frequency.
+* A limit that does not lock leaves the side to the 5% steps and two bisections, as if the steps had reached it.
 let fc = 3*fcal
 let lock_low = fc
 let lock_high = fc
 let edge_low = 0
 let edge_high = 0
 let centre = 1
+let centre_run = 0
 let limit_pct = 5*lockstepsc
 let stress = 0
 let side = 1
 while side gt -2
   let lastlock = fc
   let unlocked = 0
-  let k = 0.5*(1 - side)
+  let k = lockstepsc
+  let limit_run = 0
   let nbisect = 0
   let done = 0
   while done lt 1
@@ -263,69 +284,87 @@ while side gt -2
     else
       let ftest = 0.5*(lastlock + unlocked)
     end
-    let tstep = 1/(50*ftest)
-    let tstop = 5n + 54/ftest
-    alter @vinjp[sin] = [ $&v18 $&vamp $&ftest 0 0 0 ]
-    alter @vinjn[sin] = [ $&v18 $&vamp $&ftest 0 0 180 ]
 
-    * Run from a 1 fs first step as in the free run
-    tran 0.1p $&tstop 0 $&tstep
+    * Reuse the limit's result when the steps reach it
+    let known = limit_run*(unlocked eq 0)*(k eq lockstepsc)
+    set ls = "0"
+    if known eq 0
+      let tstep = 1/(50*ftest)
+      let tstop = 5n + 54/ftest
+      alter @vinjp[sin] = [ $&v18 $&vamp $&ftest 0 0 0 ]
+      alter @vinjn[sin] = [ $&v18 $&vamp $&ftest 0 0 180 ]
 
-    * Check that 16 ring cycles after 5 ns span 48 injection cycles
-    let vdiff = v(out_p) - v(out_n)
-    let locked = 0
-    meas tran ta when vdiff=0 rise=1 td=5n
-    meas tran tm when vdiff=0 rise=9 td=5n
-    meas tran tb when vdiff=0 rise=17 td=5n
-    let err1 = abs((tm - ta)*ftest/24 - 1)
-    let err2 = abs((tb - tm)*ftest/24 - 1)
-    let locked = (err1 lt 1e-3) & (err2 lt 1e-3)
+      * Run from a 1 fs first step as in the free run
+      tran 0.1p $&tstop 0 $&tstep
 
-    * Record the largest lv terminal difference after the 2 ns start of injection
-    let vgs = v(xdut.xs1.gate_p) - v(xdut.ring1_p)
-    let vgd = v(vdd18) - v(xdut.xs1.gate_p)
-    let vds = v(vdd18) - v(xdut.ring1_p)
-    let vvar = v(xdut.xs1.varactor4_p) - v(vfine)
-    let vgs3 = v(xdut.xs3.gate_n) - v(xdut.ring3_n)
-    let vsw = v(xdut.insert1) - v(xdut.xs1.switch1_p)
-    meas tran s1 max vgs from=2n
-    meas tran s2 max vgd from=2n
-    meas tran s3 max vds from=2n
-    meas tran s4 max vvar from=2n
-    meas tran s5 max vgs3 from=2n
-    meas tran s6 max vsw from=2n
-    meas tran s7 min vgd from=2n
-    let worst = max(max(max(s1, s2), max(s3, s4)), max(max(s5, s6), -s7))
-    set ws = "$&worst"
-    set ls = "$&locked"
-    set run = $curplot
-    setplot const
-    destroy $run
-    let stress = max(stress, $ws)
-    let fghz = ftest/1e9
-    echo "ilfd: injection $&fghz GHz locked $ls"
+      * Check that 16 ring cycles after 5 ns span 48 injection cycles
+      let vdiff = v(out_p) - v(out_n)
+      let locked = 0
+      meas tran ta when vdiff=0 rise=1 td=5n
+      meas tran tm when vdiff=0 rise=9 td=5n
+      meas tran tb when vdiff=0 rise=17 td=5n
+      let err1 = abs((tm - ta)*ftest/24 - 1)
+      let err2 = abs((tb - tm)*ftest/24 - 1)
+      let locked = (err1 lt 1e-3) & (err2 lt 1e-3)
+
+      * Record the largest lv terminal difference after the 2 ns start of injection
+      let vgs = v(xdut.xs1.gate_p) - v(xdut.ring1_p)
+      let vgd = v(vdd18) - v(xdut.xs1.gate_p)
+      let vds = v(vdd18) - v(xdut.ring1_p)
+      let vvar = v(xdut.xs1.varactor4_p) - v(vfine)
+      let vgs3 = v(xdut.xs3.gate_n) - v(xdut.ring3_n)
+      let vsw = v(xdut.insert1) - v(xdut.xs1.switch1_p)
+      meas tran s1 max vgs from=2n
+      meas tran s2 max vgd from=2n
+      meas tran s3 max vds from=2n
+      meas tran s4 max vvar from=2n
+      meas tran s5 max vgs3 from=2n
+      meas tran s6 max vsw from=2n
+      meas tran s7 min vgd from=2n
+      let worst = max(max(max(s1, s2), max(s3, s4)), max(max(s5, s6), -s7))
+      set ws = "$&worst"
+      set ls = "$&locked"
+      set run = $curplot
+      setplot const
+      destroy $run
+      let stress = max(stress, $ws)
+      let fghz = ftest/1e9
+      echo "ilfd: injection $&fghz GHz locked $ls"
+    end
 
     * Choose the next frequency
-    if $ls gt 0
-      let lastlock = ftest
-    else
-      let unlocked = ftest
-      if k eq 0
+    if limit_run eq 0
+      let limit_run = 1
+      if $ls gt 0
+        let lastlock = ftest
         let done = 1
-        let side = -1
-        let centre = 0
-        echo "ilfd: no lock at the centre"
-      end
-    end
-    if unlocked eq 0
-      let k = k + 1
-      if k gt lockstepsc
-        let done = 1
+      else
+        let k = centre_run
       end
     else
-      let nbisect = nbisect + 1
-      if nbisect gt 2
-        let done = 1
+      if $ls gt 0
+        let lastlock = ftest
+        if k eq 0
+          let centre_run = 1
+        end
+      else
+        let unlocked = ftest
+        if k eq 0
+          let done = 1
+          let side = -1
+          let centre = 0
+          let lastlock = fc
+          let lock_high = fc
+          echo "ilfd: no lock at the centre"
+        end
+      end
+      if unlocked eq 0
+        let k = k + 1
+      else
+        let nbisect = nbisect + 1
+        if nbisect gt 2
+          let done = 1
+        end
       end
     end
   end
