@@ -30,6 +30,11 @@ FIT_OFFSETS = (-0.06, -0.03, 0.0, 0.03, 0.06)
 DELAY_STOP = 11e-9
 DELAY_FROM = 5e-9
 
+# The delay enters the feedback model only times the VCO's relative excess frequency (under 0.3%), so it needs
+# no VCO_STEP resolution. At tt a 3.33 ps largest step read 640.42 ps against 640.46 ps at 1.67 ps, in 60% of
+# the time points.
+DELAY_STEP = 2 * VCO_STEP
+
 # Behavioural feedback edge, 0 to vdd, and the excess phase held in nanoseconds on 1 nF
 EDGE = 60e-12
 PHASE_FARADS = 1e-9
@@ -54,11 +59,16 @@ SETTLED_TAIL = 15e-12
 JUDGED = 50
 MODEL_CYCLES = 400
 
-# Largest step. The pump's charge a cycle moves by under 0.02 fC from 5 ps to 2 ps. fb is a straight 60 ps
-# ramp of the phase, so with steps under 30 ps two time points on the ramp straddle each mid-rail crossing
-# and place it exactly. The default solver fails the settling deck's operating point at ss_hot (the bias
-# block's bipolars), and KLU finds it.
-SETTLE_STEP = 5e-12
+# Largest step. In the first 60 ns at tt no time point is rejected at 5, 10 or 20 ps, so this bound alone
+# sets the pump's charge a cycle. Against 5 ps the phase error over the whole run at tt moved by at most
+# 0.08 ps at 7.5 ps, 0.20 ps at 10 ps and 0.66 ps at 20 ps. fb is a straight 60 ps ramp of the phase, so
+# with steps under 30 ps two time points on the ramp straddle each mid-rail crossing and place it exactly.
+# The default solver fails the settling deck's operating point at ss_hot (the bias block's bipolars), and
+# KLU finds it.
+SETTLE_STEP = 7.5e-12
+
+# The in-phase state run moves the pump little, and at 10 ps its nodes read within 3 uV of those at 5 ps
+STATE_STEP = 10e-12
 
 # Edge timing check of the behavioural feedback against its own phase
 EDGE_ACCURACY = 0.1e-12
@@ -244,7 +254,7 @@ def divider_delay(corner, codes, vtune):
     pairs = [("xtop.tank_p", "xtop.tank_n"), ("xtop.div3_p", "xtop.div3_n"), ("xtop.div6_p", "xtop.div6_n"),
              ("xtop.div12_p", "xtop.div12_n"), ("xtop.div24_p", "xtop.div24_n")]
     saved = [f"v({node})" for pair in pairs for node in pair] + ["v(fb)"]
-    waves, _ = simulate(corner, "divider_delay", body, saved, DELAY_STOP, VCO_STEP)
+    waves, _ = simulate(corner, "divider_delay", body, saved, DELAY_STOP, DELAY_STEP)
     time = waves["time"]
     stages = [crossings(time, differential(waves[f"v({p})"], waves[f"v({n})"]), 0.0, "both") for p, n in pairs]
     stages.append(crossings(time, waves["v(fb)"], corner.vdd / 2, "rise"))
@@ -329,7 +339,7 @@ def pump_state(corner, codes, model, lock, kvco):
     body = "\n".join([control_path(codes, preset=0), reference(edges, corner.vdd, stop), model(FIRST_EDGE),
                       f"vforce vcp 0 {lock:.5f}"])
     saved = ["v(ref)", "v(fb)", *(f"v({node})" for node in nodes)]
-    waves, _ = simulate(corner, "settle_state", body, saved, stop, SETTLE_STEP, top_level=False, klu=True)
+    waves, _ = simulate(corner, "settle_state", body, saved, stop, STATE_STEP, top_level=False, klu=True)
     time = waves["time"]
     ref = crossings(time, waves["v(ref)"], corner.vdd / 2, "rise")
     fb = crossings(time, waves["v(fb)"], corner.vdd / 2, "rise")
