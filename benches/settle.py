@@ -30,11 +30,6 @@ FIT_OFFSETS = (-0.06, -0.03, 0.0, 0.03, 0.06)
 DELAY_STOP = 11e-9
 DELAY_FROM = 5e-9
 
-# The delay enters the feedback model only times the VCO's relative excess frequency (under 0.3%), so it needs
-# no VCO_STEP resolution. At tt a 3.33 ps largest step read 640.42 ps against 640.46 ps at 1.67 ps, in 60% of
-# the time points.
-DELAY_STEP = 2 * VCO_STEP
-
 # Behavioural feedback edge, 0 to vdd, and the excess phase held in nanoseconds on 1 nF
 EDGE = 60e-12
 PHASE_FARADS = 1e-9
@@ -254,7 +249,7 @@ def divider_delay(corner, codes, vtune):
     pairs = [("xtop.tank_p", "xtop.tank_n"), ("xtop.div3_p", "xtop.div3_n"), ("xtop.div6_p", "xtop.div6_n"),
              ("xtop.div12_p", "xtop.div12_n"), ("xtop.div24_p", "xtop.div24_n")]
     saved = [f"v({node})" for pair in pairs for node in pair] + ["v(fb)"]
-    waves, _ = simulate(corner, "divider_delay", body, saved, DELAY_STOP, DELAY_STEP)
+    waves, _ = simulate(corner, "divider_delay", body, saved, DELAY_STOP, VCO_STEP)
     time = waves["time"]
     stages = [crossings(time, differential(waves[f"v({p})"], waves[f"v({n})"]), 0.0, "both") for p, n in pairs]
     stages.append(crossings(time, waves["v(fb)"], corner.vdd / 2, "rise"))
