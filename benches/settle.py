@@ -56,13 +56,16 @@ MODEL_CYCLES = 400
 
 # Largest step. In the first 60 ns at tt no time point is rejected at 5, 10 or 20 ps, so this bound alone
 # sets the pump's charge a cycle. Against 5 ps the phase error over the whole run at tt moved by at most
-# 0.08 ps at 7.5 ps, 0.20 ps at 10 ps and 0.66 ps at 20 ps. fb is a straight 60 ps ramp of the phase, so
-# with steps under 30 ps two time points on the ramp straddle each mid-rail crossing and place it exactly.
-# The default solver fails the settling deck's operating point at ss_hot (the bias block's bipolars), and
-# KLU finds it.
+# 0.08 ps at 7.5 ps, 0.20 ps at 10 ps and 0.66 ps at 20 ps, and at ss_hot by 0.14 ps at 7.5 ps. The lock
+# error went from 12.91 to 12.99 ps at tt and from 21.37 to 21.26 ps at ss_hot. fb is a straight 60 ps ramp
+# of the phase, so with steps under 30 ps two time points on the ramp straddle each mid-rail crossing and
+# place it exactly. The default solver fails the settling deck's operating point at ss_hot (the bias block's
+# bipolars), and KLU finds it.
 SETTLE_STEP = 7.5e-12
 
-# The in-phase state run moves the pump little, and at 10 ps its nodes read within 3 uV of those at 5 ps
+# The in-phase state run moves the pump little. At 10 ps its nodes read within 0.04 mV of those at 5 ps at tt
+# and ss_hot, except the floating stack nodes inside the lock-window flip-flops (25 mV at ss_hot), which only
+# the lockwin flag sees.
 STATE_STEP = 10e-12
 
 # Edge timing check of the behavioural feedback against its own phase
