@@ -36,17 +36,15 @@ Every figure below comes from the schematic (hand-written netlists with estimate
 parameters taken from transistor runs at the same corner, except the drawn ILFD's row, which comes from its extracted
 layout, and the flow's rows, which come from the flow's own extraction of the routed logic. The runs are the benches
 of `signoff/txclk.toml` at the corners tt, ss_hot (slow, 125 C, low supplies) and ff_cold (fast, -40 C, high
-supplies), as `make test` runs them, in the CI run of commit fecdb91 on a clean clone (8 cores, empty HOME) unless the
-row says otherwise. That run ended before the ilfd bench's minutes were raised from 12 to 30, so four of its runs have
-no value there. Those four come from `signoff sim` of the ilfd bench at ff_cold and at tt with its samples on commit
-a815cff, six runs at once.
+supplies), as `make test` runs them, in the CI run of commit b901a50 on a clean clone (8 cores, empty HOME), which
+ended SIGNOFF PASS for both configurations.
 
 | Row (specification limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
 | Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 21.59 ps |  |  | loop bench at tt, whole transistor loop, schematic |
 | Model against the transistor loop, at most 20% | 9.12% |  |  | loop bench at tt, model from the step |
-| Settling run, lock error over the last 50 cycles, at most 25 ps | 12.91 ps | 21.37 ps | 20.05 ps | settle bench: behavioural VCO and dividers fitted at the corner, the rest as transistors |
-| Model against the settling run, at most 20% | 9.96% | 6.41% | 9.95% | settle bench |
+| Settling run, lock error over the last 50 cycles, at most 25 ps | 12.99 ps | 21.26 ps | 20.11 ps | settle bench: behavioural VCO and dividers fitted at the corner, the rest as transistors, largest step 7.5 ps |
+| Model against the settling run, at most 20% | 9.98% | 6.44% | 9.95% | settle bench |
 | VCO cycles between feedback edges, within half a cycle of 24 (count error 0) | 0 | 0 | 0 | cycles bench, ten cycles after 20 in lock, schematic |
 | Pump correction of the right sign | 1 | 1 | 1 | cycles bench, schematic |
 | Power at typical, at most 60 mW | 45.9 mW |  |  | cycles bench, schematic |
@@ -55,26 +53,26 @@ a815cff, six runs at once.
 | Lowest frequency of any band in the pump window, at most 11.75 GHz | 10.93 GHz | 10.27 GHz | 11.68 GHz | vco bench, schematic |
 | Highest frequency of any band in the pump window, at least 12.25 GHz | 13.08 GHz | 12.33 GHz | 13.84 GHz | vco bench, schematic |
 | Band overlap, at least 25% | 43.2% | 38.2% | 43.1% | vco bench, schematic |
-| ILFD lock at its calibrated code, low edge at most 11.75 GHz | 10.82 GHz | 10.77 GHz | 10.81 GHz (signoff sim of a815cff; in CI not finished in the bench's former 12 minutes) | ilfd bench, schematic; the search stops at 10% either way |
-| ILFD lock at its calibrated code, high edge at least 12.25 GHz | 13.23 GHz | 13.17 GHz | 13.21 GHz (as above) | ilfd bench, schematic |
-| ILFD lock, 4 mismatch samples, low edge | 10.78 to 10.86 GHz (signoff sim of a815cff; in CI samples 1 to 3 did not finish in 12 minutes) |  |  | ilfd bench at tt, schematic |
-| ILFD lock, 4 mismatch samples, high edge | 13.18 to 13.27 GHz (as above) |  |  | ilfd bench at tt, schematic |
+| ILFD lock at its calibrated code, low edge at most 11.75 GHz | 10.82 GHz | 10.77 GHz | 10.81 GHz | ilfd bench, schematic; the search stops at 10% either way |
+| ILFD lock at its calibrated code, high edge at least 12.25 GHz | 13.23 GHz | 13.17 GHz | 13.21 GHz | ilfd bench, schematic |
+| ILFD lock, 4 mismatch samples, low edge | 10.78 to 10.86 GHz |  |  | ilfd bench at tt, schematic |
+| ILFD lock, 4 mismatch samples, high edge | 13.18 to 13.27 GHz |  |  | ilfd bench at tt, schematic |
 | Drawn ILFD, least reach of its lock range beyond 11.75 and 12.25 GHz, at least 0% | 7.47% | 7.69% | 7.49% | ilfd bench of signoff/ilfd.toml on the extracted layout; the search stops at 10% either way, so each is a lower bound |
 | Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 3.07 to 3.66 MHz | 4.05 to 4.55 MHz | 3.57 to 3.84 MHz | model bench: model with the table's Icp, the running-state Kvco and the corner's filter from transistor runs |
 | Phase margin, at least 55 deg | 69.8 to 71.5 deg | 64.1 to 65.9 deg | 71.4 to 72.0 deg | model bench, as above |
 | Random jitter, 10 kHz to 100 MHz, at most 1.5 ps rms (stretch 1.0) | 0.570 ps | 0.658 ps | 0.333 ps | jitter bench: estimate from impulse sensitivities and .noise of each device, reference taken as noiseless |
 | Supply-induced jitter, 50 mV at 10 MHz on vin, at most 1.0 ps peak (stretch 0.5) | 0.014 ps | 0.010 ps | 0.050 ps | jitter bench: regulator rejection, VCO and buffer pushing runs, model error transfer |
-| Lock time from cold start, at most 20 us | 19.1 us | 20.2 us (not met) | 14.3 us | locktime bench: regulator cold start on transistors, then the logic around the model on tables from its own runs |
-| Reference spur, at most -42 dBc | -83.6 dBc | -85.5 dBc | -80.0 dBc | pump bench: ripple on vctrl with real edges in phase, running-state Kvco, schematic |
-| Reference spur, 8 mismatch samples | -84.7 to -81.5 dBc |  |  | pump bench at tt, schematic |
+| Lock time from cold start, at most 20 us | 17.5 us | 18.8 us | 14.1 us | locktime bench: regulator cold start on transistors, then the logic around the model on tables from its own runs |
+| Reference spur, at most -42 dBc | -83.7 dBc | -85.4 dBc | -80.0 dBc | pump bench: ripple on vctrl with real edges in phase at the calibrated codes, running-state Kvco, schematic |
+| Reference spur, 8 mismatch samples | -84.6 to -81.5 dBc |  |  | pump bench at tt, schematic |
 | Regulator output, at least 1.71 V at 0 and 20 mA | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
 | Regulator output, at most 1.89 V | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
 | Regulator phase margin, at least 45 deg | 60.4 to 104.9 deg | 57.9 to 111.7 deg | 62.1 to 103.2 deg | ldo bench, schematic |
-| lv device stress in a cold start, vin first and vdd first, at most 1.5 V | no value: 1.303 V with vin first, then the vdd-first run stopped at 1.83 us at the varactor model's gate-noise branch | no value: 1.217 V with vin first, the vdd-first run stopped at 10.37 us in the same way | 1.375 V | coldstart bench, every sg13_lv device of the top level, schematic |
+| lv device stress in a cold start, vin first and vdd first, at most 1.5 V | 1.303 V | 1.218 V | 1.371 V | coldstart bench, every sg13_lv device of the top level, schematic; the vdd-first run with damped trapezoidal integration, which reads peaks 13 to 25 mV low |
 | Logic bench, no failed case | 0 failed |  |  | logic bench: cocotb on Icarus around the loop model (no corner) |
 | Reset test, no unknown output | 0 unknown |  |  | logic bench: Icarus reset test (no corner) |
-| Stock flow, no negative setup slack at slow and fast with a 5% derate | 0.2898 ns |  |  | flow bench: the stock flow on ihp-sg13g2, its RC extraction of the routed logic, both Liberty corners (no corner) |
-| Stock flow, no negative hold slack | 0.1024 ns |  |  | flow bench, as above |
+| Stock flow, no negative setup slack at slow and fast with a 5% derate | 0.2742 ns |  |  | flow bench: the stock flow on ihp-sg13g2, its RC extraction of the routed logic, both Liberty corners (no corner) |
+| Stock flow, no negative hold slack | 0.1126 ns |  |  | flow bench, as above |
 | Stock flow, routed with no violation | 0 |  |  | flow bench, as above |
 
 The loop bench at tt runs the calibration, a 60 ns run of the oscillators with their rail held that gives their
@@ -175,8 +173,10 @@ the regulator at every corner (`doc/regulator.md`, with its rejection plot), and
 shortest bench at four corner crossings, one run at a time (`doc/crossings.md`). Neither is part of CI.
 
 The benches of one build share their identical transient runs. A run is kept in `build/runs` under a digest of its
-deck, of every file the deck includes (the corner's header and the blocks' netlists) and of ngspice's start-up file,
-and a bench that needs the same deck copies it from there, or waits while another bench is running it. Each run
+deck's own lines, of every subcircuit that its instances reach (through the blocks' netlists and the kit's standard
+cells), of the kit's model files by name, size and date, and of ngspice's start-up file. A change to a block that a
+deck does not reach leaves its digest alone. A bench that needs the same deck copies it from there, or waits while
+another bench is running it. Each run
 folder still holds its own copy of every run, and its log names the run it was taken from. Most of what is shared is
 the calibration (the trim, band and lock searches) that every loop bench repeats at its corner.
 
