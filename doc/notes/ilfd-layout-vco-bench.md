@@ -34,3 +34,26 @@ only its transient changed to `tran 0.1p $&tstop 0 $&tstep`, ran all 48 points w
 The extraction lowers the top band by about 0.3 GHz, and every row still holds at tt. The first step belongs in
 benches/vco.sp, and the bench needs more than its 15 minutes on the extraction, or a faster solver, since its own CPU
 time is now about 15 minutes.
+
+## Top band at ss_hot
+
+With the extraction given to txclk's configuration and the 1 fs first step in `benches/vco.sp`, the vco bench
+completed at every corner (`signoff sim`, one corner a core, schematic VCO with the extracted ILFD), but range_high
+fell to 12.052 GHz at ss_hot against the 12.25 GHz limit (12.333 GHz with the schematic ILFD in the CI run of
+b901a50). The other corners held: 10.735 to 12.760 GHz at tt and 11.460 to 13.492 GHz at ff_cold.
+
+The extracted ILFD loads each tank node with its wiring and well junctions, about 18 fF across the tank, so every
+band moves down, the top band most. The fixed tank capacitor is now 232 fF instead of 250 fF, which gives back that
+load. Since the top band at ss_hot and the bottom band at ff_cold bound the range from either side, the change aims
+at the middle of the room between them.
+
+With 232 fF the vco bench gave 10.925 to 13.082 GHz at tt, 10.279 to 12.363 GHz at ss_hot and 11.662 to 13.806 GHz
+at ff_cold, with band overlaps of 44.5, 39.9 and 44.1% (`signoff sim`, schematic VCO with the extracted ILFD, branch
+extract, commit 768b0ae). Both ends of the range then hold with a little more room than on the schematic ILFD.
+
+The change is not in the main line. On the tables that the locktime bench makes with the extracted ILFD and the new
+tank, the logic ends its trim 0.96% below target at 11.75 GHz at tt and 0.86 to 0.92% off at every target at
+ff_cold, outside the logic bench's 0.75% check. The extracted ring moves about 0.9% a fine code at tt, and a 400 ns
+window counts in 1% steps, so the last fine decision can land a code off. At ss_hot every target locks within 0.19%,
+and lock_time_us is 19.098 us. A longer last window would cost lock time that tt, at about 19.6 us for 12.0 GHz on
+these tables, does not have.
