@@ -37,14 +37,14 @@ time is now about 15 minutes.
 
 ## Top band at ss_hot
 
-With the extraction given to txclk's configuration and the 1 fs first step in `benches/vco.sp`, the vco bench
+With the extraction given to txclk's configuration and the 1 fs first step in `benches/vco.sp` (branch extract), the vco bench
 completed at every corner (`signoff sim`, one corner a core, schematic VCO with the extracted ILFD), but range_high
 fell to 12.052 GHz at ss_hot against the 12.25 GHz limit (12.333 GHz with the schematic ILFD in the CI run of
 b901a50). The other corners held: 10.735 to 12.760 GHz at tt and 11.460 to 13.492 GHz at ff_cold.
 
 The extracted ILFD loads each tank node with its wiring and well junctions, about 18 fF across the tank, so every
-band moves down, the top band most. The fixed tank capacitor is now 232 fF instead of 250 fF, which gives back that
-load. Since the top band at ss_hot and the bottom band at ff_cold bound the range from either side, the change aims
+band moves down, the top band most. On that branch the fixed tank capacitor is 232 fF instead of 250 fF, which
+gives back that load. Since the top band at ss_hot and the bottom band at ff_cold bound the range from either side, the change aims
 at the middle of the room between them.
 
 With 232 fF the vco bench gave 10.925 to 13.082 GHz at tt, 10.279 to 12.363 GHz at ss_hot and 11.662 to 13.806 GHz
