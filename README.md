@@ -80,8 +80,8 @@ running state, a 10 ns run of the whole deck that places the reference on its ow
 14 reference cycles closed on the calibrated vctrl, a 200 ps reference step, and 0.225 us after it, of which the last
 50 cycles are judged. Its start is set by initial conditions only, and no source other than the supplies and the
 reference acts after the first nanosecond. The model compared with it takes the same Kvco and Icp as the model bench.
-In the CI run of fecdb91 its transient took 154,397 time points in 4014 s of CPU (26 ms a point with the KLU
-solver, beside the other benches), and the whole bench 83 minutes. The last 50 cycles span -3.79 to +21.59 ps and the
+In the CI run of b901a50 its transient took 154,397 time points in 1509.5 s of CPU (9.78 ms a point with the KLU
+solver, beside the other benches), and the whole bench 30 minutes. The last 50 cycles span -3.79 to +21.59 ps and the
 error falls by 0.05 ps in the last cycle. A hand-run of the same bench to 0.45 us after the step, with the former
 single-stage dump amplifier, peaks at 20.87 ps and ends at 17.0 ps (pending row loop-run-length). Its lock transient is
 `doc/lock_tt.png`, from the CI run of fecdb91. The attempts and what remains are in
@@ -98,8 +98,11 @@ The drawn ILFD (`layout/ilfd.py`, `doc/ilfd_layout.md`, plot in `doc/ilfd_layout
 (203.8 x 121.5 um) and carries 2,257 fF of extracted wiring capacitance, both from the CI run of f76f142. Of that,
 916 fF is Magic's wiring, 927 fF p-well junction and 413 fF nBuLay-to-substrate junction (whole run of
 signoff/ilfd.toml on commit 6929de7). Given to txclk's configuration, the extraction runs the ilfd and cycles benches
-at tt within their rows, but the vco bench needs a finer first step and about 15 minutes at tt, and the whole loop has
-not run on it, so txclk's benches keep the schematic until CI's time allows (pending row extracted-loop).
+at tt within their rows, and with a 1 fs first step the vco bench completes, but the extracted load on the tank takes
+the top band at ss_hot to 12.05 GHz. A fixed tank capacitor of 232 fF instead of 250 fF restores the range at every
+corner, and the logic's trim then lands up to 0.96% off target on the tables made from those runs, outside its 0.75%
+check (vco and locktime benches on the branch extract, schematic VCO with the extracted ILFD), so txclk's benches keep
+the schematic (pending row extracted-loop).
 
 Four faults are planted by signoff in copies of the project: the pump's bias diode drawn with one of its two
 fingers, which nearly doubles Icp and takes the model's loop_bandwidth to 6.2 to 7.9 MHz at the three corners (model
@@ -142,27 +145,25 @@ make test
 
 `make test` runs pytest on the measurement code, the model, the logic's tables and the bench scripts, then
 `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. txclk's configuration runs on all
-cores but one, and the ILFD's on the last one beside it. The CI run of fecdb91 on a clean clone took 110 minutes
-(6590 s), under CI's 120-minute limit and 30 minutes over the 80-minute aim, and ended SIGNOFF FAIL for txclk
-(exit 2) and SIGNOFF PASS for the ILFD's configuration. txclk failed on errors only: four ilfd runs did not finish in
-the bench's 12 minutes beside seven other runs, and the cold-start bench's vdd-first runs at tt and ss_hot stopped at
-the varactor model's gate-noise branch. After it the ilfd and vco benches got 30 minutes and the pump bench 25, and
-rail_start_rating went back on the pending list; neither change has been through a whole CI run. The spec stage took
-85 minutes, bound by the whole-loop bench (83 minutes beside the other benches, its transient 4014 s of CPU), and the
-fault stage 24 minutes, because signoff gives each of the three faults two of txclk's seven workers, so the vco and
-model benches of the band and filter faults run their three corners in two rounds. The benches' shared runs cut the
-model bench from 13 to 9 minutes and the jitter bench from 15 to 9 minutes a corner. The summed CPU time was not
-printed, because .ci/run stopped at make's failure before its print; it now prints it whether make passes or not
-(pending row ci-time). The next landing's CI, on 25debaf with those longer minutes, did not finish within CI's
-120 minutes. Since then the band fault has given way to a regulator fault that the ldo bench catches in seconds at
-every corner (phase margin about 30 degrees at no load, ldo bench on a patched copy, schematic), and the pump bench runs the
-calibrated code alone (pump bench at tt, schematic, run alone before the merge: 388 s of CPU, ref_spur -83.57 dBc as in the CI run
-of fecdb91), with the sweep over codes 0, 3 and
-7 in `make pump-codes`. The CI run of e8b4196 on a clean clone (HOME empty, 8 cores) took 92 minutes (5520 s), with
-485 minutes of summed user CPU and 2.5 of system CPU, and ended SIGNOFF OPEN for txclk (exit 0; open only on the
-pending rows lock_time and rail_start_rating) and SIGNOFF PASS for the ILFD's configuration. Its spec stage took
-71 minutes (4287 s) and its fault stage 20 (1174 s, 3 of 3 caught), now bound by the filter fault's model bench,
-which shares no calibration run with the clean tree. That is 12 minutes over the 80-minute aim (pending row ci-time).
+cores but one, and the ILFD's on the last one beside it, so no more runs go at once than there are cores. signoff
+submits the runs in the order of the limits' rows, so the whole-loop bench, the longest run, starts first.
+
+The CI run of b901a50 on a clean clone (8 cores, HOME empty) took 31.7 minutes (1904 s), with 164.2 minutes of
+summed user CPU and 1.2 minutes of system CPU, and ended SIGNOFF PASS for both configurations. txclk's spec stage
+took 30.6 minutes, bound by the whole-loop bench (30 minutes, its transient 154,397 time points in 1509.5 s of CPU,
+9.78 ms a point beside the other benches), and its fault stage 44 s (3 of 3 caught). The ILFD's configuration spent
+193 s on DRC and 285 s on its ilfd bench. The time depends on the machine. The CI run of e8b4196 took 92 minutes
+with 485 minutes of summed user CPU, on a machine where the same loop transient took 26 ms a point, and its landing
+took 106 minutes (6384 s) on the landing's machine. Since e8b4196 the fault stage no longer reruns the calibration
+(20 minutes then), and these benches take less CPU a corner, each measured with `signoff sim` at one corner beside
+other work:
+
+| Bench | Change | CPU a corner before and after |
+|---|---|---|
+| pump | 4 settling cycles before the 10 judged instead of 10, the calibrated trim, so that its calibration runs are the model and jitter benches' own | own runs 182 s and 32 s at tt |
+| ilfd | each lock limit probed first, free runs stopped once their cycles are measured | 211 and 102 s at tt, 198 and 105 s at ss_hot, 225 and 110 s at ff_cold |
+| cycles | KLU for the anchor and ten-cycle runs | ten-cycle run 545 and 458 s at tt, same figures |
+| settle | largest step 7.5 ps instead of 5 ps in the settling run, 10 ps in the state run | 47,836 and 32,283 points in the settling run, 0.08 to 0.14 ps of shift in its phase error |
 
 `make layout` draws the ILFD, `make flow` runs the logic through the stock flow, `make bench BENCH=vco CORNER=ss_hot`
 runs one bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the jitter bench with its
