@@ -75,9 +75,10 @@ match the project's netlist against `blocks/ilfd.sp` with Netgen and check that 
 capacitance. In a deck, signoff renames a probe of an inner node to the extraction's flat name
 (v(xdut.xs1.gate_p) becomes v(xdut.xs1_gate_p)). The scripts probe only the ring nodes, which keep their names.
 
-The entry is not in `signoff/txclk.toml` yet, because the extraction lengthens the benches on CI's critical path: the
-vco bench needs a 1 fs first step and about 15 minutes at tt
-(doc/notes/ilfd-layout-vco-bench.md), and the whole-loop bench has not been run on it (pending row extracted-loop).
+The entry is not in `signoff/txclk.toml` yet. With it, and with a 1 fs first step in the vco bench, the extracted load
+on the tank takes the top band at ss_hot below 12.25 GHz. A fixed tank capacitor of 232 fF restores the range, but the
+logic's trim then misses its 0.75% check at tt and ff_cold on the tables made from those runs, and the whole-loop bench
+has not been run on it (doc/notes/ilfd-layout-vco-bench.md, pending row extracted-loop).
 
 ## Results
 

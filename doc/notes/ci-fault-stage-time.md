@@ -32,4 +32,4 @@ In place of the filter fault is a pump slip: the bias diode drawn with one 10 uA
 | ss_hot | 32 | 308 s, 5.2 min | 6 (26) | 11.2 s, 12 s | 107 to 108 uA, 201 to 203 uA | 4.055 to 4.553 MHz | 7.292 to 7.949 MHz |
 | ff_cold | 32 | 333 s, 5.6 min | 6 (26) | 9.5 s, 10 s | 139 to 142 uA, 261 to 264 uA | 3.569 to 3.839 MHz | 7.198 to 7.632 MHz |
 
-The slip also takes the phase margin to 51.8 to 54.1 degrees at ss_hot. The whole `signoff run` was not repeated, so the fault stage's new time in CI is not measured yet.
+The slip also takes the phase margin to 51.8 to 54.1 degrees at ss_hot. In the CI run of b901a50 the fault stage took 44 s, with 3 of 3 faults caught.
