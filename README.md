@@ -152,7 +152,10 @@ The CI run of b901a50 on a clean clone (8 cores, HOME empty) took 31.7 minutes (
 summed user CPU and 1.2 minutes of system CPU, and ended SIGNOFF PASS for both configurations. txclk's spec stage
 took 30.6 minutes, bound by the whole-loop bench (30 minutes, its transient 154,397 time points in 1509.5 s of CPU,
 9.78 ms a point beside the other benches), and its fault stage 44 s (3 of 3 caught). The ILFD's configuration spent
-193 s on DRC and 285 s on its ilfd bench. The time depends on the machine. The CI run of e8b4196 took 92 minutes
+193 s on DRC and 285 s on its ilfd bench. The time depends on the machine. A second CI run, on 6c32f75 (whose
+changes since b901a50 are in documents and signoff/pending alone), gave the same figures and verdicts in 43.3 minutes
+(2596 s), with 220.3 minutes of summed user CPU and 1.5 of system CPU, its spec stage 42 minutes and the loop's
+transient 13.17 ms a point, so the same work cost about a third more CPU time there. The CI run of e8b4196 took 92 minutes
 with 485 minutes of summed user CPU, on a machine where the same loop transient took 26 ms a point, and its landing
 took 106 minutes (6384 s) on the landing's machine. Since e8b4196 the fault stage no longer reruns the calibration
 (20 minutes then), and these benches take less CPU a corner, each measured with `signoff sim` at one corner beside
