@@ -45,4 +45,4 @@ The four mismatch samples at tt locked at both limits, and each took about a fif
 
 The search that follows a limit that does not lock was checked without transients. Its lines were run in ngspice with each probe's lock decided by a given lock range, and compared with the former search transcribed into Python, for six ranges about 12 GHz (both limits inside, one limit outside on either side, both edges within 5%, a range narrower than the 5% step, and a range that misses the centre). Every case gave the same lock edges, edge flags and centre flag as the former search. No transient run of the bench has yet had a limit that does not lock.
 
-The drawn ILFD's configuration runs the same deck on the extraction, where both limits also locked at every corner, so it gets the same two injected runs and the shorter free runs. It has not been run with the change.
+The drawn ILFD's configuration runs the same deck on the extraction, where both limits also locked at every corner, so it gets the same two injected runs and the shorter free runs. In the CI run of b901a50 its spec check took 285 s for the three corners, and its ilfd bench gave a least lock reach of 7.47, 7.69 and 7.49% at tt, ss_hot and ff_cold (extracted), as before the change.
