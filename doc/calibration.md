@@ -249,7 +249,7 @@ on the blocks as committed (three corners on three cores, 14 minutes of wall tim
 ### Cases
 
 The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL as committed with this
-page and on the committed tables (`signoff sim signoff/txclk.toml logic` on this branch, tables of `make tables` from
+page and on the committed tables (`signoff sim signoff/txclk.toml logic` on commit 49cd18c, tables of `make tables` from
 the blocks as committed, model around the logic, tables from the schematic). The bench took 24 s of CPU:
 
 | Case | Tables | What it sets | Result | Lock time (us) |
@@ -301,7 +301,7 @@ them and adds the two:
 | ss_hot | 10.770 | 8.043, 7.280, 7.604 | 18.812 | 223 |
 | ff_cold | 6.421 | 7.119, 7.687, 6.476 | 14.108 | 329 |
 
-Every row comes from the locktime bench on this branch (`signoff sim` at one corner at a time, cold start and tables
+Every row comes from the locktime bench on commit 49cd18c (`signoff sim` at one corner at a time, cold start and tables
 from the schematic, lock from the model around the logic). Each bench's tables equal the committed ones. The CPU
 column is the simulator's user time. At ss_hot every simulation was taken from an identical earlier run of the same
 bench on the same blocks, and the column gives that run's time. Every corner meets the 20 us limit, ss_hot by

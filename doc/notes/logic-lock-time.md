@@ -73,7 +73,7 @@ so vctrl settled at 0.78 V and a band step followed.
 
 Over the nine runs as built, the trim search takes 1.2 to 4.8 us with its coarse windows, the band search 2.0 to
 3.6 us, the release and any band step 0.5 to 1.6 us, and the wait for 256 quiet reference cycles after that up to
-1.9 us (state trace of the logic bench's lock-time runs, this branch). The last part follows the loop, whose phase
+1.9 us (state trace of the logic bench's lock-time runs, commit 49cd18c). The last part follows the loop, whose phase
 error stays above 100 ps for 0.1 to 1.7 us after a release from vmid in the model, longer the further the lock point
 lies from vmid.
 
@@ -101,7 +101,7 @@ band below target, which tunes on the steeper side of vmid.
 ## Status
 
 The limit is met, the aim is not. The logic takes 9.224 us at tt, 8.043 us at ss_hot and 7.687 us at ff_cold from
-pgood to lock, and the locktime bench gives lock_time_us = 17.454, 18.812 and 14.108 us (this branch, one corner at a
+pgood to lock, and the locktime bench gives lock_time_us = 17.454, 18.812 and 14.108 us (commit 49cd18c, one corner at a
 time, cold start and tables from the schematic, lock from the model around the logic), against the limit of 20 us and
 the 16 us aimed at. The trim search still takes about 4.3 us at ss_hot, of which 1.2 us are DAC waits before its
 fine windows and 0.9 us its three coarse windows. No run needs a band step now, but release to lock takes 0.8 to
