@@ -65,7 +65,7 @@ build/layout/ilfd.gds: layout/ilfd.py build/layout/devices.gds blocks/ilfd.sp $(
 	$(PYTHON) layout/ilfd.py build/layout
 
 # Magic's extraction of the drawn ILFD with each MOS's fingers merged and the isolated wells' junctions added,
-# which the ilfd bench simulates
+# which every bench that holds the ILFD simulates, in both configurations
 extraction: build/layout/ilfd_extracted.spice
 
 build/layout/ilfd_extracted.spice: build/layout/ilfd.gds layout/merge.py signoff/ilfd.toml

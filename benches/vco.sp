@@ -118,7 +118,8 @@ while band < nbands
   while k < ntunes
     let tune = tunes[k]
     alter vtun dc = tune
-    tran $&tstep $&tstop 0 $&tstep
+    * Start from a 1 fs step, because a larger first step stops on the varactors' gate-noise branch
+    tran 0.1p $&tstop 0 $&tstep
 
     * Frequency over six cycles
     let vd = v(tank_p) - v(tank_n)

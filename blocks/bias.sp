@@ -88,12 +88,10 @@ xbc buf_zero buf_x cap_cmim w=26u l=26u
 xbr vmid buf_zero vss rppd w=1u l=4u
 
 * Fine trim DAC
-* top current 10 uA into 97.5k gives 0.975 V at code 31
-xmf vfine mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
-xrf vfine vss vss rppd w=1u l=377.7u
-* 0.25 pF beside the ILFD's 0.8 pF of fine varactors keeps the DAC's time constant near 100 ns (113 ns at
-* ss_hot), so that a trim step settles within the logic's wait
-xcf vfine vss cap_cmim w=12.9u l=12.9u
+* top current 40 uA into 24.4k gives 0.975 V at code 31; the load is a quarter of a 97.5k one, so that with the
+* drawn ILFD's 1.6 pF of varactors and well junction on vfine the DAC settles with about 40 ns, not 160 ns
+xmf vfine mirror_gate vin vin sg13_hv_pmos w=160u l=2u ng=16 as=28.9p ad=28.9p ps=175.78u pd=175.78u
+xrf vfine vss vss rppd w=1u l=94.4u
 * Sink reference of 38 units. One fewer than the 39 that the ratio needs makes up the 3% a sink loses at 0.2 V drain voltage.
 xmfd dac_gate mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
 xnfd dac_gate dac_gate dac_src vss sg13_hv_nmos w=38u l=8u ng=38 as=6.63p ad=6.63p ps=52.26u pd=52.26u
@@ -107,17 +105,17 @@ xif1 fine1_n fine1 vdd vss sg13g2_inv_1
 xif2 fine2_n fine2 vdd vss sg13g2_inv_1
 xif3 fine3_n fine3 vdd vss sg13g2_inv_1
 xif4 fine4_n fine4 vdd vss sg13g2_inv_1
-* binary sinks of 0.26 uA units, 8 um long, switches scaled with weight for equal drop
-xnf0 vfine dac_gate dac_s0 vss sg13_hv_nmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsf0 dac_s0 fine0_n vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnf1 vfine dac_gate dac_s1 vss sg13_hv_nmos w=2u l=8u ng=2 as=0.51p ad=0.51p ps=4.02u pd=4.02u
-xsf1 dac_s1 fine1_n vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u
-xnf2 vfine dac_gate dac_s2 vss sg13_hv_nmos w=4u l=8u ng=4 as=0.85p ad=0.85p ps=6.7u pd=6.7u
-xsf2 dac_s2 fine2_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
-xnf3 vfine dac_gate dac_s3 vss sg13_hv_nmos w=8u l=8u ng=8 as=1.53p ad=1.53p ps=12.06u pd=12.06u
-xsf3 dac_s3 fine3_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
-xnf4 vfine dac_gate dac_s4 vss sg13_hv_nmos w=16u l=8u ng=16 as=2.89p ad=2.89p ps=22.78u pd=22.78u
-xsf4 dac_s4 fine4_n vss vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.78p ad=5.78p ps=39.78u pd=39.78u
+* binary sinks of 1.05 uA, four reference units each, 8 um long, switches scaled with weight for equal drop
+xnf0 vfine dac_gate dac_s0 vss sg13_hv_nmos w=4u l=8u ng=4 as=0.85p ad=0.85p ps=6.7u pd=6.7u
+xsf0 dac_s0 fine0_n vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
+xnf1 vfine dac_gate dac_s1 vss sg13_hv_nmos w=8u l=8u ng=8 as=1.53p ad=1.53p ps=12.06u pd=12.06u
+xsf1 dac_s1 fine1_n vss vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.06p ad=3.06p ps=21.06u pd=21.06u
+xnf2 vfine dac_gate dac_s2 vss sg13_hv_nmos w=16u l=8u ng=16 as=2.89p ad=2.89p ps=22.78u pd=22.78u
+xsf2 dac_s2 fine2_n vss vss sg13_lv_nmos w=32u l=0.13u ng=16 as=5.78p ad=5.78p ps=39.78u pd=39.78u
+xnf3 vfine dac_gate dac_s3 vss sg13_hv_nmos w=32u l=8u ng=32 as=5.61p ad=5.61p ps=44.22u pd=44.22u
+xsf3 dac_s3 fine3_n vss vss sg13_lv_nmos w=64u l=0.13u ng=32 as=11.22p ad=11.22p ps=77.22u pd=77.22u
+xnf4 vfine dac_gate dac_s4 vss sg13_hv_nmos w=64u l=8u ng=64 as=11.05p ad=11.05p ps=87.1u pd=87.1u
+xsf4 dac_s4 fine4_n vss vss sg13_lv_nmos w=128u l=0.13u ng=64 as=22.1p ad=22.1p ps=152.1u pd=152.1u
 
 * PTAT copy for the ILFD
 * Q3 shares Q1's base and emitter, so it carries Q1's PTAT current of 3.3 uA at 27 C

@@ -122,12 +122,4 @@ xrbot out_bias vss vss rppd w=0.5u l=38u
 xrop out_bias out_p vss rppd w=0.5u l=10u
 xron out_bias out_n vss rppd w=0.5u l=10u
 
-* Add the ring wiring
-cw_r1p ring1_p vss {10f*wire}
-cw_r1n ring1_n vss {10f*wire}
-cw_r2p ring2_p vss {10f*wire}
-cw_r2n ring2_n vss {10f*wire}
-cw_r3p ring3_p vss {10f*wire}
-cw_r3n ring3_n vss {10f*wire}
-
 .ends ilfd

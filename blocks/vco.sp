@@ -93,8 +93,9 @@ xmvp vtune var_p vtune vss sg13_lv_nmos w=48u l=0.2u ng=24 rfmode=1 as=9.72p ad=
 xmvn vtune var_n vtune vss sg13_lv_nmos w=48u l=0.2u ng=24 rfmode=1 as=9.72p ad=9.12p ps=61.7u pd=57.1u
 
 * Fixed tank capacitance
-* 250 fF across the tank sets the top of the range with the 0.4 nH coil
-xcfix tank_p tank_n cap_cmim w=12.82u l=12.82u
+* 232 fF across the tank sets the top of the range with the 0.4 nH coil, 18 fF below the schematic's
+* former 250 fF for the drawn ILFD's extracted load on the tank
+xcfix tank_p tank_n cap_cmim w=12.35u l=12.35u
 
 * Band bit 0
 * Switch nodes rest at 0.3 V, which gives 0.9 V of drive when on and

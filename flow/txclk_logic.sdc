@@ -21,8 +21,9 @@ create_clock -name fb -period 1.5 [get_ports fb]
 # The count and its Gray copy load only on the fb edges where half is high, every other edge, so a path from one count
 # bit into another register of the count gets two fb periods for setup, and hold stays on the launch edge. A
 # register's path to itself keeps one period, because the edge after a load must hold the new value. Synthesis merges
-# count[9] into gray[9].
-set count_registers [get_cells {fb_count.count* fb_count.gray\[9\]$_DFFE_NN0P_}]
+# count[9] into gray[10]. The Gray code's lowest bit (parity) loads on the other edges from itself alone, and keeps
+# one period.
+set count_registers [get_cells {fb_count.count* fb_count.gray\[10\]$_DFFE_NN0P_}]
 set load_registers [get_cells {fb_count.count* fb_count.gray*}]
 foreach register $count_registers {
   set others [lsearch -all -inline -not -exact $load_registers $register]

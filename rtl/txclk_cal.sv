@@ -9,7 +9,7 @@ module txclk_cal (
     input  logic       vwin_outer_low,
     input  logic       vwin_outer_high,
     input  logic [2:0] lockwin_group,
-    input  logic [9:0] fb_gray,
+    input  logic [10:0] fb_gray,
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
@@ -33,12 +33,15 @@ module txclk_cal (
     localparam logic [9:0] TARGET_FINE = 10'd100;
     localparam logic [9:0] TARGET_BAND = 10'd100;
     localparam logic [9:0] TARGET_HALVES = 10'd200;
+    // fb's own cycles, half counts, in a 400 ns window
+    localparam logic [9:0] TARGET_FINE_HALVES = 10'd200;
+    localparam logic [9:0] TARGET_FINE_SUM = 10'd400;
 
     // Waits in logic cycles
     localparam logic [7:0] SETTLE_SWITCH = 8'd8;
     localparam logic [7:0] SETTLE_VCO = 8'd16;
-    // After 64 ns the DAC's error averaged over the next window is 29% of its step, so a free-running ring 4 counts
-    // from the first code still moves by 2.8 counts
+    // After 64 ns the DAC's error averaged over the next window is 8% of its step, so a free-running ring 4 counts
+    // from the first code still moves by 3.7 counts
     localparam logic [7:0] LOCK_TEST_SETTLE = 8'd8;
     localparam logic [7:0] RELEASE_WAIT = 8'd96;
     localparam logic [6:0] LOCK_QUIET = 7'd64;
@@ -109,10 +112,14 @@ module txclk_cal (
     logic       locked;
 
     // Count windows
+    logic [10:0] fb_edges;
     logic [9:0] fb_count;
     logic [9:0] window_start;
     logic [9:0] window_count;
+    logic [10:0] window_edges_start;
+    logic [10:0] window_halves;
     logic [9:0] count;
+    logic [9:0] count_halves;
     logic [9:0] last_count;
     logic [7:0] wait_time;
     logic [6:0] window_length;
@@ -124,14 +131,19 @@ module txclk_cal (
     logic [1:0] coarse;
     logic [6:0] low;
     logic [9:0] low_count;
+    logic [9:0] low_halves;
     logic       low_known;
     logic       low_exact;
     logic [6:0] up_code;
     logic [9:0] up_count;
+    logic [9:0] up_halves;
     logic       up_exact;
     logic [2:0] bit_index;
     logic [6:0] trial;
     logic       closing_up;
+    logic [1:0] recount;
+    logic [9:0] low_sum;
+    logic [9:0] up_sum;
     logic [6:0] trim_found;
     logic [9:0] ring_count;
     logic [6:0] test_up;
@@ -202,9 +214,9 @@ module txclk_cal (
     logic       restart_request;
 
 
-    // Wait for the fine trim DAC with the drawn ILFD on vfine (at most 185 ns) until its error averaged over the next
-    // 400 ns window is half a code or less, t = 185 ns x ln(2 x 0.409 x step). A search decision that this error
-    // turns lies within a code of target, where the closing comparison counts both codes.
+    // Wait for the fine trim DAC with the drawn ILFD on vfine (at most 76 ns) until its error averaged over the next
+    // 400 ns window is a quarter code or less, t = 76 ns x ln(4 x 0.189 x step), and at least 8 cycles. A quarter
+    // code is about half a half count, the trim search's resolution.
     function automatic logic [7:0] settle_time(input logic [6:0] from, input logic [6:0] to);
         logic [4:0] step;
         if (to[4:0] > from[4:0]) step = to[4:0] - from[4:0];
@@ -212,36 +224,36 @@ module txclk_cal (
         case (step)
             5'd0: settle_time = SETTLE_SWITCH;
             5'd1: settle_time = 8'd8;
-            5'd2: settle_time = 8'd12;
-            5'd3: settle_time = 8'd21;
-            5'd4: settle_time = 8'd28;
-            5'd5: settle_time = 8'd33;
-            5'd6: settle_time = 8'd37;
-            5'd7: settle_time = 8'd41;
-            5'd8: settle_time = 8'd44;
-            5'd9: settle_time = 8'd47;
-            5'd10: settle_time = 8'd49;
-            5'd11: settle_time = 8'd51;
-            5'd12: settle_time = 8'd53;
-            5'd13: settle_time = 8'd55;
-            5'd14: settle_time = 8'd57;
-            5'd15: settle_time = 8'd58;
-            5'd16: settle_time = 8'd60;
-            5'd17: settle_time = 8'd61;
-            5'd18: settle_time = 8'd63;
-            5'd19: settle_time = 8'd64;
-            5'd20: settle_time = 8'd65;
-            5'd21: settle_time = 8'd66;
-            5'd22: settle_time = 8'd67;
-            5'd23: settle_time = 8'd68;
-            5'd24: settle_time = 8'd69;
-            5'd25: settle_time = 8'd70;
-            5'd26: settle_time = 8'd71;
-            5'd27: settle_time = 8'd72;
-            5'd28: settle_time = 8'd73;
-            5'd29: settle_time = 8'd74;
-            5'd30: settle_time = 8'd75;
-            5'd31: settle_time = 8'd75;
+            5'd2: settle_time = 8'd8;
+            5'd3: settle_time = 8'd8;
+            5'd4: settle_time = 8'd11;
+            5'd5: settle_time = 8'd13;
+            5'd6: settle_time = 8'd15;
+            5'd7: settle_time = 8'd16;
+            5'd8: settle_time = 8'd18;
+            5'd9: settle_time = 8'd19;
+            5'd10: settle_time = 8'd20;
+            5'd11: settle_time = 8'd21;
+            5'd12: settle_time = 8'd21;
+            5'd13: settle_time = 8'd22;
+            5'd14: settle_time = 8'd23;
+            5'd15: settle_time = 8'd24;
+            5'd16: settle_time = 8'd24;
+            5'd17: settle_time = 8'd25;
+            5'd18: settle_time = 8'd25;
+            5'd19: settle_time = 8'd26;
+            5'd20: settle_time = 8'd26;
+            5'd21: settle_time = 8'd27;
+            5'd22: settle_time = 8'd27;
+            5'd23: settle_time = 8'd28;
+            5'd24: settle_time = 8'd28;
+            5'd25: settle_time = 8'd28;
+            5'd26: settle_time = 8'd29;
+            5'd27: settle_time = 8'd29;
+            5'd28: settle_time = 8'd29;
+            5'd29: settle_time = 8'd30;
+            5'd30: settle_time = 8'd30;
+            5'd31: settle_time = 8'd30;
         endcase
     endfunction
 
@@ -271,9 +283,9 @@ module txclk_cal (
         else away = toward_middle(code, step);
     endfunction
 
-    function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
-        for (int index = 9; index >= 0; index--) begin
-            if (index == 9) gray_to_binary[index] = gray[index];
+    function automatic logic [10:0] gray_to_binary(input logic [10:0] gray);
+        for (int index = 10; index >= 0; index--) begin
+            if (index == 10) gray_to_binary[index] = gray[index];
             else gray_to_binary[index] = gray_to_binary[index + 1] ^ gray[index];
         end
     endfunction
@@ -318,8 +330,12 @@ module txclk_cal (
     assign close_call = band_index == 2'd0 && other_known && distance(count, TARGET_BAND) <= RING_NEAR
         && distance(probe_distance, other_distance) <= 10'd2;
 
-    assign fb_count = gray_to_binary(fb_gray);
+    // fb's falling edges, and the counts of fb/2 that every window but the trim search's uses
+    assign fb_edges = gray_to_binary(fb_gray);
+    assign fb_count = fb_edges[10:1];
     assign window_count = fb_count - window_start;
+    // The trim search counts fb's own cycles, which resolve half a count
+    assign window_halves = fb_edges - window_edges_start;
 
     // A band probe whose first half already lies clearly outside target and the ring's count ends there
     assign estimate = (window_left == 7'd1) ? window_count : {window_count[8:0], 1'b0};
@@ -356,7 +372,9 @@ module txclk_cal (
             preset <= 1'b1;
             locked <= 1'b0;
             window_start <= '0;
+            window_edges_start <= '0;
             count <= '0;
+            count_halves <= '0;
             last_count <= '0;
             wait_time <= '0;
             window_length <= '0;
@@ -364,14 +382,19 @@ module txclk_cal (
             coarse <= '0;
             low <= '0;
             low_count <= '0;
+            low_halves <= '0;
             low_known <= 1'b0;
             low_exact <= 1'b0;
             up_code <= '0;
             up_count <= '0;
+            up_halves <= '0;
             up_exact <= 1'b0;
             bit_index <= '0;
             trial <= '0;
             closing_up <= 1'b0;
+            recount <= '0;
+            low_sum <= '0;
+            up_sum <= '0;
             trim_found <= '0;
             band_found <= '0;
             band_trial <= '0;
@@ -422,6 +445,7 @@ module txclk_cal (
                         low_known <= 1'b0;
                         low_exact <= 1'b0;
                         up_exact <= 1'b0;
+                        recount <= '0;
                         test_up_known <= 1'b0;
                         test_down_known <= 1'b0;
                         wait_time <= settle_time(trim_code, 7'd32);
@@ -436,6 +460,7 @@ module txclk_cal (
                 S_SETTLE: begin
                     if (wait_time == 8'd0) begin
                         window_start <= fb_count;
+                        window_edges_start <= fb_edges;
                         window_left <= window_length;
                         state <= S_WINDOW;
                     end else begin
@@ -446,6 +471,7 @@ module txclk_cal (
                 S_WINDOW: begin
                     if (window_left == 7'd1 || early_exit) begin
                         count <= estimate;
+                        count_halves <= window_halves[9:0];
                         last_count <= estimate;
                         // Under half the target means no fb. The slower coarse codes can legitimately count
                         // near half at ss_hot, so a coarse window is judged only at the fastest coarse code.
@@ -471,6 +497,7 @@ module txclk_cal (
                     end else begin
                         low <= {coarse, 5'd0};
                         low_count <= {count[8:0], 1'b0};
+                        low_halves <= {count_halves[8:0], 1'b0};
                         low_known <= 1'b1;
                         if (coarse == 2'd3) begin
                             bit_index <= 3'd4;
@@ -487,14 +514,16 @@ module txclk_cal (
                 end
 
                 // Fine bits by successive approximation
-                // A trial further above the last code below target than its count deficit allows is cleared
-                // without a window, so that the ring never runs far past its target where the dividers can drop
-                // cycles. This assumes a fine step of at least 0.5%, half a count, and allows two counts more while
-                // the last code below target is known only from a coarse window.
+                // Its windows count fb's own cycles, half counts, so that the closing comparison resolves the
+                // ring's fine step (0.7 to 1.1% a code on the drawn ILFD).
+                // A trial further above the last code below target than its deficit in half counts allows is
+                // cleared without a window, so that the ring never runs far past its target where the dividers can
+                // drop cycles. This assumes a fine step of at least 0.5%, half a count, and allows two counts more
+                // while the last code below target is known only from a coarse window.
                 S_FINE: begin
                     weight = 7'd1 << bit_index;
-                    deficit = (low_count < TARGET_FINE) ? TARGET_FINE - low_count : 10'd0;
-                    if (low_known && {3'b0, weight} > {deficit[8:0], 1'b0} + (low_exact ? 10'd2 : 10'd6)) begin
+                    deficit = (low_halves < TARGET_FINE_HALVES) ? TARGET_FINE_HALVES - low_halves : 10'd0;
+                    if (low_known && {3'b0, weight} > deficit + (low_exact ? 10'd2 : 10'd6)) begin
                         if (bit_index == 3'd0) state <= S_CLOSE;
                         else bit_index <= bit_index - 3'd1;
                     end else begin
@@ -510,14 +539,17 @@ module txclk_cal (
                 // A higher code that counts less than the last code below target has overrun the dividers, which
                 // then drop cycles, so it is taken as above target
                 S_FINE_EVAL: begin
-                    if (count <= TARGET_FINE && count + (low_exact ? 10'd1 : 10'd4) >= low_count) begin
+                    if (count_halves <= TARGET_FINE_HALVES
+                            && count_halves + (low_exact ? 10'd2 : 10'd8) >= low_halves) begin
                         low <= trial;
                         low_count <= count;
+                        low_halves <= count_halves;
                         low_known <= 1'b1;
                         low_exact <= 1'b1;
                     end else begin
                         up_code <= trial;
                         up_count <= count;
+                        up_halves <= count_halves;
                         up_exact <= 1'b1;
                     end
 
@@ -534,7 +566,8 @@ module txclk_cal (
                     end
 
                     // A kept trial that counts exactly target ends the search, since no code can count nearer
-                    if (bit_index == 3'd0 || (count == TARGET_FINE && count + (low_exact ? 10'd1 : 10'd4) >= low_count))
+                    if (bit_index == 3'd0 || (count_halves == TARGET_FINE_HALVES
+                            && count_halves + (low_exact ? 10'd2 : 10'd8) >= low_halves))
                         state <= S_CLOSE;
                     else begin
                         bit_index <= bit_index - 3'd1;
@@ -542,7 +575,7 @@ module txclk_cal (
                     end
                 end
 
-                // End on the nearer of the last two codes
+                // End on the nearer of the last two codes, by their counts in half counts
                 S_CLOSE: begin
                     if (!low_exact) begin
                         closing_up <= 1'b0;
@@ -551,8 +584,21 @@ module txclk_cal (
                         window_length <= WINDOW_FINE;
                         resume <= S_CLOSE_EVAL;
                         state <= S_SETTLE;
-                    end else if (!(up_exact && up_code == low + 7'd1) && low != 7'd127 && low_count != TARGET_FINE) begin
+                    end else if (!(up_exact && up_code == low + 7'd1) && low != 7'd127
+                            && low_halves != TARGET_FINE_HALVES) begin
                         closing_up <= 1'b1;
+                        wait_time <= settle_time(trim_code, low + 7'd1);
+                        trim_code <= low + 7'd1;
+                        window_length <= WINDOW_FINE;
+                        resume <= S_CLOSE_EVAL;
+                        state <= S_SETTLE;
+                    end else if (recount == 2'd0 && up_exact && up_code == low + 7'd1
+                            && distance(up_halves, TARGET_FINE_HALVES) == distance(low_halves, TARGET_FINE_HALVES)) begin
+                        // The two codes lie equally far from target, which a count's quantisation decides as often
+                        // as the ring does: count both once more and decide on the sums
+                        recount <= 2'd1;
+                        up_sum <= up_halves;
+                        low_sum <= low_halves;
                         wait_time <= settle_time(trim_code, low + 7'd1);
                         trim_code <= low + 7'd1;
                         window_length <= WINDOW_FINE;
@@ -560,14 +606,17 @@ module txclk_cal (
                         state <= S_SETTLE;
                     end else begin
                         if (up_exact && up_code == low + 7'd1
-                                && distance(up_count, TARGET_FINE) < distance(low_count, TARGET_FINE)) begin
+                                && (recount == 2'd3
+                                    ? distance(up_sum, TARGET_FINE_SUM) < distance(low_sum, TARGET_FINE_SUM)
+                                    : distance(up_halves, TARGET_FINE_HALVES) < distance(low_halves, TARGET_FINE_HALVES))) begin
                             trim_found <= low + 7'd1;
                             ring_count <= up_count;
-                            if (low + 7'd1 == 7'd127 && distance(up_count, TARGET_FINE) > 10'd1) fail = 1'b1;
+                            if (low + 7'd1 == 7'd127 && distance(up_halves, TARGET_FINE_HALVES) > 10'd2) fail = 1'b1;
                         end else begin
                             trim_found <= low;
                             ring_count <= low_count;
-                            if ((low == 7'd0 || low == 7'd127) && distance(low_count, TARGET_FINE) > 10'd1) fail = 1'b1;
+                            if ((low == 7'd0 || low == 7'd127) && distance(low_halves, TARGET_FINE_HALVES) > 10'd2)
+                                fail = 1'b1;
                         end
                         if (fail) begin
                             flag_trim_end <= 1'b1;
@@ -587,15 +636,30 @@ module txclk_cal (
                 end
 
                 S_CLOSE_EVAL: begin
-                    if (closing_up) begin
+                    if (recount == 2'd1) begin
+                        up_sum <= up_sum + count_halves;
+                        recount <= 2'd2;
+                        wait_time <= settle_time(trim_code, low);
+                        trim_code <= low;
+                        window_length <= WINDOW_FINE;
+                        resume <= S_CLOSE_EVAL;
+                        state <= S_SETTLE;
+                    end else if (recount == 2'd2) begin
+                        low_sum <= low_sum + count_halves;
+                        recount <= 2'd3;
+                        state <= S_CLOSE;
+                    end else if (closing_up) begin
                         up_code <= low + 7'd1;
                         up_count <= count;
+                        up_halves <= count_halves;
                         up_exact <= 1'b1;
+                        state <= S_CLOSE;
                     end else begin
                         low_count <= count;
+                        low_halves <= count_halves;
                         low_exact <= 1'b1;
+                        state <= S_CLOSE;
                     end
-                    state <= S_CLOSE;
                 end
 
                 // Band probe at the trim that the last probe left, whose free-running count is known, else at the

@@ -29,8 +29,8 @@ module txclk_logic (
     logic       lockwin_sync;
     logic [2:0] lockwin_cycles;
     logic [2:0] lockwin_group;
-    logic [9:0] fb_gray;
-    logic [9:0] fb_gray_sync;
+    logic [10:0] fb_gray;
+    logic [10:0] fb_gray_sync;
     logic [4:0] flags_sync;
 
     // Reset, asserted at once and released on the clock
@@ -62,7 +62,7 @@ module txclk_logic (
 
     // Count fb and carry the Gray count into the logic domain
     txclk_fb_count fb_count (.fb(fb), .rst_n(rst_n), .gray(fb_gray));
-    txclk_sync #(.WIDTH(10)) gray_meta (.clk(clk_ctrl), .rst_n(ctrl_rst_n), .d(fb_gray), .q(fb_gray_sync));
+    txclk_sync #(.WIDTH(11)) gray_meta (.clk(clk_ctrl), .rst_n(ctrl_rst_n), .d(fb_gray), .q(fb_gray_sync));
 
     // Synchronise the analog flags
     txclk_sync #(.WIDTH(5)) flag_meta (

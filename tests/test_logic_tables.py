@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from tb.analog import Tables
-from tb.tables import (CELLS, CORNERS, POINTS, TABLES, TARGETS, VMID, Table, TableError, band_probes, digest, fit_ring,
+from tb.tables import (CELLS, CORNERS, LAYOUT_FILES, POINTS, TABLES, TARGETS, VMID, Table, TableError, band_probes, digest, fit_ring,
                        fit_vco, install, measure, read_digest, released_bands, ring_points, write)
 
 
@@ -151,12 +151,15 @@ def test_written_table_reads_back(tmp_path):
     assert (read.lock_low, read.lock_high) == (0.9, 1.1)
     found, names = read_digest(tmp_path / "tt.csv")
     assert found == digest()
-    assert names == [f"blocks/{cell}.sp" for cell in sorted(CELLS)]
+    assert names == [f"blocks/{cell}.sp" for cell in sorted(CELLS)] + list(LAYOUT_FILES)
 
 
 def copy_blocks(tmp_path):
     root = tmp_path / "root"
     shutil.copytree(TABLES.parent.parent / "blocks", root / "blocks")
+    for name in LAYOUT_FILES:
+        (root / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(TABLES.parent.parent / name, root / name)
     return root
 
 
@@ -167,6 +170,9 @@ def test_digest_follows_the_simulated_blocks_alone(tmp_path):
     assert digest(root) == before
     (root / "blocks" / "ilfd.sp").write_text((root / "blocks" / "ilfd.sp").read_text() + "* changed\n")
     assert digest(root) != before
+    changed = digest(root)
+    (root / "layout" / "ilfd.py").write_text((root / "layout" / "ilfd.py").read_text() + "# changed\n")
+    assert digest(root) != changed
 
 
 def test_install_refuses_tables_of_other_blocks(tmp_path):
@@ -186,7 +192,7 @@ def test_install_refuses_tables_of_other_blocks(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_tables_come_from_these_blocks(corner):
-    print(f"checking tb/tables/{corner}.csv against blocks/")
+    print(f"checking tb/tables/{corner}.csv against blocks/ and the ILFD's layout files")
     found, names = read_digest(TABLES / f"{corner}.csv")
-    assert names == [f"blocks/{cell}.sp" for cell in sorted(CELLS)]
-    assert found == digest(), f"tb/tables/{corner}.csv came from other blocks: rerun make tables"
+    assert names == [f"blocks/{cell}.sp" for cell in sorted(CELLS)] + list(LAYOUT_FILES)
+    assert found == digest(), f"tb/tables/{corner}.csv came from other blocks or layout: rerun make tables"

@@ -29,15 +29,16 @@ def test_every_step_has_a_wait():
     assert sorted(rtl_waits()) == list(range(32))
 
 
-def test_waits_leave_half_a_code():
+def test_waits_leave_a_quarter_code():
+    # The trim search counts in half counts, about half a code, so the DAC's error stays within half of that
     for step, cycles in rtl_waits().items():
-        assert residual(step, cycles) <= 0.5, f"step {step}: {residual(step, cycles):.3f} codes after {cycles} cycles"
+        assert residual(step, cycles) <= 0.25, f"step {step}: {residual(step, cycles):.3f} codes after {cycles} cycles"
 
 
 def test_waits_are_no_longer_than_needed():
     for step, cycles in rtl_waits().items():
         if cycles > SWITCH:
-            assert residual(step, cycles - 1) > 0.5, f"step {step}: {cycles - 1} cycles would do"
+            assert residual(step, cycles - 1) > 0.25, f"step {step}: {cycles - 1} cycles would do"
 
 
 def test_waits_rise_with_the_step():
