@@ -12,9 +12,11 @@ register and the sequencer (rtl/txclk_cal.sv) run at about 125 MHz. rst_n is ass
 clock. pgood and the four vwin flags pass through two flip-flops on clk_ctrl, and the PFD's lock-window flag through
 two flip-flops on ref, where its set cycles are added up in groups of four reference cycles.
 
-fb is halved on its own falling edge and counted in a 10-bit Gray counter in the fb domain (rtl/txclk_fb_count.sv).
-The count reaches clk_ctrl through two flip-flops and is turned back into binary there. A window is a whole number of
-clk_ctrl cycles, and with fb at ref it counts two a cycle, so its target is twice its length.
+fb is halved on its own falling edge and counted in the fb domain (rtl/txclk_fb_count.sv) as an 11-bit Gray code of
+fb's falling edges, 2 x count + half: its upper ten bits are the Gray code of the halved count, and its lowest bit
+turns on the edges where half rises, so one bit changes an edge. The code reaches clk_ctrl through two flip-flops and
+is turned back into binary there. A window is a whole number of clk_ctrl cycles, and with fb at ref it counts two of
+fb/2 a cycle, so its target is twice its length. The trim search counts fb's own cycles, half counts, four a cycle.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -37,8 +39,8 @@ clk_ctrl cycles, and with fb at ref it counts two a cycle, so its target is twic
 |---|---|---|
 | Wait for pgood | Nothing runs until the synchronised pgood is high, so a late vin only delays the sequence. | none |
 | Coarse trim | vco_en low, so the ring free-runs. Codes 32, 64 and 96 (fine code 0) are counted from the slow end, and the search stops at the first one that counts at or above target. | 200 ns each, target 50 |
-| Fine trim | Successive approximation over the five fine bits. A trial is kept only when it counts at or below target, and a kept trial that counts exactly target ends the search. | 400 ns each, target 100 |
-| Closing comparison | The nearer of the last code and the next one up. A code that the search has counted already is not counted again. | 400 ns if not counted yet |
+| Fine trim | Successive approximation over the five fine bits, in half counts. A trial is kept only when it counts at or below target, and a kept trial that counts exactly target ends the search. | 400 ns each, target 200 half counts |
+| Closing comparison | The nearer of the last code and the next one up. A code that the search has counted already is not counted again. Two codes equally far from target are both counted once more, and the sums decide. | 400 ns if not counted yet, two more on a tie |
 | Band search | vco_en high, vctrl preset. Successive approximation over the four band bits. A probe that may have counted the free-running ring gets a lock test at a second code. | 400 ns each, target 100, or 200 ns for a probe far from target |
 | Pump current | icp from the band by a fixed table. | none |
 | Release and band step | The nearer of the last two bands is released. After 0.77 us vwin is read, and the band is stepped toward the inner window at most twice. | 0.77 us after each change |
@@ -53,28 +55,29 @@ The coarse bits are searched from the slow end, so the ring never runs past the 
 within a coarse step the fine range overlaps the next coarse code by about 2%, one count of the coarse window. A coarse
 code that counts at target or one above is therefore not taken, and its target stays in reach from the code below.
 
-A fine trial that lies further above the last code below target than its count deficit allows is cleared without a
-window. The rule assumes a fine step of at least 0.5% (half a count), and allows two counts more while that code is
-known only from a coarse window. This keeps the ring close to its target, where the dividers count correctly at every
+A fine trial that lies further above the last code below target than its deficit in half counts allows is cleared
+without a window. The rule assumes a fine step of at least 0.5% (half a count), and allows two counts more while that
+code is known only from a coarse window. This keeps the ring close to its target, where the dividers count correctly at every
 corner. A trial that counts less than the code below it has overrun the dividers, which then drop cycles, so it is
 taken as above target.
 
-The fine windows last 400 ns, so a count is 1%. The drawn ILFD's lock range reaches at least 7.47% beyond 11.75 and
+The fine windows last 400 ns and count half counts, so they resolve 0.5%, about half of the drawn ILFD's fine step of
+0.7 to 1.1% a code (tables of make tables, doc/notes/logic-trim-half-counts.md). The drawn ILFD's lock range reaches at least 7.47% beyond 11.75 and
 12.25 GHz at its calibrated code (ilfd bench of signoff/ilfd.toml on the extracted layout, CI run of d3ab6ea), so a trim within 1.5% of eight
 times the reference leaves about 6% of it.
 
-The fine trim DAC settles with 155 to 163 ns at tt into the drawn ILFD, whose varactor wells put about 0.81 pF of
-junction on vfine (doc/notes/ilfd-layout-vfine.md). No extracted figure exists at ss_hot, where the schematic's time
-constant is 1.13 times that at tt, so the logic takes 185 ns. Before every window the logic waits until the DAC's
-error, averaged over the 400 ns window that follows, is half a code or less, t = 185 ns x ln(2 x 0.409 x step),
-rounded up to whole clk_ctrl cycles and at least 8. A search decision that this error can turn lies within a code of
-target, where the closing comparison decides between the two codes, from their counts in the search when it has them.
+The fine trim DAC settles with 42 to 76 ns into the drawn ILFD, whose varactors and wells put about 1.6 pF on vfine
+(hand-run steps at tt, ss_hot and ff_cold into the extraction, doc/notes/logic-trim-half-counts.md), and the logic
+takes the slowest, 76 ns at ss_hot. Before every window the logic waits until the DAC's error, averaged over the
+400 ns window that follows, is a quarter code or less, t = 76 ns x ln(4 x 0.189 x step), rounded up to whole clk_ctrl
+cycles and at least 8. A quarter code is about half a half count, the search's resolution.
 
-| Fine step (codes) | 0 (coarse or band change) | 1 | 2 | 4 | 5 | 8 | 16 | 31 |
-|---|---|---|---|---|---|---|---|---|
-| Wait (clk_ctrl cycles) | 8 | 8 | 12 | 28 | 33 | 44 | 60 | 75 |
+| Fine step (codes) | 0 (coarse or band change) | 1 to 3 | 4 | 5 | 8 | 16 | 31 |
+|---|---|---|---|---|---|---|---|
+| Wait (clk_ctrl cycles) | 8 | 8 | 11 | 13 | 18 | 24 | 30 |
 
-A search that ends on code 0 or 127 more than one count from target is a calibration failure (flag trim_end).
+A search that ends on code 0 or 127 more than one count (two half counts) from target is a calibration failure (flag
+trim_end).
 
 ### Band search and lock test
 
@@ -99,9 +102,9 @@ each other mean lock, and the decision uses their sum, which halves the quantisa
 coarse boundary, where the fine range overlaps the next coarse step.
 
 The second window of a lock test starts 64 ns after the trim changes, without waiting for the DAC. A locked VCO counts
-the same at any trim within the lock range, and the DAC's error averaged over the window is then 29% of its step, so a
-free-running ring at the nearest second code (four counts away) still moves by 2.8 counts. The next probe counts more
-than 400 ns later, when the DAC has settled to a fifth of a code.
+the same at any trim within the lock range, and the DAC's error averaged over the window is then 8% of its step, so a
+free-running ring at the nearest second code (four counts away) still moves by 3.7 counts. The next probe counts more
+than 400 ns later, when the DAC has settled.
 
 When a lock test reads unlocked, the probe is repeated at side_step fine codes down, and then up, each with its second
 code a further lock_step codes out on its own side. The side that locks counts the VCO itself, which gives the
@@ -209,7 +212,7 @@ near half their target at ss_hot, so a coarse window is judged only at the faste
 The logic bench (`make logic`, or the bench logic in signoff/txclk.toml) runs the cocotb cases in tb/ on Icarus
 around a model of the analog part, then the reset test. The model takes the ring's free-running frequency at every
 trim code, each band's frequency at 0.30, 0.575 and 0.85 V and the ILFD's lock range from the tables below. The ILFD
-is locked when the VCO lies within the lock range of three times the ring. The DAC settles with 185 ns, the time
+is locked when the VCO lies within the lock range of three times the ring. The DAC settles with 76 ns, the time
 constant that the logic's waits take for the drawn ILFD. The loop runs a reference cycle at a time on the filter's equations from the loop model
 (model/loop.py), with the pump current from icp and a PFD that slips a cycle rather than hold more than a period of
 error.
@@ -217,8 +220,8 @@ error.
 ### Tables of the analog model
 
 tb/tables.py makes the tables at a corner from short runs of the oscillator deck of benches/calibrate.py (bias block,
-regulator, VCO with its coil and buffer, ILFD, first divider and loop filter, schematic), and runs only what the
-logic's searches reach for 11.75, 12.0 and 12.25 GHz:
+regulator, VCO with its coil and buffer, first divider and loop filter on the schematic, the ILFD as its extraction
+from the drawn layout), and runs only what the logic's searches reach for 11.75, 12.0 and 12.25 GHz:
 
 | Quantity | Run | Fitted |
 |---|---|---|
@@ -242,47 +245,45 @@ make tables
 
 which runs the locktime bench at tt, ss_hot and ff_cold on three cores (8 to 12 minutes of CPU each) and copies each
 corner's tables into tb/tables/. Each table carries the sha256 digest of the block files that its runs simulate
-(blocks/bias.sp, div2.sp, ilfd.sp, ldo.sp, lpf.sp, outbuf.sp, tankcoil.sp and vco.sp), and
+(blocks/bias.sp, div2.sp, ilfd.sp, ldo.sp, lpf.sp, outbuf.sp, tankcoil.sp and vco.sp) and of the files that make the
+ILFD's extraction (layout/devices.py, layout/ilfd.py, layout/merge.py and signoff/ilfd.toml), and
 tests/test_logic_tables.py fails when those files differ from it. The committed tables were made by `make tables`
-on the blocks as committed (three corners on three cores, 14 minutes of wall time).
+on the blocks as committed at commit a00dc6a (three corners on three cores, about 9 minutes of wall time).
 
 ### Cases
 
-The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL as committed with this
-page and on the committed tables (`signoff sim signoff/txclk.toml logic` on commit 49cd18c, tables of `make tables` from
-the blocks as committed, model around the logic, tables from the schematic). The bench took 24 s of CPU:
+The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL and tables of commit
+a00dc6a (`python3 tb/bench.py`, model around the logic, tables from the schematic with the drawn ILFD's extraction).
+The bench took 24 s of CPU:
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
-| normal_tt | tt | normal calibration at tt | pass | 9.224 |
-| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 7.280 |
-| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 7.687 |
-| vin_late | tt | pgood 100 us after reset (M1) | pass | 9.224 |
+| normal_tt | tt | normal calibration at tt | pass | 9.824 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 8.791 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 8.183 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 9.824 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
-| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 7.268 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 7.708 |
+| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 6.915 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 6.948 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
-| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 6.655 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 9.634 |
-| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.679 |
-| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 9.224 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | listed miss: locks with the trim 1.15% low | 9.595 |
-| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss: locks with the trim 1.15% low | 9.384 |
-| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 7.687 |
-| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | listed miss | none |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 7.383 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 8.829 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.173 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 9.824 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 5.865 |
+| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss: the band search fails | none |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 8.183 |
+| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 4.266 |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
 
-Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more.
-The 400 ns fine windows count in 1% steps, so first_probe_unlocked and first_probe_narrow lock with the trim 1.15%
-below target and stand as listed misses (pending row logic-trim-accuracy); the check is the one the bench had with
-the 800 ns windows and is not widened to the new step.
-A failing case must set the fail flag (or no_fb) without ever asserting lock. The highest ring frequency that the
-trim search visits is 4.239 GHz at ff_cold (divider limit 6.0 GHz). At ss_hot the coarse search counts code 96,
-which runs at 4.351 GHz there (a run code of the ss_hot table), above the dividers' 4.3 GHz. In dividers_ss_hot the
-search then reaches 6.064 GHz (code 127), ends with trim_end on each attempt and sets fail after three restarts, so
-the case fails (doc/notes/logic-divider-limit-ss-hot.md). It stands as a listed miss (tb/misses.txt) with the two
-above, which the bench prints and does not count, so failed_tests is 0.
+Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more;
+every one does, the worst at 0.51% (target_078). A failing case must set the fail flag (or no_fb) without ever
+asserting lock. The highest ring frequency that the trim search visits is 4.292 GHz at ff_cold (divider limit
+6.0 GHz) and 4.081 GHz in dividers_ss_hot, with the 510.4 MHz reference (limit 4.3 GHz): the drawn ILFD's ring runs
+the coarse code 96 at 3.555 GHz at ss_hot, against 4.351 GHz on the schematic (doc/notes/logic-divider-limit-ss-hot.md). first_probe_narrow stands as a listed miss
+(tb/misses.txt): with the plan's 4.5% lock range at ss_hot neither side probe locks
+(doc/notes/logic-trim-half-counts.md). The bench prints it and does not count it, so failed_tests is 0.
 
 The reset test drives every input with X, and then with values from a fixed seed, during and after reset, and counts
 the outputs that hold an X or a Z (unknown_outputs = 0). It first checks that it sees the unknown outputs before any
@@ -295,17 +296,20 @@ reset.
 regulator's cold start on transistors, makes its own tables at its corner as described above, runs the logic on
 them and adds the two:
 
-| Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
-|---|---|---|---|---|
-| tt | 8.230 | 8.795, 9.224, 8.365 | 17.454 | 251 |
-| ss_hot | 10.770 | 8.043, 7.280, 7.604 | 18.812 | 223 |
-| ff_cold | 6.421 | 7.119, 7.687, 6.476 | 14.108 | 329 |
+| Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us |
+|---|---|---|---|
+| tt | 8.231 | 9.980, 9.824, 10.050 | 18.280 |
+| ss_hot | 10.776 | 7.790, 8.791, 4.258 | 19.567 |
+| ff_cold | 6.413 | 4.987, 8.183, 8.427 | 14.841 |
 
-Every row comes from the locktime bench on commit 49cd18c (`signoff sim` at one corner at a time, cold start and tables
-from the schematic, lock from the model around the logic). Each bench's tables equal the committed ones. The CPU
-column is the simulator's user time. At ss_hot every simulation was taken from an identical earlier run of the same
-bench on the same blocks, and the column gives that run's time. Every corner meets the 20 us limit, ss_hot by
-1.19 us, but the logic's share is still over the 8 us aimed at at tt and ss_hot (doc/notes/logic-lock-time.md).
+Every row comes from the locktime benches that `make tables` ran for commit a00dc6a (`signoff sim` at one corner a
+core, cold start and tables from the schematic with the drawn ILFD's extraction, lock from the model around the
+logic), and the logic as committed there. Their simulator CPU was 213 s at ss_hot and 528 s at ff_cold on a shared
+host; at tt it was not printed, because that run's logic stage stopped on an earlier logic, and the run that wrote
+these figures took every simulation from it. Every corner meets the 20 us limit, ss_hot by 0.43 us, and the 16 us
+aim is met at ff_cold alone. At ss_hot the cold start to pgood takes 10.8 us of the 19.6 (pending row
+regulator-startup), and at tt the two codes nearest target tie at every target, so each ends with a recount
+(doc/notes/logic-trim-half-counts.md).
 
 ## Codes picked on transistors
 

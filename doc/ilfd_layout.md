@@ -58,7 +58,7 @@ varactor wells (0.81 pF in all). That junction slows the fine trim DAC (doc/note
 | `signoff run signoff/ilfd.toml` | DRC, LVS, the extraction and the ilfd bench at every corner on it, and the layout fault |
 
 The LVS schematic is `blocks/ilfd.sp` without its estimated wire loads (the cw_ capacitors), which the extraction
-replaces. `signoff/txclk.toml` still simulates `blocks/ilfd.sp` with them. Magic writes every gate finger as its own device, so `make extraction` merges the fingers
+replaces, and `blocks/ilfd.sp` no longer carries them. Magic writes every gate finger as its own device, so `make extraction` merges the fingers
 of each MOS into one device with ng fingers before adding the well junctions. signoff checks that this netlist matches
 the schematic and holds at least half of Magic's wiring capacitance.
 
@@ -66,46 +66,20 @@ You need the klayout module in the Python that `PYTHON_EXE` names (or set `KLAYO
 
 ## In txclk's benches
 
-txclk's benches still simulate the schematic with its wire loads. Given a `[[cell]]` entry with the layout and the
-extracted netlist, as `signoff/ilfd.toml` has, every bench of txclk that holds the ILFD would simulate the
-extraction: ilfd, ilfd_hold, vco, pump, cycles, loop, model, jitter and the settle bench's fits. The runs in the table
-under "txclk's benches on the extraction" were made that way. txclk's configuration is of kind models, so signoff
-would run no DRC and no LVS check on the ILFD there. Once a run it would extract `build/layout/ilfd.gds` with Magic,
-match the project's netlist against `blocks/ilfd.sp` with Netgen and check that it holds at least half of Magic's
-capacitance. In a deck, signoff renames a probe of an inner node to the extraction's flat name
-(v(xdut.xs1.gate_p) becomes v(xdut.xs1_gate_p)). The scripts probe only the ring nodes, which keep their names.
+`signoff/txclk.toml` holds a `[[cell]]` entry with the layout and the extracted netlist, as `signoff/ilfd.toml` does, so
+every bench of txclk that holds the ILFD simulates the extraction: ilfd, ilfd_hold, vco, pump, cycles, loop, model,
+jitter, locktime, coldstart and the settle bench's fits, and the tables of the logic bench come from it. txclk's
+configuration is of kind models, so signoff runs no DRC and no LVS check on the ILFD there. Once a run it extracts
+`build/layout/ilfd.gds` with Magic, matches the project's netlist against `blocks/ilfd.sp` with Netgen and checks that it
+holds at least half of Magic's capacitance. In a deck, signoff renames a probe of an inner node to the extraction's
+flat name (v(xdut.xs1.gate_p) becomes v(xdut.xs1_gate_p)). The scripts probe only the ring nodes, which keep their
+names.
 
-The entry is not in `signoff/txclk.toml` yet. With it, and with a 1 fs first step in the vco bench, the extracted load
-on the tank takes the top band at ss_hot below 12.25 GHz. A fixed tank capacitor of 232 fF restores the range, but the
-logic's trim then misses its 0.75% check at tt and ff_cold on the tables made from those runs, and the whole-loop bench
-has not been run on it (doc/notes/ilfd-layout-vco-bench.md, pending row extracted-loop).
-
-## Results
-
-The ilfd bench runs on the extraction at each corner. Its lock search stops at 10% either way, and at every corner
-below it was still locked at both limits, so each lock_margin_pct is a lower bound. The schematic column is the same
-bench under `signoff/txclk.toml` (`signoff sim` with no mismatch samples), on `blocks/ilfd.sp` with its estimated wire
-loads and no well junctions. The extracted column is from the whole signoff run of commit 6929de7 (tt and ss_hot) and
-from `signoff sim` on the same sources (ff_cold, whose run in the whole run ran out of its 11 minutes on a shared
-machine), and the schematic column was run on the same sources, with the fixed cap at 60 fF.
-
-| Corner | Extracted layout: lock range (code), lock_margin_pct | Schematic: lock range (code), lock_margin_pct |
-|---|---|---|
-| tt | 10.76 to 13.15 GHz (76), 7.47% | 10.82 to 13.23 GHz (47), 7.72% |
-| ss_hot | 10.78 to 13.17 GHz (115), 7.69% | 10.77 to 13.17 GHz (86), 7.65% |
-| ff_cold | 10.76 to 13.15 GHz (37), 7.49% | 10.81 to 13.21 GHz (8), 7.85% |
-
-On the extraction the ring's top code runs at 4.32 GHz at ss_hot and its bottom code at 3.37 GHz at ff_cold, so the
-4.0 GHz target lies inside the trim range at every corner (12 codes from the top at ss_hot).
-
-| Figure | Value |
-|---|---|
-| Cell area (ilfd.area_um2) | 24,772 um2, 203.8 by 121.5 um |
-| Wiring capacitance that Magic extracts | 916 fF |
-| Well junctions that layout/merge.py adds | 927 fF from the p-wells, 413 fF from nBuLay to substrate |
-| Ring node wiring (rings 1 and 2, ring 3 with the output caps) | 22.0 to 22.7 fF, 34.5 and 35.0 fF |
-| Tank inputs, p and n | 25.08 and 25.01 fF |
-| ilfd bench on the extraction with KLU, signoff sim on a shared machine (tt, ss_hot, ff_cold) | 380, 342 and 420 s of CPU (6 min 33 s, 5 min 46 s, 7 min 13 s) |
+Two changes came with it. The extracted load on the tank took the top band at ss_hot below 12.25 GHz, so the VCO's
+fixed tank capacitor is 232 fF instead of 250 fF, and the vco bench starts from a 1 fs step
+(doc/notes/ilfd-layout-vco-bench.md). The drawn ring moves 0.7 to 1.1% a fine code, and the drawn varactor wells
+slowed the fine DAC, so the trim search counts half counts and the DAC settles four times faster
+(doc/notes/logic-trim-half-counts.md).
 
 signoff prints ilfd.wiring_fF as 2257 fF, Magic's wiring and the well junctions together.
 

@@ -51,9 +51,18 @@ With 232 fF the vco bench gave 10.925 to 13.082 GHz at tt, 10.279 to 12.363 GHz 
 at ff_cold, with band overlaps of 44.5, 39.9 and 44.1% (`signoff sim`, schematic VCO with the extracted ILFD, branch
 extract, commit 768b0ae). Both ends of the range then hold with a little more room than on the schematic ILFD.
 
-The change is not in the main line. On the tables that the locktime bench makes with the extracted ILFD and the new
-tank, the logic ends its trim 0.96% below target at 11.75 GHz at tt and 0.86 to 0.92% off at every target at
-ff_cold, outside the logic bench's 0.75% check. The extracted ring moves about 0.9% a fine code at tt, and a 400 ns
-window counts in 1% steps, so the last fine decision can land a code off. At ss_hot every target locks within 0.19%,
-and lock_time_us is 19.098 us. A longer last window would cost lock time that tt, at about 19.6 us for 12.0 GHz on
-these tables, does not have.
+On the tables that the locktime bench then made with the extracted ILFD and the new tank, the logic ended its trim
+0.96% below target at 11.75 GHz at tt and 0.86 to 0.92% off at every target at ff_cold, outside the logic bench's
+0.75% check, because the extracted ring moves about 0.9% a fine code and a 400 ns window counted in 1% steps. The trim
+search now counts half counts and the fine DAC settles four times faster (logic-trim-half-counts.md), and the change
+is in the main line from commit a00dc6a. With the bias block's new DAC the vco bench at ss_hot gives the same
+10.279 to 12.363 GHz (`signoff sim`, commit a00dc6a).
+
+## Random jitter at ss_hot
+
+With the extraction and the 232 fF tank, the jitter bench at ss_hot gives rj_ps 0.8009 ps against 0.6585 ps in the
+CI run of b901a50. Its VCO tail and bias line term rose from 0.43 to 0.65 ps: the lock point of 12.0 GHz moved from
+band 1 at 0.522 V to band 1 at 0.473 V, Kvco there fell from 609 to 491 MHz/V, and the tail's steady-current
+sensitivity rose from -1.58e11 to -1.91e11 rad/C. The same bench with the former bias block gives 0.7986 ps, so the
+faster fine DAC is not the cause (`signoff sim` at ss_hot, commit a00dc6a, and a copy of it with blocks/bias.sp of
+commit b35a00f). The row random_jitter (1.5 ps) and its 1.0 ps stretch still hold.

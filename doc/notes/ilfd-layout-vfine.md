@@ -35,9 +35,7 @@ smaller than its zero-bias value at the 0.8 to 1.6 V that it holds).
 
 ## Fix
 
-Not applied yet. Either the logic's wait and its bench's DAC model (113 ns) follow the drawn block, or vfine loses
-capacitance. The measured time constant puts about 1.6 pF on the 97.5 kOhm load, so leaving out the DAC's own 0.25 pF
-filter capacitor would bring it to about 130 ns. Each varactor well is 3.84 by 28.59 um, because its four varactors
-stand beside their caps along the cap column, and its area gives four fifths of its junction. A tighter well would
-lengthen the varactor gate wiring that the second floorplan shortened (ilfd-layout-floorplan.md). The row
-ilfd-layout-vfine in signoff/pending stands until one of these is made.
+The DAC now drives vfine through a quarter of its former load resistor (24.4k) with four times the current, and
+without its own 0.25 pF filter capacitor, so the same 25 mV a code settles with 42 to 76 ns into the extraction at
+every corner (hand-run deck, logic-trim-half-counts.md). The logic's waits and its bench's DAC model take the slowest
+of those steps, 76 ns at ss_hot. The wells' junction stays on vfine.
