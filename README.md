@@ -21,8 +21,8 @@ Every block is a hand-written SPICE subcircuit in `blocks/`, and `blocks/txclk.s
 logic is synthesisable SystemVerilog in `rtl/`, with a cocotb bench in `tb/` that closes it around the loop model,
 and it goes through the stock OpenROAD flow as a bench of its own (`doc/flow.md`). The ILFD is drawn by a gdstk
 script (`layout/ilfd.py`, described in `doc/ilfd_layout.md`) and signed off as a drawn block in its own
-configuration, `signoff/ilfd.toml`, while txclk's benches still simulate its schematic. `signoff/pending` lists this
-with every other open item.
+configuration, `signoff/ilfd.toml`, and every bench of txclk that holds the ILFD simulates its extraction.
+`signoff/pending` lists every open item.
 
 The VCO's varactor gates, its replica switch and its band switches take their levels from a copy of its bandgap bias
 current into a ladder of rppd, not from the 1.8 V rail, so the VCO pushes by about -10 MHz/V from the rail instead
