@@ -89,9 +89,12 @@ xbr vmid buf_zero vss rppd w=1u l=4u
 
 * Fine trim DAC
 * top current 40 uA into 24.4k gives 0.975 V at code 31; the load is a quarter of a 97.5k one, so that with the
-* drawn ILFD's 1.6 pF of varactors and well junction on vfine the DAC settles with about 40 ns, not 160 ns
+* drawn ILFD's 1.6 pF of varactors and well junction on vfine the DAC settles with about 50 ns, not 160 ns
 xmf vfine mirror_gate vin vin sg13_hv_pmos w=160u l=2u ng=16 as=28.9p ad=28.9p ps=175.78u pd=175.78u
 xrf vfine vss vss rppd w=1u l=94.4u
+* 0.25 pF of linear capacitance on vfine, so that the node does not rest on the varactors' and wells' alone: without
+* it the cold start with vin first stalls at 20 fs steps at ff_cold (doc/notes/logic-trim-half-counts.md)
+xcf vfine vss cap_cmim w=12.9u l=12.9u
 * Sink reference of 38 units. One fewer than the 39 that the ratio needs makes up the 3% a sink loses at 0.2 V drain voltage.
 xmfd dac_gate mirror_gate vin vin sg13_hv_pmos w=40u l=2u ng=4 as=8.5p ad=8.5p ps=51.7u pd=51.7u
 xnfd dac_gate dac_gate dac_src vss sg13_hv_nmos w=38u l=8u ng=38 as=6.63p ad=6.63p ps=52.26u pd=52.26u

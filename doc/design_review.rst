@@ -142,8 +142,8 @@ in ``signoff/pending`` under the key named in the last column.
        than the count deficit allows, so the ring stays near its target. A trial that counts less than the code below it
        has overrun the dividers and is taken as above target. No faster divider is built.
      - Logic bench: cases dividers_ff_cold (highest ring visited 4.292 GHz against the dividers' 6.0 GHz) and
-       dividers_ss_hot with a 510.4 MHz reference (4.081 GHz against 4.3 GHz, 5.1% margin), both passing on the tables
-       of the drawn ILFD's extraction (commit a00dc6a). On the schematic ILFD's tables the coarse search counted code 96
+       dividers_ss_hot with a 510.4 MHz reference (4.147 GHz against 4.3 GHz, 3.6% margin), both passing on the tables
+       of the drawn ILFD's extraction (make tables on the blocks as committed). On the schematic ILFD's tables the coarse search counted code 96
        at 4.351 GHz at ss_hot and the case failed; the drawn ring runs it at 3.555 GHz. No faster divider or other
        coarse order is built, so the margin rests on the drawn ring.
    * - S3
@@ -156,7 +156,7 @@ in ``signoff/pending`` under the key named in the last column.
        nearest fine trial that counted 4 to 12 counts from target on the VCO's side, taken from the ring's own counts,
        so with the plan's 4.5% lock range the side probes read locked and the loop locks (logic bench,
        schematic tables of the merged blocks, doc/notes/logic-lock-test-step.md). On the tables of the drawn ILFD
-       (commit a00dc6a) first_probe_unlocked locks with its trim 0.04% off, while in first_probe_narrow neither side
+       first_probe_unlocked locks with its trim 0.04% off, while in first_probe_narrow neither side
        probe locks with the 4.5% range and the case stands as a listed miss (doc/notes/logic-trim-half-counts.md). The
        drawn ILFD's lock range is at least 7.47%.
    * - S4
@@ -229,12 +229,12 @@ in ``signoff/pending`` under the key named in the last column.
    * - L7
      - The fine trim DAC's filter (97.5 kOhm and 2 pF, 195 ns) leaves a third of a large step when a count window opens.
      - wrong trim code
-     - The DAC drives vfine through a quarter of its former load (24.4 kOhm) with four times the current, without a
-       filter capacitor of its own. With the drawn ILFD's varactors and well junction on vfine it settles with 42 to
-       76 ns at every corner, and the logic waits for a 76 ns DAC until its error, averaged over the next 400 ns window,
-       is a quarter code or less.
+     - The DAC drives vfine through a quarter of its former load (24.4 kOhm) with four times the current, beside its
+       0.25 pF filter capacitor. With the drawn ILFD's varactors and well junction on vfine it settles with 44 to
+       81 ns at every corner, and the logic waits for an 81 ns DAC until its error, averaged over the next 400 ns
+       window, is a quarter code or less.
      - Hand-run DAC steps into the drawn ILFD's extraction at tt, ss_hot and ff_cold, and the logic bench, whose DAC
-       model settles with 76 ns, with tests/test_logic_waits.py checking the logic's wait table against that model
+       model settles with 81 ns, with tests/test_logic_waits.py checking the logic's wait table against that model
        (doc/notes/logic-trim-half-counts.md).
    * - L8
      - The kit NAND that resets the PFD puts 1.564 V across its upper NMOS at ff_cold.

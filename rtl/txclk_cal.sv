@@ -40,8 +40,8 @@ module txclk_cal (
     // Waits in logic cycles
     localparam logic [7:0] SETTLE_SWITCH = 8'd8;
     localparam logic [7:0] SETTLE_VCO = 8'd16;
-    // After 64 ns the DAC's error averaged over the next window is 8% of its step, so a free-running ring 4 counts
-    // from the first code still moves by 3.7 counts
+    // After 64 ns the DAC's error averaged over the next window is 9% of its step, so a free-running ring 4 counts
+    // from the first code still moves by 3.6 counts
     localparam logic [7:0] LOCK_TEST_SETTLE = 8'd8;
     localparam logic [7:0] RELEASE_WAIT = 8'd96;
     localparam logic [6:0] LOCK_QUIET = 7'd64;
@@ -214,8 +214,8 @@ module txclk_cal (
     logic       restart_request;
 
 
-    // Wait for the fine trim DAC with the drawn ILFD on vfine (at most 76 ns) until its error averaged over the next
-    // 400 ns window is a quarter code or less, t = 76 ns x ln(4 x 0.189 x step), and at least 8 cycles. A quarter
+    // Wait for the fine trim DAC with the drawn ILFD on vfine (at most 81 ns) until its error averaged over the next
+    // 400 ns window is a quarter code or less, t = 81 ns x ln(4 x 0.201 x step), and at least 8 cycles. A quarter
     // code is about half a half count, the trim search's resolution.
     function automatic logic [7:0] settle_time(input logic [6:0] from, input logic [6:0] to);
         logic [4:0] step;
@@ -225,35 +225,35 @@ module txclk_cal (
             5'd0: settle_time = SETTLE_SWITCH;
             5'd1: settle_time = 8'd8;
             5'd2: settle_time = 8'd8;
-            5'd3: settle_time = 8'd8;
-            5'd4: settle_time = 8'd11;
-            5'd5: settle_time = 8'd13;
-            5'd6: settle_time = 8'd15;
-            5'd7: settle_time = 8'd16;
-            5'd8: settle_time = 8'd18;
-            5'd9: settle_time = 8'd19;
-            5'd10: settle_time = 8'd20;
-            5'd11: settle_time = 8'd21;
-            5'd12: settle_time = 8'd21;
-            5'd13: settle_time = 8'd22;
-            5'd14: settle_time = 8'd23;
-            5'd15: settle_time = 8'd24;
-            5'd16: settle_time = 8'd24;
-            5'd17: settle_time = 8'd25;
-            5'd18: settle_time = 8'd25;
-            5'd19: settle_time = 8'd26;
-            5'd20: settle_time = 8'd26;
-            5'd21: settle_time = 8'd27;
-            5'd22: settle_time = 8'd27;
-            5'd23: settle_time = 8'd28;
-            5'd24: settle_time = 8'd28;
-            5'd25: settle_time = 8'd28;
-            5'd26: settle_time = 8'd29;
-            5'd27: settle_time = 8'd29;
-            5'd28: settle_time = 8'd29;
-            5'd29: settle_time = 8'd30;
-            5'd30: settle_time = 8'd30;
-            5'd31: settle_time = 8'd30;
+            5'd3: settle_time = 8'd9;
+            5'd4: settle_time = 8'd12;
+            5'd5: settle_time = 8'd15;
+            5'd6: settle_time = 8'd16;
+            5'd7: settle_time = 8'd18;
+            5'd8: settle_time = 8'd19;
+            5'd9: settle_time = 8'd21;
+            5'd10: settle_time = 8'd22;
+            5'd11: settle_time = 8'd23;
+            5'd12: settle_time = 8'd23;
+            5'd13: settle_time = 8'd24;
+            5'd14: settle_time = 8'd25;
+            5'd15: settle_time = 8'd26;
+            5'd16: settle_time = 8'd26;
+            5'd17: settle_time = 8'd27;
+            5'd18: settle_time = 8'd28;
+            5'd19: settle_time = 8'd28;
+            5'd20: settle_time = 8'd29;
+            5'd21: settle_time = 8'd29;
+            5'd22: settle_time = 8'd30;
+            5'd23: settle_time = 8'd30;
+            5'd24: settle_time = 8'd30;
+            5'd25: settle_time = 8'd31;
+            5'd26: settle_time = 8'd31;
+            5'd27: settle_time = 8'd32;
+            5'd28: settle_time = 8'd32;
+            5'd29: settle_time = 8'd32;
+            5'd30: settle_time = 8'd33;
+            5'd31: settle_time = 8'd33;
         endcase
     endfunction
 

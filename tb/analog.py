@@ -16,9 +16,9 @@ TABLES = Path(__file__).resolve().parent / "tables"
 TABLES_FOLDER = "LOGIC_TABLES"
 
 VMID = 0.575
-# Fine trim DAC into the drawn ILFD: the slowest of its measured steps, code 31 to 0 at ss_hot (42 to 76 ns over
+# Fine trim DAC into the drawn ILFD: the slowest of its measured steps, code 31 to 0 at ss_hot (44 to 81 ns over
 # full-scale and one-code steps at tt, ss_hot and ff_cold)
-DAC_TAU = 76e-9
+DAC_TAU = 81e-9
 LOCKWIN_THRESHOLD = 100e-12
 RESET_DELAY = 150e-12
 # The loop filter as built (blocks/lpf.sp)

@@ -66,15 +66,15 @@ The fine windows last 400 ns and count half counts, so they resolve 0.5%, about 
 12.25 GHz at its calibrated code (ilfd bench of signoff/ilfd.toml on the extracted layout, CI run of d3ab6ea), so a trim within 1.5% of eight
 times the reference leaves about 6% of it.
 
-The fine trim DAC settles with 42 to 76 ns into the drawn ILFD, whose varactors and wells put about 1.6 pF on vfine
-(hand-run steps at tt, ss_hot and ff_cold into the extraction, doc/notes/logic-trim-half-counts.md), and the logic
-takes the slowest, 76 ns at ss_hot. Before every window the logic waits until the DAC's error, averaged over the
-400 ns window that follows, is a quarter code or less, t = 76 ns x ln(4 x 0.189 x step), rounded up to whole clk_ctrl
+The fine trim DAC settles with 44 to 81 ns into the drawn ILFD, whose varactors and wells put about 1.6 pF on vfine
+beside the DAC's own 0.25 pF (hand-run steps at tt, ss_hot and ff_cold into the extraction,
+doc/notes/logic-trim-half-counts.md), and the logic takes the slowest, 81 ns at ss_hot. Before every window the logic waits until the DAC's error, averaged over the
+400 ns window that follows, is a quarter code or less, t = 81 ns x ln(4 x 0.201 x step), rounded up to whole clk_ctrl
 cycles and at least 8. A quarter code is about half a half count, the search's resolution.
 
-| Fine step (codes) | 0 (coarse or band change) | 1 to 3 | 4 | 5 | 8 | 16 | 31 |
-|---|---|---|---|---|---|---|---|
-| Wait (clk_ctrl cycles) | 8 | 8 | 11 | 13 | 18 | 24 | 30 |
+| Fine step (codes) | 0 (coarse or band change) | 1, 2 | 3 | 4 | 5 | 8 | 16 | 31 |
+|---|---|---|---|---|---|---|---|---|
+| Wait (clk_ctrl cycles) | 8 | 8 | 9 | 12 | 15 | 19 | 26 | 33 |
 
 A search that ends on code 0 or 127 more than one count (two half counts) from target is a calibration failure (flag
 trim_end).
@@ -102,8 +102,8 @@ each other mean lock, and the decision uses their sum, which halves the quantisa
 coarse boundary, where the fine range overlaps the next coarse step.
 
 The second window of a lock test starts 64 ns after the trim changes, without waiting for the DAC. A locked VCO counts
-the same at any trim within the lock range, and the DAC's error averaged over the window is then 8% of its step, so a
-free-running ring at the nearest second code (four counts away) still moves by 3.7 counts. The next probe counts more
+the same at any trim within the lock range, and the DAC's error averaged over the window is then 9% of its step, so a
+free-running ring at the nearest second code (four counts away) still moves by 3.6 counts. The next probe counts more
 than 400 ns later, when the DAC has settled.
 
 When a lock test reads unlocked, the probe is repeated at side_step fine codes down, and then up, each with its second
@@ -212,7 +212,7 @@ near half their target at ss_hot, so a coarse window is judged only at the faste
 The logic bench (`make logic`, or the bench logic in signoff/txclk.toml) runs the cocotb cases in tb/ on Icarus
 around a model of the analog part, then the reset test. The model takes the ring's free-running frequency at every
 trim code, each band's frequency at 0.30, 0.575 and 0.85 V and the ILFD's lock range from the tables below. The ILFD
-is locked when the VCO lies within the lock range of three times the ring. The DAC settles with 76 ns, the time
+is locked when the VCO lies within the lock range of three times the ring. The DAC settles with 81 ns, the time
 constant that the logic's waits take for the drawn ILFD. The loop runs a reference cycle at a time on the filter's equations from the loop model
 (model/loop.py), with the pump current from icp and a PFD that slips a cycle rather than hold more than a period of
 error.
@@ -248,39 +248,39 @@ corner's tables into tb/tables/. Each table carries the sha256 digest of the blo
 (blocks/bias.sp, div2.sp, ilfd.sp, ldo.sp, lpf.sp, outbuf.sp, tankcoil.sp and vco.sp) and of the files that make the
 ILFD's extraction (layout/devices.py, layout/ilfd.py, layout/merge.py and signoff/ilfd.toml), and
 tests/test_logic_tables.py fails when those files differ from it. The committed tables were made by `make tables`
-on the blocks as committed at commit a00dc6a (three corners on three cores, about 9 minutes of wall time).
+on the blocks as committed with this page (three corners on three cores, about 11 minutes of wall time).
 
 ### Cases
 
-The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL and tables of commit
-a00dc6a (`python3 tb/bench.py`, model around the logic, tables from the schematic with the drawn ILFD's extraction).
-The bench took 24 s of CPU:
+The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL and tables committed
+with this page (`python3 tb/bench.py`, model around the logic, tables from the schematic with the drawn ILFD's
+extraction). The bench took 26 s of CPU:
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
-| normal_tt | tt | normal calibration at tt | pass | 9.824 |
-| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 8.791 |
-| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 8.183 |
-| vin_late | tt | pgood 100 us after reset (M1) | pass | 9.824 |
+| normal_tt | tt | normal calibration at tt | pass | 9.904 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 7.992 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 8.263 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 9.904 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
-| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 6.915 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 6.948 |
+| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 7.033 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 7.536 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
-| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 7.383 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 8.829 |
-| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.173 |
-| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 9.824 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 5.865 |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 7.391 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 8.869 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.158 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 9.904 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 7.330 |
 | first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss: the band search fails | none |
-| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 8.183 |
-| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 4.266 |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 8.263 |
+| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 5.426 |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
 
 Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more;
 every one does, the worst at 0.51% (target_078). A failing case must set the fail flag (or no_fb) without ever
 asserting lock. The highest ring frequency that the trim search visits is 4.292 GHz at ff_cold (divider limit
-6.0 GHz) and 4.081 GHz in dividers_ss_hot, with the 510.4 MHz reference (limit 4.3 GHz): the drawn ILFD's ring runs
+6.0 GHz) and 4.147 GHz in dividers_ss_hot, with the 510.4 MHz reference (limit 4.3 GHz): the drawn ILFD's ring runs
 the coarse code 96 at 3.555 GHz at ss_hot, against 4.351 GHz on the schematic (doc/notes/logic-divider-limit-ss-hot.md). first_probe_narrow stands as a listed miss
 (tb/misses.txt): with the plan's 4.5% lock range at ss_hot neither side probe locks
 (doc/notes/logic-trim-half-counts.md). The bench prints it and does not count it, so failed_tests is 0.
@@ -296,20 +296,18 @@ reset.
 regulator's cold start on transistors, makes its own tables at its corner as described above, runs the logic on
 them and adds the two:
 
-| Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us |
-|---|---|---|---|
-| tt | 8.231 | 9.980, 9.824, 10.050 | 18.280 |
-| ss_hot | 10.776 | 7.790, 8.791, 4.258 | 19.567 |
-| ff_cold | 6.413 | 4.987, 8.183, 8.427 | 14.841 |
+| Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
+|---|---|---|---|---|
+| tt | 8.231 | 7.774, 9.904, 8.819 | 18.135 | 399 |
+| ss_hot | 10.776 | 7.815, 7.992, 5.238 | 18.768 | 246 |
+| ff_cold | 6.413 | 8.002, 8.263, 8.035 | 14.676 | 616 |
 
-Every row comes from the locktime benches that `make tables` ran for commit a00dc6a (`signoff sim` at one corner a
-core, cold start and tables from the schematic with the drawn ILFD's extraction, lock from the model around the
-logic), and the logic as committed there. Their simulator CPU was 213 s at ss_hot and 528 s at ff_cold on a shared
-host; at tt it was not printed, because that run's logic stage stopped on an earlier logic, and the run that wrote
-these figures took every simulation from it. Every corner meets the 20 us limit, ss_hot by 0.43 us, and the 16 us
-aim is met at ff_cold alone. At ss_hot the cold start to pgood takes 10.8 us of the 19.6 (pending row
-regulator-startup), and at tt the two codes nearest target tie at every target, so each ends with a recount
-(doc/notes/logic-trim-half-counts.md).
+Every row comes from the locktime benches that `make tables` ran for the tables and logic committed with this page
+(`signoff sim` at one corner a core, cold start and tables from the schematic with the drawn ILFD's extraction, lock
+from the model around the logic). The CPU column is the simulator's user time on a shared host. Every corner meets the
+20 us limit, ss_hot by 1.23 us, and the 16 us aim is met at ff_cold alone. At ss_hot the cold start to pgood takes
+10.8 us of the 18.8 (pending row regulator-startup). At 12.0 GHz at tt codes 76 and 77 lie equally far from target
+by their first counts, so the closing comparison counts both once more (doc/notes/logic-trim-half-counts.md).
 
 ## Codes picked on transistors
 

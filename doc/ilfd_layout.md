@@ -78,7 +78,7 @@ names.
 Two changes came with it. The extracted load on the tank took the top band at ss_hot below 12.25 GHz, so the VCO's
 fixed tank capacitor is 232 fF instead of 250 fF, and the vco bench starts from a 1 fs step
 (doc/notes/ilfd-layout-vco-bench.md). The drawn ring moves 0.7 to 1.1% a fine code, and the drawn varactor wells
-slowed the fine DAC, so the trim search counts half counts and the DAC settles four times faster
+slowed the fine DAC, so the trim search counts half counts and the DAC settles two to three times faster
 (doc/notes/logic-trim-half-counts.md).
 
 signoff prints ilfd.wiring_fF as 2257 fF, Magic's wiring and the well junctions together.

@@ -54,8 +54,8 @@ extract, commit 768b0ae). Both ends of the range then hold with a little more ro
 On the tables that the locktime bench then made with the extracted ILFD and the new tank, the logic ended its trim
 0.96% below target at 11.75 GHz at tt and 0.86 to 0.92% off at every target at ff_cold, outside the logic bench's
 0.75% check, because the extracted ring moves about 0.9% a fine code and a 400 ns window counted in 1% steps. The trim
-search now counts half counts and the fine DAC settles four times faster (logic-trim-half-counts.md), and the change
-is in the main line from commit a00dc6a. With the bias block's new DAC the vco bench at ss_hot gives the same
+search now counts half counts and the fine DAC settles two to three times faster (logic-trim-half-counts.md), and the
+change is in the main line from commit a00dc6a. With the bias block's new DAC the vco bench at ss_hot gives the same
 10.279 to 12.363 GHz (`signoff sim`, commit a00dc6a).
 
 ## Random jitter at ss_hot

@@ -35,7 +35,7 @@ smaller than its zero-bias value at the 0.8 to 1.6 V that it holds).
 
 ## Fix
 
-The DAC now drives vfine through a quarter of its former load resistor (24.4k) with four times the current, and
-without its own 0.25 pF filter capacitor, so the same 25 mV a code settles with 42 to 76 ns into the extraction at
-every corner (hand-run deck, logic-trim-half-counts.md). The logic's waits and its bench's DAC model take the slowest
-of those steps, 76 ns at ss_hot. The wells' junction stays on vfine.
+The DAC now drives vfine through a quarter of its former load resistor (24.4k) with four times the current, and keeps
+its 0.25 pF filter capacitor, so the same 25 mV a code settles with 44 to 81 ns into the extraction at every corner
+(hand-run deck, logic-trim-half-counts.md). The logic's waits and its bench's DAC model take the slowest of those
+steps, 81 ns at ss_hot. The wells' junction stays on vfine.

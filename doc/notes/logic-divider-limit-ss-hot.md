@@ -25,6 +25,7 @@ search counts below the dividers' limit at ss_hot (pending row review-s2).
 
 With the drawn ILFD's extraction in the locktime bench's runs, its wiring and well junctions slow the ring: code 96
 runs at 3.555 GHz at ss_hot (4.351 GHz on the schematic), and the target lies near code 110. In dividers_ss_hot, with
-the 510.4 MHz reference, the fastest ring that the search visits is 4.081 GHz, below the dividers' 4.3 GHz, and the
-case passes (logic bench on the tables of commit a00dc6a). Nothing in the search or the dividers changed, so the 5.1%
-margin rests on the drawn ring's speed, and the pending row review-s2 is taken off for it.
+the 510.4 MHz reference, the fastest ring that the search visits is 4.147 GHz, below the dividers' 4.3 GHz, and the
+case passes (logic bench on the tables that make tables wrote for the 24.4k fine DAC with its 0.25 pF capacitor).
+Nothing in the search or the dividers changed, so the 3.6% margin rests on the drawn ring's speed, and the pending row
+review-s2 is taken off for it.
