@@ -254,7 +254,9 @@ in ``signoff/pending`` under the key named in the last column.
      - The README records the loop's CPU time and the time of the whole CI run. The CI run of f76f142 spent 80
        minutes on txclk's spec check, over the hour aimed at. The CI run of b901a50, with the fault stage taking its
        calibration runs from the clean tree's and the pump, ilfd, cycles and settle benches cut, took 31.7 minutes on
-       8 cores, its spec stage 30.6 and the loop's transient 9.78 ms a point on that machine.
+       8 cores, its spec stage 30.6 and the loop's transient 9.78 ms a point on that machine. With the ILFD extracted
+       in every bench that holds it, the CI run of 186013e took 37.0 minutes, its spec stage 35.8 and the loop's
+       transient 10.91 ms a point.
    * - L10
      - make loop stopped on a new machine because only .ci/run installed the Python packages.
      - blocks a new user

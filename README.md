@@ -32,47 +32,48 @@ takes the VCO's gain from runs that start in the oscillators' running state.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with estimated wire loads) or from the model with
-parameters taken from transistor runs at the same corner, except the drawn ILFD's row, which comes from its extracted
-layout, and the flow's rows, which come from the flow's own extraction of the routed logic. The runs are the benches
-of `signoff/txclk.toml` at the corners tt, ss_hot (slow, 125 C, low supplies) and ff_cold (fast, -40 C, high
-supplies), as `make test` runs them, in the CI run of commit b901a50 on a clean clone (8 cores, empty HOME), which
-ended SIGNOFF PASS for both configurations.
+Every figure below comes from the schematic (hand-written netlists with estimated wire loads) with the ILFD as the
+extraction of its drawn layout wherever a bench holds it ("ILFD extracted"), or from the model with parameters taken
+from those transistor runs at the same corner. The drawn ILFD's own row comes from its extracted layout alone, and the
+flow's rows come from the flow's own extraction of the routed logic. signoff labels the txclk rows "schematic", since
+txclk's configuration is of kind models. The runs are the benches of `signoff/txclk.toml` at the corners tt, ss_hot
+(slow, 125 C, low supplies) and ff_cold (fast, -40 C, high supplies), as `make test` runs them, in the CI run of
+commit 186013e on a clean clone (8 cores, empty HOME), which ended SIGNOFF PASS for both configurations.
 
 | Row (specification limit) | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|
-| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 21.59 ps |  |  | loop bench at tt, whole transistor loop, schematic |
-| Model against the transistor loop, at most 20% | 9.12% |  |  | loop bench at tt, model from the step |
-| Settling run, lock error over the last 50 cycles, at most 25 ps | 12.99 ps | 21.26 ps | 20.11 ps | settle bench: behavioural VCO and dividers fitted at the corner, the rest as transistors, largest step 7.5 ps |
-| Model against the settling run, at most 20% | 9.98% | 6.44% | 9.95% | settle bench |
-| VCO cycles between feedback edges, within half a cycle of 24 (count error 0) | 0 | 0 | 0 | cycles bench, ten cycles after 20 in lock, schematic |
-| Pump correction of the right sign | 1 | 1 | 1 | cycles bench, schematic |
-| Power at typical, at most 60 mW | 45.9 mW |  |  | cycles bench, schematic |
-| lv device stress in lock, at most 1.5 V | 1.335 V | 1.289 V | 1.388 V | cycles bench, every sg13_lv device of the top level, schematic |
-| Clock swing into 100 fF a side, at least 500 mV | 1106 mV | 956 mV | 1206 mV | cycles bench, schematic |
-| Lowest frequency of any band in the pump window, at most 11.75 GHz | 10.93 GHz | 10.27 GHz | 11.68 GHz | vco bench, schematic |
-| Highest frequency of any band in the pump window, at least 12.25 GHz | 13.08 GHz | 12.33 GHz | 13.84 GHz | vco bench, schematic |
-| Band overlap, at least 25% | 43.2% | 38.2% | 43.1% | vco bench, schematic |
-| ILFD lock at its calibrated code, low edge at most 11.75 GHz | 10.82 GHz | 10.77 GHz | 10.81 GHz | ilfd bench, schematic; the search stops at 10% either way |
-| ILFD lock at its calibrated code, high edge at least 12.25 GHz | 13.23 GHz | 13.17 GHz | 13.21 GHz | ilfd bench, schematic |
-| ILFD lock, 4 mismatch samples, low edge | 10.78 to 10.86 GHz |  |  | ilfd bench at tt, schematic |
-| ILFD lock, 4 mismatch samples, high edge | 13.18 to 13.27 GHz |  |  | ilfd bench at tt, schematic |
-| Drawn ILFD, least reach of its lock range beyond 11.75 and 12.25 GHz, at least 0% | 7.47% | 7.69% | 7.49% | ilfd bench of signoff/ilfd.toml on the extracted layout; the search stops at 10% either way, so each is a lower bound |
-| Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 3.07 to 3.66 MHz | 4.05 to 4.55 MHz | 3.57 to 3.84 MHz | model bench: model with the table's Icp, the running-state Kvco and the corner's filter from transistor runs |
-| Phase margin, at least 55 deg | 69.8 to 71.5 deg | 64.1 to 65.9 deg | 71.4 to 72.0 deg | model bench, as above |
-| Random jitter, 10 kHz to 100 MHz, at most 1.5 ps rms (stretch 1.0) | 0.570 ps | 0.658 ps | 0.333 ps | jitter bench: estimate from impulse sensitivities and .noise of each device, reference taken as noiseless |
-| Supply-induced jitter, 50 mV at 10 MHz on vin, at most 1.0 ps peak (stretch 0.5) | 0.014 ps | 0.010 ps | 0.050 ps | jitter bench: regulator rejection, VCO and buffer pushing runs, model error transfer |
-| Lock time from cold start, at most 20 us | 17.5 us | 18.8 us | 14.1 us | locktime bench: regulator cold start on transistors, then the logic around the model on tables from its own runs |
-| Reference spur, at most -42 dBc | -83.7 dBc | -85.4 dBc | -80.0 dBc | pump bench: ripple on vctrl with real edges in phase at the calibrated codes, running-state Kvco, schematic |
-| Reference spur, 8 mismatch samples | -84.6 to -81.5 dBc |  |  | pump bench at tt, schematic |
+| Whole transistor loop, lock error over the last 50 cycles, at most 25 ps | 23.36 ps |  |  | loop bench at tt, whole transistor loop, schematic, ILFD extracted |
+| Model against the transistor loop, at most 20% | 10.48% |  |  | loop bench at tt, model from the step |
+| Settling run, lock error over the last 50 cycles, at most 25 ps | 11.70 ps | 16.46 ps | 21.83 ps | settle bench: behavioural VCO and dividers fitted at the corner (ILFD extracted), the rest as transistors, largest step 7.5 ps |
+| Model against the settling run, at most 20% | 10.41% | 10.14% | 10.73% | settle bench |
+| VCO cycles between feedback edges, within half a cycle of 24 (count error 0) | 0 | 0 | 0 | cycles bench, ten cycles after 20 in lock, schematic, ILFD extracted |
+| Pump correction of the right sign | 1 | 1 | 1 | cycles bench, schematic, ILFD extracted |
+| Power at typical, at most 60 mW | 46.0 mW |  |  | cycles bench, schematic, ILFD extracted |
+| lv device stress in lock, at most 1.5 V | 1.335 V | 1.276 V | 1.388 V | cycles bench, every sg13_lv device of the top level, schematic, ILFD extracted |
+| Clock swing into 100 fF a side, at least 500 mV | 1095 mV | 949 mV | 1194 mV | cycles bench, schematic, ILFD extracted |
+| Lowest frequency of any band in the pump window, at most 11.75 GHz | 10.93 GHz | 10.28 GHz | 11.66 GHz | vco bench, schematic, ILFD extracted |
+| Highest frequency of any band in the pump window, at least 12.25 GHz | 13.08 GHz | 12.36 GHz | 13.81 GHz | vco bench, schematic, ILFD extracted |
+| Band overlap, at least 25% | 44.4% | 39.9% | 44.1% | vco bench, schematic, ILFD extracted |
+| ILFD lock at its calibrated code, low edge at most 11.75 GHz | 10.76 GHz | 10.78 GHz | 10.76 GHz | ilfd bench, ILFD extracted; the search stops at 10% either way |
+| ILFD lock at its calibrated code, high edge at least 12.25 GHz | 13.15 GHz | 13.18 GHz | 13.15 GHz | ilfd bench, ILFD extracted |
+| ILFD lock, 4 mismatch samples, low edge | 10.79 to 10.83 GHz |  |  | ilfd bench at tt, ILFD extracted |
+| ILFD lock, 4 mismatch samples, high edge | 13.19 to 13.24 GHz |  |  | ilfd bench at tt, ILFD extracted |
+| Drawn ILFD, least reach of its lock range beyond 11.75 and 12.25 GHz, at least 0% | 7.52% | 7.73% | 7.51% | ilfd bench of signoff/ilfd.toml on the extracted layout; the search stops at 10% either way, so each is a lower bound |
+| Loop bandwidth, 2.8 to 5.2 MHz at each lock point that calibration picks for 11.75, 12.0 and 12.25 GHz | 3.67 to 3.83 MHz | 3.30 to 4.60 MHz | 3.14 to 3.83 MHz | model bench: model with the table's Icp, the running-state Kvco and the corner's filter from transistor runs (ILFD extracted) |
+| Phase margin, at least 55 deg | 69.3 to 69.7 deg | 63.9 to 68.6 deg | 71.4 to 73.0 deg | model bench, as above |
+| Random jitter, 10 kHz to 100 MHz, at most 1.5 ps rms (stretch 1.0) | 0.579 ps | 0.799 ps | 0.304 ps | jitter bench: estimate from impulse sensitivities and .noise of each device, reference taken as noiseless, ILFD extracted |
+| Supply-induced jitter, 50 mV at 10 MHz on vin, at most 1.0 ps peak (stretch 0.5) | 0.018 ps | 0.010 ps | 0.060 ps | jitter bench: regulator rejection, VCO and buffer pushing runs, model error transfer |
+| Lock time from cold start, at most 20 us | 18.1 us | 18.8 us | 14.7 us | locktime bench: regulator cold start on transistors, then the logic around the model on tables from its own runs (ILFD extracted) |
+| Reference spur, at most -42 dBc | -83.3 dBc | -88.3 dBc | -79.9 dBc | pump bench: ripple on vctrl with real edges in phase at the calibrated codes, running-state Kvco, schematic, ILFD extracted |
+| Reference spur, 8 mismatch samples | -84.7 to -81.4 dBc |  |  | pump bench at tt, schematic, ILFD extracted |
 | Regulator output, at least 1.71 V at 0 and 20 mA | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
 | Regulator output, at most 1.89 V | 1.797 to 1.804 V | 1.797 to 1.816 V | 1.792 to 1.797 V | ldo bench, schematic |
-| Regulator phase margin, at least 45 deg | 60.4 to 104.9 deg | 57.9 to 111.7 deg | 62.1 to 103.2 deg | ldo bench, schematic |
-| lv device stress in a cold start, vin first and vdd first, at most 1.5 V | 1.303 V | 1.218 V | 1.371 V | coldstart bench, every sg13_lv device of the top level, schematic; the vdd-first run with damped trapezoidal integration, which reads peaks 13 to 25 mV low |
-| Logic bench, no failed case | 0 failed |  |  | logic bench: cocotb on Icarus around the loop model (no corner) |
+| Regulator phase margin, at least 45 deg | 60.4 to 105.0 deg | 57.9 to 111.7 deg | 62.1 to 103.2 deg | ldo bench, schematic |
+| lv device stress in a cold start, vin first and vdd first, at most 1.5 V | 1.301 V | 1.223 V | 1.348 V | coldstart bench, every sg13_lv device of the top level, schematic, ILFD extracted; the vdd-first run with damped trapezoidal integration, which reads peaks 13 to 25 mV low |
+| Logic bench, no failed case | 0 failed |  |  | logic bench: cocotb on Icarus around the loop model, on tables of the extracted ILFD (no corner) |
 | Reset test, no unknown output | 0 unknown |  |  | logic bench: Icarus reset test (no corner) |
-| Stock flow, no negative setup slack at slow and fast with a 5% derate | 0.2742 ns |  |  | flow bench: the stock flow on ihp-sg13g2, its RC extraction of the routed logic, both Liberty corners (no corner) |
-| Stock flow, no negative hold slack | 0.1126 ns |  |  | flow bench, as above |
+| Stock flow, no negative setup slack at slow and fast with a 5% derate | 0.2633 ns |  |  | flow bench: the stock flow on ihp-sg13g2, its RC extraction of the routed logic, both Liberty corners (no corner) |
+| Stock flow, no negative hold slack | 0.1087 ns |  |  | flow bench, as above |
 | Stock flow, routed with no violation | 0 |  |  | flow bench, as above |
 
 The loop bench at tt runs the calibration, a 60 ns run of the oscillators with their rail held that gives their
@@ -80,9 +81,10 @@ running state, a 10 ns run of the whole deck that places the reference on its ow
 14 reference cycles closed on the calibrated vctrl, a 200 ps reference step, and 0.225 us after it, of which the last
 50 cycles are judged. Its start is set by initial conditions only, and no source other than the supplies and the
 reference acts after the first nanosecond. The model compared with it takes the same Kvco and Icp as the model bench.
-In the CI run of b901a50 its transient took 154,397 time points in 1509.5 s of CPU (9.78 ms a point with the KLU
-solver, beside the other benches), and the whole bench 30 minutes. The last 50 cycles span -3.79 to +21.59 ps and the
-error falls by 0.05 ps in the last cycle. A hand-run of the same bench to 0.45 us after the step, with the former
+In the CI run of 186013e, with the ILFD extracted, its transient took 154,399 time points in 1684.0 s of CPU
+(10.91 ms a point with the KLU solver, beside the other benches). The last 50 cycles span -0.56 to +23.36 ps (mean
+17.86 ps) and the error falls by 0.07 ps in the last cycle; on the schematic ILFD (CI run of b901a50) they spanned
+-3.79 to +21.59 ps. A hand-run of the same bench to 0.45 us after the step, with the former
 single-stage dump amplifier, peaks at 20.87 ps and ends at 17.0 ps (pending row loop-run-length). Its lock transient is
 `doc/lock_tt.png`, from the CI run of fecdb91. The attempts and what remains are in
 `doc/notes/loop-static-offset.md`.
@@ -97,12 +99,13 @@ makes up most of the ring's drift (`benches/ilfd_hold.sp`, doc/notes/ilfd-temper
 The drawn ILFD (`layout/ilfd.py`, `doc/ilfd_layout.md`, plot in `doc/ilfd_layout.png`) covers 24,772 um2
 (203.8 x 121.5 um) and carries 2,257 fF of extracted wiring capacitance, both from the CI run of f76f142. Of that,
 916 fF is Magic's wiring, 927 fF p-well junction and 413 fF nBuLay-to-substrate junction (whole run of
-signoff/ilfd.toml on commit 6929de7). Given to txclk's configuration, the extraction runs the ilfd and cycles benches
-at tt within their rows, and with a 1 fs first step the vco bench completes, but the extracted load on the tank takes
-the top band at ss_hot to 12.05 GHz. A fixed tank capacitor of 232 fF instead of 250 fF restores the range at every
-corner, and the logic's trim then lands up to 0.96% off target on the tables made from those runs, outside its 0.75%
-check (vco and locktime benches on the branch extract, schematic VCO with the extracted ILFD), so txclk's benches keep
-the schematic (pending row extracted-loop).
+signoff/ilfd.toml on commit 6929de7). Every txclk bench that holds the ILFD simulates this extraction. Two changes came with it: the VCO's fixed tank capacitor is 232 fF instead of 250 fF, because the
+extracted load on the tank had taken the top band at ss_hot to 12.05 GHz, and the trim search counts half counts
+with a fine DAC that settles with 44 to 81 ns instead of 155 to 163 ns, because the drawn ring moves 0.7 to 1.1% a
+fine code and the logic had ended its trim up to 0.96% off target on the extraction's tables
+(doc/notes/ilfd-layout-vco-bench.md, doc/notes/logic-trim-half-counts.md). Against the schematic ILFD (CI run of
+b901a50) the extraction raised random jitter at ss_hot from 0.658 to 0.799 ps, through the VCO's tail term at the new
+lock point, and lock_tt from 21.59 to 23.36 ps.
 
 Four faults are planted by signoff in copies of the project: the pump's bias diode drawn with one of its two
 fingers, which nearly doubles Icp and takes the model's loop_bandwidth to 6.2 to 7.9 MHz at the three corners (model
@@ -148,18 +151,18 @@ make test
 cores but one, and the ILFD's on the last one beside it, so no more runs go at once than there are cores. signoff
 submits the runs in the order of the limits' rows, so the whole-loop bench, the longest run, starts first.
 
-The CI run of b901a50 on a clean clone (8 cores, HOME empty) took 31.7 minutes (1904 s), with 164.2 minutes of
-summed user CPU and 1.2 minutes of system CPU, and ended SIGNOFF PASS for both configurations. txclk's spec stage
-took 30.6 minutes, bound by the whole-loop bench (30 minutes, its transient 154,397 time points in 1509.5 s of CPU,
-9.78 ms a point beside the other benches), and its fault stage 44 s (3 of 3 caught). The ILFD's configuration spent
-193 s on DRC and 285 s on its ilfd bench. The time depends on the machine. A second CI run, on 6c32f75 (whose
-changes since b901a50 are in documents and signoff/pending alone), gave the same figures and verdicts in 43.3 minutes
-(2596 s), with 220.3 minutes of summed user CPU and 1.5 of system CPU, its spec stage 42 minutes and the loop's
-transient 13.17 ms a point, so the same work cost about a third more CPU time there. The CI run of e8b4196 took 92 minutes
-with 485 minutes of summed user CPU, on a machine where the same loop transient took 26 ms a point, and its landing
-took 106 minutes (6384 s) on the landing's machine. Since e8b4196 the fault stage no longer reruns the calibration
-(20 minutes then), and these benches take less CPU a corner, each measured with `signoff sim` at one corner beside
-other work:
+The CI run of 186013e on a clean clone (8 cores, HOME empty) took 37.0 minutes (2219 s), with 218.2 minutes of summed
+user CPU and 1.3 minutes of system CPU, and ended SIGNOFF PASS for both configurations. txclk's spec stage took 35.8
+minutes (2147 s), bound by the whole-loop bench (its transient 154,399 time points in 1684.0 s of CPU, 10.91 ms a
+point beside the other benches), and its fault stage 40 s (3 of 3 caught). The ILFD's configuration spent 16 s on DRC
+and 322 s on its ilfd bench. The CI run before it, of 432f0ae, whose fine DAC lacked its filter capacitor, took 56.5
+minutes and ended SIGNOFF FAIL: its coldstart bench at ff_cold passed its 24 minutes at 20 fs steps
+(doc/notes/logic-trim-half-counts.md). The time depends on the machine. On the schematic ILFD the CI run of b901a50
+took 31.7 minutes (164.2 minutes of summed user CPU), and a second run of the same work, on 6c32f75, 43.3 minutes
+(220.3 minutes), with the loop's transient at 13.17 ms a point. The CI run of e8b4196 took 92 minutes with 485
+minutes of summed user CPU, on a machine where the same loop transient took 26 ms a point, and its landing took 106
+minutes (6384 s) on the landing's machine. Since e8b4196 the fault stage no longer reruns the calibration (20 minutes
+then), and these benches take less CPU a corner, each measured with `signoff sim` at one corner beside other work:
 
 | Bench | Change | CPU a corner before and after |
 |---|---|---|
