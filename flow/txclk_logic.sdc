@@ -13,17 +13,18 @@ create_generated_clock -name clk_ctrl -source [get_ports refclk] -divide_by 4 $l
 
 # Feedback count, on the falling edge of fb
 # fb runs fastest while the coarse trim search counts the first coarse code at or above target. That code lies one
-# coarse step, at most 25.7% in the logic bench's ring tables, above a code that counted under target (4.08 GHz with
-# the window's one count), so fb stays under 641 MHz at every corner. The tables' own worst is 596 MHz (code 96 at tt),
-# and the VCO's top at ff_cold gives 577 MHz through a locked ILFD. 1.5 ns (667 MHz) leaves 4% over the bound.
+# coarse step, at most 22.1% in the logic bench's ring tables of the drawn ILFD, above a code that counted under target
+# (4.08 GHz with the window's one count), so fb stays under 623 MHz at every corner. The tables' own worst is 548 MHz
+# (code 96 at tt), and the VCO's top at ff_cold gives 575 MHz through a locked ILFD. 1.5 ns (667 MHz) leaves 7% over
+# the bound.
 create_clock -name fb -period 1.5 [get_ports fb]
 
 # The count and its Gray copy load only on the fb edges where half is high, every other edge, so a path from one count
 # bit into another register of the count gets two fb periods for setup, and hold stays on the launch edge. A
-# register's path to itself keeps one period, because the edge after a load must hold the new value. Synthesis merges
-# count[9] into gray[10]. The Gray code's lowest bit (parity) loads on the other edges from itself alone, and keeps
-# one period.
-set count_registers [get_cells {fb_count.count* fb_count.gray\[10\]$_DFFE_NN0P_}]
+# register's path to itself keeps one period, because the edge after a load must hold the new value. gray[10] equals
+# count[9], so synthesis keeps one register of the two, either name. The Gray code's lowest bit (parity) loads on the
+# other edges from itself alone, and keeps one period.
+set count_registers [get_cells -quiet {fb_count.count* fb_count.gray\[10\]$_DFFE_NN0P_}]
 set load_registers [get_cells {fb_count.count* fb_count.gray*}]
 foreach register $count_registers {
   set others [lsearch -all -inline -not -exact $load_registers $register]

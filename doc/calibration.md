@@ -142,26 +142,27 @@ sits in vctrl, not on the band. A table graded by band instead follows the corne
 bands the largest current where the pump is already strongest. The code can be overridden through the icp register.
 
 The model bench applies the table's code at the lock points that calibration picks for 11.75, 12.0 and 12.25 GHz,
-with Icp measured at the lock vctrl and Kvco in the oscillators' running state (model bench on this branch, schematic,
-model with parameters from transistor runs at the corner):
+with Icp measured at the lock vctrl and Kvco in the oscillators' running state (model bench in the CI run of 186013e,
+schematic with the ILFD extracted, model with parameters from those transistor runs at the corner):
 
 | Corner | Target (GHz) | Band | Lock vctrl (V) | Kvco (MHz/V) | icp | Icp (uA) | Bandwidth (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.75 | 8 | 0.504 | 537 | 2 | 121.0 | 3.606 | 69.93 |
-| tt | 12.00 | 6 | 0.501 | 556 | 2 | 120.9 | 3.754 | 69.50 |
-| tt | 12.25 | 4 | 0.462 | 486 | 2 | 119.8 | 3.179 | 71.16 |
-| ss_hot | 11.75 | 3 | 0.551 | 639 | 2 | 107.5 | 4.451 | 64.45 |
-| ss_hot | 12.00 | 1 | 0.478 | 588 | 2 | 106.4 | 4.033 | 65.96 |
-| ss_hot | 12.25 | 0 | 0.621 | 586 | 2 | 108.1 | 4.082 | 65.78 |
-| ff_cold | 11.75 | 15 | 0.555 | 535 | 2 | 139.1 | 3.579 | 72.01 |
-| ff_cold | 12.00 | 13 | 0.619 | 564 | 2 | 140.9 | 3.860 | 71.37 |
-| ff_cold | 12.25 | 11 | 0.658 | 549 | 2 | 141.7 | 3.771 | 71.57 |
+| tt | 11.75 | 8 | 0.498 | 546 | 2 | 120.8 | 3.673 | 69.73 |
+| tt | 12.00 | 6 | 0.495 | 567 | 2 | 120.7 | 3.832 | 69.27 |
+| tt | 12.25 | 5 | 0.684 | 533 | 2 | 123.7 | 3.671 | 69.74 |
+| ss_hot | 11.75 | 3 | 0.549 | 660 | 2 | 107.5 | 4.601 | 63.91 |
+| ss_hot | 12.00 | 1 | 0.473 | 491 | 2 | 106.3 | 3.297 | 68.61 |
+| ss_hot | 12.25 | 0 | 0.610 | 653 | 2 | 108.1 | 4.573 | 64.01 |
+| ff_cold | 11.75 | 15 | 0.584 | 563 | 2 | 140.0 | 3.829 | 71.44 |
+| ff_cold | 12.00 | 13 | 0.650 | 540 | 2 | 141.5 | 3.692 | 71.75 |
+| ff_cold | 12.25 | 10 | 0.483 | 486 | 2 | 136.5 | 3.135 | 73.01 |
 
-The bandwidth row (2.8 to 5.2 MHz) keeps at least 13% to either limit, and the phase margin stays at least
-9 degrees above 55. Kvco is the slope between the lock search's last two probes, which lie within 25 mV of the lock
-vctrl (at 12.25 GHz and tt, 0.421 and 0.455 V for a lock at 0.462 V). Icp x Kvco at the three lock points of a
-corner spans 15% at tt, 10% at ss_hot and 7% at ff_cold, against the plan's 10% (pending row logic-pump-table). The
-model bench took 734, 708 and 793 s of simulator CPU at tt, ss_hot and ff_cold on a shared host.
+The bandwidth row (2.8 to 5.2 MHz) keeps at least 11% to either limit, and the phase margin stays at least
+8.9 degrees above 55. Kvco is the slope between the lock search's last two probes, which lie within 25 mV of the lock
+vctrl. Icp x Kvco at the three lock points of a corner spans 3.8% at tt, 35.9% at ss_hot and 18.8% at ff_cold, against
+the plan's 10% (pending row logic-pump-table). At ss_hot the 12.0 GHz lock point sits at 0.473 V in band 1, where the
+VCO's gain is lowest. The model bench took 202, 183 and 222 s of simulator CPU at tt, ss_hot and ff_cold, most of its
+runs shared with the other loop benches of that CI run.
 
 ### Band step after release
 
@@ -311,19 +312,17 @@ by their first counts, so the closing comparison counts both once more (doc/note
 
 ## Codes picked on transistors
 
-These codes were picked by `benches/calibrate.py` in the cycles bench at each corner (CI run of commit eba3b26,
-schematic). The calibrated vctrl and Kvco come from 2.5 ns runs of the oscillator deck with the pump's side of the
-filter held. The lock point is then found in the whole deck with the oscillators preset to their running state, the
-pump's output and vdd18 held, each frequency read once the ILFD has locked, and the filter is preset to it.
+These codes were picked by `benches/calibrate.py` in the cycles bench at each corner (CI run of commit 186013e,
+schematic with the ILFD extracted). The calibrated vctrl and the search's Kvco come from 2.5 ns runs of the oscillator
+deck with the pump's side of the filter held. The lock point and its Kvco come from two 2.5 ns runs preset from the
+oscillators' running state, with the pump's output and vdd18 held, each frequency read once the ILFD has locked, and
+the filter is preset to it.
 
-| Corner | Trim | Ring at trim (GHz) | Band | Calibrated vctrl (V) | Kvco there (MHz/V) | icp | Lock point (V) | Kvco at the lock point (MHz/V) |
+| Corner | Trim | Ring at trim (GHz) | Band | Calibrated vctrl (V) | Kvco of the search's runs (MHz/V) | icp | Lock point (V) | Kvco in the running state (MHz/V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 69 | 4.008 | 6 | 0.508 | 610 | 0 | 0.5031 | 446 |
-| ss_hot | 102 | 3.979 | 1 | 0.487 | 620 | 0 | 0.4674 | 483 |
-| ff_cold | 36 | 3.989 | 13 | 0.624 | 565 | 0 | 0.6286 | 470 |
+| tt | 76 | 3.986 | 6 | 0.4997 | 574 | 2 | 0.4965 | 603 |
+| ss_hot | 110 | 4.003 | 1 | 0.4789 | 566 | 2 | 0.4750 | 578 |
+| ff_cold | 43 | 3.996 | 13 | 0.6536 | 557 | 2 | 0.6523 | 563 |
 
-The calibrated Kvco in this table came from runs that start from the operating point, and the lock point's Kvco
-from a gain read 9 to 14 ns after a step of vctrl, which reads about 15% low while the varactors' gate node relaxes
-(doc/notes/kvco-running-state.md). The calibration now returns the gain in the oscillators' running state, from two
-2.5 ns runs preset from the state that the loop bench's lock point also uses, and the band's code from the pump
-table.
+Before commit eba3b26 the lock point's Kvco came from a gain read 9 to 14 ns after a step of vctrl, which reads
+about 15% low while the varactors' gate node relaxes (doc/notes/kvco-running-state.md).
