@@ -143,9 +143,9 @@ in ``signoff/pending`` under the key named in the last column.
        has overrun the dividers and is taken as above target. No faster divider is built.
      - Logic bench: cases dividers_ff_cold (highest ring visited 4.292 GHz against the dividers' 6.0 GHz) and
        dividers_ss_hot with a 510.4 MHz reference (4.147 GHz against 4.3 GHz, 3.6% margin), both passing on the tables
-       of the drawn ILFD's extraction (make tables on the blocks as committed). On the schematic ILFD's tables the coarse search counted code 96
-       at 4.351 GHz at ss_hot and the case failed; the drawn ring runs it at 3.555 GHz. No faster divider or other
-       coarse order is built, so the margin rests on the drawn ring.
+       of the drawn ILFD's extraction (make tables on the blocks as committed). On the schematic ILFD's tables the
+       coarse search counted code 96 at 4.351 GHz at ss_hot and the case failed; the drawn ring runs it at 3.555 GHz.
+       No faster divider or other coarse order is built, so the margin rests on the drawn ring.
    * - S3
      - At ss_hot with a 510.4 MHz reference the first band probe can sit 5.6% below target, outside the lock range. The
        logic learns that the count is invalid but not which way to go, and the plan defines no next step.
@@ -156,9 +156,9 @@ in ``signoff/pending`` under the key named in the last column.
        nearest fine trial that counted 4 to 12 counts from target on the VCO's side, taken from the ring's own counts,
        so with the plan's 4.5% lock range the side probes read locked and the loop locks (logic bench,
        schematic tables of the merged blocks, doc/notes/logic-lock-test-step.md). On the tables of the drawn ILFD
-       first_probe_unlocked locks with its trim 0.04% off, while in first_probe_narrow neither side
-       probe locks with the 4.5% range and the case stands as a listed miss (doc/notes/logic-trim-half-counts.md). The
-       drawn ILFD's lock range is at least 7.47%.
+       first_probe_unlocked locks with its trim 0.04% off, while in first_probe_narrow neither side probe locks with
+       the 4.5% range and the case stands as a listed miss (doc/notes/logic-trim-half-counts.md). The drawn ILFD's lock
+       range is at least 7.47%.
    * - S4
      - Codes calibrated at -40 C are not shown to hold lock at 125 C. The ring's drift over 165 C can exceed the lock
        range, and the restart interrupts the transmit clock for over 10 us.

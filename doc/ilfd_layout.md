@@ -58,8 +58,8 @@ varactor wells (0.81 pF in all). That junction slows the fine trim DAC (doc/note
 | `signoff run signoff/ilfd.toml` | DRC, LVS, the extraction and the ilfd bench at every corner on it, and the layout fault |
 
 The LVS schematic is `blocks/ilfd.sp` without its estimated wire loads (the cw_ capacitors), which the extraction
-replaces, and `blocks/ilfd.sp` no longer carries them. Magic writes every gate finger as its own device, so `make extraction` merges the fingers
-of each MOS into one device with ng fingers before adding the well junctions. signoff checks that this netlist matches
+replaces, and `blocks/ilfd.sp` no longer carries them. Magic writes every gate finger as its own device, so
+`make extraction` merges the fingers of each MOS into one device with ng fingers before adding the well junctions. signoff checks that this netlist matches
 the schematic and holds at least half of Magic's wiring capacitance.
 
 You need the klayout module in the Python that `PYTHON_EXE` names (or set `KLAYOUT_PYTHON`).
@@ -81,12 +81,42 @@ fixed tank capacitor is 232 fF instead of 250 fF, and the vco bench starts from 
 slowed the fine DAC, so the trim search counts half counts and the DAC settles two to three times faster
 (doc/notes/logic-trim-half-counts.md).
 
+## Results
+
+The ilfd bench runs on the extraction at each corner. Its lock search stops at 10% either way, and at every corner
+below it was still locked at both limits, so each lock_margin_pct is a lower bound. The schematic column is the same
+bench under `signoff/txclk.toml` (`signoff sim` with no mismatch samples), on `blocks/ilfd.sp` with its estimated wire
+loads and no well junctions. The extracted column is from the whole signoff run of commit 6929de7 (tt and ss_hot) and
+from `signoff sim` on the same sources (ff_cold, whose run in the whole run ran out of its 11 minutes on a shared
+machine), and the schematic column was run on the same sources, with the fixed cap at 60 fF. In the CI run of
+186013e, with the fine DAC of 24.4k, the same bench of `signoff/ilfd.toml` gave lock_margin_pct 7.52, 7.73 and 7.51% at
+tt, ss_hot and ff_cold (extracted).
+
+| Corner | Extracted layout: lock range (code), lock_margin_pct | Schematic: lock range (code), lock_margin_pct |
+|---|---|---|
+| tt | 10.76 to 13.15 GHz (76), 7.47% | 10.82 to 13.23 GHz (47), 7.72% |
+| ss_hot | 10.78 to 13.17 GHz (115), 7.69% | 10.77 to 13.17 GHz (86), 7.65% |
+| ff_cold | 10.76 to 13.15 GHz (37), 7.49% | 10.81 to 13.21 GHz (8), 7.85% |
+
+On the extraction the ring's top code runs at 4.32 GHz at ss_hot and its bottom code at 3.37 GHz at ff_cold, so the
+4.0 GHz target lies inside the trim range at every corner (12 codes from the top at ss_hot).
+
+| Figure | Value |
+|---|---|
+| Cell area (ilfd.area_um2) | 24,772 um2, 203.8 by 121.5 um |
+| Wiring capacitance that Magic extracts | 916 fF |
+| Well junctions that layout/merge.py adds | 927 fF from the p-wells, 413 fF from nBuLay to substrate |
+| Ring node wiring (rings 1 and 2, ring 3 with the output caps) | 22.0 to 22.7 fF, 34.5 and 35.0 fF |
+| Tank inputs, p and n | 25.08 and 25.01 fF |
+| ilfd bench on the extraction with KLU, signoff sim on a shared machine (tt, ss_hot, ff_cold) | 380, 342 and 420 s of CPU (6 min 33 s, 5 min 46 s, 7 min 13 s) |
+
 signoff prints ilfd.wiring_fF as 2257 fF, Magic's wiring and the well junctions together.
 
 ### txclk's benches on the extraction
 
 These runs are `signoff sim signoff/txclk.toml BENCH --corner CORNER --samples 0` with the `[[cell]]` entry above
-added (commit 590fd92 of the extraction's work, not in the main line), one at a time on the shared machine (load average
+added on an earlier branch (commit 590fd92, before the tank and DAC changes; the README gives the figures of the main
+line), one at a time on the shared machine (load average
 about 7), with the ILFD from the extraction and every other block from its schematic.
 The schematic column holds the same bench on `blocks/ilfd.sp` with its wire loads, run on the same machine just
 before the change (ilfd at tt), from the table above (ilfd at ss_hot and ff_cold) or from the CI run of commit
