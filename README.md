@@ -96,16 +96,16 @@ doc/notes/pfd-pump-offset.md). Trimmed at -40 C and held at 125 C, and the rever
 fixed capacitor) stays locked from 11.16 to 12.86 GHz with tt, ss and ff models, because a PTAT share of its bias
 makes up most of the ring's drift (`benches/ilfd_hold.sp`, doc/notes/ilfd-temperature-hold.md).
 
-The drawn ILFD (`layout/ilfd.py`, `doc/ilfd_layout.md`, plot in `doc/ilfd_layout.png`) covers 24,772 um2
-(203.8 x 121.5 um) and carries 2,257 fF of extracted wiring capacitance, both from the CI run of f76f142. Of that,
-916 fF is Magic's wiring, 927 fF p-well junction and 413 fF nBuLay-to-substrate junction (whole run of
-signoff/ilfd.toml on commit 6929de7). Every txclk bench that holds the ILFD simulates this extraction. Two changes came with it: the VCO's fixed tank capacitor is 232 fF instead of 250 fF, because the
-extracted load on the tank had taken the top band at ss_hot to 12.05 GHz, and the trim search counts half counts
-with a fine DAC that settles with 44 to 81 ns instead of 155 to 163 ns, because the drawn ring moves 0.7 to 1.1% a
-fine code and the logic had ended its trim up to 0.96% off target on the extraction's tables
-(doc/notes/ilfd-layout-vco-bench.md, doc/notes/logic-trim-half-counts.md). Against the schematic ILFD (CI run of
-b901a50) the extraction raised random jitter at ss_hot from 0.658 to 0.799 ps, through the VCO's tail term at the new
-lock point, and lock_tt from 21.59 to 23.36 ps.
+The drawn ILFD (`layout/ilfd.py`, `doc/ilfd_layout.md`, plot in `doc/ilfd_layout.png`) covers 24,772 um2 (203.8 x
+121.5 um) and carries 2,257 fF of extracted wiring capacitance, both from the CI run of f76f142. Of that, 916 fF is
+Magic's wiring, 927 fF p-well junction and 413 fF nBuLay-to-substrate junction (whole run of signoff/ilfd.toml on
+commit 6929de7). Every txclk bench that holds the ILFD simulates this extraction. Two changes came with it: the VCO's
+fixed tank capacitor is 232 fF instead of 250 fF, because the extracted load on the tank had taken the top band at
+ss_hot to 12.05 GHz, and the trim search counts half counts with a fine DAC that settles with 44 to 81 ns instead of
+155 to 163 ns, because the drawn ring moves 0.7 to 1.1% a fine code and the logic had ended its trim up to 0.96% off
+target on the extraction's tables (doc/notes/ilfd-layout-vco-bench.md, doc/notes/logic-trim-half-counts.md). Against
+the schematic ILFD (CI run of b901a50) the extraction raised random jitter at ss_hot from 0.658 to 0.799 ps, through
+the VCO's tail term at the new lock point, and lock_tt from 21.59 to 23.36 ps.
 
 Four faults are planted by signoff in copies of the project: the pump's bias diode drawn with one of its two
 fingers, which nearly doubles Icp and takes the model's loop_bandwidth to 6.2 to 7.9 MHz at the three corners (model

@@ -62,9 +62,9 @@ corner. A trial that counts less than the code below it has overrun the dividers
 taken as above target.
 
 The fine windows last 400 ns and count half counts, so they resolve 0.5%, about half of the drawn ILFD's fine step of
-0.7 to 1.1% a code (tables of make tables, doc/notes/logic-trim-half-counts.md). The drawn ILFD's lock range reaches at least 7.47% beyond 11.75 and
-12.25 GHz at its calibrated code (ilfd bench of signoff/ilfd.toml on the extracted layout, CI run of d3ab6ea), so a trim within 1.5% of eight
-times the reference leaves about 6% of it.
+0.7 to 1.1% a code (tables of make tables, doc/notes/logic-trim-half-counts.md). The drawn ILFD's lock range reaches
+at least 7.51% beyond 11.75 and 12.25 GHz at its calibrated code (ilfd bench of signoff/ilfd.toml on the extracted
+layout, CI run of 186013e), so a trim within 1.5% of eight times the reference leaves about 6% of it.
 
 The fine trim DAC settles with 44 to 81 ns into the drawn ILFD, whose varactors and wells put about 1.6 pF on vfine
 beside the DAC's own 0.25 pF (hand-run steps at tt, ss_hot and ff_cold into the extraction,

@@ -58,20 +58,20 @@ varactor wells (0.81 pF in all). That junction slows the fine trim DAC (doc/note
 | `signoff run signoff/ilfd.toml` | DRC, LVS, the extraction and the ilfd bench at every corner on it, and the layout fault |
 
 The LVS schematic is `blocks/ilfd.sp` without its estimated wire loads (the cw_ capacitors), which the extraction
-replaces, and `blocks/ilfd.sp` no longer carries them. Magic writes every gate finger as its own device, so
-`make extraction` merges the fingers of each MOS into one device with ng fingers before adding the well junctions. signoff checks that this netlist matches
-the schematic and holds at least half of Magic's wiring capacitance.
+replaces, and `blocks/ilfd.sp` no longer carries them. Magic writes every gate finger as its own device, so `make
+extraction` merges the fingers of each MOS into one device with ng fingers before adding the well junctions. signoff
+checks that this netlist matches the schematic and holds at least half of Magic's wiring capacitance.
 
 You need the klayout module in the Python that `PYTHON_EXE` names (or set `KLAYOUT_PYTHON`).
 
 ## In txclk's benches
 
-`signoff/txclk.toml` holds a `[[cell]]` entry with the layout and the extracted netlist, as `signoff/ilfd.toml` does, so
-every bench of txclk that holds the ILFD simulates the extraction: ilfd, ilfd_hold, vco, pump, cycles, loop, model,
+`signoff/txclk.toml` holds a `[[cell]]` entry with the layout and the extracted netlist, as `signoff/ilfd.toml` does,
+so every bench of txclk that holds the ILFD simulates the extraction: ilfd, ilfd_hold, vco, pump, cycles, loop, model,
 jitter, locktime, coldstart and the settle bench's fits, and the tables of the logic bench come from it. txclk's
 configuration is of kind models, so signoff runs no DRC and no LVS check on the ILFD there. Once a run it extracts
-`build/layout/ilfd.gds` with Magic, matches the project's netlist against `blocks/ilfd.sp` with Netgen and checks that it
-holds at least half of Magic's capacitance. In a deck, signoff renames a probe of an inner node to the extraction's
+`build/layout/ilfd.gds` with Magic, matches the project's netlist against `blocks/ilfd.sp` with Netgen and checks that
+it holds at least half of Magic's capacitance. In a deck, signoff renames a probe of an inner node to the extraction's
 flat name (v(xdut.xs1.gate_p) becomes v(xdut.xs1_gate_p)). The scripts probe only the ring nodes, which keep their
 names.
 
