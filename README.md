@@ -155,14 +155,17 @@ The CI run of 186013e on a clean clone (8 cores, HOME empty) took 37.0 minutes (
 user CPU and 1.3 minutes of system CPU, and ended SIGNOFF PASS for both configurations. txclk's spec stage took 35.8
 minutes (2147 s), bound by the whole-loop bench (its transient 154,399 time points in 1684.0 s of CPU, 10.91 ms a
 point beside the other benches), and its fault stage 40 s (3 of 3 caught). The ILFD's configuration spent 16 s on DRC
-and 322 s on its ilfd bench. The CI run before it, of 432f0ae, whose fine DAC lacked its filter capacitor, took 56.5
-minutes and ended SIGNOFF FAIL: its coldstart bench at ff_cold passed its 24 minutes at 20 fs steps
-(doc/notes/logic-trim-half-counts.md). The time depends on the machine. On the schematic ILFD the CI run of b901a50
-took 31.7 minutes (164.2 minutes of summed user CPU), and a second run of the same work, on 6c32f75, 43.3 minutes
-(220.3 minutes), with the loop's transient at 13.17 ms a point. The CI run of e8b4196 took 92 minutes with 485
-minutes of summed user CPU, on a machine where the same loop transient took 26 ms a point, and its landing took 106
-minutes (6384 s) on the landing's machine. Since e8b4196 the fault stage no longer reruns the calibration (20 minutes
-then), and these benches take less CPU a corner, each measured with `signoff sim` at one corner beside other work:
+and 322 s on its ilfd bench. A second CI run, on 149ce16, whose changes since 186013e are the flow constraints'
+pattern for the count registers (the same registers found) and documents, gave the same figures and verdicts in 34.3
+minutes (2055 s), with 204.6 minutes of summed user CPU and 1.3 minutes of system CPU. The CI run of 432f0ae, before
+186013e, whose fine DAC lacked its filter capacitor, took 56.5 minutes and ended SIGNOFF FAIL: its coldstart bench at
+ff_cold passed its 24 minutes at 20 fs steps (doc/notes/logic-trim-half-counts.md). The time depends on the machine.
+On the schematic ILFD the CI run of b901a50 took 31.7 minutes (164.2 minutes of summed user CPU), and a second run of
+the same work, on 6c32f75, 43.3 minutes (220.3 minutes), with the loop's transient at 13.17 ms a point. The CI run of
+e8b4196 took 92 minutes with 485 minutes of summed user CPU, on a machine where the same loop transient took 26 ms a
+point, and its landing took 106 minutes (6384 s) on the landing's machine. Since e8b4196 the fault stage no longer
+reruns the calibration (20 minutes then), and these benches take less CPU a corner, each measured with `signoff sim`
+at one corner beside other work:
 
 | Bench | Change | CPU a corner before and after |
 |---|---|---|
