@@ -296,8 +296,7 @@ def cycles_run(corner, codes):
     The reference leads by 50 ps from the first judged edge, so that the pump must act."""
     state = running_state(corner, codes)
 
-    # Solve both runs with KLU, as the loop bench does. At tt the anchor run is then exactly the loop bench's and is
-    # taken from the run store.
+    # Solve both runs with KLU, as the loop bench does
     grid = reference_grid(corner, codes, state, klu=True)
     total = SETTLING_CYCLES + CYCLES
     stop = grid[0] + (total + 1.5) * PERIOD

@@ -1,12 +1,8 @@
 # txclk transistor runs
 
-import fcntl
-import hashlib
-import json
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -21,11 +17,6 @@ FREF = 500e6
 N = 24
 TARGET = N * FREF
 VCO_STEP = 1 / TARGET / 50
-
-# Runs of identical decks, shared by the benches of one build
-RUN_STORE = ROOT / "build" / "runs"
-# Raw files above this size are not kept, since only the short calibration runs repeat across benches
-STORE_LIMIT = 50e6
 
 PORTS = ("vin vdd vss ref clk_p clk_n band0 band1 band2 band3 coarse0 coarse1 fine0 fine1 fine2 fine3 fine4 "
          "icp0 icp1 icp2 vco_en preset fb lockwin vwin_low vwin_high pgood ready").split()
@@ -77,138 +68,8 @@ def bits(value, width):
     return [(value >> index) & 1 for index in range(width)]
 
 
-def netlist_lines(text, folder, models):
-    """The lines of a netlist with continuations joined, comments dropped and every included netlist in place.
-
-    The project's files and the kit's .spice files are read as text, wherever the bench's folder is. Any other
-    included file is a model file of the kit, which is taken by its line, size and date and listed in models."""
-    lines = []
-    for line in text.splitlines():
-        line = re.split(r"\s[$;]", line)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise SimulationError(f"a netlist in {folder} opens with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-
-    expanded = []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() not in (".include", ".inc", ".lib") or len(words) < 2:
-            expanded.append(line)
-            continue
-        source = folder / words[1].strip("'\"")
-        if not source.is_file():
-            raise SimulationError(f"{source} is included but does not exist")
-        if source.suffix in (".spice", ".sp"):
-            expanded.append(" ".join([words[0], *words[2:]]))
-            expanded += netlist_lines(source.read_text(), source.parent, models)
-        else:
-            stat = source.stat()
-            models.append(f"{line}:{stat.st_size}:{stat.st_mtime_ns}")
-            expanded.append(models[-1])
-    return expanded
-
-
-def split_subcircuits(lines):
-    """The lines outside any subcircuit, and every definition of each subcircuit by its lower-case name.
-
-    A nested definition also stays in the text of the one around it."""
-    outside, definitions, open_definitions = [], {}, []
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise SimulationError(f"a subcircuit has no name: {line}")
-            open_definitions.append((words[1].lower(), [line]))
-        elif keyword == ".ends":
-            if not open_definitions:
-                raise SimulationError(f"{line} closes no subcircuit")
-            name, body = open_definitions.pop()
-            body.append(line)
-            definitions.setdefault(name, []).append(body)
-            if open_definitions:
-                open_definitions[-1][1].extend(body)
-        elif open_definitions:
-            open_definitions[-1][1].append(line)
-        else:
-            outside.append(line)
-    if open_definitions:
-        raise SimulationError(f"subcircuit {open_definitions[-1][0]} has no .ends")
-    return outside, definitions
-
-
-def instantiated(line):
-    """The lower-case name of the subcircuit that an X line instantiates: its last word that is no parameter."""
-    line = re.split(r"(?i)\sparams:", re.sub(r"\{[^}]*\}", "{}", line))[0]
-    words = [word for word in re.sub(r"\s*=\s*", "=", line).split()[1:] if "=" not in word]
-    if not words:
-        raise SimulationError(f"an instance names no subcircuit: {line}")
-    return words[-1].lower()
-
-
-def deck_digest(deck_text, folder="."):
-    """A digest of what an ngspice run of the deck can reach.
-
-    It covers the deck's lines outside any subcircuit, with those of its included files, every subcircuit that
-    its instances reach through others, and the kit's model files by name, size and date. A subcircuit that the
-    deck does not reach changes nothing, so a change to one block leaves the runs of decks without it shared."""
-    models = []
-    outside, definitions = split_subcircuits(netlist_lines(deck_text, Path(folder), models))
-
-    # Follow the instances from the deck's own lines down
-    reached, unknown = set(), set()
-    waiting = [instantiated(line) for line in outside if line[0] in "xX"]
-    while waiting:
-        name = waiting.pop()
-        if name in reached or name in unknown:
-            continue
-        if name not in definitions:
-            unknown.add(name)
-            continue
-        reached.add(name)
-        for body in definitions[name]:
-            waiting += [instantiated(line) for line in body[1:-1] if line[0] in "xX"]
-
-    # Leave a subcircuit that no text defines to the kit's model files, which must then be included
-    if unknown and not models:
-        raise SimulationError(f"no netlist or model file defines {', '.join(sorted(unknown))}")
-
-    digest = hashlib.sha256()
-    for line in outside:
-        digest.update(line.encode() + b"\n")
-    for name in sorted(reached):
-        for body in definitions[name]:
-            digest.update("\n".join(body).encode() + b"\n")
-    return digest.hexdigest()
-
-
-def ngspice_identity():
-    """ngspice's version and start-up file, which a stored run must share.
-
-    The start-up file names the project's root as a source path, which differs between the project and a copy."""
-    version = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
-    settings = []
-    for key, value in sorted(os.environ.items()):
-        if key == "SPICE_USERINIT_DIR":
-            start = Path(value) / ".spiceinit"
-            settings.append(start.read_text().replace(str(ROOT), "ROOT") if start.is_file() else "no start-up file")
-        elif "SPICE" in key:
-            settings.append(f"{key}={value}")
-    return version + "\n".join(settings)
-
-
 def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu=False):
-    """Run one deck at the corner in the run folder and return its saved vectors and CPU seconds.
-
-    Another bench of the same build may already have run exactly the same deck (the calibration searches repeat
-    at every bench of a corner). The run is then taken from build/runs, keyed by a digest of the deck, the
-    subcircuits that it reaches and the kit's model files, and the run log says so. A bench that needs a deck that another bench
-    is running waits for it rather than running it a second time."""
+    """Run one deck at the corner in the run folder and return its saved vectors and CPU seconds."""
     deck = corner.folder / f"{name}.sp"
     raw = corner.folder / f"{name}.raw"
     log = corner.folder / f"{name}.log"
@@ -228,51 +89,22 @@ def simulate(corner, name, body, saved, stop, step=VCO_STEP, top_level=True, klu
         f".tran 0.1p {stop:.6g} 0 {step:.4g}",
         ".end", ""]))
     print(f"{name}: simulating {stop * 1e9:.1f} ns", flush=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
-    key = hashlib.sha256((deck_digest(deck.read_text(), corner.folder) + ngspice_identity()).encode())
-    key = key.hexdigest()[:32]
-    RUN_STORE.mkdir(parents=True, exist_ok=True)
-    stored = RUN_STORE / key
-    with open(RUN_STORE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (stored / "done.json").is_file():
-            record = json.loads((stored / "done.json").read_text())
-            shutil.copyfile(stored / "run.raw", raw)
-            log.write_text(f"* run taken from build/runs/{key}, made by an identical deck at {record['folder']}\n"
-                           + (stored / "run.log").read_text())
-            waves = read_raw(raw)
-            print(f"{name}: {len(waves['time'])} time points, taken from the identical run of {record['folder']} "
-                  f"({record['seconds']:.1f} s of CPU there)", flush=True)
-            return waves, record["seconds"]
-
-        before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-        # Batch mode writes the raw file as the run goes, so a long run can be followed from outside
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "-r", raw.name, deck.name], cwd=corner.folder,
-                              capture_output=True, text=True)
-        seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-        text = done.stdout + done.stderr
-        log.write_text(text)
-        bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
-               or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
-        if done.returncode or bad or not raw.exists():
-            raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
-        waves = read_raw(raw)
-        points = len(waves["time"])
-        print(f"{name}: {points} time points in {seconds:.1f} s of CPU, {seconds / points * 1e3:.2f} ms a point", flush=True)
-
-        # Keep the run for the other benches, whole or not at all
-        if raw.stat().st_size <= STORE_LIMIT:
-            partial = RUN_STORE / f"{key}.partial"
-            shutil.rmtree(partial, ignore_errors=True)
-            partial.mkdir()
-            shutil.copyfile(raw, partial / "run.raw")
-            (partial / "run.log").write_text(text)
-            folder = os.path.relpath(corner.folder, ROOT)
-            (partial / "done.json").write_text(json.dumps({"folder": f"{folder}/{name}", "seconds": seconds}))
-            shutil.rmtree(stored, ignore_errors=True)
-            partial.rename(stored)
-        return waves, seconds
+    # Batch mode writes the raw file as the run goes, so a long run can be followed from outside
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "-r", raw.name, deck.name], cwd=corner.folder,
+                          capture_output=True, text=True)
+    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal"))
+           or "timestep too small" in line.lower() or "simulation(s) aborted" in line.lower()]
+    if done.returncode or bad or not raw.exists():
+        raise SimulationError(f"{name} failed: {(bad or ['exit code %d' % done.returncode])[0]}; see {name}.log")
+    waves = read_raw(raw)
+    points = len(waves["time"])
+    print(f"{name}: {points} time points in {seconds:.1f} s of CPU, {seconds / points * 1e3:.2f} ms a point", flush=True)
+    return waves, seconds
 
 
 def run_control(corner, name, body, commands, options=()):
