@@ -21,6 +21,9 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
+# Every bench that holds the ILFD simulates its drawn layout's extraction
+ILFD_VIEWS := layout extraction
+
 # Tests and signoff, as CI runs them
 test: pytest signoff pending
 
@@ -35,7 +38,7 @@ CORES := $(shell nproc)
 DRAWN_CORES := 1
 MAIN_CORES := $(shell echo $$(( $(CORES) > 1 ? $(CORES) - $(DRAWN_CORES) : 1 )))
 
-signoff: $(VENV)/.installed layout extraction
+signoff: $(VENV)/.installed $(ILFD_VIEWS)
 	@mkdir -p build
 	@status=0; pids=""; \
 	for config in $(DRAWN_CONFIGS); do \
@@ -82,12 +85,12 @@ pending:
 	@cat signoff/pending
 
 # Whole transistor loop at one corner, and its plot
-loop: $(VENV)/.installed
+loop: $(VENV)/.installed $(ILFD_VIEWS)
 	signoff sim signoff/txclk.toml loop --corner $(CORNER)
 	$(PYTHON) benches/plot_lock.py build/signoff/txclk.sim.loop doc/lock_$(CORNER).png "txclk lock at $(CORNER), whole transistor loop (schematic), loop bench"
 
 # Ten reference cycles on transistors at one corner
-cycles: $(VENV)/.installed
+cycles: $(VENV)/.installed $(ILFD_VIEWS)
 	signoff sim signoff/txclk.toml cycles --corner $(CORNER)
 
 # Calibration logic: cocotb cases around the analog model, and the reset test
@@ -96,7 +99,7 @@ logic: $(VENV)/.installed
 
 # Logic bench's tables: the locktime bench at every corner, a core each, then its tables into tb/tables. The
 # bench's own verdict is left aside because lock_time is not met yet; a corner that wrote no tables fails the copy.
-tables: $(VENV)/.installed
+tables: $(VENV)/.installed $(ILFD_VIEWS)
 	-signoff sim signoff/txclk.toml locktime --corner tt,ss_hot,ff_cold -j 3 --out build/tables
 	$(PYTHON) tb/tables.py build/tables
 
@@ -105,31 +108,32 @@ flow: $(VENV)/.installed
 	$(PYTHON) flow/run.py
 
 # Jitter bench at one corner, and its phase noise by source
-noise: $(VENV)/.installed
+noise: $(VENV)/.installed $(ILFD_VIEWS)
 	signoff sim signoff/txclk.toml jitter --corner $(CORNER)
 	$(PYTHON) benches/plot_noise.py build/signoff/txclk.sim.jitter doc/phase_noise_$(CORNER).png "txclk phase noise by source at $(CORNER), jitter bench (schematic)"
 
 # Any declared bench at one corner: make bench BENCH=vco CORNER=ss_hot
-bench: $(VENV)/.installed
+bench: $(VENV)/.installed $(ILFD_VIEWS)
 	signoff sim signoff/txclk.toml $(BENCH) --corner $(CORNER)
 
 # Recorded long runs: the whole loop at every corner
-corners-loop: $(VENV)/.installed
+corners-loop: $(VENV)/.installed $(ILFD_VIEWS)
+	@mkdir -p build/corners
 	@for corner in tt ss_hot ff_cold; do \
-	  signoff sim signoff/txclk.toml loop --corner $$corner | tee runs/loop_$$corner.log; \
+	  signoff sim signoff/txclk.toml loop --corner $$corner --out build/corners/loop_$$corner | tee build/corners/loop_$$corner.log; \
 	done
 
 # Recorded pump sweep at one corner: the feedback delay of zero net charge
-pump-offset: $(VENV)/.installed
+pump-offset: $(VENV)/.installed $(ILFD_VIEWS)
 	PUMP_OFFSETS_PS="-10 10" signoff sim signoff/txclk.toml pump --corner $(CORNER) --samples 0
 
 # Recorded pump sweep at one corner: net charge and ripple at codes 0, 3 and 7 beside the calibrated one
-pump-codes: $(VENV)/.installed
+pump-codes: $(VENV)/.installed $(ILFD_VIEWS)
 	PUMP_CODES=1 signoff sim signoff/txclk.toml pump --corner $(CORNER) --samples 0
 
 # Regulator characterisation at every corner, one corner at a time, and its rejection plot. No row uses the
 # bench, so signoff run leaves it out.
-regulator: $(VENV)/.installed
+regulator: $(VENV)/.installed $(ILFD_VIEWS)
 	@for corner in tt ss_hot ff_cold; do \
 	  signoff sim signoff/txclk.toml regulator --corner $$corner --out build/regulator/$$corner || exit 1; \
 	done
@@ -142,7 +146,7 @@ CROSSINGS_CONFIG := signoff/crossings/txclk-crossings.toml
 CROSSINGS ?= ss_cold ff_hot_low slow_transistors_fast_passives fast_transistors_slow_passives
 CROSSING_BENCHES ?= ldo bias div2 ilfd pump vco pfd cycles
 
-crossings: $(VENV)/.installed
+crossings: $(VENV)/.installed $(ILFD_VIEWS)
 	@mkdir -p build/crossings
 	@status=0; \
 	for bench in $(CROSSING_BENCHES); do \
