@@ -50,7 +50,7 @@ for it.
 
 ## Step deck
 
-`benches/dev/pump_step.sp` runs the pump alone at code 2 on an ideal 20 uA bias, with ideal drives in place of the
+A hand-run deck, kept as benches/dev/pump_step.sp up to commit a16f228 and removed since because no bench or target ran it, runs the pump alone at code 2 on an ideal 20 uA bias, with ideal drives in place of the
 PFD, into the loop filter started at rest at 0.50 V (or 0.45 V). The down drive leads the up drive by 200 ps in every
 cycle, and both end together 404 ps after the up edge. The deck prints the charge into the filter and the average of
 dump minus vcp in each reference cycle. The first six cycles carry most of the step's correction, so the table gives
