@@ -76,54 +76,8 @@ commit 186013e on a clean clone (8 cores, empty HOME), which ended SIGNOFF PASS 
 | Stock flow, no negative hold slack | 0.1087 ns |  |  | flow bench, as above |
 | Stock flow, routed with no violation | 0 |  |  | flow bench, as above |
 
-The loop bench at tt runs the calibration, a 60 ns run of the oscillators with their rail held that gives their
-running state, a 10 ns run of the whole deck that places the reference on its own feedback edges, and then the loop:
-14 reference cycles closed on the calibrated vctrl, a 200 ps reference step, and 0.225 us after it, of which the last
-50 cycles are judged. Its start is set by initial conditions only, and no source other than the supplies and the
-reference acts after the first nanosecond. The model compared with it takes the same Kvco and Icp as the model bench.
-In the CI run of 186013e, with the ILFD extracted, its transient took 154,399 time points in 1684.0 s of CPU
-(10.91 ms a point with the KLU solver, beside the other benches). The last 50 cycles span -0.56 to +23.36 ps (mean
-17.86 ps) and the error falls by 0.07 ps in the last cycle; on the schematic ILFD (CI run of b901a50) they spanned
--3.79 to +21.59 ps. A hand-run of the same bench to 0.45 us after the step, with the former
-single-stage dump amplifier, peaks at 20.87 ps and ends at 17.0 ps (pending row loop-run-length). Its lock transient is
-`doc/lock_tt.png`, from the CI run of fecdb91. The attempts and what remains are in
-`doc/notes/loop-static-offset.md`.
-
-The ten-cycle bench counts VCO cycles between consecutive feedback edges, unrounded, after 20 reference cycles in
-lock, and judges the largest distance from 24 (half a cycle or less counts as 24). The PFD and pump's own static
-offset puts the feedback edge 3.07 ps late at tt (pump-offset sweep with the current PFD, schematic,
-doc/notes/pfd-pump-offset.md). Trimmed at -40 C and held at 125 C, and the reverse, the ILFD (with its earlier 85 fF
-fixed capacitor) stays locked from 11.16 to 12.86 GHz with tt, ss and ff models, because a PTAT share of its bias
-makes up most of the ring's drift (`benches/ilfd_hold.sp`, doc/notes/ilfd-temperature-hold.md).
-
-The drawn ILFD (`layout/ilfd.py`, `doc/ilfd_layout.md`, plot in `doc/ilfd_layout.png`) covers 24,772 um2 (203.8 x
-121.5 um) and carries 2,257 fF of extracted wiring capacitance, both from the CI run of f76f142. Of that, 916 fF is
-Magic's wiring, 927 fF p-well junction and 413 fF nBuLay-to-substrate junction (whole run of signoff/ilfd.toml on
-commit 6929de7). Every txclk bench that holds the ILFD simulates this extraction. Two changes came with it: the VCO's
-fixed tank capacitor is 232 fF instead of 250 fF, because the extracted load on the tank had taken the top band at
-ss_hot to 12.05 GHz, and the trim search counts half counts with a fine DAC that settles with 44 to 81 ns instead of
-155 to 163 ns, because the drawn ring moves 0.7 to 1.1% a fine code and the logic had ended its trim up to 0.96% off
-target on the extraction's tables (doc/notes/ilfd-layout-vco-bench.md, doc/notes/logic-trim-half-counts.md). Against
-the schematic ILFD (CI run of b901a50) the extraction raised random jitter at ss_hot from 0.658 to 0.799 ps, through
-the VCO's tail term at the new lock point, and lock_tt from 21.59 to 23.36 ps.
-
-Four faults are planted by signoff in copies of the project: the pump's bias diode drawn with one of its two
-fingers, which nearly doubles Icp and takes the model's loop_bandwidth to 6.2 to 7.9 MHz at the three corners (model
-bench on a patched copy of 884e9c0, model with parameters from schematic runs), the regulator's zero capacitor drawn
-at a quarter of its area (rail_phase_margin, which falls to about 30 degrees at no load in the ldo bench), the
-logic's trim comparison reversed (logic_bench), and in the drawn ILFD an injection capacitor's tab that stops short
-of its load gates (caught by LVS in signoff/ilfd.toml). The patches are in `tests/faults/`. The circuit faults are
-aimed at short benches, because signoff reruns each fault's bench at every corner after the spec stage, and the run
-store's digest covers only the subcircuits that a deck reaches, so the patched model bench takes its calibration
-runs from the clean tree's and reruns only its six pump runs (10 to 12 s a corner). Two earlier faults were caught
-in CI and are no longer planted because their benches took minutes a corner: the VCO's largest band capacitor drawn
-at the size of the next (band_overlap, CI run of fecdb91) and the loop filter's R1 drawn at a quarter of its length
-(phase_margin, CI run of e8b4196), which reran every calibration run because the filter is in every calibration
-deck.
-
-The loop's own model is in `model/` and is described in `doc/model.md`, with the jitter estimate. The calibration
-logic, its registers, its tables and its bench are in `doc/calibration.md`, and the design review with its cases in
-`doc/design_review.rst`.
+How each bench makes its figure, the faults that signoff plants in copies of the project, the record of CI runs and
+each bench's cost are in `doc/verification.md`. The loop's own model is in `model/` and is described in `doc/model.md`, with the jitter estimate. The calibration logic, its registers, its tables and its bench are in `doc/calibration.md`, and the design review with its cases in `doc/design_review.rst`.
 
 ## Setting up
 
@@ -151,28 +105,10 @@ make test
 cores but one, and the ILFD's on the last one beside it, so no more runs go at once than there are cores. signoff
 submits the runs in the order of the limits' rows, so the whole-loop bench, the longest run, starts first.
 
-The CI run of 186013e on a clean clone (8 cores, HOME empty) took 37.0 minutes (2219 s), with 218.2 minutes of summed
-user CPU and 1.3 minutes of system CPU, and ended SIGNOFF PASS for both configurations. txclk's spec stage took 35.8
-minutes (2147 s), bound by the whole-loop bench (its transient 154,399 time points in 1684.0 s of CPU, 10.91 ms a
-point beside the other benches), and its fault stage 40 s (3 of 3 caught). The ILFD's configuration spent 16 s on DRC
-and 322 s on its ilfd bench. A second CI run, on 149ce16, whose changes since 186013e are the flow constraints'
-pattern for the count registers (the same registers found) and documents, gave the same figures and verdicts in 34.3
-minutes (2055 s), with 204.6 minutes of summed user CPU and 1.3 minutes of system CPU. The CI run of 432f0ae, before
-186013e, whose fine DAC lacked its filter capacitor, took 56.5 minutes and ended SIGNOFF FAIL: its coldstart bench at
-ff_cold passed its 24 minutes at 20 fs steps (doc/notes/logic-trim-half-counts.md). The time depends on the machine.
-On the schematic ILFD the CI run of b901a50 took 31.7 minutes (164.2 minutes of summed user CPU), and a second run of
-the same work, on 6c32f75, 43.3 minutes (220.3 minutes), with the loop's transient at 13.17 ms a point. The CI run of
-e8b4196 took 92 minutes with 485 minutes of summed user CPU, on a machine where the same loop transient took 26 ms a
-point, and its landing took 106 minutes (6384 s) on the landing's machine. Since e8b4196 the fault stage no longer
-reruns the calibration (20 minutes then), and these benches take less CPU a corner, each measured with `signoff sim`
-at one corner beside other work:
-
-| Bench | Change | CPU a corner before and after |
-|---|---|---|
-| pump | 4 settling cycles before the 10 judged instead of 10, the calibrated trim, so that its calibration runs are the model and jitter benches' own | own runs 182 s and 32 s at tt |
-| ilfd | each lock limit probed first, free runs stopped once their cycles are measured | 211 and 102 s at tt, 198 and 105 s at ss_hot, 225 and 110 s at ff_cold |
-| cycles | KLU for the anchor and ten-cycle runs | ten-cycle run 545 and 458 s at tt, same figures |
-| settle | largest step 7.5 ps instead of 5 ps in the settling run, 10 ps in the state run | 47,836 and 32,283 points in the settling run, 0.08 to 0.14 ps of shift in its phase error |
+The last whole CI run, of commit 186013e on a clean clone (8 cores, HOME empty), took 37.0 minutes (2219 s), with
+218.2 minutes of summed user CPU and 1.3 minutes of system CPU, and ended SIGNOFF PASS for both configurations. Its
+benches still shared their identical calibration runs through a store under build/, which the benches no longer do.
+On a machine with two cores the summed CPU over two is about the time a whole run takes.
 
 `make layout` draws the ILFD, `make flow` runs the logic through the stock flow, `make bench BENCH=vco CORNER=ss_hot`
 runs one bench at one corner, `make logic` the logic bench, `make noise CORNER=tt` the jitter bench with its
@@ -181,14 +117,6 @@ at every corner, whose tables it installs in `tb/tables/` for the logic bench. R
 a block that the tables come from: a pytest fails until they match the blocks again. `make regulator` characterises
 the regulator at every corner (`doc/regulator.md`, with its rejection plot), and `make crossings` runs each block's
 shortest bench at four corner crossings, one run at a time (`doc/crossings.md`). Neither is part of CI.
-
-The benches of one build share their identical transient runs. A run is kept in `build/runs` under a digest of its
-deck's own lines, of every subcircuit that its instances reach (through the blocks' netlists and the kit's standard
-cells), of the kit's model files by name, size and date, and of ngspice's start-up file. A change to a block that a
-deck does not reach leaves its digest alone. A bench that needs the same deck copies it from there, or waits while
-another bench is running it. Each run
-folder still holds its own copy of every run, and its log names the run it was taken from. Most of what is shared is
-the calibration (the trim, band and lock searches) that every loop bench repeats at its corner.
 
 All of the Python packages that the project imports are served by the registry, so none was replaced.
 
@@ -206,4 +134,4 @@ All of the Python packages that the project imports are served by the registry, 
 | model/ | the sampled z-domain loop model and the pump-code table's generator |
 | signoff/ | txclk.toml and ilfd.toml, their locked limits and the list of open items |
 | tests/ | pytest cases, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design review, design notes, model guide and plots |
+| doc/ | design review, verification record, design notes, model guide and plots |
