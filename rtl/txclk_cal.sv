@@ -79,6 +79,7 @@ module txclk_cal (
     localparam logic [3:0] ADDR_RETRIES = 4'd8;
     localparam logic [3:0] ADDR_LOCK_STEP = 4'd9;
     localparam logic [3:0] ADDR_SIDE_STEP = 4'd10;
+    localparam logic [3:0] ADDR_CAUSE = 4'd11;
 
     typedef enum logic [4:0] {
         S_WAIT_PGOOD,
@@ -205,6 +206,8 @@ module txclk_cal (
     logic       flag_end_band;
     logic       flag_lost;
     logic       flag_fail;
+    logic       flag_rail;
+    logic [7:0] cause;
     logic [3:0] band_override;
     logic [6:0] trim_override;
     logic [2:0] icp_override;
@@ -436,10 +439,21 @@ module txclk_cal (
             flag_end_band <= 1'b0;
             flag_lost <= 1'b0;
             flag_fail <= 1'b0;
+            flag_rail <= 1'b0;
+            cause <= '0;
         end else begin
             case (state)
+                // A new attempt keeps the flags that ended the last one as its cause, and clears them
                 S_WAIT_PGOOD: begin
                     if (pgood) begin
+                        cause <= {flag_rail, 1'b0, flag_lost, flag_end_band, flag_band, flag_trim_end, flag_no_fb,
+                                  1'b0};
+                        flag_no_fb <= 1'b0;
+                        flag_trim_end <= 1'b0;
+                        flag_band <= 1'b0;
+                        flag_end_band <= 1'b0;
+                        flag_lost <= 1'b0;
+                        flag_rail <= 1'b0;
                         coarse <= 2'd1;
                         low <= '0;
                         low_known <= 1'b0;
@@ -875,6 +889,7 @@ module txclk_cal (
                     if (lockwin_group == 3'd0) begin
                         if (quiet == LOCK_QUIET - 7'd1) begin
                             locked <= 1'b1;
+                            cause <= '0;
                             outer_time <= '0;
                             lockwin_history <= '0;
                             monitor_left <= WINDOW_BAND;
@@ -923,6 +938,12 @@ module txclk_cal (
                 default: state <= S_STOP;
             endcase
 
+            // Count a supply drop during calibration or lock as a failure
+            if (!pgood && state != S_WAIT_PGOOD && state != S_STOP) begin
+                flag_rail <= 1'b1;
+                fail = 1'b1;
+            end
+
             // Restart from the trim search, at most three times
             if (fail) begin
                 locked <= 1'b0;
@@ -937,14 +958,21 @@ module txclk_cal (
                 end
             end
 
-            // Start again when the supply drops or on request
-            if (!pgood || restart_request) begin
+            // Leave a stop on a missing fb when the supply drops, since fb may have lacked the supply. A stop after the
+            // retry limit is left only on reset or request, so that a rail that drops at every attempt ends there.
+            if (!pgood && state == S_STOP && !flag_fail) begin
                 locked <= 1'b0;
                 vco_en <= 1'b0;
                 preset <= 1'b1;
                 state <= S_WAIT_PGOOD;
             end
+
+            // Start again on request
             if (restart_request) begin
+                locked <= 1'b0;
+                vco_en <= 1'b0;
+                preset <= 1'b1;
+                state <= S_WAIT_PGOOD;
                 retries <= '0;
                 flag_no_fb <= 1'b0;
                 flag_trim_end <= 1'b0;
@@ -952,6 +980,8 @@ module txclk_cal (
                 flag_end_band <= 1'b0;
                 flag_lost <= 1'b0;
                 flag_fail <= 1'b0;
+                flag_rail <= 1'b0;
+                cause <= '0;
             end
         end
     end
@@ -986,7 +1016,7 @@ module txclk_cal (
         end else begin
             case (reg_addr)
                 ADDR_STATE: reg_rdata <= {3'b0, state};
-                ADDR_FLAGS: reg_rdata <= {1'b0, flag_fail, flag_lost, flag_end_band, flag_band, flag_trim_end,
+                ADDR_FLAGS: reg_rdata <= {flag_rail, flag_fail, flag_lost, flag_end_band, flag_band, flag_trim_end,
                                           flag_no_fb, locked};
                 ADDR_BAND: reg_rdata <= {4'b0, band};
                 ADDR_TRIM: reg_rdata <= {1'b0, trim};
@@ -997,6 +1027,7 @@ module txclk_cal (
                 ADDR_RETRIES: reg_rdata <= {6'b0, retries};
                 ADDR_LOCK_STEP: reg_rdata <= {1'b0, lock_step};
                 ADDR_SIDE_STEP: reg_rdata <= {1'b0, side_step};
+                ADDR_CAUSE: reg_rdata <= cause;
                 default: reg_rdata <= '0;
             endcase
         end

@@ -4,7 +4,7 @@ import csv
 import json
 import math
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +14,8 @@ from model.pump_table import nominal_current
 TABLES = Path(__file__).resolve().parent / "tables"
 # A bench that made its own tables names their folder here
 TABLES_FOLDER = "LOGIC_TABLES"
+# A bench that ran the regulator's answer to vco_en names its file here
+PGOOD_RESPONSE = "LOGIC_PGOOD_RESPONSE"
 
 VMID = 0.575
 # Fine trim DAC into the drawn ILFD: the slowest of its measured steps, code 31 to 0 at ss_hot (44 to 81 ns over
@@ -41,6 +43,28 @@ def load_filter():
             values = json.load(handle)
         return values["a"], values["b"]
     return filter_equations()
+
+
+def read_pgood_response(path):
+    """Intervals of low pgood after a rising and a falling vco_en edge, from a file of the form
+    {"rise": [[start_s, stop_s], ...], "fall": [[start_s, stop_s], ...]}."""
+    with open(path) as handle:
+        values = json.load(handle)
+    if not isinstance(values, dict) or sorted(values) != ["fall", "rise"]:
+        raise ValueError(f"{path} must hold exactly the lists rise and fall")
+    response = {}
+    for edge in ("rise", "fall"):
+        intervals = values[edge]
+        if not isinstance(intervals, list):
+            raise ValueError(f"{path}: {edge} is not a list")
+        for interval in intervals:
+            if (not isinstance(interval, list) or len(interval) != 2
+                    or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                               and math.isfinite(value) for value in interval)
+                    or not 0 <= interval[0] < interval[1]):
+                raise ValueError(f"{path}: {edge} interval {interval} is not [start_s, stop_s] with 0 <= start < stop")
+        response[edge] = [(float(start), float(stop)) for start, stop in intervals]
+    return response["rise"], response["fall"]
 
 
 def phi1(x):
@@ -93,6 +117,12 @@ class Options:
     drift_rate: float = 0.0
     drift_stop: float = None
     pin_phase: bool = False
+    # pgood low within these intervals (start, stop) after each rising or falling vco_en edge, or after the first lock
+    pgood_rise: list = field(default_factory=list)
+    pgood_fall: list = field(default_factory=list)
+    pgood_after_lock: list = field(default_factory=list)
+    # pgood high within these intervals after reset while the supply is not up yet, so with no fb (vdd first)
+    false_pgood: list = field(default_factory=list)
 
 
 class Analog:
@@ -128,6 +158,8 @@ class Analog:
         self.lockwin = False
         self.highest_ring = 0.0
         self.ilfd_locked = False
+        self.vco_en = 0
+        self.drops = []
 
     # Blocks
 
@@ -177,6 +209,20 @@ class Analog:
         volts = self.vctrl
         return {"vwin_low": volts < 0.38, "vwin_high": volts > 0.77,
                 "vwin_outer_low": volts < 0.30, "vwin_outer_high": volts > 0.85}
+
+    # Supply
+
+    def pgood(self, vco_en):
+        """pgood over the next reference cycle, low within any interval scheduled from a vco_en edge or lock."""
+        if vco_en != self.vco_en:
+            self.vco_en = vco_en
+            self.schedule(self.options.pgood_rise if vco_en else self.options.pgood_fall)
+        return not any(start <= self.time < stop for start, stop in self.drops)
+
+    def schedule(self, intervals):
+        """Add intervals of low pgood that start from now."""
+        self.drops = [drop for drop in self.drops if drop[1] > self.time]
+        self.drops.extend((self.time + start, self.time + stop) for start, stop in intervals)
 
     # One reference cycle
 

@@ -35,7 +35,7 @@ def main():
 
         # Cases around the analog model
         print(f"logic bench: {len(names)} cases", flush=True)
-        results = run("tb.test_logic", folder, {"LOGIC_CASES": "all"})
+        results = run("tb.test_logic", folder, {"LOGIC_CASES": "all", "LOGIC_LOCK_TIME": ""})
         found = [result["name"] for result in results]
         if found != names:
             raise SimulationError(f"the bench ran {len(found)} of {len(names)} cases")

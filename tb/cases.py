@@ -68,4 +68,12 @@ def cases():
              about="VCO stops 50 MHz short of target, the loop slips (M2)"),
         Case("out_of_reach", "ss_hot", Options(fref=530e6), expect="fail", limit=120e-6,
              about="12.72 GHz above every band at ss_hot (M2)"),
+        Case("rail_at_every_start", "tt", Options(pgood_rise=[(1.0e-6, 3.0e-6)]), expect="fail", limit=120e-6,
+             hold=4e-6, checks=["rail_fail"],
+             about="pgood low from 1 to 3 us after every vco_en rise, the VCO tail's dip on the rail (T1)"),
+        Case("vdd_first", "tt", Options(false_pgood=[(0.5e-6, 1.8e-6)], pgood_delay=5e-6),
+             checks=["false_pgood", "no_retry"],
+             about="vdd first: a false pgood from 0.5 to 1.8 us after reset with no fb, the supply up at 5 us"),
+        Case("rail_in_lock", "tt", Options(pgood_after_lock=[(2e-6, 5e-6)]), checks=["relock"],
+             about="pgood low from 2 to 5 us after lock, then a restart to lock (T1)"),
     ]

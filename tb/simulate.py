@@ -51,11 +51,21 @@ def run(module, folder, environment):
     extra = {"LOGIC_RESULTS": str(results), "LOGIC_FILTER": str(equations),
              "COCOTB_LOG_LEVEL": os.environ.get("COCOTB_LOG_LEVEL", "INFO"), **environment}
     xml = Path(folder) / f"{module.split('.')[-1]}.xml"
+
+    # Set the run's variables in this process too, because the runner lets the caller's environment override them
+    saved = {name: os.environ.get(name) for name in extra}
+    os.environ.update(extra)
     try:
         runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder, test_dir=folder, extra_env=extra,
                     results_xml=str(xml), timescale=("1ps", "1fs"), log_file=Path(folder) / f"{module}.log")
     except (SystemExit, Exception) as error:
         raise SimulationError(f"{module} did not run: {error}") from None
+    finally:
+        for name, value in saved.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
     text = xml.read_text() if xml.is_file() else ""
     if "<testcase" not in text or "<failure" in text or "<error" in text:
         log = Path(folder) / f"{module}.log"

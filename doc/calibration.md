@@ -37,7 +37,7 @@ fb/2 a cycle, so its target is twice its length. The trim search counts fb's own
 
 | Step | What happens | Windows and waits |
 |---|---|---|
-| Wait for pgood | Nothing runs until the synchronised pgood is high, so a late vin only delays the sequence. | none |
+| Wait for pgood | Nothing runs until the synchronised pgood is high, so a late vin only delays the sequence. The flags of the last attempt move to the cause register. | none |
 | Coarse trim | vco_en low, so the ring free-runs. Codes 32, 64 and 96 (fine code 0) are counted from the slow end, and the search stops at the first one that counts at or above target. | 200 ns each, target 50 |
 | Fine trim | Successive approximation over the five fine bits, in half counts. A trial is kept only when it counts at or below target, and a kept trial that counts exactly target ends the search. | 400 ns each, target 200 half counts |
 | Closing comparison | The nearer of the last code and the next one up. A code that the search has counted already is not counted again. Two codes equally far from target are both counted once more, and the sums decide. | 400 ns if not counted yet, two more on a tie |
@@ -183,26 +183,52 @@ release or the last band step. If it does not come within 4 us of the vwin read 
 - the lock-window flag set in more than 8 of the last 16 reference cycles,
 - a 400 ns count more than one from 100.
 
-Every failure except a missing fb restarts the sequence from the trim search. After three restarts the next failure
-sets the fail flag, which stays set until reset or a restart through the control register. A window that counts
-under half its target means no fb: the sequence stops with vco_en low and sets no_fb. The slower coarse codes can count
-near half their target at ss_hot, so a coarse window is judged only at the fastest coarse code.
+### Restarts and flags
+
+Every failure except a missing fb restarts the sequence from the trim search. The logic lowers vco_en, presets vctrl
+and waits for pgood. After three restarts the next failure sets the fail flag and stops the sequence with vco_en low.
+This stop is left only on reset or a restart through the control register, so a failure that repeats at every attempt
+ends there.
+
+A fall of the synchronised pgood is a failure in every state except waiting for pgood and stopped, and it sets the
+flag rail. The VCO's tail can pull vdd18 down when vco_en rises, and without the count the chip
+would calibrate again and again with no flag. Any dip longer than one clk_ctrl cycle (8 ns) is sampled by the
+synchroniser, so every such dip counts.
+
+A window that counts under half its target means no fb: the sequence stops with vco_en low and sets no_fb. The slower
+coarse codes can count near half their target at ss_hot, so a coarse window is judged only at the fastest coarse
+code. A pgood fall leaves this stop without counting a restart, and the sequence waits for pgood again. With vdd
+first, pgood can read high before the 1.8 V rail is up, and the trim search then ends in no_fb before pgood falls.
+
+The flags and the cause register tell you why the last attempt ended:
+
+- no_fb, trim_end, band, end_band, lost and rail are set when an attempt ends that way, and they stay set while the
+  logic waits for pgood or stops.
+- When pgood starts the next attempt, these flags are copied into the cause register and cleared. During an attempt,
+  cause gives the way the one before it ended, and restarts gives how many have ended.
+- Lock clears the cause register, so a locked chip reads lock alone in flags and nothing in cause.
+- fail stays set until reset or a restart request. A restart request clears every flag, the cause and the restart
+  count.
+
+After the last allowed failure, flags give that attempt's failure next to fail, and cause gives the failure of the
+attempt before it.
 
 ## Registers
 
 | Address | Name | Access | Bits |
 |---|---|---|---|
 | 0 | state | read | [4:0] sequencer state (table below) |
-| 1 | flags | read | [0] lock, [1] no_fb, [2] trim_end, [3] band, [4] end_band, [5] lost, [6] fail |
+| 1 | flags | read | [0] lock, [1] no_fb, [2] trim_end, [3] band, [4] end_band, [5] lost, [6] fail, [7] rail |
 | 2 | band | read, write | read: band applied; write: override value |
 | 3 | trim | read, write | read: trim applied; write: override value |
 | 4 | icp | read, write | read: icp applied; write: override value |
-| 5 | control | read, write | [0] band override, [1] trim override, [2] icp override; writing [7] restarts the sequence and clears the flags and restarts |
+| 5 | control | read, write | [0] band override, [1] trim override, [2] icp override; writing [7] restarts the sequence and clears the flags, the cause and restarts |
 | 6 | count_low | read | last count [7:0] (last window, or the last 400 ns lock-monitor count) |
 | 7 | count_high | read | last count [9:8] |
 | 8 | restarts | read | [1:0] restarts so far |
 | 9 | lock_step | read, write | [6:0] fine codes to a side probe's second code, and to the lock test's when the trim search counted no code 4 to 12 counts from target, 8 after reset |
 | 10 | side_step | read, write | [6:0] fine codes to the side probes, 5 after reset |
+| 11 | cause | read | bits [1] to [5] and [7] of flags as the last attempt ended, loaded when the next attempt starts, cleared at lock |
 
 | State | 0 | 1 | 2 | 3 | 4, 5 | 6, 7 | 8 to 10 | 11, 12 | 13 | 14 | 15 | 16 | 17 | 18 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -217,6 +243,11 @@ is locked when the VCO lies within the lock range of three times the ring. The D
 constant that the logic's waits take for the drawn ILFD. The loop runs a reference cycle at a time on the filter's equations from the loop model
 (model/loop.py), with the pump current from icp and a PFD that slips a cycle rather than hold more than a period of
 error.
+
+pgood stays high from its rise unless a case sets a schedule (Options in tb/analog.py). The schedule holds intervals
+of low pgood that start at each rising or falling vco_en edge, which stand for the regulator's answer to the VCO's
+tail current, and intervals that start at the first lock. A case can also raise pgood for a while before the supply
+is up, with no fb, as in a vdd-first start. While pgood is low the model gives no fb and holds the filter at vmid.
 
 ### Tables of the analog model
 
@@ -255,7 +286,7 @@ on the blocks as committed with this page (three corners on three cores, about 1
 
 The cases and their lock times, from pgood to lock, are those of the logic bench run on the RTL and tables committed
 with this page (`python3 tb/bench.py`, model around the logic, tables from the schematic with the drawn ILFD's
-extraction). The bench took 26 s of CPU:
+extraction). The bench took 29 s of CPU:
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
@@ -277,10 +308,21 @@ extraction). The bench took 26 s of CPU:
 | dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 5.426 |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
+| rail_at_every_start | tt | pgood low from 1 to 3 us after every vco_en rise, the VCO tail's dip on the rail (T1) | pass: fail and rail after 3 restarts | none |
+| vdd_first | tt | vdd first: a false pgood from 0.5 to 1.8 us after reset with no fb, the supply up at 5 us | pass: no_fb before the supply, lock alone at lock | 10.072 |
+| rail_in_lock | tt | pgood low from 2 to 5 us after lock, then a restart to lock (T1) | pass: rail while down, lock again after 1 restart | 9.904 |
 
 Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more;
 every one does, the worst at 0.51% (target_078). A failing case must set the fail flag (or no_fb) without ever
-asserting lock. The highest ring frequency that the trim search visits is 4.292 GHz at ff_cold (divider limit
+asserting lock. The three cases of a falling pgood also read the registers:
+
+| Case | Must read |
+|---|---|
+| rail_at_every_start | fail and rail in flags, cause rail and exactly 3 restarts, and the stopped state with vco_en low for 4 us after fail, while pgood comes back |
+| vdd_first | no_fb in flags before the supply is up, then lock alone in flags, nothing in cause and no restart |
+| rail_in_lock | rail in flags while pgood is low and in cause until the second lock, then lock alone in flags, nothing in cause and 1 restart |
+
+The highest ring frequency that the trim search visits is 4.292 GHz at ff_cold (divider limit
 6.0 GHz) and 4.147 GHz in dividers_ss_hot, with the 510.4 MHz reference (limit 4.3 GHz): the drawn ILFD's ring runs
 the coarse code 96 at 3.555 GHz at ss_hot, against 4.351 GHz on the schematic (doc/notes/logic-divider-limit-ss-hot.md). first_probe_narrow stands as a listed miss
 (tb/misses.txt): with the plan's 4.5% lock range at ss_hot neither side probe locks
@@ -292,10 +334,24 @@ reset.
 
 ### Lock time
 
-`tb/locktime.py` gives `lock_time_us(corner, tables)`, the worst time from pgood to lock over 11.75, 12.0 and
-12.25 GHz on a corner's tables. The locktime bench (`signoff sim signoff/txclk.toml locktime --corner tt`) runs the
-regulator's cold start on transistors, makes its own tables at its corner as described above, runs the logic on
-them and adds the two:
+`tb/locktime.py` gives `lock_results(corner, tables, pgood_response)`, which calibrates at 11.75, 12.0 and
+12.25 GHz on a corner's tables and returns each target's result with its lock time from pgood (none when it did not
+lock) and its restarts. pgood_response names a JSON file of the regulator's answer to vco_en, in seconds after each
+edge:
+
+```
+{"rise": [[start_s, stop_s], ...], "fall": [[start_s, stop_s], ...]}
+```
+
+pgood is low within each interval, and stays high when the lists are empty or no file is given. The run reads the file
+through the variable LOGIC_PGOOD_RESPONSE, and a missing or malformed file stops it with an error. Every pgood fall in
+an attempt is a failure, so a response with any low interval after a vco_en rise ends every target in fail after
+three restarts (hand-run lock_results at tt on tb/tables, pgood low from 1 to 3 us after each rise).
+`lock_time_us(corner, tables)` gives the worst lock time of the three with pgood high, and fails when a target does
+not lock.
+
+The locktime bench (`signoff sim signoff/txclk.toml locktime --corner tt`) runs the regulator's cold start on
+transistors, makes its own tables at its corner as described above, runs the logic on them and adds the two:
 
 | Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
 |---|---|---|---|---|
