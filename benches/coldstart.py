@@ -80,6 +80,14 @@ QUIET = (("tank", "xtop.tank_p", "xtop.tank_n"),)
 QUIET_LIMIT = 0.05
 QUIET_SPAN = 1e-6
 
+# pgood must stay low until the rail is up, that is until vdd18 is within the undervoltage tap's 0.975 of its final
+# level and vin has reached its rated minimum of 2.375 V. The input at ss_hot sits at that minimum, so vin counts as
+# up from 1 mV below it. pgood counts as high above half of vdd once vdd reaches LOGIC_FLOOR. Below that both
+# devices of the pgood inverter are off and its output only follows vdd through their capacitance.
+RAIL_UP = 0.975
+VIN_RATED_MIN = 2.375 - 1e-3
+LOGIC_FLOOR = 0.3
+
 
 @dataclass
 class Sequence:
@@ -164,6 +172,52 @@ def worst(results):
     return name, results[name]
 
 
+@dataclass
+class PgoodStart:
+    rise: float
+    rail: float
+    rail_share: float
+    vin: float
+    vdd: float
+    judged: int
+    early: tuple | None
+    rises: int
+
+
+def early_pgood(waves, vin_min=VIN_RATED_MIN, floor=LOGIC_FLOOR):
+    """When pgood first counts as high and the rail then, and the span where it is high before the rail is up.
+
+    judged counts the points at which vdd is at the floor or above while the rail is not up, and early is None or
+    (first time, last time, highest pgood) of those points at which pgood counts as high. rises counts every rise.
+    """
+    time = increasing(waves.get("time", []), "time", 2)
+    traces = []
+    for node in ("vdd", "vin", "xtop.vdd18", "pgood"):
+        values = finite_array(waves.get(f"v({node})"), node, 2)
+        if values.size != time.size:
+            raise MeasureError(f"{node}: {values.size} samples against {time.size} time points")
+        traces.append(values)
+    vdd, vin, rail, pgood = traces
+    final = rail[-1]
+    if final <= 0:
+        raise MeasureError(f"vdd18 ends at {final:.3f} V")
+
+    # Find where the logic can read pgood and where the rail is not up
+    readable = vdd >= floor
+    down = (rail < RAIL_UP * final) | (vin < vin_min)
+    high = readable & (pgood > vdd / 2)
+    if not high.any():
+        raise MeasureError("pgood never rises above half of vdd")
+    first = int(np.argmax(high))
+    early = None
+    if (high & down).any():
+        points = np.flatnonzero(high & down)
+        early = (float(time[points[0]]), float(time[points[-1]]), float(np.max(pgood[points])))
+    rises = int(np.sum(high[1:] & ~high[:-1])) + int(high[0])
+    return PgoodStart(float(time[first]), float(rail[first]), float(rail[first] / final), float(vin[first]),
+                      float(vdd[first]), int(np.sum(readable & down)), early, rises)
+
+
 def pair_trace(waves, pair):
     keys = (f"v({pair}_p)", f"v({pair}_n)")
     if any(key not in waves for key in keys):
@@ -238,6 +292,17 @@ def cold_start(corner, sequence, devices, nodes):
     low = [flag for flag in ("pgood", "ready") if waves[f"v({flag})"][-1] < corner.vdd / 2]
     if low:
         raise SimulationError(f"{sequence.name}: {' and '.join(low)} not asserted {time[-1] * 1e6:.1f} us into the run")
+
+    # Check that pgood stayed low until the rail was up
+    flag = early_pgood(waves)
+    print(f"{sequence.name}: pgood first high at {flag.rise * 1e6:.3f} us, with vdd18 at {flag.rail:.3f} V "
+          f"({flag.rail_share:.3f} of its final level), vin {flag.vin:.3f} V and vdd {flag.vdd:.3f} V; "
+          f"{flag.rises} rises in all; {flag.judged} points judged with vdd above {LOGIC_FLOOR:g} V before the rail "
+          f"was up", flush=True)
+    if flag.early:
+        first, last, highest = flag.early
+        raise SimulationError(f"{sequence.name}: pgood high from {first * 1e6:.3f} to {last * 1e6:.3f} us "
+                              f"(up to {highest:.3f} V) while the rail was not up")
 
     # Check that the VCO stayed off
     start = sequence.release - QUIET_SPAN

@@ -108,7 +108,9 @@ xng2 good_1 ov_ok good_2 vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u p
 xng3 good_2 ref_ok good_3 vss sg13_hv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Limit the pull-down to 4 uA against the 2 uA pull-up, so 3 pF on good_n rejects start-up glitches under 1 us.
 xng4 good_3 ib vss vss sg13_hv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcgn good_n vss cap_cmim w=45u l=45u
+* Return the 3 pF to vdd, so good_n starts at vdd and pgood low whichever supply comes first. Returned to vss,
+* good_n started at 0 V with vdd first, and pgood stayed high until the 2 uA pull-up had charged it.
+xcgn good_n vdd cap_cmim w=45u l=45u
 * weak pull-up, about 2 uA
 xpg good_n vss vdd vdd sg13_lv_pmos w=0.3u l=6u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xig pgood good_n vdd vss sg13g2_inv_1

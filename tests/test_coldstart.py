@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from benches.coldstart import (DAMPED, ENGAGE, HELD, HOLD_SIEMENS, RELEASE, SEQUENCES, deck, hold_current, quiet,
-                               ramp, resting, running, stress_peak, worst)
+from benches.coldstart import (DAMPED, ENGAGE, HELD, HOLD_SIEMENS, LOGIC_FLOOR, RELEASE, SEQUENCES, deck,
+                               early_pgood, hold_current, quiet, ramp, resting, running, stress_peak, worst)
 from measure import MeasureError
 
 TIME = np.linspace(0.0, 10e-6, 101)
@@ -246,3 +246,87 @@ def test_deck_damps_the_vdd_first_run_only():
     options = [line for line in deck(second).splitlines() if line.lower().startswith(".option")]
     assert options == [f".option xmu={DAMPED:g}"]
     assert 0.0 < DAMPED < 0.5
+
+
+def start_waves(high_spans, vin_level=2.5):
+    """vdd up in 1 us, vin from 1.5 us, vdd18 rising from 2 to 6 us to 1.8 V, pgood at vdd inside high_spans."""
+    time = np.linspace(0.0, 10e-6, 10001)
+    vdd = np.clip(time / 1e-6, 0.0, 1.0) * 1.2
+    vin = np.clip((time - 1.5e-6) / 0.1e-6, 0.0, 1.0) * vin_level
+    rail = np.clip((time - 2e-6) / 4e-6, 0.0, 1.0) * 1.8
+    inside = np.zeros(time.size, dtype=bool)
+    for start, stop in high_spans:
+        inside |= (time >= start) & (time <= stop)
+    return {"time": time, "v(vdd)": vdd, "v(vin)": vin, "v(xtop.vdd18)": rail, "v(pgood)": np.where(inside, vdd, 0.0)}
+
+
+def test_early_pgood_finds_pgood_high_before_the_rail():
+    print("pgood high from 0.5 to 1.8 us with vin absent, then again from 6.5 us")
+    flag = early_pgood(start_waves([(0.5e-6, 1.8e-6), (6.5e-6, 10e-6)]))
+    first, last, highest = flag.early
+    assert first == pytest.approx(0.5e-6, abs=2e-9) and last == pytest.approx(1.8e-6, abs=2e-9)
+    assert highest == pytest.approx(1.2)
+    assert flag.rise == pytest.approx(0.5e-6, abs=2e-9)
+    assert flag.rail == pytest.approx(0.0) and flag.vin == pytest.approx(0.0)
+    assert flag.rises == 2
+
+
+def test_early_pgood_passes_pgood_after_the_rail():
+    print("pgood high from 6.5 us, after vdd18 reaches 1.8 V at 6 us; then from 5.95 us at 0.9875 of the rail")
+    flag = early_pgood(start_waves([(6.5e-6, 10e-6)]))
+    assert flag.early is None
+    assert flag.rise == pytest.approx(6.5e-6, abs=2e-9)
+    assert flag.rail_share == pytest.approx(1.0)
+    assert flag.judged > 0 and flag.rises == 1
+    flag = early_pgood(start_waves([(5.95e-6, 10e-6)]))
+    assert flag.early is None and flag.rail_share == pytest.approx(0.9875, abs=1e-3)
+    flag = early_pgood(start_waves([(5.85e-6, 10e-6)]))
+    assert flag.early[0] == pytest.approx(5.85e-6, abs=2e-9) and flag.early[1] < 5.9e-6
+
+
+def test_early_pgood_reads_the_later_span_in_either_order():
+    print("two early spans, 0.5 to 0.6 us and 3 to 3.2 us, listed both ways")
+    for spans in ([(0.5e-6, 0.6e-6), (3e-6, 3.2e-6), (7e-6, 10e-6)], [(7e-6, 10e-6), (3e-6, 3.2e-6), (0.5e-6, 0.6e-6)]):
+        first, last, _ = early_pgood(start_waves(spans)).early
+        assert first == pytest.approx(0.5e-6, abs=2e-9) and last == pytest.approx(3.2e-6, abs=2e-9)
+
+
+def test_early_pgood_ignores_pgood_below_the_logic_floor():
+    print("pgood at 0.8 of vdd while vdd is under the floor, then low until 7 us; then at 0.4 of vdd until 7 us")
+    data = start_waves([(7e-6, 10e-6)])
+    below = data["v(vdd)"] < LOGIC_FLOOR
+    data["v(pgood)"] = np.where(below, 0.8 * data["v(vdd)"], data["v(pgood)"])
+    flag = early_pgood(data)
+    assert flag.early is None and flag.rise == pytest.approx(7e-6, abs=2e-9)
+    data["v(pgood)"] = np.where(data["v(vdd)"] < 1.5 * LOGIC_FLOOR, 0.8 * data["v(vdd)"], data["v(pgood)"])
+    assert early_pgood(data).early[0] == pytest.approx(0.25e-6, abs=2e-9)
+    data["v(pgood)"] = np.where(data["time"] < 7e-6, 0.4 * data["v(vdd)"], data["v(vdd)"])
+    assert early_pgood(data).early is None
+
+
+def test_early_pgood_holds_the_rail_down_while_vin_is_under_its_minimum():
+    print("vdd18 up at 6 us but vin at 2.30 V, then vin at exactly 2.375 V as at ss_hot")
+    assert early_pgood(start_waves([(6.5e-6, 10e-6)], vin_level=2.30)).early is not None
+    assert early_pgood(start_waves([(6.5e-6, 10e-6)], vin_level=2.375)).early is None
+
+
+def test_early_pgood_refuses_missing_or_garbled_waves():
+    print("pgood missing, NaN in vin, short rail, time running backwards, pgood never high")
+    data = start_waves([(6.5e-6, 10e-6)])
+    del data["v(pgood)"]
+    with pytest.raises(MeasureError):
+        early_pgood(data)
+    data = start_waves([(6.5e-6, 10e-6)])
+    data["v(vin)"][500] = np.nan
+    with pytest.raises(MeasureError):
+        early_pgood(data)
+    data = start_waves([(6.5e-6, 10e-6)])
+    data["v(xtop.vdd18)"] = data["v(xtop.vdd18)"][:-1]
+    with pytest.raises(MeasureError):
+        early_pgood(data)
+    data = start_waves([(6.5e-6, 10e-6)])
+    data["time"] = data["time"][::-1]
+    with pytest.raises(MeasureError):
+        early_pgood(data)
+    with pytest.raises(MeasureError):
+        early_pgood(start_waves([]))

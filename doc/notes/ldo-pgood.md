@@ -23,3 +23,5 @@ The flags pull good_n down through a stack of hv NMOS devices and a single inver
 | ff_cold | 3.68 | 1.798 |
 
 The figures come from the schematic, benches/ldo.sp at no load.
+
+The 3 pF is now returned to vdd, so that good_n also starts high when vdd comes before vin (ldo-pgood-vdd-first.md). With it, the same bench now gives pgood 0.807, 1.836 and 1.332 us after the ramp at tt, ss_hot and ff_cold, with the rail at 1.791, 1.828 and 1.760 V.
