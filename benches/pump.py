@@ -94,7 +94,7 @@ def pump_deck(band, icp, vtune, offset):
         "vsense cpout vcp 0",
         "xlpf vcp vtune 0 lpf",
         "cw_vtune vtune 0 {10f*wire}",
-        "xwin vdd 0 ib_vwin vtune vlo vhi vwin_low vwin_high vwin",
+        "xwin vdd 0 ib_vwin vtune vlo vhi vwin_low vwin_high vwin_outer_low vwin_outer_high vwin",
         "* logic inputs on the flags",
         "xlowbuf lowbuf vwin_low vdd 0 sg13g2_inv_1",
         "xhighbuf highbuf vwin_high vdd 0 sg13g2_inv_1",
@@ -165,7 +165,7 @@ def static_currents(corner):
         f"vforce out 0 {OUTPUTS[1]}",
         "* window comparators on a swept vctrl",
         "vsweep sweep 0 0.575",
-        "xwin vdd 0 ib_vwin sweep vlo vhi vwin_low vwin_high vwin",
+        "xwin vdd 0 ib_vwin sweep vlo vhi vwin_low vwin_high vwin_outer_low vwin_outer_high vwin",
         "xlowbuf lowbuf vwin_low vdd 0 sg13g2_inv_1",
         "xhighbuf highbuf vwin_high vdd 0 sg13g2_inv_1"])
     lines = ["set num_threads=1"]

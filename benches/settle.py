@@ -222,7 +222,7 @@ def control_path(codes, preset):
         "xpfd vdd 0 ref fb up upb dn dnb lockwin pfd",
         f"xcp vdd 0 ib_cp up upb dn dnb {icp} {level[preset]} vmid vcp cpump",
         "xlpf vcp vtune 0 lpf",
-        "xwin vdd 0 ib_vwin vtune vlo vhi vwin_low vwin_high vwin",
+        "xwin vdd 0 ib_vwin vtune vlo vhi vwin_low vwin_high vwin_outer_low vwin_outer_high vwin",
         "cw_fb fb 0 {5f*wire}",
         "cw_vtune vtune 0 {10f*wire}"])
 

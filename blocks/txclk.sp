@@ -24,7 +24,7 @@ xc2c vdd vss ib_c2c div24_p div24_n fb cml2cmos
 xpfd vdd vss ref fb up upb dn dnb lockwin pfd
 xcp vdd vss ib_cp up upb dn dnb icp0 icp1 icp2 preset vmid vcp cpump
 xlpf vcp vtune vss lpf
-xwin vdd vss ib_vwin vtune vlo vhi vwin_low vwin_high vwin
+xwin vdd vss ib_vwin vtune vlo vhi vwin_low vwin_high vwin_outer_low vwin_outer_high vwin
 
 * wiring between blocks
 * The tank runs about 150 um to the ILFD and the buffer, the divider
