@@ -392,33 +392,34 @@ def filter_values(corner):
     return values
 
 
-def rail_start(corner):
-    """Time from a cold start to pgood and the bias block's ready: vin rising from 0 in 100 ns with vdd present.
+def rail_start(corner, load, stop, until):
+    """A cold start, vin rising from 0 in 100 ns with vdd present, into the load lines given for vdd18.
 
-    The oscillators and buffer draw their running current from vdd18 through a current mirror, since CML tails
-    are current sinks."""
+    Returns the time at which pgood and the bias block's ready last rise before until, when both must be high, and
+    the run's waves (v(pgood), v(ready) and v(vdd18))."""
     body = "\n".join([
         "vvin vin 0 pwl(0 0 100n {vin})", "vvdd vdd 0 {vdd}",
         *bias(0, ("ib_ldo",)),
         "xldo vin vdd 0 ib_ldo vref vdd18 pgood ldo",
-        f"iload 0 load_gate {RUNNING_RAIL_LOAD / 100:.4e}",
-        "xdl load_gate load_gate 0 0 sg13_hv_nmos w=10u l=0.5u",
-        "xml vdd18 load_gate 0 0 sg13_hv_nmos w=1000u l=0.5u ng=50"])
-    stop = 15e-6
+        *load])
     waves, _ = simulate(corner, "rail_start", body, ["v(pgood)", "v(ready)", "v(vdd18)"], stop, 5e-9, top_level=False)
     time = waves["time"]
+    if not time[0] < until <= time[-1] * (1 + 1e-12):
+        raise SimulationError(f"the cold start is judged until {until * 1e6:.1f} us, beyond its run")
 
     # Take the last rise of each flag, since ready can drop again while vin and the rail come up
     moments = []
+    early = time <= until
     for name in ("pgood", "ready"):
-        rises = crossings(time, waves[f"v({name})"], corner.vdd / 2, "rise")
-        if not len(rises) or waves[f"v({name})"][-1] < corner.vdd / 2:
-            raise SimulationError(f"{name} is not high {stop * 1e6:.0f} us after a cold start")
+        flag = waves[f"v({name})"]
+        rises = crossings(time[early], flag[early], corner.vdd / 2, "rise")
+        if not len(rises) or np.interp(until, time, flag) < corner.vdd / 2:
+            raise SimulationError(f"{name} is not high {until * 1e6:.1f} us after a cold start")
         moments.append(rises[-1])
     rail = float(np.interp(max(moments), time, waves["v(vdd18)"]))
     print(f"cold start: pgood at {moments[0] * 1e6:.3f} us, ready at {moments[1] * 1e6:.3f} us, vdd18 {rail:.3f} V "
           f"then", flush=True)
-    return max(moments)
+    return max(moments), waves
 
 
 def calibrate(corner):

@@ -11,8 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.calibrate import (BAND_RAISES, GAIN_STATE_STOP, VMID, calibrate, filter_values, pump_code, pump_current,
-                               rail_start, running_state, settled_frequency, successive_approximation, trim_code,
-                               vco_frequency)
+                               running_state, settled_frequency, successive_approximation, trim_code, vco_frequency)
 from benches.noise import estimate
 from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Codes, Corner, SimulationError, reference, simulate,
                          supplies, top)
@@ -24,7 +23,6 @@ from measure.phase import (correction_sign, count_error, cycle_advance, cycle_co
                            trajectory_difference)
 from measure.power import supply_power
 from model.loop import LoopParameters, closed_loop_bandwidth, phase_margin, phase_step_response
-from tb.locktime import lock_time_us
 from tb.simulate import SimulationError as LogicError
 
 PERIOD = 1 / FREF
@@ -255,22 +253,34 @@ def jitter_run(corner):
 
 
 def locktime_run(corner):
-    """The regulator's cold start on transistors, then the logic's calibration and lock around the model.
+    """The regulator's cold start on transistors, then the logic's calibration and lock around the model, with the
+    logic's pgood following the rail's transistor response to each of its vco_en edges.
 
     The logic runs on ring and band tables made in this run from the corner's netlists (tb/tables.py): the ring at
     the codes that the trim search visits and the VCO at the bands and vctrl points that the band search and the
     vwin rule can reach, with every other code and point fitted."""
+    from benches.rail import rail_response
+    from tb.locktime import lock_results
     from tb.tables import TableError, bench_tables
 
     begin = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    start = rail_start(corner)
+    start, schedule = rail_response(corner)
     try:
         tables = bench_tables(corner, corner.folder / "tables")
     except TableError as error:
         raise SimulationError(f"tables: {error}") from None
     simulated = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begin
-    calibration = lock_time_us(corner.name, tables.parent)
-    print(f"cold start {start * 1e6:.3f} us to pgood, then {calibration:.3f} us of calibration and lock in the logic",
+
+    # Run the logic with the rail's pgood schedule
+    results = lock_results(corner.name, tables.parent, pgood_response=schedule)
+    if len(results) != 3:
+        raise SimulationError(f"the lock-time run at {corner.name} gave {len(results)} results, not 3")
+    for result in results:
+        if not result["passed"] or result["lock_time_us"] is None:
+            raise SimulationError(f"{result['name']} did not lock: {result['notes']}")
+    calibration = max(result["lock_time_us"] for result in results)
+    print(f"cold start {start * 1e6:.3f} us to pgood, then {calibration:.3f} us of calibration and lock in the logic "
+          f"(worst target); restarts " + ", ".join(f"{result['restarts']} at {result['name']}" for result in results),
           flush=True)
     print(f"{simulated:.0f} s of simulator CPU, "
           f"{resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begin - simulated:.0f} s in the logic's runs",
