@@ -9,10 +9,10 @@ from benches.calibrate import bias
 from benches.sim import FREF, TARGET, SimulationError, run_control, simulate
 from measure.edges import crossings, differential
 from measure.netlist import KIT_DEVICES, _definitions, _element, _logical_lines, _node, read_netlist
+from model.jitter import crossing_timing
 
 # Noise and admittance sweep of the crossing decks
 CROSSING_SWEEP = "dec 5 1k 100g"
-WHITE_HZ = 2e9
 
 # Clean drive of the first divider, 4 GHz through the ILFD's output impedance (250 fF coupling near 160 ohm)
 DRIVE_OHMS = 160
@@ -166,29 +166,6 @@ def read_node(corner, prefix, name):
 
 # Crossing noise
 
-def crossing_timing(frequencies, density, admittance, slope, window):
-    """White timing variance (s^2) of one edge and the slow timing density (s^2/Hz) at the sweep, from a node.
-
-    The node's noise current over its admittance gives the voltage at the crossing, which the slope turns into
-    time. The voltage is limited to what the white current can put on the node's capacitance within the window
-    before the crossing, and slow noise moves the node by the same measure."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    white = float(interpolate(frequencies, density, WHITE_HZ))
-    conductance = float(np.real(admittance[0]))
-    capacitance = float(np.interp(WHITE_HZ, frequencies, np.imag(admittance))) / (2 * np.pi * WHITE_HZ)
-    if capacitance <= 0:
-        raise SimulationError(f"a sensed node reads {capacitance:.3g} F at {WHITE_HZ / 1e9:g} GHz")
-    windowed = white * window / (2 * capacitance ** 2)
-    settled = white / (4 * conductance * capacitance) if conductance > 0 else math.inf
-    reach = min(1 / conductance if conductance > 0 else math.inf, window / capacitance)
-    slow = reach ** 2 * np.maximum(np.asarray(density) - white, 0.0) / slope ** 2
-    return min(windowed, settled) / slope ** 2, slow
-
-
-def interpolate(frequencies, density, at):
-    return np.exp(np.interp(np.log(at), np.log(frequencies), np.log(np.maximum(density, 1e-300))))
-
-
 def find_crossings(waves, specs, target):
     """The latest crossing of each signal before the target time, with the bias of every saved node there."""
     time = waves["time"]
@@ -229,7 +206,10 @@ def crossing_noise(corner, label, crossings_found, devices):
         variance, slow, frequencies = 0.0, 0.0, None
         for _, name in [item for item in sensed if item[0] == index]:
             frequencies, density, admittance = read_node(corner, label, name)
-            white, low = crossing_timing(frequencies, density, admittance, crossing.slope, crossing.window)
+            try:
+                white, low = crossing_timing(frequencies, density, admittance, crossing.slope, crossing.window)
+            except ValueError as error:
+                raise SimulationError(f"{label} {name}: {error}") from None
             variance, slow = variance + white, slow + low
         results.append((variance, frequencies, slow))
     return results

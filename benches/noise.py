@@ -14,7 +14,10 @@ from benches.edge_noise import (chain_run, crossing_noise, held_copy, leaf_devic
 from benches.sim import FREF, ROOT, TARGET, VCO_STEP, SimulationError, run_control, simulate
 from measure.edges import crossings, differential, frequency
 from measure.netlist import read_netlist
-from model.loop import closed_loop, error_transfer, jitter_rms, supply_jitter_peak
+from model.jitter import (BAND, edge_phase_density, edge_timing_density, fm_phase_noise, fourier_fit,
+                          interpolate_density, locked_timing_density, output_phase_noise, pump_density, random_jitter,
+                          supply_jitter, vco_phase_noise)
+from model.loop import error_transfer
 
 # Charge kicks for the impulse sensitivity, 10 fC in a 2 ps triangle, about 1.5% of the tank's charge swing
 KICK_CHARGE = 10e-15
@@ -34,8 +37,7 @@ PHASES = 12
 # Noise analyses, 10 points a decade from 1 kHz to 100 GHz
 NOISE_SWEEP = "dec 10 1k 100g"
 
-# Integration band and plotted offsets
-BAND = (10e3, 100e6)
+# Plotted offsets
 OFFSETS = np.geomspace(BAND[0], BAND[1], 161)
 
 # Supply ripple on vin
@@ -159,79 +161,6 @@ def ring_areas(ring_edges, tank_edges, kicks, phase_edges, ring_period, response
         areas.append(-2 * np.pi * float(np.sum(shifts)))
         positions.append(((kick - earlier[-1]) / ring_period) % 1.0)
     return np.array(areas), np.array(positions)
-
-
-def locked_phase_noise(area, low, carrier, offsets):
-    """One-sided phase noise (rad^2/Hz) of an injection-locked oscillator from one noise current, in band.
-
-    area holds the phase area per charge (rad/A) at equally spaced points of the cycle. Well inside the lock's
-    bandwidth the locked phase follows a current as the free-running one would, with the area in place of the
-    integrator 1/(j 2 pi f)."""
-    offsets = np.asarray(offsets, dtype=float)
-    return cyclostationary_phase_noise(area, low, carrier, offsets) * (2 * np.pi * offsets) ** 2
-
-
-def fourier_fit(positions, values, harmonics):
-    """Coefficients (a0, a1, b1, a2, b2, ...) of the Fourier series through values at cycle fractions."""
-    positions = np.asarray(positions, dtype=float)
-    if len(positions) < 2 * harmonics + 1:
-        raise ValueError(f"{len(positions)} samples can't fix {harmonics} harmonics")
-    return np.linalg.lstsq(_fourier_columns(positions, harmonics), np.asarray(values, dtype=float), rcond=None)[0]
-
-
-def fourier_values(coefficients, positions):
-    harmonics = (len(coefficients) - 1) // 2
-    return _fourier_columns(np.asarray(positions, dtype=float), harmonics) @ coefficients
-
-
-def _fourier_columns(positions, harmonics):
-    columns = [np.ones_like(positions)]
-    for order in range(1, harmonics + 1):
-        columns += [np.cos(2 * np.pi * order * positions), np.sin(2 * np.pi * order * positions)]
-    return np.column_stack(columns)
-
-
-def cyclostationary_phase_noise(sensitivity, low, carrier, offsets):
-    """One-sided phase noise (rad^2/Hz) of the free-running oscillator from one noise current.
-
-    sensitivity holds the ISF (rad/C) at equally spaced points of the cycle; low[k] holds the current's density
-    (A^2/Hz) at each offset for point k and carrier[k] its white density near the carrier. Slow noise reaches the
-    phase through the ISF's mean weighted by the noise's own cycle; white noise through every harmonic."""
-    sensitivity = np.asarray(sensitivity, dtype=float)
-    low = np.asarray(low, dtype=float).reshape(len(sensitivity), -1)
-    carrier = np.asarray(carrier, dtype=float)
-    offsets = np.asarray(offsets, dtype=float)
-    slow = np.mean(sensitivity[:, None] * np.sqrt(low), axis=0) ** 2
-    white = np.mean(sensitivity ** 2 * carrier) - np.mean(sensitivity * np.sqrt(carrier)) ** 2
-    return (slow + white) / (2 * np.pi * offsets) ** 2
-
-
-def fm_phase_noise(gain, density, offsets):
-    """One-sided phase noise (rad^2/Hz) from a voltage density (V^2/Hz) that moves the frequency by gain (Hz/V)."""
-    return gain ** 2 * np.asarray(density, dtype=float) / np.asarray(offsets, dtype=float) ** 2
-
-
-def edge_noise_density(sigma, rate):
-    """One-sided phase density (rad^2/Hz at the edge rate) of white timing noise of sigma (s rms) an edge."""
-    return (2 * np.pi * rate) ** 2 * 2 * sigma ** 2 / rate
-
-
-def edge_timing_density(frequencies, density, slope, rate, offsets):
-    """One-sided timing density (s^2/Hz) at the offsets of an edge stream at rate, from a voltage density (V^2/Hz)
-    at a crossing slope (V/s).
-
-    Noise below half the rate moves the edges at its own frequency. Noise above it aliases, and is taken as
-    white over the half rate."""
-    frequencies, density = np.asarray(frequencies, dtype=float), np.asarray(density, dtype=float)
-    nyquist = rate / 2
-    above = frequencies >= nyquist
-    folded = np.trapezoid(density[above], frequencies[above]) / nyquist if above.sum() > 1 else 0.0
-    return (interpolate_density(frequencies, density, offsets) + folded) / slope ** 2
-
-
-def interpolate_density(frequencies, density, at):
-    """Log-log interpolation of a noise density."""
-    return np.exp(np.interp(np.log(at), np.log(frequencies), np.log(np.maximum(density, 1e-300))))
 
 
 # Netlist helpers
@@ -570,39 +499,6 @@ def pushing_runs(corner, codes, isf):
 
 # Estimates
 
-def vco_sources(isf, tank, offsets, kvco):
-    """Free-running VCO phase noise (rad^2/Hz) at the offsets from each group of its devices."""
-    points = np.arange(PHASES) / PHASES
-    tank_p = fourier_values(isf.tank, points)
-    tank_n = fourier_values(isf.tank, (points + 0.5) % 1.0)
-    emit = fourier_values(isf.emit, points)
-    sensitivity = {"p": tank_p, "n": tank_n}
-
-    def at(name, where):
-        frequencies, density = tank[name]
-        return interpolate_density(frequencies, density, where)
-
-    def cyclic(prefix, weights):
-        result = 0.0
-        for side in ("p", "n"):
-            names = [f"{prefix}{side}{index}" for index in range(PHASES)]
-            low = np.array([at(name, offsets) for name in names])
-            carrier = np.array([float(at(name, TARGET)) for name in names])
-            result = result + cyclostationary_phase_noise(weights[side], low, carrier, offsets)
-        return result
-
-    sources = {}
-    sources["VCO pair"] = cyclic("q", {"p": tank_p - emit, "n": tank_n - emit})
-    sources["VCO varactors"] = cyclic("v", sensitivity) + fm_phase_noise(kvco, at("fm", offsets), offsets)
-    def stationary(name, weight):
-        low = np.tile(at(name, offsets), (PHASES, 1))
-        return cyclostationary_phase_noise(weight, low, np.full(PHASES, float(at(name, TARGET))), offsets)
-
-    sources["VCO band switches"] = stationary("band", tank_p - tank_n)
-    sources["VCO coil loss"] = stationary("coilp", tank_p) + stationary("coiln", tank_n)
-    return sources, emit
-
-
 def estimate(corner, codes, parameters):
     """Random and supply-induced jitter (ps) at a lock point, printing the pieces."""
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -619,8 +515,8 @@ def estimate(corner, codes, parameters):
     feedback = feedback_sources(corner, codes, isf)
     overlap = feedback.pop("overlap")
     pushing, delay_pushing = pushing_runs(corner, codes, isf)
-    rj = random_jitter(corner, parameters, isf, tank, supply, pushing, ring, feedback, overlap)
-    sij = supply_jitter(corner, parameters, rejection, pushing, delay_pushing)
+    rj = random_estimate(corner, parameters, isf, tank, supply, pushing, ring, feedback, overlap)
+    sij = supply_estimate(corner, parameters, rejection, pushing, delay_pushing)
     seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     print(f"jitter estimate: {seconds:.0f} s of simulator CPU", flush=True)
     return rj, sij
@@ -642,16 +538,13 @@ def feedback_sources(corner, codes, isf):
     return blocks
 
 
-def ring_timing(isf, ring, grid):
-    """Timing density (s^2/Hz) of the ILFD's output edges from the ring's own devices, in band."""
-    area = fourier_values(isf.ring, np.arange(PHASES) / PHASES)
-    low = np.array([interpolate_density(frequencies, density, grid) for frequencies, density in ring])
-    carrier = np.array([float(interpolate_density(frequencies, density, TARGET / 3)) for frequencies, density in ring])
-    phase = RING_NODES * locked_phase_noise(area, low, carrier, grid)
-    return phase / (2 * np.pi / RING_PERIOD) ** 2
+def densities_at(tables, offsets, carrier):
+    """Each table's density at the offsets, stacked, and near the carrier."""
+    low = np.array([interpolate_density(*table, offsets) for table in tables])
+    return low, np.array([float(interpolate_density(*table, carrier)) for table in tables])
 
 
-def random_jitter(corner, parameters, isf, tank, supply, pushing, ring, feedback, overlap):
+def random_estimate(corner, parameters, isf, tank, supply, pushing, ring, feedback, overlap):
     """Random jitter (ps rms) from 10 kHz to 100 MHz, by source; writes phase_noise.csv."""
     kvco = parameters.kvco
     grid = np.geomspace(1e3, 1e9, 2401)
@@ -659,43 +552,42 @@ def random_jitter(corner, parameters, isf, tank, supply, pushing, ring, feedback
     def at(table, where):
         return interpolate_density(*table, where)
 
+    def cyclic(prefix):
+        return {side: densities_at([tank[f"{prefix}{side}{index}"] for index in range(PHASES)], grid, TARGET)
+                for side in ("p", "n")}
+
+    def stationary(table):
+        return at(table, grid), float(at(table, TARGET))
+
     # Free-running VCO, by device group
-    vco, emit = vco_sources(isf, tank, grid, kvco)
-    tail = cyclostationary_phase_noise(emit, np.tile(at(supply["tail"], grid), (PHASES, 1)),
-                                       np.full(PHASES, float(at(supply["tail"], TARGET))), grid)
-    vco["VCO tail and bias line"] = tail
+    vco = vco_phase_noise(isf.tank, isf.emit, pair=cyclic("q"), varactors=cyclic("v"),
+                          varactor_bias=at(tank["fm"], grid), switches=stationary(tank["band"]),
+                          coil={"p": stationary(tank["coilp"]), "n": stationary(tank["coiln"])},
+                          tail_line=stationary(supply["tail"]), kvco=kvco, offsets=grid)
 
     # Sources outside the VCO, each as the density that its shaping takes. The pump is weighted by the time that
     # the PFD holds each of its states in a reference cycle.
-    steady = 1 / FREF - overlap.both - overlap.up_only - overlap.down_only
-    pump = FREF * (overlap.both * at(supply["pump_on"], grid) + overlap.up_only * at(supply["pump_up"], grid)
-                   + overlap.down_only * at(supply["pump_down"], grid) + steady * at(supply["pump_off"], grid))
-    def source(values, shaping):
-        values = np.broadcast_to(values, grid.shape).copy()
-        return (lambda f: np.interp(f, grid, values)), shaping
+    pump = pump_density(overlap.both, overlap.up_only, overlap.down_only, at(supply["pump_on"], grid),
+                        at(supply["pump_up"], grid), at(supply["pump_down"], grid), at(supply["pump_off"], grid), FREF)
+    densities = {name: (values, "vco") for name, values in vco.items()}
+    densities["pump"] = pump, "pump"
+    densities["filter resistors"] = fm_phase_noise(kvco, at(supply["filter"], grid), grid), "vco"
+    densities["regulator and bias reference"] = fm_phase_noise(pushing, at(supply["rail"], grid), grid), "vco"
 
-    loop_sources = {name: source(values, "vco") for name, values in vco.items()}
-    loop_sources["pump"] = source(pump, "pump")
-    loop_sources["filter resistors"] = source(fm_phase_noise(kvco, at(supply["filter"], grid), grid), "vco")
-    rail = fm_phase_noise(pushing, at(supply["rail"], grid), grid)
-    loop_sources["regulator and bias reference"] = source(rail, "vco")
     # Feedback path: timing noise of each feedback edge as phase noise at the reference
-    reference_phase = (2 * np.pi * FREF) ** 2
-    loop_sources["ILFD"] = source(reference_phase * ring_timing(isf, ring, grid), "ref")
+    low, carrier = densities_at(ring, grid, TARGET / 3)
+    ring_timing = locked_timing_density(isf.ring, low, carrier, grid, RING_PERIOD, RING_NODES)
+    densities["ILFD"] = (2 * np.pi * FREF) ** 2 * ring_timing, "ref"
     for name in ("dividers", "converter", "PFD and pump drivers"):
         variance, frequencies, slow = feedback[name]
         slow_here = np.interp(np.log(grid), np.log(frequencies), slow)
-        loop_sources[name] = source(edge_noise_density(math.sqrt(variance), FREF) + reference_phase * slow_here,
-                                    "ref")
+        densities[name] = edge_phase_density(variance, slow_here, FREF), "ref"
     if REFERENCE_NOISE:
-        loop_sources["reference"] = source(REFERENCE_NOISE, "ref")
-    total, parts = jitter_rms(parameters, loop_sources, *BAND)
+        densities["reference"] = REFERENCE_NOISE, "ref"
 
     # Buffer: the edges move with its output noise over the crossing slope, after the loop
     buffer_phase = (2 * np.pi * TARGET) ** 2 * edge_timing_density(*supply["buffer"], isf.clk_slope, TARGET, grid)
-    band = np.geomspace(*BAND, 4001)
-    parts["output buffer"] = math.sqrt(np.trapezoid(np.interp(band, grid, buffer_phase), band)) / (2 * np.pi * TARGET)
-    total = math.sqrt(total ** 2 + parts["output buffer"] ** 2)
+    total, parts = random_jitter(parameters, densities, grid, {"output buffer": buffer_phase}, BAND)
 
     # Report
     print("random jitter: an estimate from impulse sensitivities and the .noise of each device at its bias points; "
@@ -719,16 +611,7 @@ def random_jitter(corner, parameters, isf, tank, supply, pushing, ring, feedback
     print(f"random jitter {total * 1e12:.4f} ps rms", flush=True)
 
     # Phase noise at the output by source, for the plot
-    table = {"frequency_hz": OFFSETS}
-    for name, (density, shaping) in loop_sources.items():
-        values = density(OFFSETS)
-        if shaping == "vco":
-            values = values * error_transfer(parameters, OFFSETS) ** 2
-        elif shaping == "ref":
-            values = values * np.abs(closed_loop(parameters, OFFSETS)) ** 2
-        else:
-            values = values * (2 * np.pi / parameters.icp) ** 2 * np.abs(closed_loop(parameters, OFFSETS)) ** 2
-        table[name] = values
+    table = {"frequency_hz": OFFSETS, **output_phase_noise(parameters, densities, grid, OFFSETS)}
     table["output buffer"] = np.interp(OFFSETS, grid, buffer_phase)
     table["free-running VCO"] = np.interp(OFFSETS, grid, free)
     with open(corner.folder / "phase_noise.csv", "w", newline="") as handle:
@@ -740,7 +623,7 @@ def random_jitter(corner, parameters, isf, tank, supply, pushing, ring, feedback
     return total * 1e12
 
 
-def supply_jitter(corner, parameters, rejection, pushing, delay_pushing):
+def supply_estimate(corner, parameters, rejection, pushing, delay_pushing):
     """Peak jitter (ps) from the ripple on vin, through the regulator, the VCO's pushing and the loop."""
     gains = {name: gain for name, (_, gain) in rejection.items()}
     for name, (volts, gain) in rejection.items():
@@ -748,15 +631,11 @@ def supply_jitter(corner, parameters, rejection, pushing, delay_pushing):
               f"rejection {-20 * math.log10(gain):.1f} dB")
     worst = max(gains.values()) if corner.name == "ss_hot" else gains["nominal"]
     ripple = RIPPLE_VOLTS * worst
-    deviation = abs(pushing) * ripple
-    vco_part = supply_jitter_peak(parameters, RIPPLE_HZ, deviation)
-    buffer_part = abs(delay_pushing["buffer"]) * ripple
-    ilfd_part = abs(delay_pushing["ilfd"]) * ripple * abs(closed_loop(parameters, RIPPLE_HZ)) / parameters.n
-    print(f"ripple on vdd18 {ripple * 1e3:.3f} mV peak; VCO deviation {deviation / 1e3:.1f} kHz; error transfer "
-          f"{float(error_transfer(parameters, RIPPLE_HZ)):.3f} at {RIPPLE_HZ / 1e6:g} MHz")
-    print(f"supply jitter: VCO {vco_part * 1e12:.4f} ps; buffer delay {delay_pushing['buffer'] * 1e9:+.4f} ps/mV, "
-          f"{buffer_part * 1e12:.4f} ps; ILFD delay {delay_pushing['ilfd'] * 1e9:+.4f} ps/mV through the closed loop, "
-          f"{ilfd_part * 1e12:.4f} ps")
-    sij = vco_part + buffer_part + ilfd_part
+    sij, parts = supply_jitter(parameters, RIPPLE_HZ, ripple, pushing, delay_pushing)
+    print(f"ripple on vdd18 {ripple * 1e3:.3f} mV peak; VCO deviation {abs(pushing) * ripple / 1e3:.1f} kHz; error "
+          f"transfer {float(error_transfer(parameters, RIPPLE_HZ)):.3f} at {RIPPLE_HZ / 1e6:g} MHz")
+    print(f"supply jitter: VCO {parts['VCO'] * 1e12:.4f} ps; buffer delay {delay_pushing['buffer'] * 1e9:+.4f} ps/mV, "
+          f"{parts['buffer'] * 1e12:.4f} ps; ILFD delay {delay_pushing['ilfd'] * 1e9:+.4f} ps/mV through the closed "
+          f"loop, {parts['ILFD'] * 1e12:.4f} ps")
     print(f"supply-induced jitter {sij * 1e12:.4f} ps peak", flush=True)
     return sij * 1e12

@@ -301,6 +301,17 @@ def sampled_bandwidth(p):
 
 # Jitter
 
+def output_phase(p, density, shaping, f):
+    """A source's density at f referred to the VCO phase (rad^2/Hz) by its shaping, as jitter_rms takes it."""
+    if shaping == "vco":
+        return density * error_transfer(p, f) ** 2
+    if shaping == "ref":
+        return density * np.abs(closed_loop(p, f)) ** 2
+    if shaping == "pump":
+        return density * (2 * np.pi / p.icp) ** 2 * np.abs(closed_loop(p, f)) ** 2
+    raise ValueError(f"shaping must be one of {SHAPINGS}, not {shaping!r}")
+
+
 def jitter_rms(p, sources, f1=10e3, f2=100e6):
     """Random jitter (s rms) at the VCO output, in total and by source.
 
@@ -330,16 +341,8 @@ def jitter_rms(p, sources, f1=10e3, f2=100e6):
         if not np.all(np.isfinite(values)) or np.any(values < 0):
             raise ValueError(f"source {name!r}: density must be finite and non-negative")
 
-        # Refer each density to VCO phase
-        if shaping == "vco":
-            phase = values * error_transfer(p, grid) ** 2
-        elif shaping == "ref":
-            phase = values * np.abs(closed_loop(p, grid)) ** 2
-        else:
-            phase = values * (2 * np.pi / p.icp) ** 2 * np.abs(closed_loop(p, grid)) ** 2
-
         # Integrate over log frequency
-        variance = simpson(phase * grid, x=np.log(grid))
+        variance = simpson(output_phase(p, values, shaping, grid) * grid, x=np.log(grid))
         contributions[name] = math.sqrt(variance) / (2 * np.pi * p.fvco)
     total = math.sqrt(sum(value ** 2 for value in contributions.values()))
     return total, contributions

@@ -3,9 +3,10 @@
 import numpy as np
 import pytest
 
-from benches.edge_noise import crossing_timing, held_copy, leaf_devices, overlap_of, touching
-from benches.noise import locked_phase_noise, ring_areas
+from benches.edge_noise import held_copy, leaf_devices, overlap_of, touching
+from benches.noise import ring_areas
 from benches.sim import SimulationError
+from model.jitter import crossing_timing, locked_phase_noise
 
 CELLS = """
 .subckt inv y a vdd vss

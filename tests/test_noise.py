@@ -5,10 +5,10 @@ import math
 import numpy as np
 import pytest
 
-from benches.noise import (cyclostationary_phase_noise, device_line, edge_noise_density, edge_timing_density,
-                           fm_phase_noise, fourier_fit, fourier_values, held, interpolate_density, kick_times,
-                           phase_steps, triangle_pwl)
+from benches.noise import device_line, held, kick_times, phase_steps, triangle_pwl
 from benches.sim import SimulationError
+from model.jitter import (cyclostationary_phase_noise, edge_noise_density, edge_timing_density, fm_phase_noise,
+                          fourier_fit, fourier_values, interpolate_density)
 
 PERIOD = 1 / 12e9
 

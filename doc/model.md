@@ -66,6 +66,7 @@ times, errors, vtune = phase_step_response(loop, 200e-12, 300, v0=0.575)
 | `linear_step_response(p, step_s, times)` | the continuous loop's error after the same step |
 | `lock_error(p, step_s, cycles, last=50)` | largest abs(error) (s) over the last cycles of the sampled response |
 | `sampled_closed_loop(p, f)`, `sampled_bandwidth(p)` | the sampled loop linearised for small errors |
+| `output_phase(p, density, shaping, f)` | a source's density referred to the VCO phase by its shaping (rad^2/Hz) |
 | `jitter_rms(p, sources, f1, f2)` | rms jitter (s) at the VCO output, total and by source |
 | `supply_jitter_peak(p, ripple_hz, vco_deviation_hz)` | peak jitter (s) from a VCO frequency deviation at the ripple frequency |
 | `figures(p)`, `print_figures(p)` | the figures below, returned or printed as a table |
@@ -160,9 +161,28 @@ sees the relaxed gain, since its crossover lies far below the gate node's corner
 
 The jitter bench (`signoff sim signoff/txclk.toml jitter --corner CORNER`) estimates random jitter (`rj_ps`) and
 supply-induced jitter (`sij_ps`) at the 12 GHz lock point of each corner, with the band, trim, vctrl, Kvco and Icp
-that calibration gives there (`benches/noise.py` and `benches/edge_noise.py`). ngspice has no periodic noise analysis
-and its devices are silent in a transient, so `rj_ps` is an estimate from simulated impulse sensitivities and device
-noise. It is not a noise simulation, and every figure below is such an estimate.
+that calibration gives there. ngspice has no periodic noise analysis and its devices are silent in a transient, so
+`rj_ps` is an estimate from simulated impulse sensitivities and device noise. It is not a noise simulation, and every
+figure below is such an estimate.
+
+The equations of the estimate are in `model/jitter.py`, which takes the loop's transfers from `model/loop.py`. The
+runs that measure each term are in `benches/noise.py` (the kicked run, the tail and pushing runs and the `.noise`
+decks of the VCO, the ILFD, the regulator, the pump and the buffer) and `benches/edge_noise.py` (the timed crossings
+of the dividers, the converter and the PFD).
+
+| Function in `model/jitter.py` | Returns |
+|---|---|
+| `fourier_fit(positions, values, harmonics)`, `fourier_values(coefficients, positions)` | the Fourier series of an ISF or a phase area through the kicks, and its values over the cycle |
+| `cyclostationary_phase_noise(sensitivity, low, carrier, offsets)` | the free-running phase noise of one noise current (rad^2/Hz), by the formula below |
+| `vco_phase_noise(tank, tail, pair, varactors, varactor_bias, switches, coil, tail_line, kvco, offsets)` | the free-running VCO by group of devices |
+| `locked_phase_noise(area, low, carrier, offsets)`, `locked_timing_density(area, low, carrier, offsets, period, nodes)` | the ILFD's in-band phase noise from one node, and its output edges' timing density (s^2/Hz) |
+| `crossing_timing(frequencies, density, admittance, slope, window)` | one crossing's white timing variance (s^2) and slow timing density (s^2/Hz) |
+| `edge_phase_density(variance, slow, rate)` | a feedback edge's timing noise as phase noise at the reference (rad^2/Hz) |
+| `edge_timing_density(frequencies, density, slope, rate, offsets)` | the output buffer's timing density (s^2/Hz) |
+| `pump_density(both, up_only, down_only, on, up, down, off, fref)` | the pump's current density weighted by the PFD's states (A^2/Hz) |
+| `random_jitter(p, densities, grid, after_loop, band)` | rms jitter (s) at the output, total and by source |
+| `output_phase_noise(p, densities, grid, offsets)` | the output phase noise by source (rad^2/Hz), as plotted |
+| `supply_jitter(p, ripple_hz, rail_ripple, pushing, delay_pushing)` | peak jitter (s) from a ripple on vdd18, total and by share |
 
 The reference input is taken as noiseless. The reference source is not part of the macro, so its own phase noise is
 not in `rj_ps`. Its path inside the macro, the PFD's reference buffer and flip-flop, is.
@@ -270,8 +290,8 @@ that.
 | output buffer | `.noise` of its differential output with balanced inputs, over the crossing slope of the kicked run | none, it follows the loop |
 | reference input | none, taken as noiseless | ref |
 
-Each density is referred to the VCO phase by its shaping in `jitter_rms` and integrated from 10 kHz to 100 MHz. A
-feedback edge's timing reaches the output through N L/(1+L), so its noise is low-passed by the loop and multiplied
+Each density is referred to the VCO phase by its shaping in `jitter_rms` and integrated from 10 kHz to 100 MHz
+(`random_jitter`). A feedback edge's timing reaches the output through N L/(1+L), so its noise is low-passed by the loop and multiplied
 by N in phase. The bench prints each crossing's slope, window and white timing noise, each block's white timing
 noise an edge, the PFD's overlap, each source's rms jitter and share of the variance, the free-running VCO at 0.1, 1
 and 10 MHz, and `rj_ps`. It writes the output phase noise by source to phase_noise.csv in its run folder, which
@@ -290,7 +310,7 @@ The ripple is 50 mV at 10 MHz on vin. The bench takes the pieces below and print
   reaches the output directly, and the ILFD's through N L/(1+L) divided by N, as a feedback edge would.
 
 The VCO's share is abs(1/(1+L)) at 10 MHz times the deviation over 2 pi 10 MHz 12 GHz, as in `supply_jitter_peak`,
-and `sij_ps` adds the three shares as peaks.
+and `sij_ps` adds the three shares as peaks (`supply_jitter`).
 
 ### Figures
 
