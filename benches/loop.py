@@ -10,12 +10,13 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from benches.calibrate import (BAND_RAISES, GAIN_STATE_STOP, VMID, calibrate, filter_values, pump_code, pump_current,
-                               rail_start, running_state, settled_frequency, successive_approximation, trim_code,
-                               vco_frequency)
+from benches.calibrate import (BAND_RAISES, GAIN_STATE_STOP, VMID, calibrate, pump_code, pump_current, rail_start,
+                               running_state, settled_frequency, successive_approximation, trim_code, vco_frequency)
 from benches.noise import estimate
-from benches.sim import (FREF, KICKS, N, TARGET, VCO_STEP, Codes, Corner, SimulationError, reference, simulate,
-                         supplies, top)
+from benches.phase_step import LOOP_STOP, PERIOD, STEP_SIZE, corner_filter
+from benches.settle import settle_run
+from benches.sim import (KICKS, N, TARGET, VCO_STEP, Codes, Corner, SimulationError, reference, simulate, supplies,
+                         top)
 from benches.tuning import PUMP_WINDOW, calibrated_lock_gain
 from measure import MeasureError
 from measure.edges import crossings, differential, peak_to_peak
@@ -27,12 +28,7 @@ from model.loop import LoopParameters, closed_loop_bandwidth, phase_margin, phas
 from tb.locktime import lock_time_us
 from tb.simulate import SimulationError as LogicError
 
-PERIOD = 1 / FREF
-STEP_SIZE = 200e-12
 CYCLES = 10
-
-# The model settles a 200 ps step to a tail under 15 ps within 60 reference cycles at tt, and the last 50 are judged
-LOOP_STOP = 0.225e-6
 
 # The loop runs closed from its preset for this many reference cycles before the step, so that the dividers, the
 # pump and the oscillators' start have passed when the reference steps
@@ -185,10 +181,6 @@ def loop_run(corner, codes):
           f"vctrl {voltages[2]:.4f} V; {len(model)} reference cycles written to {table.name}", flush=True)
     difference = trajectory_difference(at, errors, at, predicted, STEP_SIZE)
     print(f"model_error_pct = {difference:.2f}")
-
-
-def corner_filter(corner):
-    return filter_values(corner)
 
 
 def lock_points(corner, targets):
@@ -382,7 +374,6 @@ def main():
         print(f"codes: band {codes.band}, trim {codes.trim}, icp {codes.icp}, vctrl {codes.vtune:.3f} V, "
               f"Kvco {codes.kvco / 1e6:.0f} MHz/V", flush=True)
         if sys.argv[1] == "settle":
-            from benches.settle import settle_run
             settle_run(corner, codes)
             return
         (loop_run if sys.argv[1] == "loop" else cycles_run)(corner, codes)

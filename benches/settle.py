@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.calibrate import bias, pump_current, running_state, settled, settled_frequency
-from benches.loop import LOOP_STOP, PERIOD, STEP_SIZE, corner_filter
+from benches.phase_step import LOOP_STOP, PERIOD, STEP_SIZE, corner_filter
 from benches.sim import (KICKS, N, TARGET, VCO_STEP, SimulationError, bits, quiet_reference, reference,
                          simulate, supplies, top)
 from measure import MeasureError
