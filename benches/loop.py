@@ -252,7 +252,7 @@ def locktime_run(corner):
     The logic runs on ring and band tables made in this run from the corner's netlists (tb/tables.py): the ring at
     the codes that the trim search visits and the VCO at the bands and vctrl points that the band search and the
     vwin rule can reach, with every other code and point fitted."""
-    from tb.tables import TableError, bench_tables
+    from benches.tables import TableError, bench_tables
 
     begin = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     start = rail_start(corner)

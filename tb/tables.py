@@ -357,20 +357,6 @@ def write(table, path, source, root=ROOT):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def bench_tables(corner, folder):
-    """The tables of a bench's own run at its corner, written to folder/CORNER.csv."""
-    from benches.calibrate import ring_frequency, vco_frequency
-
-    table = measure(corner.name, lambda code: ring_frequency(corner, code),
-                    lambda band, trim, volts: vco_frequency(corner, band, trim, volts))
-    for line in describe(table):
-        print(f"tables: {line}", flush=True)
-    print("tables: the logic's model interpolates the ring linearly between codes while the fine DAC settles, takes a "
-          "quadratic through each band's three points and a straight line beyond 0.30 and 0.85 V", flush=True)
-    write(table, folder / f"{corner.name}.csv", "the locktime bench's own runs")
-    return folder / f"{corner.name}.csv"
-
-
 def install(run, out=TABLES, root=ROOT):
     """Copy the tables of a locktime run at every corner into out, once their digest matches the blocks."""
     current = digest(root)
