@@ -291,10 +291,10 @@ that.
 | reference input | none, taken as noiseless | ref |
 
 Each density is referred to the VCO phase by its shaping in `jitter_rms` and integrated from 10 kHz to 100 MHz
-(`random_jitter`). A feedback edge's timing reaches the output through N L/(1+L), so its noise is low-passed by the loop and multiplied
-by N in phase. The bench prints each crossing's slope, window and white timing noise, each block's white timing
-noise an edge, the PFD's overlap, each source's rms jitter and share of the variance, the free-running VCO at 0.1, 1
-and 10 MHz, and `rj_ps`. It writes the output phase noise by source to phase_noise.csv in its run folder, which
+(`random_jitter`). A feedback edge's timing reaches the output through N L/(1+L), so its noise is low-passed by the
+loop and multiplied by N in phase. The bench prints each crossing's slope, window and white timing noise, each
+block's white timing noise an edge, the PFD's overlap, each source's rms jitter and share of the variance, the
+free-running VCO at 0.1, 1 and 10 MHz, and `rj_ps`. It writes the output phase noise by source to phase_noise.csv in its run folder, which
 `benches/plot_noise.py` draws (`make noise CORNER=tt`) with the commit of the run in its title.
 
 ### Supply-induced jitter
