@@ -26,10 +26,15 @@ module txclk_cal (
     import icp_table_pkg::icp_for_band;
 
     // Windows in logic cycles; a window counts two fb/2 cycles a logic cycle when fb equals ref
-    localparam logic [6:0] WINDOW_COARSE = 7'd25;
     localparam logic [6:0] WINDOW_FINE = 7'd50;
-    localparam logic [6:0] WINDOW_BAND = 7'd50;
-    localparam logic [9:0] TARGET_COARSE = 10'd50;
+    localparam logic [6:0] WINDOW_MONITOR = 7'd50;
+    // Coarse and band windows count fb's own edges, four a cycle, so they resolve the same step as a count of fb/2
+    // in twice the time: 1.9% in 104 ns for the coarse codes, which need one count in 50, and 1% in 200 ns for the
+    // band probes. The drawn ILFD locks at least 7.5% beyond the band edges, so a probe needs no finer count than the
+    // band step.
+    localparam logic [6:0] WINDOW_COARSE = 7'd13;
+    localparam logic [6:0] WINDOW_BAND = 7'd25;
+    localparam logic [9:0] TARGET_COARSE = 10'd52;
     localparam logic [9:0] TARGET_FINE = 10'd100;
     localparam logic [9:0] TARGET_BAND = 10'd100;
     localparam logic [9:0] TARGET_HALVES = 10'd200;
@@ -40,10 +45,13 @@ module txclk_cal (
     // Waits in logic cycles
     localparam logic [7:0] SETTLE_SWITCH = 8'd8;
     localparam logic [7:0] SETTLE_VCO = 8'd16;
-    // After 64 ns the DAC's error averaged over the next window is 9% of its step, so a free-running ring 4 counts
-    // from the first code still moves by 3.6 counts
+    // After 64 ns the DAC's error averaged over the next 200 ns window is 17% of its step, so a free-running ring 4
+    // counts from the first code still moves by 3.3 counts
     localparam logic [7:0] LOCK_TEST_SETTLE = 8'd8;
-    localparam logic [7:0] RELEASE_WAIT = 8'd96;
+    // After a release from vmid the bench's loop model moves no vwin flag later than 0.49 us, in every band within 3%
+    // of each target at each corner, lock points within 10 mV of a threshold left aside. With the pump's 97% of Icp
+    // and the comparators' 100 ns that is 0.61 us.
+    localparam logic [7:0] RELEASE_WAIT = 8'd76;
     localparam logic [6:0] LOCK_QUIET = 7'd64;
     localparam logic [8:0] LOCK_TIMEOUT = 9'd500;
     localparam logic [5:0] OUTER_HOLD = 6'd50;
@@ -52,14 +60,23 @@ module txclk_cal (
     // Defaults of the lock-test and side-probe trim steps
     localparam logic [6:0] LOCK_STEP = 7'd8;
     localparam logic [6:0] SIDE_STEP = 7'd5;
+    // A side probe walks out from the calibrated trim in steps that move the ring by about three counts (6 half
+    // counts), by the slope of the ring that the trim search counted. With steps of 4.3% or less, two neighbouring
+    // pairs of codes leave no gap for a VCO in the plan's 4.5% lock range, and a free-running ring still moves by
+    // more than two counts with the slope 30% off. Four codes a side reach about 12% from target.
+    localparam logic [9:0] SIDE_MOVE_HALVES = 10'd6;
+    localparam logic [2:0] SIDE_CODES = 3'd4;
+    // The DAC's error averaged over a 200 ns band window is 1.84 times that over 400 ns, so a band window waits
+    // 0.61 time constants (7 cycles) more than the trim search to leave the same quarter code
+    localparam logic [7:0] SETTLE_BAND = 8'd7;
 
     // A lock test moves a free-running ring by 4 to 12 counts of a 400 ns window (4 to 12%)
     localparam logic [9:0] LOCK_MOVE = 10'd4;
     localparam logic [9:0] LOCK_MOVE_MAX = 10'd12;
-    // A band window ends at its half when twice the half's count lies at least three counts outside target and the
-    // ring's count, because it differs from the whole window's count by less than two
-    localparam logic [6:0] HALF_LEFT = WINDOW_BAND / 7'd2 + 7'd1;
-    localparam logic [9:0] EARLY_MARGIN = 10'd3;
+    // A band window ends after 10 of its 25 cycles when 2.5 times the edges so far lie at least four counts outside
+    // target and the ring's count, because that differs from the whole window's count by less than four
+    localparam logic [6:0] EARLY_LEFT = 7'd16;
+    localparam logic [9:0] EARLY_MARGIN = 10'd4;
     // Two counts of the same free-running ring differ by at most this
     localparam logic [9:0] RING_NEAR = 10'd1;
     // Neighbouring bands differ by at most 1.5%, and the plan's narrowest lock range is 4.5%, both in half counts of
@@ -127,6 +144,7 @@ module txclk_cal (
     logic [6:0] window_left;
     logic [9:0] estimate;
     logic       early_exit;
+    logic       edge_window;
 
     // Trim search
     logic [1:0] coarse;
@@ -185,6 +203,22 @@ module txclk_cal (
     logic       side_up;
     logic [6:0] side_code;
     logic [9:0] first_count;
+    logic [9:0] centre_count;
+    logic [4:0] side_move;
+    logic [4:0] lock_move;
+    logic       slope_known_move;
+    logic [6:0] slope_test;
+    logic [2:0] side_left;
+    logic [6:0] side_next;
+    logic [6:0] slope_code;
+    logic [9:0] slope_halves;
+    logic       slope_known;
+    logic [6:0] high_code;
+    logic [9:0] high_halves;
+    logic       high_known;
+    logic [5:0] slope_codes;
+    logic [9:0] slope_moved;
+    logic       slope_usable;
 
     // Release, band step and lock
     logic [7:0] timer;
@@ -269,7 +303,7 @@ module txclk_cal (
         else toward_middle = {code[6:5], sum[5] ? 5'd31 : sum[4:0]};
     endfunction
 
-    // Side codes about 5% down and up, within the coarse step
+    // A code step down or up, within the coarse step
     function automatic logic [6:0] side_of(input logic [6:0] code, input logic [6:0] step, input logic up);
         logic [5:0] sum;
         sum = {1'b0, code[4:0]} + step[5:0];
@@ -277,13 +311,17 @@ module txclk_cal (
         else side_of = {code[6:5], (code[4:0] > step[4:0]) ? code[4:0] - step[4:0] : 5'd0};
     endfunction
 
-    // Second code of a side probe, further out unless that leaves the fine range
-    function automatic logic [6:0] away(input logic [6:0] code, input logic [6:0] step, input logic up);
-        logic [5:0] sum;
-        sum = {1'b0, code[4:0]} + step[5:0];
-        if (up && !sum[5]) away = {code[6:5], sum[4:0]};
-        else if (!up && code[4:0] >= step[4:0]) away = {code[6:5], code[4:0] - step[4:0]};
-        else away = toward_middle(code, step);
+    // Fewest codes that move the ring by want half counts at a slope of moved half counts over codes
+    function automatic logic [4:0] codes_for_move(input logic [9:0] want, input logic [9:0] moved,
+                                                  input logic [5:0] codes);
+        codes_for_move = 5'd31;
+        for (int step = 31; step >= 1; step--)
+            if ({6'b0, moved} * step >= {6'b0, want} * codes) codes_for_move = step[4:0];
+    endfunction
+
+    // Half counts of a 400 ns window from the edges of a coarse window, x 200 / 52 within a half count
+    function automatic logic [9:0] coarse_halves(input logic [9:0] edges);
+        coarse_halves = {edges[7:0], 2'b0} - {3'b0, edges[9:3]} - {5'b0, edges[9:5]};
     endfunction
 
     function automatic logic [10:0] gray_to_binary(input logic [10:0] gray);
@@ -297,12 +335,17 @@ module txclk_cal (
         distance = (a > b) ? a - b : b - a;
     endfunction
 
-    // Second code of a lock test: the nearest counted code on the VCO's side, else on the other side, else the
-    // fixed step. Either must lie in the calibrated code's coarse step.
+    // Second code of a lock test: the nearest counted code on the VCO's side, else on the other side, else a
+    // code that the ring's slope puts four counts away on the VCO's side, else the fixed step. Each lies in the
+    // calibrated code's coarse step.
     assign up_usable = test_up_known && test_up[6:5] == trim_found[6:5];
     assign down_usable = test_down_known && test_down[6:5] == trim_found[6:5];
     assign use_up = up_usable && (count >= TARGET_BAND || !down_usable);
-    assign test_code = use_up ? test_up : down_usable ? test_down : toward_middle(trim_found, lock_step);
+    assign slope_test = side_of(trim_found, {2'b0, lock_move}, count >= TARGET_BAND) != trim_found
+        ? side_of(trim_found, {2'b0, lock_move}, count >= TARGET_BAND)
+        : side_of(trim_found, {2'b0, lock_move}, count < TARGET_BAND);
+    assign test_code = use_up ? test_up : down_usable ? test_down
+        : slope_known_move ? slope_test : toward_middle(trim_found, lock_step);
     assign test_free = use_up ? test_up_count : test_down_count;
     assign test_free_known = use_up || down_usable;
 
@@ -333,6 +376,23 @@ module txclk_cal (
     assign close_call = band_index == 2'd0 && other_known && distance(count, TARGET_BAND) <= RING_NEAR
         && distance(probe_distance, other_distance) <= 10'd2;
 
+    // Ring slope from the counted code furthest from the calibrated trim: the coarse code below it, or the highest
+    // fine trial, which counted above target
+    always_comb begin
+        slope_codes = '0;
+        slope_moved = '0;
+        if (slope_known && trim_found >= slope_code && (!high_known || high_code <= trim_found
+                || trim_found - slope_code >= high_code - trim_found)) begin
+            slope_codes = (trim_found - slope_code > 7'd63) ? 6'd63 : 6'(trim_found - slope_code);
+            slope_moved = distance(slope_halves, TARGET_FINE_HALVES);
+        end else if (high_known && high_code > trim_found) begin
+            slope_codes = (high_code - trim_found > 7'd63) ? 6'd63 : 6'(high_code - trim_found);
+            slope_moved = distance(high_halves, TARGET_FINE_HALVES);
+        end
+    end
+    assign slope_usable = slope_codes >= 6'd2 && slope_moved >= SIDE_MOVE_HALVES;
+    assign side_next = side_of(side_code, {2'b0, side_move}, side_up);
+
     // fb's falling edges, and the counts of fb/2 that every window but the trim search's uses
     assign fb_edges = gray_to_binary(fb_gray);
     assign fb_count = fb_edges[10:1];
@@ -340,9 +400,14 @@ module txclk_cal (
     // The trim search counts fb's own cycles, which resolve half a count
     assign window_halves = fb_edges - window_edges_start;
 
-    // A band probe whose first half already lies clearly outside target and the ring's count ends there
-    assign estimate = (window_left == 7'd1) ? window_count : {window_count[8:0], 1'b0};
-    assign early_exit = window_left == HALF_LEFT && window_length == WINDOW_BAND && resume == S_BAND_FIRST
+    // Coarse and band windows count edges, the others fb/2
+    assign edge_window = resume == S_COARSE || resume == S_BAND_FIRST || resume == S_BAND_SECOND
+        || resume == S_SIDE_FIRST || resume == S_SIDE_SECOND;
+
+    // A band probe whose first 10 cycles already lie clearly outside target and the ring's count ends there
+    assign estimate = !edge_window ? ((window_left == 7'd1) ? window_count : {window_count[8:0], 1'b0})
+        : (window_left == 7'd1) ? window_halves[9:0] : {window_halves[8:0], 1'b0} + {1'b0, window_halves[9:1]};
+    assign early_exit = window_left == EARLY_LEFT && resume == S_BAND_FIRST
         && (estimate + EARLY_MARGIN <= between_low || estimate >= between_high + EARLY_MARGIN);
 
     // Outputs, with the register overrides
@@ -422,6 +487,17 @@ module txclk_cal (
             side_up <= 1'b0;
             side_code <= '0;
             first_count <= '0;
+            centre_count <= '0;
+            side_move <= '0;
+            lock_move <= '0;
+            slope_known_move <= 1'b0;
+            side_left <= '0;
+            slope_code <= '0;
+            slope_halves <= '0;
+            slope_known <= 1'b0;
+            high_code <= '0;
+            high_halves <= '0;
+            high_known <= 1'b0;
             timer <= '0;
             steps <= '0;
             moved <= 1'b0;
@@ -462,6 +538,8 @@ module txclk_cal (
                         recount <= '0;
                         test_up_known <= 1'b0;
                         test_down_known <= 1'b0;
+                        slope_known <= 1'b0;
+                        high_known <= 1'b0;
                         wait_time <= settle_time(trim_code, 7'd32);
                         trim_code <= 7'd32;
                         window_length <= WINDOW_COARSE;
@@ -489,7 +567,8 @@ module txclk_cal (
                         last_count <= estimate;
                         // Under half the target means no fb. The slower coarse codes can legitimately count
                         // near half at ss_hot, so a coarse window is judged only at the fastest coarse code.
-                        if (estimate < {3'b0, window_length} && !(resume == S_COARSE && coarse != 2'd3)) begin
+                        if (estimate < (edge_window ? {2'b0, window_length, 1'b0} : {3'b0, window_length})
+                                && !(resume == S_COARSE && coarse != 2'd3)) begin
                             flag_no_fb <= 1'b1;
                             vco_en <= 1'b0;
                             state <= S_STOP;
@@ -503,16 +582,20 @@ module txclk_cal (
 
                 // Coarse bits from the slow end, fine code 0
                 // A coarse code that may lie above target is not taken. The fine range of the code below overlaps
-                // it by about 2%, one count of this window, so the target stays within reach.
+                // it by about 2%, one edge of this window, so the target stays within reach.
                 S_COARSE: begin
                     if (count >= TARGET_COARSE) begin
                         bit_index <= 3'd4;
                         state <= S_FINE;
                     end else begin
+                        halves = coarse_halves(count);
                         low <= {coarse, 5'd0};
-                        low_count <= {count[8:0], 1'b0};
-                        low_halves <= {count_halves[8:0], 1'b0};
+                        low_count <= {1'b0, halves[9:1]};
+                        low_halves <= halves;
                         low_known <= 1'b1;
+                        slope_code <= {coarse, 5'd0};
+                        slope_halves <= halves;
+                        slope_known <= 1'b1;
                         if (coarse == 2'd3) begin
                             bit_index <= 3'd4;
                             state <= S_FINE;
@@ -565,6 +648,13 @@ module txclk_cal (
                         up_count <= count;
                         up_halves <= count_halves;
                         up_exact <= 1'b1;
+                    end
+
+                    // The first trial above target is the highest code that the search counts
+                    if (count_halves > TARGET_FINE_HALVES && !high_known) begin
+                        high_code <= trial;
+                        high_halves <= count_halves;
+                        high_known <= 1'b1;
                     end
 
                     // Keep the nearest codes whose ring counts a lock test's move from target
@@ -684,6 +774,12 @@ module txclk_cal (
                     if (free_known) begin
                         wait_time <= SETTLE_SWITCH;
                     end else begin
+                        if (band_index == 2'd3) begin
+                            side_move <= slope_usable ? codes_for_move(SIDE_MOVE_HALVES, slope_moved, slope_codes)
+                                                      : side_step[4:0];
+                            lock_move <= codes_for_move({LOCK_MOVE[8:0], 1'b0}, slope_moved, slope_codes);
+                            slope_known_move <= slope_usable;
+                        end
                         if (band_index == 2'd3 && settle_time(trim_code, trim_found) < SETTLE_VCO) wait_time <= SETTLE_VCO;
                         else wait_time <= settle_time(trim_code, trim_found);
                         trim_code <= trim_found;
@@ -724,7 +820,8 @@ module txclk_cal (
                         state <= S_SETTLE;
                     end else begin
                         // The lock test's window starts before the DAC has settled, because it only has to move a
-                        // free-running ring. The next probe's window starts more than 400 ns later.
+                        // free-running ring. The next probe's window starts more than 300 ns later, when the
+                        // error of a 31-code step averaged over it is 0.2 codes.
                         wait_time <= LOCK_TEST_SETTLE;
                         if (trim_code != trim_found) begin
                             trim_code <= trim_found;
@@ -764,29 +861,47 @@ module txclk_cal (
                             state <= S_BAND;
                         end
                     end else begin
-                        // Unlocked: try the trim about 5% down, then up
+                        // Unlocked: count the calibrated trim once settled, then walk the trim down and up
                         free_known <= 1'b0;
                         side_up <= 1'b0;
-                        side_code <= side_of(trim_found, side_step, 1'b0);
-                        wait_time <= settle_time(trim_code, side_of(trim_found, side_step, 1'b0));
-                        trim_code <= side_of(trim_found, side_step, 1'b0);
+                        side_left <= SIDE_CODES;
+                        side_code <= trim_found;
+                        wait_time <= settle_time(trim_code, trim_found) + SETTLE_BAND;
+                        trim_code <= trim_found;
                         window_length <= WINDOW_BAND;
                         resume <= S_SIDE_FIRST;
                         state <= S_SETTLE;
                     end
                 end
 
-                // The side probe's second code moves further out on its own side, toward the VCO it looks for
+                // Each further code of the walk lies one step out on its own side, toward the VCO it looks for. A
+                // side with no room at the end of the fine range is left out, since a code counted twice would read
+                // as locked.
                 S_SIDE_FIRST: begin
                     first_count <= count;
-                    wait_time <= settle_time(trim_code, away(side_code, lock_step, side_up));
-                    trim_code <= away(side_code, lock_step, side_up);
+                    centre_count <= count;
                     window_length <= WINDOW_BAND;
                     resume <= S_SIDE_SECOND;
-                    state <= S_SETTLE;
+                    if (side_next != side_code) begin
+                        side_code <= side_next;
+                        side_left <= side_left - 3'd1;
+                        wait_time <= settle_time(trim_code, side_next) + SETTLE_BAND;
+                        trim_code <= side_next;
+                        state <= S_SETTLE;
+                    end else if (side_of(trim_found, {2'b0, side_move}, 1'b1) != trim_found) begin
+                        side_up <= 1'b1;
+                        side_left <= SIDE_CODES - 3'd1;
+                        side_code <= side_of(trim_found, {2'b0, side_move}, 1'b1);
+                        wait_time <= settle_time(trim_code, side_of(trim_found, {2'b0, side_move}, 1'b1)) + SETTLE_BAND;
+                        trim_code <= side_of(trim_found, {2'b0, side_move}, 1'b1);
+                        state <= S_SETTLE;
+                    end else begin
+                        flag_band <= 1'b1;
+                        fail = 1'b1;
+                    end
                 end
 
-                // The side that locks counts the VCO itself and so gives its direction
+                // Two neighbouring codes that count alike hold the VCO, whose count gives its direction
                 S_SIDE_SECOND: begin
                     if (distance(count, first_count) <= 10'd1) begin
                         halves = count + first_count;
@@ -804,13 +919,25 @@ module txclk_cal (
                             band_index <= band_index - 2'd1;
                             state <= S_BAND;
                         end
-                    end else if (!side_up) begin
-                        side_up <= 1'b1;
-                        side_code <= side_of(trim_found, side_step, 1'b1);
-                        wait_time <= settle_time(trim_code, side_of(trim_found, side_step, 1'b1));
-                        trim_code <= side_of(trim_found, side_step, 1'b1);
+                    end else if (side_left != 3'd0 && side_next != side_code) begin
+                        first_count <= count;
+                        side_code <= side_next;
+                        side_left <= side_left - 3'd1;
+                        wait_time <= settle_time(trim_code, side_next) + SETTLE_BAND;
+                        trim_code <= side_next;
                         window_length <= WINDOW_BAND;
-                        resume <= S_SIDE_FIRST;
+                        resume <= S_SIDE_SECOND;
+                        state <= S_SETTLE;
+                    end else if (!side_up && side_of(trim_found, {2'b0, side_move}, 1'b1) != trim_found) begin
+                        // The up side starts from the calibrated trim's count
+                        first_count <= centre_count;
+                        side_up <= 1'b1;
+                        side_left <= SIDE_CODES - 3'd1;
+                        side_code <= side_of(trim_found, {2'b0, side_move}, 1'b1);
+                        wait_time <= settle_time(trim_code, side_of(trim_found, {2'b0, side_move}, 1'b1)) + SETTLE_BAND;
+                        trim_code <= side_of(trim_found, {2'b0, side_move}, 1'b1);
+                        window_length <= WINDOW_BAND;
+                        resume <= S_SIDE_SECOND;
                         state <= S_SETTLE;
                     end else begin
                         flag_band <= 1'b1;
@@ -892,7 +1019,7 @@ module txclk_cal (
                             cause <= '0;
                             outer_time <= '0;
                             lockwin_history <= '0;
-                            monitor_left <= WINDOW_BAND;
+                            monitor_left <= WINDOW_MONITOR;
                             monitor_start <= fb_count;
                             state <= S_LOCKED;
                         end else begin
@@ -916,7 +1043,7 @@ module txclk_cal (
                     else outer_time <= '0;
 
                     if (monitor_left == 7'd1) begin
-                        monitor_left <= WINDOW_BAND;
+                        monitor_left <= WINDOW_MONITOR;
                         monitor_start <= fb_count;
                         last_count <= fb_count - monitor_start;
                     end else begin

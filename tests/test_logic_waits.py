@@ -10,6 +10,8 @@ SEQUENCER = Path(__file__).resolve().parents[1] / "rtl" / "txclk_cal.sv"
 CYCLE = 8e-9
 WINDOW = 400e-9
 SWITCH = 8
+# The plan's narrowest lock range of the ILFD
+LOCK_RANGE = 0.045
 
 
 def rtl_waits():
@@ -19,10 +21,10 @@ def rtl_waits():
     return {int(step): SWITCH if cycles == "" else int(cycles) for step, cycles in rows}
 
 
-def residual(step, cycles):
+def residual(step, cycles, window=WINDOW):
     """The DAC's error in codes, averaged over the window after a wait of cycles, for a step of step codes."""
     start = step * math.exp(-cycles * CYCLE / DAC_TAU)
-    return start * DAC_TAU / WINDOW * (1 - math.exp(-WINDOW / DAC_TAU))
+    return start * DAC_TAU / window * (1 - math.exp(-window / DAC_TAU))
 
 
 def test_every_step_has_a_wait():
@@ -52,14 +54,36 @@ def rtl_constant(name):
     return int(match.group(1))
 
 
+def band_window():
+    return rtl_constant("WINDOW_BAND") * CYCLE
+
+
+def test_band_waits_leave_a_quarter_code():
+    # Band windows are shorter than the trim search's, so they wait SETTLE_BAND cycles more
+    extra = rtl_constant("SETTLE_BAND")
+    for step, cycles in rtl_waits().items():
+        error = residual(step, cycles + extra, band_window())
+        assert error <= 0.25, f"step {step}: {error:.3f} codes after {cycles + extra} cycles"
+
+
 def test_lock_test_wait_moves_a_free_ring():
     # A ring at the nearest second code moves by more than two counts, so the test cannot read it as locked
     move = rtl_constant("LOCK_MOVE")
     cycles = rtl_constant("LOCK_TEST_SETTLE")
-    moved = move * (1 - residual(1, cycles))
+    moved = move * (1 - residual(1, cycles, band_window()))
     assert moved > rtl_constant("RING_NEAR") + 1, f"a free ring moves {moved:.2f} counts"
 
 
-def test_half_window_margin_covers_its_error():
-    # Twice a half window's count lies within two counts of the whole window's
-    assert rtl_constant("EARLY_MARGIN") > 2
+def test_early_band_margin_covers_its_error():
+    # 2.5 times the edges of the first 10 of 25 cycles lies within 3.5 counts of the whole window's count
+    length = rtl_constant("WINDOW_BAND")
+    assert length - rtl_constant("EARLY_LEFT") + 1 == 10 and length == 25
+    assert rtl_constant("EARLY_MARGIN") > 3.5
+
+
+def test_side_walk_steps_cover_a_narrow_lock_range():
+    # With the ring's slope up to 30% off, a step of the walk still moves a free ring by more than two counts, and
+    # two steps stay within the range in which two pairs of neighbouring codes hold a VCO in a 4.5% lock range
+    step = rtl_constant("SIDE_MOVE_HALVES") / 2 / 100
+    assert step * 0.7 * 100 > rtl_constant("RING_NEAR") + 1
+    assert 1 - (1 - step * 1.3) ** 2 <= 2 * LOCK_RANGE / (1 + LOCK_RANGE)

@@ -16,7 +16,8 @@ fb is halved on its own falling edge and counted in the fb domain (rtl/txclk_fb_
 fb's falling edges, 2 x count + half: its upper ten bits are the Gray code of the halved count, and its lowest bit
 turns on the edges where half rises, so one bit changes an edge. The code reaches clk_ctrl through two flip-flops and
 is turned back into binary there. A window is a whole number of clk_ctrl cycles, and with fb at ref it counts two of
-fb/2 a cycle, so its target is twice its length. The trim search counts fb's own cycles, half counts, four a cycle.
+fb/2 a cycle, so its target is twice its length. The trim search and the band search count fb's own cycles, half
+counts, four a cycle.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -38,12 +39,12 @@ fb/2 a cycle, so its target is twice its length. The trim search counts fb's own
 | Step | What happens | Windows and waits |
 |---|---|---|
 | Wait for pgood | Nothing runs until the synchronised pgood is high, so a late vin only delays the sequence. The flags of the last attempt move to the cause register. | none |
-| Coarse trim | vco_en low, so the ring free-runs. Codes 32, 64 and 96 (fine code 0) are counted from the slow end, and the search stops at the first one that counts at or above target. | 200 ns each, target 50 |
+| Coarse trim | vco_en low, so the ring free-runs. Codes 32, 64 and 96 (fine code 0) are counted from the slow end, and the search stops at the first one that counts at or above target. | 104 ns each, target 52 fb edges |
 | Fine trim | Successive approximation over the five fine bits, in half counts. A trial is kept only when it counts at or below target, and a kept trial that counts exactly target ends the search. | 400 ns each, target 200 half counts |
 | Closing comparison | The nearer of the last code and the next one up. A code that the search has counted already is not counted again. Two codes equally far from target are both counted once more, and the sums decide. | 400 ns if not counted yet, two more on a tie |
-| Band search | vco_en high, vctrl preset. Successive approximation over the four band bits. A probe that may have counted the free-running ring gets a lock test at a second code. | 400 ns each, target 100, or 200 ns for a probe far from target |
+| Band search | vco_en high, vctrl preset. Successive approximation over the four band bits. A probe that may have counted the free-running ring gets a lock test at a second code, and a probe whose lock test reads unlocked walks the trim down and up. | 200 ns each, target 100 fb edges, or 80 ns for a probe far from target |
 | Pump current | icp from the band by a fixed table. | none |
-| Release and band step | The nearer of the last two bands is released. After 0.77 us vwin is read, and the band is stepped toward the inner window at most twice. | 0.77 us after each change |
+| Release and band step | The nearer of the last two bands is released. After 0.61 us vwin is read, and the band is stepped toward the inner window at most twice. | 0.61 us after each change |
 | Lock | lock is set once the lock-window flag has stayed quiet for 256 reference cycles, counted from the release. | 0.5 us or more |
 
 A band code one higher runs slower, so a probe that counts above target keeps its bit, and vctrl above 0.77 V steps
@@ -52,8 +53,11 @@ the band down.
 ### Trim search
 
 The coarse bits are searched from the slow end, so the ring never runs past the first coarse code above target, and
-within a coarse step the fine range overlaps the next coarse code by about 2%, one count of the coarse window. A coarse
-code that counts at target or one above is therefore not taken, and its target stays in reach from the code below.
+within a coarse step the fine range overlaps the next coarse code by about 2%, one edge (1.9%) of the coarse window. A
+coarse code that counts at target or one above is therefore not taken, and its target stays in reach from the code
+below. The coarse windows count fb's own edges for 13 clk_ctrl cycles, which resolves the same 2% as the former 200 ns
+count of fb/2, and the count of the code below target is scaled to half counts of a 400 ns window (x 200 / 52, within
+a half count) for the fine search.
 
 A fine trial that lies further above the last code below target than its deficit in half counts allows is cleared
 without a window. The rule assumes a fine step of at least 0.5% (half a count), and allows two counts more while that
@@ -90,25 +94,44 @@ plan's 4.5% lock range: the locked band's distance from target plus 1.5% for eac
 put neighbouring bands 0.9 to 1.3% apart. The logic bench's model pulls no ring, so an unlocked ILFD there counts the
 free-running ring.
 
-A probe's window ends after 200 ns when twice its count lies three counts or more outside target and the ring's count.
-Twice a 200 ns count differs from the 400 ns count by less than two, so the decision is the one the whole window would
-give. The first probes, which lie furthest from target, mostly end there.
+Every band window counts fb's own edges for 200 ns (25 clk_ctrl cycles), four a cycle, which gives the same counts
+as the former 400 ns windows of fb/2 at the same 1% resolution, enough to tell neighbouring bands apart. A probe's
+window ends after 80 ns when 2.5 times its edges lie four counts or more outside target and the ring's count. That
+estimate differs from the whole window's count by less than 3.5, so the decision is the one the whole window would give.
+The first probes, which lie furthest from target, mostly end there. After a trim change a band window waits 7
+clk_ctrl cycles more than the trim search, because the DAC's error averaged over 200 ns is 1.84 times that over 400 ns.
 
 The lock test counts a second code. From the calibrated trim, that is the nearest code that the trim search counted
 4 to 12 counts from target on the side of the probe's count, so that a locked VCO stays within a narrow lock range and
-a free-running ring moves by at least three counts. When the search counted no such code, it is lock_step fine codes
-toward the middle of the fine range. From any other code, the second code is the calibrated trim. Counts within one of
+a free-running ring moves by at least three counts. When the search counted no such code, it is the code that the
+ring's slope puts four counts away on the side of the probe's count, or lock_step fine codes toward the middle of the
+fine range when the search gave no slope. From any other code, the second code is the calibrated trim. Counts within one of
 each other mean lock, and the decision uses their sum, which halves the quantisation. No code of a lock test crosses a
 coarse boundary, where the fine range overlaps the next coarse step.
 
 The second window of a lock test starts 64 ns after the trim changes, without waiting for the DAC. A locked VCO counts
-the same at any trim within the lock range, and the DAC's error averaged over the window is then 9% of its step, so a
-free-running ring at the nearest second code (four counts away) still moves by 3.6 counts. The next probe counts more
-than 400 ns later, when the DAC has settled.
+the same at any trim within the lock range, and the DAC's error averaged over the 200 ns window is then 17% of its
+step, so a free-running ring at the nearest second code (four counts away) still moves by 3.3 counts. The next probe
+counts more than 300 ns later, when the error of any step averaged over its window is 0.2 codes or less.
 
-When a lock test reads unlocked, the probe is repeated at side_step fine codes down, and then up, each with its second
-code a further lock_step codes out on its own side. The side that locks counts the VCO itself, which gives the
-direction. If neither side locks, the band search fails (flag band). The steps are registers.
+When a lock test reads unlocked, the band search walks the trim. It counts the calibrated trim once settled, then up
+to four codes down in equal steps, and then up to four codes up, each compared with the code before it. Two
+neighbouring codes that count within one of each other hold the VCO, and their sum gives its direction. If no pair
+locks on either side, the band search fails (flag band). The step is the number of fine codes that moves the ring by
+three counts at the slope that the trim search measured: between the calibrated trim and whichever counted code lies
+furthest from it, the coarse code below target or the first fine trial above it. When the search gave no usable slope
+(less than two codes or three counts), the step is side_step. No code of the walk leaves the calibrated code's coarse
+step.
+
+The walk is sized for the plan's narrowest lock range, 4.5%. Two neighbouring codes both hold a VCO that lies within
+the lock range of each, so the pairs of a walk in steps of 4.3% or less leave no gap, and the first pair starts from
+the calibrated trim, which the probe itself covers. A step of three counts stays under 4.3% with the slope 30% off and
+still moves a free-running ring by more than two counts, which a lock test cannot read as locked. Rounding up to whole
+codes can make a step larger: in first_probe_narrow the walk moves by five codes, 4.8% and then 4.1%, and two steps
+reach 8.6%, the limit for a 4.5% range. Four codes a side
+reach about 12% from target, so the walk finds a VCO up to about 13% from target with a 4.5% range. The drawn ILFD's
+range is at least 7.5% beyond the band edges, where the first probe or its lock test already reads locked in every
+lock-time run.
 
 The search ends on the slowest band that counts above target. The next band, when the search counted it below
 target, is released instead if it lies nearer target or as near. A tie goes to the band below target because the VCO
@@ -166,10 +189,12 @@ runs shared with the other loop benches of that CI run.
 
 ### Band step after release
 
-The inner window (0.38 to 0.77 V) only chooses a band. After the release and after each step the logic waits 0.77 us
-(96 clk_ctrl cycles) and reads vwin again. In the model, with every band within 3% of each target at every corner
-released from vmid, no vwin flag changes later than 0.51 us after the release. The wait adds the comparators' 100 ns
-and allows the transistor pump's 79% of Icp after a step (pending row pump-dump-amplifier). A loop whose lock window
+The inner window (0.38 to 0.77 V) only chooses a band. After the release and after each step the logic waits 0.61 us
+(76 clk_ctrl cycles) and reads vwin again. In the logic bench's loop model, with every band within 3% of each target
+at every corner released from vmid, no vwin flag changes later than 0.49 us after the release, except where the lock
+point lies within 10 mV of a threshold (0.766 V at 11.75 and 12.0 GHz at tt, last change 1.41 and 1.33 us), where
+either reading is a valid band. The wait allows the pump's 97% of Icp in the first cycles after a step
+(doc/notes/settle-dump-amplifier.md) and adds the comparators' 100 ns. A loop whose lock window
 stays quiet for 256 reference cycles with vctrl inside the inner window locks without waiting for the read. If a step sends vctrl out of the inner window on the other side, neither neighbour is inside,
 and the band before the step is kept. After two steps, at an end band or when a band is kept, the band stands if
 vctrl lies inside the outer thresholds (0.30 and 0.85 V); otherwise it is an end-band failure (flag end_band).
@@ -226,8 +251,8 @@ attempt before it.
 | 6 | count_low | read | last count [7:0] (last window, or the last 400 ns lock-monitor count) |
 | 7 | count_high | read | last count [9:8] |
 | 8 | restarts | read | [1:0] restarts so far |
-| 9 | lock_step | read, write | [6:0] fine codes to a side probe's second code, and to the lock test's when the trim search counted no code 4 to 12 counts from target, 8 after reset |
-| 10 | side_step | read, write | [6:0] fine codes to the side probes, 5 after reset |
+| 9 | lock_step | read, write | [6:0] fine codes to the lock test's second code when the trim search counted no code 4 to 12 counts from target and gave no slope, 8 after reset |
+| 10 | side_step | read, write | [6:0] fine codes a step of the side walk when the trim search gave no slope, 5 after reset |
 | 11 | cause | read | bits [1] to [5] and [7] of flags as the last attempt ended, loaded when the next attempt starts, cleared at lock |
 
 | State | 0 | 1 | 2 | 3 | 4, 5 | 6, 7 | 8 to 10 | 11, 12 | 13 | 14 | 15 | 16 | 17 | 18 |
@@ -290,30 +315,30 @@ extraction). The bench took 29 s of CPU:
 
 | Case | Tables | What it sets | Result | Lock time (us) |
 |---|---|---|---|---|
-| normal_tt | tt | normal calibration at tt | pass | 9.904 |
-| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 7.992 |
-| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 8.263 |
-| vin_late | tt | pgood 100 us after reset (M1) | pass | 9.904 |
+| normal_tt | tt | normal calibration at tt | pass | 8.336 |
+| normal_ss_hot | ss_hot | normal calibration at ss_hot | pass | 6.975 |
+| normal_ff_cold | ff_cold | normal calibration at ff_cold | pass | 8.360 |
+| vin_late | tt | pgood 100 us after reset (M1) | pass | 8.336 |
 | fb_absent | tt | no fb at all (M1) | pass | none |
-| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 7.033 |
-| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 7.536 |
+| trim_top | ss_hot | ss_hot ring 11% slow, 510.4 MHz: target at code 127 (M4) | pass | 5.113 |
+| trim_bottom | ff_cold | ff_cold ring 5% fast, 489.6 MHz: target at code 0 (M4) | pass | 6.098 |
 | trim_beyond_top | ss_hot | code 127 still 3% slow, a calibration failure (M4) | pass | none |
-| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 7.391 |
-| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 8.869 |
-| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 10.158 |
-| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 9.904 |
-| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 7.330 |
-| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | listed miss: the band search fails | none |
-| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 8.263 |
-| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 5.426 |
+| in_phase | tt | half-count trim and fb edges on ref edges in lock (M5) | pass | 7.544 |
+| between_bands | tt | target midway between bands 6 and 7 (B1) | pass | 6.328 |
+| target_078 | tt | target at 0.78 V in one band and below 0.38 V in the next (S1) | pass | 9.841 |
+| drift_in_lock | tt | vctrl drifts past 0.77 V in lock (S1) | pass | 8.336 |
+| first_probe_unlocked | ss_hot | first band probe outside an 8% lock range at ss_hot, 510.4 MHz (S3) | pass | 5.622 |
+| first_probe_narrow | ss_hot | first band probe outside the plan's 4.5% lock range at ss_hot, 510.4 MHz (S3) | pass | 6.037 |
+| dividers_ff_cold | ff_cold | dividers drop cycles above 6.0 GHz at ff_cold (L6) | pass | 8.360 |
+| dividers_ss_hot | ss_hot | dividers drop cycles above 4.3 GHz at ss_hot, 510.4 MHz (L6) | pass | 3.866 |
 | slipping | tt | VCO stops 50 MHz short of target, the loop slips (M2) | pass | none |
 | out_of_reach | ss_hot | 12.72 GHz above every band at ss_hot (M2) | pass | none |
 | rail_at_every_start | tt | pgood low from 1 to 3 us after every vco_en rise, the VCO tail's dip on the rail (T1) | pass: fail and rail after 3 restarts | none |
-| vdd_first | tt | vdd first: a false pgood from 0.5 to 1.8 us after reset with no fb, the supply up at 5 us | pass: no_fb before the supply, lock alone at lock | 10.072 |
-| rail_in_lock | tt | pgood low from 2 to 5 us after lock, then a restart to lock (T1) | pass: rail while down, lock again after 1 restart | 9.904 |
+| vdd_first | tt | vdd first: a false pgood from 0.5 to 1.8 us after reset with no fb, the supply up at 5 us | pass: no_fb before the supply, lock alone at lock | 9.272 |
+| rail_in_lock | tt | pgood low from 2 to 5 us after lock, then a restart to lock (T1) | pass: rail while down, lock again after 1 restart | 8.336 |
 
 Every locked case must end with the ring within 0.75% of eight times the reference and hold lock for 2 us or more;
-every one does, the worst at 0.51% (target_078). A failing case must set the fail flag (or no_fb) without ever
+every one does, the worst at 0.49% (target_078). A failing case must set the fail flag (or no_fb) without ever
 asserting lock. The three cases of a falling pgood also read the registers:
 
 | Case | Must read |
@@ -324,9 +349,9 @@ asserting lock. The three cases of a falling pgood also read the registers:
 
 The highest ring frequency that the trim search visits is 4.292 GHz at ff_cold (divider limit
 6.0 GHz) and 4.147 GHz in dividers_ss_hot, with the 510.4 MHz reference (limit 4.3 GHz): the drawn ILFD's ring runs
-the coarse code 96 at 3.555 GHz at ss_hot, against 4.351 GHz on the schematic (doc/notes/logic-divider-limit-ss-hot.md). first_probe_narrow stands as a listed miss
-(tb/misses.txt): with the plan's 4.5% lock range at ss_hot neither side probe locks
-(doc/notes/logic-trim-half-counts.md). The bench prints it and does not count it, so failed_tests is 0.
+the coarse code 96 at 3.555 GHz at ss_hot, against 4.351 GHz on the schematic (doc/notes/logic-divider-limit-ss-hot.md). first_probe_narrow locks through the
+side walk, whose steps follow the ring's measured slope (doc/notes/logic-lock-test-step.md), and tb/misses.txt lists
+no case.
 
 The reset test drives every input with X, and then with values from a fixed seed, during and after reset, and counts
 the outputs that hold an X or a Z (unknown_outputs = 0). It first checks that it sees the unknown outputs before any
@@ -350,21 +375,60 @@ three restarts (hand-run lock_results at tt on tb/tables, pgood low from 1 to 3 
 `lock_time_us(corner, tables)` gives the worst lock time of the three with pgood high, and fails when a target does
 not lock.
 
-The locktime bench (`signoff sim signoff/txclk.toml locktime --corner tt`) runs the regulator's cold start on
-transistors, makes its own tables at its corner as described above, runs the logic on them and adds the two:
+The locktime bench (`signoff sim signoff/txclk.toml locktime --corner tt`, benches/loop.py and benches/rail.py)
+makes that response and the cold start from transistor runs at its corner, makes its own tables as described above,
+and runs the logic on them:
 
-| Corner | Cold start to pgood (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU (s) |
-|---|---|---|---|---|
-| tt | 8.231 | 7.774, 9.904, 8.819 | 18.135 | 399 |
-| ss_hot | 10.776 | 7.815, 7.992, 5.238 | 18.768 | 246 |
-| ff_cold | 6.413 | 8.002, 8.263, 8.035 | 14.676 | 616 |
+1. The regulator bench's load runs (doc/regulator.md) give the oscillators' vdd18 current with vco_en low and
+   running, the time of the tail's first rise, and their operating-point current against a held vdd18 with vco_en low
+   and high. vdd18 is held at the regulator's output for 13.6 mA.
+2. One run holds the bias block and the regulator on transistors, with the regulator bench's rail-set load on vdd18,
+   a behavioural current that follows the rail as the oscillators' operating-point current does, scaled to the
+   measured currents. vin rises from 0 in 100 ns with vdd present and vco_en low. The time to pgood is the last rise
+   of pgood or ready before 24 us. The load steps to its running current at 24 us and back at 39 us, each in the
+   tail's first-rise time, and each edge is judged for 15 us.
+3. The intervals in which pgood or ready is low after each edge are written to pgood_response.json in the bench's
+   folder. The logic runs with that response, and lock_time_us is the time to pgood plus the logic's worst time from
+   pgood to lock over the three targets.
 
-Every row comes from the locktime benches that `make tables` ran for the tables and logic committed with this page
-(`signoff sim` at one corner a core, cold start and tables from the schematic with the drawn ILFD's extraction, lock
-from the model around the logic). The CPU column is the simulator's user time on a shared host. Every corner meets the
-20 us limit, ss_hot by 1.23 us, and the 16 us aim is met at ff_cold alone. At ss_hot the cold start to pgood takes
-10.8 us of the 18.8 (pending row regulator-startup). At 12.0 GHz at tt codes 76 and 77 lie equally far from target
-by their first counts, so the closing comparison counts both once more (doc/notes/logic-trim-half-counts.md).
+A target that does not lock fails the bench, and so does a rail that moves by more than 2 mV in the microsecond
+before vco_en rises, or a pgood that is still low at the end of an edge's window. Each edge's response is taken
+alone from a settled rail. The logic raises vco_en a few microseconds after pgood, when the rail can still be
+settling, and a vco_en fall that comes within a rise's window meets a rail that has not recovered.
+
+| Corner | Load, vco_en low and running (mA) | Cold start to pgood (us) | pgood low after the rise (us) | pgood low after the fall (us) | pgood to lock at 11.75, 12.0 and 12.25 GHz (us) | lock_time_us | CPU of the rail runs, of the bench (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 9.207, 13.730 | 11.532 | 0.959 to 5.315 | 0.961 to 4.359 | none | none | 64, 507 |
+| ss_hot | 8.581, 12.124 | 15.261 | 1.611 to 6.725 | 1.621 to 5.627 | none | none | 58, 348 |
+| ff_cold | 9.948, 15.488 | 8.995 | 0.595 to 4.372 | 0.598 to 3.504 | none | none | 138, 800 |
+| tt, steered | 13.494, 13.725 | 12.291 | never | never | 6.401, 6.904, 8.184 | 20.476 | 79, 498 |
+| ss_hot, steered | 12.369, 12.184 | 16.128 | never | never | 6.426, 7.344, 5.708 | 23.472 | 75, 351 |
+| ff_cold, steered | 14.775, 15.427 | 9.639 | never | never | 3.851, 6.767, 7.228 | 16.867 | 120, 751 |
+
+Every row comes from one hand-started locktime bench at its corner (`signoff sim`, schematic with the drawn ILFD's
+extraction, lock from the model around the logic). The first three ran with the VCO's tail itself switched by vco_en,
+and the tt run among them had the regulator's good_n capacitor returned to vss, the others to vdd, which are both held
+from the start. The rows marked steered ran with the tail steered at its drain into a dump path from vdd18 while
+vco_en is low (doc/notes/vco-tail-steering.md). The CPU figures are user time on a shared host, of the added load,
+rail and edge runs and of the whole `signoff sim`.
+
+With the tail switched, every target restarts three times and ends with the fail and rail flags (0xc0) at every
+corner, so the bench fails and gives no lock_time_us. The cause is the rail's collapse at each vco_en edge
+(doc/notes/ldo-tail-step.md). With the tail steered, the load moves by -0.19 to +0.65 mA at vco_en, the rail by at
+most 49 mV (ff_cold), and pgood stays high at either edge. Every target then locks without a restart, but lock time
+is 20.476 us at tt and 23.472 us at ss_hot, over the 20 us limit, and the cold start takes 12.291 and 16.128 us of
+it.
+
+The cold start into the rail-set load reaches pgood 3.3 to 4.1 us later at tt than the 8.231 us of the former
+13.6 mA current sink, whose current does not fall with the rail. With the tail switched and vco_en low at tt, the
+rail-set load draws 0.23 mA at 1.0 V and 9.21 mA at the 1.798 V rail. A hand-run at tt of the first tt run's
+cold-start deck with the 13.6 mA sink in place of that load reached pgood at 8.23 us, so the difference lies in the
+load alone (pending row regulator-startup).
+
+Before this bench took the rail's response, lock time came from a cold start into the 13.6 mA sink and the logic with
+pgood held high (18.135, 18.768 and 14.676 us at tt, ss_hot and ff_cold). In those runs codes 76 and 77 lay equally
+far from target at 12.0 GHz at tt by their first counts, so the closing comparison counted both once more
+(doc/notes/logic-trim-half-counts.md).
 
 ## Codes picked on transistors
 

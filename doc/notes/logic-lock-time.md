@@ -108,3 +108,63 @@ fine windows and 0.9 us its three coarse windows. No run needs a band step now, 
 2.3 us, bound by the loop's settling from vmid and the 256 quiet reference cycles. It is longest at tt, where the lock
 points lie 0.1 to 0.15 V below vmid.
 
+## Shorter windows from the drawn ILFD's lock range
+
+With the cold start to pgood (8 to 11 us) in front, the logic's 9.904, 7.992 and 8.263 us from pgood to lock at tt,
+ss_hot and ff_cold left lock_time_us near the 20 us limit, against an aim of 16 us. Most of the logic's time went to
+400 ns band windows, whose lock tests doubled them, and to the trim search. The drawn ILFD locks at least 7.5% beyond
+the band edges (ilfd bench of signoff/ilfd.toml, extracted), so a band probe needs no finer count than the 1% between
+neighbouring bands, and the coarse search no finer than the 2% overlap of the fine range.
+
+Every window of fb/2 resolves twice as finely when it counts fb's own edges, which the counter already gives for the
+trim search. The band windows now count edges for 200 ns and the coarse windows for 104 ns, with the resolution of the
+former 400 ns and 200 ns windows. The side probes became a walk of the trim in steps of three counts, sized from the
+ring's slope that the trim search measured (logic-lock-test-step.md), the release wait comes from the loop model's
+settling, and the lock test's second code from the slope when the search counted no code 4 to 12 counts from target.
+
+Each row gives the worst time from pgood to lock over 11.75, 12.0 and 12.25 GHz at each corner
+(`python3 tb/locktime.py tt ss_hot ff_cold` on tb/tables, pgood high, model around the logic) and the logic bench
+(`signoff sim signoff/txclk.toml logic`, every case, first_probe_narrow then listed as a miss).
+
+| Attempt | Change | tt (us) | ss_hot (us) | ff_cold (us) | Logic bench |
+|---|---|---|---|---|---|
+| 0 | Logic as found: 400 ns band windows, fixed side codes 5 and 5 + 8 fine codes out, 0.77 us release wait | 9.904 | 7.992 | 8.263 | pass, first_probe_narrow fails (listed miss) |
+| 1 | Band windows count fb's edges for 200 ns, a probe far from target ends after 80 ns | 8.176 | 6.912 | 6.815 | pass; first_probe_narrow locks only after two restarts with flag band (14.258 us), by the window phase of its third attempt |
+| 2 | As 1, with the side probes as a walk in steps of four counts from the first side code (not kept) | 8.176 | 6.912 | 6.815 | not run; a trace of first_probe_narrow fails its first attempt, band 4's VCO (5.1% below target) falls between the pairs |
+| 3 | As 1, with a walk in steps of three counts that starts from a settled count of the calibrated trim | 8.176 | 6.912 | 6.815 | pass; first_probe_narrow locks without restart (9.203 us) |
+| 4 | As 3, with fine trials that end at their half when twice the half's edges lie three half counts from target (taken out again) | 8.330 | 6.312 | 8.160 | not run |
+| 5 | As 3, with coarse windows of fb's edges for 104 ns | 8.506 | 6.975 | 8.360 | pass, first_probe_narrow 6.084 us |
+| 6 | As 5, with the release wait at 0.61 us, the lock test's second code from the slope when no counted code serves, and a walk side with no room at the end of the fine range left out (as built) | 8.506 | 6.975 | 8.360 | pass, every case, first_probe_narrow 6.037 us |
+
+The three targets decide a row's figure by chance. A tie in the trim search's closing comparison costs two more
+400 ns windows (about 1 us), and a band released with its lock point 0.15 V or more from vmid settles up to 1 us later,
+and any change of a window's length moves the phase of every later count and so where these fall. At 12.25 GHz at tt
+attempt 5 meets a tie (codes 78 and 79) that attempt 3 did not, and at 12.0 GHz at ff_cold it releases band 12 at
+0.395 V instead of band 13. A hand-run of the bench's run_case at eleven targets from 11.75 to 12.25 GHz in 50 MHz
+steps on tb/tables (pgood high) shows the change better:
+
+| Attempt | tt mean, worst (us) | ss_hot mean, worst (us) | ff_cold mean, worst (us) |
+|---|---|---|---|
+| 0 | 8.318, 9.913 | 7.492, 10.064 | 7.876, 9.114 |
+| 3 | 6.729, 8.176 | 6.373, 7.608 | 6.316, 8.171 |
+| 4 | 6.764, 8.330 | 6.090, 7.893 | 6.140, 8.160 |
+| 5 | 6.846, 8.506 | 6.089, 8.590 | 6.274, 8.360 |
+| 6 | 6.851, 8.506 | 6.066, 8.347 | 6.282, 8.360 |
+
+Attempt 4 saved 0.2 us on average at ss_hot and ff_cold and nothing at tt, with its half-window decisions on the
+trim that the 0.75% check rests on, so it was taken out. The coarse windows of attempt 5 save 96 ns a coarse code,
+which the lottery of ties and band picks hides at these targets. The release wait changes nothing in these runs,
+since none steps a band.
+
+In the runs of attempt 6 the trim search takes 1.6 to 4.3 us, the band search 0.8 to 2.1 us, and the release with the
+wait for 256 quiet reference cycles 0.7 to 2.5 us (state trace of the lock-time runs). The last part is the loop's
+settling from vmid and the lock detector's 0.51 us of quiet, which no window of the logic shortens.
+
+## Status
+
+The logic takes 8.506, 6.975 and 8.360 us from pgood to lock at tt, ss_hot and ff_cold (attempt 6), against 9.904,
+7.992 and 8.263 us before, and 6.85, 6.07 and 6.28 us on average over eleven targets, against 8.32, 7.49 and 7.88 us.
+Added to the cold start of the pending row regulator-startup (8.23, 10.77 and 6.42 us to pgood), that is about 16.7,
+17.7 and 14.8 us, a sum of separate runs and not a locktime bench run, so the 16 us aim is still missed at tt and
+ss_hot. What remains of the logic's share is the trim search's 400 ns fine windows, which the 0.75% trim check needs,
+and the loop's settling after release.
