@@ -118,8 +118,29 @@ while band < nbands
   while k < ntunes
     let tune = tunes[k]
     alter vtun dc = tune
-    * Start from a 1 fs step, because a larger first step stops on the varactors' gate-noise branch
-    tran 0.1p $&tstop 0 $&tstep
+    * Start from a 1 fs step, because a larger first step stops on the varactors' gate-noise branch.
+    * A run that still stops short is repeated from 0.5 fs, then from 2 fs.
+    let attempt = 0
+    let reached = 0
+    while reached < tstop*0.999
+      if attempt eq 0
+        tran 0.1p $&tstop 0 $&tstep
+      end
+      if attempt eq 1
+        tran 0.05p $&tstop 0 $&tstep
+      end
+      if attempt eq 2
+        tran 0.2p $&tstop 0 $&tstep
+      end
+      let reached = vecmax(time)
+      if reached < tstop*0.999
+        echo "band $&band vtune $&tune stopped at $&reached s on attempt $&attempt"
+        let attempt = attempt + 1
+        if attempt > 2
+          let reached = tstop
+        end
+      end
+    end
 
     * Frequency over six cycles
     let vd = v(tank_p) - v(tank_n)
@@ -153,22 +174,52 @@ while band < nbands
       end
     end
 
-    * Worst voltage across any lv device
-    let pairs = vector(12)
-    let pairs[0] = vecmax(abs(v(xvco.var_p) - v(vtune)))
-    let pairs[1] = vecmax(v(xvco.var_p))
-    let pairs[2] = vecmax(abs(v(xvco.sw3_p) - v(band3)))
+    * Worst voltage across any lv device of the VCO, and the buffer's tail
+    * Nodes against vss cover every terminal on a bulk at vss.
+    let pairs = vector(31)
+    let pairs[0] = vecmax(abs(v(xbuf.emit) - v(ib_buf)))
+    foreach node xvco.var_p xvco.var_n vtune xvco.sw0_p xvco.sw0_n xvco.sw1_p xvco.sw1_n xvco.sw2_p xvco.sw2_n xvco.sw3_p xvco.sw3_n band0 band1 band2 band3 xvco.emit xvco.tail_gate xvco.tail_src xvco.vrep ib_vco xvco.ref_src xvco.lad_m xvco.lad_c
+      let peak = vecmax(abs(v($node)))
+      if peak > pairs[0]
+        let pairs[0] = peak
+      end
+    end
+    * Terminal pairs of each device, varactors and band switches first
+    let pairs[1] = vecmax(abs(v(xvco.var_p) - v(vtune)))
+    let pairs[2] = vecmax(abs(v(xvco.var_n) - v(vtune)))
     let pairs[3] = vecmax(abs(v(xvco.sw0_p) - v(band0)))
-    let pairs[4] = vecmax(v(xvco.emit))
-    let pairs[5] = vecmax(abs(v(xvco.emit) - v(ib_vco)))
-    let pairs[6] = vecmax(abs(v(xvco.emit) - v(xvco.tail_src)))
-    let pairs[7] = vecmax(abs(v(xvco.tail_src) - v(en)))
-    let pairs[8] = vecmax(-v(xvco.sw3_p))
-    let pairs[9] = vecmax(-v(xvco.sw0_p))
-    let pairs[10] = vecmax(abs(v(xbuf.emit) - v(ib_buf)))
-    let pairs[11] = vecmax(abs(v(xvco.sw3_n) - v(band3)))
-    if vecmax(pairs) > stress
-      let stress = vecmax(pairs)
+    let pairs[4] = vecmax(abs(v(xvco.sw0_n) - v(band0)))
+    let pairs[5] = vecmax(abs(v(xvco.sw0_p) - v(xvco.sw0_n)))
+    let pairs[6] = vecmax(abs(v(xvco.sw1_p) - v(band1)))
+    let pairs[7] = vecmax(abs(v(xvco.sw1_n) - v(band1)))
+    let pairs[8] = vecmax(abs(v(xvco.sw1_p) - v(xvco.sw1_n)))
+    let pairs[9] = vecmax(abs(v(xvco.sw2_p) - v(band2)))
+    let pairs[10] = vecmax(abs(v(xvco.sw2_n) - v(band2)))
+    let pairs[11] = vecmax(abs(v(xvco.sw2_p) - v(xvco.sw2_n)))
+    let pairs[12] = vecmax(abs(v(xvco.sw3_p) - v(band3)))
+    let pairs[13] = vecmax(abs(v(xvco.sw3_n) - v(band3)))
+    let pairs[14] = vecmax(abs(v(xvco.sw3_p) - v(xvco.sw3_n)))
+    * Tail, its source switch, the reference, replica, clamp and ladder copy
+    let pairs[15] = vecmax(abs(v(xvco.emit) - v(xvco.tail_gate)))
+    let pairs[16] = vecmax(abs(v(xvco.emit) - v(xvco.tail_src)))
+    let pairs[17] = vecmax(abs(v(xvco.tail_gate) - v(xvco.tail_src)))
+    let pairs[18] = vecmax(abs(v(xvco.vrep) - v(xvco.tail_src)))
+    let pairs[19] = vecmax(abs(v(ib_vco) - v(xvco.ref_src)))
+    let pairs[20] = vecmax(abs(v(xvco.vrep) - v(xvco.ref_src)))
+    let pairs[21] = vecmax(abs(v(xvco.vrep) - v(ib_vco)))
+    let pairs[22] = vecmax(abs(v(ib_vco) - v(xvco.lad_m)))
+    let pairs[23] = vecmax(abs(v(xvco.lad_c) - v(ib_vco)))
+    let pairs[24] = vecmax(abs(v(xvco.lad_c) - v(xvco.lad_m)))
+    * Filter bypass switches, gates on en and well on the ladder tap
+    let pairs[25] = vecmax(abs(v(xvco.var_tap) - v(en)))
+    let pairs[26] = vecmax(abs(v(xvco.var_mid) - v(en)))
+    let pairs[27] = vecmax(abs(v(xvco.vvar) - v(en)))
+    let pairs[28] = vecmax(abs(v(xvco.var_tap) - v(xvco.var_mid)))
+    let pairs[29] = vecmax(abs(v(xvco.var_tap) - v(xvco.vvar)))
+    let pairs[30] = vecmax(abs(v(xvco.var_mid) - v(xvco.vvar)))
+    let peak = vecmax(pairs)
+    if peak > stress
+      let stress = peak
     end
 
     * Collector-emitter and base-collector peaks of the core and buffer
@@ -264,7 +315,28 @@ let raised = vrail + 0.05
 alter vsup dc = $&raised
 let pushing = 0
 let pushvalid = 0
-tran $&tstep $&tstop 0 $&tstep
+* The same start as the band runs
+let attempt = 0
+let reached = 0
+while reached < tstop*0.999
+  if attempt eq 0
+    tran 0.1p $&tstop 0 $&tstep
+  end
+  if attempt eq 1
+    tran 0.05p $&tstop 0 $&tstep
+  end
+  if attempt eq 2
+    tran 0.2p $&tstop 0 $&tstep
+  end
+  let reached = vecmax(time)
+  if reached < tstop*0.999
+    echo "pushing run stopped at $&reached s on attempt $&attempt"
+    let attempt = attempt + 1
+    if attempt > 2
+      let reached = tstop
+    end
+  end
+end
 let vd = v(tank_p) - v(tank_n)
 let tfirst = 0
 let tlast = 0

@@ -5,7 +5,11 @@
 * Base bias divider
 * The bases' level moves the frequency by 2 MHz/V of vdd18 at most, so it stays
 * a divider of the rail, whose 4.6 kOhm source takes the 6.4 uA of base current.
-xrl1 vdd18 vbase vss rppd w=1u l=21.7u
+* The top leg is split for the dump path's tap, 0.3 um shorter in all for the extra head.
+* 0.26 kOhm puts the dump tap 20 mV below the rail and 0.33 V above vbase
+xrl1 vdd18 dump_tap vss rppd w=1u l=0.72u
+* The rest of the top leg
+xrl6 dump_tap vbase vss rppd w=1u l=20.68u
 xrl2 vbase vss vss rppd w=1u l=92.5u
 xcd1 vbase vss cap_cmim w=20u l=20u
 
@@ -62,10 +66,29 @@ xrtf ib tail_gate vss rppd w=0.5u l=38u
 xctf tail_gate vss cap_cmim w=25.7u l=25.7u
 
 * Tail source
+* The tail runs whatever en does, and en steers its current at the drain, so vdd18
+* carries the same load with the VCO on or off (doc/notes/vco-tail-steering.md).
 * 200 x the diode for 4 mA, Vdsat near 0.15 V
 xmtail emit tail_gate tail_src vss sg13_lv_nmos w=200u l=0.5u ng=200 as=38.3p ad=38p ps=279u pd=276u
-* Enable switch, 6 ohm at Vgs 1.2 V drops 24 mV
-xmen tail_src en vss vss sg13_lv_nmos w=100u l=0.13u ng=50 as=19.6p ad=19p ps=124u pd=119u
+* Source switch held on from the replica's gate level, 200 x the replica, drops 29 mV
+xmen tail_src vrep vss vss sg13_lv_nmos w=100u l=0.13u ng=50 as=19.6p ad=19p ps=124u pd=119u
+
+* Dump path
+* While en is low a third emitter on the pair's emitter node takes the tail current
+* straight from vdd18. Its base sits 0.17 to 0.31 V above the pair's bases, so the pair
+* carries too little to start the tank. The tail's drain then sits 0.16 to 0.22 V above its
+* running mean, and the extra current this draws partly stands in for the buffer's and the
+* ILFD's extra draw while the tank swings.
+* 5.3 kOhm beside the tap's 0.26 kOhm drops the dump's base by as much as the running
+* pair's base current drops theirs (about 60, 160 and 20 mV at tt, ss_hot and ff_cold)
+xrd dump_tap dump_level vss rppd w=1u l=20.2u
+* hv, as it stands 1.78 V off en; 10 um keeps it well under the 5.3 kOhm, and with
+* en high its 0.52 to 0.64 V of Vgs leaves 2 uA at ss_hot
+xpd dump_base en dump_level vdd18 sg13_hv_pmos w=10u l=0.45u ng=2 as=2.72p ad=2.72p ps=15.36u pd=15.36u
+* Holds the dump's base at vss against the off PMOS; hv, as the base sits 1.7 V high when en is low
+xnd dump_base en vss vss sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* One pair device's size takes the whole 4 mA, Vce near 1.05 V
+xqd vdd18 dump_base emit vss npn13G2 Nx=2
 
 * Cross-coupled pair
 * Nx=2 runs the 4 mA peak near peak fT (300 GHz at 2 mA a device)

@@ -25,8 +25,12 @@ The logic in rtl/txclk_cal.sv lowers vco_en and returns to waiting for pgood whe
 
 ## Fix
 
-Not applied yet. A fix must keep the rail's load constant across vco_en, or make the regulator's output stiff from
-about 100 kHz to 10 MHz without losing the rejection at 10 MHz. One attempt at the first was run.
+The VCO's tail now runs whatever vco_en does, and a third npn13G2 on the pair's emitters takes its current straight
+from vdd18 while vco_en is low (doc/notes/vco-tail-steering.md). The step in the oscillators' load at a vco_en edge
+falls from 3.8 to 5.6 mA to a residual of -0.12 to +0.22 mA (hand-run decks on an ideal 1.8 V rail at tt, ss_hot and
+ff_cold), most of it the buffer's and the ILFD's extra draw while the tank swings. No bench has yet run the
+regulator through both vco_en edges with the oscillators on the rail, so whether pgood holds through the residual
+is not known. The earlier attempt below was replaced by that design.
 
 ### Attempt: steering the tail at its drain
 
