@@ -9,10 +9,10 @@ xnr pref ib vss vss sg13_hv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xpr pref pref vin vin sg13_hv_pmos w=20u l=2u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u
 
 * Soft start
-* The amplifier sees vref through a 1 us filter, so the rail follows the bias start-up without overshoot. The
-* bandgap now runs within 0.5 us of a cold start, and through a 0.5 us filter the rail reached 1.907 V at no load
-* at ss_hot.
-xrss vref vref_soft vss rppd w=0.5u l=384u
+* The amplifier sees vref through a 0.5 us filter, so the rail follows the bias start-up without overshoot. Without
+* the start-up boost below, the zero capacitor charged past its no-load level while the rail was still held in the
+* driver's dead zone, and through this filter the rail reached 1.907 V at no load at ss_hot.
+xrss vref vref_soft vss rppd w=0.5u l=192u
 xcss vref_soft vss cap_cmim w=58u l=58u
 
 * Error amplifier
@@ -36,6 +36,25 @@ xnmb mirror_bias mirror_bias vss vss sg13_hv_nmos w=1u l=4u as=0.34p ad=0.34p ps
 xrz amp_out amp_zero vss rppd w=0.5u l=12u
 * zero at 240 kHz
 xcz amp_zero vss cap_cmim w=266u l=266u
+
+* Start-up boost
+* A second pair starves the amplifier's mirror while fb lies about 20 mV or more below vref_soft, which lifts
+* amp_out as a larger Gm would and fades as the rail nears its target. Its fb-side current must first exceed a
+* sink 16% above the balanced half-tail, so in regulation the output device is off and the loop is unchanged.
+* Sink from amp_load rather than source into amp_out, so that amp_out sees no device on vin.
+* 10 uA tail from a diode of its own
+xnbb boost_bias ib vss vss sg13_hv_nmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xpbb boost_bias boost_bias vin vin sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xpbt boost_tail boost_bias vin vin sg13_hv_pmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* pair at gm/ID 20, the vref side dumped to vss
+xpbr vss vref_soft boost_tail boost_tail sg13_hv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u
+xpbf boost_x fb boost_tail boost_tail sg13_hv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u
+* 5.8 uA threshold
+xnbh boost_x ib vss vss sg13_hv_nmos w=2.9u l=2u as=0.99p ad=0.99p ps=6.48u pd=6.48u
+* Mirror the excess 16 times. Both devices are short and narrow, so the output adds little drain capacitance to
+* amp_load, where a 40 um long-channel copy cost 0.03 dB of supply rejection at 10 MHz.
+xnbd boost_x boost_x vss vss sg13_hv_nmos w=0.32u l=0.5u as=0.109p ad=0.109p ps=1.32u pd=1.32u
+xnbo amp_load boost_x vss vss sg13_hv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * Gate driver
 * 60 uA at no load to 2.5 mA at full load, degenerated to 5 mS at the top

@@ -29,3 +29,5 @@ Not found, and it follows no single device. In benches/ldo.sp at tt the first op
 ## Fix
 
 None yet, so the mode is not in blocks/ldo.sp. The next step is to find the state that the solver cannot settle, for example by sweeping vin in a DC run with the mode forced on and off, and to try an enable without a bistable stage. A nodeset in each deck would hide the problem from the loop decks and is not used.
+
+The cause was not pursued further. A start-up boost that needs no enable, a second pair whose output only conducts while fb lies well below vref_soft, now gives the faster start with every operating point converging (ldo-fast-start.md).
