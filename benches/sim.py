@@ -19,7 +19,7 @@ TARGET = N * FREF
 VCO_STEP = 1 / TARGET / 50
 
 PORTS = ("vin vdd vss ref clk_p clk_n band0 band1 band2 band3 coarse0 coarse1 fine0 fine1 fine2 fine3 fine4 "
-         "icp0 icp1 icp2 vco_en preset fb lockwin vwin_low vwin_high pgood ready").split()
+         "icp0 icp1 icp2 vco_en preset fb lockwin vwin_low vwin_high pgood ready vwin_outer_low vwin_outer_high").split()
 
 
 KICKS = "\n".join([

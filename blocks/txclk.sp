@@ -1,7 +1,7 @@
 * txclk analog top level
 
 .subckt txclk vin vdd vss ref clk_p clk_n band0 band1 band2 band3 coarse0 coarse1 fine0 fine1 fine2 fine3 fine4
-+ icp0 icp1 icp2 vco_en preset fb lockwin vwin_low vwin_high pgood ready
++ icp0 icp1 icp2 vco_en preset fb lockwin vwin_low vwin_high pgood ready vwin_outer_low vwin_outer_high
 
 * references and regulator
 xbias vin vdd vss fine0 fine1 fine2 fine3 fine4 ib_vco ib_ilfd ib_div1 ib_div2 ib_div3 ib_c2c ib_cp ib_vwin ib_buf ib_ldo
