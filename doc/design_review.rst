@@ -4,9 +4,10 @@ Design review
 The plan of txclk was reviewed before design work by reviewers who had no part in it and who worked from the
 specification and the plan alone. They worked concrete cases by hand, and every finding below was accepted and fixed in
 the plan. A second reading of the plan and specification found five more cases (S1 to S5), a review of the first closed
-loop found ten more (L1 to L10), and a review of the landed design nine more (R1 to R9). The table gives each failing
-case, its severity, the fix, and the test or run that covers it. A case whose test or run does not exist yet is listed
-in ``signoff/pending`` under the key named in the last column.
+loop found ten more (L1 to L10), a review of the landed design nine more (R1 to R9), and a third review of the landed
+design five more (T1 to T5). The table gives each failing case, its severity, the fix, and the test or run that
+covers it. A case whose test or run does not exist yet is listed in ``signoff/pending`` under the key named in the last
+column.
 
 .. list-table::
    :header-rows: 1
@@ -131,9 +132,10 @@ in ``signoff/pending`` under the key named in the last column.
      - blocks the loop
      - The inner window chooses a band only. The logic judges loss of lock and end-band failure against outer flags
        (vwin_outer_low, vwin_outer_high) and keeps the band when neither neighbour is inside. The outer comparators near
-       0.30 and 0.85 V are not built in vwin yet.
-     - Logic bench: cases target_078 and drift_in_lock (vctrl reaches 0.784 V in lock). The outer comparators are listed
-       as review-s1 in signoff/pending.
+       0.30 and 0.85 V sit in vwin, with their levels held to vhi by an rppd ladder, and reach the top level's ports.
+     - Logic bench: cases target_078 and drift_in_lock (vctrl reaches 0.784 V in lock). vwin bench (schematic, hand-run
+       with signoff sim, no row): the outer thresholds lie within 2.5 mV of 0.30 and 0.85 V at tt, ss_hot and ff_cold,
+       and the inner ones did not move (doc/notes/vwin-outer-comparators.md).
    * - S2
      - The trim search visits codes that run the ring near 6.2 GHz at a fast corner, while div2 is held only to 4.3 GHz
        and cml2cmos to 500 MHz, so an overdriven divider can drop cycles and steer the search to code 127.
@@ -150,15 +152,15 @@ in ``signoff/pending`` under the key named in the last column.
      - At ss_hot with a 510.4 MHz reference the first band probe can sit 5.6% below target, outside the lock range. The
        logic learns that the count is invalid but not which way to go, and the plan defines no next step.
      - blocks calibration at ss_hot
-     - After an unlocked probe the logic repeats it five fine codes down and then up, each side with its own second code
-       eight codes further out, and the side that locks gives the direction.
+     - After an unlocked probe the logic recounts the calibrated trim and walks up to four codes down and four up, each
+       step sized from the slope that the trim search measured (about three counts), and two neighbouring codes that
+       count alike hold the VCO.
      - Logic bench: cases first_probe_unlocked and first_probe_narrow. The lock test's second code is now the
        nearest fine trial that counted 4 to 12 counts from target on the VCO's side, taken from the ring's own counts,
        so with the plan's 4.5% lock range the side probes read locked and the loop locks (logic bench,
        schematic tables of the merged blocks, doc/notes/logic-lock-test-step.md). On the tables of the drawn ILFD
-       first_probe_unlocked locks with its trim 0.04% off, while in first_probe_narrow neither side probe locks with
-       the 4.5% range and the case stands as a listed miss (doc/notes/logic-trim-half-counts.md). The drawn ILFD's lock
-       range is at least 7.47%.
+       first_probe_unlocked locks, and with the walk first_probe_narrow locks with the 4.5% range too and has left the
+       listed misses (logic bench, doc/notes/logic-lock-test-step.md). The drawn ILFD's lock range is at least 7.47%.
    * - S4
      - Codes calibrated at -40 C are not shown to hold lock at 125 C. The ring's drift over 165 C can exceed the lock
        range, and the restart interrupts the transmit clock for over 10 us.

@@ -42,7 +42,7 @@ The SDC is flow/txclk_logic.sdc.
 
 The coarse search counts codes 32, 64 and 96 from the slow end and stops at the first that reaches its target (ring
 at 4.0 GHz, fb at 500 MHz). The fastest code it counts therefore lies one coarse step above a code that counted under
-target, which with the coarse window's resolution of one count (2%) means a ring under 4.08 GHz. The largest coarse
+target, which with the coarse window's resolution of one fb edge (1.9%) means a ring under 4.08 GHz. The largest coarse
 step in the logic bench's ring tables (tb/tables, vco and ilfd benches of an earlier commit, schematic) is 25.7%, from
 code 64 to 96 at ff_cold, so fb stays under 4.08 GHz x 1.257 / 8 = 641 MHz at every corner. The tables' own fastest
 is 596 MHz, code 96 at tt (ring 4.771 GHz). The VCO's top at ff_cold, 13.83 GHz in band 0 (vco bench, schematic),

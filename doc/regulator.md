@@ -121,8 +121,13 @@ margin is also judged by the ldo bench, at 0 and 20 mA, and was not run here.
 
 These figures miss the plan's budgets or need your attention:
 
-- The VCO tail's turn-on step pulls the rail down by 236 to 308 mV with the rail-set load and by 550 to 627 mV with the mirror, and pgood falls at every corner, for 2.3 to 2.5 us with the mirror and 3.8 to 5.1 us with the rail-set load. When the tail turns off the rail rises by 314 to 617 mV, to 2.41 V at ff_cold with the mirror, and pgood falls again. The logic lowers vco_en and restarts whenever pgood falls (read in rtl/txclk_cal.sv, not simulated), so the band search cannot be expected to complete. The cause and the runs are in doc/notes/ldo-tail-step.md. Nothing is fixed.
-- pgood comes 9.1 us (tt) to 11.5 us (ss_hot) after vin starts to rise, against the plan's 2.0 us (doc/notes/ldo-startup.md).
+- The figures of this bench come from the regulator as it stood before the VCO's tail was steered and before the
+  start-up boost, and `make regulator` has not been run since. With the VCO's tail steered into a dump path while
+  vco_en is low, the rail's load moves by +0.072, -0.115 and +0.220 mA at vco_en at tt, ss_hot and ff_cold instead of
+  3.8 to 5.6 mA (hand-runs, doc/notes/vco-tail-steering.md), and the locktime bench's transistor run of both vco_en
+  edges keeps pgood high at every corner. Before the steering, the turn-on step pulled the rail down by 236 to 308 mV
+  with the rail-set load and by 550 to 627 mV with the mirror, and pgood fell at every corner (doc/notes/ldo-tail-step.md).
+- pgood came 9.1 us (tt) to 11.5 us (ss_hot) after vin starts to rise in this bench, against the plan's 2.0 us. With the start-up boost the locktime bench's cold start into the running load reaches pgood after 6.45, 8.95 and 4.82 us at tt, ss_hot and ff_cold (hand-runs of the locktime bench, doc/notes/ldo-fast-start.md).
 - The dropout at 20 mA is 0.270 V at ss_hot, against the plan's figure of about 0.2 V.
 - The regulator and bias block draw 1.08 mA from vin at no load at tt, against the plan's 0.4 mA for each (0.8 mA together). The divider and bleed alone take 0.5 mA, and the bias block's outputs are sunk in diodes here.
 - The rejection falls to its least between 0.45 and 1.12 MHz, near the loop's crossover. It is 12.8 dB at the ss_hot trough at 20 mA. The plan budgets the rejection at 10 MHz only, and the supply-jitter row is stated at 10 MHz.
