@@ -276,10 +276,10 @@ is up, with no fb, as in a vdd-first start. While pgood is low the model gives n
 
 ### Tables of the analog model
 
-benches/tables.py makes the tables at a corner from short runs of the oscillator deck of benches/calibrate.py, and
-tb/tables.py fits and writes them. The runs hold the bias block,
-regulator, VCO with its coil and buffer, first divider and loop filter on the schematic, the ILFD as its extraction
-from the drawn layout), and runs only what the logic's searches reach for 11.75, 12.0 and 12.25 GHz:
+benches/tables.py makes the tables at a corner from short runs of the oscillator deck of benches/calibrate.py (bias
+block, regulator, VCO with its coil and buffer, first divider and loop filter on the schematic, the ILFD as its
+extraction from the drawn layout), and tb/tables.py fits and writes them. Only what the logic's searches reach for
+11.75, 12.0 and 12.25 GHz is run:
 
 | Quantity | Run | Fitted |
 |---|---|---|
