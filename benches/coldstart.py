@@ -33,8 +33,11 @@ RAIL_START = 18e-6
 SETTLE = 2e-6
 
 # A 10 ns ceiling on the time step follows the ramps and the regulator's start. With 20 ns the vin-first run at
-# ff_cold stopped on a time step too small in the ILFD as vdd rose.
+# ff_cold stopped on a time step too small in the ILFD as vdd rose. With the VCO's tail steered and the regulator's
+# start-up boost, the vin-first run at ff_cold stopped at 17.39 us on the varactors' gate-noise branch as vdd rose,
+# and with 5 ns it completes at every corner, while the vdd-first run at tt stopped with 5 ns and completes with 10 ns.
 STEP = 10e-9
+VIN_FIRST_STEP = 5e-9
 
 # The vdd-first run integrates with a damped trapezoidal rule (ngspice's xmu, 0.5 is undamped). Undamped, the
 # idle tank flips sign from step to step at the 10 ns step, and the run stopped on a time step too small at the VCO
@@ -96,6 +99,7 @@ class Sequence:
     vdd_at: float
     stop: float
     damping: float = UNDAMPED
+    step: float = STEP
 
     @property
     def hold_at(self):
@@ -106,7 +110,7 @@ class Sequence:
         return self.stop - WINDOW
 
 
-SEQUENCES = (Sequence("vin_first", 0.0, LATE_VDD, LATE_VDD + VDD_RAMP + SETTLE),
+SEQUENCES = (Sequence("vin_first", 0.0, LATE_VDD, LATE_VDD + VDD_RAMP + SETTLE, step=VIN_FIRST_STEP),
              Sequence("vdd_first", LATE_VIN, 0.0, LATE_VIN + VIN_RAMP + RAIL_START, DAMPED))
 
 
@@ -281,7 +285,7 @@ def cold_start(corner, sequence, devices, nodes):
              *(f"v({node})" for _, *pair in QUIET for node in pair),
              *(f"v({pair}_{side})" for pair in HELD for side in "pn"), *(f"v({node})" for node in nodes)]
     saved = list(dict.fromkeys(saved))
-    waves, seconds = simulate(corner, sequence.name, deck(sequence), saved, sequence.stop, STEP)
+    waves, seconds = simulate(corner, sequence.name, deck(sequence), saved, sequence.stop, sequence.step)
     time = waves["time"]
     rail = waves["v(xtop.vdd18)"]
     print(f"{sequence.name}: vin from {sequence.vin_at * 1e6:.1f} us, vdd from {sequence.vdd_at * 1e6:.1f} us; "

@@ -118,29 +118,9 @@ while band < nbands
   while k < ntunes
     let tune = tunes[k]
     alter vtun dc = tune
-    * Start from a 1 fs step, because a larger first step stops on the varactors' gate-noise branch.
-    * A run that still stops short is repeated from 0.5 fs, then from 2 fs.
-    let attempt = 0
-    let reached = 0
-    while reached < tstop*0.999
-      if attempt eq 0
-        tran 0.1p $&tstop 0 $&tstep
-      end
-      if attempt eq 1
-        tran 0.05p $&tstop 0 $&tstep
-      end
-      if attempt eq 2
-        tran 0.2p $&tstop 0 $&tstep
-      end
-      let reached = vecmax(time)
-      if reached < tstop*0.999
-        echo "band $&band vtune $&tune stopped at $&reached s on attempt $&attempt"
-        let attempt = attempt + 1
-        if attempt > 2
-          let reached = tstop
-        end
-      end
-    end
+    * Start from a 2 fs step. The first step resets the varactors' gate-noise branch, and from 1 fs and from
+    * 0.5 fs band 1 at 0.30 V stopped there at ff_cold.
+    tran 0.2p $&tstop 0 $&tstep
 
     * Frequency over six cycles
     let vd = v(tank_p) - v(tank_n)
@@ -315,28 +295,8 @@ let raised = vrail + 0.05
 alter vsup dc = $&raised
 let pushing = 0
 let pushvalid = 0
-* The same start as the band runs
-let attempt = 0
-let reached = 0
-while reached < tstop*0.999
-  if attempt eq 0
-    tran 0.1p $&tstop 0 $&tstep
-  end
-  if attempt eq 1
-    tran 0.05p $&tstop 0 $&tstep
-  end
-  if attempt eq 2
-    tran 0.2p $&tstop 0 $&tstep
-  end
-  let reached = vecmax(time)
-  if reached < tstop*0.999
-    echo "pushing run stopped at $&reached s on attempt $&attempt"
-    let attempt = attempt + 1
-    if attempt > 2
-      let reached = tstop
-    end
-  end
-end
+* Start from a 1 fs step, which completes at every corner in this run
+tran 0.1p $&tstop 0 $&tstep
 let vd = v(tank_p) - v(tank_n)
 let tfirst = 0
 let tlast = 0
