@@ -400,6 +400,58 @@ column.
        estimate as of commit a615065): sij_ps 0.017, 0.012 and 0.051 ps and rj_ps 0.409, 0.441 and 0.236 ps at tt,
        ss_hot and ff_cold. The new level's own noise is not in that estimate (about 85 fs rms at tt by hand-run
        .noise, doc/notes/vco-pushing-bias.md).
+   * - T1
+     - When the trim search ends and the logic raises vco_en, the VCO tail's 3.5 to 5.6 mA step pulls vdd18 down by
+       236 to 627 mV, pgood falls for 2.3 to 5.1 us, and the logic lowers vco_en and waits for pgood again with no
+       retry counted and no flag, so the chip calibrates for ever. At turn-off the rail rises to 2.2 to 2.4 V.
+     - blocks the cold start
+     - The tail runs at all times and a third emitter on the pair's node takes its current from vdd18 while vco_en is
+       low, so the rail's load moves by +0.072, -0.115 and +0.220 mA at vco_en at tt, ss_hot and ff_cold instead of
+       +4.70, +3.81 and +5.61 mA (doc/notes/vco-tail-steering.md). A pgood fall in calibration or lock counts towards
+       the retry limit and sets the rail flag, and a new attempt moves the last one's flags into a cause register.
+     - Sequence bench (benches/sequence.py, whole top level on transistors, ILFD extracted): 60 ns after the vco_en rise vdd18 lies within 1.796 to 1.798 V, 1.806 to 1.818 V and 1.777 to 1.793 V at tt, ss_hot and ff_cold, and after the fall within 1.792 to 1.802 V, 1.793 to 1.804 V and 1.780 to 1.813 V, with no pgood fall and lv stress of 1.314, 1.242 and 1.376 V (CI run of 321a5ef), against 1.648 V and 2.033 V at tt with the tail switched at its source (hand-run of the bench). The
+       sequence rows stay in signoff/pending because no affordable run shows the rail back within 5 mV. Locktime bench:
+       the rail's transistor response to both vco_en edges keeps pgood high at every corner. Logic bench: cases
+       rail_at_every_start (fail and rail after three restarts) and rail_in_lock (a clean restart). vco bench at every
+       corner: range and overlap unchanged with the steered tail.
+   * - T2
+     - The reference stops while locked. The logic runs on the reference divided by four, so it freezes with lock high
+       while dn drives vtune to its limit.
+     - loses the clock in service
+     - Not built yet: a reference-loss detector that runs on fb.
+     - Listed as review-t2 in signoff/pending.
+   * - T3
+     - Nothing tracks temperature after calibration, the drawn ILFD's hold across -40 to 125 C has not been run, and
+       retries are cleared only by reset or a host restart, so the fourth loss of lock since power-up stops the clock.
+     - loses the clock in service
+     - Not built yet: the hold bench of the drawn ILFD and of the lock vctrl, and retries cleared once lock has held.
+     - Listed as txclk:spec:hold_ilfd, txclk:spec:hold_vctrl and review-t3-retries in signoff/pending.
+   * - T4
+     - The pump's replica matching loop has an unstable operating point: a 10 fC kick into rep starts a limit cycle
+       near 120 MHz at tt.
+     - loses lock in service
+     - Not built yet: a compensated matching amplifier.
+     - Listed as txclk:spec:pump_match_margin and pump-matching-loop in signoff/pending.
+   * - T5
+     - lock_time came from a rail start into a constant 13.6 mA sink and the logic with pgood held high, so it held
+       neither the vco_en step nor a restart.
+     - misses lock_time unseen
+     - The locktime bench starts the rail into the oscillators' own load with vco_en low, set by the rail and measured
+       in the same bench, runs the regulator on transistors through both of the logic's vco_en edges, and hands the
+       logic the pgood that this gives. Into that load the old regulator reached pgood 12.3, 16.1 and 9.6 us after a
+       cold start, and lock_time came to 20.5, 23.5 and 16.9 us. A start-up boost in the regulator (the amplifier's
+       mirror starved while fb lies well below the soft-started reference) and a shorter calibration in the logic
+       brought it back (doc/notes/ldo-fast-start.md, doc/notes/logic-lock-time.md).
+     - Locktime bench at every corner: 13.37, 16.29 and 12.04 us at tt, ss_hot and ff_cold, with pgood 6.45, 8.95 and 4.82 us after the cold start, no pgood fall at either edge and no restart (CI run of 321a5ef, schematic, ILFD extracted). The logic's share, the worst of the three targets from pgood to lock, is 6.9, 7.3 and 7.2 us.
+   * - pgood-before-vin
+     - With vdd first, pgood is high from 0.50 us until 1.4 to 2.5 us while vin is absent, which walks the trim search
+       into no_fb before the real start, and the flag stays set next to lock.
+     - a false start
+     - pgood's 3 pF filter capacitor returns to vdd, so good_n starts at vdd and pgood low whichever supply comes first.
+       Flags of an earlier attempt are cleared when the next starts.
+     - Coldstart bench at every corner: pgood rises once in each run, with vdd18 at 0.987 to 0.990 of its final level
+       in the vdd-first runs (12.9, 16.7 and 10.4 us at tt, ss_hot and ff_cold, before the regulator's start-up boost),
+       and the bench fails a pgood that rises before the rail. Logic bench: case vdd_first (lock alone in the flags).
 
 The same review found four lesser points. The flow's fb clock is now constrained at 1.5 ns, above the fastest fb that
 the coarse trim search can produce at any corner (doc/flow.md). The README names the whole CI run that its figures

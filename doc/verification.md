@@ -46,7 +46,23 @@ at the size of the next (band_overlap, CI run of fecdb91) and the loop filter's 
 (phase_margin, CI run of e8b4196), which reran every calibration run because the filter is in every calibration
 deck.
 
+`make loop` on a fresh clone with an empty HOME builds the Python environment, draws the ILFD, extracts it and starts
+the loop bench's calibration runs (hand-run of commit 321a5ef's parent tree, stopped after its first runs), and
+tests/test_make_targets.py checks with `make -n` on a fresh copy that every target running a bench that holds the
+ILFD builds the extraction first.
+
 ## CI runs
+
+The CI run of 321a5ef on a clean clone (8 cores, HOME empty), the first whose benches share no runs, took 70.1 minutes
+(4203 s), with 371.8 minutes of summed user CPU and 1.7 minutes of system CPU. txclk's spec stage took 55.6 minutes
+(3335 s), its fault stage 14.1 minutes (844 s, 3 of 3 caught, the model bench's fault now making its own calibration
+runs at each corner), and the ILFD's configuration ended SIGNOFF PASS. txclk ended SIGNOFF FAIL: the vco bench at
+ff_cold lost band 1 at 0.30 V to a time step too small at its 1 fs first step, and the coldstart bench's vin-first run
+at ff_cold stopped at 17.39 us on the varactors' gate-noise branch as vdd rose. The vco bench now starts its band runs
+from a 2 fs step and the vin-first run takes a 5 ns ceiling on its step; with those, the vco bench completes at tt,
+ss_hot and ff_cold and the coldstart bench at tt, ss_hot and ff_cold (signoff sim of each, schematic, ILFD
+extracted). The whole CI was not run again on that change. In the CI run of 321a5ef the loop's transient took
+154,399 time points in 1607 s of CPU.
 
 The CI run of 186013e on a clean clone (8 cores, HOME empty) took 37.0 minutes (2219 s), with 218.2 minutes of summed
 user CPU and 1.3 minutes of system CPU, and ended SIGNOFF PASS for both configurations. txclk's spec stage took 35.8
@@ -66,6 +82,50 @@ at one corner beside other work:
 
 ## Bench cost
 
+Every bench makes every run it needs in its own folder. Until commit a16f228 the benches of one build shared their
+identical transient runs through a store under build/, which took most of the calibration (the trim, band and lock
+searches and the oscillators' running state) from whichever bench of the corner ran it first. The table gives, for
+each bench a corner, the CPU seconds that its own simulations printed in two whole runs: signoff run of a16f228 with
+the store (on this machine, two runs at a time), and the CI run of 321a5ef without it (seven runs at a time beside
+the ILFD's configuration). The machine's speed moves by up to a third between such runs, so compare the columns by
+bench rather than to the second. The sequence bench is new, the locktime bench now also runs the regulator through
+the logic's vco_en edges (14 s a corner), and the deck benches (vco, ilfd, ldo) shared nothing and are left out.
+
+| Bench | Corner | Own runs with the store (s) | Taken from the store (s) | Own runs, no store (s) |
+|---|---|---|---|---|
+| coldstart | ff_cold | 119 | 0 | 155 (hand-run of the final bench) |
+| coldstart | ss_hot | 109 | 0 | 73 |
+| coldstart | tt | 110 | 0 | 86 |
+| cycles | ff_cold | 638 | 771 | 1135 |
+| cycles | ss_hot | 596 | 456 | 823 |
+| cycles | tt | 595 | 479 | 838 |
+| jitter | ff_cold | 266 | 390 | 535 |
+| jitter | ss_hot | 192 | 244 | 403 |
+| jitter | tt | 195 | 232 | 377 |
+| locktime | ff_cold | 339 | 294 | 596 |
+| locktime | ss_hot | 116 | 114 | 278 |
+| locktime | tt | 223 | 155 | 405 |
+| loop | tt | 2541 | 13 | 2064 |
+| model | ff_cold | 307 | 233 | 461 |
+| model | ss_hot | 306 | 124 | 369 |
+| model | tt | 282 | 117 | 370 |
+| pump | ff_cold | 41 | 387 | 349 |
+| pump | ss_hot | 35 | 241 | 272 |
+| pump | tt | 35 | 229 | 242 |
+| sequence | ff_cold |  |  | 1515 |
+| sequence | ss_hot |  |  | 993 |
+| sequence | tt |  |  | 1164 |
+| settle | ff_cold | 1297 | 18 | 1001 |
+| settle | ss_hot | 922 | 14 | 820 |
+| settle | tt | 461 | 390 | 779 |
+| pump | 8 mismatch samples at tt | 1467 | 0 | 1424 |
+
+Taken together the benches listed spent 186.5 minutes on their own runs with the store and took 81.7 more from it;
+without it they spent 289.5 minutes, of which 61.2 are the new sequence bench. The sequence bench runs its edges at
+twice the VCO's step, which at tt gave the same rail figures within 0.1 mV in 556 s against 944 s of CPU
+(doc/notes/sequence-bench.md).
+
+Earlier cuts, each measured with `signoff sim` at one corner beside other work:
 
 | Bench | Change | CPU a corner before and after |
 |---|---|---|
