@@ -47,7 +47,7 @@ at the size of the next (band_overlap, CI run of fecdb91) and the loop filter's 
 deck.
 
 `make loop` on a fresh clone with an empty HOME builds the Python environment, draws the ILFD, extracts it and starts
-the loop bench's calibration runs (hand-run of commit 321a5ef's parent tree, stopped after its first runs), and
+the loop bench's calibration runs (hand-run on a fresh clone of main taken while the CI run of 321a5ef ran, stopped after its first runs), and
 tests/test_make_targets.py checks with `make -n` on a fresh copy that every target running a bench that holds the
 ILFD builds the extraction first.
 
