@@ -81,8 +81,11 @@ devices of the VCO see no new levels, and the vco bench covers them while runnin
 
 ## vco bench
 
-The bench's pushing run now starts from the same 1 fs step as the band runs, and every run that stops short is repeated
-from 0.5 fs and then from 2 fs, with a line in the log. Its lv stress figure covers every sg13_lv device of the VCO
+The band runs start from a 2 fs step and the pushing run from a 1 fs step. A repeat of a run that stopped short, from
+0.5 and then 2 fs, was tried in the bench first, but signoff voids a run whose log holds any ngspice error, so in the
+CI run of 321a5ef band 1 at 0.30 V at ff_cold, which stopped at its 1 fs first step and completed on its repeat, still
+cost the vco rows their ff_cold value. From 0.5 fs it stopped too, and from 2 fs every run completes at tt, ss_hot and
+ff_cold (signoff sim of the vco bench at each corner). Its lv stress figure covers every sg13_lv device of the VCO
 (each node on a vss bulk against vss, and every terminal pair of the varactors, the band switches, the tail, the source
 switch, the reference, replica, clamp and ladder copy, and the filter bypass switches) and the buffer's tail.
 
