@@ -426,6 +426,20 @@ rail-set load draws 0.23 mA at 1.0 V and 9.21 mA at the 1.798 V rail. A hand-run
 cold-start deck with the 13.6 mA sink in place of that load reached pgood at 8.23 us, so the difference lies in the
 load alone (pending row regulator-startup).
 
+The regulator's start-up boost (doc/notes/ldo-fast-start.md) and the shorter calibration of the logic then brought
+lock time under the limit. In the CI run of 321a5ef (schematic, ILFD extracted, tail steered) the locktime bench gives,
+against the plan's budget:
+
+| Step | Plan (us) | tt (us) | ss_hot (us) | ff_cold (us) |
+|---|---|---|---|---|
+| pgood after a cold start | 2.0 | 6.454 | 8.949 | 4.815 |
+| calibration and lock from pgood, worst of the three targets | 13.9 | 6.912 | 7.344 | 7.228 |
+| lock_time | 15.9 | 13.366 | 16.293 | 12.043 |
+
+pgood stays high at both vco_en edges at every corner and no target restarts. The regulator's start takes more than
+the plan gives it and the logic less, and the total misses the plan's 15.9 us only at ss_hot (pending row
+regulator-startup).
+
 Before this bench took the rail's response, lock time came from a cold start into the 13.6 mA sink and the logic with
 pgood held high (18.135, 18.768 and 14.676 us at tt, ss_hot and ff_cold). In those runs codes 76 and 77 lay equally
 far from target at 12.0 GHz at tt by their first counts, so the closing comparison counted both once more
