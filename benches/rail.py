@@ -12,9 +12,10 @@ from benches.sim import SimulationError
 from measure import MeasureError
 from measure.checks import finite_number, waveform
 
-# The cold start runs into the oscillators' load with vco_en low, which rises at 24 us and falls 15 us later. Into
-# this load the rail approaches its end value with a time constant near 2.5 us at ss_hot, where pgood comes at 15 to
-# 16 us and the rail still moved by 10 mV in the microsecond before 16 us. Each edge is judged until the next one or
+# The cold start runs into the oscillators' load with vco_en low, which rises at 24 us and falls 15 us later. Before
+# the regulator's start-up boost the rail approached its end value into this load with a time constant near 2.5 us
+# at ss_hot, pgood came at 15 to 16 us and the rail still moved by 10 mV in the microsecond before 16 us; with the
+# boost pgood comes at 9 us there, and the edges keep their times. Each edge is judged until the next one or
 # the end of the run, longer than the slowest recovery of the rail-set load in the regulator bench (12.5 us, ss_hot).
 RISE_AT = 24e-6
 EDGE_WINDOW = 15e-6
